@@ -1,0 +1,31 @@
+# BORA: make test (the README's test command), make run (the main job), make venv.
+PY      := .venv/bin/python
+SIGNOFF ?= signoff
+
+.PHONY: all test run venv unit signoff clean
+
+all: test
+
+venv: $(PY)
+$(PY): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PY)
+
+# pytest, then the whole sign-off; only SIGNOFF PASS is signed off, and OPEN lists signoff/pending
+test: unit signoff
+
+unit: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not on PATH"; exit 1; }
+	@echo "# open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending
+	$(SIGNOFF) run signoff/bora.toml
+
+# the main job: the transistor loop at tt, its figures, and the lock transient's plot
+run: venv
+	$(PY) benches/pll_bench.py --loop --corner tt --workdir build/run/tt --plot docs/plots/lock_tt.png
+
+clean:
+	rm -rf build

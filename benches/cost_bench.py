@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""BORA's cost run (design review R9): CPU seconds of one ring run and of a 10 ns slice of the
+loop at tt, from which CI's time is split.
+
+    cost_bench.py [--corner tt] [--workdir DIR] [--ns 10]
+
+Each run is a plain ngspice transient of `--ns` nanoseconds with the benches' own time step and
+options, started from rest; its CPU time is the child process's user and system time
+(resource.getrusage), so that other work on the machine does not count. It prints a table
+('#' lines) and the two costs in CPU seconds per simulated nanosecond.
+"""
+
+from __future__ import annotations
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import pll_bench  # noqa: E402
+from bora.spice import Setup, corner_value, run  # noqa: E402
+
+
+def cpu_of(fn) -> float:
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fn()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def ring_deck(setup: Setup, ns: float, code: int) -> str:
+    vdd = corner_value("vdd")
+    lines = ["BORA cost run: the ring", setup.preamble(["bora_vco"]),
+             f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}"]
+    for k, b in enumerate(pll_bench.bits(code, 4)):
+        lines.append(f"Vt{3 - k} t{3 - k} 0 {pll_bench.level(b, vdd)}")
+    lines += ["Vtie vctrl vpre 0", f"Vbcp ibcp 0 {vdd - 0.3:.4f}",
+              "Xvco vdd 0 en t3 t2 t1 t0 vctrl out ibcp vpre bora_vco",
+              "Cout out 0 {3f*cscale}", f".ic v(vdd)={vdd}", ".control",
+              f"tran {pll_bench.TSTEP} {ns}n uic", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--workdir", default=None)
+    ap.add_argument("--ns", type=float, default=10.0)
+    ap.add_argument("--code", type=int, default=7)
+    ap.add_argument("--tstep", default=None, help="outside signoff: the transient's largest step")
+    a = ap.parse_args()
+    setup = Setup.from_env(workdir=a.workdir or f"build/cost/{a.corner}", corner=a.corner)
+    if a.tstep:
+        pll_bench.TSTEP = a.tstep
+    vdd = corner_value("vdd")
+    ring = cpu_of(lambda: run(setup, "ring", ring_deck(setup, a.ns, a.code)))
+    ref = f"Vref ref 0 PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)"
+    deck = pll_bench.loop_deck(setup, "cost slice", a.code, 0.35 * vdd / 0.7, ref, a.ns * 1e-9,
+                               1, "loop.raw v(fb)", 0.5e-9)
+    loop = cpu_of(lambda: run(setup, "loop", deck))
+    print(f"# {a.ns:g} ns at {setup.corner}: ring {ring:.1f} CPU-s, loop {loop:.1f} CPU-s")
+    print(f"ring_cpu_s_per_ns = {ring / a.ns:.4g}")
+    print(f"loop_cpu_s_per_ns = {loop / a.ns:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

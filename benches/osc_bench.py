@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""Oscillator bench: BORA's ring (bora_vco: stages, bias and trim) at -40, 40 and 125 C.
+
+Run by signoff once per corner with the cells bora_vco_stage, bora_vco_bias and bora_cp (the
+level bora_vco is included from spice/); outside signoff it runs at --corner (default tt) and
+writes into build/dev/ring/osc_<corner>/. At each temperature (a run of each kind per
+temperature, design review R8):
+  1. the pump's control window [a, b] (bora.window.measure_window, ICP code 1, k = 1), with the
+     real bias sinking I_BCP at code 8 and its VCTRL tied to its own VPRE;
+  2. the band table: one transient that steps through the 16 codes and, in each, VCTRL = a,
+     (a + b) / 2, b; frequency from interpolated rising crossings of OUT (bora.oscsim); VPRE
+     and I_BCP of each code as the search sees them (VCTRL = VPRE) from the same steps;
+     and, in the same run, the ring's highest frequency: code 15 with VCTRL at VSS (R5);
+  3. pushing at each lock point N = 14..18: the band whose frequency at its VPRE is nearest
+     N x 250 MHz, VCTRL where the band's fit reaches N x 250 MHz; one transient with VDD at
+     0.98, 1 and 1.02 of nominal and VCTRL held against VDD (VDD - VCTRL fixed);
+     pushing = (f(1.02) - f(0.98)) / f(1) / 4 %, in %/%.
+Figures (the worst over the three temperatures):
+  cover_lo_ghz         low end of the continuous range that the bands cover inside the window
+  cover_hi_ghz         its high end
+  overlap_pct          least overlap of adjacent bands inside the window, as a share of the
+                       larger band's range, over the pairs that reach into 3.5..4.5 GHz
+  pushing_pct_per_pct  largest |pushing| over the lock points
+Every other line starts with '#'. The band table is written as band_table.csv in the run folder.
+Any failed run, or a figure that cannot be computed, raises (non-zero exit).
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from bora import oscsim  # noqa: E402
+from bora.oscsim import Band, Step  # noqa: E402
+from bora.spice import Setup, SimError, corner_value, emit  # noqa: E402
+from bora.search import W as SEARCH_W, search as band_search  # noqa: E402
+from bora.window import measure_window  # noqa: E402
+
+FREF = 250e6
+NS = range(14, 19)
+TEMPS = (-40.0, 40.0, 125.0)
+CELLS = ["bora_vco_stage", "bora_vco_bias", "bora_cp"]
+WINDOW_CODE = 8       # trim code of the bias that supplies I_BCP in the window run (~4 GHz at tt)
+ICP_CODE = 1          # k = 1
+PUSH = (0.98, 1.0, 1.02)
+
+
+CODE_SETTLE = 0.8e-9  # s: after a code step the ring is within 0.1 % in about 3 periods
+                      # (build/dev/ring/osc_tt/bands_tp40, 2026-12-20)
+V_SETTLE = 1.8        # periods at f_floor after a VCTRL or VDD step (within 0.1 % after ~2)
+MEAS = 3.0            # periods at f_floor measured: three or more rising edges at any corner
+
+
+def f_floor(code: int) -> float:
+    """A frequency below every corner's at this code (Hz): 0.80 to 0.84 of the lowest that the
+    bench measured at any corner and temperature (build/dev/ring/osc_tt, osc_ss, osc_ff,
+    2026-12-20); it sets how long each step lasts. A ring slower than this still gives three
+    edges or more in MEAS periods of f_floor, else the run raises."""
+    return 1.35e9 + 0.19e9 * code
+
+
+def band_steps(a: float, b: float, vdd: float, floor: dict | None = None) -> list[Step]:
+    """The band table's steps; `floor` gives each code's lowest expected frequency (Hz), else
+    f_floor (the first temperature of a run uses f_floor; the next ones 0.85 of the lowest
+    frequency the previous temperature measured in that code: a code's lowest frequency moved by
+    under 2.5 % from -40 to 40 C and from 40 to 125 C in the runs of 2026-12-20, so no step is
+    longer than it needs to be)."""
+    steps = []
+    for c in range(16):
+        per = 1.0 / (floor[c] if floor else f_floor(c))
+        for k, v in enumerate((a, 0.5 * (a + b), b)):
+            settle = CODE_SETTLE if k == 0 else V_SETTLE * per
+            steps.append(Step(c, v, vdd, settle, MEAS * per))
+    # the ring's highest frequency (design review R5): top code, VCTRL at VSS
+    steps.append(Step(15, 0.0, vdd, CODE_SETTLE, MEAS / f_floor(15)))
+    return steps
+
+
+# Starting values for the bias's nets in the window run (fractions of VDD, code 8, VCTRL tied to
+# VPRE, from the bias's operating point at tt): without them the window run's operating point
+# fell into gmin stepping and met a singular matrix at tt, -40 C
+# (build/dev/ring/osc_tt/window_tm40, 2026-12-20).
+BIAS_HINTS = {"vddh": 0.99, "a": 0.45, "b": 0.40, "c": 0.55, "wb_vn": 0.57, "wb_vp": 0.43,
+              "wb_vpre": 0.48, "d": 0.24, "xd": 0.84, "enb": 0.0, "vn1": 0.07, "m1": 0.07,
+              "p1": 0.92, "rs": 0.80, "ib1": 0.07, "s3": 0.01, "s2": 0.45, "s1": 0.45,
+              "s0": 0.45}
+
+
+def window_fragment(vdd: float) -> str:
+    code = WINDOW_CODE
+    lines = ["Xosc_b VDD VSS wb_en wb_t3 wb_t2 wb_t1 wb_t0 wb_vpre wb_vp wb_vn IBCP wb_vpre "
+             "bora_vco_bias",
+             f"Vwb_en wb_en 0 {vdd:.6g}"]
+    for bit in (3, 2, 1, 0):
+        lines.append(f"Vwb_t{bit} wb_t{bit} 0 {vdd if (code >> bit) & 1 else 0:.6g}")
+    hints = " ".join(f"v({n if n.startswith('wb_') else 'xosc_b.' + n})={f * vdd:.4g}"
+                     for n, f in BIAS_HINTS.items())
+    lines.append(f".nodeset {hints}")
+    return "\n".join(lines)
+
+
+class FixedWindow:
+    """A window given on the command line while the pump is not usable (never under signoff)."""
+    def __init__(self, a: float, b: float):
+        self.a, self.b, self.mid = a, b, 0.5 * (a + b)
+
+
+def one_temperature(setup: Setup, vdd: float, temp: float, log, fixed=None, floor=None) -> dict:
+    tag = f"t{int(temp):+d}".replace("+", "p").replace("-", "m")
+    if fixed is not None:
+        w = FixedWindow(*fixed)
+        log(f"# {temp:+.0f} C window {w.a:.3f} .. {w.b:.3f} V: PLACEHOLDER given by --window, "
+            "not measured")
+    else:
+        w = measure_window(setup, window_fragment(vdd), ICP_CODE, name=f"window_{tag}", temp=temp)
+        log(f"# {temp:+.0f} C window {w.a:.3f} .. {w.b:.3f} V (mid {w.mid:.3f}), "
+            f"I_up {w.iup[1] * 1e6:.1f} uA, I_dn {w.idn[1] * 1e6:.1f} uA at mid, run {w.run_dir}")
+    steps = band_steps(w.a, w.b, vdd, floor)
+    c1 = time.time()
+    res = oscsim.run_steps(setup, f"bands_{tag}", steps, temp)
+    c2 = time.time()
+    ns_band = sum(s.length for s in steps) * 1e9
+    log(f"# {temp:+.0f} C band table: {len(steps)} steps, {ns_band:.1f} ns of transient, "
+        f"{c2 - c1:.1f} s wall")
+    top = res[-1]
+    res = res[:-1]
+    log(f"# {temp:+.0f} C highest ring frequency (code 15, VCTRL = 0 V): {top.freq / 1e9:.3f} GHz")
+    bands, vp = [], {}
+    for c in range(16):
+        rr = [r for r in res if r.step.code == c]
+        bands.append(Band(c, np.array([r.step.vctrl for r in rr]), np.array([r.freq for r in rr])))
+        vp[c] = oscsim.vpre_fixed_point(rr)
+    # lock points
+    vpre = {c: vp[c][0] for c in vp}
+    locks = []
+    for n in NS:
+        ft = n * FREF
+        c = oscsim.search_code(bands, vpre, ft)
+        b = bands[c]
+        v = b.vctrl_for(ft)
+        locks.append((n, c, v, vdd - v))
+    psteps = []
+    for n, c, v, dv in locks:
+        for k, x in enumerate(PUSH):
+            per = 1.0 / (0.85 * bands[c].f_lo)    # the lock point lies inside the window
+            psteps.append(Step(c, vdd * x - dv, vdd * x, CODE_SETTLE if k == 0 else V_SETTLE * per,
+                               MEAS * per))
+    c3 = time.time()
+    pres = oscsim.run_steps(setup, f"push_{tag}", psteps, temp)
+    c4 = time.time()
+    ns_push = sum(s.length for s in psteps) * 1e9
+    log(f"# {temp:+.0f} C pushing: {len(psteps)} steps, {ns_push:.1f} ns of transient, "
+        f"{c4 - c3:.1f} s wall; whole-ring transient cost "
+        f"{(c2 - c1 + c4 - c3) / (ns_band + ns_push):.3f} s per ns")
+    pushing = []
+    for i, (n, c, v, dv) in enumerate(locks):
+        f = [r.freq for r in pres[3 * i:3 * i + 3]]
+        p = (f[2] - f[0]) / f[1] / ((PUSH[2] - PUSH[0]) * 100.0) * 100.0
+        pushing.append((n, c, v, f[1], p))
+    return {"temp": temp, "window": w, "vpre": vp, "bands": bands, "pushing": pushing,
+            "top": top.freq,
+            "idd": {(r.step.code, round(r.step.vctrl, 6)): r.idd for r in res}}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt", help="corner outside signoff (tt, ss, ff)")
+    ap.add_argument("--temps", default=",".join(f"{t:g}" for t in TEMPS),
+                    help="temperatures in C, comma separated (default -40,40,125)")
+    ap.add_argument("--window", default=None,
+                    help="A,B: a placeholder control window in volts instead of the pump's "
+                         "(design work only; refused under signoff)")
+    ap.add_argument("--wscale", type=float, default=None,
+                    help="wire-load scale for design work (signoff sets it through the row)")
+    args = ap.parse_args(argv)
+    under = bool(os.environ.get("SIGNOFF_HEADER"))
+    if under and args.wscale is not None:
+        raise SimError("--wscale is for design work; under signoff the header sets wscale")
+    fixed = None
+    if args.window:
+        if under:
+            raise SimError("--window is for design work; under signoff the pump's window "
+                           "is measured")
+        fixed = tuple(float(x) for x in args.window.split(","))
+        if len(fixed) != 2 or not 0 <= fixed[0] < fixed[1]:
+            raise SimError(f"--window {args.window!r}: give A,B with 0 <= A < B")
+    params = {} if args.wscale is None else {"wscale": args.wscale}
+    sfx = "" if args.wscale is None else f"_w{args.wscale:g}"
+    wd = None if under else ROOT / "build" / "dev" / "ring" / f"osc_{args.corner}{sfx}"
+    setup = Setup.from_env(workdir=wd, corner=None if under else args.corner, cells=CELLS,
+                           params=params or None)
+    vdd = corner_value("vdd")
+    temps = [float(x) for x in args.temps.split(",")]
+    out = sys.stdout
+
+    def log(s):
+        print(s, file=out, flush=True)
+
+    log(f"# osc bench: corner {setup.corner}, VDD {vdd:.3f} V, temperatures {temps}, "
+        f"run folder {setup.workdir}")
+    cpu0 = time.time()
+    results, floor = [], None
+    for t in temps:
+        r = one_temperature(setup, vdd, t, log, fixed, floor)
+        results.append(r)
+        floor = {b.code: 0.85 * float(np.min(b.f)) for b in r["bands"]}
+
+    # band table CSV
+    path = setup.workdir / "band_table.csv"
+    with open(path, "w", newline="") as fh:
+        wr = csv.writer(fh)
+        wr.writerow(["temp_c", "code", "vctrl_v", "freq_ghz", "idd_ma", "vpre_v", "ibcp_ua",
+                     "window_a_v", "window_b_v"])
+        for r in results:
+            w = r["window"]
+            for b in r["bands"]:
+                for v, f in zip(b.v, b.f):
+                    wr.writerow([f"{r['temp']:g}", b.code, f"{v:.4f}", f"{f / 1e9:.5f}",
+                                 f"{r['idd'][(b.code, round(v, 6))] * 1e3:.4f}",
+                                 f"{r['vpre'][b.code][0]:.4f}", f"{r['vpre'][b.code][1] * 1e6:.2f}",
+                                 f"{w.a:.4f}", f"{w.b:.4f}"])
+    log(f"# band table written to {path}")
+
+    # figures
+    los, his, ovs, pus = [], [], [], []
+    for r in results:
+        t = r["temp"]
+        lo, hi = oscsim.continuous_cover(r["bands"], 4.0e9)
+        ov, c = oscsim.least_overlap(r["bands"], 3.5e9, 4.5e9)
+        los.append(lo)
+        his.append(hi)
+        ovs.append(ov)
+        log(f"# {t:+.0f} C: bands cover {lo / 1e9:.3f} .. {hi / 1e9:.3f} GHz continuously; "
+            f"least overlap {ov:.1f} % (codes {c}, {c + 1})")
+        log(f"# {t:+.0f} C: code  f(a)  f(mid)  f(b) GHz   VPRE V   f(VPRE) GHz   I_BCP uA")
+        for b in r["bands"]:
+            vp, ib = r["vpre"][b.code]
+            log(f"#   {b.code:2d}  {b.f[0] / 1e9:.3f} {b.f[1] / 1e9:.3f} {b.f[2] / 1e9:.3f}"
+                f"   {vp:.3f}   {b.at(vp) / 1e9:.3f}   {ib * 1e6:.1f}")
+        for n, c, v, f, p in r["pushing"]:
+            b = r["bands"][c]
+            k = np.polyder(np.polyfit(b.v, b.f, 2))
+            ka, kb = np.polyval(k, b.v[0]) / 1e9, np.polyval(k, b.v[-1]) / 1e9
+            idd = r["idd"][(c, round(float(b.v[1]), 6))]
+            log(f"# {t:+.0f} C: N {n}: code {c}, VCTRL {v:.3f} V, f {f / 1e9:.4f} GHz, "
+                f"pushing {p:+.3f} %/%; Kvco {ka:+.2f} (VCTRL {b.v[0]:.3f}) .. {kb:+.2f} GHz/V "
+                f"(VCTRL {b.v[-1]:.3f}); I_BCP at VPRE {r['vpre'][c][1] * 1e6:.1f} uA; "
+                f"ring+bias supply {idd * 1e3:.2f} mA at mid-window")
+            pus.append(abs(p))
+        log(f"# {t:+.0f} C: highest ring frequency (code 15, VCTRL 0 V) {r['top'] / 1e9:.3f} GHz")
+    # diagnostic, not a figure: the margin the searched band keeps over temperature and a 5 %
+    # supply step (the idea of row temp_hold; the logic's search from bora/search.py, its W)
+    m, (t0, n, c, t, sgn) = oscsim.hold_margin(
+        {r["temp"]: r["bands"] for r in results},
+        {r["temp"]: {k: v[0] for k, v in r["vpre"].items()} for r in results},
+        {r["temp"]: [p[4] for p in r["pushing"]] for r in results}, NS, FREF, band_search)
+    sign = "+" if sgn > 0 else "-"
+    log(f"# hold margin estimate (search W = {SEARCH_W}): {m:.2f} % of the target, worst at "
+        f"search {t0:+.0f} C, N {n}, code {c}, held at {t:+.0f} C, supply {sign}5 %")
+    log(f"# osc bench wall time {time.time() - cpu0:.1f} s")
+    emit({"cover_lo_ghz": max(los) / 1e9, "cover_hi_ghz": min(his) / 1e9,
+          "overlap_pct": min(ovs), "pushing_pct_per_pct": max(pus)})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+"""Settling bench: the sequencer's waits B and S0 from a transistor transient (design review R2).
+
+    settle_bench.py --corner ss|ff [--workdir DIR] [--event-ns 300]
+
+The deck: bora_vco (bias, seven stages and output inverter: the ring runs), bora_lf with PRE high
+throughout, and bora_cp enabled with UP = DN = 0 and ICP = 01 (k = 1) as the load on IBCP, i.e.
+the bias with its real loads, the filter and the preset switch in the search's state. The nets
+that this level makes (VCTRL, IBCP, VPRE) carry the wire load cwire*cscale; OUT carries 3 fF (the
+divider's first cell and the output buffer). Transient: trapezoidal, largest step TMAX = 2 ps,
+`uic` (started from rest), one thread.
+
+Two runs, each with fixed event lengths (EVENT, 300 ns by default):
+  run "main":  (a) power-up: at T_EN, EN and PRE rise together (the sequencer's BIAS state) with
+               TRIM = 7; every node starts at 0 V except the supply and the inputs the sources
+               drive, and the filter's capacitors are uncharged (VCTRL and the R1-C1 node at VDD,
+               as after the supply's rise with the filter at rest);
+               (b) at T_EN + EVENT, TRIM 7 -> 8 (all four bits move);
+               (c) at T_EN + 2 EVENT, TRIM 8 -> 0 (the largest step down in current).
+  run "pwr0":  (a') the same power-up, but the filter's capacitors charged to the full supply
+               (VCTRL and the R1-C1 node at 0 V, the literal "every node at rest").
+Inputs move along tanh steps (100 ps from one level to the next, no PWL breakpoints: see
+docs/notes/vco-pwl-stall.md).
+
+What is measured, for each event, from the event's start (the middle of its input step):
+  VPRE, VCTRL and xlf.nz (the R1-C1 node), each averaged over a centred 2 ns window (the ring's
+  ripple is averaged out); the time after which each stays within BAND_V = 1 mV of its final
+  value; and the ring's frequency (rising crossings of OUT at VDD/2, phase interpolated between
+  edges, averaged over the same 2 ns window), the time after which it stays within BAND_F = 0.1 %
+  of its final value. The final value is the mean over the event's last FINAL_NS = 20 ns; an
+  event whose mean over the 20 ns before that differs from it by more than half a band has not
+  settled within the event and the bench raises.
+Why these bands: a count of W = 64 reference cycles resolves 1/W = 1.6 %; the search decides a bit
+from a count, so an unsettled ring adds its frequency error to the count's own +-1: 0.1 % is
+0.064 of a count at W = 64 (1/16 of one count), which moves a decision only when the settled
+count is within 0.064 of a boundary, a small fraction of the +-1 the band plan already holds
+(overlap >= 2/W + 2D). With |Kvco| of 2.4 to 3.5 GHz/V near 4 GHz (oscillator bench), 1 mV on VCTRL
+is 0.06 to 0.09 % of the frequency: the voltage band matches the frequency band.
+The waits:
+  B  (settle_b_ns)  = the worst over the two power-ups of the last of VPRE, VCTRL and the
+                      frequency to settle, counted from EN: a ring whose count can be trusted.
+  S0 (settle_s0_ns) = the worst over the steps 7 -> 8 and 8 -> 0 of the last of VCTRL, the R1-C1
+                      node and the frequency to settle: VCTRL and C1 at VPRE after a trim step.
+A power-up whose R1-C1 node settles later than B + S0 is reported in a '#' line (C1 then still
+moves during the first count).
+It prints '#' lines and 'name = number' lines (settle_b_ns, settle_s0_ns), compares them with the
+architecture's lock-time budget (B 0.2 us, S0 0.5 us), and writes settle_<corner>.csv in the run
+folder. Any failed run, missing vector or measure that cannot be made raises (non-zero exit).
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from bora.measure import MeasureError, crossings  # noqa: E402
+from bora.spice import Setup, SimError, corner_value, read_raw, run  # noqa: E402
+
+CELLS = ["bora_vco_stage", "bora_vco_bias", "bora_cp", "bora_lf"]
+TMAX = 2e-12          # s: largest time step (about 125 points a 4 GHz period)
+T_EN = 2e-9           # s: EN and PRE rise here (centre of their step)
+RAMP = 100e-12        # s: each input's move from one level to the next (tanh)
+EVENT = 300e-9        # s: length of each event (default; --event-ns)
+AVG = 2e-9            # s: centred averaging window for the voltages and the frequency
+FINAL_NS = 20.0       # ns: the final value is the mean over the event's last 20 ns
+BAND_V = 1e-3         # V: band of VPRE, VCTRL and the R1-C1 node about their final values
+BAND_F = 1e-3         # relative: band of the ring's frequency about its final value
+GRID = 0.1e-9         # s: the grid on which the averages are read
+BUDGET = {"B": 200.0, "S0": 500.0}   # ns: the architecture's lock-time budget
+CODES = (7, 8, 0)     # TRIM during (a), (b), (c)
+NODES = {"vpre": "v(vpre)", "vctrl": "v(vctrl)", "nz": "v(xlf.nz)"}
+
+
+def tanh_source(name: str, node: str, levels: list[float], times: list[float]) -> str:
+    """A behavioural source at levels[0], moving to levels[k] along a tanh step centred at
+    times[k-1] (time constant RAMP/4: from one level to the next in about RAMP)."""
+    expr = f"{levels[0]:.6g}"
+    for k in range(1, len(levels)):
+        dv = levels[k] - levels[k - 1]
+        if dv:
+            expr += f" + {dv:.6g}*0.5*(1+tanh((time-{times[k - 1]:.6g})/{RAMP / 4:.3g}))"
+    return f"B{name} {node} 0 V = {expr}"
+
+
+def deck(setup: Setup, vdd: float, codes: tuple[int, ...], event: float,
+         filter_at_vdd: bool, title: str) -> tuple[str, list[float], float]:
+    """The deck of one run: EN and PRE rise at T_EN with TRIM = codes[0]; the trim code moves to
+    codes[k] at T_EN + k * event. Returns the deck, the events' start times and the stop time."""
+    starts = [T_EN + k * event for k in range(len(codes))]
+    t_stop = starts[-1] + event
+    lines = [f"* BORA settling bench: {title}", setup.preamble(["bora_vco"]).rstrip(),
+             f"Vdd VDD 0 {vdd}",
+             tanh_source("en", "EN", [0.0, vdd], [T_EN]),
+             tanh_source("pre", "PRE", [0.0, vdd], [T_EN])]
+    ics = [f"v(VDD)={vdd}"]
+    for bit in (3, 2, 1, 0):
+        lv = [vdd if (c >> bit) & 1 else 0.0 for c in codes]
+        lines.append(tanh_source(f"tr{bit}", f"TRIM{bit}", lv, starts[1:]))
+        ics.append(f"v(TRIM{bit})={lv[0]:.6g}")
+    lines += [
+        "Xosc VDD 0 EN TRIM3 TRIM2 TRIM1 TRIM0 VCTRL OUT IBCP VPRE bora_vco",
+        # the pump enabled, both pulses off, ICP1 ICP0 = 0 1 (k = 1): the real load on IBCP
+        "Xcp VDD 0 0 0 VDD 0 VDD IBCP VCTRL bora_cp",
+        "Xlf VDD 0 VCTRL PRE VPRE bora_lf",
+        "Cout OUT 0 3f",          # the divider's first 2/3 cell and the output buffer
+        "Cw_VCTRL VCTRL 0 {cwire*cscale}",
+        "Cw_IBCP IBCP 0 {cwire*cscale}",
+        "Cw_VPRE VPRE 0 {cwire*cscale}",
+        # 1 Tohm from every node to ground (docs/notes/vco-op-singular.md, loop-timestep.md)
+        ".option rshunt=1e12",
+    ]
+    # a ring at rest with every node equal would start only through numerical noise: one node
+    # of the ring starts high (the oscillator bench does the same)
+    ics.append(f"v(Xosc.n2)={vdd}")
+    v_f = vdd if filter_at_vdd else 0.0
+    ics += [f"v(VCTRL)={v_f}", f"v(Xlf.nz)={v_f}"]
+    lines.append(".ic " + " ".join(ics))
+    vecs = "v(out) v(vctrl) v(vpre) v(xlf.nz) v(en) i(vdd)"
+    lines += [".control", "set num_threads=1", f"save {vecs}",
+              f"tran {TMAX:g} {t_stop:.6g} 0 {TMAX:g} uic",
+              f"write settle.raw {vecs}", "echo settle_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts, t_stop
+
+
+def centred_mean(t: np.ndarray, v: np.ndarray, grid: np.ndarray, win: float) -> np.ndarray:
+    """The mean of v over [g - win/2, g + win/2] for each g of the grid (trapezoidal integral on
+    ngspice's uneven time points); the grid must keep half a window inside the waveform."""
+    if grid[0] - win / 2 < t[0] or grid[-1] + win / 2 > t[-1]:
+        raise SimError("averaging window reaches outside the waveform")
+    cum = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    return (np.interp(grid + win / 2, t, cum) - np.interp(grid - win / 2, t, cum)) / win
+
+
+def centred_freq(edges: np.ndarray, grid: np.ndarray, win: float) -> np.ndarray:
+    """The ring's mean frequency over [g - win/2, g + win/2]: the phase (in cycles) runs through
+    k at the k-th rising edge, linearly between edges; NaN where the window leaves the edges."""
+    k = np.arange(edges.size, dtype=float)
+    lo, hi = grid - win / 2, grid + win / 2
+    f = (np.interp(hi, edges, k) - np.interp(lo, edges, k)) / win
+    f[(lo < edges[0]) | (hi > edges[-1])] = np.nan
+    return f
+
+
+def settle_time(grid: np.ndarray, y: np.ndarray, t0: float, t1: float, band: float,
+                rel: bool, label: str) -> tuple[float, float, float]:
+    """(settling time after t0 in ns, final value, last-window drift) of y over [t0, t1): the
+    last time y lies outside final +- band (band x final if rel). NaN samples (no ring yet)
+    count as outside. Raises if the event has not settled by its end."""
+    # only averages whose window ends inside the event (the next event's step stays out)
+    m = (grid >= t0) & (grid + AVG / 2 <= t1)
+    g, v = grid[m], y[m]
+    fin_m = g >= t1 - FINAL_NS * 1e-9
+    pre_m = (g >= t1 - 2 * FINAL_NS * 1e-9) & ~fin_m
+    if np.isnan(v[fin_m | pre_m]).any():
+        raise SimError(f"{label}: no value over the event's last {2 * FINAL_NS:g} ns "
+                       "(the ring does not run)")
+    final = float(np.mean(v[fin_m]))
+    drift = float(np.mean(v[pre_m])) - final
+    b = band * abs(final) if rel else band
+    if abs(drift) > b / 2:
+        raise SimError(f"{label}: not settled within the event: the mean of the last "
+                       f"{FINAL_NS:g} ns ({final:.6g}) differs by {drift:.3g} from the "
+                       f"{FINAL_NS:g} ns before (more than half the band {b:.3g}); "
+                       "lengthen the event")
+    out = np.isnan(v) | (np.abs(v - final) > b)
+    idx = np.flatnonzero(out)
+    t_s = 0.0 if idx.size == 0 else float(g[min(idx[-1] + 1, g.size - 1)] - t0)
+    return t_s * 1e9, final, drift
+
+
+def measure_run(setup: Setup, name: str, vdd: float, starts: list[float], t_stop: float,
+                labels: list[str]) -> list[dict]:
+    """The settling times of each event of one run."""
+    raw = read_raw(setup.workdir / name / "settle.raw")
+    for key in ("time", "v(out)", *NODES.values()):
+        if key not in raw:
+            raise SimError(f"{name}: settle.raw has no vector {key}")
+    t = raw["time"]
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise SimError(f"{name}: the transient ended at {t[-1]:.4g} s, before {t_stop:.4g} s")
+    grid = np.arange(AVG, min(t[-1], t_stop) - AVG / 2 - GRID / 2, GRID)
+    avg = {k: centred_mean(t, raw[v], grid, AVG) for k, v in NODES.items()}
+    try:
+        edges = crossings(t, raw["v(out)"], 0.5 * vdd, "rise")
+    except MeasureError as exc:
+        raise SimError(f"{name}: the ring does not run: {exc}") from exc
+    if edges.size < 10:
+        raise SimError(f"{name}: only {edges.size} rising edges of OUT; the ring does not run")
+    freq = centred_freq(edges, grid, AVG)
+    rows = []
+    for k, (t0, lab) in enumerate(zip(starts, labels)):
+        t1 = starts[k + 1] if k + 1 < len(starts) else t_stop
+        t1 = min(t1, grid[-1] + GRID / 2)
+        row = {"run": name, "event": lab, "t_start_ns": t0 * 1e9}
+        for q, y in avg.items():
+            ts, fin, dr = settle_time(grid, y, t0, t1, BAND_V, False, f"{name} {lab} {q}")
+            row[f"{q}_ns"], row[f"{q}_final_v"], row[f"{q}_drift_v"] = ts, fin, dr
+        ts, fin, dr = settle_time(grid, freq, t0, t1, BAND_F, True, f"{name} {lab} freq")
+        row["freq_ns"], row["freq_final_ghz"], row["freq_drift_pct"] = ts, fin / 1e9, 100 * dr / fin
+        first = edges[edges >= t0]
+        row["first_edge_ns"] = (first[0] - t0) * 1e9 if first.size else float("nan")
+        rows.append(row)
+    return rows
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="ss", help="corner outside signoff (ss, ff; tt for work)")
+    ap.add_argument("--workdir", default=None)
+    ap.add_argument("--event-ns", type=float, default=EVENT * 1e9,
+                    help="length of each event in ns (fixed; default 300)")
+    args = ap.parse_args(argv)
+    under = bool(os.environ.get("SIGNOFF_HEADER"))
+    wd = args.workdir or (None if under else ROOT / "build" / "dev" / "settle" / args.corner)
+    setup = Setup.from_env(workdir=wd, corner=None if under else args.corner, cells=CELLS)
+    vdd = corner_value("vdd")
+    event = args.event_ns * 1e-9
+    if not 4 * FINAL_NS * 1e-9 < event <= 2e-6:
+        raise SimError(f"--event-ns {args.event_ns:g}: give {4 * FINAL_NS:g} to 2000 ns")
+    print(f"# settle bench, corner {setup.corner}, VDD {vdd:g} V, events {event * 1e9:g} ns, "
+          f"step {TMAX * 1e12:g} ps (trap, uic); run folder {setup.workdir}", flush=True)
+
+    rows = []
+    for name, codes, at_vdd, labels in (
+            ("main", CODES, True, ["power-up (filter at VDD)", "trim 7->8", "trim 8->0"]),
+            ("pwr0", CODES[:1], False, ["power-up (filter at VSS)"])):
+        text, starts, t_stop = deck(setup, vdd, codes, event, at_vdd, f"{name}, {setup.corner}")
+        run(setup, name, text, expect=["settle_done"])
+        rows += measure_run(setup, name, vdd, starts, t_stop, labels)
+
+    print(f"# bands: VPRE, VCTRL, R1-C1 node within {BAND_V * 1e3:g} mV of final; frequency "
+          f"within {BAND_F * 100:g} % of final (final = mean of the last {FINAL_NS:g} ns; "
+          f"{AVG * 1e9:g} ns centred averages); times in ns from the event's input step")
+    print("# event                      VPRE   VCTRL   R1-C1    freq   final f GHz  VPRE V  "
+          "first edge")
+    for r in rows:
+        print(f"# {r['event']:<25} {r['vpre_ns']:7.1f} {r['vctrl_ns']:7.1f} {r['nz_ns']:7.1f} "
+              f"{r['freq_ns']:7.1f}   {r['freq_final_ghz']:8.4f}   {r['vpre_final_v']:.4f}  "
+              f"{r['first_edge_ns']:6.2f}")
+    pwr = [r for r in rows if r["event"].startswith("power-up")]
+    trims = [r for r in rows if r["event"].startswith("trim")]
+    b = max(max(r["vpre_ns"], r["vctrl_ns"], r["freq_ns"]) for r in pwr)
+    s0 = max(max(r["vctrl_ns"], r["nz_ns"], r["freq_ns"]) for r in trims)
+    nz_pwr = max(r["nz_ns"] for r in pwr)
+    if nz_pwr > b + s0:
+        print(f"# the R1-C1 node settles {nz_pwr:.1f} ns after EN, later than B + S0 = "
+              f"{b + s0:.1f} ns: C1 still moves during the first count")
+    for key, val in (("B", b), ("S0", s0)):
+        verdict = "inside" if val <= BUDGET[key] else "OUTSIDE"
+        print(f"# {key} = {val:.1f} ns against the architecture's {BUDGET[key]:g} ns: {verdict} "
+              "the lock-time budget")
+    path = setup.workdir / f"settle_{setup.corner}.csv"
+    with open(path, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=["corner", *rows[0].keys()])
+        w.writeheader()
+        for r in rows:
+            w.writerow({"corner": setup.corner, **{k: (f"{v:.6g}" if isinstance(v, float) else v)
+                                                   for k, v in r.items()}})
+    print(f"# table: {path}")
+    print(f"settle_b_ns = {b:.1f}")
+    print(f"settle_s0_ns = {s0:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(1)

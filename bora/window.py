@@ -1,0 +1,298 @@
+"""The charge pump's control window (design review R7).
+
+The control window is the VCTRL range over which the pump's UP (sink) and DN (source) currents
+each stay within +/- tol (10 %) of their mid-window values.
+
+How it is measured: ONE ngspice run. The deck holds three copies of bora_cp, each with its own
+copy of the IBCP supply and its own VDD ammeter, held in three states:
+  up   EN high, UP high, DN low    -> I_up(v), the current sunk from VCTRL
+  dn   EN high, UP low,  DN high   -> I_dn(v), the current sourced into VCTRL
+  off  EN high, UP low,  DN low    -> I_off(v), leakage into VCTRL
+and one ideal source drives the three VCTRL pins through ammeters. The copies share no node but
+VSS and the swept source, so each sees exactly what one pump would. The source is swept in DC
+from VDD/2 down to the low end, then up to the high end (the measured sweep); both ends stop two
+steps short of the rails. Each sweep point starts from the solution before it.
+Why copies and not successive sweeps of one pump in new states: each new state needs a fresh
+operating point, and BSIM-CMG through OSDI often needs gmin stepping to find one; on this kit gmin
+stepping can print "singular matrix" warnings, which bora.spice.run treats as a failed run. One
+operating point, started from node hints for each copy (.nodeset), needs it less often: see
+docs/notes/cp-window-operating-point.md for what the build/dev/pump runs showed.
+
+Definition of the window, on the swept grid v_0 < v_1 < ... < v_n (step `step`):
+  [a, b] = [v_i, v_j] is admissible when, with m = (a + b) / 2 and I_up(m), I_dn(m) read by
+  linear interpolation between grid points,
+      |I_up(v_k) / I_up(m) - 1| <= tol  and  |I_dn(v_k) / I_dn(m) - 1| <= tol
+  for every grid point v_k with i <= k <= j. The window is the admissible interval of the largest
+  width b - a (at least one step); among equally wide ones, the one with the smallest worst
+  deviation, then the lowest a. "Mid-window" is m = (a + b) / 2 of that interval. A current
+  below IMIN at m is not a pump current and never makes an interval admissible.
+
+The mismatch is (I_dn - I_up) / ((I_dn + I_up) / 2): positive when the pump sources more than it
+sinks, which at zero phase error pushes VCTRL up (the ring slower).
+
+The IBCP supply is a deck fragment: element lines (and .nodeset lines for its own nets, if it
+needs them) that sink I_BCP from node IBCP to node VSS, powered from node VDD. It is wrapped in a
+subcircuit (ports VDD VSS IBCP) and placed four times, so its other nets are private to each copy
+and it must drive its own inputs (EN, TRIM, the bias's own VCTRL). It must not hold .param,
+.include, .temp or .model cards: give levels through `levels` and a temperature through `temp`.
+The deck measures the I_BCP that each copy draws (ammeter between IBCP and the pump), so the
+fragment's current need not be exact. Nets whose names start with "w_" are this deck's.
+
+Any failed run, missing vector, a current that is not positive at mid-window, or an empty window
+raises bora.spice.SimError.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from typing import Sequence
+
+import numpy as np
+
+from .spice import Setup, SimError, corner_value, corners, read_raw, run
+
+STATES = ("up", "dn", "off")
+IMIN = 1e-6   # A: a mid-window current below this is not a pump current (I_BCP >= ~20 uA)
+
+# Inputs of bora_cp in each state: (EN, UP, DN), 1 = VDD, 0 = VSS.
+_INPUTS = {"up": (1, 1, 0), "dn": (1, 0, 1), "off": (1, 0, 0)}
+
+
+def _cp_hints(state: str, code: int, level: str = "mid") -> dict[str, float]:
+    """Starting values (as fractions of VDD) for bora_cp's own nets and its IBCP pin in one state
+    and ICP code: the operating point's first Newton iterations hold them, then release them.
+    Enabled, they sit mid-way in the spread of the operating points of spice/bora_cp.sp that the
+    build/dev/pump/hint runs showed (tt 50 uA, ss 150 uA, ff 20 uA, tt -40 C 150 uA, ss 125 C
+    20 uA, ff -40 C 150 uA; e.g. NC from 0.57 to 0.91 VDD, IBCP from 0.47 to 0.71 VDD);
+    level "high" holds the values seen near 150 uA (the retry's starting point). Disabled (used by the pump's own transient benches): IBCP near VDD, NC at
+    VSS, PC at VDD."""
+    en, up, dn = _INPUTS[state]
+    i1, i0 = (code >> 1) & 1, code & 1
+    on_n = en and up
+    on_p = en and dn
+    hi = level == "high"
+    if en:
+        h = {"IBCP": 0.47 if hi else 0.57, "ng": 0.49 if hi else 0.43,
+             "nc": 0.88 if hi else 0.75, "pc": 0.19 if hi else 0.28,
+             "ia": 0.79, "ra": 0.79 if hi else 0.78, "rb": 0.29 if hi else 0.21}
+    else:
+        h = {"IBCP": 0.9, "ng": 0.8, "nc": 0.0, "pc": 1.0, "ia": 1.0, "ra": 1.0, "rb": 0.0}
+    vn, vp = (0.32, 0.76) if hi else (0.24, 0.76)
+    h.update({"snm": vn if on_n else 0.0, "spm": vp if on_p else 1.0,
+              "sn1": vn if (on_n and i0) else 0.0, "sn2": vn if (on_n and i1) else 0.0,
+              "sp1": vp if (on_p and i0) else 1.0, "sp2": vp if (on_p and i1) else 1.0,
+              "ncg": h["nc"] if up else 0.0, "pcg": h["pc"] if dn else 1.0,
+              "upb": 0.0 if up else 1.0, "enb": 0.0 if en else 1.0,
+              "icp0b": 0.0 if i0 else 1.0, "icp1b": 0.0 if i1 else 1.0})
+    return h
+
+
+def _vdd(setup: Setup) -> float:
+    """The corner's supply, for the node hints only (the deck itself uses the header's vdd)."""
+    if setup.under_signoff:
+        return corner_value("vdd")
+    return float(corners()[setup.corner]["vdd"])
+
+
+def window_deck(setup: Setup, ibcp: str, code: int, step: float = 0.005,
+                levels: Sequence[str] = (), temp: float | None = None,
+                hints: str = "mid") -> str:
+    """The deck of one window run (four pump copies, one DC sweep)."""
+    if code not in (0, 1, 2, 3):
+        raise SimError(f"ICP code must be 0..3, not {code!r}")
+    if not ibcp or not re.search(r"\bibcp\b", ibcp, re.I):
+        raise SimError("the IBCP fragment must name the node IBCP")
+    bad = [ln for ln in ibcp.splitlines()
+           if re.match(r"\s*\.(param|include|inc|lib|temp|model|subckt|ends|control|end)\b",
+                       ln, re.I)]
+    if bad:
+        raise SimError(f"the IBCP fragment may hold element and .nodeset lines only: {bad[0]!r}")
+    if not 0.0005 <= step <= 0.05:
+        raise SimError(f"sweep step {step} V is outside 0.5 mV .. 50 mV")
+    cells = setup.netlist.read_text().lower() if setup.netlist.is_file() else ""
+    if not re.search(r"^\s*\.subckt\s+bora_cp\s", cells, re.M):
+        raise SimError(f"the setup's netlist {setup.netlist} has no subcircuit bora_cp")
+    icp1, icp0 = (code >> 1) & 1, code & 1
+    vdd = _vdd(setup)
+    lines = [f"* bora_cp control window, ICP code {code}, {hints} hints (bora/window.py)",
+             setup.preamble(levels).rstrip()]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [".csparam w_vdd={vdd}",
+              ".subckt w_ibcp_supply VDD VSS IBCP",
+              ibcp.strip(),
+              ".ends w_ibcp_supply",
+              "Vw_vss VSS 0 0",
+              "Vw_sweep w_sweep 0 {0.5*vdd}"]
+    hints = []
+    for s in STATES:
+        en, up, dn = _INPUTS[s]
+        rail = lambda b: f"w_vdd_{s}" if b else "VSS"
+        lines += [f"* ---- state {s}: EN={en} UP={up} DN={dn} ----",
+                  f"Vw_vdd_{s} w_vdd_{s} 0 {{vdd}}",
+                  f"Xw_sup_{s} w_vdd_{s} VSS w_ibcp_{s} w_ibcp_supply",
+                  f"Vw_ib_{s} w_ibcp_{s} w_pin_{s} 0",
+                  f"Vw_ctl_{s} w_vctrl_{s} w_sweep 0",
+                  f"Xw_cp_{s} w_vdd_{s} VSS {rail(up)} {rail(dn)} {rail(en)} {rail(icp1)} "
+                  f"{rail(icp0)} w_pin_{s} w_vctrl_{s} bora_cp"]
+        for n, f in _cp_hints(s, code, hints).items():
+            hints.append((f"w_pin_{s}" if n == "IBCP" else f"xw_cp_{s}.{n}", f * vdd))
+    for k in range(0, len(hints), 6):
+        lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in hints[k:k + 6]))
+    vecs = " ".join(f"i(Vw_ctl_{s}) i(Vw_ib_{s}) i(Vw_vdd_{s})" for s in STATES)
+    # The sweep: from mid-supply down to the low end (a walk from the op), then the measured sweep
+    # up from there; each starts from the solution before it. The ends stop two steps short of
+    # the rails, where a side has no current anyway. (The lets come first: they must live in the
+    # constants' plot to be seen from every analysis.)
+    lines += [".control",
+              f"let w_lo = {2 * step:g}",
+              f"let w_hi = w_vdd - {2 * step:g}",
+              "let w_mid = w_vdd / 2",
+              f"dc Vw_sweep $&w_mid $&w_lo {-step:g}",
+              f"dc Vw_sweep $&w_lo $&w_hi {step:g}",
+              f"write window.raw v(w_sweep) {vecs}",
+              "echo window_done = 1",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_curves(setup: Setup, ibcp: str, code: int, *, name: str = "window",
+                step: float = 0.005, levels: Sequence[str] = (),
+                temp: float | None = None, retries: int = 1) -> dict:
+    """Runs the window deck and returns the grid 'v' and, as arrays over it: 'iup' (sunk,
+    positive), 'idn' (sourced, positive), 'ioff' (into VCTRL), 'ibcp_<state>' (the I_BCP that
+    each copy draws) and 'ivdd_<state>' (each copy's supply current, pump and fragment), plus
+    'run_dir' and 'attempts'.
+
+    If ngspice voids the run (bora.spice.SimError), it is run again, at most `retries` times, in
+    a new folder (<name>_r1, ...) with the other set of node hints ("high", then "mid"): the
+    operating point is then sought from another start. The void run's folder is kept, and the
+    count of runs is returned as 'attempts'. A deck that fails every time raises the last error.
+    """
+    levels_of_hints = ["mid", "high"]
+    err = None
+    for k in range(1 + max(0, int(retries))):
+        tag = name if k == 0 else f"{name}_r{k}"
+        deck = window_deck(setup, ibcp, code, step=step, levels=levels, temp=temp,
+                           hints=levels_of_hints[k % 2])
+        try:
+            run(setup, tag, deck, expect=["window_done"])
+        except SimError as exc:
+            err = exc
+            continue
+        return _read_curves(setup.workdir / tag, tag) | {"attempts": k + 1}
+    raise err
+
+
+def _read_curves(d, name: str) -> dict:
+    r = read_raw(d / "window.raw")
+    need = ["v(w_sweep)"] + [f"i(vw_{k}_{s})" for s in STATES for k in ("ctl", "ib", "vdd")]
+    missing = [k for k in need if k not in r]
+    if missing:
+        raise SimError(f"{name}: window.raw lacks {', '.join(missing)}")
+    v = r["v(w_sweep)"]
+    if len(v) < 3 or np.any(np.diff(v) <= 0):
+        raise SimError(f"{name}: the sweep grid is malformed")
+    # i(Vw_ctl_s) flows from the pump's pin through the ammeter into the swept source: it is the
+    # current that the pump pushes into VCTRL.
+    out = {"v": v, "iup": -r["i(vw_ctl_up)"], "idn": r["i(vw_ctl_dn)"],
+           "ioff": r["i(vw_ctl_off)"], "run_dir": str(d)}
+    for s in STATES:
+        out["ibcp_" + s] = -r[f"i(vw_ib_{s})"]    # I_BCP: from the pump's IBCP pin into the supply
+        out["ivdd_" + s] = -r[f"i(vw_vdd_{s})"]   # drawn from that copy's VDD
+    return out
+
+
+def find_window(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, tol: float = 0.10,
+                imin: float = IMIN) -> tuple[int, int, float]:
+    """The window on a grid, by the definition in this module's docstring: returns the indices
+    i, j of a and b and the worst relative deviation inside. Raises SimError if it is empty."""
+    v, iup, idn = (np.asarray(x, dtype=float) for x in (v, iup, idn))
+    n = len(v)
+    if n < 3 or not (len(iup) == len(idn) == n) or np.any(np.diff(v) <= 0):
+        raise SimError("window: the swept grid is malformed")
+    for width in range(n - 1, 0, -1):          # widest first: the first width with a hit wins
+        best = None
+        for i in range(0, n - width):
+            j = i + width
+            m = 0.5 * (v[i] + v[j])
+            um, dm = np.interp(m, v, iup), np.interp(m, v, idn)
+            if um < imin or dm < imin:
+                continue
+            dev = max(np.max(np.abs(iup[i:j + 1] / um - 1)),
+                      np.max(np.abs(idn[i:j + 1] / dm - 1)))
+            if dev <= tol and (best is None or dev < best[2]):
+                best = (i, j, dev)
+        if best is not None:
+            return best
+    raise SimError(f"window: no interval of the grid keeps I_up and I_dn within +/-{tol:.0%} "
+                   "of their mid-window values (empty window)")
+
+
+@dataclass(frozen=True)
+class Window:
+    """The control window of one run. Voltages in V, currents in A (I_up and I_dn as positive
+    magnitudes), mismatches as fractions."""
+    a: float                          # low end of the window
+    b: float                          # high end of the window
+    mid: float                        # (a + b) / 2
+    iup: tuple[float, float, float]   # I_up at a, mid, b
+    idn: tuple[float, float, float]   # I_dn at a, mid, b
+    ibcp: float                       # I_BCP drawn in the up state at mid-window
+    mismatch_mid: float               # (I_dn - I_up) / mean at mid-window
+    mismatch_worst: float             # the mismatch of largest magnitude on the grid in [a, b]
+    ioff_worst: float                 # largest |leakage into VCTRL| in [a, b], EN high, UP=DN=0
+    ivdd_off: float                   # supply current, pump and fragment, both off, mid-window
+    code: int                         # ICP1 ICP0 as an integer
+    tol: float
+    vctrl: np.ndarray                 # the swept grid
+    iup_v: np.ndarray                 # I_up on the grid
+    idn_v: np.ndarray                 # I_dn on the grid
+    ioff_v: np.ndarray                # leakage into VCTRL, both off, EN high
+    run_dir: str                      # the folder of the ngspice run that gave the figures
+    attempts: int                     # runs it took (1 unless ngspice voided a run)
+
+    @property
+    def width(self) -> float:
+        return self.b - self.a
+
+
+def measure_window(setup: Setup, ibcp: str, code: int, *, name: str = "window",
+                   step: float = 0.005, tol: float = 0.10, levels: Sequence[str] = (),
+                   temp: float | None = None, retries: int = 1) -> Window:
+    """Measures the pump's control window in one ngspice run.
+
+    setup   the bora.spice Setup (its netlist must hold bora_cp and whatever the fragment uses)
+    ibcp    deck fragment that sinks I_BCP from node IBCP to VSS (see the module docstring)
+    code    the ICP code, ICP1 ICP0 as an integer 0..3 (k = (3 + code) / 4)
+    name    the run's folder under setup.workdir
+    step    the sweep step of VCTRL (V)
+    tol     the relative band (0.10 for the project's +/-10 %)
+    levels  levels above the leaf cells to include (e.g. ["bora_vco"] for the real bias)
+    temp    a temperature (C) that overrides the corner's, or None for the corner's own
+    retries how many more runs, from the other node hints, after a run that ngspice voided
+            (see pump_curves); Window.attempts says how many runs it took
+    """
+    c = pump_curves(setup, ibcp, code, name=name, step=step, levels=levels, temp=temp,
+                    retries=retries)
+    v, iup, idn, ioff = c["v"], c["iup"], c["idn"], c["ioff"]
+    i, j, _ = find_window(v, iup, idn, tol)
+    a, b = float(v[i]), float(v[j])
+    m = 0.5 * (a + b)
+    um, dm = float(np.interp(m, v, iup)), float(np.interp(m, v, idn))
+    sl = slice(i, j + 1)
+    mis = (idn[sl] - iup[sl]) / (0.5 * (idn[sl] + iup[sl]))
+    return Window(
+        a=a, b=b, mid=m,
+        iup=(float(iup[i]), um, float(iup[j])),
+        idn=(float(idn[i]), dm, float(idn[j])),
+        ibcp=float(np.interp(m, v, c["ibcp_up"])),
+        mismatch_mid=(dm - um) / (0.5 * (dm + um)),
+        mismatch_worst=float(mis[np.argmax(np.abs(mis))]),
+        ioff_worst=float(np.max(np.abs(ioff[sl]))),
+        ivdd_off=float(np.interp(m, v, c["ivdd_off"])),
+        code=code, tol=tol,
+        vctrl=v, iup_v=iup, idn_v=idn, ioff_v=ioff,
+        run_dir=c["run_dir"], attempts=c["attempts"])
