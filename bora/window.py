@@ -15,7 +15,8 @@ steps short of the rails. Each sweep point starts from the solution before it.
 Why copies and not successive sweeps of one pump in new states: each new state needs a fresh
 operating point, and BSIM-CMG through OSDI often needs gmin stepping to find one; on this kit gmin
 stepping can print "singular matrix" warnings, which bora.spice.run treats as a failed run. One
-operating point, started from node hints for each copy (.nodeset), needs it less often: see
+operating point, started from node hints for each copy (.nodeset), needs it less often; a run
+that ngspice still voids is run once more from a second set of hints (see pump_curves). See
 docs/notes/cp-window-operating-point.md for what the build/dev/pump runs showed.
 
 Definition of the window, on the swept grid v_0 < v_1 < ... < v_n (step `step`):
@@ -32,7 +33,7 @@ sinks, which at zero phase error pushes VCTRL up (the ring slower).
 
 The IBCP supply is a deck fragment: element lines (and .nodeset lines for its own nets, if it
 needs them) that sink I_BCP from node IBCP to node VSS, powered from node VDD. It is wrapped in a
-subcircuit (ports VDD VSS IBCP) and placed four times, so its other nets are private to each copy
+subcircuit (ports VDD VSS IBCP) and placed three times, so its other nets are private to each copy
 and it must drive its own inputs (EN, TRIM, the bias's own VCTRL). It must not hold .param,
 .include, .temp or .model cards: give levels through `levels` and a temperature through `temp`.
 The deck measures the I_BCP that each copy draws (ammeter between IBCP and the pump), so the
@@ -62,28 +63,22 @@ _INPUTS = {"up": (1, 1, 0), "dn": (1, 0, 1), "off": (1, 0, 0)}
 def _cp_hints(state: str, code: int, level: str = "mid") -> dict[str, float]:
     """Starting values (as fractions of VDD) for bora_cp's own nets and its IBCP pin in one state
     and ICP code: the operating point's first Newton iterations hold them, then release them.
-    Enabled, they sit mid-way in the spread of the operating points of spice/bora_cp.sp that the
+    Level "mid" sits mid-way in the spread of the operating points of spice/bora_cp.sp that the
     build/dev/pump/hint runs showed (tt 50 uA, ss 150 uA, ff 20 uA, tt -40 C 150 uA, ss 125 C
-    20 uA, ff -40 C 150 uA; e.g. NC from 0.57 to 0.91 VDD, IBCP from 0.47 to 0.71 VDD);
-    level "high" holds the values seen near 150 uA (the retry's starting point). Disabled (used by the pump's own transient benches): IBCP near VDD, NC at
-    VSS, PC at VDD."""
-    en, up, dn = _INPUTS[state]
+    20 uA, ff -40 C 150 uA; e.g. NC from 0.57 to 0.91 VDD, IBCP from 0.47 to 0.71 VDD); level
+    "high" holds the values seen near 150 uA (the retry's start)."""
+    _, up, dn = _INPUTS[state]
     i1, i0 = (code >> 1) & 1, code & 1
-    on_n = en and up
-    on_p = en and dn
     hi = level == "high"
-    if en:
-        h = {"IBCP": 0.47 if hi else 0.57, "ng": 0.49 if hi else 0.43,
-             "nc": 0.88 if hi else 0.75, "pc": 0.19 if hi else 0.28,
-             "ia": 0.79, "ra": 0.79 if hi else 0.78, "rb": 0.29 if hi else 0.21}
-    else:
-        h = {"IBCP": 0.9, "ng": 0.8, "nc": 0.0, "pc": 1.0, "ia": 1.0, "ra": 1.0, "rb": 0.0}
+    h = {"IBCP": 0.47 if hi else 0.57, "ng": 0.49 if hi else 0.43,
+         "nc": 0.88 if hi else 0.75, "pc": 0.19 if hi else 0.28,
+         "ia": 0.79, "ra": 0.79 if hi else 0.78, "rb": 0.29 if hi else 0.21}
     vn, vp = (0.32, 0.76) if hi else (0.24, 0.76)
-    h.update({"snm": vn if on_n else 0.0, "spm": vp if on_p else 1.0,
-              "sn1": vn if (on_n and i0) else 0.0, "sn2": vn if (on_n and i1) else 0.0,
-              "sp1": vp if (on_p and i0) else 1.0, "sp2": vp if (on_p and i1) else 1.0,
+    h.update({"snm": vn if up else 0.0, "spm": vp if dn else 1.0,
+              "sn1": vn if (up and i0) else 0.0, "sn2": vn if (up and i1) else 0.0,
+              "sp1": vp if (dn and i0) else 1.0, "sp2": vp if (dn and i1) else 1.0,
               "ncg": h["nc"] if up else 0.0, "pcg": h["pc"] if dn else 1.0,
-              "upb": 0.0 if up else 1.0, "enb": 0.0 if en else 1.0,
+              "upb": 0.0 if up else 1.0, "enb": 0.0,
               "icp0b": 0.0 if i0 else 1.0, "icp1b": 0.0 if i1 else 1.0})
     return h
 
@@ -98,7 +93,7 @@ def _vdd(setup: Setup) -> float:
 def window_deck(setup: Setup, ibcp: str, code: int, step: float = 0.005,
                 levels: Sequence[str] = (), temp: float | None = None,
                 hints: str = "mid") -> str:
-    """The deck of one window run (four pump copies, one DC sweep)."""
+    """The deck of one window run (three pump copies, one operating point, two DC sweeps)."""
     if code not in (0, 1, 2, 3):
         raise SimError(f"ICP code must be 0..3, not {code!r}")
     if not ibcp or not re.search(r"\bibcp\b", ibcp, re.I):

@@ -13,16 +13,18 @@
 * of the input. Every mirror runs at the same fins per unit as its diode (PMOS 10, NMOS 8) and sits
 * under a cascode, so every mirror device sees nearly the Vds of its diode and the ratios hold
 * across the window. One output cascode serves every code, so its density moves with the code; it
-* is sized for the middle code (5 units), which keeps the UP/DN mismatch at mid-window within about
-* 4 % for every code up to 150 uA (docs/notes/cp-high-current.md). The cascodes are rvt: their off-state leakage at 125 C is a
+* is sized for the middle code (5 units). The UP/DN mismatch at mid-window then stays within 4.3 %
+* for codes 1 to 3 up to 150 uA, and for code 0 up to 100 uA (9.4 % at ss, 150 uA, code 0;
+* docs/notes/cp-high-current.md). The cascodes are rvt: their off-state leakage at 125 C is a
 * seventh of lvt's and sets the static offset (cascode Vgs costs no headroom, only its Vdsat does).
 * The pulse switches are the cascodes themselves: UP and DN move the cascode gates between their
 * bias (NC, PC) and the off rail, so no switch sits in series with the output and the window keeps
-* the headroom of a plain cascode (build/dev/pump: a series-switch first cut lost 20 to 60 mV;
-* see docs/notes/cp-switch-headroom.md).
+* the headroom of a plain cascode (a series-switch first cut lost about 35 mV at each end of the
+* window at tt; docs/notes/cp-switch-headroom.md).
 * Cascode biases are self-biased from the mirrored current: NC is an rvt diode at 1 fin carrying
-* 1 unit (about 8x the cascodes' current density plus the rvt/lvt offset), which leaves about
-* 0.14 V on the NMOS mirrors at tt; PC is an rvt PMOS diode fed 1 unit by an NMOS mirror of NC.
+* 1 unit, 10x the current density of the rvt cascodes at code 1, which leaves 0.15 V on the NMOS
+* mirrors at tt, 50 uA; PC is an rvt PMOS diode fed 1 unit by an NMOS mirror of NC, which leaves
+* 0.16 V on the PMOS mirrors (build/dev/pump/hint/tt, 2026-12-20).
 * NC and PC hold 30 fF each so that switching a cascode gate (about 2 fF) moves them by tens of mV.
 * Static current: I_BCP + 3 units (ref branch, NC branch, PC branch) = 1.75 * I_BCP.
 *
@@ -30,7 +32,7 @@
 .subckt bora_cp VDD VSS UP DN EN ICP1 ICP0 IBCP VCTRL
 *
 * ---- input: wide-swing cascoded PMOS diode at IBCP (4 units) ----
-NPin  ia    IBCP VDD  VDD pmos_lvt l=20n nfin=40  $ 4 units x 10 fins: ~1.3 uA/fin at 50 uA, Vdsat ~0.1 V up to 150 uA
+NPin  ia    IBCP VDD  VDD pmos_lvt l=20n nfin=40  $ 4 units x 10 fins: 1.3 uA/fin at 50 uA; low density for a low Vdsat
 NPinc IBCP  PC   ia   VDD pmos_rvt l=20n nfin=40  $ cascode at the mirror density: holds NPin's Vsd equal to the outputs'
 *
 * ---- NMOS reference branch (1 unit): sets NG for the sink mirrors ----
@@ -41,9 +43,9 @@ NNr   rb    NG   VSS  VSS nmos_lvt l=20n nfin=8   $ NMOS diode, 8 fins per unit 
 *
 * ---- cascode biases, self-biased from the mirrored current ----
 NPbn  NC    IBCP VDD  VDD pmos_lvt l=20n nfin=10  $ 1 unit into the NC diode
-NNbn  NC    NC   VSS  VSS nmos_rvt l=20n nfin=1   $ NC diode: 1 fin rvt at 1 unit puts the NMOS mirrors' Vds near 0.14 V (tt)
+NNbn  NC    NC   VSS  VSS nmos_rvt l=20n nfin=1   $ NC diode: 1 fin at 1 unit, 10x the cascodes' density: mirrors' Vds 0.15 V (tt)
 NNbp  PC    NC   VSS  VSS nmos_rvt l=20n nfin=1   $ mirrors the NC diode 1:1 into the PC diode
-NPbp  PC    PC   VDD  VDD pmos_rvt l=20n nfin=1   $ PC diode: 1 fin rvt at 1 unit puts the PMOS mirrors' Vsd near 0.15 V (tt)
+NPbp  PC    PC   VDD  VDD pmos_rvt l=20n nfin=1   $ PC diode: 1 fin at 1 unit: PMOS mirrors' Vsd 0.16 V (tt)
 Cnc   NC    VSS  {30f*cscale}                      $ holds NC while a cascode gate (about 2 fF) is switched onto it
 Cpc   PC    VDD  {30f*cscale}                      $ holds PC likewise
 *
@@ -76,7 +78,7 @@ NPi1  ICP1b ICP1 VDD  VDD pmos_lvt l=20n nfin=1
 NNi1  ICP1b ICP1 VSS  VSS nmos_lvt l=20n nfin=1
 NPie  ENb   EN   VDD  VDD pmos_lvt l=20n nfin=1   $ enable inverter: static, minimum size
 NNie  ENb   EN   VSS  VSS nmos_lvt l=20n nfin=1
-NPoff IBCP  EN   VDD  VDD pmos_lvt l=20n nfin=16  $ EN low: carries I_BCP (up to 150 uA) within ~0.1 V of VDD, PMOS mirrors off
+NPoff IBCP  EN   VDD  VDD pmos_lvt l=20n nfin=16  $ EN low: carries I_BCP, 0.12 V below VDD at ss, 150 uA; PMOS mirrors off
 NNcof NC    ENb  VSS  VSS nmos_lvt l=20n nfin=2   $ EN low: NC to VSS, NMOS cascodes off
 NPcof PC    EN   VDD  VDD pmos_lvt l=20n nfin=2   $ EN low: PC to VDD, PMOS cascodes off
 *

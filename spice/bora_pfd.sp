@@ -3,8 +3,10 @@
 * Ports: VDD VSS REF FB UP DN
 *   UP rises on a rising edge of REF (REF leads), DN on a rising edge of FB (FB leads); when both
 *   are high, RST = UP.DN, delayed, clears both. The delay keeps both pump sides on long enough
-*   to reach their full current at zero phase error (no dead zone): about 80 ps at tt, 120 ps at
-*   ss and 60 ps at ff (build/dev/pump runs; see the datasheet of the pump).
+*   to reach their full current at zero phase error (no dead zone): 83 ps at tt, 121 ps at ss and
+*   58 ps at ff, with bora_cp at 50 uA, code 1; the pump's current passes 90 % of its value 12 to
+*   18 ps into a pulse (build/dev/pump/final/<corner>/<corner>_zero and _fblag/_fblead,
+*   2026-12-20; 2 ps time step).
 *
 * Each side is a resettable dynamic flip-flop with D = 1 (two stages, six devices), an output
 * inverter and a keeper:
@@ -15,8 +17,8 @@
 *   The keeper (NP5, NN5: rvt, 1 fin) holds Y between those events, so the output stays put when
 *   the other input is missing for many cycles (acquisition).
 * Sizes: minimum (1 fin) where the node only drives gates inside the cell; 2 fins on the Y
-* evaluate path, so that it overrides the keeper with margin at ss; 2-fin output inverters for the
-* pump's switch drivers (about 8 fins of gate load on each output).
+* evaluate path, against a 1-fin rvt keeper; 2-fin output inverters for the pump's switch drivers
+* (8 fins of gate load on each output). Power: 1.0 to 1.3 uW at 250 MHz over the corners.
 * The reset path is a NAND of UP and DN, then three minimum inverters; Cd sets most of the delay.
 *
 * Wire load: every local net carries cwire*cscale.
@@ -27,7 +29,7 @@ NPu1 xu1 RST VDD VDD pmos_lvt l=20n nfin=1   $ precharge of X, off during reset
 NPu2 xu  REF xu1 VDD pmos_lvt l=20n nfin=1   $ precharge of X while REF is low
 NNu1 xu  RST VSS VSS nmos_lvt l=20n nfin=1   $ reset discharges X
 NPu3 yu  xu  VDD VDD pmos_lvt l=20n nfin=2   $ X low (reset) pulls Y high
-NNu2 yu  REF yu1 VSS nmos_lvt l=20n nfin=2   $ REF edge with X high discharges Y: 2 fins beat the 1-fin rvt keeper
+NNu2 yu  REF yu1 VSS nmos_lvt l=20n nfin=2   $ REF edge with X high discharges Y; 2 fins against the keeper
 NNu3 yu1 xu  VSS VSS nmos_lvt l=20n nfin=2
 NPu4 UP  yu  VDD VDD pmos_lvt l=20n nfin=2   $ output inverter: drives the pump's UP inverter (8 fins)
 NNu4 UP  yu  VSS VSS nmos_lvt l=20n nfin=2

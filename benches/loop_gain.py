@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""BORA's loop gain over N and ICP (design review R6): is the pump's ICP wired, and is the loop
+gain Icp*R1*|Kvco|/N the same at N = 14 and 18?
+
+    loop_gain.py [--corner tt] [--temp T] [--workdir DIR]
+
+At the corner (and its own temperature unless --temp), with the transistor bias, ring and pump:
+  1. the pump's current at each ICP code (bora.window: UP on, then DN on, at mid-window, the real
+     bias supplying I_BCP at code 8), and its ratio to code 1 (the plan's k: 0.75, 1, 1.25, 1.5);
+  2. the band table and lock points of the oscillator bench (benches/osc_bench.py) at that
+     temperature, and at each N = 14..18: Kvco at the lock point (the slope of the band's fit
+     there), I_BCP of that code at VPRE, Icp = k*I_BCP at k = 1, R1 of the filter (spice/bora_lf.sp,
+     times rscale), and the crossover wc = Icp*R1*|Kvco|/N with fc = wc/(2*pi).
+It prints '#' lines and, as figures, the gain's spread over N (gain_spread_pct: largest less
+smallest over their mean) and the ICP ratios.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import osc_bench  # noqa: E402
+from bora.spice import Setup, SimError, corner_value  # noqa: E402
+from bora.window import measure_window  # noqa: E402
+
+
+def filter_r1() -> float:
+    """R1 of spice/bora_lf.sp in ohms, before rscale."""
+    text = (ROOT / "spice" / "bora_lf.sp").read_text()
+    m = re.search(r"^R1\s+\S+\s+\S+\s+\{([0-9.]+)([kK]?)\*rscale\}", text, re.M)
+    if not m:
+        raise SimError("spice/bora_lf.sp: no line 'R1 a b {VALUE*rscale}' to read R1 from")
+    return float(m.group(1)) * (1e3 if m.group(2) else 1.0)
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", type=float, default=None)
+    ap.add_argument("--workdir", default=None)
+    a = ap.parse_args()
+    setup = Setup.from_env(workdir=a.workdir or ROOT / "build" / "loop_gain" / a.corner,
+                           corner=a.corner, cells=osc_bench.CELLS)
+    vdd = corner_value("vdd")
+    temp = corner_value("temp") if a.temp is None else a.temp
+    r1 = filter_r1() * corner_value("rscale")
+    print(f"# corner {setup.corner}, {temp:g} C, VDD {vdd} V, R1 {r1:.0f} ohm")
+    frag = osc_bench.window_fragment(vdd)
+    icp = {}
+    for code in range(4):
+        w = measure_window(setup, frag, code, name=f"window_icp{code}", temp=temp)
+        icp[code] = (w.iup[1], w.idn[1], w)
+        print(f"# ICP {code}: window {w.a:.3f} .. {w.b:.3f} V; at mid-window I_up "
+              f"{w.iup[1] * 1e6:.2f} uA, I_dn {w.idn[1] * 1e6:.2f} uA")
+    for code in range(4):
+        ku = icp[code][0] / icp[1][0]
+        kd = icp[code][1] / icp[1][1]
+        print(f"# ICP {code}: k = {ku:.3f} (UP), {kd:.3f} (DN); the plan's {(3 + code) / 4:.2f}")
+        print(f"icp{code}_ratio = {0.5 * (ku + kd):.4f}")
+    r = osc_bench.one_temperature(setup, vdd, temp, print)
+    gains = []
+    for n, c, v, f, p in r["pushing"]:
+        b = r["bands"][c]
+        kvco = float(np.polyval(np.polyder(np.polyfit(b.v, b.f, 2)), v))  # Hz/V
+        i_bcp = r["vpre"][c][1]
+        wc = i_bcp * r1 * abs(kvco) / n   # rad/s, at k = 1
+        gains.append((n, wc))
+        print(f"# N {n}: code {c}, VCTRL {v:.3f} V, Kvco {kvco / 1e9:+.3f} GHz/V, I_BCP "
+              f"{i_bcp * 1e6:.1f} uA: Icp*R1*|Kvco|/N = {wc:.4g} rad/s, "
+              f"fc = {wc / (2 * math.pi) / 1e6:.2f} MHz")
+    g = np.array([x for _, x in gains])
+    spread = (g.max() - g.min()) / g.mean() * 100
+    print(f"# crossover over N = 14..18: {g.min() / 2 / math.pi / 1e6:.2f} to "
+          f"{g.max() / 2 / math.pi / 1e6:.2f} MHz")
+    print(f"gain_spread_pct = {spread:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,6 +10,7 @@ VCTRL at tt, 50 uA (build/dev/pump/tune.py, 2026-12-20); with a 12-fin pull-up i
 
 **Fix.** EN low also pulls PC to VDD and NC to VSS (NPcof, NNcof), so both output cascodes are off
 whatever UP and DN do, and the pull-up has 16 fins. EN-low leakage became 0.1 to 0.3 uA in the
-next window runs (ss, 150 uA) and, with the rvt cascodes, a net 0.09 fC per cycle at ss with the
-PFD toggling (23 nA; build/dev/pump/final/ss/ss_en0, 2026-12-20). NG is no longer pulled: with NC
+next window runs (ss, 150 uA) and, with the final cell, a net 0.11 fC per cycle at ss with the
+PFD toggling at 0.5 ns of phase error (28 nA; build/dev/pump/final/ss/ss_en0, 2026-12-20); under
+1 aC at tt and ff. NG is no longer pulled: with NC
 at VSS the sink cannot conduct.

@@ -11,6 +11,7 @@ each edge pulled them far from their bias, and they recovered through a 12 uA di
 also carried three times the UP pin's gate load, so DN's edges were slower.
 
 **Fix.** 4-fin pass and pull devices, 30 fF (x cscale) on NC and on PC, and an UP inverter sized
-so that UP and DN each load the PFD with 8 fins. Both currents now pass 90 % of k * I_BCP about
-12 to 14 ps after their switch input crosses VDD/2 (tt), and the net charge per cycle is -0.21 fC
-at tt (build/dev/pump/final/tt/tt_zero, 2026-12-20).
+so that UP and DN each load the PFD with 8 fins. Both currents now pass 90 % of k * I_BCP 12 to 16 ps
+after their switch input crosses VDD/2 (tt), and the net charge per cycle at zero phase error is
+-0.21 fC at tt with this fix alone and -0.16 fC with the final cell
+(build/dev/pump/final/tt/tt_zero, 2026-12-20).

@@ -11,8 +11,10 @@ mirrors leave saturation first (0.665 V at ss); at code 0 the reverse: the mirro
 saturation than their diode and give a little more current.
 
 **Fix.** Code switches at twice the legs' fins and the cascodes sized for the middle code, 5 units
-(NPc 50, NNc 40). The mismatch at mid-window, I_BCP 20 to 150 uA and all codes, then stays within
--4.2 % (ss, 150 uA, code 3) and +4.3 % (ss, 150 uA, code 1) (variant.py runs, 2026-12-20):
+(NPc 50, NNc 40). The mismatch at mid-window then stays within -4.2 % (ss, 150 uA, code 3) and
++4.3 % (ss, 150 uA, code 1) for codes 1 to 3 and I_BCP 20 to 150 uA; code 0 reaches +9.4 % at ss,
+150 uA and stays within 3.7 % up to 100 uA (build/dev/pump/final/win_*_w1, 2026-12-20). The three
+sizes at ss, 150 uA (variant.py, build/dev/pump/var):
 
 | cascodes (fins, PMOS/NMOS) | ss 150 uA code 1 | ss 150 uA code 3 | leakage at ss |
 |---|---|---|---|

@@ -19,10 +19,12 @@ matrices; nets defined only by leakage (EN low, -40 C) make it worse.
 of the IBCP supply, so that one operating point serves the whole run; gives every net of each copy
 a .nodeset value (bora.window._cp_hints, set mid-way in the spread of the operating points seen
 over corners, currents and temperatures); starts the sweep at VDD/2, walks down, then sweeps up;
-and stops two steps short of each rail. The EN-low leakage is measured in the pump's own transient
-bench instead. Result: 0 of 144 cases failed (build/dev/pump/rob2, 2026-12-20); 40 of 144 still
-passed through gmin stepping without a singular matrix, so a warning can still appear for another
-IBCP supply. Tried and dropped: .option rshunt (singular matrix on a simple diode at 1e9), clamp
+and stops two steps short of each rail; a voided run is run once more from a second set of hints
+(the values seen near 150 uA). The EN-low leakage is measured in the pump's own transient bench
+instead. Result with the final cell: 1 of 144 cases failed on both tries (tt, 40 C, 150 uA, code
+2: singular matrix at an internal node of a code switch) and 46 of 144 passed through gmin stepping
+without a singular matrix (build/dev/pump/rob2, rob2.py, 2026-12-20), so a warning can still void
+a window run, most likely near 150 uA. Tried and dropped: .option rshunt (singular matrix on a simple diode at 1e9), clamp
 resistors released after the first op (17 of 144 failed), pivtol/pivrel (1 of 144 failed), a
 supply-ramp homotopy in one dc and transients from .ic (both failed at -40 C).
 **Open.** Whether a gmin-stepping warning followed by "stepping completed" should void a run is the
