@@ -12,8 +12,9 @@ linear loop), and every printed line says so.
    VPG = VP + dVP), so that a small offset can be put on the stages' gates alone. The pump
    (bora_cp, EN high, UP = DN = 0, ICP = 01, k = 1) is the load on IBCP through a 0 V source that
    reads I_BCP; VPRE is open (the loop is closed, PRE low); OUT carries 3 fF.
-   Run "kvco": at the lock code, VCTRL at five points about the oscillator bench's lock point;
-   the quadratic through them gives the VCTRL of N x fref = 4 GHz (v_lock) and
+   Runs "kvco0", "kvco": at the lock code, VCTRL at three points 30 mV apart about the oscillator
+   bench's lock point (40 C), then at five points 10 mV apart about the VCTRL of 4 GHz that the
+   first gives; the quadratic through the five gives the VCTRL of N x fref = 4 GHz (v_lock) and
    Kvco = df/dVCTRL there, and the line of ln f against ln I_BCP gives d ln f / d ln I_ring.
    Run "sens": at v_lock, dVN = +-DELTA and dVP = +-DELTA in turn (the others 0), giving
        a = d ln f / dV(VN gates),  b = d ln f / dV(VP gates)   (central differences, 1/V).
@@ -23,7 +24,8 @@ linear loop), and every printed line says so.
    and VN, with each stage held (inputs alternately at VSS and VDD; the ring does not run), the
    wire loads of bora_vco on VP and VN, the pump on IBCP, VCTRL held by an ideal source at v_lock
    (at lock the filter holds VDD - VCTRL; its R1 is the pump-and-R1 line of the budget, not this
-   one). The output is the ring's fractional frequency y = a * v(VN) + b * v(VP), made by two
+   one). I_BCP at this operating point must be within 3 % of the running ring's, else the bench
+   raises. The output is the ring's fractional frequency y = a * v(VN) + b * v(VP), made by two
    ideal controlled sources, so the correlation of VN's and VP's noise is kept:
        S_y(f) = one-sided PSD of y (1/Hz)   from 1 kHz to 1 GHz, NOISE_PTS points a decade.
    Every noise source of the deck is included: the bias's devices and resistors, the held
@@ -48,6 +50,16 @@ linear loop), and every printed line says so.
 It prints '#' lines and 'name = number' lines (bias_rj_ps, loop_bw_mhz, loop_pm_deg and others)
 and writes bias_noise_<corner>.csv (the spectra and the loop's |1 - H|^2) and, with --plot, a PNG.
 Any failed run, missing vector or figure that cannot be computed raises (non-zero exit).
+
+Measured (2026-12-20, about a minute a corner), all ESTIMATES:
+  corner  lock VCTRL  Kvco (local)  I_BCP    bias_rj_ps  loop_bw_mhz  loop_pm_deg  integral
+  tt      0.353 V     -3.44 GHz/V   46.1 uA  3.86        6.47         59.6         1/(1.79 MHz)
+  ss      0.267 V     -2.46         42.4     5.03        5.05         60.1         1/(1.42 MHz)
+  ff      0.330 V     -4.01         54.3     2.79        7.20         59.3         1/(2.05 MHz)
+  (runs build/dev/settle/noise_tt, noise_ss, noise_ff)
+  The bias alone is over the architecture's 3 ps line at ss (note "Noise: the bias alone is over its jitter line (ESTIMATE)").
+  With the planning values at tt (Icp 48 uA, Kvco -2.8 GHz/V) the loop is 5.45 MHz, 60.1 deg,
+  1/(1.58 MHz), and the bias's estimate 4.16 ps.
 """
 
 from __future__ import annotations
@@ -74,11 +86,16 @@ F0 = N * FREF
 K_ICP = 1.0                 # ICP1 ICP0 = 0 1
 R1, C1, C2 = 2.7e3, 68e-12, 4.3e-12      # spice/bora_lf.sp, before rscale / cscale
 F_LO, F_HI = 10e3, 125e6    # the specification's integration band
-# the N = 16 lock point of the oscillator bench (40 C; /work/brief/C_progress.md, final runs
-# build/dev/ring/osc_tt, osc_ss, osc_ff): code and VCTRL; v_lock is re-found here at the corner's
-# own temperature
+# the N = 16 lock point of the oscillator bench at 40 C (code, VCTRL: the band plan in the header
+# of spice/bora_vco_bias.sp, runs build/dev/ring/osc_tt, osc_ss, osc_ff); only the starting point
+# here: v_lock is found again at the corner's own temperature
 LOCK = {"tt": (7, 0.379), "ss": (8, 0.306), "ff": (5, 0.361)}
-KVCO_SPAN = (-0.02, -0.01, 0.0, 0.01, 0.02)   # V about the lock point's VCTRL
+# the loop's planning values at tt, printed beside the measured ones: Icp = I_BCP at N = 16, k = 1
+# (48 uA, oscillator bench) and Kvco = -2.8 GHz/V (the value spice/bora_lf.sp was sized with, an
+# average slope over the window)
+PLAN_TT = (48e-6, -2.8e9)
+KVCO_COARSE = (-0.03, 0.0, 0.03)              # V about the oscillator bench's lock VCTRL
+KVCO_SPAN = (-0.02, -0.01, 0.0, 0.01, 0.02)   # V about the lock VCTRL found by the coarse run
 DELTA = 2e-3                # V: offset on the stages' gates for a and b
 TMAX = 2e-12                # s: largest transient step
 FIRST = 3e-9                # s: the first step's settling (the ring starts from its .ic)
@@ -182,11 +199,13 @@ def noise_run(setup: Setup, name: str, vdd: float, code: int, vctrl: float, a: f
              setup.preamble([]).rstrip(),
              ".options sparse",                       # KLU does not run .noise
              f"Vdd VDD 0 {vdd}",
-             f"Vctl VCTRL 0 {vctrl:.6f}",
-             f"Xb VDD 0 VDD {bits} VCTRL VP VN IBCP VPRE bora_vco_bias",
+             f"Vctl VCTRL 0 {vctrl:.6f} ac 1",        # the noise analysis's input source
+             f"Xb VDD 0 VDD {bits} VCTRL VP VN IBCPb VPRE bora_vco_bias",
+             "Vib IBCPb IBCP 0",                       # reads I_BCP (into the bias)
              "Xcp VDD 0 0 0 VDD 0 VDD IBCP VCTRL bora_cp"]
-    # the seven stages, held: inputs alternately at VSS and VDD (as bora_vco's gates see them,
-    # half of the stages' starving devices conducting at any time)
+    # the seven stages, held: inputs alternately at VSS and VDD, so that the gates on VN and VP
+    # are those of conducting and idle starving devices alike; inside the band the loads do not
+    # shape the noise (S_y flat within 2 % from 10 to 125 MHz: build/dev/settle/noise_tt)
     for k in range(1, 8):
         lines.append(f"X{k} VDD 0 {'0' if k % 2 else 'VDD'} o{k} VP VN bora_vco_stage")
     lines += ["Cw_VP VP 0 {cwire*cscale*wscale}", "Cw_VN VN 0 {cwire*cscale*wscale}",
@@ -196,12 +215,14 @@ def noise_run(setup: Setup, name: str, vdd: float, code: int, vctrl: float, a: f
               ".option rshunt=1e12",
               ".control", "set num_threads=1", "op",
               "let op_vn = v(vn)", "let op_vp = v(vp)", "let op_idd = -i(vdd)",
-              "print op_vn", "print op_vp", "print op_idd",
+              "let op_ibcp = -i(vib)",
+              "print op_vn", "print op_vp", "print op_idd", "print op_ibcp",
               f"noise v(y) Vctl dec {NOISE_PTS} 1k 1g 1",
               "setplot noise1", "write noise.raw all",
               "setplot noise2", "print onoise_total",
               "echo noise_done = 1", ".endc", ".end"]
-    res = run(setup, name, "\n".join(lines) + "\n", expect=["noise_done", "onoise_total", "op_vn", "op_vp"])
+    res = run(setup, name, "\n".join(lines) + "\n",
+              expect=["noise_done", "onoise_total", "op_vn", "op_vp", "op_idd", "op_ibcp"])
     raw = read_raw(setup.workdir / name / "noise.raw")
     if "frequency" not in raw or "onoise_spectrum" not in raw:
         raise SimError(f"{name}: noise.raw lacks frequency or onoise_spectrum")
@@ -252,7 +273,8 @@ def main(argv=None) -> int:
     ap.add_argument("--plot", default=None, help="draw phase noise and the loop to this PNG")
     args = ap.parse_args(argv)
     under = bool(os.environ.get("SIGNOFF_HEADER"))
-    wd = args.workdir or (None if under else ROOT / "build" / "dev" / "settle" / f"noise_{args.corner}")
+    wd = args.workdir or (None if under
+                          else ROOT / "build" / "dev" / "settle" / f"noise_{args.corner}")
     setup = Setup.from_env(workdir=wd, corner=None if under else args.corner, cells=CELLS)
     corner = setup.corner
     if corner not in LOCK:
@@ -263,20 +285,29 @@ def main(argv=None) -> int:
     print(f"# bias noise bench (ESTIMATE), corner {corner}, VDD {vdd:g} V, rscale {rscale:g}, "
           f"cscale {cscale:g}; run folder {setup.workdir}", flush=True)
 
-    # 1. Kvco, v_lock, I_BCP and d ln f / d ln I
-    vs = [v_osc + d for d in KVCO_SPAN]
-    r = ring_steps(setup, "kvco", vdd, code, [(v, 0.0, 0.0) for v in vs])
-    fs = np.array([x["f"] for x in r])
-    ibs = np.array([x["ibcp"] for x in r])
-    for v, x in zip(vs, r):
-        print(f"#   code {code}, VCTRL {v:.4f} V: {x['f'] / 1e9:.5f} GHz, I_BCP {x['ibcp'] * 1e6:.2f} uA")
-    p = np.polyfit(vs, fs, 2)
-    roots = [x.real for x in np.roots(p - np.array([0, 0, F0])) if abs(x.imag) < 1e-12]
-    roots = [x for x in roots if vs[0] - 0.03 <= x <= vs[-1] + 0.03]
-    if len(roots) != 1:
-        raise SimError(f"code {code}: {F0 / 1e9:g} GHz is not reached near VCTRL "
-                       f"{vs[0]:.3f}..{vs[-1]:.3f} V ({fs.min() / 1e9:.4f}..{fs.max() / 1e9:.4f} GHz)")
-    v_lock = float(roots[0])
+    # 1. Kvco, v_lock, I_BCP and d ln f / d ln I: a coarse run about the oscillator bench's
+    #    VCTRL (found at 40 C), then a fine one about the coarse run's VCTRL of 4 GHz
+    v_est = v_osc
+    for name, span in (("kvco0", KVCO_COARSE), ("kvco", KVCO_SPAN)):
+        vs = [v_est + d for d in span]
+        r = ring_steps(setup, name, vdd, code, [(v, 0.0, 0.0) for v in vs])
+        fs = np.array([x["f"] for x in r])
+        ibs = np.array([x["ibcp"] for x in r])
+        for v, x in zip(vs, r):
+            print(f"#   run {name}: code {code}, VCTRL {v:.4f} V: {x['f'] / 1e9:.5f} GHz, "
+                  f"I_BCP {x['ibcp'] * 1e6:.2f} uA")
+        p = np.polyfit(vs, fs, 2)
+        roots = [x.real for x in np.roots(p - np.array([0, 0, F0])) if abs(x.imag) < 1e-12]
+        roots = [x for x in roots if vs[0] - 0.04 <= x <= vs[-1] + 0.04]
+        if len(roots) != 1:
+            raise SimError(f"code {code}: {F0 / 1e9:g} GHz is not reached near VCTRL "
+                           f"{vs[0]:.3f}..{vs[-1]:.3f} V ({fs.min() / 1e9:.4f}.."
+                           f"{fs.max() / 1e9:.4f} GHz)")
+        v_est = float(roots[0])
+    if not vs[1] <= v_est <= vs[-2]:
+        raise SimError(f"the VCTRL of 4 GHz ({v_est:.4f} V) lies outside the fine run's inner "
+                       f"points {vs[1]:.4f}..{vs[-2]:.4f} V")
+    v_lock = v_est
     kvco = float(np.polyval(np.polyder(p), v_lock))
     ibcp = float(np.polyval(np.polyfit(vs, ibs, 2), v_lock))
     dlnf_dlni = float(np.polyfit(np.log(ibs), np.log(fs), 1)[0])
@@ -304,11 +335,14 @@ def main(argv=None) -> int:
     raw = nz["raw"]
     fn = raw["frequency"]
     sy = raw["onoise_spectrum"] ** 2
-    for key in ("op_vn", "op_vp", "op_idd"):
-        if key not in nz["op"]:
-            raise SimError(f"noise: the operating point printed no {key}")
-    print(f"# noise operating point: VN {nz['op']['op_vn']:.4f} V, VP {nz['op']['op_vp']:.4f} V, "
-          f"bias supply {nz['op']['op_idd'] * 1e3:.3f} mA (stages held, VCTRL {v_lock:.4f} V)")
+    op = nz["op"]
+    print(f"# noise operating point: VN {op['op_vn']:.4f} V, VP {op['op_vp']:.4f} V, "
+          f"I_BCP {op['op_ibcp'] * 1e6:.2f} uA, supply {op['op_idd'] * 1e3:.3f} mA (stages held, "
+          f"VCTRL {v_lock:.4f} V)")
+    # the held stages must leave the bias where the running ring has it
+    if abs(op["op_ibcp"] / ibcp - 1) > 0.03:
+        raise SimError(f"noise: I_BCP at the operating point ({op['op_ibcp'] * 1e6:.2f} uA) is "
+                       f"more than 3 % from the running ring's ({ibcp * 1e6:.2f} uA)")
 
     fi = np.logspace(np.log10(F_LO), np.log10(F_HI), 4000)
 
@@ -323,13 +357,16 @@ def main(argv=None) -> int:
     rj = np.sqrt(var) / (2 * np.pi * F0)
     open_rj = np.sqrt(float(np.trapezoid(sphi, fi))) / (2 * np.pi * F0)
 
-    # by source: each noise generator's spectrum in the noise1 plot (onoise_<device>...)
+    # by source: the noise1 plot holds onoise_<device> (each device's total) and
+    # onoise_<device>_<part> (its generators), each in V/sqrt(Hz); the squares of the devices'
+    # totals sum to onoise_spectrum^2
+    names = {k[len("onoise_"):] for k in raw if k.startswith("onoise_")} - {"spectrum"}
     by = {}
-    for k, v in raw.items():
-        if k.startswith("onoise_") and k != "onoise_spectrum":
-            dev = k[len("onoise_"):]
-            s = interp_psd(np.asarray(v, float))   # ngspice gives each generator's V^2/Hz
-            by[dev] = float(np.trapezoid((F0 / fi) ** 2 * s * hp, fi))
+    for dev in names:
+        if "_" in dev and dev.rsplit("_", 1)[0] in names:
+            continue                                # a part of a device, not its total
+        s = interp_psd(np.asarray(raw["onoise_" + dev], float) ** 2)
+        by[dev] = float(np.trapezoid((F0 / fi) ** 2 * s * hp, fi))
     share = sorted(by.items(), key=lambda kv: -kv[1])
     tot_by = sum(by.values())
 
@@ -342,6 +379,14 @@ def main(argv=None) -> int:
           f"{R1 * rscale / 1e3:.3g}k, C1 {C1 * cscale * 1e12:.3g}p, C2 {C2 * cscale * 1e12:.3g}p, "
           f"delay T/2): crossover {lp['fc'] / 1e6:.3f} MHz, -3 dB {lp['bw'] / 1e6:.3f} MHz, "
           f"phase margin {lp['pm']:.1f} deg, peaking {lp['peak_db']:.2f} dB")
+    if corner == "tt":
+        icp_p, kv_p = PLAN_TT
+        lq = loop_figures(icp_p, kv_p, R1 * rscale, C1 * cscale, C2 * cscale)
+        hq = np.abs(1 / (1 + loop_L(fi, icp_p, kv_p, R1 * rscale, C1 * cscale, C2 * cscale))) ** 2
+        rq = np.sqrt(float(np.trapezoid(sphi * hq, fi))) / (2 * np.pi * F0)
+        print(f"# with the planning values instead (Icp {icp_p * 1e6:g} uA, Kvco {kv_p / 1e9:g} "
+              f"GHz/V): -3 dB {lq['bw'] / 1e6:.3f} MHz, phase margin {lq['pm']:.1f} deg, "
+              f"1/({lq['hp_equiv_mhz']:.3f} MHz), bias jitter ESTIMATE {rq * 1e12:.3f} ps")
     print(f"# integral of |1-H|^2/f^2 over {F_LO / 1e3:g} kHz..{F_HI / 1e6:g} MHz = "
           f"1/({lp['hp_equiv_mhz']:.3f} MHz)")
     print(f"# bias jitter ESTIMATE: {rj * 1e12:.3f} ps rms through the loop "

@@ -8,8 +8,8 @@ At the corner (and its own temperature unless --temp), with the transistor bias,
   1. the pump's current at each ICP code (bora.window: UP on, then DN on, at mid-window, the real
      bias supplying I_BCP at code 8), and its ratio to code 1 (the plan's k: 0.75, 1, 1.25, 1.5);
   2. the band table and lock points of the oscillator bench (benches/osc_bench.py) at that
-     temperature, and at each N = 14..18: Kvco at the lock point (the slope of the band's fit
-     there), I_BCP of that code at VPRE, Icp = k*I_BCP at k = 1, R1 of the filter (spice/bora_lf.sp,
+     temperature, and at each N = 14..18: Kvco at the lock point (from two more steps, VCTRL
+     10 mV either side of it), I_BCP of that code at VPRE, Icp = k*I_BCP at k = 1, R1 of the filter (spice/bora_lf.sp,
      times rscale), and the crossover wc = Icp*R1*|Kvco|/N with fc = wc/(2*pi).
 It prints '#' lines and, as figures, the gain's spread over N (gain_spread_pct: largest less
 smallest over their mean) and the ICP ratios.
@@ -30,8 +30,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import osc_bench  # noqa: E402
+from bora import oscsim  # noqa: E402
 from bora.spice import Setup, SimError, corner_value  # noqa: E402
 from bora.window import measure_window  # noqa: E402
+
+
+DV = 0.010  # V: the VCTRL step either side of a lock point for its Kvco
 
 
 def filter_r1() -> float:
@@ -68,10 +72,19 @@ def main() -> int:
         print(f"# ICP {code}: k = {ku:.3f} (UP), {kd:.3f} (DN); the plan's {(3 + code) / 4:.2f}")
         print(f"icp{code}_ratio = {0.5 * (ku + kd):.4f}")
     r = osc_bench.one_temperature(setup, vdd, temp, print)
-    gains = []
+    # Kvco at each lock point from its own steps, 10 mV either side: the band's three-point fit
+    # over the whole window misses its curvature there
+    steps = []
     for n, c, v, f, p in r["pushing"]:
-        b = r["bands"][c]
-        kvco = float(np.polyval(np.polyder(np.polyfit(b.v, b.f, 2)), v))  # Hz/V
+        per = 1.0 / (0.85 * f)
+        for k, dv in enumerate((-DV, DV)):
+            steps.append(oscsim.Step(c, v + dv, vdd, osc_bench.CODE_SETTLE if k == 0
+                                     else osc_bench.V_SETTLE * per, osc_bench.MEAS * 2 * per))
+    tag = f"{int(temp):+d}".replace("+", "p").replace("-", "m")
+    kres = oscsim.run_steps(setup, f"kvco_{tag}", steps, temp)
+    gains = []
+    for i, (n, c, v, f, p) in enumerate(r["pushing"]):
+        kvco = (kres[2 * i + 1].freq - kres[2 * i].freq) / (2 * DV)  # Hz/V
         i_bcp = r["vpre"][c][1]
         wc = i_bcp * r1 * abs(kvco) / n   # rad/s, at k = 1
         gains.append((n, wc))

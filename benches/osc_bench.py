@@ -30,6 +30,7 @@ from __future__ import annotations
 import argparse
 import csv
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -266,7 +267,9 @@ def main(argv=None) -> int:
     sign = "+" if sgn > 0 else "-"
     log(f"# hold margin estimate (search W = {SEARCH_W}): {m:.2f} % of the target, worst at "
         f"search {t0:+.0f} C, N {n}, code {c}, held at {t:+.0f} C, supply {sign}5 %")
-    log(f"# osc bench wall time {time.time() - cpu0:.1f} s")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"# osc bench wall time {time.time() - cpu0:.1f} s; CPU time of the ngspice runs "
+        f"{(ru.ru_utime + ru.ru_stime) / 60:.2f} minutes")
     emit({"cover_lo_ghz": max(los) / 1e9, "cover_hi_ghz": min(his) / 1e9,
           "overlap_pct": min(ovs), "pushing_pct_per_pct": max(pus)})
     return 0

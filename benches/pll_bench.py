@@ -37,6 +37,7 @@ from __future__ import annotations
 import argparse
 import csv
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -62,7 +63,9 @@ CHECK_FIRST = 60   # the first flatness check, at this REF edge
 CHECK_EVERY = 10   # then every this many reference cycles
 CHECK_LAST = 200   # the last check: the step comes after it whether settled or not
 AFTER_CYCLES = 40  # the step response recorded
-TSTEP = "2p"  # transient step: 125 points a 4 GHz period
+TSTEP = "4p"  # largest transient step: 62 points a 4 GHz period, above the tool notes' 50 for
+# frequency; a 2 ps step cost twice the CPU (build/dev/lead/cost2p, cost4p) and the settled PFD
+# error agreed within its 0.5 ps (build/dev/lead/tr/t2, t3)
 T_START = 1e-9  # from rest, the first nanosecond is the supply's and the bias's start
 METHOD = "trap"  # integration; outside signoff --method gear serves mixed behavioural runs
 INITIAL_ERROR = 30e-12  # REF's first edge after FB's: the phase error the loop starts with
@@ -185,7 +188,7 @@ def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_s
     deck.append(f".ic v(vdd)={vdd} v(xpll.vctrl)={vc0:.5f} v(xpll.xlf.nz)={vc0:.5f}")
     # 1 Tohm from every node to ground (0.7 pA at most), and breakpoints closer than 10 fs merged:
     # mixed behavioural runs stopped on 'timestep too small' without them
-    # (docs/notes/loop-timestep.md)
+    # (note "Loop run stopped on "timestep too small"")
     deck.append(".option rshunt=1e12 minbreak=1e-14")
     if METHOD != "trap":
         deck.append(f".option method={METHOD}")
@@ -201,39 +204,44 @@ def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_s
 
 
 def first_fb(setup: Setup, code: int, vc0: float, icp: int) -> float:
-    """The time of the first FB edge from rest, with REF held low and the pump off: the loop
-    run's start is the same up to there, so that REF can be placed a known phase error after
-    it."""
+    """The first regular FB edge from rest, with REF held low and the pump off: the loop run's
+    start is the same up to there, so that REF can be placed a known phase error after it. From
+    rest the divider may first give a short cycle; the edge taken is the first that begins a
+    period within 20 % of the reference's (the pump, enabled only after REF's first edge, does
+    not see the ones before)."""
     vdd = corner_value("vdd")
-    t_stop = T_START + 3 * TREF
+    t_stop = T_START + 6 * TREF
     deck = loop_deck(setup, "first FB edges", code, vc0, "Vref ref 0 0", t_stop, icp,
                      "fb.raw v(fb)", None)
     run(setup, "first_fb", deck)
     d = read_raw(setup.workdir / "first_fb" / "fb.raw")
     fb = measure.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > T_START]  # an edge while the supply and bias come up is no divided edge
-    if len(fb) < 2:
-        raise SimError(f"FB gave {len(fb)} edge(s) in {t_stop * 1e9:.1f} ns from rest; "
-                       "2 are needed")
-    if not 0.8 * TREF < fb[1] - fb[0] < 1.25 * TREF:
-        raise SimError(f"FB's first period from rest is {(fb[1] - fb[0]) * 1e9:.3f} ns, not "
-                       "near the reference's 4 ns: the lock point is wrong")
-    return float(fb[0])
+    for k in range(len(fb) - 1):
+        if 0.8 * TREF < fb[k + 1] - fb[k] < 1.2 * TREF:
+            if k:
+                log(f"FB from rest: {k} short cycle(s) first, periods "
+                    + ", ".join(f"{x * 1e9:.3f}" for x in np.diff(fb[:k + 2])) + " ns")
+            return float(fb[k])
+    raise SimError(f"FB gave no period near the reference's 4 ns in {t_stop * 1e9:.1f} ns from "
+                   f"rest (edges at {', '.join(f'{x * 1e9:.3f}' for x in fb)} ns): the lock "
+                   "point is wrong or the divider does not run")
 
 
 def settle_control(t_first: float, t_end: float, vth: float) -> str:
     """The .control block of the loop run: it stops the transient every CHECK_EVERY reference
-    cycles from CHECK_FIRST on, reads the PFD error (the first FB rise after each of the last
-    FLAT_CYCLES REF edges less half a period, less that REF edge) and, once its spread is within
-    FLAT_PS, or at CHECK_LAST, raises stp: REF is delayed by STEP_PS from the next edge on. The
-    run then goes on for AFTER_CYCLES and stops."""
+    cycles from CHECK_FIRST on, a quarter period after a REF rising edge (REF high and flat, so
+    that altering stp there moves no edge), reads the PFD error (the first FB rise after each of
+    the last FLAT_CYCLES REF edges less half a period, less that REF edge) and, once its spread
+    is within FLAT_PS, or at CHECK_LAST, raises stp: REF is delayed by STEP_PS from the next edge
+    on. The run then goes on for AFTER_CYCLES and stops."""
     return "\n".join([
         ".control",
         f"let tfirst = {t_first:.9g}",
         f"let tref = {TREF:.6g}",
         f"let kchk = {CHECK_FIRST}",
         "let settled = 0",
-        f"let tstop = tfirst + (kchk + 0.5)*tref",
+        f"let tstop = tfirst + (kchk + 0.25)*tref",
         "stop when time > $&tstop",
         f"tran {TSTEP} {t_end:.9g} uic",
         f"while kchk <= {CHECK_LAST}",
@@ -257,7 +265,7 @@ def settle_control(t_first: float, t_end: float, vth: float) -> str:
         "    break",
         "  end",
         f"  let kchk = kchk + {CHECK_EVERY}",
-        "  let tstop = tfirst + (kchk + 0.5)*tref",
+        "  let tstop = tfirst + (kchk + 0.25)*tref",
         "  delete all",
         "  stop when time > $&tstop",
         "  resume",
@@ -454,6 +462,8 @@ def main() -> int:
     log(f"phase error and step response written to {csv_path}")
     if a.plot:
         plot(d, res, a.plot, setup.corner)
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"CPU time of the ngspice runs: {(ru.ru_utime + ru.ru_stime) / 60:.1f} minutes")
     return 0
 
 
@@ -471,7 +481,13 @@ def plot(d: dict, res: dict, path: str, corner: str) -> None:
     w0, w1 = res["window"]
     for a_ in ax[:2]:
         a_.axvspan(w0 * 1e9, w1 * 1e9, color="0.9")
-    ax[2].plot(t, -np.asarray(d["i(vdd)"]) * d["vdd"] * 1e3, lw=0.3)
+    # supply power averaged over each reference period (the start from rest is off the scale)
+    tt, p = d["time"], -np.asarray(d["i(vdd)"]) * d["vdd"] * 1e3
+    edges = np.arange(d["t_first"], tt[-1], TREF)
+    pm = [np.trapezoid(p[(tt >= a) & (tt <= b)], tt[(tt >= a) & (tt <= b)]) / (b - a)
+          for a, b in zip(edges[:-1], edges[1:])]
+    ax[2].plot(edges[1:] * 1e9, pm, lw=0.8)
+    ax[2].set_ylim(0, 1.5 * float(np.median(pm)))
     ax[2].set_ylabel("supply (mW)")
     ax[2].set_xlabel("time (ns)")
     ax[0].set_title(f"BORA lock at N = 16, {corner}: settled window shaded, 25 ps REF step dashed",

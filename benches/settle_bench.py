@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Settling bench: the sequencer's waits B and S0 from a transistor transient (design review R2).
 
-    settle_bench.py --corner ss|ff [--workdir DIR] [--event-ns 300]
+    settle_bench.py --corner ss|ff [--workdir DIR] [--power-ns 500] [--event-ns 300]
 
 The deck: bora_vco (bias, seven stages and output inverter: the ring runs), bora_lf with PRE high
 throughout, and bora_cp enabled with UP = DN = 0 and ICP = 01 (k = 1) as the load on IBCP, i.e.
@@ -10,17 +10,17 @@ that this level makes (VCTRL, IBCP, VPRE) carry the wire load cwire*cscale; OUT 
 divider's first cell and the output buffer). Transient: trapezoidal, largest step TMAX = 2 ps,
 `uic` (started from rest), one thread.
 
-Two runs, each with fixed event lengths (EVENT, 300 ns by default):
+Two runs, with fixed event lengths (power-ups POWER = 500 ns, trim steps EVENT = 300 ns):
   run "main":  (a) power-up: at T_EN, EN and PRE rise together (the sequencer's BIAS state) with
                TRIM = 7; every node starts at 0 V except the supply and the inputs the sources
                drive, and the filter's capacitors are uncharged (VCTRL and the R1-C1 node at VDD,
                as after the supply's rise with the filter at rest);
-               (b) at T_EN + EVENT, TRIM 7 -> 8 (all four bits move);
-               (c) at T_EN + 2 EVENT, TRIM 8 -> 0 (the largest step down in current).
+               (b) at T_EN + POWER, TRIM 7 -> 8 (all four bits move);
+               (c) at T_EN + POWER + EVENT, TRIM 8 -> 0 (the largest step down in current).
   run "pwr0":  (a') the same power-up, but the filter's capacitors charged to the full supply
                (VCTRL and the R1-C1 node at 0 V, the literal "every node at rest").
 Inputs move along tanh steps (100 ps from one level to the next, no PWL breakpoints: see
-docs/notes/vco-pwl-stall.md).
+note "Oscillator bench: ngspice stalled on PWL breakpoints").
 
 What is measured, for each event, from the event's start (the middle of its input step):
   VPRE, VCTRL and xlf.nz (the R1-C1 node), each averaged over a centred 2 ns window (the ring's
@@ -34,8 +34,9 @@ Why these bands: a count of W = 64 reference cycles resolves 1/W = 1.6 %; the se
 from a count, so an unsettled ring adds its frequency error to the count's own +-1: 0.1 % is
 0.064 of a count at W = 64 (1/16 of one count), which moves a decision only when the settled
 count is within 0.064 of a boundary, a small fraction of the +-1 the band plan already holds
-(overlap >= 2/W + 2D). With |Kvco| of 2.4 to 3.5 GHz/V near 4 GHz (oscillator bench), 1 mV on VCTRL
-is 0.06 to 0.09 % of the frequency: the voltage band matches the frequency band.
+(overlap >= 2/W + 2D). With |Kvco| of 2.5 to 4.0 GHz/V at 4 GHz (the local slope at ss and ff:
+benches/bias_noise.py, build/dev/settle/noise_ss, noise_ff), 1 mV on VCTRL is 0.06 to 0.10 % of the
+frequency: the voltage band matches the frequency band.
 The waits:
   B  (settle_b_ns)  = the worst over the two power-ups of the last of VPRE, VCTRL and the
                       frequency to settle, counted from EN: a ring whose count can be trusted.
@@ -46,6 +47,11 @@ moves during the first count).
 It prints '#' lines and 'name = number' lines (settle_b_ns, settle_s0_ns), compares them with the
 architecture's lock-time budget (B 0.2 us, S0 0.5 us), and writes settle_<corner>.csv in the run
 folder. Any failed run, missing vector or measure that cannot be made raises (non-zero exit).
+
+Measured (runs build/dev/settle/ss and build/dev/settle/ff, 2026-12-20; 23 minutes of one core
+at ss, beside other work): B 263.5 ns at ss (power-up from VSS; 227.9 ns from VDD), 112.9 ns
+at ff; S0 42.7 ns at ss (step 8 -> 0, the R1-C1 node), 11.3 ns at ff. B at ss is over the
+architecture's 0.2 us line; S0 is far inside its 0.5 us (note "Settling: the power-up wait B at ss is over the architecture's 0.2 us line").
 """
 
 from __future__ import annotations
@@ -68,7 +74,10 @@ CELLS = ["bora_vco_stage", "bora_vco_bias", "bora_cp", "bora_lf"]
 TMAX = 2e-12          # s: largest time step (about 125 points a 4 GHz period)
 T_EN = 2e-9           # s: EN and PRE rise here (centre of their step)
 RAMP = 100e-12        # s: each input's move from one level to the next (tanh)
-EVENT = 300e-9        # s: length of each event (default; --event-ns)
+EVENT = 300e-9        # s: length of each trim-step event (default; --event-ns)
+POWER = 500e-9        # s: length of each power-up event (default; --power-ns): at ss the
+                      # power-up with the filter at VSS was still 0.5 mV from its end after 300 ns
+                      # (build/dev/settle/ss/pwr0, first run, 2026-12-20)
 AVG = 2e-9            # s: centred averaging window for the voltages and the frequency
 FINAL_NS = 20.0       # ns: the final value is the mean over the event's last 20 ns
 BAND_V = 1e-3         # V: band of VPRE, VCTRL and the R1-C1 node about their final values
@@ -90,12 +99,13 @@ def tanh_source(name: str, node: str, levels: list[float], times: list[float]) -
     return f"B{name} {node} 0 V = {expr}"
 
 
-def deck(setup: Setup, vdd: float, codes: tuple[int, ...], event: float,
+def deck(setup: Setup, vdd: float, codes: tuple[int, ...], power: float, event: float,
          filter_at_vdd: bool, title: str) -> tuple[str, list[float], float]:
     """The deck of one run: EN and PRE rise at T_EN with TRIM = codes[0]; the trim code moves to
-    codes[k] at T_EN + k * event. Returns the deck, the events' start times and the stop time."""
-    starts = [T_EN + k * event for k in range(len(codes))]
-    t_stop = starts[-1] + event
+    codes[k] at T_EN + power + (k - 1) * event. Returns the deck, the events' start times and
+    the stop time."""
+    starts = [T_EN] + [T_EN + power + k * event for k in range(len(codes) - 1)]
+    t_stop = starts[-1] + (power if len(codes) == 1 else event)
     lines = [f"* BORA settling bench: {title}", setup.preamble(["bora_vco"]).rstrip(),
              f"Vdd VDD 0 {vdd}",
              tanh_source("en", "EN", [0.0, vdd], [T_EN]),
@@ -114,7 +124,7 @@ def deck(setup: Setup, vdd: float, codes: tuple[int, ...], event: float,
         "Cw_VCTRL VCTRL 0 {cwire*cscale}",
         "Cw_IBCP IBCP 0 {cwire*cscale}",
         "Cw_VPRE VPRE 0 {cwire*cscale}",
-        # 1 Tohm from every node to ground (docs/notes/vco-op-singular.md, loop-timestep.md)
+        # 1 Tohm from every node to ground (note "Oscillator runs: the operating point met a singular matrix at ff, 125 C", note "Loop run stopped on "timestep too small"")
         ".option rshunt=1e12",
     ]
     # a ring at rest with every node equal would start only through numerical noise: one node
@@ -216,23 +226,28 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="ss", help="corner outside signoff (ss, ff; tt for work)")
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--event-ns", type=float, default=EVENT * 1e9,
-                    help="length of each event in ns (fixed; default 300)")
+                    help="length of each trim-step event in ns (fixed; default 300)")
+    ap.add_argument("--power-ns", type=float, default=POWER * 1e9,
+                    help="length of each power-up event in ns (fixed; default 500)")
     args = ap.parse_args(argv)
     under = bool(os.environ.get("SIGNOFF_HEADER"))
     wd = args.workdir or (None if under else ROOT / "build" / "dev" / "settle" / args.corner)
     setup = Setup.from_env(workdir=wd, corner=None if under else args.corner, cells=CELLS)
     vdd = corner_value("vdd")
-    event = args.event_ns * 1e-9
-    if not 4 * FINAL_NS * 1e-9 < event <= 2e-6:
-        raise SimError(f"--event-ns {args.event_ns:g}: give {4 * FINAL_NS:g} to 2000 ns")
-    print(f"# settle bench, corner {setup.corner}, VDD {vdd:g} V, events {event * 1e9:g} ns, "
+    event, power = args.event_ns * 1e-9, args.power_ns * 1e-9
+    for v, opt in ((event, "--event-ns"), (power, "--power-ns")):
+        if not 4 * FINAL_NS * 1e-9 < v <= 2e-6:
+            raise SimError(f"{opt} {v * 1e9:g}: give {4 * FINAL_NS:g} to 2000 ns")
+    print(f"# settle bench, corner {setup.corner}, VDD {vdd:g} V, power-up events "
+          f"{power * 1e9:g} ns, trim-step events {event * 1e9:g} ns, "
           f"step {TMAX * 1e12:g} ps (trap, uic); run folder {setup.workdir}", flush=True)
 
     rows = []
     for name, codes, at_vdd, labels in (
             ("main", CODES, True, ["power-up (filter at VDD)", "trim 7->8", "trim 8->0"]),
             ("pwr0", CODES[:1], False, ["power-up (filter at VSS)"])):
-        text, starts, t_stop = deck(setup, vdd, codes, event, at_vdd, f"{name}, {setup.corner}")
+        text, starts, t_stop = deck(setup, vdd, codes, power, event, at_vdd,
+                                    f"{name}, {setup.corner}")
         run(setup, name, text, expect=["settle_done"])
         rows += measure_run(setup, name, vdd, starts, t_stop, labels)
 

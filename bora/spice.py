@@ -35,11 +35,15 @@ LEVELS = {"bora_vco": ["bora_vco_stage", "bora_vco_bias"],
           "bora_div": ["bora_div23"],
           "bora_pll": ["bora_vco", "bora_div", "bora_pfd", "bora_cp", "bora_lf", "bora_buf"]}
 
-# Lines of an ngspice log that void a run.
+# Lines of an ngspice log that void a run. "Warning: singular matrix" is not among them: ngspice
+# prints it when one Newton step of an operating point meets a zero pivot and then goes on to
+# gmin or source stepping; a run that does not recover says so with one of the lines below
+# (the operating point "could not be simulated", the analysis aborted), and its outputs are
+# missing, which the benches check (docs note "Runner: a recovered singular matrix voided runs").
 _FATAL = re.compile(
     r"(?i)(^\s*error|\berror:|simulation\(s\) aborted|timestep too small|"
-    r"singular matrix|could not find a valid modelname|unknown (model|subckt)|"
-    r"no such vector|measure .* failed|meas.*: failed|is not a valid)"
+    r"could not be simulated|op failed|could not find a valid modelname|"
+    r"unknown (model|subckt)|no such vector|measure .* failed|meas.*: failed|is not a valid)"
 )
 
 

@@ -17,7 +17,7 @@ operating point, and BSIM-CMG through OSDI often needs gmin stepping to find one
 stepping can print "singular matrix" warnings, which bora.spice.run treats as a failed run. One
 operating point, started from node hints for each copy (.nodeset), needs it less often; a run
 that ngspice still voids is run once more from a second set of hints (see pump_curves). See
-docs/notes/cp-window-operating-point.md for what the build/dev/pump runs showed.
+note "bora/window.py: the window run's operating point and "singular matrix"" for what the build/dev/pump runs showed.
 
 Definition of the window, on the swept grid v_0 < v_1 < ... < v_n (step `step`):
   [a, b] = [v_i, v_j] is admissible when, with m = (a + b) / 2 and I_up(m), I_dn(m) read by

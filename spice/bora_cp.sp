@@ -15,12 +15,12 @@
 * across the window. One output cascode serves every code, so its density moves with the code; it
 * is sized for the middle code (5 units). The UP/DN mismatch at mid-window then stays within 4.3 %
 * for codes 1 to 3 up to 150 uA, and for code 0 up to 100 uA (9.4 % at ss, 150 uA, code 0;
-* docs/notes/cp-high-current.md). The cascodes are rvt: their off-state leakage at 125 C is a
+* note "bora_cp: one output cascode for all codes, and high current"). The cascodes are rvt: their off-state leakage at 125 C is a
 * seventh of lvt's and sets the static offset (cascode Vgs costs no headroom, only its Vdsat does).
 * The pulse switches are the cascodes themselves: UP and DN move the cascode gates between their
 * bias (NC, PC) and the off rail, so no switch sits in series with the output and the window keeps
 * the headroom of a plain cascode (a series-switch first cut lost about 35 mV at each end of the
-* window at tt; docs/notes/cp-switch-headroom.md).
+* window at tt; note "bora_cp: series pulse switches cost the window its headroom").
 * Cascode biases are self-biased from the mirrored current: NC is an rvt diode at 1 fin carrying
 * 1 unit, 10x the current density of the rvt cascodes at code 1, which leaves 0.15 V on the NMOS
 * mirrors at tt, 50 uA; PC is an rvt PMOS diode fed 1 unit by an NMOS mirror of NC, which leaves

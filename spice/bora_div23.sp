@@ -19,7 +19,7 @@
 *
 * Devices: rvt throughout. A TSPC stage holds its output by charge for half a clock period, and
 * the later cells are clocked at a quarter and an eighth of the input rate; at ss, 125 C an lvt
-* cell leaked enough to stop dividing at a 0.5 GHz input (docs/notes/div-leakage.md). An rvt fin
+* cell leaked enough to stop dividing at a 0.5 GHz input (note "Divider: lvt dynamic nodes leaked at 125 C with a 0.5 GHz input"). An rvt fin
 * leaks 1.1 nA (P) and 0.32 nA (N) there, about six times less than lvt, and still gives 36 uA
 * (N) / 32 uA (P) at 0.7 V, tt (build/dev/div/char_ss/leak, char_tt/leak).
 * Sizes: the cell is copied four times and its first instance is a load on the ring's output, so

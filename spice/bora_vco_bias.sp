@@ -74,7 +74,7 @@
 *   it is met up to about 4.2 GHz. The search's own hold margin there (bora.oscsim.hold_margin,
 *   W = 64) is +3.1 % (tt +9.3 %, ff +10.2 %).
 *   The drift is mostly the control PMOS's: in weak inversion its current at fixed VCTRL rises
-*   with temperature by about Kvco x 70 mV, the same in every band (docs/notes/bias-ctrl-ptat.md).
+*   with temperature by about Kvco x 70 mV, the same in every band (note "Bias: a stronger control PMOS doubled the temperature drift").
 *   Twice the wire load (wscale = 2) moved tt's cover by under 0.3 % and VCTRL at N = 16 by
 *   4 mV (build/dev/ring/osc_tt_w2).
 *
@@ -93,8 +93,8 @@ Npu  VP EN VDD VDD pmos_lvt l=20n nfin=4
 * N1: the core's Vgs. nmos_slvt, Vgs 0.28 to 0.36 V over the codes (tt, 40 C), at or a little
 * below its zero-temperature-coefficient point (~0.38 V), so the core's current moves little with
 * temperature, and Npa keeps >= 0.2 V of drain headroom at 0.665 V. 2 or 3 fins (denser, more
-* PTAT) made the core follow VDD; 8 fins (CTAT) doubled the drift (docs/notes/bias-core-density.md,
-* bias-ctrl-ptat.md)
+* PTAT) made the core follow VDD; 8 fins (CTAT) doubled the drift (note "Bias: a denser core device made the core follow VDD",
+* note "Bias: a stronger control PMOS doubled the temperature drift")
 N1   b a VSS VSS nmos_slvt l=20n nfin=4
 * N2: the loop's second stage; B = Vgs(N2) ~0.27 V keeps N1 saturated
 N2   c b VSS VSS nmos_lvt l=20n nfin=24

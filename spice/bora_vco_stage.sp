@@ -20,7 +20,7 @@ Nin  OUT IN sn2 VSS nmos_lvt l=20n nfin=260
 Nip  OUT IN sp2 VDD pmos_lvt l=20n nfin=340
 * starving NMOS: 2 in series, 300 fins, 1:1 with the bias's VN diode stack; sized for headroom
 * at ss (0.665 V, 125 C): with 200 fins the stacks ran short and pushing rose to +0.41 %/%
-* (docs/notes/vco-stage-headroom.md)
+* (note "Ring stage: starving devices short of headroom at ss")
 Nsn1 sn2 VN sn1 VSS nmos_lvt l=20n nfin=300
 Nsn2 sn1 VN VSS VSS nmos_lvt l=20n nfin=300
 * starving PMOS: 2 in series, 400 fins (a PMOS fin carries ~0.77x an NMOS fin's current);

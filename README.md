@@ -74,4 +74,23 @@ and Python 3.11.
 
 ## CI time
 
-CI_TIME
+CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes. The cost
+run (`benches/cost_bench.py --corner tt`, build/cost/tt, 2026-12-20) gives 0.45 CPU-seconds per
+nanosecond of the ring alone and 1.49 of the whole loop (10 ns slices from rest, 4 ps step); the
+oscillator bench's own stepped runs (2 ps step) cost 0.55 to 0.68 CPU-seconds per ring
+nanosecond. What each bench costs in a whole `signoff run` (CPU time of its ngspice runs, as each
+bench prints it, run of 2026-12-20 on this machine):
+
+| bench | runs | CPU-minutes each | CPU-minutes |
+|---|---|---|---|
+| osc, three temperatures a run | tt, ss, ff, and each at wscale = 2 | about 3.3 | about 20 |
+| loop, settled and stepped | tt, ss, ff | LOOP_EACH | LOOP_SUM |
+| pytest | one | under 0.1 | under 0.1 |
+| **now** | | | **TOTAL_NOW** |
+
+Against the plan's split (osc 3, osc_mc 10, model 4 and loop 22 a corner, twice the wire load 5,
+logic and flow 12: 144): the doubled-wire rows cost 10 here, not 5, since the oscillator bench
+reruns whole at wscale = 2; with osc_mc (30), the model (12) and the logic and its flow (12) still
+to come, the whole stays near 125 CPU-minutes. The loop bench's cost is set by how long the loop
+takes to settle (it steps REF as soon as the PFD error is flat, at cycle 130 at tt and 160 at ff)
+and by its 4 ps step; a 2 ps step doubled it (build/dev/lead/cost2p, cost4p).

@@ -13,6 +13,6 @@ device at Vgs = 0. The kit's lvt devices leak 1.9 nA per fin there at ss, rvt de
 **Fix.** All five cascodes are rvt (the reference and input cascodes too, so that every mirror's
 Vds still matches its diode's). A cascode's threshold costs no headroom, only its Vdsat does; the
 rvt bias diodes (NC, PC) track the rvt cascodes. The leakage at ss became 29 to 33 nA
-with 40/32-fin cascodes and is 37 to 41 nA with the final 50/40 (cp-high-current.md), about 3 ps of
+with 40/32-fin cascodes and is 37 to 41 nA with the final 50/40 (note "bora_cp: one output cascode for all codes, and high current"), about 3 ps of
 static phase error at 50 uA (build/dev/pump/final/win_ss_w1, 2026-12-20); the control window at
 tt widened from 0.125-0.55 V to 0.115-0.565 V.

@@ -15,5 +15,5 @@ in the reference branch adds the same drop to the diode's stack.
 (NC, PC) and the off rail through a pass device and a pull device (spice/bora_cp.sp). Nothing is in
 series with the output but mirror and cascode. With the same densities of the first gate-switched
 cut, the tt window at 50 uA became 0.14 to 0.54 V (sweep.py, 2026-12-20). The price is a gate to
-charge at each edge (see cp-gate-drive.md) and a collapsed mirror drain to recharge from VCTRL at
+charge at each edge (see note "bora_cp: slow cascode-gate drive left the pump short of its current inside the reset pulse") and a collapsed mirror drain to recharge from VCTRL at
 turn-on, which the two sides largely cancel.

@@ -9,7 +9,7 @@ logic net). bora.spice.run voids such a run. 6 of 36 cases failed (tt/ss/ff x I_
 x codes 0..3; build/dev/pump/conv, 2026-12-20). A later four-copy deck that kept an EN-low copy
 failed 8 of 144 (the same x -40/40/125 C), nearly all at -40 C: in the EN-low copy several nets
 (NG, the reference cascode's source) are held by leakage alone; the oscillator bench met it too
-(vco-window-op.md).
+(note "Oscillator bench: the pump's window run met a singular matrix with the real bias").
 
 **Cause.** No voltage limiting in the OSDI models: the first Newton step from zero throws the
 high-impedance self-biased nets far off, and gmin stepping then passes through near-singular
