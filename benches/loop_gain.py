@@ -9,8 +9,12 @@ At the corner (and its own temperature unless --temp), with the transistor bias,
      bias supplying I_BCP at code 8), and its ratio to code 1 (the plan's k: 0.75, 1, 1.25, 1.5);
   2. the band table and lock points of the oscillator bench (benches/osc_bench.py) at that
      temperature, and at each N = 14..18: Kvco at the lock point (from two more steps, VCTRL
-     10 mV either side of it), I_BCP of that code at VPRE, Icp = k*I_BCP at k = 1, R1 of the filter (spice/bora_lf.sp,
-     times rscale), and the crossover wc = Icp*R1*|Kvco|/N with fc = wc/(2*pi).
+     10 mV either side of it), I_BCP of that code at VPRE, Icp = k*I_BCP at k = 1, R1 of the
+     filter (spice/bora_lf.sp, times rscale), and the crossover wc = Icp*R1*|Kvco|/N with
+     fc = wc/(2*pi);
+  3. at N = 16, the closed loop's -3 dB bandwidth and phase margin at each ICP code, from the
+     loop's equations in benches/bias_noise.py (an estimate of the model's rows, which come with
+     the model bench).
 It prints '#' lines and, as figures, the gain's spread over N (gain_spread_pct: largest less
 smallest over their mean) and the ICP ratios.
 """
@@ -29,6 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import bias_noise  # noqa: E402
 import osc_bench  # noqa: E402
 from bora import oscsim  # noqa: E402
 from bora.spice import Setup, SimError, corner_value  # noqa: E402
@@ -38,13 +43,16 @@ from bora.window import measure_window  # noqa: E402
 DV = 0.010  # V: the VCTRL step either side of a lock point for its Kvco
 
 
-def filter_r1() -> float:
-    """R1 of spice/bora_lf.sp in ohms, before rscale."""
+UNITS = {"": 1.0, "k": 1e3, "p": 1e-12, "f": 1e-15}
+
+
+def filter_value(name: str, scale: str) -> float:
+    """R1, C1 or C2 of spice/bora_lf.sp, before rscale or cscale."""
     text = (ROOT / "spice" / "bora_lf.sp").read_text()
-    m = re.search(r"^R1\s+\S+\s+\S+\s+\{([0-9.]+)([kK]?)\*rscale\}", text, re.M)
+    m = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kpf]?)\*{scale}\}}", text, re.M | re.I)
     if not m:
-        raise SimError("spice/bora_lf.sp: no line 'R1 a b {VALUE*rscale}' to read R1 from")
-    return float(m.group(1)) * (1e3 if m.group(2) else 1.0)
+        raise SimError(f"spice/bora_lf.sp: no line '{name} a b {{VALUE*{scale}}}' to read")
+    return float(m.group(1)) * UNITS[m.group(2).lower()]
 
 
 def main() -> int:
@@ -57,7 +65,9 @@ def main() -> int:
                            corner=a.corner, cells=osc_bench.CELLS)
     vdd = corner_value("vdd")
     temp = corner_value("temp") if a.temp is None else a.temp
-    r1 = filter_r1() * corner_value("rscale")
+    r1 = filter_value("R1", "rscale") * corner_value("rscale")
+    c1 = filter_value("C1", "cscale") * corner_value("cscale")
+    c2 = filter_value("C2", "cscale") * corner_value("cscale")
     print(f"# corner {setup.corner}, {temp:g} C, VDD {vdd} V, R1 {r1:.0f} ohm")
     frag = osc_bench.window_fragment(vdd)
     icp = {}
@@ -91,6 +101,17 @@ def main() -> int:
         print(f"# N {n}: code {c}, VCTRL {v:.3f} V, Kvco {kvco / 1e9:+.3f} GHz/V, I_BCP "
               f"{i_bcp * 1e6:.1f} uA: Icp*R1*|Kvco|/N = {wc:.4g} rad/s, "
               f"fc = {wc / (2 * math.pi) / 1e6:.2f} MHz")
+    # the closed loop at N = 16 at each ICP code, from the loop's equations (bias_noise.loop_L:
+    # the filter's impedance, the PFD's sampling delay), with this lock point's Kvco and I_BCP
+    i = [x[0] for x in r["pushing"]].index(16)
+    c16 = r["pushing"][i][1]
+    kvco16 = (kres[2 * i + 1].freq - kres[2 * i].freq) / (2 * DV)
+    for code in range(4):
+        k = 0.5 * (icp[code][0] / icp[1][0] + icp[code][1] / icp[1][1])
+        lf = bias_noise.loop_figures(k * r["vpre"][c16][1], kvco16, r1, c1, c2)
+        print(f"# N 16, ICP {code} (k {k:.3f}): -3 dB bandwidth {lf['bw'] / 1e6:.2f} MHz, "
+              f"phase margin {lf['pm']:.1f} deg (ESTIMATE from the loop's equations)")
+        print(f"bw_icp{code}_mhz = {lf['bw'] / 1e6:.3f}")
     g = np.array([x for _, x in gains])
     spread = (g.max() - g.min()) / g.mean() * 100
     print(f"# crossover over N = 14..18: {g.min() / 2 / math.pi / 1e6:.2f} to "

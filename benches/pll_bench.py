@@ -14,10 +14,10 @@ Steps (design review R4):
      loop (divider, buffer, pump), step VCTRL about the band's estimate and then finely about
      the lock point, and give the VCTRL of lock.
   2. The loop, started from rest near lock (VCTRL and the R1-C1 node at that VCTRL) with a phase
-     error: a short run with REF held low gives the first FB edge from rest, and REF's first edge
-     comes 30 ps after it in the loop run, which is the same run up to there; the pump is enabled
-     half a reference period after that first REF edge, once the PFD has reset from whatever
-     state it started in, as the sequencer enables it when it closes the loop.
+     error: a short run with REF held low gives the first regular FB edge from rest, and REF's
+     first edge comes 30 ps after it in the loop run, which is the same run up to there; the pump
+     is enabled half a reference period after that first REF edge, once the PFD has reset from
+     whatever state it started in, as the sequencer enables it when it closes the loop.
   3. Settling: the PFD error (FB edge less REF edge) must be flat within 0.5 ps over 20 reference
      cycles; the settled window is the last 20 cycles before the step. The frequency error, the
      reference spur, the static phase error and the power are read there.
@@ -44,7 +44,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import osc_bench  # noqa: E402
@@ -64,8 +63,9 @@ CHECK_EVERY = 10   # then every this many reference cycles
 CHECK_LAST = 200   # the last check: the step comes after it whether settled or not
 AFTER_CYCLES = 40  # the step response recorded
 TSTEP = "4p"  # largest transient step: 62 points a 4 GHz period, above the tool notes' 50 for
-# frequency; a 2 ps step cost twice the CPU (build/dev/lead/cost2p, cost4p) and the settled PFD
-# error agreed within its 0.5 ps (build/dev/lead/tr/t2, t3)
+# frequency; a 2 ps step cost twice the CPU (build/dev/lead/cost2p, cost4p), and with either step
+# the loop at tt came flat within 0.5 ps (ngspice's own checks, build/dev/lead/tr/t2 at 2 ps,
+# cycle 100; t3 at 4 ps, cycle 130)
 T_START = 1e-9  # from rest, the first nanosecond is the supply's and the bias's start
 METHOD = "trap"  # integration; outside signoff --method gear serves mixed behavioural runs
 INITIAL_ERROR = 30e-12  # REF's first edge after FB's: the phase error the loop starts with

@@ -21,8 +21,9 @@ section below the table) added three cases.
 ## Second review of the plan
 
 A second reading of the plan against the specification (no simulation) raised three cases. Each
-held for the plan as written; none of the parts it bears on is built yet, so each stands in
-`signoff/pending` under its own key, with its rule, until that part comes.
+held for the plan as written. The parts they bear on (`temp_hold`, the logic's lock detector,
+the model's bandwidth rows) are not built yet, so each stands in `signoff/pending` under its own
+key, with its rule, until that part comes.
 
 1. **The hold budget took half the supply range** (key `supply_range_hold`). The plan's drift
    budget D adds only 5 % of VDD times the pushing, and `temp_hold` applies only a 5 % supply
@@ -39,7 +40,11 @@ held for the plan as written; none of the parts it bears on is built yet, so eac
    The rule for the logic: clear the sum when `locked` rises, and from then on raise loss of
    lock when the sum is nonzero at two successive window ends; a cocotb case slips once.
 3. **Bandwidth at every ICP setting** (key `icp_bandwidth`). ICP scales the pump by 0.75 to 1.5
-   (measured k at tt: 0.77, 1.02, 1.26, 1.50, pump runs of 2026-12-20), which moves the
-   bandwidth by the same factor; the rows bandwidth_high, phase_margin and the jitter rows must
-   take the worst of all four codes at every corner, and the steps of k narrow until every code
-   passes. The rule for the model bench: sweep ICP as it sweeps N and the control window.
+   (measured k at tt with the transistor bias: 0.759, 1, 1.237, 1.469, build/loop_gain/tt),
+   which moves the bandwidth by about the same factor; the rows bandwidth_high, phase_margin and the jitter
+   rows must take the worst of all four codes at every corner, and the steps of k narrow until
+   every code passes. It holds for this design: `benches/loop_gain.py --corner tt`
+   (build/loop_gain/tt, 2026-12-20; the loop's equations at the N = 16 lock point, an estimate)
+   gives 4.96, 6.60, 8.21 and 9.74 MHz at codes 0 to 3, so codes 2 and 3 pass the 8 MHz limit
+   at tt already. The rule for the model bench: sweep ICP as it sweeps N and the control
+   window; the filter or the k steps change with it.
