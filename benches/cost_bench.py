@@ -4,8 +4,9 @@ loop at tt, from which CI's time is split.
 
     cost_bench.py [--corner tt] [--workdir DIR] [--ns 10]
 
-Each run is a plain ngspice transient of `--ns` nanoseconds with the benches' own time step and
-options, started from rest; its CPU time is the child process's user and system time
+The ring run is one stepped run of the oscillator bench's kind (bora.oscsim: bora_vco, 2 ps
+step); the loop slice is the loop bench's own deck (4 ps step) from rest, with REF a plain pulse.
+Each lasts `--ns` nanoseconds; its CPU time is the child process's user and system time
 (resource.getrusage), so that other work on the machine does not count. It prints a table
 ('#' lines) and the two costs in CPU seconds per simulated nanosecond.
 """
@@ -20,7 +21,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import osc_bench  # noqa: E402
 import pll_bench  # noqa: E402
+from bora import oscsim  # noqa: E402
 from bora.spice import Setup, corner_value, run  # noqa: E402
 
 
@@ -31,32 +34,22 @@ def cpu_of(fn) -> float:
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def ring_deck(setup: Setup, ns: float, code: int) -> str:
-    vdd = corner_value("vdd")
-    lines = ["BORA cost run: the ring", setup.preamble(["bora_vco"]),
-             f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}"]
-    for k, b in enumerate(pll_bench.bits(code, 4)):
-        lines.append(f"Vt{3 - k} t{3 - k} 0 {pll_bench.level(b, vdd)}")
-    lines += ["Vtie vctrl vpre 0", f"Vbcp ibcp 0 {vdd - 0.3:.4f}",
-              "Xvco vdd 0 en t3 t2 t1 t0 vctrl out ibcp vpre bora_vco",
-              "Cout out 0 {3f*cscale}", f".ic v(vdd)={vdd}", ".control",
-              f"tran {pll_bench.TSTEP} {ns}n uic", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--ns", type=float, default=10.0)
     ap.add_argument("--code", type=int, default=7)
-    ap.add_argument("--tstep", default=None, help="outside signoff: the transient's largest step")
+    ap.add_argument("--tstep", default=None, help="the loop slice's largest step (default: the loop bench's)")
     a = ap.parse_args()
     setup = Setup.from_env(workdir=a.workdir or f"build/cost/{a.corner}", corner=a.corner)
     if a.tstep:
         pll_bench.TSTEP = a.tstep
     vdd = corner_value("vdd")
-    ring = cpu_of(lambda: run(setup, "ring", ring_deck(setup, a.ns, a.code)))
+    # the ring: one stepped run as the oscillator bench makes them (bora.oscsim), VCTRL at 0.35 V
+    step = oscsim.Step(a.code, 0.35 * vdd / 0.7, vdd, osc_bench.CODE_SETTLE,
+                       a.ns * 1e-9 - osc_bench.CODE_SETTLE)
+    ring = cpu_of(lambda: oscsim.run_steps(setup, "ring", [step], None))
     ref = f"Vref ref 0 PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)"
     deck = pll_bench.loop_deck(setup, "cost slice", a.code, 0.35 * vdd / 0.7, ref, a.ns * 1e-9,
                                1, "loop.raw v(fb)", 0.5e-9)

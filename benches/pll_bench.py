@@ -96,22 +96,22 @@ def pwl_steps(values: list[float], hold: float, t0: float = 0.0, t_edge: float =
     return " ".join(f"{a:.9g} {b:.6g}" for a, b in pts)
 
 
-def ring_steps(setup: Setup, name: str, codes: list[int], vctrl: list[float],
+def ring_steps(setup: Setup, name: str, code: int, vctrl: list[float],
                hold: float = 3.5e-9, settle: float = 0.8e-9, start: float = 6.0e-9) -> list[float]:
-    """One transient of the ring with the loads it has in the loop, as bora_pll joins them (the
-    divider at N = 16, the output buffer into the clock tree's 20 fF, and the pump enabled with
-    both switches open), started from rest; it holds the first step for `start` more and then
-    steps the trim code and VCTRL every `hold`. Returns the frequency of OUT in each step, from
+    """One transient of the ring at one trim code with the loads it has in the loop, as bora_pll
+    joins them (the divider at N = 16, the output buffer into the clock tree's 20 fF, and the
+    pump enabled with both switches open), started from rest; it holds the first step for
+    `start` more and then steps VCTRL every `hold`. Returns the frequency of OUT in each step, from
     interpolated crossings after `settle`; a step whose two halves differ by more than 0.2 % has
     not settled and raises."""
     vdd = corner_value("vdd")
-    n = len(codes)
+    n = len(vctrl)
     p3, p2, p1, p0, ext = P_BITS[N_LOCK]
     deck = [f"BORA loop bench: ring steps ({name})", setup.preamble(["bora_vco", "bora_div"])]
     deck.append(f"Vdd vdd 0 {vdd}")
     deck.append(f"Ven en 0 {vdd}")
-    for b in range(4):
-        deck.append(f"Vt{b} t{b} 0 PWL({pwl_steps([vdd * ((c >> b) & 1) for c in codes], hold, start)})")
+    for k, b in enumerate(bits(code, 4)):
+        deck.append(f"Vt{3 - k} t{3 - k} 0 {level(b, vdd)}")
     deck.append(f"Vvc vctrl 0 PWL({pwl_steps(vctrl, hold, start)})")
     deck.append("Xvco vdd 0 en t3 t2 t1 t0 vctrl out ibcp vpre bora_vco")
     pins = " ".join("vdd" if b else "0" for b in (p3, p2, p1, p0, ext))
@@ -188,7 +188,7 @@ def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_s
     deck.append(f".ic v(vdd)={vdd} v(xpll.vctrl)={vc0:.5f} v(xpll.xlf.nz)={vc0:.5f}")
     # 1 Tohm from every node to ground (0.7 pA at most), and breakpoints closer than 10 fs merged:
     # mixed behavioural runs stopped on 'timestep too small' without them
-    # (note "Loop run stopped on "timestep too small"")
+    # (note 'Loop run stopped on "timestep too small"')
     deck.append(".option rshunt=1e12 minbreak=1e-14")
     if METHOD != "trap":
         deck.append(f".option method={METHOD}")
@@ -387,7 +387,7 @@ def bands_for_lock(setup: Setup) -> tuple[int, float]:
     vc0 = bands[code].vctrl_for(target)
     vcs = [round(vc0 + d, 5) for d in (-0.03, 0.0, 0.03)]
     for name in ("ring_vctrl", "ring_vctrl_fine"):
-        f_vc = ring_steps(setup, name, [code] * len(vcs), vcs)
+        f_vc = ring_steps(setup, name, code, vcs)
         for v, f in zip(vcs, f_vc):
             log(f"{name}: code {code} VCTRL {v:.5f} V: {f / 1e9:.5f} GHz")
         f_arr = np.array(f_vc)

@@ -130,10 +130,9 @@ and Python 3.11.
 ## CI time
 
 CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes. The cost
-run (`benches/cost_bench.py --corner tt`, build/cost/tt, 2026-12-20) gives 0.45 CPU-seconds per
-nanosecond of the ring alone and 1.49 of the whole loop (10 ns slices from rest, 4 ps step); the
-oscillator bench's own stepped runs (2 ps step) cost 0.55 to 0.68 CPU-seconds per ring
-nanosecond. What each bench costs in a whole `signoff run` (CPU time of its ngspice runs, as each
+run (`benches/cost_bench.py --corner tt`, build/cost/tt, 2026-12-20) gives 0.49 CPU-seconds per
+nanosecond of the ring alone (a stepped run of the oscillator bench's kind, 2 ps step) and 0.94
+of the whole loop (the loop bench's deck from rest, 4 ps step), over 10 ns each. What each bench costs in a whole `signoff run` (CPU time of its ngspice runs, as each
 bench prints it; the run of the results table above):
 
 | bench | runs | CPU-minutes each | CPU-minutes |

@@ -15,7 +15,7 @@ section below the table) added three cases.
 | R6 | pump step not wired; loop gain moves with rscale and N | ICP1 and ICP0 are ports of `bora_cp`, which mirrors I_BCP, a 1/20 copy of the ring's starving current from the bias. `benches/loop_gain.py --corner tt` (build/loop_gain/tt, 2026-12-20) measures the pump at each code with the real bias: k = 0.759, 1.000, 1.237, 1.469; and at each lock point N = 14 to 18, with Kvco from steps 10 mV either side, prints Icp*R1*|Kvco|/N: a crossover of 4.32 MHz at N = 14 and 4.29 MHz at N = 18 (4.29 to 4.35 MHz over N, a spread of 1.3 %) | shown at tt; the other corners come with the model bench |
 | R7 | a lock point can drift out of the pump's working range | The oscillator bench measures the pump's control window (UP and DN each within 10 % of mid-window, `bora/window.py`) with the transistor bias supplying I_BCP, at -40, 40 and 125 C, and counts bands only inside it (`signoff run` of 2026-12-20): tt 0.095-0.590, 0.115-0.560, 0.140-0.530 V; ss 0.095-0.560, 0.115-0.530, 0.135-0.500 V; ff 0.100-0.620, 0.120-0.590, 0.145-0.560 V. It prints Kvco at both ends of the window at each lock point (at tt, 40 C, N = 16: -2.99 and -2.67 GHz/V) | shown; the model takes Kvco at both ends when it comes |
 | R8 | the oscillator's temperature sweep hides the compensation's bow | The oscillator bench runs -40, 40 and 125 C inside each corner's run (the temperature set that the fix names, not the corner's own temperature); its figures are the worst of the three (`signoff run` of 2026-12-20: cover 1.80 to 5.52 GHz at worst, overlap 68.1 %, pushing 0.26 %/% at ss) | shown |
-| R9 | CI does not fit in 150 CPU-minutes as split | `benches/cost_bench.py --corner tt` (build/cost/tt, 2026-12-20): 0.45 CPU-seconds per nanosecond of the ring and 1.49 of the whole loop (10 ns slices from rest, 4 ps step). Each bench prints the CPU time of its ngspice runs; the split is in the README's section "CI time": the oscillator bench steps VCTRL and the code inside one run per temperature and reads frequency from interpolated crossings, and the loop bench steps REF as soon as the loop is flat | shown for what is built: about 70 CPU-minutes now, about 125 with the parts to come |
+| R9 | CI does not fit in 150 CPU-minutes as split | `benches/cost_bench.py --corner tt` (build/cost/tt, 2026-12-20): 0.49 CPU-seconds per nanosecond of the ring (2 ps step) and 0.94 of the whole loop (4 ps step), 10 ns of each. Each bench prints the CPU time of its ngspice runs; the split is in the README's section "CI time": the oscillator bench steps VCTRL and the code inside one run per temperature and reads frequency from interpolated crossings, and the loop bench steps REF as soon as the loop is flat | shown for what is built: about 70 CPU-minutes now, about 125 with the parts to come |
 | R10 | the bias's current noise is missing from the jitter budget | `benches/bias_noise.py`: `.noise` of the bias with the stages' gates, the pump and the wire loads as loads, at the N = 16 lock point at tt; the ring's sensitivity to VN and VP from short transients; S_phi = (f0/f)^2 S_y through the loop's |1 - H|^2 (with the PFD's sampling delay), 10 kHz to 125 MHz. ESTIMATE (run build/dev/settle/noise_tt, 2026-12-20): the bias's share is 3.86 ps rms at tt, with the loop at 6.47 MHz and 59.6 deg and the integral of |1 - H|^2/f^2 equal to 1/(1.79 MHz); the same bench gives 5.03 ps at ss and 2.79 ps at ff (noise_ss, noise_ff) | the bias has its own term now, and is over its 3 ps line at ss: open (note "Noise: the bias alone is over its jitter line"), for the model issue |
 
 ## Second review of the plan
