@@ -120,7 +120,7 @@ and Python 3.11.
 | path | what |
 |---|---|
 | `spice/` | one block a file: `bora_pfd`, `bora_cp`, `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_buf` (the leaf cells), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
-| `spice/behav/` | a behavioural view of each leaf block, with the same ports |
+| `spice/behav/` | a behavioural view of each leaf block, with the same ports; the ring stage's and the bias's are written by `gen_ring_views.py` from the transistor bias's I-V tables |
 | `benches/` | the oscillator and loop benches that signoff runs, and the design runs above |
 | `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `window.py` (the pump's control window), `divspeed.py`, `search.py` (the band search) |
 | `tests/` | pytest of the measurements |

@@ -29,5 +29,6 @@ No swap broke the lock. What failed on the way was numerical or the bench's own,
 note: the behavioural ring's operating point, a time-step stop in mixed behavioural decks, the
 start's charge dump, and runs voided on a recovered singular matrix ("Runner: a recovered
 singular matrix voided runs"). Swaps 6 and 7 pair a transistor bias with behavioural stages and
-the reverse: the behavioural stage and bias take the I-V tables of the bias's own diode stacks, so
-each reads the other's VP and VN as the transistor cells do.
+the reverse: the behavioural stage and bias take the I-V tables of the bias's own diode stacks
+(written into both views by `spice/behav/gen_ring_views.py`), so each reads the other's VP and
+VN as the transistor cells do.
