@@ -77,6 +77,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from bora.measure import MeasureError, crossings  # noqa: E402
+from bora.oscsim import tanh_steps  # noqa: E402
 from bora.spice import SPICE, Setup, SimError, corner_value, read_raw, run  # noqa: E402
 
 CELLS = ["bora_vco_stage", "bora_vco_bias", "bora_cp"]
@@ -101,7 +102,6 @@ TMAX = 2e-12                # s: largest transient step
 FIRST = 3e-9                # s: the first step's settling (the ring starts from its .ic)
 SETTLE = 1.0e-9             # s: after each later step (the ring settles within ~3 periods)
 MEAS = 3.0e-9               # s: measured part of each step (about 12 periods at 4 GHz)
-RAMP = 20e-12               # s: each step's move (tanh)
 NOISE_PTS = 20              # points a decade
 
 
@@ -127,15 +127,6 @@ def probe_level() -> str:
     return text
 
 
-def tanh_expr(values: list[float], t0: list[float]) -> str:
-    expr = f"{values[0]:.6g}"
-    for k in range(1, len(values)):
-        dv = values[k] - values[k - 1]
-        if dv:
-            expr += f" + {dv:.6g}*0.5*(1+tanh((time-{t0[k] + RAMP / 2:.6g})/{RAMP / 4:.3g}))"
-    return expr
-
-
 def ring_steps(setup: Setup, name: str, vdd: float, code: int,
                steps: list[tuple[float, float, float]]) -> list[dict]:
     """One transient of the probe ring through steps (VCTRL, dVN, dVP); returns for each step
@@ -147,9 +138,9 @@ def ring_steps(setup: Setup, name: str, vdd: float, code: int,
     lines = [f"* BORA bias noise bench: ring sensitivity run {name}",
              setup.preamble([]).rstrip(), probe_level(),
              f"Vdd VDD 0 {vdd}",
-             f"Bctl VCTRL 0 V = {tanh_expr([s[0] for s in steps], t0)}",
-             f"Bvn VNG VN V = {tanh_expr([s[1] for s in steps], t0)}",
-             f"Bvp VPG VP V = {tanh_expr([s[2] for s in steps], t0)}",
+             f"Bctl VCTRL 0 V = {tanh_steps([s[0] for s in steps], t0)}",
+             f"Bvn VNG VN V = {tanh_steps([s[1] for s in steps], t0)}",
+             f"Bvp VPG VP V = {tanh_steps([s[2] for s in steps], t0)}",
              f"Xosc VDD 0 VDD {bits} VCTRL OUT IBCPb VPRE VN VNG VP VPG bora_vco_probe",
              "Vib IBCPb IBCP 0",                       # reads I_BCP (into the bias)
              "Xcp VDD 0 0 0 VDD 0 VDD IBCP VCTRL bora_cp",   # EN high, UP = DN = 0, k = 1

@@ -301,6 +301,13 @@ def loop_run(setup: Setup, name: str, code: int, vc0: float, t_first: float,
     return d
 
 
+def mean_power(d: dict, t0: float, t1: float) -> float:
+    """Supply power in W averaged from t0 to t1 (the trapezoid of the supply current)."""
+    t = d["time"]
+    m = (t >= t0) & (t <= t1)
+    return -float(np.trapezoid(d["i(vdd)"][m], t[m])) / (t[m][-1] - t[m][0]) * d["vdd"]
+
+
 def loose_error(ref: np.ndarray, fb: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """For the plot only: each REF edge less the nearest FB edge, slips and all."""
     if len(fb) == 0:
@@ -343,9 +350,7 @@ def analyse(d: dict) -> dict:
     res["f_out"] = measure.frequency(e)
     res["freq_err_ppm"] = (res["f_out"] / (N_LOCK * FREF) - 1) * 1e6
     res["spur_dbc"] = measure.spur_dbc(e, FREF)
-    # supply power averaged over the window
-    m = (t >= t0) & (t <= t1)
-    res["power_mw"] = -np.trapezoid(d["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd * 1e3
+    res["power_mw"] = mean_power(d, t0, t1) * 1e3
     # the step response, less the pre-step mean
     if err is not None:
         post_ref = ref[ref >= t_step - 0.1 * TREF]
@@ -482,10 +487,8 @@ def plot(d: dict, res: dict, path: str, corner: str) -> None:
     for a_ in ax[:2]:
         a_.axvspan(w0 * 1e9, w1 * 1e9, color="0.9")
     # supply power averaged over each reference period (the start from rest is off the scale)
-    tt, p = d["time"], -np.asarray(d["i(vdd)"]) * d["vdd"] * 1e3
-    edges = np.arange(d["t_first"], tt[-1], TREF)
-    pm = [np.trapezoid(p[(tt >= a) & (tt <= b)], tt[(tt >= a) & (tt <= b)]) / (b - a)
-          for a, b in zip(edges[:-1], edges[1:])]
+    edges = np.arange(d["t_first"], d["time"][-1], TREF)
+    pm = [mean_power(d, a, b) * 1e3 for a, b in zip(edges[:-1], edges[1:])]
     ax[2].plot(edges[1:] * 1e9, pm, lw=0.8)
     ax[2].set_ylim(0, 1.5 * float(np.median(pm)))
     ax[2].set_ylabel("supply (mW)")

@@ -57,9 +57,8 @@ def starts(steps: Sequence[Step]) -> np.ndarray:
     return np.round(t / 1e-12) * 1e-12
 
 
-def _source(name: str, node: str, values: Sequence[float], t0: np.ndarray,
-            ramp: float = RAMP) -> str:
-    """A behavioural source that holds values[k] over [t0[k], t0[k+1]) and moves between them
+def tanh_steps(values: Sequence[float], t0: Sequence[float], ramp: float = RAMP) -> str:
+    """A behavioural expression that holds values[k] over [t0[k], t0[k+1]) and moves between them
     along tanh steps of time constant ramp/4, centred ramp/2 after each step's start.
     A PWL source did not serve: ngspice stalled ("timestep too small") on some of its
     breakpoints (run build/dev/ring/osc_tt/bands_tp40, 2026-12-20); a smooth source sets none."""
@@ -70,7 +69,13 @@ def _source(name: str, node: str, values: Sequence[float], t0: np.ndarray,
         if dv == 0:
             continue
         expr += f" + {dv:.6g}*0.5*(1+tanh((time-{t0[k] + ramp / 2:.6g})/{tau:.3g}))"
-    return f"B{name} {node} 0 V = {expr}"
+    return expr
+
+
+def _source(name: str, node: str, values: Sequence[float], t0: np.ndarray,
+            ramp: float = RAMP) -> str:
+    """A behavioural source from node to ground along tanh_steps."""
+    return f"B{name} {node} 0 V = {tanh_steps(values, t0, ramp)}"
 
 
 def stepped_deck(setup: Setup, steps: Sequence[Step], temp: float | None,

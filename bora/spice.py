@@ -19,7 +19,7 @@ import os
 import re
 import subprocess
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -31,10 +31,6 @@ LIMITS = ROOT / "signoff" / "bora.limits.toml"
 # The leaf blocks: the signoff cells. Levels are included from spice/ by the benches.
 LEAF_CELLS = ["bora_pfd", "bora_cp", "bora_lf", "bora_vco_stage", "bora_vco_bias",
               "bora_div23", "bora_buf"]
-LEVELS = {"bora_vco": ["bora_vco_stage", "bora_vco_bias"],
-          "bora_div": ["bora_div23"],
-          "bora_pll": ["bora_vco", "bora_div", "bora_pfd", "bora_cp", "bora_lf", "bora_buf"]}
-
 # Lines of an ngspice log that void a run. "Warning: singular matrix" is not among them: ngspice
 # prints it when one Newton step of an operating point meets a zero pivot and then goes on to
 # gmin or source stepping; a run that does not recover says so with one of the lines below
@@ -104,7 +100,6 @@ class Setup:
     netlist: Path
     corner: str
     under_signoff: bool
-    extra_params: dict = field(default_factory=dict)
     level_dir: Path | None = None  # outside signoff: a folder whose levels replace spice/'s
 
     @classmethod
@@ -136,7 +131,7 @@ class Setup:
             parts.append(path.read_text())
         netlist.write_text("\n".join(parts))
         os.environ.setdefault("SIGNOFF_CORNER", corner)
-        return cls(wd, header, netlist, corner, False, dict(params or {}),
+        return cls(wd, header, netlist, corner, False,
                    Path(level_dir).resolve() if level_dir else None)
 
     def preamble(self, levels: list[str] = ()) -> str:
