@@ -25,7 +25,7 @@ signoff: venv
 
 # the main job: the transistor loop at tt, its figures, and the lock transient's plot
 run: venv
-	$(PY) benches/pll_bench.py --loop --corner tt --workdir build/run/tt --plot docs/plots/lock_tt.png
+	$(PY) benches/pll_bench.py --loop --corner tt --workdir build/run/tt --plot doc/plots/lock_tt.png
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """Tuning curves of BORA's ring from the oscillator bench's band table (band_table.csv).
 
-    python bora/oscplot.py build/dev/ring/osc_tt/band_table.csv docs/plots/vco_tuning_tt.png
+    python bora/oscplot.py build/dev/ring/osc_tt/band_table.csv doc/plots/vco_tuning_tt.png
 
 One panel per temperature in the table: frequency against VCTRL for each of the 16 codes, through
 the measured points (the control window's ends and middle), with the target 3.5 to 4.5 GHz

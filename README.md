@@ -78,14 +78,14 @@ Tuning curves at tt (the oscillator bench's band table, `python bora/oscplot.py`
 `spec/osc/tt/band_table.csv`; -40, 40 and 125 C; codes 0 to 15, VCTRL across the control
 window, 3.5 to 4.5 GHz shaded):
 
-![tuning curves at tt](docs/plots/vco_tuning_tt.png)
+![tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
 Lock at N = 16 at tt (`make run`, build/run/tt, 2026-12-20): the transistor loop from rest, VCTRL
 started at the lock point and REF 30 ps after FB; ngspice reads the PFD error every ten cycles
 and, once it is flat within 0.5 ps over 20 cycles (at cycle 130), delays REF by 25 ps. Frequency
 error 8.4 ppm, reference spur -80.4 dBc, static phase error 0.74 ps, 2.36 mW:
 
-![lock transient at tt](docs/plots/lock_tt.png)
+![lock transient at tt](doc/plots/lock_tt.png)
 
 ## Sign-off
 
@@ -101,7 +101,7 @@ verdict is `SIGNOFF OPEN`, and every row that is not met or not built yet stands
 | command | what it does |
 |---|---|
 | `make test` | the test command: `pytest` (the measurements against synthetic edge trains), then `signoff run signoff/bora.toml` |
-| `make run` | the main job: the transistor loop at tt, locking at N = 16; prints its figures and draws `docs/plots/lock_tt.png` |
+| `make run` | the main job: the transistor loop at tt, locking at N = 16; prints its figures and draws `doc/plots/lock_tt.png` |
 | `bash .ci/run` | CI: installs what the project uses (Debian packages, the pinned Python packages in `.venv`), then `make test` |
 
 Design runs, each outside CI: `benches/osc_bench.py --corner tt` (oscillator bench),
@@ -125,7 +125,7 @@ and Python 3.11.
 | `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `window.py` (the pump's control window), `divspeed.py`, `search.py` (the band search) |
 | `tests/` | pytest of the measurements |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `docs/` | `review.md` (each finding of the design review and what shows its fix), `notes/` (each design failure, its cause and fix), `plots/` |
+| `doc/` | `review.md` (each finding of the design review and what shows its fix), `notes/` (each design failure, its cause and fix), `plots/` |
 
 ## CI time
 
