@@ -35,3 +35,21 @@ def example(kvco: float = -3.0e9, f_mid7: float = 4.0e9, step: float = 0.24e9,
                         Filter(2.7e3, 68e-12, 4.3e-12), pump, bands, searches,
                         Pfd(83e-12, 100e-12), div,
                         Supply(20e6, 2e-3, 0.2, 0.15, 1e-11, 1e-11, 1e-11), noise))
+
+
+def example_spread(curv: float = 3.0e9, mismatch: float = 0.03) -> Blocks:
+    """The example with curved bands (Kvco -4.3 to -1.7 GHz/V across the window), UP 3 % over
+    and DN 3 % under k * I_BCP, each ICP code's own window, and search points at -40, 40 and
+    125 C at 0.665 and 0.735 V (the ring 0.01 %/C slower with temperature, 0.25 %/% pushing)."""
+    b = example()
+    for c, bc in b.bands.items():
+        bc.freq = bc.freq + curv * (bc.vctrl - bc.vpre) ** 2
+    for c, p in b.pump.items():
+        p.up = p.up * (1 + mismatch)
+        p.dn = p.dn * (1 - mismatch)
+        p.window = (0.13 + 0.01 * c, 0.55 - 0.01 * c)
+    for t in (-40.0, 40.0, 125.0):
+        for vdd in (0.665, 0.735):
+            g = (1 - 1e-4 * (t - b.temp)) * (1 + 0.25 * (vdd / b.vdd - 1))
+            b.searches.append(SearchPoint(t, vdd, {c: b.bands[c].f_vpre * g for c in range(16)}))
+    return check(b)

@@ -1,0 +1,1 @@
+"""BORA's phase-domain model."""

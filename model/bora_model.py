@@ -1,0 +1,490 @@
+"""BORA's phase-domain model."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from bora import search as bora_search
+from bora.pkg import read_pkg
+from model.blocks import NS, Blocks, BlocksError, check
+from model.loopsim import BandFit, Controls, Loop, lin_ext
+
+F_MOD = 20e6               # Hz, the specification's supply sine
+A_MOD = 2e-3               # V, its amplitude
+F_LO, F_HI = 10e3, 125e6   # Hz, the random-jitter band
+NF_INT = 2000              # points of the jitter integrals (log grid)
+K_B = 1.380649e-23         # J/K
+DIV_TEMPS = (-40.0, 40.0, 125.0)
+SQ2 = 1 / math.sqrt(2)
+SETTLE_MAX = 3000          # reference cycles allowed for step_response's settling
+FLAT_S = 0.01e-12          # s, settled: the PFD error moves less than this over FLAT_N cycles
+FLAT_N = 20
+
+
+class ModelError(RuntimeError):
+    """A figure cannot be made from the block measurements; the message says why."""
+
+
+# ---------------------------------------------------------------- the loop's equations
+
+def filter_z(f, r1: float, c1: float, c2: float):
+    """Ohm: Z(j 2 pi f) of R1 in series with C1, and C2 (C2 may be 0)."""
+    s = 2j * np.pi * np.asarray(f, float)
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(f, icp: float, kvco: float, n: int, r1: float, c1: float, c2: float,
+              td: float):
+    """L(j 2 pi f) = Icp 2 pi |Kvco| Z / (2 pi N s) exp(-s Td), dimensionless (icp A, kvco Hz/V,
+    td s). The model takes Td = Tref/2 + the divider's delay: the PFD and pump's sample-and-hold
+    as half a period, and FB's lag behind the ring's edge. H = L / (1 + L) is REF to output (per
+    N), 1 - H ring to output."""
+    s = 2j * np.pi * np.asarray(f, float)
+    return (icp * 2 * np.pi * abs(kvco) * filter_z(f, r1, c1, c2) / (2 * np.pi * n * s)
+            * np.exp(-s * td))
+
+
+def _bisect(fun, a: float, b: float, it: int = 80) -> float:
+    fa = fun(a)
+    for _ in range(it):
+        m = math.sqrt(a * b)
+        fm = fun(m)
+        if (fm > 0) == (fa > 0):
+            a, fa = m, fm
+        else:
+            b = m
+    return math.sqrt(a * b)
+
+
+def loop_figures(icp: float, kvco: float, n: int, r1: float, c1: float, c2: float,
+                 td: float, f_min: float = 1e3, f_max: float = 1e10) -> dict:
+    """bw (Hz, the highest f where |H| falls through 1/sqrt(2)), fc (Hz, |L| = 1), pm (deg,
+    180 + arg L at fc), peak_db; raises ModelError if either is not found once in the range."""
+    f = np.logspace(math.log10(f_min), math.log10(f_max), 4001)
+    L = open_loop(f, icp, kvco, n, r1, c1, c2, td)
+    aL = np.abs(L)
+    cross = np.flatnonzero((aL[:-1] >= 1) & (aL[1:] < 1))
+    if cross.size != 1 or np.any((aL[:-1] < 1) & (aL[1:] >= 1)):
+        raise ModelError(f"|L| crosses 1 {cross.size} times falling between "
+                         f"{f_min:g} and {f_max:g} Hz")
+    i = int(cross[0])
+
+    def lm(x):
+        return abs(complex(open_loop(x, icp, kvco, n, r1, c1, c2, td))) - 1
+
+    fc = _bisect(lm, f[i], f[i + 1])
+    Lc = complex(open_loop(fc, icp, kvco, n, r1, c1, c2, td))
+    # arg L, continuous from the lowest frequency, where it is near -180 deg
+    ph = np.unwrap(np.angle(L[: i + 2]))
+    ph -= 2 * np.pi * np.round((ph[0] + np.pi) / (2 * np.pi))
+    near = float(np.interp(math.log(fc), np.log(f[i:i + 2]), ph[i:i + 2]))
+    arg = np.angle(Lc) + 2 * np.pi * round((near - np.angle(Lc)) / (2 * np.pi))
+    pm = 180.0 + math.degrees(arg)
+    Hm = np.abs(L / (1 + L))
+    above = np.flatnonzero(Hm >= SQ2)
+    if above.size == 0 or above[-1] + 1 >= f.size:
+        raise ModelError("no -3 dB point of |H| in the range")
+    j = int(above[-1])
+
+    def hm(x):
+        lx = complex(open_loop(x, icp, kvco, n, r1, c1, c2, td))
+        return abs(lx / (1 + lx)) - SQ2
+
+    bw = _bisect(hm, f[j], f[j + 1])
+    return {"bw": bw, "fc": fc, "pm": pm, "peak_db": float(20 * np.log10(Hm.max()))}
+
+
+def linear_step(icp: float, kvco: float, n: int, r1: float, c1: float, c2: float, td: float,
+                fref: float, step: float = 25e-12, cycles: int = 40) -> np.ndarray:
+    """s: the PFD error (FB less REF) at each of `cycles` REF edges after REF is delayed by step,
+    less the error before, from the continuous-time H: step * (h(k Tref) - 1), h the unit step
+    response of H (inverse FFT of H over a 40 us window, 20 ps samples)."""
+    dt, tw = 20e-12, 40e-6
+    m = int(round(tw / dt))
+    fk = np.arange(m // 2 + 1) / tw
+    hk = np.empty(fk.size, complex)
+    hk[0] = 1.0
+    Lk = open_loop(fk[1:], icp, kvco, n, r1, c1, c2, td)
+    hk[1:] = Lk / (1 + Lk)
+    h = np.fft.irfft(hk, n=m) / dt                 # impulse response, 1/s
+    hs = np.concatenate([[0.0], np.cumsum(0.5 * (h[1:] + h[:-1])) * dt])
+    t = np.arange(m) * dt
+    tk = np.arange(cycles) / fref
+    return step * (np.interp(tk, t, hs) - 1.0)
+
+
+# ---------------------------------------------------------------- lock points
+
+@dataclass
+class LockPoint:
+    n: int
+    code: int
+    vctrl: float | None                        # V; None: the band cannot reach N fref in 0..VDD
+    where: list = field(default_factory=list)  # (temp, vdd) of the searches that pick it
+    beyond: bool = False                       # outside the band's measured points
+
+
+def _w() -> int:
+    return int(read_pkg()["W"])
+
+
+def lock_points(b: Blocks, w: int | None = None) -> list[LockPoint]:
+    """The lock points that the search and a later drift can reach, by N and code: for each N
+    and SearchPoint, the code bora.search.search picks from that point's f at VPRE (W from the
+    logic's package), at the VCTRL where that code's BandFit (the corner's own temperature and
+    supply) runs at N fref. Raises ModelError if fref is not the search's or a band runs at
+    N fref at two VCTRL."""
+    w = _w() if w is None else w
+    fref_s = getattr(bora_search, "FREF", 250e6)
+    if abs(b.fref / fref_s - 1) > 1e-9:
+        raise ModelError(f"fref {b.fref:g} Hz differs from the search's {fref_s:g} Hz")
+    fits = {c: BandFit(bc) for c, bc in b.bands.items()}
+    out: dict[tuple[int, int], LockPoint] = {}
+    for n in NS:
+        for sp in b.searches:
+            code, _ = bora_search.search(lambda c, sp=sp: sp.f_vpre[c], n, w)
+            key = (n, code)
+            if key not in out:
+                fit = fits[code]
+                try:
+                    v = fit.vctrl_of(n * b.fref, 0.0, b.vdd)
+                except ValueError as exc:
+                    raise ModelError(f"band {code}: {exc}") from exc
+                beyond = v is not None and not (fit.lo <= v <= fit.hi)
+                out[key] = LockPoint(n, code, v, [], beyond)
+            out[key].where.append((sp.temp, sp.vdd))
+    return [out[k] for k in sorted(out)]
+
+
+@dataclass
+class OpPoint:
+    """A lock point judged at one ICP code."""
+    n: int
+    code: int
+    icp_code: int
+    vctrl: float               # V, where judged
+    kvco: float                # Hz/V
+    i_bcp: float               # A
+    icp_up: float              # A
+    icp_dn: float              # A
+    note: str = ""             # why it is judged elsewhere than its lock point
+
+
+def op_point(b: Blocks, fits: dict, n: int, code: int, k: int, v: float, note: str = "") -> OpPoint:
+    """The loop's parameters at VCTRL v of trim code `code`, ICP code k: Kvco the slope of the
+    band's not-a-knot cubic spline (BandFit, the curve the cycle-level loop runs on), Icp =
+    pump[k].up (.dn) x I_BCP(code, v) / pump[k].i_bcp. Raises ModelError if Kvco is not
+    negative there."""
+    bc, p = b.bands[code], b.pump[k]
+    kv = float(fits[code].kvco(v))
+    if not kv < 0:
+        raise ModelError(f"N = {n}, code {code}: Kvco {kv:.4g} Hz/V at {v:.4f} V is not negative")
+    ib = float(lin_ext(np.array([v]), np.asarray(bc.vctrl, float),
+                       np.asarray(bc.i_bcp, float))[0])
+    if not ib > 0:
+        raise ModelError(f"code {code}: I_BCP {ib:.4g} A at {v:.4f} V")
+    up = float(np.interp(v, p.vctrl, p.up)) * ib / p.i_bcp
+    dn = float(np.interp(v, p.vctrl, p.dn)) * ib / p.i_bcp
+    return OpPoint(n, code, k, v, kv, ib, up, dn, note)
+
+
+def judged(b: Blocks, fits: dict, lp: LockPoint, k: int) -> OpPoint:
+    """lp at ICP code k: at its VCTRL, or at the window's nearer end if outside (noted)."""
+    a, z = b.pump[k].window
+    if lp.vctrl is None:
+        v_t = fits[lp.code].f(a) - lp.n * b.fref
+        v = a if v_t < 0 else z
+        note = "band cannot reach N fref in 0..VDD: judged at the window's end"
+    elif lp.vctrl < a or lp.vctrl > z:
+        v = min(max(lp.vctrl, a), z)
+        note = f"lock point {lp.vctrl:.4f} V outside window {a:.4f}..{z:.4f} V: judged at its end"
+    else:
+        v, note = lp.vctrl, ""
+    return op_point(b, fits, lp.n, lp.code, k, v, note)
+
+
+# ---------------------------------------------------------------- supply and random jitter
+
+def supply_jitter_pp(s_ring: float, s_div: float, s_pfd: float, s_buf: float, h: complex,
+                     vdd: float, a: float = A_MOD, fm: float = F_MOD) -> float:
+    """s, peak to peak, for a sine of amplitude a (V) at fm on VDD, worst phase:
+        2 * ( S (a / VDD) / (2 pi fm) |1 - H(fm)|      ring and bias: fractional frequency
+                                                       S a / VDD, integrated to time
+              + (|s_div| + |s_pfd|) a |H(fm)|           REF-referred delays (s/V)
+              + |s_buf| a )                             the buffer's, at the output
+    h is H(j 2 pi fm)."""
+    return 2 * (abs(s_ring) * (a / vdd) / (2 * np.pi * fm) * abs(1 - h)
+                + (abs(s_div) + abs(s_pfd)) * a * abs(h) + abs(s_buf) * a)
+
+
+def _loglog(f, fp, yp):
+    return np.exp(np.interp(np.log(f), np.log(fp), np.log(yp)))
+
+
+def _tau_mean(tau: np.ndarray, y: np.ndarray) -> float:
+    """Mean over one period of a periodic y sampled at tau in 0..1 (trapezoid, wrapped)."""
+    t = np.concatenate([tau, [tau[0] + 1.0]])
+    yy = np.concatenate([y, [y[0]]])
+    return float(np.trapezoid(yy, t))
+
+
+def noise_spectra(b: Blocks, f: np.ndarray, L: np.ndarray, icp: float, kvco: float,
+                  n: int) -> dict[str, np.ndarray]:
+    """rad^2/Hz: each source's one-sided output phase-noise PSD S_phi(f), at f0 = N fref, given
+    L(j 2 pi f) at the same f (ESTIMATES):
+      bias     (f0/f)^2 bias_sy |1-H|^2
+      ring     n_nodes (mean_tau(isf^2 s_white) + mean_tau(isf sqrt(s_flicker))^2 / f)
+               / (2 pi f)^2 |1-H|^2   (isf rad/C; the ring's noise as measured at RingNoise.f0)
+      pump     pump_si (t_on fref) (2 pi / Icp)^2 N^2 |H|^2
+      r1       4kT R1 |C1 / (C1 + C2 + j 2 pi f R1 C1 C2)|^2 (|Kvco| / f)^2 |1-H|^2
+      divider  (2 pi f0)^2 (2 sigma_div^2 / fref) |H|^2
+      pfd      (2 pi f0)^2 (2 (2 sigma_pfd^2) / fref) |H|^2   (UP's and DN's edges, independent)
+      buffer   (2 pi f0)^2 (2 sigma_buf^2 / f0)
+    The reference is taken as noiseless."""
+    nz, r = b.noise, b.noise.ring
+    fref = b.fref
+    f0 = n * fref
+    H = L / (1 + L)
+    hp2 = np.abs(1 / (1 + L)) ** 2
+    h2 = np.abs(H) ** 2
+    w = 2 * np.pi * f
+    out = {}
+    out["bias"] = (f0 / f) ** 2 * _loglog(f, nz.f, nz.bias_sy) * hp2
+    white = _tau_mean(r.tau, r.isf ** 2 * r.s_white)
+    flick = _tau_mean(r.tau, r.isf * np.sqrt(r.s_flicker)) ** 2
+    out["ring"] = r.n_nodes * (white + flick / f) / w ** 2 * hp2
+    duty = nz.pump_t_on * fref
+    out["pump"] = _loglog(f, nz.f, nz.pump_si) * duty * (2 * np.pi / icp) ** 2 * n ** 2 * h2
+    fl = b.filt
+    div = np.abs(fl.c1 / (fl.c1 + fl.c2 + 1j * w * fl.r1 * fl.c1 * fl.c2)) ** 2
+    out["r1"] = 4 * K_B * (b.temp + 273.15) * fl.r1 * div * (abs(kvco) / f) ** 2 * hp2
+    out["divider"] = w0sq(f0) * 2 * nz.divider_jitter ** 2 / fref * h2
+    out["pfd"] = w0sq(f0) * 2 * (2 * nz.pfd_jitter ** 2) / fref * h2
+    out["buffer"] = w0sq(f0) * 2 * nz.buffer_jitter ** 2 / f0 * np.ones_like(f)
+    return out
+
+
+def w0sq(f0: float) -> float:
+    return (2 * np.pi * f0) ** 2
+
+
+def rms_ps(f: np.ndarray, sphi: np.ndarray, f0: float) -> float:
+    """ps rms: sqrt of the integral of S_phi over f (trapezoid), over 2 pi f0."""
+    return math.sqrt(float(np.trapezoid(sphi, f))) / (2 * np.pi * f0) * 1e12
+
+
+# ---------------------------------------------------------------- the divider and the step
+
+def div_margin_pct(b: Blocks) -> float:
+    """%: the least over temperatures and N of f_max(T, N) / ring_top(T) - 1."""
+    return min(100 * (b.divider.f_max[(t, n)] / b.divider.ring_top[t] - 1)
+               for t in b.divider.ring_top for n in NS)
+
+
+def step_response(blocks: Blocks, n: int, icp: int, code: int, vctrl: float,
+                  step: float = 25e-12, cycles: int = 40) -> np.ndarray:
+    """s: the PFD error (FB edge less REF edge) at each of `cycles` REF edges from the first
+    delayed one, after REF is delayed by step, less the settled error before the step. From the
+    cycle-level loop (loopsim) started at vctrl with FB on REF and settled first, which holds what
+    the transistor loop holds and the linear loop does not: the PFD's reset overlap, UP and DN
+    currents apart, the filter's exact response between pulses. Raises ModelError if the loop does
+    not settle within SETTLE_MAX cycles or an FB edge is missing near a REF edge."""
+    b = check(blocks)
+    loop = Loop(b, vctrl0=vctrl, ref_offset=b.divider.delay)
+    ctl = Controls(en=True, trim=code, pre=False, cp_en=True, icp=icp, n=n)
+    tref = 1 / b.fref
+    fbs: list[float] = []
+
+    def run(k_max: int) -> list:
+        cyc = []
+        for _ in range(k_max):
+            c = loop.cycle(ctl)
+            fbs.extend(c.fb)
+            cyc.append(c)
+        return cyc
+
+    errs: list[float] = []
+    for k in range(SETTLE_MAX):
+        c = run(1)[0]
+        e = _nearest(c.t_ref, fbs[-3:], tref)
+        if e is None:
+            raise ModelError(f"step_response: no FB edge near REF edge {k} while settling")
+        errs.append(e)
+        if len(errs) >= FLAT_N and max(errs[-FLAT_N:]) - min(errs[-FLAT_N:]) < FLAT_S:
+            break
+    else:
+        raise ModelError(f"step_response: not settled within {SETTLE_MAX} cycles "
+                         f"(N {n}, ICP {icp}, code {code})")
+    pre = float(np.mean(errs[-FLAT_N:]))
+    loop.delay_ref(step)
+    cyc = run(cycles + 1)
+    out = []
+    for k in range(cycles):
+        e = _nearest(cyc[k].t_ref, fbs[-(cycles + 8):], tref)
+        if e is None:
+            raise ModelError(f"step_response: no FB edge near REF edge {k} after the step")
+        out.append(e - pre)
+    return np.array(out)
+
+
+def _nearest(t_ref: float, fbs: list, tref: float) -> float | None:
+    best = None
+    for t in fbs:
+        d = t - t_ref
+        if abs(d) < 0.5 * tref and (best is None or abs(d) < abs(best)):
+            best = d
+    return best
+
+
+# ---------------------------------------------------------------- the figures
+
+def _require(b: Blocks) -> None:
+    for t in DIV_TEMPS:
+        if t not in b.divider.ring_top:
+            raise BlocksError(f"divider: no figure at {t:g} C")
+    if abs(b.supply.f_mod / F_MOD - 1) > 0.01:
+        raise BlocksError(f"supply: measured at {b.supply.f_mod:g} Hz, not {F_MOD:g} Hz")
+    if b.noise.f[0] > F_LO or b.noise.f[-1] < F_HI:
+        raise BlocksError(f"noise.f spans {b.noise.f[0]:g}..{b.noise.f[-1]:g} Hz, not "
+                          f"{F_LO:g}..{F_HI:g} Hz")
+
+
+def figures(blocks: Blocks, log=print) -> dict:
+    """bw_min_mhz, bw_max_mhz, pm_min_deg, dj_pp_ps, rj_rms_ps (ESTIMATE), div_margin_pct, and
+    the details a plot needs: 'h' (f, |H| at the narrowest and widest points), 'pn' (f, phase
+    noise L = S_phi / 2 in dBc/Hz by source at the worst random-jitter point), 'shares' (ps rms
+    by source there), 'lock_points', 'ops', 'window_ends'.
+    Raises BlocksError on missing or garbled block measurements, ModelError where a figure cannot
+    be made."""
+    b = check(blocks)
+    _require(b)
+    w = _w()
+    fl = b.filt
+    td = 0.5 / b.fref + b.divider.delay
+    fits = {c: BandFit(bc) for c, bc in b.bands.items()}
+    log(f"model at {b.corner}: {b.temp:g} C, VDD {b.vdd:g} V, R1 {fl.r1:.4g} ohm, C1 "
+        f"{fl.c1:.4g} F, C2 {fl.c2:.4g} F, Td {td * 1e12:.1f} ps (Tref/2 + divider delay), W {w}")
+    for bc in b.bands.values():
+        fv = float(fits[bc.code].f(bc.vpre))
+        if abs(fv / bc.f_vpre - 1) > 0.01:
+            log(f"band {bc.code}: the band at VPRE gives {fv / 1e9:.4f} GHz, f_vpre "
+                f"{bc.f_vpre / 1e9:.4f} GHz ({100 * (fv / bc.f_vpre - 1):+.2f} %)")
+
+    lps = lock_points(b, w)
+    log("lock points (N, code, VCTRL, Kvco, I_BCP, Icp; the searches that pick it):")
+    for lp in lps:
+        if lp.vctrl is None:
+            log(f"  N {lp.n} code {lp.code}: the band cannot reach {lp.n * b.fref / 1e9:g} GHz "
+                f"in 0..{b.vdd:g} V (FLAG: the loop rails)")
+            continue
+        kv = float(fits[lp.code].kvco(lp.vctrl))
+        ib = float(lin_ext(np.array([lp.vctrl]), b.bands[lp.code].vctrl,
+                           b.bands[lp.code].i_bcp)[0])
+        where = ", ".join(f"{t:g} C {v:g} V" for t, v in lp.where)
+        icps = ", ".join(
+            f"{k}: {o.icp_up * 1e6:.2f}/{o.icp_dn * 1e6:.2f}"
+            for k in sorted(b.pump) for o in [op_point(b, fits, lp.n, lp.code, k, lp.vctrl)])
+        log(f"  N {lp.n} code {lp.code:2d}: {lp.vctrl:.4f} V, Kvco {kv / 1e9:.3f} GHz/V, "
+            f"I_BCP {ib * 1e6:.2f} uA{' (beyond the measured band)' if lp.beyond else ''}; "
+            f"Icp UP/DN uA by ICP code {icps}; searched at {where}")
+    for n in NS:
+        vs = [lp.vctrl for lp in lps if lp.n == n and lp.vctrl is not None]
+        if vs:
+            log(f"  reach N {n}: VCTRL {min(vs):.4f} .. {max(vs):.4f} V")
+
+    f = np.logspace(math.log10(F_LO), math.log10(F_HI), NF_INT)
+    ops = []
+    bw_min = bw_max = pm_min = None
+    dj = rj = None
+    worst = {}
+    for lp in lps:
+        for k in sorted(b.pump):
+            op = judged(b, fits, lp, k)
+            if op.note:
+                log(f"  FLAG N {lp.n} code {lp.code} ICP {k}: {op.note}")
+            ops.append(op)
+            for which, icp in (("lesser", min(op.icp_up, op.icp_dn)),
+                               ("greater", max(op.icp_up, op.icp_dn))):
+                lf = loop_figures(icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2, td)
+                tag = (lp.n, lp.code, k, which)
+                if which == "lesser" and (bw_min is None or lf["bw"] < bw_min[0]):
+                    bw_min = (lf["bw"], tag, icp, op)
+                if which == "greater" and (bw_max is None or lf["bw"] > bw_max[0]):
+                    bw_max = (lf["bw"], tag, icp, op)
+                if pm_min is None or lf["pm"] < pm_min[0]:
+                    pm_min = (lf["pm"], tag)
+                h20 = complex(open_loop(F_MOD, icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2, td)
+                              / (1 + open_loop(F_MOD, icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2,
+                                               td)))
+                s = b.supply
+                d = supply_jitter_pp(s.ring, s.divider, s.pfd_pump, s.buffer, h20, b.vdd)
+                if dj is None or d > dj[0]:
+                    dj = (d, tag, abs(1 - h20), abs(h20))
+                L = open_loop(f, icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2, td)
+                sp = noise_spectra(b, f, L, icp, op.kvco, lp.n)
+                f0 = lp.n * b.fref
+                tot = rms_ps(f, sum(sp.values()), f0)
+                if rj is None or tot > rj[0]:
+                    rj = (tot, tag, sp, f0, icp, op)
+    if not ops:
+        raise ModelError("no lock point")
+
+    log(f"bandwidth, least (lesser of UP, DN): {bw_min[0] / 1e6:.3f} MHz at N {bw_min[1][0]}, "
+        f"code {bw_min[1][1]}, ICP {bw_min[1][2]} (Icp {bw_min[2] * 1e6:.2f} uA, Kvco "
+        f"{bw_min[3].kvco / 1e9:.3f} GHz/V, {bw_min[3].vctrl:.4f} V)")
+    log(f"bandwidth, greatest (greater of UP, DN): {bw_max[0] / 1e6:.3f} MHz at N "
+        f"{bw_max[1][0]}, code {bw_max[1][1]}, ICP {bw_max[1][2]} (Icp {bw_max[2] * 1e6:.2f} uA, "
+        f"Kvco {bw_max[3].kvco / 1e9:.3f} GHz/V, {bw_max[3].vctrl:.4f} V)")
+    log(f"phase margin, least: {pm_min[0]:.2f} deg at N {pm_min[1][0]}, code {pm_min[1][1]}, "
+        f"ICP {pm_min[1][2]} ({pm_min[1][3]} current)")
+    s = b.supply
+    log(f"supply jitter, 2 mV at 20 MHz on VDD, peak to peak: {dj[0] * 1e12:.3f} ps at N "
+        f"{dj[1][0]}, code {dj[1][1]}, ICP {dj[1][2]} ({dj[1][3]} current): S {s.ring:.4g}, "
+        f"|1-H| {dj[2]:.3f}, |H| {dj[3]:.3f}; divider {abs(s.divider):.3g} s/V, PFD and pump "
+        f"{abs(s.pfd_pump):.3g} s/V, buffer {abs(s.buffer):.3g} s/V")
+    tot, tag, sp, f0, icp_rj, op_rj = rj
+    log(f"random jitter ESTIMATE, {F_LO / 1e3:g} kHz to {F_HI / 1e6:g} MHz, reference "
+        f"noiseless: {tot:.3f} ps rms at N {tag[0]}, code {tag[1]}, ICP {tag[2]} ({tag[3]} "
+        f"current, Icp {icp_rj * 1e6:.2f} uA, Kvco {op_rj.kvco / 1e9:.3f} GHz/V)")
+    shares = {}
+    var = sum(rms_ps(f, v, f0) ** 2 for v in sp.values())
+    for name, v in sp.items():
+        r = rms_ps(f, v, f0)
+        shares[name] = r
+        log(f"  ESTIMATE {name:8s} {r:.3f} ps rms, {100 * r * r / var:5.1f} % of the variance")
+
+    # the window's ends: printed, not judged
+    ends = []
+    log("window ends (printed, not judged): N, code, ICP, VCTRL, Kvco, bw lesser/greater, PM")
+    for n in (NS[0], NS[-1]):
+        for code in sorted({lp.code for lp in lps if lp.n == n}):
+            for k in sorted(b.pump):
+                for v in b.pump[k].window:
+                    op = op_point(b, fits, n, code, k, float(v))
+                    lo = loop_figures(min(op.icp_up, op.icp_dn), op.kvco, n, fl.r1, fl.c1,
+                                      fl.c2, td)
+                    hi = loop_figures(max(op.icp_up, op.icp_dn), op.kvco, n, fl.r1, fl.c1,
+                                      fl.c2, td)
+                    ends.append({"n": n, "code": code, "icp": k, "vctrl": float(v),
+                                 "kvco": op.kvco, "bw_lo": lo["bw"], "bw_hi": hi["bw"],
+                                 "pm": min(lo["pm"], hi["pm"])})
+                    log(f"  N {n} code {code:2d} ICP {k} {float(v):.4f} V: Kvco "
+                        f"{op.kvco / 1e9:.3f} GHz/V, {lo['bw'] / 1e6:.3f}/{hi['bw'] / 1e6:.3f} "
+                        f"MHz, PM {min(lo['pm'], hi['pm']):.1f} deg")
+    dm = div_margin_pct(b)
+    log(f"divider margin: {dm:.2f} % (least over {sorted(b.divider.ring_top)} C and N)")
+
+    fh = np.logspace(4, 9, 501)
+    hplot = {"f": fh}
+    for name, (bw, tag, icp, op) in (("narrowest", bw_min), ("widest", bw_max)):
+        Lh = open_loop(fh, icp, op.kvco, tag[0], fl.r1, fl.c1, fl.c2, td)
+        hplot[name] = np.abs(Lh / (1 + Lh))
+    return {"bw_min_mhz": bw_min[0] / 1e6, "bw_max_mhz": bw_max[0] / 1e6,
+            "pm_min_deg": pm_min[0], "dj_pp_ps": dj[0] * 1e12, "rj_rms_ps": tot,
+            "div_margin_pct": dm, "h": hplot,
+            "pn": {"f": f, **{k: 10 * np.log10(v / 2) for k, v in sp.items()}},
+            "shares": shares,
+            "lock_points": lps, "ops": ops, "window_ends": ends}
