@@ -2,8 +2,61 @@
 package bora_pkg;
   // reference cycles
   localparam int W  = 64;  // count window
-  localparam int B  = 80;  // bias settle, PRE high (settling run, ss)
+  localparam int B  = 80;  // bias settle, PRE high; a relock's first wait (settling run, ss)
   localparam int S0 = 16;  // first search step settle (VCTRL and C1 to VPRE)
   localparam int S  = 16;  // later search step settle
   localparam int L  = 2;   // lock windows
+
+  // judging counts
+  localparam int TOL = 8;  // search: a kept count further from W fails
+  localparam int P  = 4;   // locked: unsettled windows in a row that restart
+  localparam int TW = 12;  // closed, not locked: windows before a restart
+
+  // division ratio
+  localparam int N_MIN = 14;
+  localparam int N_MAX = 18;
+  localparam int N_RST = 16;
+  localparam int ICP_RST = 1;  // k = 1
+
+  // register addresses
+  localparam int A_CTRL   = 0;  // enable, auto-relock, band override (rw)
+  localparam int A_NDIV   = 1;  // N (rw; 14..18, else refused)
+  localparam int A_BAND   = 2;  // [3:0] band in use (r), [7:4] override value (rw)
+  localparam int A_ICP    = 3;  // ICP code (rw)
+  localparam int A_STATUS = 4;  // locked, lol (w1c), search done, error, [7:4] band (r)
+  localparam int A_ERR    = 5;  // error causes (w1c)
+  localparam int A_STATE  = 6;  // sequencer state (r)
+
+  // CTRL bits
+  localparam int C_EN  = 0;
+  localparam int C_AR  = 1;
+  localparam int C_OVR = 2;
+
+  // STATUS bits
+  localparam int T_LOCKED = 0;
+  localparam int T_LOL    = 1;
+  localparam int T_DONE   = 2;
+  localparam int T_ERR    = 3;
+  localparam int T_BAND   = 4;
+
+  // ERR bits
+  localparam int E_RUN  = 0;  // a search count below W/2: ring not running
+  localparam int E_CAL  = 1;  // search kept a count further than TOL from W
+  localparam int E_N    = 2;  // N refused
+  localparam int E_LOCK = 3;  // persistent count error, or no lock within TW windows
+
+  // sequencer states
+  localparam int Q_OFF    = 0;
+  localparam int Q_BIAS   = 1;
+  localparam int Q_SEARCH = 2;
+  localparam int Q_CLOSE  = 3;
+  localparam int Q_WAIT   = 4;
+  localparam int Q_LOCKED = 5;
+
+  // search steps
+  localparam int K_BIN  = 0;  // binary over the trim bits
+  localparam int K_UP   = 1;  // code c+1
+  localparam int K_ZERO = 2;  // code 0, when no binary count kept one
+  localparam int K_RL   = 3;  // relock: c-1, c, c+1
+  localparam int K_OVR  = 4;  // band override
 endpackage

@@ -1,0 +1,229 @@
+"""Logic bench harness: bora_ctrl closed around the cycle-level loop, with its twin in lockstep.
+
+At each REF rising edge the harness reads the logic's outputs (any X or Z fails), gives them to
+Loop.cycle, and drives the cycle's FB edges on clk_fb (pulses one ring period wide) and its
+lock-window output on lkw (1 ns after the REF edge). The twin takes the same register writes and
+the same loop cycles; any difference in an output fails.
+
+Blocks: model/corners/<corner>.json. BORA_TB_BLOCKS=example swaps in tests/blocks_example
+(development only); a missing corner file is an error.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+for p in (str(ROOT), str(ROOT / "tests")):
+    if p not in sys.path:
+        sys.path.insert(0, p)
+
+from model.blocks import Blocks, from_json  # noqa: E402
+from model.bora_seq import Seq  # noqa: E402
+from model.loopsim import Controls, Loop  # noqa: E402
+
+CORNERS = ROOT / "model" / "corners"
+LKW_DELAY_FS = 1_000_000          # lkw set 1 ns after the REF edge
+OUTS = ("en", "trim", "pre", "cp_en", "icp", "p", "ext", "ckoen", "locked", "lol", "reg_rdata")
+
+_blocks: dict[str, Blocks] = {}
+
+
+class BenchError(RuntimeError):
+    """The bench cannot run: a corner file missing, a signal unknown, a twin mismatch."""
+
+
+def blocks(corner: str) -> Blocks:
+    """The corner's Blocks; raises BenchError if its file is missing."""
+    if corner not in _blocks:
+        if os.environ.get("BORA_TB_BLOCKS") == "example":
+            from blocks_example import example
+            _blocks[corner] = example()
+        else:
+            path = CORNERS / f"{corner}.json"
+            if not path.is_file():
+                raise BenchError(f"no corner file {path}")
+            _blocks[corner] = from_json(path)
+    return _blocks[corner]
+
+
+def val(sig, name: str) -> int:
+    """The signal's value as an integer; raises BenchError on X or Z."""
+    s = str(sig.value)
+    if not s or any(ch not in "01" for ch in s):
+        raise BenchError(f"{name} is {s!r} at {get_sim_time('ns'):.3f} ns")
+    return int(s, 2)
+
+
+class Harness:
+    """One bench run: the logic, its twin and one loop."""
+
+    def __init__(self, dut, b: Blocks, twin: bool = True):
+        self.dut = dut
+        self.b = b
+        self.period_fs = round(1e15 / b.fref)
+        self.seq = Seq(fref=b.fref) if twin else None
+        self.k = -1                     # the last REF edge taken
+        self.loop: Loop | None = None
+        self.writes: dict[int, tuple[int, int]] = {}
+        self.out: dict[str, int] = {}
+        self.ctl: Controls | None = None
+        self.hist: list[dict] = []
+        self.regs: dict[int, int] = {}  # register values as last read on the port
+        self.k_locked: int | None = None
+        self._seen_locked = False
+        self._read_addr = 0
+        self._lkw = 0
+
+    # ------------------------------------------------------------------ start
+
+    async def start(self, writes: dict[int, tuple[int, int]] | None = None,
+                    check_reset: bool = False) -> None:
+        """Reset, then stops before REF edge 0 (the first the sequencer takes); writes by cycle."""
+        d = self.dut
+        d.rst_n.value = 0
+        d.clk_fb.value = 0
+        d.lkw.value = 0
+        d.reg_en.value = 0
+        d.reg_we.value = 0
+        d.reg_addr.value = 0
+        d.reg_wdata.value = 0
+        Clock(d.clk_ref, self.period_fs, unit="fs", impl="gpi").start(start_high=False)
+        for _ in range(4):
+            await RisingEdge(d.clk_ref)
+            if check_reset:
+                await ReadOnly()
+                self.read_outputs()
+        await FallingEdge(d.clk_ref)
+        d.rst_n.value = 1
+        for _ in range(2):              # the reset synchroniser
+            await RisingEdge(d.clk_ref)
+            if check_reset:
+                await ReadOnly()
+                self.read_outputs()
+        await Timer(1, unit="fs")
+        self.writes.update(writes or {})
+        self.loop = Loop(self.b)
+        self._drive_port(0)
+
+    # ------------------------------------------------------------------ outputs
+
+    def read_outputs(self) -> dict[str, int]:
+        o = {n: val(getattr(self.dut, n), n) for n in OUTS}
+        self.out = o
+        return o
+
+    def controls(self) -> Controls:
+        o = self.out
+        return Controls(en=bool(o["en"]), trim=o["trim"], pre=bool(o["pre"]),
+                        cp_en=bool(o["cp_en"]), icp=o["icp"],
+                        n=(8 if o["ext"] else 16) + o["p"])
+
+    def _compare(self, w) -> None:
+        s = self.seq
+        s.edge(w)
+        want = s.controls()
+        got = self.ctl
+        so = s.outs()
+        pairs = {"controls": (got, want), "locked": (self.out["locked"], int(so.locked)),
+                 "lol": (self.out["lol"], int(so.lol)), "ckoen": (self.out["ckoen"], int(so.ckoen)),
+                 f"reg_rdata[{self._read_addr}]": (self.out["reg_rdata"], s.read(self._read_addr))}
+        for name, (a, b) in pairs.items():
+            if a != b:
+                raise BenchError(f"cycle {self.k}: {name} is {a} in the logic, {b} in the twin")
+
+    def _invariants(self) -> None:
+        o = self.out
+        if o["pre"] or not o["en"]:
+            self._seen_locked = False
+        if o["locked"]:
+            self._seen_locked = True
+        if o["ckoen"] and (o["pre"] or not self._seen_locked):
+            raise BenchError(f"cycle {self.k}: ckoen high with pre {o['pre']}, not locked since "
+                             "the last search")
+        if o["locked"] and not o["ckoen"]:
+            raise BenchError(f"cycle {self.k}: locked without ckoen")
+
+    # ------------------------------------------------------------------ cycles
+
+    def _drive_port(self, k: int) -> None:
+        """Register port for REF edge k: the write scheduled there, else a read (addresses in
+        turn)."""
+        d = self.dut
+        w = self.writes.get(k)
+        d.reg_en.value = 1
+        if w is not None:
+            self._read_addr = w[0]
+            d.reg_we.value = 1
+            d.reg_wdata.value = w[1]
+        else:
+            self._read_addr = (k * 5) % 8
+            d.reg_we.value = 0
+            d.reg_wdata.value = 0
+        d.reg_addr.value = self._read_addr
+
+    async def _pulse(self, at_fs: int, width_fs: int) -> None:
+        await Timer(at_fs, unit="fs")
+        self.dut.clk_fb.value = 1
+        await Timer(width_fs, unit="fs")
+        self.dut.clk_fb.value = 0
+
+    async def _set_lkw(self, at_fs: int, v: int) -> None:
+        await Timer(at_fs, unit="fs")
+        self.dut.lkw.value = v
+
+    async def run(self, cycles: int, until=None, hook=None) -> None:
+        """Runs up to `cycles` REF edges; hook(h) runs before each loop cycle (changes to the
+        loop or new writes); stops after the edge where until(h) is true."""
+        d = self.dut
+        half = self.period_fs // 2
+        for _ in range(cycles):
+            await RisingEdge(d.clk_ref)
+            await ReadOnly()
+            self.k += 1
+            k = self.k
+            w = self.writes.pop(k, None)
+            self.read_outputs()
+            self.regs[self._read_addr] = self.out["reg_rdata"]
+            self.ctl = self.controls()
+            if self.seq is not None:
+                self._compare(w)
+            self._invariants()
+            if self.out["locked"] and self.k_locked is None:
+                self.k_locked = k
+            if hook:
+                hook(self)
+            cyc = self.loop.cycle(self.ctl)
+            if self.seq is not None:
+                self.seq.sample(cyc)
+            self.hist.append(dict(self.out, k=k, raddr=self._read_addr, vctrl=cyc.vctrl,
+                                  f=cyc.f_ring, lkw=cyc.lkw,
+                                  nfb=len(cyc.fb), state=self.seq.state if self.seq else -1))
+            await Timer(1, unit="fs")
+            self._drive_port(k + 1)
+            width = round(1e15 / cyc.f_ring) if cyc.f_ring > 0 else half // 4
+            width = max(1, min(width, half // 2))
+            for t in cyc.fb:
+                rel = round((t - cyc.t_ref) * 1e15)
+                if rel == half:         # keep the side of the falling edge that the twin sees
+                    rel += 1 if t - cyc.t_ref >= 0.5 / self.b.fref else -1
+                cocotb.start_soon(self._pulse(max(rel, 2) - 1, width))
+            if int(cyc.lkw) != self._lkw:
+                self._lkw = int(cyc.lkw)
+                cocotb.start_soon(self._set_lkw(LKW_DELAY_FS - 1, self._lkw))
+            if until and until(self):
+                return
+
+    # ------------------------------------------------------------------ helpers
+
+    def write_at(self, k: int, addr: int, data: int) -> None:
+        if k <= self.k:
+            raise BenchError(f"write at cycle {k}, already past (cycle {self.k})")
+        self.writes[k] = (addr, data)

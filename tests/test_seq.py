@@ -1,0 +1,214 @@
+"""The logic's twin: its search against bora.search, and its error and lock rules, on a ring of
+known counts (the twin's FB input made here, one rate per trim code)."""
+
+import math
+
+import numpy as np
+import pytest
+
+from bora.pkg import SEQ_NAMES, read_pkg
+from bora.search import search
+from model.bora_seq import Seq
+from blocks_example import example
+from model.lock import LockError, lock_from_reset
+from model.loopsim import Cycle
+
+K = read_pkg(need=SEQ_NAMES)
+W = K["W"]
+FREF = 250e6
+T = 1 / FREF
+
+
+class Ring:
+    """FB at count[code] edges per W reference cycles while EN is high; phase kept across
+    codes, first edge a fraction `phase` of an FB period in."""
+
+    def __init__(self, counts, phase=0.37):
+        self.counts = counts
+        self.ph = -phase
+        self.k = 0
+        self.stop = False
+
+    def cycle(self, ctl):
+        t0 = self.k * T
+        self.k += 1
+        if not ctl.en or self.stop:
+            return Cycle(t0, [], 0.0, 0.0, False, 0.0, 0.0)
+        rate = self.counts[ctl.trim] / W          # FB edges per reference cycle
+        edges = []
+        m = math.floor(self.ph) + 1
+        while m < self.ph + rate:
+            edges.append(t0 + (m - self.ph) / rate * T)
+            m += 1
+        self.ph += rate
+        return Cycle(t0, edges, 0.0, 0.0, False, 0.0, 1e9)
+
+
+def run(seq, ring, cycles, writes=None, until=None):
+    """Runs `cycles` cycles; returns the list of (state, trim) after each edge, stopping early
+    once until(seq) is true."""
+    out = []
+    writes = writes or {}
+    for k in range(cycles):
+        seq.edge(writes.get(k))
+        out.append((seq.state, seq.trim))
+        if until and until(seq):
+            break
+        seq.sample(ring.cycle(seq.controls()))
+    return out
+
+
+def closed_code(counts, n=16):
+    """The twin's code at its first CLOSE, or None with the error bits if it restarted."""
+    seq = Seq()
+    ring = Ring(counts)
+    run(seq, ring, 2000, until=lambda s: s.state == K["Q_CLOSE"] or s.err)
+    if seq.state == K["Q_CLOSE"]:
+        return seq.trim, seq.err
+    return None, seq.err
+
+
+def ref_code(counts, n=16):
+    """bora.search on a ring whose frequency gives exactly those counts."""
+    f = {c: (x + 1e-9) * n * FREF / W for c, x in enumerate(counts)}
+    return search(lambda c: f[c], n, W, FREF)[0]
+
+
+def linear(at7, step):
+    return [int(round(at7 + (c - 7) * step)) for c in range(16)]
+
+
+TABLES = {
+    "middle": linear(W, 4),
+    "exactly W at code 5": [W - 20 + 4 * c for c in range(16)],
+    "c+1 nearer": [W - 27 + 4 * c for c in range(16)],          # code 6 at W-3, 7 at W+1
+    "tie keeps c": [W - 26 + 4 * c for c in range(16)],         # code 6 at W-2, 7 at W+2
+    "top code": [W - 30 + 2 * c for c in range(16)],            # code 15 at W
+    "top code, short": [W - 35 + 2 * c for c in range(16)],     # code 15 at W-5
+    "bottom code": [W + 4 * c for c in range(16)],              # code 0 at W
+    "bottom code, c+1 nearer": [W - 3 + 4 * c for c in range(16)],
+    "bottom code, above W": [W + 2 + 4 * c for c in range(16)],
+    "narrow bands": [W - 8 + c for c in range(16)],
+    "wide bands": [W - 40 + 6 * c for c in range(16)],
+}
+
+
+@pytest.mark.parametrize("name", sorted(TABLES))
+def test_search_matches_reference(name):
+    counts = TABLES[name]
+    code, err = closed_code(counts)
+    assert err == 0
+    assert code == ref_code(counts)
+
+
+def test_search_matches_reference_random_tables():
+    """Rising tables with steps of 1 to 6 counts, W reached near a random code; a table whose
+    search meets a count below W/2 is the ring-not-running error, one whose kept count is more
+    than TOL from W a calibration error."""
+    rng = np.random.default_rng(7)
+    seen = {"match": 0, "run": 0, "cal": 0}
+    for _ in range(60):
+        steps = rng.integers(1, 7, size=15)
+        near = int(rng.integers(0, 16))
+        start = W - int(np.sum(steps[:near])) + int(rng.integers(-16, 17))
+        counts = [start] + [start + int(x) for x in np.cumsum(steps)]
+        want, ref_steps = search(lambda c: (counts[c] + 1e-9) * 16 * FREF / W, 16, W, FREF)
+        code, err = closed_code(counts)
+        if any(c < W // 2 for _, c in ref_steps):
+            assert code is None and err == 1 << K["E_RUN"]
+            seen["run"] += 1
+        elif abs(counts[want] - W) > K["TOL"]:
+            assert code is None and err == 1 << K["E_CAL"]
+            seen["cal"] += 1
+        else:
+            assert (code, err) == (want, 0)
+            seen["match"] += 1
+    assert seen["match"] >= 30 and seen["cal"] > 0, seen
+
+
+def test_search_out_of_reach_fails_calibration():
+    for counts in ([W - 30 + c for c in range(16)], [W + 20 + c for c in range(16)]):
+        code, err = closed_code(counts)
+        assert code is None and err == 1 << K["E_CAL"]
+
+
+def test_count_below_half_w_is_ring_not_running():
+    code, err = closed_code([W // 2 - 1] * 16)
+    assert code is None and err == 1 << K["E_RUN"]
+
+
+def test_search_timing():
+    """BIAS B cycles, the first step S0 + W, every later step S + W."""
+    seq = Seq()
+    trace = run(seq, Ring(TABLES["middle"]), 2000, until=lambda s: s.state == K["Q_CLOSE"])
+    states = [s for s, _ in trace]
+    first_search = states.index(K["Q_SEARCH"])
+    assert first_search == K["B"]
+    assert len(states) - 1 == first_search + K["S0"] + W + 4 * (K["S"] + W)
+
+
+def test_lock_after_l_good_windows_and_slip_raises_lol():
+    counts = [W] * 16
+    seq = Seq()
+    ring = Ring(counts)
+    run(seq, ring, 3000, until=lambda s: s.locked)
+    assert seq.locked and not seq.lol and seq.ckoen
+    # one FB edge lost: lol at the next window end, no search
+    ring.ph -= 1
+    trace = run(seq, ring, 4 * W)
+    assert seq.lol and seq.locked
+    assert all(s == K["Q_LOCKED"] for s, _ in trace)
+
+
+def test_stopped_fb_restarts_search():
+    seq = Seq()
+    ring = Ring([W] * 16)
+    run(seq, ring, 3000, until=lambda s: s.locked)
+    ring.stop = True
+    trace = run(seq, ring, 2 * W + 4)
+    assert not seq.locked and seq.lol and seq.err & (1 << K["E_LOCK"])
+    assert K["Q_SEARCH"] in [s for s, _ in trace]
+
+
+def test_bad_n_refused():
+    seq = Seq()
+    ring = Ring([W] * 16)
+    run(seq, ring, 3000, until=lambda s: s.locked)
+    run(seq, ring, 3, writes={0: (K["A_NDIV"], 13), 1: (K["A_NDIV"], 19)})
+    assert seq.read(K["A_NDIV"]) == K["N_RST"] and seq.locked
+    assert seq.err == 1 << K["E_N"]
+    run(seq, ring, 1, writes={0: (K["A_ERR"], 0xF)})
+    assert seq.err == 0
+
+
+def test_divider_pins():
+    seq = Seq()
+    pins = {}
+    for n in range(14, 19):
+        seq.edge((K["A_NDIV"], n))
+        pins[n] = seq.p_ext()
+    assert pins == {14: (6, True), 15: (7, True), 16: (0, False), 17: (1, False),
+                    18: (2, False)}
+
+
+def test_lock_from_reset_example():
+    """The twin closed around the loop locks, after the search's B + S0 + W + 4 (S + W) cycles
+    and L windows, in the band whose VPRE frequency is nearest N x fref."""
+    b = example()
+    for n in (14, 18):
+        cycles, seconds, trace = lock_from_reset(b, n)
+        assert seconds == pytest.approx(cycles / b.fref)
+        search_end = K["B"] + K["S0"] + W + 4 * (K["S"] + W)
+        assert search_end + K["L"] * W < cycles < search_end + K["TW"] * W
+        code = trace["trim"][-1]
+        assert code == min(range(16), key=lambda c: abs(b.bands[c].f_vpre - n * b.fref))
+        assert not trace["pre"][search_end + 1:].any() and trace["cp_en"][-1]
+
+
+def test_lock_from_reset_raises_without_lock():
+    b = example()
+    for c in b.bands.values():          # every band at half its frequency: no band reaches
+        c.freq = c.freq * 0.5
+        c.f_vpre *= 0.5
+    with pytest.raises(LockError):
+        lock_from_reset(b, 16, max_cycles=1500)
