@@ -23,7 +23,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -36,23 +35,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import bias_noise  # noqa: E402
 import osc_bench  # noqa: E402
 from bora import oscsim  # noqa: E402
-from bora.spice import Setup, SimError, corner_value  # noqa: E402
+from bora.spice import Setup, corner_value  # noqa: E402
 from bora.window import measure_window  # noqa: E402
 
 
 DV = 0.010  # V: the VCTRL step either side of a lock point for its Kvco
 
 
-UNITS = {"": 1.0, "k": 1e3, "p": 1e-12, "f": 1e-15}
-
-
-def filter_value(name: str, scale: str) -> float:
-    """R1, C1 or C2 of spice/bora_lf.sp, before rscale or cscale."""
-    text = (ROOT / "spice" / "bora_lf.sp").read_text()
-    m = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kpf]?)\*{scale}\}}", text, re.M | re.I)
-    if not m:
-        raise SimError(f"spice/bora_lf.sp: no line '{name} a b {{VALUE*{scale}}}' to read")
-    return float(m.group(1)) * UNITS[m.group(2).lower()]
+filter_value = bias_noise.filter_value   # R1, C1 or C2 of spice/bora_lf.sp
 
 
 def main() -> int:

@@ -1,0 +1,1228 @@
+"""Noise and supply sensitivity of BORA's blocks."""
+
+from __future__ import annotations
+
+import re
+import resource
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import nnls
+
+from model.blocks import Noise, RingNoise, Supply
+from .measure import MeasureError, crossings
+from .oscsim import tanh_steps
+from .spice import SPICE, Setup, SimError, corner_value, read_raw, run
+
+CELLS = ["bora_vco_stage", "bora_vco_bias", "bora_cp", "bora_div23", "bora_buf", "bora_pfd"]
+FREF = 250e6
+F_MOD = 20e6            # Hz: the supply tone
+A_VDD = 5e-3            # V: its amplitude
+D_GATE = 2e-3           # V: the gate offsets for a and b
+PUSH = 0.02             # VDD steps of +-2 % (the oscillator bench's pushing)
+N_KICK = 30
+KICK_CYCLES = 1         # ring cycles between kicks
+KICK_SKIP = 0.5         # cycles after a kick before its phase is read
+Q_KICK = 0.5e-15        # C
+KICK_WIDTH = 4e-12      # s, base of the triangle
+NOISE_DEC = 10          # points a decade of the spectra the model takes
+FREEZE_DEC = 5          # points a decade of the frozen points' spectra
+FIT_BAND = (1e3, 1e9)   # Hz: white and flicker fitted over this
+FIT_WORST = 0.25        # largest misfit of a spectrum to white plus 1/f
+F_GRID = np.logspace(3, 9, 6 * NOISE_DEC + 1)
+
+# ports beyond VDD VSS IN OUT (bora_buf) and VDD VSS REF FB UP DN (bora_pfd): their nets
+EXTRA_PORTS: dict[str, dict[str, str]] = {"bora_pfd": {"LKW": "lkw"},
+                                          "bora_buf": {"CKOEN": "vdd"}}
+
+
+class NoiseError(ValueError):
+    """The input cannot be measured; the message says why."""
+
+
+@dataclass(frozen=True)
+class LockPoint:
+    code: int          # trim code
+    vctrl: float       # V
+    freq: float        # Hz, the ring there
+
+
+def as_lock(lock) -> LockPoint:
+    """A LockPoint from a LockPoint or a (code, vctrl, freq) tuple; raises NoiseError."""
+    if isinstance(lock, LockPoint):
+        return lock
+    try:
+        code, v, f = lock
+        lp = LockPoint(int(code), float(v), float(f))
+    except (TypeError, ValueError) as exc:
+        raise NoiseError(f"lock: expected (code, vctrl, freq), got {lock!r}") from exc
+    if not (0 <= lp.code <= 15 and 0 < lp.vctrl < 1 and 1e9 < lp.freq < 1e10):
+        raise NoiseError(f"lock: {lp} is out of range")
+    return lp
+
+
+# ------------------------------------------------------------------------------------------------
+# Pure helpers
+
+def _vec(x, name: str, need: int = 2) -> np.ndarray:
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise NoiseError(f"{name}: not an array of numbers") from exc
+    if a.ndim != 1 or a.size < need:
+        raise NoiseError(f"{name}: need a 1-D array of at least {need} values")
+    if not np.all(np.isfinite(a)):
+        raise NoiseError(f"{name}: holds NaN or inf")
+    return a
+
+
+def _rising(edges, name: str, need: int) -> np.ndarray:
+    t = _vec(edges, name, need)
+    if np.any(np.diff(t) <= 0):
+        raise NoiseError(f"{name}: edge times must increase")
+    return t
+
+
+def period_tones(edges, freqs) -> tuple[float, np.ndarray]:
+    """Fits each period's mean frequency 1/(t[k+1] - t[k]) with the period's mean of
+    f(t) = c0 + c1 (t - t_mid) + sum_m Re(A_m exp(j 2 pi freqs[m] t)); returns (c0, A) with A
+    complex, in Hz. Raises NoiseError on too few edges, a span under one period of the lowest
+    tone, or a tone at or above half the edge rate."""
+    t = _rising(edges, "edges", 8)
+    fm = _vec(freqs, "freqs", 1)
+    if np.any(fm <= 0):
+        raise NoiseError("freqs: must be positive")
+    span = t[-1] - t[0]
+    if span * fm.min() < 1 - 1e-9:
+        raise NoiseError(f"the edges span {span:.4g} s, under one period of {fm.min():.4g} Hz")
+    per = np.diff(t)
+    if fm.max() >= 0.5 / per.max():
+        raise NoiseError("a tone at or above half the edge rate aliases")
+    if t.size < 2 * fm.size + 4:
+        raise NoiseError(f"{t.size} edges are too few for {fm.size} tones")
+    a, b = t[:-1], t[1:]
+    tc = 0.5 * (t[0] + t[-1])
+    cols = [np.ones_like(per), 0.5 * (a + b) - tc]
+    for f in fm:
+        w = 2 * np.pi * f
+        cols.append((np.sin(w * b) - np.sin(w * a)) / (w * per))    # mean of cos
+        cols.append((np.cos(w * a) - np.cos(w * b)) / (w * per))    # mean of sin
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), 1.0 / per, rcond=None)
+    amps = coef[2::2] - 1j * coef[3::2]
+    return float(coef[0]), amps
+
+
+def kick_phases(trains, t_kick, period: float, skip: float, guard: float
+                ) -> tuple[np.ndarray, np.ndarray, float]:
+    """Phase step of each kick from edge trains (one per ring node, rising crossings), all
+    fitted at once: t = a_i + n T + sum of the delays D_j of the kicks before t. Edges within
+    `skip` after a kick or `guard` before one are left out. Returns (dphi, tau, rms): dphi_j =
+    -2 pi D_j / T (rad, positive: earlier edges), tau_j the kick's place in the cycle of the
+    first train (0 at its rising edge, 0..1), rms the residual (s). Raises NoiseError on a
+    missing or doubled edge, or a kick with no edges after it."""
+    T0 = float(period)
+    if not np.isfinite(T0) or T0 <= 0:
+        raise NoiseError("period: must be positive")
+    tk = _rising(t_kick, "t_kick", 1)
+    trs = [_rising(x, f"train {i}", 4) for i, x in enumerate(trains)]
+    if not trs:
+        raise NoiseError("no edge trains")
+    rows, cols_n, seg, tr_i = [], [], [], []
+    nk = tk.size
+    for i, t in enumerate(trs):
+        n = np.rint((t - t[0]) / T0)
+        if np.any(np.diff(n) != 1):
+            raise NoiseError(f"train {i}: an edge is missing or doubled")
+        s = np.searchsorted(tk, t)              # kicks before each edge
+        prev = np.where(s > 0, t - tk[np.maximum(s - 1, 0)], np.inf)
+        nxt = np.where(s < nk, tk[np.minimum(s, nk - 1)] - t, np.inf)
+        keep = (prev > skip) & (nxt > guard)
+        rows.append(t[keep])
+        cols_n.append(n[keep])
+        seg.append(s[keep])
+        tr_i.append(np.full(int(keep.sum()), i))
+    t = np.concatenate(rows)
+    n = np.concatenate(cols_n)
+    s = np.concatenate(seg)
+    ti = np.concatenate(tr_i)
+    for j in range(nk + 1):
+        if not np.any(s == j):
+            where = "before the first kick" if j == 0 else f"after kick {j - 1}"
+            raise NoiseError(f"no edges are left {where}")
+    t_ref = t.min()
+    m = np.zeros((t.size, len(trs) + 1 + nk))
+    m[np.arange(t.size), ti] = 1.0
+    m[:, len(trs)] = n
+    for j in range(nk):
+        m[:, len(trs) + 1 + j] = s > j
+    coef, *_ = np.linalg.lstsq(m, t - t_ref, rcond=None)
+    T = coef[len(trs)]
+    d = coef[len(trs) + 1:]
+    rms = float(np.sqrt(np.mean((m @ coef - (t - t_ref)) ** 2)))
+    # the first train's edge before each kick, as the fit has it then
+    a0 = coef[0] + t_ref
+    before = np.concatenate([[0.0], np.cumsum(d)[:-1]])
+    tau = np.mod((tk - a0 - before) / T, 1.0)
+    return -2 * np.pi * d / T, tau, rms
+
+
+def white_flicker(f, s, band=FIT_BAND) -> tuple[float, float, float]:
+    """Fits s(f) = W + K / f over band (least squares on the relative error, W, K >= 0);
+    returns (W, K, worst relative misfit). Raises NoiseError on bad input or fewer than three
+    points in the band."""
+    f = _vec(f, "f", 3)
+    s = _vec(s, "s", 3)
+    if f.size != s.size:
+        raise NoiseError("f and s differ in length")
+    if np.any(f <= 0) or np.any(s <= 0):
+        raise NoiseError("f and s must be positive")
+    m = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    if m.sum() < 3:
+        raise NoiseError("fewer than three points in the fitting band")
+    f, s = f[m], s[m]
+    a = np.column_stack([1.0 / s, 1.0 / (f * s)])
+    (w, k), _ = nnls(a, np.ones_like(s))
+    fit = w + k / f
+    return float(w), float(k), float(np.max(np.abs(fit / s - 1)))
+
+
+def edge_jitter(s_white: float, current: float, slew: float, vdd: float) -> float:
+    """sigma_t = sqrt(S t_w / 2) / |I| with t_w = (vdd / 2) / |slew|: the charge that a white
+    noise current (one-sided S, A^2/Hz) puts on the node while it ramps from the rail to its
+    threshold, over the node's current. Returns seconds; raises NoiseError on bad input."""
+    for name, x in (("s_white", s_white), ("current", current), ("slew", slew), ("vdd", vdd)):
+        if not np.isfinite(x):
+            raise NoiseError(f"{name}: not finite")
+    if s_white < 0 or current == 0 or slew == 0 or vdd <= 0:
+        raise NoiseError("edge_jitter: need s_white >= 0, a current, a slew and vdd > 0")
+    t_w = 0.5 * vdd / abs(slew)
+    return float(np.sqrt(s_white * t_w / 2) / abs(current))
+
+
+def tone_at(t, y, f_mod: float) -> tuple[float, complex]:
+    """Least squares of y(t) = c0 + c1 (t - t_mid) + Re(A exp(j 2 pi f_mod t)); returns (c0, A).
+    Raises NoiseError on fewer than five samples or a span under one period."""
+    t = _rising(t, "t", 5)
+    y = _vec(y, "y", 5)
+    if y.size != t.size:
+        raise NoiseError("t and y differ in length")
+    if f_mod <= 0 or (t[-1] - t[0]) * f_mod < 1 - 1e-9:
+        raise NoiseError("the samples span less than one period of f_mod")
+    w = 2 * np.pi * f_mod
+    m = np.column_stack([np.ones_like(t), t - 0.5 * (t[0] + t[-1]), np.cos(w * t),
+                         np.sin(w * t)])
+    c, *_ = np.linalg.lstsq(m, y, rcond=None)
+    return float(c[0]), complex(c[2], -c[3])
+
+
+# ------------------------------------------------------------------------------------------------
+# The ring: bora_vco with its stages' gates cut from the bias and its nodes brought out
+
+def _level(setup: Setup | None, name: str) -> str:
+    """A level's netlist as the Setup includes it (its level_dir first, else spice/)."""
+    if setup is not None and setup.level_dir and (setup.level_dir / f"{name}.sp").is_file():
+        return (setup.level_dir / f"{name}.sp").read_text()
+    return (SPICE / f"{name}.sp").read_text()
+
+
+def probe_level(setup: Setup | None = None) -> str:
+    """bora_vco as subckt bora_vco_probe, with the stages' gate nets VPG, VNG, the bias's VP, VN
+    and the ring nodes n1..n7 brought out as ports. Raises SimError if the netlist's form is not
+    the one this reads (seven stage lines ending 'VP VN bora_vco_stage')."""
+    text = _level(setup, "bora_vco")
+    head = re.compile(r"^\.subckt\s+bora_vco\s+(.*)$", re.I | re.M)
+    if not head.search(text):
+        raise SimError("spice/bora_vco.sp: no '.subckt bora_vco' line")
+    nodes = " ".join(f"n{k}" for k in range(1, 8))
+    text = head.sub(lambda mm: f".subckt bora_vco_probe {mm.group(1).strip()} VN VNG VP VPG "
+                    f"{nodes}", text, count=1)
+    stage = re.compile(r"^(X\S+\s+.*)\bVP\s+VN\s+bora_vco_stage\s*$", re.I | re.M)
+    text, n = stage.subn(r"\1VPG VNG bora_vco_stage", text)
+    if n != 7:
+        raise SimError(f"spice/bora_vco.sp: {n} stage lines of the form '... VP VN "
+                       "bora_vco_stage' found, 7 expected")
+    for k in range(1, 8):
+        if not re.search(rf"^X\S+\s+.*\bn{k}\b", text, re.I | re.M):
+            raise SimError(f"spice/bora_vco.sp: no stage on node n{k}")
+    return text
+
+
+def _bits(code: int) -> str:
+    return " ".join("VDD" if (code >> b) & 1 else "0" for b in (3, 2, 1, 0))
+
+
+def ring_deck(setup: Setup, title: str, lock: LockPoint, vdd0: float, vdd_expr: str,
+              vng: str, vpg: str, t_stop: float, tmax: float, save: list[str]) -> str:
+    """A transient of the probe ring at the lock code with VCTRL = v(VDD) - (vdd0 - vctrl),
+    IBCP held 0.3 V under VDD (read by Vib), OUT with 3 fF; writes ring.raw."""
+    lines = [f"* {title}", setup.preamble([]).rstrip(), probe_level(setup),
+             f"Bvdd VDD 0 V = {vdd_expr}",
+             f"Bctl VCTRL 0 V = v(VDD) - {vdd0 - lock.vctrl:.6f}",
+             f"Bvn VNG VN V = {vng}",
+             f"Bvp VPG VP V = {vpg}",
+             f"Xosc VDD 0 VDD {_bits(lock.code)} VCTRL OUT IBCPb VPRE VN VNG VP VPG "
+             + " ".join(f"n{k}" for k in range(1, 8)) + " bora_vco_probe",
+             # IBCP 0.3 V under VDD, where the pump's input diode holds it (as bora.oscsim)
+             "Vib IBCPb ibx -0.3", "Eib ibx 0 VDD 0 1",
+             "Cout OUT 0 3f",
+             "Cw_IBCP IBCP 0 {cwire*cscale}", "Cw_VPRE VPRE 0 {cwire*cscale}",
+             ".option rshunt=1e12",
+             f".ic v(n1)=0 v(n2)={vdd0:g}",
+             ".control", "set num_threads=1",
+             "save " + " ".join(save),
+             f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+             "write ring.raw " + " ".join(save),
+             "echo ring_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _read(setup: Setup, name: str, file: str, keys) -> dict:
+    raw = read_raw(setup.workdir / name / file)
+    for k in keys:
+        if k not in raw:
+            raise SimError(f"{name}: {file} has no vector {k}")
+    return raw
+
+
+def _edges(t, v, ref, name: str, kind: str = "rise") -> np.ndarray:
+    try:
+        return crossings(t, v - ref, 0.0, kind)
+    except MeasureError as exc:
+        raise SimError(f"{name}: {exc}") from exc
+
+
+def _freq(e: np.ndarray, a: float, b: float, name: str, need: int = 5) -> float:
+    ek = e[(e >= a) & (e < b)]
+    if ek.size < need:
+        raise SimError(f"{name}: {ek.size} rising edges in {a * 1e9:.2f}..{b * 1e9:.2f} ns")
+    return (ek.size - 1) / (ek[-1] - ek[0])
+
+
+def _mean(t, x, a: float, b: float) -> float:
+    m = (t >= a) & (t <= b)
+    return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+# timeline of the ring run (s)
+R_SETTLE, R_MEAS = 1.5e-9, 1.0e-9        # from the .ic to the lock point, then read it
+R_GATE_SETTLE, R_GATE_MEAS = 0.3e-9, 1.2e-9   # each gate offset
+R_TONE = 1.0 / F_MOD + 1.3e-9            # the tone, from its zero phase; read over one
+R_LEAD = 0.3e-9                          # period from R_LEAD after its start
+R_STEP_SETTLE, R_STEP_MEAS = 1.0e-9, 1.5e-9   # each VDD step: within 1e-4 after 1 ns
+                                         # (build/c2/dev/tt/step)
+R_TMAX_CYCLE = 50                        # steps a cycle (frequency)
+STEP_SETTLED = 5e-4                      # a step's two halves agree within this share
+
+
+@dataclass
+class RingSupply:
+    f: float               # Hz, at the lock point
+    i_bcp: float           # A
+    vn: float              # V, mean
+    vp: float              # V, mean
+    ring: float            # (df/f)/(dV/V) at F_MOD
+    ring_phase: float      # deg, the frequency tone against the VDD tone
+    ring_dc: float         # the same from the two VDD steps (signed)
+    a: float               # d ln f / dV(VN gates), 1/V
+    b: float               # d ln f / dV(VP gates), 1/V
+    curv: float            # larger curvature of the gate steps, as a share of the step
+    i_bcp_steps: tuple     # A, at the two VDD steps
+    spread: float          # the 20 MHz reading's spread over the seven nodes, as a share
+
+
+def _node_freq(trains, a: float, b: float, name: str) -> float:
+    """Mean frequency over the ring's seven nodes in [a, b)."""
+    return float(np.mean([_freq(e, a, b, name, 3) for e in trains]))
+
+
+def _halves(trains, a: float, b: float, name: str) -> tuple[float, float]:
+    """Mean frequency over the seven nodes in the first and the second half of the edges in
+    [a, b) (the middle edge shared)."""
+    fa, fb = [], []
+    for e in trains:
+        ek = e[(e >= a) & (e < b)]
+        if ek.size < 3:
+            raise SimError(f"{name}: {ek.size} rising edges in {a * 1e9:.2f}..{b * 1e9:.2f} ns")
+        h = ek.size // 2
+        fa.append(h / (ek[h] - ek[0]))
+        fb.append((ek.size - 1 - h) / (ek[-1] - ek[h]))
+    return float(np.mean(fa)), float(np.mean(fb))
+
+
+def ring_supply(setup: Setup, lock: LockPoint, vdd0: float, name: str = "ring",
+                amp: float = A_VDD) -> RingSupply:
+    """One transient of the probe ring (ring_deck), 50 steps a cycle: the lock point, then the
+    stages' gate offsets +-D_GATE on VN and on VP (a, b by central differences), then a sine of
+    amp on VDD at F_MOD from its zero phase (ring: the period means fitted with period_tones
+    over one period, |df/f| / (amp/VDD)), then VDD at 0.98 and 1.02 (ring_dc). Frequencies from
+    the rising VDD/2 crossings of the seven ring nodes, averaged. Returns RingSupply; raises
+    SimError on a failed run, an unsettled step or a fit it cannot make."""
+    t1 = R_SETTLE + R_MEAS                    # gate offsets: +VN, -VN, +VP, -VP
+    tg = [t1 + k * (R_GATE_SETTLE + R_GATE_MEAS) for k in range(5)]
+    ts = tg[-1]                               # the VDD tone from its zero phase to te
+    te = ts + R_TONE
+    t2 = te + 0.1e-9                          # VDD at 0.98
+    t3 = t2 + R_STEP_SETTLE + R_STEP_MEAS     # VDD at 1.02
+    t_stop = t3 + R_STEP_SETTLE + R_STEP_MEAS
+    t_fit = ts + R_LEAD
+    win = f"0.5*(tanh((time-{ts:.6g})/5e-11)-tanh((time-{te:.6g})/5e-11))"
+    vdd_expr = (tanh_steps([vdd0, vdd0 * (1 - PUSH), vdd0 * (1 + PUSH)], [0, t2, t3])
+                + f" + {amp:.6g}*sin({2 * np.pi * F_MOD:.9g}*(time-{ts:.6g}))*{win}")
+    vng = tanh_steps([0.0, D_GATE, -D_GATE, 0.0, 0.0, 0.0], [0] + tg)
+    vpg = tanh_steps([0.0, 0.0, 0.0, D_GATE, -D_GATE, 0.0], [0] + tg)
+    save = ["v(vdd)", "i(vib)", "v(vn)", "v(vp)"] + [f"v(n{k})" for k in range(1, 8)]
+    deck = ring_deck(setup, f"BORA ring supply run {name}", lock, vdd0, vdd_expr, vng, vpg,
+                     t_stop, 1.0 / (R_TMAX_CYCLE * lock.freq), save)
+    run(setup, name, deck, expect=["ring_done"])
+    raw = _read(setup, name, "ring.raw", ["time"] + save)
+    t = raw["time"]
+    trains = [_edges(t, raw[f"v(n{k})"], 0.5 * raw["v(vdd)"], name) for k in range(1, 8)]
+    f0 = _node_freq(trains, R_SETTLE, t1, name)
+    fg = [_node_freq(trains, tg[k] + R_GATE_SETTLE, tg[k + 1], name) for k in range(4)]
+    a = (fg[0] - fg[1]) / (2 * D_GATE * f0)
+    b = (fg[2] - fg[3]) / (2 * D_GATE * f0)
+    # curvature of the gate steps, as a share of the step
+    curv = max(abs(fg[0] + fg[1] - 2 * f0) / abs(fg[0] - fg[1]),
+               abs(fg[2] + fg[3] - 2 * f0) / abs(fg[2] - fg[3]))
+    fs, ibs = [], []
+    for k, (x, y) in enumerate(((t2 + R_STEP_SETTLE, t3), (t3 + R_STEP_SETTLE, t_stop))):
+        fa, fb = _halves(trains, x, y, name)
+        if abs(fa / fb - 1) > STEP_SETTLED:
+            raise SimError(f"{name}: VDD step {k} has not settled: {fa / 1e9:.5f} then "
+                           f"{fb / 1e9:.5f} GHz")
+        fs.append(_node_freq(trains, x, y, name))
+        ibs.append(-_mean(t, raw["i(vib)"], x, y))
+    ring_dc = (fs[1] - fs[0]) / f0 / (2 * PUSH)
+    fits = []
+    for e in trains:
+        ef = e[e >= t_fit]
+        ef = ef[ef <= ef[0] + 1.0 / F_MOD + 1.1 / f0]
+        if ef[-1] > te - 0.2e-9:
+            raise SimError(f"{name}: the tone ends before the fit's last edge")
+        try:
+            fits.append(period_tones(ef, [F_MOD]))
+        except NoiseError as exc:
+            raise SimError(f"{name}: {exc}") from exc
+    c0 = float(np.mean([x[0] for x in fits]))
+    amps = np.mean([x[1] for x in fits], axis=0)
+    g_vdd = amps[0] / amp / c0 * vdd0
+    spread = float(np.ptp([abs(x[1][0]) / x[0] for x in fits]) / (abs(amps[0]) / c0))
+    return RingSupply(f0, -_mean(t, raw["i(vib)"], R_SETTLE, t1),
+                      _mean(t, raw["v(vn)"], R_SETTLE, t1), _mean(t, raw["v(vp)"], R_SETTLE, t1),
+                      float(abs(g_vdd)), _phase_to(g_vdd, ts), float(ring_dc),
+                      float(a), float(b), float(curv), (ibs[0], ibs[1]), spread)
+
+
+# ------------------------------------------------------------------------------------------------
+# ISF: charge kicks into n1 of the ring with its gates held at the bias's mean VN, VP
+
+I_SETTLE, I_PRE = 1.0e-9, 0.75e-9         # from the .ic; then the unkicked cycles
+I_TMAX_CYCLE = 200                        # steps a cycle (jitter)
+
+
+def core_level(setup: Setup | None = None) -> str:
+    """The probe ring without its bias (subckt bora_ring_core, same ports): the stages' gates
+    on VNG and VPG only. Raises SimError if the bias's line or the stage from n7 to n1 is not
+    found."""
+    text = probe_level(setup).replace("bora_vco_probe", "bora_ring_core")
+    text, n = re.subn(r"^X\S+\s+.*\bbora_vco_bias\s*$", "", text, flags=re.M | re.I)
+    if n != 1:
+        raise SimError(f"spice/bora_vco.sp: {n} bias lines found, 1 expected")
+    if not re.search(r"^X\S+\s+VDD\s+VSS\s+n7\s+n1\s+VPG\s+VNG\s+bora_vco_stage", text,
+                     re.M | re.I):
+        raise SimError("spice/bora_vco.sp: no stage from n7 to n1")
+    return text
+
+
+def core_deck(setup: Setup, title: str, vdd0: float, vn: float, vp: float, t_stop: float,
+              tmax: float, kicks: str | None) -> str:
+    save = [f"v(n{k})" for k in range(1, 8)]
+    lines = [f"* {title}", setup.preamble([]).rstrip(), core_level(setup),
+             f"Vdd VDD 0 {vdd0:.6g}", f"Vvn VN 0 {vn:.6f}", f"Vvp VP 0 {vp:.6f}",
+             "Xr VDD 0 VDD 0 0 0 0 0 OUT 0 0 VN VN VP VP "
+             + " ".join(f"n{k}" for k in range(1, 8)) + " bora_ring_core",
+             "Cout OUT 0 3f"]
+    if kicks:
+        lines.append(f"Ikick 0 n1 PWL({kicks})")
+    lines += [".option rshunt=1e12", f".ic v(n1)=0 v(n2)={vdd0:g}",
+              ".control", "set num_threads=1", "save " + " ".join(save),
+              f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+              "write ring.raw " + " ".join(save), "echo ring_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _node_edges(raw, vdd0: float, name: str) -> list[np.ndarray]:
+    return [_edges(raw["time"], raw[f"v(n{k})"], 0.5 * vdd0, name) for k in range(1, 8)]
+
+
+@dataclass
+class IsfResult:
+    f0: float
+    tau: np.ndarray          # sorted
+    isf: np.ndarray          # rad/C
+    q: float                 # C, each kick
+    rms: float               # s, the phase fit's residual
+    settle: float            # rad, largest difference between a kick's early and late reading
+    v_in: np.ndarray         # V, n7 at each tau (unkicked)
+    v_out: np.ndarray        # V, n1 at each tau (unkicked)
+
+
+def ring_isf(setup: Setup, vdd0: float, vn: float, vp: float, f_est: float,
+             name: str = "isf", q: float = Q_KICK, n_kick: int = N_KICK) -> IsfResult:
+    """The ISF at n1 of the ring without its bias (VN, VP held at the running ring's means),
+    200 steps a cycle: a short run for the period, then n_kick triangular kicks of +-q into n1
+    (signs alternate), KICK_CYCLES + 1/n_kick cycles apart so that they walk once through the
+    cycle; kick_phases reads each phase step from n1..n7's rising edges (isf = dphi/q, rad/C).
+    tau is 0 at n1's rising VDD/2 crossing; v_in, v_out are n7 and n1 at each tau in the last
+    unkicked cycle. Returns IsfResult; raises SimError on a failed run or reading."""
+    tmax = 1.0 / (I_TMAX_CYCLE * f_est)
+    t_k0 = I_SETTLE + I_PRE
+    run(setup, name + "_pre", core_deck(setup, f"BORA ring period ({name})", vdd0, vn, vp,
+                                         t_k0, tmax, None), expect=["ring_done"])
+    raw = _read(setup, name + "_pre", "ring.raw", ["time"] + [f"v(n{k})" for k in range(1, 8)])
+    per = np.mean([1.0 / _freq(e, I_SETTLE, t_k0, name + "_pre", 3) for e in
+                   _node_edges(raw, vdd0, name + "_pre")])
+    step = (KICK_CYCLES + 1.0 / n_kick) * per
+    tk = t_k0 + per * 0.3 + step * np.arange(n_kick)
+    # alternate signs: the second-order part of each phase step cancels between neighbours
+    qs = q * (-1.0) ** np.arange(n_kick)
+    pts = ["0 0"]
+    for tc, qj in zip(tk, qs):
+        pts += [f"{tc - KICK_WIDTH / 2:.6e} 0", f"{tc:.6e} {2 * qj / KICK_WIDTH:.6g}",
+                f"{tc + KICK_WIDTH / 2:.6e} 0"]
+    t_stop = tk[-1] + KICK_CYCLES * per
+    run(setup, name, core_deck(setup, f"BORA ring ISF ({name})", vdd0, vn, vp, t_stop, tmax,
+                               " ".join(pts)), expect=["ring_done"])
+    raw = _read(setup, name, "ring.raw", ["time"] + [f"v(n{k})" for k in range(1, 8)])
+    trains = [e[e >= I_SETTLE] for e in _node_edges(raw, vdd0, name)]
+    try:
+        dphi, tau, rms = kick_phases(trains, tk, per, KICK_SKIP * per, KICK_WIDTH)
+        # settling: the same reading from the first and the second half of each gap
+        late = kick_phases(trains, tk, per, (KICK_SKIP + 0.5 * (KICK_CYCLES - KICK_SKIP)) * per,
+                           KICK_WIDTH)[0]
+    except NoiseError as exc:
+        raise SimError(f"{name}: {exc}") from exc
+    settle = float(np.max(np.abs(late - dphi)))
+    order = np.argsort(tau)
+    tau, isf = tau[order], (dphi / qs)[order]
+    # the unkicked waveform: the last whole cycle of n1 before the first kick
+    e1 = trains[0]
+    e1 = e1[e1 < tk[0] - per - KICK_WIDTH]
+    if e1.size < 2:
+        raise SimError(f"{name}: no unkicked cycle of n1 before the first kick")
+    ts = e1[-1] + tau * per
+    t = raw["time"]
+    return IsfResult(1.0 / per, tau, isf, q, rms, settle, np.interp(ts, t, raw["v(n7)"]),
+                     np.interp(ts, t, raw["v(n1)"]))
+
+
+# ------------------------------------------------------------------------------------------------
+# Cells by port name, and cells with their gate nodes brought out (frozen points)
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)\s*$", re.I | re.M)
+
+
+def subckt_text(source: str, cell: str) -> str:
+    """The lines from '.subckt cell' to its '.ends' in source; raises SimError if absent."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*$", source,
+                  re.I | re.M | re.S)
+    if not m:
+        raise SimError(f"no subcircuit {cell} in the netlist")
+    return m.group(0)
+
+
+def subckt_ports(text: str) -> list[str]:
+    m = _SUBCKT.search(text)
+    if not m:
+        raise SimError("no .subckt line")
+    return [p for p in m.group(2).split() if "=" not in p]
+
+
+def cell_source(setup: Setup, cell: str) -> str:
+    """The subcircuit of a leaf cell as this run includes it (the Setup's netlist)."""
+    return subckt_text(setup.netlist.read_text(), cell)
+
+
+def instance(setup: Setup, cell: str, inst: str, nets: dict[str, str]) -> str:
+    """An instance line of a leaf cell with its ports named: nets maps port names (any case)
+    to nets, EXTRA_PORTS[cell] ties ports added later; raises SimError on a port neither
+    names."""
+    extra = {k.lower(): v for k, v in EXTRA_PORTS.get(cell, {}).items()}
+    want = {k.lower(): v for k, v in nets.items()}
+    out = []
+    for p in subckt_ports(cell_source(setup, cell)):
+        v = want.get(p.lower(), extra.get(p.lower()))
+        if v is None:
+            raise SimError(f"{cell} has a port {p} that this bench does not tie "
+                           "(bora.blocks_noise.EXTRA_PORTS)")
+        out.append(v)
+    return f"{inst} {' '.join(out)} {cell}"
+
+
+def _device_nodes(text: str):
+    """(kind, nodes) of each element line of a subcircuit body."""
+    for ln in text.splitlines()[1:]:
+        ln = ln.split("$")[0].strip()
+        if not ln or ln[0] in "*." or ln.startswith("+"):
+            continue
+        tok = ln.split()
+        k = tok[0][0].upper()
+        if k == "N":
+            yield "N", tok[1:5]
+        elif k == "X":
+            yield "X", [t for t in tok[1:-1] if "=" not in t]
+        elif k in "RCLVIEGHFBD":
+            yield k, tok[1:3]
+
+
+def open_cell(text: str, name: str) -> tuple[str, list[str]]:
+    """The subcircuit renamed `name`, with every node that drives a gate (or meets a
+    subcircuit instance) brought out as a port after its own; returns (text, ports)."""
+    ports = subckt_ports(text)
+    low = {p.lower() for p in ports}
+    held = []
+    for kind, nodes in _device_nodes(text):
+        cand = [nodes[1]] if kind == "N" else nodes if kind == "X" else []
+        for nd in cand:
+            if nd.lower() not in low and nd.lower() not in {"0", "vdd", "vss"}:
+                low.add(nd.lower())
+                held.append(nd)
+    new = ports + held
+    body = _SUBCKT.sub(f".subckt {name} {' '.join(new)}", text, count=1)
+    body = re.sub(r"^\.ends\b.*$", f".ends {name}", body, flags=re.M | re.I)
+    return body, new
+
+
+def outinv_level(setup: Setup | None = None) -> str:
+    """The ring's output inverter (the devices of bora_vco from n7 to OUT) as subckt
+    bora_outinv VDD VSS n7 OUT; raises SimError unless two are found."""
+    text = subckt_text(_level(setup, "bora_vco"), "bora_vco")
+    lines = [ln for ln in text.splitlines() if re.match(r"^N\S+\s+OUT\s+n7\s", ln, re.I)]
+    if len(lines) != 2:
+        raise SimError(f"spice/bora_vco.sp: {len(lines)} output inverter devices found, 2 expected")
+    return "\n".join([".subckt bora_outinv VDD VSS n7 OUT", *lines, ".ends bora_outinv"])
+
+
+
+# ------------------------------------------------------------------------------------------------
+# Divider, buffer, PFD and pump: delays and charge against VDD, and their switching points
+
+D_TMAX = 1.25e-12           # s: 200 steps a 4 GHz cycle
+D_START = 1.0e-9            # s: start-up at VDD (uic: TSPC nodes give no operating point)
+D_LEVEL = 1.3e-9            # s: each VDD level, read after D_SETTLE
+D_SETTLE = 0.3e-9
+N7_EDGE = 30e-12            # s: 10-90 % of the ideal ring node
+P_TMAX = 5e-12              # s: with 10 ps, ff stopped on "timestep too small" at the PFD's xu1
+                            # as REF fell (build/c2/dev/ff_nofall, ff_fall1, ff_fall5; ff_tmax5 ran)
+P_T0 = 1.0e-9               # s: REF's first rising edge, the run from its operating point:
+                            # the slope is within 3 % (tt) and 8 % (ff) of runs with a pulse
+                            # ahead of those read (build/c2/dev/tt_p0, ff_p0; build/c2/tt, ff)
+P_FINE = (30e-12, 170e-12, 1e-12)   # s: before and after each REF edge read, and the step there:
+                            # a pulse's net charge (a small difference) moved 50 % with a uniform
+                            # 5 ps step and 10 % with 1 ps against 0.5 ps, and within 0.2 % with
+                            # this (build/c2/dev/tt/p3_*, p5a, p5b)
+P_FALL = (30e-12, 50e-12, 2e-12)      # and about each falling edge (REF is held low before
+                            # its first rising edge: a falling edge in the start-up stopped ff)
+REF_EDGE = 20e-12           # s: 10-90 % of REF and FB
+
+
+@dataclass
+class Freeze:
+    """A switching point: a cell's held nodes at one instant, and the node whose noise counts."""
+    label: str
+    cell: str              # subcircuit of the frozen instance (its held nodes are its ports)
+    values: dict           # port -> V
+    target: str            # the port whose short-circuit noise current is read
+    slew: float            # V/s of the target at its crossing (0 for the ring's tau points)
+
+
+def _tanh_clock(node: str, f: float, t0: float, edge: float, fall: bool = False,
+                low_before: bool = False) -> str:
+    """An ideal clock from 0 to v(vdd), its rising (or falling) mid crossings at t0 + k / f;
+    low_before: held low until a quarter period before t0."""
+    k = 2.2 / (2 * np.pi * f * edge)
+    sgn = "-" if fall else "+"
+    expr = (f"v(vdd)*0.5*(1{sgn}tanh({k:.5g}*sin({2 * np.pi * f:.9g}*(time-{t0:.6g}))))")
+    if low_before:
+        expr = f"time < {t0 - 0.25 / f:.6g} ? 0 : {expr}"
+    return f"B{node} {node} 0 V = {expr}"
+
+
+def _vdd_expr(vdd0: float, levels: list[float], t0: list[float], amp: float = 0.0,
+              t_sine: float = 0.0) -> str:
+    e = tanh_steps([vdd0 * x for x in levels], t0)
+    if amp:
+        e += (f" + {amp:.6g}*sin({2 * np.pi * F_MOD:.8g}*(time-{t_sine:.6g}))*0.5*"
+              f"(1+tanh((time-{t_sine:.6g})/2e-10))")
+    return e
+
+
+def _held(setup: Setup, cell: str) -> list[str]:
+    return open_cell(cell_source(setup, cell), cell + "_open")[1]
+
+
+def _save_of(inst: str, nets: dict, held: list[str]) -> dict[str, str]:
+    """For each held port of an instance: its vector (None for ground)."""
+    out = {}
+    low = {k.lower(): v for k, v in nets.items()}
+    for p in held:
+        net = low.get(p.lower())
+        out[p] = None if net == "0" else f"v({net.lower()})" if net else f"v({inst}.{p.lower()})"
+    return out
+
+
+def _values_at(raw: dict, t: float, vec: dict[str, str]) -> dict[str, float]:
+    return {p: 0.0 if v is None else float(np.interp(t, raw["time"], raw[v]))
+            for p, v in vec.items()}
+
+
+def _freeze(label: str, cell: str, raw: dict, t: float, vec: dict, target: str,
+            slew: float) -> Freeze:
+    return Freeze(label, cell, _values_at(raw, t, vec), target, float(slew))
+
+
+def _cross(raw, vec: str, kind: str, a: float, b: float, name: str, need: int = 1):
+    """Crossings of v(vdd)/2 in [a, b) and the slew at each (V/s)."""
+    t, v = raw["time"], raw[vec] - 0.5 * raw["v(vdd)"]
+    e = _edges(t, raw[vec], 0.5 * raw["v(vdd)"], name, kind)
+    e = e[(e >= a) & (e < b)]
+    if e.size < need:
+        raise SimError(f"{name}: {e.size} {kind} crossings of {vec} in {a * 1e9:.3f}.."
+                       f"{b * 1e9:.3f} ns, {need} needed")
+    i = np.clip(np.searchsorted(t, e), 2, t.size - 3)
+    slew = (v[i + 1] - v[i - 2]) / (t[i + 1] - t[i - 2])
+    return e, slew
+
+
+def _path(raw, vecs: dict, ports: set, t_a: float, t_b: float) -> list[tuple[str, float, float]]:
+    """The held inner nodes (not `ports`) of an instance that cross v(vdd)/2 in (t_a, t_b]:
+    [(port, time, slew)], in time order: the switching path between two port edges."""
+    out = []
+    for p, vec in vecs.items():
+        if vec is None or p in ports:
+            continue
+        t, v = raw["time"], raw[vec] - 0.5 * raw["v(vdd)"]
+        try:
+            e = crossings(t, v, 0.0, "both")
+        except MeasureError:
+            continue
+        e = e[(e > t_a) & (e <= t_b)]
+        if e.size:
+            i = int(np.clip(np.searchsorted(t, e[-1]), 2, t.size - 3))
+            out.append((p, float(e[-1]), float((v[i + 1] - v[i - 2]) / (t[i + 1] - t[i - 2]))))
+    return sorted(out, key=lambda x: x[1])
+
+
+def _before(e: np.ndarray, t: float, within: float, name: str) -> float:
+    k = e[(e <= t) & (e > t - within)]
+    if k.size == 0:
+        raise SimError(f"{name}: no edge within {within * 1e12:.0f} ps before {t * 1e9:.4f} ns")
+    return float(k[-1])
+
+
+def nets_of_buf(setup: Setup) -> dict[str, str]:
+    """bora_buf's ports and their nets in these decks."""
+    nets = {"VDD": "vdd", "VSS": "0", "IN": "out", "OUT": "cko"}
+    nets.update(EXTRA_PORTS.get("bora_buf", {}))
+    return nets
+
+
+def divbuf_deck(setup: Setup, name: str, f: float, vdd0: float, sine: float = 0.0,
+                span: float = 0.0) -> tuple[str, list[float], dict]:
+    """The divider's first cell (which retimes FB; MODIN high, P low, so that its MODOUT, FB,
+    rises every second CLK edge along the path it takes in the chain; the second cell as its
+    load) and the buffer, behind a copy of the ring's output inverter driven by an ideal ring
+    node n7 at f. VDD at 1, 0.98 and 1.02 of nominal (or, sine > 0: a 20 MHz sine for `span`).
+    Returns (deck, the read windows of the levels, vectors of the held nodes by instance)."""
+    if sine:
+        t_stop = D_START + span
+        windows = [(D_START, t_stop)]
+        vdd_e = _vdd_expr(vdd0, [1.0], [0.0], sine, D_START)
+    else:
+        starts = [0.0, D_START + D_LEVEL, D_START + 2 * D_LEVEL]
+        t_stop = D_START + 3 * D_LEVEL
+        windows = [(D_START, starts[1]), (starts[1] + D_SETTLE, starts[2]),
+                   (starts[2] + D_SETTLE, t_stop)]
+        vdd_e = _vdd_expr(vdd0, [1.0, 1 - PUSH, 1 + PUSH], starts)
+    nets_c0 = {"VDD": "vdd", "VSS": "0", "CLK": "out", "MODIN": "vdd", "P": "0", "OUT": "c1",
+               "MODOUT": "fb"}
+    nets_c1 = {"VDD": "vdd", "VSS": "0", "CLK": "c1", "MODIN": "vdd", "P": "0", "OUT": "c2",
+               "MODOUT": "mo1"}
+    nets_buf = nets_of_buf(setup)
+    vecs = {"xc0": _save_of("xc0", nets_c0, _held(setup, "bora_div23")),
+            "xinv": _save_of("xinv", {"VDD": "vdd", "VSS": "0", "n7": "n7", "OUT": "out"},
+                             ["VDD", "VSS", "n7", "OUT"]),
+            "xbuf": _save_of("xbuf", nets_buf, _held(setup, "bora_buf"))}
+    save = sorted({v for d in vecs.values() for v in d.values() if v} | {"v(vdd)", "v(n7)"})
+    lines = [f"* BORA divider cell and buffer against VDD ({name})",
+             setup.preamble([]).rstrip(), outinv_level(setup),
+             f"Bvdd vdd 0 V = {vdd_e}",
+             _tanh_clock("n7", f, 0.25 / f, N7_EDGE, fall=True),
+             "Xinv vdd 0 n7 out bora_outinv",
+             "Cw_out out 0 {cwire*cscale}",
+             instance(setup, "bora_div23", "Xc0", nets_c0),
+             instance(setup, "bora_div23", "Xc1", nets_c1),
+             "Cw_c1 c1 0 {cwire*cscale}",
+             "Cfb fb 0 1f",                                  # the PFD's input and its wire
+             instance(setup, "bora_buf", "Xbuf", nets_buf),
+             "Ccl cko 0 {20f*cscale}",
+             ".option rshunt=1e12",
+             f".ic v(vdd)={vdd0:g}",
+             ".control", "set num_threads=1", "save " + " ".join(save),
+             f"tran {D_TMAX:g} {t_stop:.6g} 0 {D_TMAX:g} uic",
+             "write divbuf.raw " + " ".join(save), "echo divbuf_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows, vecs
+
+
+@dataclass
+class DivBuf:
+    divider: float           # s/V, FB delay
+    buffer: float            # s/V, CKO delay from the ring node (output inverter and buffer)
+    delay_fb: float          # s, CLK (OUT) to FB at VDD
+    delay_cko: float         # s, n7 to CKO at VDD
+    freezes: list
+
+
+def divbuf(setup: Setup, f: float, vdd0: float, name: str = "divbuf") -> DivBuf:
+    """DivBuf: FB's delay from the OUT rise that clocks it and CKO's from the ideal n7's fall
+    at VDD, 0.98 and 1.02 of it (s/V from the two steps), and the switching points at VDD: the
+    divider cell's mb and FB, the output inverter's OUT, the buffer's inner nodes that switch
+    between OUT and CKO, and CKO. Raises SimError on a failed run or a missing edge."""
+    deck, windows, vecs = divbuf_deck(setup, name, f, vdd0)
+    run(setup, name, deck, expect=["divbuf_done"])
+    need = ["time"] + sorted({v for d in vecs.values() for v in d.values() if v})
+    raw = _read(setup, name, "divbuf.raw", need)
+    t_end = windows[-1][1]
+    n7f, _ = _cross(raw, "v(n7)", "fall", 0, t_end, name, 4)
+    out, s_out = _cross(raw, "v(out)", "rise", 0, t_end, name, 4)
+    dfb, dck, at = [], [], {}
+    for k, (a, b) in enumerate(windows):
+        fb, s_fb = _cross(raw, "v(fb)", "rise", a, b, name, 2)
+        ck, s_ck = _cross(raw, "v(cko)", "rise", a, b, name, 3)
+        dfb.append(np.mean([x - _before(out, x, 0.5 / f, name) for x in fb]))
+        dck.append(np.mean([x - _before(n7f, x, 0.75 / f, name) for x in ck]))
+        if k == 0:
+            at = {"fb": (fb[-1], s_fb[-1]), "cko": (ck[-1], s_ck[-1])}
+    dv = 2 * PUSH * vdd0
+    fr = []
+    # divider: mb falls, then MODOUT (FB) rises
+    c0, bf = vecs["xc0"], vecs["xbuf"]
+    t_fb, sl_fb = at["fb"]
+    mb, s_mb = _cross(raw, "v(xc0.mb)", "fall", t_fb - 0.5 / f, t_fb, name)
+    fr.append(_freeze("divider mb", "bora_div23_open", raw, mb[-1], c0, "mb", s_mb[-1]))
+    fr.append(_freeze("divider FB", "bora_div23_open", raw, t_fb, c0, "MODOUT", sl_fb))
+    # the output inverter's OUT rises, then the buffer's inner nodes switch, then CKO rises
+    t_ck, sl_ck = at["cko"]
+    t_out = _before(out, t_ck, 0.75 / f, name)
+    s_o = float(s_out[np.argmin(np.abs(out - t_out))])
+    fr.append(_freeze("buffer OUT", "bora_outinv", raw, t_out, vecs["xinv"], "OUT", s_o))
+    base = set(nets_of_buf(setup))
+    for p, tp, sp in _path(raw, bf, base, t_out, t_ck):
+        fr.append(_freeze(f"buffer {p}", "bora_buf_open", raw, tp, bf, p, sp))
+    fr.append(_freeze("buffer CKO", "bora_buf_open", raw, t_ck, bf, "OUT", sl_ck))
+    return DivBuf(float((dfb[2] - dfb[1]) / dv), float((dck[2] - dck[1]) / dv), float(dfb[0]),
+                  float(dck[0]), fr)
+
+
+def _fine_steps(windows) -> str:
+    """A dummy PWL source with corners every `step` over each (start, stop, step): the transient
+    lands that often there (ngspice keeps every breakpoint)."""
+    pts = []
+    for a, b, step in windows:
+        for k, t in enumerate(np.arange(a, b, step)):
+            pts.append(f"{t:.7e} {1e-6 * (k % 2):g}")
+    return f"Vbk bk 0 PWL({' '.join(pts)})\nRbk bk 0 1k"
+
+
+def pump_deck(setup: Setup, name: str, lock: LockPoint, vdd0: float, i_bcp: float,
+              di_bcp: float, edges: list[float], vdd_e: str) -> tuple[str, dict]:
+    """PFD and pump, REF = FB rising at `edges`, I_BCP = i_bcp + di_bcp (VDD - vdd0) sunk from
+    IBCP (the bias's I_BCP and its slope from the ring run), the pump's output held at VCTRL
+    against VDD by Vhold, VDD = vdd_e. Returns (deck, vectors of the PFD's held nodes)."""
+    tref = 1.0 / FREF
+    t_stop = edges[-1] + 0.5 * tref
+    nets = {"VDD": "vdd", "VSS": "0", "REF": "ref", "FB": "fbi", "UP": "up", "DN": "dn"}
+    nets.update(EXTRA_PORTS.get("bora_pfd", {}))
+    vecs = _save_of("xpfd", nets, _held(setup, "bora_pfd"))
+    save = sorted({v for v in vecs.values() if v} | {"v(vdd)", "i(vhold)"})
+    lines = [f"* BORA PFD and pump against VDD ({name})", setup.preamble([]).rstrip(),
+             f"Bvdd vdd 0 V = {vdd_e}",
+             _tanh_clock("ref", FREF, P_T0, REF_EDGE, low_before=True),
+             _tanh_clock("fbi", FREF, P_T0, REF_EDGE, low_before=True),
+             instance(setup, "bora_pfd", "Xpfd", nets),
+             "Xcp vdd 0 up dn vdd 0 vdd ibcp vcp bora_cp",     # EN high, ICP = 01: k = 1
+             f"Bib ibcp 0 I = {i_bcp:.6g} + {di_bcp:.6g}*(v(vdd)-{vdd0:g})",
+             f"Vhold vdd vcp {vdd0 - lock.vctrl:.6f}",             # VCTRL held against VDD
+             "Cw_ibcp ibcp 0 {cwire*cscale}",
+             _fine_steps([(e - P_FINE[0], e + P_FINE[1], P_FINE[2]) for e in edges]
+                         + [(e + 0.5 * tref - P_FALL[0], e + 0.5 * tref + P_FALL[1], P_FALL[2])
+                            for e in edges]),
+             ".option rshunt=1e12",
+             f".ic v(vdd)={vdd0:g}",
+             ".control", "set num_threads=1", "save " + " ".join(save),
+             f"tran {P_TMAX:g} {t_stop:.6g} 0 {P_TMAX:g}",   # from the operating point
+             "write pump.raw " + " ".join(save), "echo pump_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vecs
+
+
+def _charges(raw: dict, edges, pulse_only: bool = False) -> list[float]:
+    """Net charge into VCTRL (DN's less UP's, C) of each reference period: the pulse from 0.3 ns
+    before its REF edge to 1.5 ns after, and the current of the last 0.5 ns (leakage) for the
+    rest; or (pulse_only) the pulse less that current over its own window."""
+    t, i = raw["time"], -raw["i(vhold)"]
+    q = []
+    for e in edges:
+        m = (t >= e - 0.3e-9) & (t <= e + 1.5e-9)
+        base = _mean(t, i, e + 1.0e-9, e + 1.5e-9)
+        w = t[m][-1] - t[m][0]
+        q.append(float(np.trapezoid(i[m], t[m]) + base * (-w if pulse_only else 1.0 / FREF - w)))
+    return q
+
+
+@dataclass
+class PumpSupply:
+    dq_dv: float             # C/V: the net charge (DN's less UP's) per reference period
+    q: tuple                 # C, at VDD, 0.98 and 1.02 of it
+    t_up: float              # s, UP's width at VDD
+    t_dn: float
+    freezes: list
+
+
+def pump_supply(setup: Setup, lock: LockPoint, vdd0: float, i_bcp: float, di_bcp: float,
+                name: str = "pump") -> PumpSupply:
+    """PumpSupply: the net charge per reference period at VDD, 0.98 and 1.02 of it (C/V from
+    the two steps), UP's and DN's widths, and the PFD's switching points at VDD (the inner
+    nodes that switch between REF and UP, DN, then UP and DN). Raises SimError on a failed run
+    or a missing edge."""
+    tref = 1.0 / FREF
+    edges = [P_T0 + k * tref for k in range(3)]      # at VDD, 0.98 and 1.02 of it
+    vdd_e = _vdd_expr(vdd0, [1.0, 1 - PUSH, 1 + PUSH], [0.0, edges[1] - 0.5 * tref,
+                                                         edges[2] - 0.5 * tref])
+    deck, vecs = pump_deck(setup, name, lock, vdd0, i_bcp, di_bcp, edges, vdd_e)
+    run(setup, name, deck, expect=["pump_done"])
+    raw = _read(setup, name, "pump.raw", ["time", "v(vdd)", "i(vhold)"]
+                + sorted({v for v in vecs.values() if v}))
+    q = _charges(raw, edges)
+    e1 = edges[0]
+    ups, s_up = _cross(raw, "v(up)", "rise", e1 - 0.1e-9, e1 + 0.2e-9, name)
+    dns, s_dn = _cross(raw, "v(dn)", "rise", e1 - 0.1e-9, e1 + 0.2e-9, name)
+    upf, _ = _cross(raw, "v(up)", "fall", ups[0], e1 + 1e-9, name)
+    dnf, _ = _cross(raw, "v(dn)", "fall", dns[0], e1 + 1e-9, name)
+    # REF and FB rise together at e1: the inner nodes that switch before UP and DN rise
+    ports = set(subckt_ports(cell_source(setup, "bora_pfd")))
+    fr = [_freeze(f"PFD {p}", "bora_pfd_open", raw, tp, vecs, p, sp)
+          for p, tp, sp in _path(raw, vecs, ports, e1 - 0.5 * REF_EDGE, max(ups[0], dns[0]))]
+    if not fr:
+        raise SimError(f"{name}: no inner node of the PFD switches between REF and UP, DN")
+    fr += [_freeze("PFD UP", "bora_pfd_open", raw, ups[0], vecs, "UP", s_up[0]),
+           _freeze("PFD DN", "bora_pfd_open", raw, dns[0], vecs, "DN", s_dn[0])]
+    return PumpSupply(float((q[2] - q[1]) / (2 * PUSH * vdd0)), tuple(q),
+                      float(upf[0] - ups[0]), float(dnf[0] - dns[0]), fr)
+
+
+def _phase_to(resp: complex, t_sine: float) -> float:
+    """deg of a response tone against the applied sin(2 pi F_MOD (t - t_sine))."""
+    return float(np.degrees(np.angle(resp / (-1j * np.exp(-2j * np.pi * F_MOD * t_sine)))))
+
+
+def divbuf_sine(setup: Setup, f: float, vdd0: float, amp: float = A_VDD,
+                name: str = "divbuf_sine") -> dict:
+    """The divider's and the buffer's delay tones under a sine of amp on VDD at F_MOD (s/V and
+    deg against the sine), fitted over one period from 0.3 ns after its start."""
+    span = 1.0 / F_MOD + 1.5e-9
+    deck, windows, vecs = divbuf_deck(setup, name, f, vdd0, sine=amp, span=span)
+    run(setup, name, deck, expect=["divbuf_done"])
+    raw = _read(setup, name, "divbuf.raw", ["time", "v(vdd)", "v(n7)", "v(out)", "v(fb)",
+                                              "v(cko)"])
+    a = D_START + 0.3e-9
+    b = a + 1.0 / F_MOD + 0.8e-9
+    n7f, _ = _cross(raw, "v(n7)", "fall", 0, b, name, 4)
+    out, _ = _cross(raw, "v(out)", "rise", 0, b, name, 4)
+    fb, _ = _cross(raw, "v(fb)", "rise", a, b, name, 50)
+    ck, _ = _cross(raw, "v(cko)", "rise", a, b, name, 100)
+    d_fb = np.array([x - _before(out, x, 0.5 / f, name) for x in fb])
+    d_ck = np.array([x - _before(n7f, x, 0.75 / f, name) for x in ck])
+    _, g_fb = tone_at(fb, d_fb, F_MOD)
+    _, g_ck = tone_at(ck, d_ck, F_MOD)
+    return {"divider": abs(g_fb) / amp, "divider_phase": _phase_to(g_fb, D_START),
+            "buffer": abs(g_ck) / amp, "buffer_phase": _phase_to(g_ck, D_START)}
+
+
+def pump_sine(setup: Setup, lock: LockPoint, vdd0: float, i_bcp: float, di_bcp: float,
+              amp: float = 2 * A_VDD, name: str = "pump_sine") -> dict:
+    """The pump's pulse charge (DN's less UP's, the current between pulses left out: under the
+    sine that is the VCTRL node's capacitance following VDD) per period under a sine of amp on
+    VDD at F_MOD: C/V and deg against the sine, over fourteen reference periods."""
+    tref = 1.0 / FREF
+    edges = [P_T0 + k * tref for k in range(16)]
+    t_s = P_T0 + 0.5 * tref
+    vdd_e = _vdd_expr(vdd0, [1.0], [0.0], amp, t_s)
+    deck, _ = pump_deck(setup, name, lock, vdd0, i_bcp, di_bcp, edges, vdd_e)
+    run(setup, name, deck, expect=["pump_done"])
+    raw = _read(setup, name, "pump.raw", ["time", "v(vdd)", "i(vhold)"])
+    te = np.array(edges[1:15])
+    q = np.array(_charges(raw, te, pulse_only=True))
+    _, g = tone_at(te, q, F_MOD)
+    return {"dq_dv": abs(g) / amp, "phase": _phase_to(g, t_s), "q": q}
+
+
+# ------------------------------------------------------------------------------------------------
+# .noise: the bias's y, the pump's current, and the frozen switching points
+
+def _spec(text: str) -> str:
+    return text.rstrip() + "\n"
+
+
+def _ports_of(setup: Setup, cell: str) -> list[str]:
+    if cell.endswith("_open"):
+        return open_cell(cell_source(setup, cell[:-5]), cell)[1]
+    if cell == "bora_outinv":
+        return subckt_ports(outinv_level(setup))
+    return subckt_ports(cell_source(setup, cell))
+
+
+def noise_deck(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
+               detail: bool = False) -> str:
+    """The bias with its loads as in the ring (y = a v(VN) + b v(VP)) and the pump at VCTRL:
+    .noise of y, then of the pump's current with UP and DN high (Hcp), then the pump's UP and
+    DN currents one side on."""
+    lines = [f"* BORA noise of the bias and the pump at code {lock.code}, VCTRL "
+             f"{lock.vctrl:.4f} V", setup.preamble([]).rstrip(),
+             ".options sparse",                               # KLU does not run .noise
+             f"Vdd VDD 0 {vdd0:g}",
+             f"Vctl VCTRL 0 {lock.vctrl:.6f} ac 1",           # the noise analyses' input
+             f"Xb VDD 0 VDD {_bits(lock.code)} VCTRL VP VN IBCPb VPRE bora_vco_bias",
+             "Vib IBCPb IBCP 0",
+             "Vup UPn 0 0", "Vdn DNn 0 0",
+             "Xcp VDD 0 UPn DNn VDD 0 VDD IBCP VCP bora_cp",    # EN high, ICP = 01: k = 1
+             f"Vcp VCP 0 {lock.vctrl:.6f}", "Hcp hcp 0 Vcp 1"]
+    # the seven stages held (inputs at VSS and VDD in turn): the gates on VN and VP
+    for k in range(1, 8):
+        lines.append(f"Xs{k} VDD 0 {'0' if k % 2 else 'VDD'} so{k} VP VN bora_vco_stage")
+    lines += ["Cw_VP VP 0 {cwire*cscale*wscale}", "Cw_VN VN 0 {cwire*cscale*wscale}",
+              "Cw_IBCP IBCP 0 {cwire*cscale}", "Cw_VPRE VPRE 0 {cwire*cscale}",
+              f"Eyn yn 0 VN 0 {a:.8g}", f"Eyp y yn VP 0 {b:.8g}",
+              ".option rshunt=1e12",
+              ".control", "set num_threads=1", "op",
+              "let op_vn = v(vn)", "let op_vp = v(vp)", "let op_ibcp = -i(vib)",
+              "print op_vn op_vp op_ibcp",
+              f"noise v(y) vctl dec {NOISE_DEC} 1k 1g{' 1' if detail else ''}",
+              "setplot noise1", "write bias.raw all",
+              f"alter vup dc = {vdd0:g}", f"alter vdn dc = {vdd0:g}",
+              f"noise v(hcp) vctl dec {NOISE_DEC} 1k 1g",
+              "setplot noise3", "write pump.raw all",
+              # one side on at a time; i(vcp) flows into the source
+              "alter vdn dc = 0", "op", "let i_up = -i(vcp)", "print i_up",
+              "alter vup dc = 0", f"alter vdn dc = {vdd0:g}", "op", "let i_dn = i(vcp)",
+              "print i_dn", "echo noise_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def freeze_deck(setup: Setup, freezes: list[Freeze]) -> str:
+    """One instance a frozen point with every port held; the targets' currents summed (Hf0 ..
+    Hf<n>) for one .noise, each device's share read from its summary (a device reaches only
+    its own instance's sources)."""
+    lines = ["* BORA noise of the blocks' switching points", setup.preamble([]).rstrip(),
+             outinv_level(setup)]
+    for cell in ("bora_div23", "bora_buf", "bora_pfd"):
+        lines.append(_spec(open_cell(cell_source(setup, cell), cell + "_open")[0]))
+    lines += [".options sparse", "Vin vin 0 0 ac 1", "Rin vin 0 1k"]
+    ctl = [".control", "set num_threads=1", "op"]
+    prev = "0"
+    for k, fz in enumerate(freezes):
+        nodes = []
+        for p in _ports_of(setup, fz.cell):
+            if p not in fz.values:
+                raise SimError(f"frozen point {fz.label}: no value for port {p}")
+            if p.upper() == "VSS":
+                nodes.append("0")
+                continue
+            nodes.append(f"f{k}_{p}")
+            lines.append(f"Vf{k}_{p} f{k}_{p} 0 {fz.values[p]:.6f}")
+        lines.append(f"Xf{k} {' '.join(nodes)} {fz.cell}")
+        lines.append(f"Hf{k} hf{k} {prev} Vf{k}_{fz.target} 1")
+        prev = f"hf{k}"
+        ctl += [f"let isw{k} = i(vf{k}_{fz.target.lower()})", f"print isw{k}"]
+    lines.append(".option rshunt=1e12")
+    ctl += [f"noise v({prev}) vin dec {FREEZE_DEC} 1k 1g 1",
+            "setplot noise1", "write freeze.raw all", "echo freeze_done = 1", ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def device_totals(raw: dict) -> dict[str, np.ndarray]:
+    """Each device's output noise density (onoise_<device>) from a summary noise plot, its
+    parts (onoise_<device>_<part>) left out."""
+    names = {k[len("onoise_"):] for k in raw if k.startswith("onoise_")} - {"spectrum"}
+    return {n: np.asarray(raw["onoise_" + n], float) for n in names
+            if not ("_" in n and n.rsplit("_", 1)[0] in names)}
+
+
+@dataclass
+class NoiseRun:
+    f: np.ndarray
+    bias_sy: np.ndarray
+    pump_si: np.ndarray
+    spectra: list            # (f, S) of each frozen point, A^2/Hz
+    i_sw: list               # A, each frozen point's held current
+    i_up: float
+    i_dn: float
+    i_bcp: float
+    vn: float
+    vp: float
+    raw_bias: dict
+
+
+def noise_run(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
+              freezes: list[Freeze], detail: bool = False) -> NoiseRun:
+    """NoiseRun from noise_deck (run "noise") and freeze_deck (run "freeze"): bias_sy (1/Hz:
+    y's one-sided PSD, y = df/f) and pump_si (A^2/Hz) on F_GRID, each frozen point's
+    short-circuit noise current (A^2/Hz) and held current (A), the pump's UP and DN currents
+    one side on, and the bias's operating point. Raises SimError on a failed run, a missing
+    vector or shares that do not sum to the total."""
+    res = run(setup, "noise", noise_deck(setup, lock, vdd0, a, b, detail),
+              expect=["noise_done", "op_vn", "op_vp", "op_ibcp", "i_up", "i_dn"])
+
+    def on_grid(file: str):
+        raw = _read(setup, "noise", file, ["frequency", "onoise_spectrum"])
+        f, s = raw["frequency"], raw["onoise_spectrum"] ** 2
+        if f[0] > F_GRID[0] * (1 + 1e-6) or f[-1] < F_GRID[-1] * (1 - 1e-6) or np.any(s <= 0):
+            raise SimError(f"noise: {file} does not span {F_GRID[0]:g}..{F_GRID[-1]:g} Hz "
+                           "or is not positive")
+        return np.exp(np.interp(np.log(F_GRID), np.log(f), np.log(s))), raw
+
+    sb, rawb = on_grid("bias.raw")
+    sp, _ = on_grid("pump.raw")
+    spectra, i_sw, name = [], [], "freeze"
+    if freezes:
+        exp = ["freeze_done"] + [f"isw{k}" for k in range(len(freezes))]
+        rf = run(setup, name, freeze_deck(setup, freezes), expect=exp)
+        i_sw = [rf[f"isw{k}"] for k in range(len(freezes))]
+        raw = _read(setup, name, "freeze.raw", ["frequency", "onoise_spectrum"])
+        tot = device_totals(raw)
+        total = np.zeros_like(raw["frequency"])
+        for k in range(len(freezes)):
+            parts = [v for n, v in tot.items() if n.split(".")[1:2] == [f"xf{k}"]]
+            if not parts:
+                raise SimError(f"freeze: no device of frozen point {k} in the noise summary")
+            s = np.sum(np.square(parts), axis=0)
+            total += s
+            spectra.append((raw["frequency"], s))
+        if not np.allclose(total, raw["onoise_spectrum"] ** 2, rtol=1e-3, atol=0):
+            raise SimError("freeze: the frozen points' device shares do not sum to the total")
+    return NoiseRun(F_GRID.copy(), sb, sp, spectra, i_sw, res["i_up"], res["i_dn"],
+                    res["op_ibcp"], res["op_vn"], res["op_vp"], rawb)
+
+
+# ------------------------------------------------------------------------------------------------
+# The model bench's part
+
+def _cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def measure_noise_blocks(setup: Setup, lock, t_on: float, log=print,
+                         detail: bool = False) -> dict:
+    """The model's Supply and Noise at the Setup's corner (ESTIMATES but for Supply), for the
+    N = 16 lock point `lock` (LockPoint or (code, vctrl, freq)) and the PFD's reset overlap t_on
+    (s). Runs: ring (ring_supply), isf (ring_isf), divbuf, pump (pump_supply), noise and
+    freeze (noise_run). Supply.divider, pfd_pump and buffer are DC sensitivities (no memory
+    at 20 MHz: divbuf_sine, pump_sine); the jitters are edge_jitter summed in quadrature over
+    each block's switching points (pfd_jitter: one pulse edge, half the UP and DN paths' sum).
+    Returns
+    {"supply", "noise", "runs": {figure: folders}, "cpu": {run: CPU-s}, "detail"}; raises
+    SimError on a failed run or reading, NoiseError on a bad argument."""
+    lock = as_lock(lock)
+    if not (0 < t_on < 1e-9):
+        raise NoiseError(f"t_on {t_on!r} s is out of range")
+    vdd0 = corner_value("vdd")
+    wd = setup.workdir
+    cpu = {}
+    c = _cpu()
+    rs = ring_supply(setup, lock, vdd0)
+    cpu["ring"] = _cpu() - c
+    log(f"ring (probe ring, OUT 3 fF, IBCP held 0.3 V under VDD): {rs.f / 1e9:.4f} GHz, "
+        f"I_BCP {rs.i_bcp * 1e6:.2f} uA, VN {rs.vn:.4f} V, VP {rs.vp:.4f} V; "
+        f"S at {F_MOD / 1e6:g} MHz {rs.ring:.4f} %/% (phase {rs.ring_phase:.0f} deg), "
+        f"at DC {rs.ring_dc:+.4f} %/%; a {rs.a:.4f} /V, b {rs.b:.4f} /V "
+        f"(curvature {100 * rs.curv:.1f} % of the step); nodes agree within "
+        f"{100 * rs.spread:.1f} %")
+    c = _cpu()
+    isf = ring_isf(setup, vdd0, rs.vn, rs.vp, rs.f)
+    cpu["isf"] = _cpu() - c
+    if isf.settle > 0.05 * np.max(np.abs(isf.isf * isf.q)):
+        raise SimError(f"isf: the phase after a kick has not settled ({isf.settle:.3g} rad "
+                       "between the two halves of a gap)")
+    log(f"ISF (n1, {N_KICK} kicks of +-{isf.q * 1e15:g} fC, VN and VP held): f0 "
+        f"{isf.f0 / 1e9:.4f} GHz, rms {np.sqrt(np.mean(isf.isf ** 2)):.4g} rad/C, mean "
+        f"{np.mean(isf.isf):.4g} rad/C; fit residual {isf.rms * 1e15:.2f} fs, settling "
+        f"{isf.settle:.2g} rad")
+    c = _cpu()
+    db = divbuf(setup, lock.freq, vdd0)
+    cpu["divbuf"] = _cpu() - c
+    log(f"divider cell: CLK to FB {db.delay_fb * 1e12:.2f} ps, {db.divider * 1e12:+.2f} ps/V; "
+        f"output inverter and buffer: {db.delay_cko * 1e12:.2f} ps, {db.buffer * 1e12:+.2f} ps/V")
+    c = _cpu()
+    di = (rs.i_bcp_steps[1] - rs.i_bcp_steps[0]) / (2 * PUSH * vdd0)
+    ps = pump_supply(setup, lock, vdd0, rs.i_bcp, di)
+    cpu["pump"] = _cpu() - c
+    log(f"PFD and pump (I_BCP {rs.i_bcp * 1e6:.2f} uA + {di * 1e6:.1f} uA/V): UP "
+        f"{ps.t_up * 1e12:.1f} ps, DN {ps.t_dn * 1e12:.1f} ps wide; net charge per period "
+        + ", ".join(f"{q * 1e18:.1f}" for q in ps.q) + f" aC at 1, {1 - PUSH:g}, {1 + PUSH:g} VDD")
+    taus = [Freeze(f"ring tau {t:.3f}", "bora_vco_stage",
+                   {"VDD": vdd0, "VSS": 0.0, "IN": vi, "OUT": vo, "VP": rs.vp, "VN": rs.vn},
+                   "OUT", 0.0) for t, vi, vo in zip(isf.tau, isf.v_in, isf.v_out)]
+    edges = db.freezes + ps.freezes
+    c = _cpu()
+    nz = noise_run(setup, lock, vdd0, rs.a, rs.b, taus + edges, detail=detail)
+    cpu["noise"] = _cpu() - c
+    if abs(nz.i_bcp / rs.i_bcp - 1) > 0.03:
+        raise SimError(f"noise: I_BCP at the operating point ({nz.i_bcp * 1e6:.2f} uA) is more "
+                       f"than 3 % from the running ring's ({rs.i_bcp * 1e6:.2f} uA)")
+    icp = 0.5 * (nz.i_up + nz.i_dn)
+    s_w, s_f, mis = [], [], []
+    for (f, s) in nz.spectra[:len(taus)]:
+        w, k, m = white_flicker(f, s)
+        s_w.append(w)
+        s_f.append(k)
+        mis.append(m)
+    sig = {}
+    for fz, (f, s), i_sw in zip(edges, nz.spectra[len(taus):], nz.i_sw[len(taus):]):
+        w, k, m = white_flicker(f, s)
+        sig[fz.label] = edge_jitter(w, i_sw, fz.slew, vdd0)
+        log(f"  {fz.label}: I {i_sw * 1e6:+.2f} uA, slew {fz.slew / 1e9:+.1f} V/ns, white "
+            f"{w:.3g} A^2/Hz (fit within {100 * m:.0f} %), {sig[fz.label] * 1e15:.2f} fs")
+        mis.append(m)
+    if max(mis) > FIT_WORST:
+        raise SimError(f"noise: a frozen point's spectrum is not white plus 1/f (misfit "
+                       f"{100 * max(mis):.0f} %)")
+
+    def rss(prefix: str) -> float:
+        return float(np.sqrt(sum(v ** 2 for k, v in sig.items() if k.startswith(prefix))))
+
+    div_j = rss("divider ")
+    buf_j = rss("buffer ")
+    pfd_j = rss("PFD ") / np.sqrt(2)     # both sides' paths: one pulse edge is half of them
+    supply = Supply(F_MOD, A_VDD, rs.ring, abs(rs.ring_dc), abs(db.divider),
+                    abs(ps.dq_dv) / icp, abs(db.buffer))
+    ring = RingNoise(7, isf.f0, isf.tau, isf.isf, np.array(s_w), np.array(s_f))
+    noise = Noise(nz.f, nz.bias_sy, ring, nz.pump_si, float(t_on), div_j, pfd_j, buf_j)
+    log(f"pump: I_up {nz.i_up * 1e6:.2f} uA, I_dn {nz.i_dn * 1e6:.2f} uA (Icp {icp * 1e6:.2f} uA), "
+        f"pfd_pump {supply.pfd_pump * 1e12:.2f} ps/V; ring nodes' noise fits within "
+        f"{100 * max(mis):.0f} %")
+    def at(*names: str) -> str:
+        return ", ".join(str(wd / n) for n in names)
+
+    runs = {"supply.ring": at("ring"), "supply.ring_dc": at("ring"),
+            "supply.divider": at("divbuf"), "supply.buffer": at("divbuf"),
+            "supply.pfd_pump": at("pump", "noise"), "noise.bias_sy": at("ring", "noise"),
+            "noise.ring.isf": at("isf_pre", "isf"), "noise.ring.s_white": at("isf", "freeze"),
+            "noise.ring.s_flicker": at("isf", "freeze"), "noise.pump_si": at("noise"),
+            "noise.divider_jitter": at("divbuf", "freeze"),
+            "noise.pfd_jitter": at("pump", "freeze"),
+            "noise.buffer_jitter": at("divbuf", "freeze")}
+    log("CPU of the runs: " + ", ".join(f"{k} {v:.1f} s" for k, v in cpu.items())
+        + f"; {sum(cpu.values()):.1f} s in all")
+    return {"supply": supply, "noise": noise, "runs": runs,
+            "cpu": cpu, "detail": {"ring": rs, "isf": isf, "divbuf": db, "pump": ps,
+                                    "noise": nz, "edges": sig, "icp": icp, "fit_misfit": mis}}
