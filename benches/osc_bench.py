@@ -3,25 +3,38 @@
 
 Run by signoff once per corner with the cells bora_vco_stage, bora_vco_bias and bora_cp (the
 level bora_vco is included from spice/); outside signoff it runs at --corner (default tt) and
-writes into build/dev/ring/osc_<corner>/. At each temperature (a run of each kind per
-temperature, design review R8):
+writes into build/dev/ring/osc_<corner>/ (or --workdir). At each temperature (a run of each kind
+per temperature):
   1. the pump's control window [a, b] (bora.window.measure_window, ICP code 1, k = 1), with the
      real bias sinking I_BCP at code 8 and its VCTRL tied to its own VPRE;
   2. the band table: one transient that steps through the 16 codes and, in each, VCTRL = a,
      (a + b) / 2, b; frequency from interpolated rising crossings of OUT (bora.oscsim); VPRE
      and I_BCP of each code as the search sees them (VCTRL = VPRE) from the same steps;
-     and, in the same run, the ring's highest frequency: code 15 with VCTRL at VSS (R5);
+     and, in the same run, the ring's highest frequency: code 15 with VCTRL at VSS;
   3. pushing at each lock point N = 14..18: the band whose frequency at its VPRE is nearest
      N x 250 MHz, VCTRL where the band's fit reaches N x 250 MHz; one transient with VDD at
      0.98, 1 and 1.02 of nominal and VCTRL held against VDD (VDD - VCTRL fixed);
-     pushing = (f(1.02) - f(0.98)) / f(1) / 4 %, in %/%.
-Figures (the worst over the three temperatures):
+     pushing = (f(1.02) - f(0.98)) / f(1) / 4 %, in %/%;
+  4. at each supply end (the least and greatest corner supply, 0.665 and 0.735 V) that is not
+     the corner's own: the window, and a stepped run of only the codes that temp_hold needs:
+     one step near VPRE for each code the search counts, and steps at the window's ends for
+     each code it keeps (bora.oscsim.hold_point_steps). At the corner's own supply the band
+     table of 2 serves.
+temp_hold (bora.oscsim.temp_hold): at every temperature and supply end, the logic's search
+(bora.search, W from the logic's package) picks a code for each N from the frequencies at
+VPRE; that code is held at every temperature and supply end (the search's own included), and
+the margin is how far N x 250 MHz lies inside its band in that point's window, as a % of
+N x 250 MHz.
+Figures (cover, overlap and pushing at the corner's supply, the worst over the three
+temperatures; temp_hold over all the points above):
   cover_lo_ghz         low end of the continuous range that the bands cover inside the window
   cover_hi_ghz         its high end
   overlap_pct          least overlap of adjacent bands inside the window, as a share of the
                        larger band's range, over the pairs that reach into 3.5..4.5 GHz
   pushing_pct_per_pct  largest |pushing| over the lock points
-Every other line starts with '#'. The band table is written as band_table.csv in the run folder.
+  temp_hold_pct        least temp_hold margin over N = 14..18, search and hold points
+Every other line starts with '#'. The band table is written as band_table.csv in the run folder,
+temp_hold's points as hold_table.csv.
 Any failed run, or a figure that cannot be computed, raises (non-zero exit).
 """
 
@@ -29,6 +42,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import dataclasses
 import os
 import resource
 import sys
@@ -40,10 +54,9 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from bora import oscsim  # noqa: E402
+from bora import oscsim, search  # noqa: E402
 from bora.oscsim import Band, Step  # noqa: E402
-from bora.spice import Setup, SimError, corner_value, emit  # noqa: E402
-from bora.search import W as SEARCH_W, search as band_search  # noqa: E402
+from bora.spice import Setup, SimError, corner_value, corners, emit  # noqa: E402
 from bora.window import measure_window  # noqa: E402
 
 FREF = 250e6
@@ -69,20 +82,22 @@ def f_floor(code: int) -> float:
     return 1.35e9 + 0.19e9 * code
 
 
-def band_steps(a: float, b: float, vdd: float, floor: dict | None = None) -> list[Step]:
-    """The band table's steps; `floor` gives each code's lowest expected frequency (Hz), else
+def band_steps(a: float, b: float, vdd: float, floor: dict | None = None,
+               codes=range(16), top: bool = True) -> list[Step]:
+    """The band table's steps for `codes` at VCTRL = a, (a + b) / 2, b, then (if top) the ring's
+    highest frequency; `floor` gives each code's lowest expected frequency (Hz), else
     f_floor (the first temperature of a run uses f_floor; the next ones 0.85 of the lowest
     frequency the previous temperature measured in that code: a code's lowest frequency moved by
     under 2.5 % from -40 to 40 C and from 40 to 125 C in the runs of 2026-12-20, so no step is
     longer than it needs to be)."""
     steps = []
-    for c in range(16):
+    for c in codes:
         per = 1.0 / (floor[c] if floor else f_floor(c))
         for k, v in enumerate((a, 0.5 * (a + b), b)):
             settle = CODE_SETTLE if k == 0 else V_SETTLE * per
             steps.append(Step(c, v, vdd, settle, MEAS * per))
-    # the ring's highest frequency (design review R5): top code, VCTRL at VSS
-    steps.append(Step(15, 0.0, vdd, CODE_SETTLE, MEAS / f_floor(15)))
+    if top:   # the ring's highest frequency: top code, VCTRL at VSS
+        steps.append(Step(15, 0.0, vdd, CODE_SETTLE, MEAS / f_floor(15)))
     return steps
 
 
@@ -109,25 +124,69 @@ def window_fragment(vdd: float) -> str:
     return "\n".join(lines)
 
 
+def cpu_s() -> float:
+    """CPU seconds of the finished child processes (the ngspice runs) so far."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
+def _tally(cpu: dict | None, part: str, t0: float) -> None:
+    if cpu is not None:
+        cpu[part] = cpu.get(part, 0.0) + cpu_s() - t0
+
+
+def temp_tag(temp: float, vdd: float | None = None) -> str:
+    """A run name's tag: t<temp>, and v<mV> for a supply other than the corner's."""
+    tag = f"t{int(temp):+d}".replace("+", "p").replace("-", "m")
+    return tag if vdd is None else f"{tag}_v{round(vdd * 1000):d}"
+
+
+def supply_ends() -> tuple[float, float]:
+    """The least and greatest supply of the corner table (0.665 and 0.735 V)."""
+    v = [float(c["vdd"]) for c in corners().values()]
+    return min(v), max(v)
+
+
+def at_supply(setup: Setup, vdd: float) -> Setup:
+    """A Setup whose header sets the supply parameter vdd (the window deck's supplies) to `vdd`:
+    the corner's header, then one .param line, which wins as the later one."""
+    path = setup.workdir / f"header_vdd{round(vdd * 1000):d}.spice"
+    path.write_text(f"* the corner's header at VDD = {vdd:g} V (benches/osc_bench.py)\n"
+                    f".include {setup.header}\n.param vdd={vdd:.6g}\n")
+    return dataclasses.replace(setup, header=path)
+
+
 class FixedWindow:
     """A window given on the command line while the pump is not usable (never under signoff)."""
     def __init__(self, a: float, b: float):
         self.a, self.b, self.mid = a, b, 0.5 * (a + b)
 
 
-def one_temperature(setup: Setup, vdd: float, temp: float, log, fixed=None, floor=None) -> dict:
-    tag = f"t{int(temp):+d}".replace("+", "p").replace("-", "m")
+def window_at(setup: Setup, vdd: float, temp: float, tag: str, log, fixed=None,
+              where: str = ""):
+    """The pump's control window at `temp` with `setup`'s supply `vdd` (or the placeholder)."""
     if fixed is not None:
         w = FixedWindow(*fixed)
-        log(f"# {temp:+.0f} C window {w.a:.3f} .. {w.b:.3f} V: PLACEHOLDER given by --window, "
-            "not measured")
-    else:
-        w = measure_window(setup, window_fragment(vdd), ICP_CODE, name=f"window_{tag}", temp=temp)
-        log(f"# {temp:+.0f} C window {w.a:.3f} .. {w.b:.3f} V (mid {w.mid:.3f}), "
-            f"I_up {w.iup[1] * 1e6:.1f} uA, I_dn {w.idn[1] * 1e6:.1f} uA at mid, run {w.run_dir}")
+        log(f"# {temp:+.0f} C{where} window {w.a:.3f} .. {w.b:.3f} V: PLACEHOLDER given by "
+            "--window, not measured")
+        return w
+    w = measure_window(setup, window_fragment(vdd), ICP_CODE, name=f"window_{tag}", temp=temp)
+    log(f"# {temp:+.0f} C{where} window {w.a:.3f} .. {w.b:.3f} V (mid {w.mid:.3f}), "
+        f"I_up {w.iup[1] * 1e6:.1f} uA, I_dn {w.idn[1] * 1e6:.1f} uA at mid, run {w.run_dir}")
+    return w
+
+
+def one_temperature(setup: Setup, vdd: float, temp: float, log, fixed=None, floor=None,
+                    cpu: dict | None = None) -> dict:
+    tag = temp_tag(temp)
+    t0 = cpu_s()
+    w = window_at(setup, vdd, temp, tag, log, fixed)
+    _tally(cpu, "windows", t0)
     steps = band_steps(w.a, w.b, vdd, floor)
     c1 = time.time()
+    t0 = cpu_s()
     res = oscsim.run_steps(setup, f"bands_{tag}", steps, temp)
+    _tally(cpu, "band tables", t0)
     c2 = time.time()
     ns_band = sum(s.length for s in steps) * 1e9
     log(f"# {temp:+.0f} C band table: {len(steps)} steps, {ns_band:.1f} ns of transient, "
@@ -156,7 +215,9 @@ def one_temperature(setup: Setup, vdd: float, temp: float, log, fixed=None, floo
             psteps.append(Step(c, vdd * x - dv, vdd * x, CODE_SETTLE if k == 0 else V_SETTLE * per,
                                MEAS * per))
     c3 = time.time()
+    t0 = cpu_s()
     pres = oscsim.run_steps(setup, f"push_{tag}", psteps, temp)
+    _tally(cpu, "pushing", t0)
     c4 = time.time()
     ns_push = sum(s.length for s in psteps) * 1e9
     log(f"# {temp:+.0f} C pushing: {len(psteps)} steps, {ns_push:.1f} ns of transient, "
@@ -172,6 +233,146 @@ def one_temperature(setup: Setup, vdd: float, temp: float, log, fixed=None, floo
             "idd": {(r.step.code, round(r.step.vctrl, 6)): r.idd for r in res}}
 
 
+HOLD_ROUNDS = 4   # runs after the first at a supply end, for codes the search asked and lacked
+VPRE_SUPPLY = 0.58   # V/V: VPRE's move with VDD, the first guess of VPRE at a supply end
+                     # (tt, 40 C: 0.319 V at 0.665 V and 0.359 V at 0.735 V, build/d/dev_t40)
+
+
+def predicted_codes(results: list, w: int) -> tuple[set[int], set[int]]:
+    """The codes that the search asks for, and those it keeps, at N = 14..18 in the corner's
+    band tables: the first guess of what temp_hold needs at the supply ends."""
+    asked: set[int] = set()
+    kept: set[int] = set()
+    for r in results:
+        f = {b.code: b.at(r["vpre"][b.code][0]) for b in r["bands"]}
+
+        def f_at(c):
+            asked.add(c)
+            return f[c]
+
+        for n in NS:
+            kept.add(search.search(f_at, n, w, FREF)[0])
+    return asked, kept
+
+
+def hold_steps(plan: dict, vdd: float, floor: dict) -> list[Step]:
+    """Steps for plan {code: VCTRL points}, each code's points in rising order, lengths as in
+    band_steps."""
+    steps = []
+    for c in sorted(plan):
+        per = 1.0 / floor[c]
+        for k, v in enumerate(sorted(plan[c])):
+            steps.append(Step(c, v, vdd, CODE_SETTLE if k == 0 else V_SETTLE * per, MEAS * per))
+    return steps
+
+
+def hold_points(setup: Setup, vdd: float, results: list, w: int, log, fixed=None,
+                cpu: dict | None = None) -> list:
+    """temp_hold's points at every temperature of `results` and either supply end: the corner's
+    band table where the corner's supply is an end; elsewhere a window run and stepped runs
+    (bora.oscsim.hold_point_steps): the codes the search asks for at one step near VPRE, the
+    codes it keeps also at the window's ends; then, in up to HOLD_ROUNDS more runs, any code
+    that a search or a hold still lacks. Raises SimError if one is still missing."""
+    asked, kept = predicted_codes(results, w)
+    lo, hi = supply_ends()
+    log(f"# temp_hold: supply ends {lo:.3f} and {hi:.3f} V; first runs at an end other than "
+        f"the corner's: codes {sorted(asked | kept)} near VPRE, codes {sorted(kept)} also at "
+        "the window's ends")
+    pts, meas = {}, {}
+    for r in results:
+        t = r["temp"]
+        for v in (lo, hi):
+            if abs(v - vdd) < 1e-9:
+                wr = r["window"]
+                pts[(t, v)] = oscsim.hold_point(t, v, r["bands"],
+                                                {c: x[0] for c, x in r["vpre"].items()},
+                                                (wr.a, wr.b))
+                continue
+            sv = at_supply(setup, v)
+            t0 = cpu_s()
+            wv = window_at(sv, v, t, temp_tag(t, v), log, fixed, where=f", {v:.3f} V,")
+            _tally(cpu, "windows at the supply ends", t0)
+            guess = {c: x[0] + VPRE_SUPPLY * (v - vdd) for c, x in r["vpre"].items()}
+            plan = {c: {round(guess[c], 4)} for c in asked | kept}
+            for c in kept:
+                plan[c] |= {wv.a, wv.b}
+            meas[(t, v)] = {"setup": sv, "window": wv, "plan": plan, "by_code": {},
+                            "floor": {b.code: 0.85 * float(np.min(b.f)) for b in r["bands"]}}
+    for rnd in range(1 + HOLD_ROUNDS):
+        for key, m in meas.items():
+            plan = m.pop("plan", None)
+            if not plan:
+                continue
+            t, v = key
+            name = f"hold_{temp_tag(t, v)}" + ("" if rnd == 0 else f"_r{rnd}")
+            steps = hold_steps(plan, v, m["floor"])
+            c1, t0 = time.time(), cpu_s()
+            res = oscsim.run_steps(m["setup"], name, steps, t)
+            _tally(cpu, "hold tables", t0)
+            log(f"# {t:+.0f} C, {v:.3f} V: codes {sorted(plan)}, {len(steps)} steps, "
+                f"{sum(x.length for x in steps) * 1e9:.1f} ns of transient, "
+                f"{time.time() - c1:.1f} s wall, run {name}")
+            for x in res:
+                m["by_code"].setdefault(x.step.code, []).append(x)
+            wv = m["window"]
+            pts[key] = oscsim.hold_point_steps(t, v, (wv.a, wv.b), m["by_code"])
+        for_search, for_hold = oscsim.codes_needed(list(pts.values()), NS, FREF, w)
+        if not for_search and not for_hold:
+            return list(pts.values())
+        for key in set(for_search) | set(for_hold):
+            if key not in meas:
+                raise SimError(f"temp_hold: the corner's band table at {key[0]:+g} C lacks "
+                               f"codes {sorted(for_search.get(key, set()) | for_hold.get(key, set()))}")
+            m, plan = meas[key], {}
+            by = m["by_code"]
+            for c in for_search.get(key, set()):
+                own = by.get(c) or by[min(by, key=lambda k: (abs(k - c), k))]
+                plan.setdefault(c, set()).add(round(float(np.mean([x.vpre for x in own])), 4))
+            for c in for_hold.get(key, set()):
+                plan.setdefault(c, set()).update({m["window"].a, m["window"].b})
+            for c in list(plan):
+                have = {round(x.step.vctrl, 4) for x in by.get(c, [])}
+                plan[c] = {x for x in plan[c] if round(x, 4) not in have}
+                if not plan[c]:
+                    raise SimError(f"temp_hold: code {c} at {key[0]:+g} C, {key[1]:.3f} V was "
+                                   "measured where asked and is still lacking")
+            m["plan"] = plan
+        log("# temp_hold: more codes needed: " + "; ".join(
+            f"{k[0]:+.0f} C {k[1]:.3f} V: search {sorted(for_search.get(k, []))}, hold "
+            f"{sorted(for_hold.get(k, []))}" for k in sorted(set(for_search) | set(for_hold))))
+    raise SimError(f"temp_hold: codes still missing after {HOLD_ROUNDS} more runs")
+
+
+def report_hold(res, pts: list, log) -> None:
+    """Prints each point's codes, a short table per N and the worst case."""
+    def where(k):
+        return f"{k[0]:+.0f} C {k[1]:.3f} V"
+
+    used = {c.code for c in res.cases} | {k for c in res.cases for k, _ in c.trail}
+
+    def ghz(m, c):
+        return f"{m[c] / 1e9:.3f}" if c in m else "-"
+
+    for p in pts:
+        log(f"# temp_hold point {where(p.key)}: window {p.window[0]:.3f} .. {p.window[1]:.3f} V; "
+            "code f(a) f(VPRE) f(b) GHz: " + ", ".join(
+                f"{c} {ghz(p.f_a, c)} {ghz(p.f_vpre, c)} {ghz(p.f_b, c)}"
+                for c in sorted(used & (set(p.f_a) | set(p.f_vpre)))))
+    by = res.by_search()
+    for n in NS:
+        log(f"# temp_hold N {n} ({n * FREF / 1e9:.3f} GHz): searched at -> code (counts), "
+            "least margin, held at")
+        for p in pts:
+            c = by[(n, p.key)]
+            counts = " ".join(f"{k}:{x}" for k, x in c.trail)
+            log(f"#   {where(p.key)} -> {c.code:2d} ({counts}), {c.margin:+6.2f} % at "
+                f"{where(c.hold)} ({c.end} end, band {c.f_b / 1e9:.3f} .. {c.f_a / 1e9:.3f} GHz)")
+    c = res.worst
+    log(f"# temp_hold worst: N {c.n}, searched at {where(c.search)}, code {c.code}, held at "
+        f"{where(c.hold)}: {c.margin:+.2f} % ({c.end} end: band {c.f_b / 1e9:.4f} .. "
+        f"{c.f_a / 1e9:.4f} GHz, target {c.target / 1e9:.3f} GHz; W = {res.w})")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt", help="corner outside signoff (tt, ss, ff)")
@@ -182,6 +383,8 @@ def main(argv=None) -> int:
                          "(design work only; refused under signoff)")
     ap.add_argument("--wscale", type=float, default=None,
                     help="wire-load scale for design work (signoff sets it through the row)")
+    ap.add_argument("--workdir", default=None,
+                    help="run folder outside signoff (default build/dev/ring/osc_<corner>)")
     args = ap.parse_args(argv)
     under = bool(os.environ.get("SIGNOFF_HEADER"))
     if under and args.wscale is not None:
@@ -196,7 +399,8 @@ def main(argv=None) -> int:
             raise SimError(f"--window {args.window!r}: give A,B with 0 <= A < B")
     params = {} if args.wscale is None else {"wscale": args.wscale}
     sfx = "" if args.wscale is None else f"_w{args.wscale:g}"
-    wd = None if under else ROOT / "build" / "dev" / "ring" / f"osc_{args.corner}{sfx}"
+    wd = None if under else Path(args.workdir) if args.workdir else (
+        ROOT / "build" / "dev" / "ring" / f"osc_{args.corner}{sfx}")
     setup = Setup.from_env(workdir=wd, corner=None if under else args.corner, cells=CELLS,
                            params=params or None)
     vdd = corner_value("vdd")
@@ -209,9 +413,11 @@ def main(argv=None) -> int:
     log(f"# osc bench: corner {setup.corner}, VDD {vdd:.3f} V, temperatures {temps}, "
         f"run folder {setup.workdir}")
     cpu0 = time.time()
+    cpu = {}
+    w_cycles = search.window_cycles()
     results, floor = [], None
     for t in temps:
-        r = one_temperature(setup, vdd, t, log, fixed, floor)
+        r = one_temperature(setup, vdd, t, log, fixed, floor, cpu)
         results.append(r)
         floor = {b.code: 0.85 * float(np.min(b.f)) for b in r["bands"]}
 
@@ -258,20 +464,29 @@ def main(argv=None) -> int:
                 f"ring+bias supply {idd * 1e3:.2f} mA at mid-window")
             pus.append(abs(p))
         log(f"# {t:+.0f} C: highest ring frequency (code 15, VCTRL 0 V) {r['top'] / 1e9:.3f} GHz")
-    # diagnostic, not a figure: the margin the searched band keeps over temperature and a 5 %
-    # supply step (the idea of row temp_hold; the logic's search from bora/search.py, its W)
-    m, (t0, n, c, t, sgn) = oscsim.hold_margin(
-        {r["temp"]: r["bands"] for r in results},
-        {r["temp"]: {k: v[0] for k, v in r["vpre"].items()} for r in results},
-        {r["temp"]: [p[4] for p in r["pushing"]] for r in results}, NS, FREF, band_search)
-    sign = "+" if sgn > 0 else "-"
-    log(f"# hold margin estimate (search W = {SEARCH_W}): {m:.2f} % of the target, worst at "
-        f"search {t0:+.0f} C, N {n}, code {c}, held at {t:+.0f} C, supply {sign}5 %")
+    # temp_hold
+    pts = hold_points(setup, vdd, results, w_cycles, log, fixed, cpu)
+    hold = oscsim.temp_hold(pts, NS, FREF, w_cycles)
+    path = setup.workdir / "hold_table.csv"
+    with open(path, "w", newline="") as fh:
+        wr = csv.writer(fh)
+        wr.writerow(["temp_c", "vdd_v", "code", "f_a_ghz", "f_vpre_ghz", "f_b_ghz",
+                     "window_a_v", "window_b_v"])
+        for p in pts:
+            for c in sorted(set(p.f_a) | set(p.f_vpre)):
+                wr.writerow([f"{p.temp:g}", f"{p.vdd:.3f}", c] + [
+                    f"{m[c] / 1e9:.5f}" if c in m else "" for m in (p.f_a, p.f_vpre, p.f_b)]
+                    + [f"{p.window[0]:.4f}", f"{p.window[1]:.4f}"])
+    log(f"# temp_hold table written to {path}")
+    report_hold(hold, pts, log)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log("# CPU time of the ngspice runs by part: " + ", ".join(
+        f"{k} {v:.1f} s" for k, v in cpu.items()))
     log(f"# osc bench wall time {time.time() - cpu0:.1f} s; CPU time of the ngspice runs "
         f"{(ru.ru_utime + ru.ru_stime) / 60:.2f} minutes")
     emit({"cover_lo_ghz": max(los) / 1e9, "cover_hi_ghz": min(his) / 1e9,
-          "overlap_pct": min(ovs), "pushing_pct_per_pct": max(pus)})
+          "overlap_pct": min(ovs), "pushing_pct_per_pct": max(pus),
+          "temp_hold_pct": hold.worst.margin})
     return 0
 
 

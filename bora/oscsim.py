@@ -15,17 +15,20 @@ the search before the filter's preset switch closes. Each step also records the 
 current, I_BCP and VPRE. The step list is what the oscillator bench and the design runs share:
     Step(code, vctrl, vdd, settle, meas)   VCTRL and VDD absolute, in volts; times in seconds.
 Further down: VPRE as the search applies it, the band table's reading (Band), the continuous
-cover, the least overlap, the search's code and an estimate of the hold margin.
+cover, the least overlap, the search's code, and temp_hold: the margin that the band the logic's
+search picks keeps at the other temperatures and supplies.
 """
 
 from __future__ import annotations
 
 import math
+import numbers
 from dataclasses import dataclass
-from typing import Sequence
+from typing import Mapping, Sequence
 
 import numpy as np
 
+from . import search as band_search
 from .measure import crossings, MeasureError
 from .spice import Setup, SimError, read_raw, run
 
@@ -280,30 +283,238 @@ def search_code(bands: Sequence[Band], vpre: dict[int, float], f_target: float) 
     return min(bands, key=lambda b: abs(b.at(vpre[b.code]) - f_target)).code
 
 
-def hold_margin(bands_by_t: dict, vpre_by_t: dict, pushing_by_t: dict, ns: Sequence[int],
-                fref: float, search, supply_step: float = 0.05) -> tuple[float, tuple]:
-    """An estimate of the margin that the band picked by the search keeps (temp_hold's idea):
-    for each search temperature T0 and each N, `search(freq_at_code, n)` (the logic's search,
-    e.g. bora.search.search) picks a code from the bands at T0 at their VPRE; then at every
-    temperature T and with the supply moved by +/- supply_step (through the worst |pushing| at
-    T, in %/%), the target N x fref must lie inside that code's band over the window. The margin
-    is the least distance from the target to the band's nearer end, as a % of the target.
-    Returns (margin %, (T0, N, code, T, supply sign) of the worst case)."""
-    worst = None
-    for t0, bands in bands_by_t.items():
-        by = {b.code: b for b in bands}
+# ------------------------------------------------------------------------------------------------
+# temp_hold: the band that the search picks, held at the other temperatures and supplies
+
+
+class HoldError(SimError):
+    """temp_hold was given input it cannot judge."""
+
+
+class MissingCodes(HoldError):
+    """Codes that the search or the hold needs and a point does not hold: `missing` maps each
+    point's (temp, vdd) to the set of its missing codes."""
+
+    def __init__(self, missing: dict):
+        self.missing = {k: set(v) for k, v in missing.items()}
+        txt = "; ".join(f"{t:+g} C {v:.3f} V: codes {sorted(c)}"
+                        for (t, v), c in sorted(self.missing.items()))
+        super().__init__(f"temp_hold: codes not measured: {txt}")
+
+
+@dataclass(frozen=True)
+class HoldPoint:
+    """One temperature and supply: each measured code's frequency at its own VPRE (what the
+    search counts) and at the two ends of that point's control window."""
+    temp: float                    # C
+    vdd: float                     # V
+    f_vpre: Mapping[int, float]    # Hz, code -> at VCTRL = VPRE
+    f_a: Mapping[int, float]       # Hz, code -> at the window's low end (the band's fastest)
+    f_b: Mapping[int, float]       # Hz, code -> at the window's high end (the band's slowest)
+    window: tuple[float, float] = (math.nan, math.nan)   # V, for the printout only
+
+    @property
+    def key(self) -> tuple[float, float]:
+        return (self.temp, self.vdd)
+
+
+def hold_point(temp: float, vdd: float, bands: Sequence[Band], vpre: Mapping[int, float],
+               window: tuple[float, float]) -> HoldPoint:
+    """The HoldPoint of measured bands (points at the window's ends and between) and each
+    code's VPRE; raises HoldError if a band does not start and end at the window's ends."""
+    a, b = window
+    for bd in bands:
+        if abs(bd.v[0] - a) > 1e-6 or abs(bd.v[-1] - b) > 1e-6:
+            raise HoldError(f"band {bd.code} at {temp:+g} C, {vdd:.3f} V spans "
+                            f"{bd.v[0]:.4f}..{bd.v[-1]:.4f} V, not the window {a:.4f}..{b:.4f} V")
+    return HoldPoint(temp, vdd, {bd.code: bd.at(vpre[bd.code]) for bd in bands},
+                     {bd.code: bd.f_hi for bd in bands}, {bd.code: bd.f_lo for bd in bands},
+                     (a, b))
+
+
+VPRE_NEAR = 0.010    # V: a lone step this close to its VPRE gives f at VPRE by a local slope
+
+
+def hold_point_steps(temp: float, vdd: float, window: tuple[float, float],
+                     by_code: Mapping[int, Sequence[StepResult]]) -> HoldPoint:
+    """The HoldPoint of stepped runs at one temperature and supply, by code:
+    - a code with steps at two VCTRL or more: VPRE by vpre_fixed_point, f at VPRE from the band
+      through its steps (Band.at; left out unless a step lies within VPRE_NEAR of VPRE), and
+      f_a, f_b if it has steps at the window's ends a and b;
+    - a code with one step at v1: VPRE = (VPRE(v1) - g v1) / (1 - g) and f at VPRE =
+      f(v1) + K (VPRE - v1), g and K (VPRE's gain from VCTRL, and df/dVCTRL at v1) from the
+      nearest code with three steps or more; left out if |VPRE - v1| > VPRE_NEAR.
+    Raises HoldError if a lone step has no code with three steps to borrow g and K from."""
+    a, b = window
+    multi = {c: sorted(r, key=lambda x: x.step.vctrl) for c, r in by_code.items() if len(r) >= 2}
+    full = [c for c, r in multi.items() if len(r) >= 3]
+    f_vpre, f_a, f_b = {}, {}, {}
+    for c, rr in multi.items():
+        v = np.array([x.step.vctrl for x in rr])
+        if np.any(np.diff(v) <= 0):
+            raise HoldError(f"code {c} at {temp:+g} C, {vdd:.3f} V: two steps at one VCTRL")
+        bd = Band(c, v, np.array([x.freq for x in rr]))
+        vp = vpre_fixed_point(rr)[0]
+        if np.min(np.abs(v - vp)) <= VPRE_NEAR:
+            f_vpre[c] = bd.at(vp)
+        ends = {round(float(x), 6): float(f) for x, f in zip(bd.v, bd.f)}
+        if round(a, 6) in ends and round(b, 6) in ends:
+            f_a[c], f_b[c] = ends[round(a, 6)], ends[round(b, 6)]
+    for c, rr in by_code.items():
+        if len(rr) != 1:
+            continue
+        if not full:
+            raise HoldError(f"code {c} at {temp:+g} C, {vdd:.3f} V has one step and no code "
+                            "has three to lend VPRE's gain and the slope")
+        near = min(full, key=lambda k: (abs(k - c), k))
+        r = rr[0]
+        v1 = r.step.vctrl
+        g = float(np.polyfit([x.step.vctrl for x in multi[near]],
+                             [x.vpre for x in multi[near]], 1)[0])
+        vp = (r.vpre - g * v1) / (1.0 - g)
+        if abs(vp - v1) > VPRE_NEAR:
+            continue
+        bd = Band(near, np.array([x.step.vctrl for x in multi[near]]),
+                  np.array([x.freq for x in multi[near]]))
+        k = float(np.polyval(np.polyder(np.polyfit(bd.v, bd.f, 2)), v1))
+        f_vpre[c] = r.freq + k * (vp - v1)
+    return HoldPoint(temp, vdd, f_vpre, f_a, f_b, (a, b))
+
+
+def _check_point(p: HoldPoint) -> None:
+    for name, m in (("f_vpre", p.f_vpre), ("f_a", p.f_a), ("f_b", p.f_b)):
+        for c, f in m.items():
+            if isinstance(c, bool) or int(c) != c or not 0 <= c < band_search.CODES:
+                raise HoldError(f"{p.temp:+g} C {p.vdd:.3f} V: {name} has code {c!r}")
+            if not (isinstance(f, numbers.Real) and math.isfinite(f) and f > 0):
+                raise HoldError(f"{p.temp:+g} C {p.vdd:.3f} V: {name}[{c}] = {f!r} Hz")
+    if set(p.f_a) != set(p.f_b):
+        raise HoldError(f"{p.temp:+g} C {p.vdd:.3f} V: f_a and f_b hold different codes")
+    for c in p.f_a:
+        if not p.f_a[c] > p.f_b[c]:
+            raise HoldError(f"{p.temp:+g} C {p.vdd:.3f} V: code {c} is not faster at the "
+                            f"window's low end ({p.f_a[c]:.6g} Hz) than at its high end "
+                            f"({p.f_b[c]:.6g} Hz)")
+
+
+@dataclass
+class HoldCase:
+    n: int
+    search: tuple[float, float]    # (temp, vdd) where the search ran
+    code: int                      # the code it kept
+    trail: list                    # (code, count) in the order counted
+    hold: tuple[float, float]      # (temp, vdd) where the code is held
+    margin: float                  # %: least distance of N x fref inside the band, of N x fref
+    f_a: float                     # Hz, the band's fastest in the window there
+    f_b: float                     # Hz, its slowest
+    target: float                  # Hz, N x fref
+
+    @property
+    def end(self) -> str:
+        """The band's end nearer N x fref: 'fast' (f_a) or 'slow' (f_b)."""
+        return "fast" if self.f_a - self.target < self.target - self.f_b else "slow"
+
+
+@dataclass
+class HoldResult:
+    worst: HoldCase
+    cases: list[HoldCase]          # every (N, search point, hold point)
+    w: int
+
+    def by_search(self) -> dict:
+        """(N, search key) -> the least-margin case over the hold points."""
+        out: dict = {}
+        for c in self.cases:
+            k = (c.n, c.search)
+            if k not in out or c.margin < out[k].margin:
+                out[k] = c
+        return out
+
+
+def _prepare(points: Sequence[HoldPoint], ns: Sequence[int]) -> list[HoldPoint]:
+    pts = list(points)
+    if not pts:
+        raise HoldError("temp_hold: no points")
+    if not list(ns):
+        raise HoldError("temp_hold: no division ratios")
+    keys = [p.key for p in pts]
+    if len(set(keys)) != len(keys):
+        raise HoldError(f"temp_hold: a (temp, vdd) point is given twice: {keys}")
+    for p in pts:
+        _check_point(p)
+    return pts
+
+
+def _run_search(p: HoldPoint, n: int, w: int, fref: float, missing: dict):
+    """The search at point p, or None (with the code recorded in missing) if it asks for a code
+    that p does not hold."""
+    class _Miss(Exception):
+        pass
+
+    def f_at(c: int) -> float:
+        if c not in p.f_vpre:
+            missing.setdefault(p.key, set()).add(c)
+            raise _Miss
+        return p.f_vpre[c]
+
+    try:
+        return band_search.search(f_at, n, w, fref)
+    except _Miss:
+        return None
+
+
+def codes_needed(points: Sequence[HoldPoint], ns: Sequence[int], fref: float,
+                 w: int) -> tuple[dict, dict]:
+    """The codes that temp_hold needs and the points lack, as two maps (temp, vdd) -> set of
+    codes: those a search asks for (f_vpre) and those a hold needs (f_a, f_b). A search stops
+    at the first code it lacks, so a point may need more once these are measured. Raises
+    HoldError on bad input."""
+    pts = _prepare(points, ns)
+    for_search: dict = {}
+    for_hold: dict = {}
+    for s in pts:
+        for n in ns:
+            got = _run_search(s, n, w, fref, for_search)
+            if got is None:
+                continue
+            code = got[0]
+            for h in pts:
+                if code not in h.f_a:
+                    for_hold.setdefault(h.key, set()).add(code)
+    return for_search, for_hold
+
+
+def hold_missing(points: Sequence[HoldPoint], ns: Sequence[int], fref: float,
+                 w: int) -> dict:
+    """codes_needed's two maps in one: (temp, vdd) -> set of codes (empty when none)."""
+    out: dict = {}
+    for m in codes_needed(points, ns, fref, w):
+        for k, v in m.items():
+            out.setdefault(k, set()).update(v)
+    return out
+
+
+def temp_hold(points: Sequence[HoldPoint], ns: Sequence[int], fref: float,
+              w: int) -> HoldResult:
+    """temp_hold over the points: every point is a search point and every point a hold point.
+    For each N and search point, the code that the logic's search (bora.search.search, count
+    window w) keeps from the points' f_vpre; at each hold point, the margin
+    100 x min(f_a - N fref, N fref - f_b) / (N fref) of that code's band (negative: N x fref
+    lies outside the band in that point's window). Returns every case and the least.
+    Raises MissingCodes if a point lacks a code that is needed, HoldError on bad input."""
+    pts = _prepare(points, ns)
+    missing = hold_missing(pts, ns, fref, w)
+    if missing:
+        raise MissingCodes(missing)
+    cases = []
+    for s in pts:
         for n in ns:
             ft = n * fref
-            code, _ = search(lambda c: by[c].at(vpre_by_t[t0][c]), n)
-            for t, bt in bands_by_t.items():
-                b = {x.code: x for x in bt}[code]
-                p = max(abs(x) for x in pushing_by_t[t])   # %/%: df/f = p x dVDD/VDD
-                for sgn in (-1, 1):
-                    k = 1 + sgn * p * supply_step
-                    lo, hi = b.f_lo * k, b.f_hi * k
-                    m = 100.0 * min(hi - ft, ft - lo) / ft
-                    if worst is None or m < worst[0]:
-                        worst = (m, (t0, n, code, t, sgn))
-    if worst is None:
-        raise SimError("hold margin: no bands")
-    return worst
+            code, trail = band_search.search(lambda c: s.f_vpre[c], n, w, fref)
+            for h in pts:
+                fa, fb = h.f_a[code], h.f_b[code]
+                up, dn = fa - ft, ft - fb
+                cases.append(HoldCase(n, s.key, code, trail, h.key, 100.0 * min(up, dn) / ft,
+                                      fa, fb, ft))
+    worst = min(cases, key=lambda c: c.margin)
+    return HoldResult(worst, cases, w)

@@ -1,31 +1,64 @@
-"""The band search, as the logic will run it (design review R1).
+"""The band search, as the logic runs it.
 
 Binary over the four trim bits with VCTRL held at VPRE, counting divided edges over W reference
-cycles; then one more count at code c+1, keeping whichever count is nearer W. A higher code gives
-more ring current and so a faster ring. A count is the number of divided edges in W reference
-periods, floor(W * f_out / (N * fref)) for a steady ring.
-
-W is the plan's 64 until the logic lands; it then comes from the logic's package, so that the
-logic, the model and the benches cannot drift apart.
+cycles (a count at or below W keeps the bit: a higher code gives more ring current and so a
+faster ring); then one more count at code c+1, keeping whichever count is nearer W (c on a tie).
+A count is the number of divided edges in W reference periods, floor(W * f_out / (N * fref)) for
+a steady ring. W is the logic's, read from its package (bora.pkg.read_pkg).
 """
 
 from __future__ import annotations
 
 import math
+import numbers
 
-W = 64
+from .pkg import read_pkg
+
 FREF = 250e6
 CODES = 16
 
 
-def count(f_out: float, n: int, w: int = W, fref: float = FREF) -> int:
-    """Divided edges counted in w reference periods."""
+class SearchError(ValueError):
+    """A search or a count was given input it cannot use."""
+
+
+def window_cycles() -> int:
+    """W, the count window in reference cycles, from the logic's package; raises
+    bora.pkg.PkgError if the package or W is missing, SearchError if W is not positive."""
+    w = read_pkg()["W"]
+    if w < 1:
+        raise SearchError(f"the logic's package gives W = {w}")
+    return w
+
+
+def __getattr__(name: str):
+    # search.W reads the package each time: there is no copy of the number here
+    if name == "W":
+        return window_cycles()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
+def count(f_out: float, n: int, w: int | None = None, fref: float = FREF) -> int:
+    """Divided edges counted in w reference periods (w None: the package's W). Raises
+    SearchError on a frequency that is not finite and positive, or a bad n, w or fref."""
+    w = window_cycles() if w is None else w
+    if isinstance(n, bool) or int(n) != n or n < 1:
+        raise SearchError(f"division ratio {n!r} is not a positive integer")
+    if isinstance(w, bool) or int(w) != w or w < 1:
+        raise SearchError(f"count window {w!r} is not a positive integer")
+    if not (math.isfinite(fref) and fref > 0):
+        raise SearchError(f"reference {fref!r} Hz is not finite and positive")
+    if not (isinstance(f_out, numbers.Real) and math.isfinite(f_out) and f_out > 0):
+        raise SearchError(f"ring frequency {f_out!r} Hz is not finite and positive")
     return math.floor(w * f_out / (n * fref))
 
 
-def search(freq_at_code, n: int, w: int = W, fref: float = FREF) -> tuple[int, list[tuple[int, int]]]:
-    """Runs the search on freq_at_code(code) -> Hz at VPRE. Returns the code kept and the
-    (code, count) pairs in the order counted."""
+def search(freq_at_code, n: int, w: int | None = None,
+           fref: float = FREF) -> tuple[int, list[tuple[int, int]]]:
+    """Runs the search on freq_at_code(code) -> Hz at VPRE (w None: the package's W). Returns
+    the code kept and the (code, count) pairs in the order counted. Raises SearchError on bad
+    input (see count); whatever freq_at_code raises passes through."""
+    w = window_cycles() if w is None else w
     steps = []
     code = 0
     for bit in (8, 4, 2, 1):

@@ -1,0 +1,154 @@
+"""Tests of the band search."""
+
+# Each hand-built table gives a code's frequency at VPRE; the comment beside each case works out
+# the counts (floor(W f / (N fref)); a count <= W keeps the bit) and the code the search must keep.
+
+import math
+
+import pytest
+
+from bora import pkg, search
+from bora.search import SearchError, count
+
+FREF = 250e6
+W = 64
+
+
+def linear(f0, step):
+    """A table whose code c runs at f0 + c * step at VPRE."""
+    return lambda c: f0 + c * step
+
+
+def table(d):
+    """A table from a dict; a code the search must not count raises."""
+    def f(c):
+        if c not in d:
+            raise AssertionError(f"the search counted code {c}, which the case never offers")
+        return d[c]
+    return f
+
+
+def test_w_is_the_logic_package():
+    assert search.W == pkg.read_pkg()["W"]
+    assert search.window_cycles() == pkg.read_pkg()["W"]
+
+
+def test_w_follows_a_changed_package(tmp_path, monkeypatch):
+    # a copy of the package with W = 32: the search must count 32-cycle windows
+    text = pkg.PKG.read_text().replace("localparam int W  = 64;", "localparam int W  = 32;")
+    assert "W  = 32" in text
+    copy = tmp_path / "bora_pkg.sv"
+    copy.write_text(text)
+    monkeypatch.setattr(search, "read_pkg", lambda: pkg.read_pkg(copy))
+    assert search.W == 32
+    assert count(4e9, 16) == 32
+    # default w and an explicit 32 give the same search
+    f = linear(3e9, 0.1e9)
+    assert search.search(f, 16) == search.search(f, 16, 32)
+
+
+def test_count_is_floor_of_edges():
+    assert count(4e9, 16, W) == 64                      # exactly N fref: W edges
+    assert count(4e9 * (1 - 1e-9), 16, W) == 63         # a hair slow: one edge fewer
+    assert count(4e9 * 65 / 64, 16, W) == 65
+    assert count(3.5e9, 14, W) == 64
+
+
+def test_linear_table_n16():
+    # f(c) = 3.0 + 0.25 c GHz, N = 16 (4.0 GHz): 8 (5.0 GHz, 80: drop), 4 (4.0, 64: keep),
+    # 6 (4.5, 72: drop), 5 (4.25, 68: drop) -> 4; c+1 = 5: 68 against 64 -> keep 4
+    code, trail = search.search(linear(3.0e9, 0.25e9), 16, W)
+    assert code == 4
+    assert trail == [(8, 80), (4, 64), (6, 72), (5, 68), (5, 68)]
+
+
+def test_count_exactly_w_keeps_the_bit():
+    # code 8 runs at exactly N fref: count 64 = W keeps bit 3; everything above is too fast
+    d = {8: 4.0e9, 12: 5.0e9, 10: 4.5e9, 9: 4.25e9}
+    code, trail = search.search(table(d), 16, W)
+    assert trail[0] == (8, 64)
+    assert code == 8
+    # one count above W drops the bit: 4.0625 GHz counts 65
+    d2 = {8: 4.0625e9, 4: 3.0e9, 6: 3.5e9, 7: 3.75e9}
+    assert search.search(table(d2), 16, W)[1][0] == (8, 65)
+
+
+def test_c_plus_one_step():
+    # binary ends on 7 (counts 60); 8 counts 65, nearer 64: the search keeps 8
+    d = {8: 4.0625e9, 4: 3.0e9, 6: 3.5e9, 7: 3.75e9}
+    code, trail = search.search(table(d), 16, W)
+    assert [c for c, _ in trail] == [8, 4, 6, 7, 8]
+    assert trail[-1] == (8, 65) and trail[3] == (7, 60)
+    assert code == 8
+
+
+def test_c_plus_one_tie_keeps_c():
+    # binary ends on 7 counting 62 (3.875 GHz); 8 counts 66 (4.125 GHz): a tie keeps 7
+    d = {8: 4.125e9, 4: 3.0e9, 6: 3.5e9, 7: 3.875e9}
+    code, trail = search.search(table(d), 16, W)
+    assert trail[3] == (7, 62) and trail[-1] == (8, 66)
+    assert code == 7
+
+
+def test_c_plus_one_farther_keeps_c():
+    # 7 counts 63 (3.9375 GHz), 8 counts 70: keep 7
+    d = {8: 4.375e9, 4: 3.0e9, 6: 3.5e9, 7: 3.9375e9}
+    assert search.search(table(d), 16, W)[0] == 7
+
+
+def test_every_code_too_fast_ends_at_code_0():
+    # 5.0 GHz and up against 4.5 GHz (N = 18): every trial is dropped; c = 0 (71) against
+    # c+1 = 1 (72) keeps 0
+    code, trail = search.search(linear(5.0e9, 0.1e9), 18, W)
+    assert code == 0
+    assert [c for c, _ in trail] == [8, 4, 2, 1, 1]
+    assert trail[-1] == (1, 72)
+
+
+def test_every_code_too_slow_ends_at_code_15():
+    # 2.0 to 3.5 GHz against 4.5 GHz: every bit is kept; code 15 has no c+1 step
+    code, trail = search.search(linear(2.0e9, 0.1e9), 18, W)
+    assert code == 15
+    assert [c for c, _ in trail] == [8, 12, 14, 15]
+
+
+def test_top_code_dropped_then_taken_by_c_plus_one():
+    # 8, 12, 14 kept (54, 58, 62); 15 counts 65: dropped; then c+1 = 15 (65) is nearer W than
+    # 14 (62): the search keeps 15
+    d = {8: 3.0e9, 12: 3.2e9, 14: 3.5e9 * 62.5 / 64, 15: 3.5e9 * 65.5 / 64}
+    code, trail = search.search(table(d), 14, W)
+    assert [c for c, _ in trail] == [8, 12, 14, 15, 15]
+    assert code == 15
+
+
+@pytest.mark.parametrize("n", range(14, 19))
+def test_picks_the_band_nearest_the_target(n):
+    # f(c) = (12 + c) x 250 MHz: code N - 12 runs at exactly N fref
+    code, _ = search.search(linear(3.0e9, 0.25e9), n, W)
+    assert code == n - 12
+
+
+@pytest.mark.parametrize("args", [
+    (4e9, 0, W), (4e9, -16, W), (4e9, 15.5, W), (4e9, 16, 0), (4e9, 16, 1.5),
+    (math.nan, 16, W), (math.inf, 16, W), (-1e9, 16, W), (0.0, 16, W), ("4e9", 16, W),
+    (None, 16, W),
+])
+def test_bad_count_input_raises(args):
+    with pytest.raises(SearchError):
+        count(*args)
+
+
+def test_bad_fref_raises():
+    with pytest.raises(SearchError):
+        count(4e9, 16, W, 0.0)
+    with pytest.raises(SearchError):
+        count(4e9, 16, W, math.nan)
+
+
+def test_bad_table_raises():
+    with pytest.raises(SearchError):
+        search.search(lambda c: math.nan, 16, W)
+    with pytest.raises(SearchError):
+        search.search(linear(3e9, 0.25e9), 16, 0)
+    with pytest.raises(KeyError):          # what the table raises passes through
+        search.search({8: 4e9}.__getitem__, 16, W)
