@@ -8,7 +8,8 @@ copy of the IBCP supply and its own VDD ammeter, held in three states:
   up   EN high, UP high, DN low    -> I_up(v), the current sunk from VCTRL
   dn   EN high, UP low,  DN high   -> I_dn(v), the current sourced into VCTRL
   off  EN high, UP low,  DN low    -> I_off(v), leakage into VCTRL
-and one ideal source drives the three VCTRL pins through ammeters. The copies share no node but
+and one ideal source drives the three VCTRL pins through ammeters (pump_codes: an up and a dn
+copy for each of several ICP codes in the same way). The copies share no node but
 VSS and the swept source, so each sees exactly what one pump would. The source is swept in DC
 from VDD/2 down to the low end, then up to the high end (the measured sweep); both ends stop two
 steps short of the rails. Each sweep point starts from the solution before it.
@@ -96,6 +97,30 @@ def window_deck(setup: Setup, ibcp: str, code: int, step: float = 0.005,
     """The deck of one window run (three pump copies, one operating point, two DC sweeps)."""
     if code not in (0, 1, 2, 3):
         raise SimError(f"ICP code must be 0..3, not {code!r}")
+    return _copies_deck(setup, ibcp, [(s, code, s) for s in STATES], step, levels, temp, hints,
+                        f"* bora_cp control window, ICP code {code}, {hints} hints "
+                        "(bora/window.py)")
+
+
+def codes_deck(setup: Setup, ibcp: str, codes: Sequence[int] = (0, 1, 2, 3),
+               states: Sequence[str] = ("up", "dn"), step: float = 0.005,
+               levels: Sequence[str] = (), temp: float | None = None,
+               hints: str = "mid") -> str:
+    """The deck of one run of several ICP codes: a pump copy for each code and state, each
+    with its own IBCP supply; copy tags are <state><code>."""
+    if not codes or any(c not in (0, 1, 2, 3) for c in codes) or len(set(codes)) != len(codes):
+        raise SimError(f"ICP codes must be distinct, 0..3: {codes!r}")
+    if not states or any(x not in STATES for x in states):
+        raise SimError(f"states must be among {STATES}: {states!r}")
+    return _copies_deck(setup, ibcp, [(f"{x}{c}", c, x) for c in codes for x in states], step,
+                        levels, temp, hints,
+                        f"* bora_cp, ICP codes {', '.join(map(str, codes))}, {hints} hints "
+                        "(bora/window.py)")
+
+
+def _copies_deck(setup: Setup, ibcp: str, copies: Sequence[tuple[str, int, str]], step: float,
+                 levels: Sequence[str], temp: float | None, hints: str, title: str) -> str:
+    """Pump copies (tag, ICP code, state) on one swept VCTRL source, one operating point."""
     if not ibcp or not re.search(r"\bibcp\b", ibcp, re.I):
         raise SimError("the IBCP fragment must name the node IBCP")
     bad = [ln for ln in ibcp.splitlines()
@@ -108,10 +133,8 @@ def window_deck(setup: Setup, ibcp: str, code: int, step: float = 0.005,
     cells = setup.netlist.read_text().lower() if setup.netlist.is_file() else ""
     if not re.search(r"^\s*\.subckt\s+bora_cp\s", cells, re.M):
         raise SimError(f"the setup's netlist {setup.netlist} has no subcircuit bora_cp")
-    icp1, icp0 = (code >> 1) & 1, code & 1
     vdd = _vdd(setup)
-    lines = [f"* bora_cp control window, ICP code {code}, {hints} hints (bora/window.py)",
-             setup.preamble(levels).rstrip()]
+    lines = [title, setup.preamble(levels).rstrip()]
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += [".csparam w_vdd={vdd}",
@@ -120,22 +143,23 @@ def window_deck(setup: Setup, ibcp: str, code: int, step: float = 0.005,
               ".ends w_ibcp_supply",
               "Vw_vss VSS 0 0",
               "Vw_sweep w_sweep 0 {0.5*vdd}"]
-    hints = []
-    for s in STATES:
-        en, up, dn = _INPUTS[s]
+    nodes = []
+    for s, code, state in copies:
+        en, up, dn = _INPUTS[state]
+        icp1, icp0 = (code >> 1) & 1, code & 1
         rail = lambda b: f"w_vdd_{s}" if b else "VSS"
-        lines += [f"* ---- state {s}: EN={en} UP={up} DN={dn} ----",
+        lines += [f"* ---- {s}: ICP {code}, EN={en} UP={up} DN={dn} ----",
                   f"Vw_vdd_{s} w_vdd_{s} 0 {{vdd}}",
                   f"Xw_sup_{s} w_vdd_{s} VSS w_ibcp_{s} w_ibcp_supply",
                   f"Vw_ib_{s} w_ibcp_{s} w_pin_{s} 0",
                   f"Vw_ctl_{s} w_vctrl_{s} w_sweep 0",
                   f"Xw_cp_{s} w_vdd_{s} VSS {rail(up)} {rail(dn)} {rail(en)} {rail(icp1)} "
                   f"{rail(icp0)} w_pin_{s} w_vctrl_{s} bora_cp"]
-        for n, f in _cp_hints(s, code, hints).items():
-            hints.append((f"w_pin_{s}" if n == "IBCP" else f"xw_cp_{s}.{n}", f * vdd))
-    for k in range(0, len(hints), 6):
-        lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in hints[k:k + 6]))
-    vecs = " ".join(f"i(Vw_ctl_{s}) i(Vw_ib_{s}) i(Vw_vdd_{s})" for s in STATES)
+        for n, f in _cp_hints(state, code, hints).items():
+            nodes.append((f"w_pin_{s}" if n == "IBCP" else f"xw_cp_{s}.{n}", f * vdd))
+    for k in range(0, len(nodes), 6):
+        lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in nodes[k:k + 6]))
+    vecs = " ".join(f"i(Vw_ctl_{s}) i(Vw_ib_{s}) i(Vw_vdd_{s})" for s, _, _ in copies)
     # The sweep: from mid-supply down to the low end (a walk from the op), then the measured sweep
     # up from there; each starts from the solution before it. The ends stop two steps short of
     # the rails, where a side has no current anyway. (The lets come first: they must live in the
@@ -198,6 +222,40 @@ def _read_curves(d, name: str) -> dict:
         out["ibcp_" + s] = -r[f"i(vw_ib_{s})"]    # I_BCP: from the pump's IBCP pin into the supply
         out["ivdd_" + s] = -r[f"i(vw_vdd_{s})"]   # drawn from that copy's VDD
     return out
+
+
+def pump_codes(setup: Setup, ibcp: str, codes: Sequence[int] = (0, 1, 2, 3), *,
+               name: str = "pump", step: float = 0.005, levels: Sequence[str] = (),
+               temp: float | None = None, retries: int = 1) -> dict:
+    """Runs codes_deck (UP on and DN on for every code, one run) and returns {code: {'v',
+    'iup', 'idn', 'ibcp_up', 'ibcp_dn'}} with 'run_dir' and 'attempts' in each; a voided
+    run is retried as in pump_curves. Raises SimError on a run that fails every time."""
+    err = None
+    for k in range(1 + max(0, int(retries))):
+        tag = name if k == 0 else f"{name}_r{k}"
+        deck = codes_deck(setup, ibcp, codes, step=step, levels=levels, temp=temp,
+                          hints=("mid", "high")[k % 2])
+        try:
+            run(setup, tag, deck, expect=["window_done"])
+        except SimError as exc:
+            err = exc
+            continue
+        d = setup.workdir / tag
+        r = read_raw(d / "window.raw")
+        out = {}
+        v = r.get("v(w_sweep)")
+        if v is None or len(v) < 3 or np.any(np.diff(v) <= 0):
+            raise SimError(f"{tag}: the sweep grid is missing or malformed")
+        for c in codes:
+            need = [f"i(vw_{q}_{x}{c})" for x in ("up", "dn") for q in ("ctl", "ib")]
+            missing = [q for q in need if q not in r]
+            if missing:
+                raise SimError(f"{tag}: window.raw lacks {', '.join(missing)}")
+            out[c] = {"v": v, "iup": -r[f"i(vw_ctl_up{c})"], "idn": r[f"i(vw_ctl_dn{c})"],
+                      "ibcp_up": -r[f"i(vw_ib_up{c})"], "ibcp_dn": -r[f"i(vw_ib_dn{c})"],
+                      "run_dir": str(d), "attempts": k + 1}
+        return out
+    raise err
 
 
 def find_window(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, tol: float = 0.10,

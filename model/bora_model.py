@@ -463,11 +463,16 @@ def figures(blocks: Blocks, log=print) -> dict:
         for code in sorted({lp.code for lp in lps if lp.n == n}):
             for k in sorted(b.pump):
                 for v in b.pump[k].window:
-                    op = op_point(b, fits, n, code, k, float(v))
-                    lo = loop_figures(min(op.icp_up, op.icp_dn), op.kvco, n, fl.r1, fl.c1,
-                                      fl.c2, td)
-                    hi = loop_figures(max(op.icp_up, op.icp_dn), op.kvco, n, fl.r1, fl.c1,
-                                      fl.c2, td)
+                    try:
+                        op = op_point(b, fits, n, code, k, float(v))
+                        lo = loop_figures(min(op.icp_up, op.icp_dn), op.kvco, n, fl.r1, fl.c1,
+                                          fl.c2, td)
+                        hi = loop_figures(max(op.icp_up, op.icp_dn), op.kvco, n, fl.r1, fl.c1,
+                                          fl.c2, td)
+                    except ModelError as exc:
+                        log(f"  N {n} code {code:2d} ICP {k} {float(v):.4f} V: no loop there "
+                            f"({exc})")
+                        continue
                     ends.append({"n": n, "code": code, "icp": k, "vctrl": float(v),
                                  "kvco": op.kvco, "bw_lo": lo["bw"], "bw_hi": hi["bw"],
                                  "pm": min(lo["pm"], hi["pm"])})
