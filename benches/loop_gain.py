@@ -69,7 +69,7 @@ def main() -> int:
     for code in range(4):
         ku = icp[code][0] / icp[1][0]
         kd = icp[code][1] / icp[1][1]
-        print(f"# ICP {code}: k = {ku:.3f} (UP), {kd:.3f} (DN); the plan's {(3 + code) / 4:.2f}")
+        print(f"# ICP {code}: k = {ku:.3f} (UP), {kd:.3f} (DN); the design's {(20 + code) / 24:.3f}")
         print(f"icp{code}_ratio = {0.5 * (ku + kd):.4f}")
     r = osc_bench.one_temperature(setup, vdd, temp, print)
     # Kvco at each lock point from its own steps, 10 mV either side: the band's three-point fit

@@ -5,7 +5,7 @@ Run by signoff once per corner with the cells bora_vco_stage, bora_vco_bias and 
 level bora_vco is included from spice/); outside signoff it runs at --corner (default tt) and
 writes into build/dev/ring/osc_<corner>/ (or --workdir). At each temperature (a run of each kind
 per temperature):
-  1. the pump's control window [a, b] (bora.window.measure_window, ICP code 1, k = 1), with the
+  1. the pump's control window [a, b] (bora.window.measure_window, ICP code 1, the reset code), with the
      real bias sinking I_BCP at code 8 and its VCTRL tied to its own VPRE;
   2. the band table: one transient that steps through the 16 codes and, in each, VCTRL = a,
      (a + b) / 2, b; frequency from interpolated rising crossings of OUT (bora.oscsim); VPRE
@@ -64,7 +64,7 @@ NS = range(14, 19)
 TEMPS = (-40.0, 40.0, 125.0)
 CELLS = ["bora_vco_stage", "bora_vco_bias", "bora_cp"]
 WINDOW_CODE = 8       # trim code of the bias that supplies I_BCP in the window run (~4 GHz at tt)
-ICP_CODE = 1          # k = 1
+ICP_CODE = 1          # the reset code
 PUSH = (0.98, 1.0, 1.02)
 
 

@@ -4,7 +4,7 @@
     settle_bench.py --corner ss|ff [--workdir DIR] [--power-ns 500] [--event-ns 300]
 
 The deck: bora_vco (bias, seven stages and output inverter: the ring runs), bora_lf with PRE high
-throughout, and bora_cp enabled with UP = DN = 0 and ICP = 01 (k = 1) as the load on IBCP, i.e.
+throughout, and bora_cp enabled with UP = DN = 0 and ICP = 01 (the reset code) as the load on IBCP, i.e.
 the bias with its real loads, the filter and the preset switch in the search's state. The nets
 that this level makes (VCTRL, IBCP, VPRE) carry the wire load cwire*cscale; OUT carries 3 fF (the
 divider's first cell and the output buffer). Transient: trapezoidal, largest step TMAX = 2 ps,
@@ -117,7 +117,7 @@ def deck(setup: Setup, vdd: float, codes: tuple[int, ...], power: float, event: 
         ics.append(f"v(TRIM{bit})={lv[0]:.6g}")
     lines += [
         "Xosc VDD 0 EN TRIM3 TRIM2 TRIM1 TRIM0 VCTRL OUT IBCP VPRE bora_vco",
-        # the pump enabled, both pulses off, ICP1 ICP0 = 0 1 (k = 1): the real load on IBCP
+        # the pump enabled, both pulses off, ICP1 ICP0 = 0 1 (the reset code): the real load on IBCP
         "Xcp VDD 0 0 0 VDD 0 VDD IBCP VCTRL bora_cp",
         "Xlf VDD 0 VCTRL PRE VPRE bora_lf",
         "Cout OUT 0 3f",          # the divider's first 2/3 cell and the output buffer

@@ -850,7 +850,7 @@ def pump_deck(setup: Setup, name: str, lock: LockPoint, vdd0: float, i_bcp: floa
              _tanh_clock("ref", FREF, P_T0, REF_EDGE, low_before=True),
              _tanh_clock("fbi", FREF, P_T0, REF_EDGE, low_before=True),
              instance(setup, "bora_pfd", "Xpfd", nets),
-             "Xcp vdd 0 up dn vdd 0 vdd ibcp vcp bora_cp",     # EN high, ICP = 01: k = 1
+             "Xcp vdd 0 up dn vdd 0 vdd ibcp vcp bora_cp",     # EN high, ICP = 01, the reset code
              f"Bib ibcp 0 I = {i_bcp:.6g} + {di_bcp:.6g}*(v(vdd)-{vdd0:g})",
              f"Vhold vdd vcp {vdd0 - lock.vctrl:.6f}",             # VCTRL held against VDD
              "Cw_ibcp ibcp 0 {cwire*cscale}",
@@ -994,7 +994,7 @@ def noise_deck(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
              f"Xb VDD 0 VDD {_bits(lock.code)} VCTRL VP VN IBCPb VPRE bora_vco_bias",
              "Vib IBCPb IBCP 0",
              "Vup UPn 0 0", "Vdn DNn 0 0",
-             "Xcp VDD 0 UPn DNn VDD 0 VDD IBCP VCP bora_cp",    # EN high, ICP = 01: k = 1
+             "Xcp VDD 0 UPn DNn VDD 0 VDD IBCP VCP bora_cp",    # EN high, ICP = 01, the reset code
              f"Vcp VCP 0 {lock.vctrl:.6f}", "Hcp hcp 0 Vcp 1"]
     # the seven stages held (inputs at VSS and VDD in turn): the gates on VN and VP
     for k in range(1, 8):

@@ -76,8 +76,12 @@ def _cp_hints(state: str, code: int, level: str = "mid") -> dict[str, float]:
          "ia": 0.79, "ra": 0.79 if hi else 0.78, "rb": 0.29 if hi else 0.21}
     vn, vp = (0.32, 0.76) if hi else (0.24, 0.76)
     h.update({"snm": vn if up else 0.0, "spm": vp if dn else 1.0,
-              "sn1": vn if (up and i0) else 0.0, "sn2": vn if (up and i1) else 0.0,
-              "sp1": vp if (dn and i0) else 1.0, "sp2": vp if (dn and i1) else 1.0,
+              "tin": 0.95, "tr": 0.95, "tbn": 0.95, "tnr": 0.04,
+              "tn3": 0.04 if up else 0.0, "tp3": 0.95 if dn else 1.0,
+              "tn1": 0.04 if (up and i0) else 0.0, "tn2": 0.04 if (up and i1) else 0.0,
+              "tp1": 0.95 if (dn and i0) else 1.0, "tp2": 0.95 if (dn and i1) else 1.0,
+              "gn1": h["ng"] if i0 else 0.0, "gn2": h["ng"] if i1 else 0.0,
+              "gp1": h["IBCP"] if i0 else 1.0, "gp2": h["IBCP"] if i1 else 1.0,
               "ncg": h["nc"] if up else 0.0, "pcg": h["pc"] if dn else 1.0,
               "upb": 0.0 if up else 1.0, "enb": 0.0,
               "icp0b": 0.0 if i0 else 1.0, "icp1b": 0.0 if i1 else 1.0})
@@ -319,7 +323,7 @@ def measure_window(setup: Setup, ibcp: str, code: int, *, name: str = "window",
 
     setup   the bora.spice Setup (its netlist must hold bora_cp and whatever the fragment uses)
     ibcp    deck fragment that sinks I_BCP from node IBCP to VSS (see the module docstring)
-    code    the ICP code, ICP1 ICP0 as an integer 0..3 (k = (3 + code) / 4)
+    code    the ICP code, ICP1 ICP0 as an integer 0..3 (k = (20 + code) / 24)
     name    the run's folder under setup.workdir
     step    the sweep step of VCTRL (V)
     tol     the relative band (0.10 for the project's +/-10 %)

@@ -16,7 +16,7 @@ package bora_pkg;
   localparam int N_MIN = 14;
   localparam int N_MAX = 18;
   localparam int N_RST = 16;
-  localparam int ICP_RST = 1;  // k = 1
+  localparam int ICP_RST = 1;  // k = 0.875
 
   // register addresses
   localparam int A_CTRL   = 0;  // enable, auto-relock, band override (rw)
