@@ -614,9 +614,9 @@ D_SETTLE = 0.3e-9
 N7_EDGE = 30e-12            # s: 10-90 % of the ideal ring node
 P_TMAX = 5e-12              # s: with 10 ps, ff stopped on "timestep too small" at the PFD's xu1
                             # as REF fell (build/c2/dev/ff_nofall, ff_fall1, ff_fall5; ff_tmax5 ran)
-P_T0 = 1.0e-9               # s: REF's first rising edge, the run from its operating point:
-                            # the slope is within 3 % (tt) and 8 % (ff) of runs with a pulse
-                            # ahead of those read (build/c2/dev/tt_p0, ff_p0; build/c2/tt, ff)
+P_T0 = 3.0e-9               # s: REF's first rising edge, the run from rest (uic): the PFD with
+                            # its lock-window sampler found no operating point at ff
+                            # (build/lead/pumpx); the pump is within 1 % by 2.5 ns (build/f/startup_*)
 P_FINE = (30e-12, 170e-12, 1e-12)   # s: before and after each REF edge read, and the step there:
                             # a pulse's net charge (a small difference) moved 50 % with a uniform
                             # 5 ps step and 10 % with 1 ps against 0.5 ps, and within 0.2 % with
@@ -860,7 +860,7 @@ def pump_deck(setup: Setup, name: str, lock: LockPoint, vdd0: float, i_bcp: floa
              ".option rshunt=1e12",
              f".ic v(vdd)={vdd0:g}",
              ".control", "set num_threads=1", "save " + " ".join(save),
-             f"tran {P_TMAX:g} {t_stop:.6g} 0 {P_TMAX:g}",   # from the operating point
+             f"tran {P_TMAX:g} {t_stop:.6g} 0 {P_TMAX:g} uic",   # from rest
              "write pump.raw " + " ".join(save), "echo pump_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n", vecs
 

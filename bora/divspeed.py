@@ -17,6 +17,9 @@ first to fail; Check.reason and each run's checks.txt say which.
   max_input_freq(setup, ns, ...)        the highest correct input frequency for each N: a
                                         geometric bisection between f_lo and f_hi with a fixed
                                         count of steps, one run a step, every N in each run
+  highest_freq(setup, n, guess, ...)    the same for one ratio from a guess (edge_search: a
+                                        test at the guess, widening steps, then bisection),
+                                        one run a test
   at_freq(setup, ns, f=4e9, ...)        one run at f: periods in input cycles, the delay from
                                         CLK to FB, FB's duty cycle and the divider's supply power
   delay(setup, n=16, f=4e9, ...)        the mean delay from CLK's rising edge to FB's (50 % to
@@ -70,7 +73,7 @@ class Check:
 
 
 def _deck(setup: Setup, fs: dict[int, float], t_stop: float, temp: float | None,
-          edge: float) -> str:
+          edge: float, tmax: float = TMAX) -> str:
     lines = [f"BORA divider speed: N = {', '.join(str(n) for n in fs)}",
              setup.preamble(["bora_div"]).rstrip()]
     if temp is not None:
@@ -97,15 +100,15 @@ def _deck(setup: Setup, fs: dict[int, float], t_stop: float, temp: float | None,
     # the divider starts from whatever state its first clock edges leave (the check allows
     # `settle` output cycles for that).
     lines += [".control",
-              f"tran {TMAX:g} {t_stop:.6g} 0 {TMAX:g} uic",
+              f"tran {tmax:g} {t_stop:.6g} 0 {tmax:g} uic",
               "write divspeed.raw " + " ".join(save),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def _run(setup: Setup, name: str, fs: dict[int, float], t_stop: float, temp: float | None,
-         edge: float) -> dict[str, np.ndarray]:
-    run(setup, name, _deck(setup, fs, t_stop, temp, edge))
+         edge: float, tmax: float = TMAX) -> dict[str, np.ndarray]:
+    run(setup, name, _deck(setup, fs, t_stop, temp, edge, tmax))
     log = (setup.workdir / name / "run.log").read_text()
     if temp is not None:
         m = re.search(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
@@ -170,10 +173,10 @@ def _check(d: dict[str, np.ndarray], n: int, f: float, cycles: int, settle: int)
 
 def divides(setup: Setup, ns=NS, f: float | dict = 4e9, temp: float | None = None,
             cycles: int = 4, settle: int = 3, edge: float = EDGE,
-            name: str = "divides") -> dict[int, Check]:
+            name: str = "divides", tmax: float = TMAX) -> dict[int, Check]:
     """One run: does each ratio in `ns` divide correctly at f (one frequency, or {N: f})?"""
     fs = {n: float(f[n] if isinstance(f, dict) else f) for n in ns}
-    d = _run(setup, name, fs, _stop(fs, cycles, settle), temp, edge)
+    d = _run(setup, name, fs, _stop(fs, cycles, settle), temp, edge, tmax)
     res = {n: _check(d, n, fs[n], cycles, settle) for n in ns}
     # a record of each judgement beside the run's log
     (setup.workdir / name / "checks.txt").write_text("".join(
@@ -225,6 +228,71 @@ def max_input_freq(setup: Setup, ns=NS, temp: float | None = None, f_lo: float =
     return out
 
 
+def edge_search(passes, guess: float, tol: float = 0.02, max_tests: int = 12
+                ) -> tuple[float, float, list[tuple[float, bool]]]:
+    """The highest frequency at which passes(f) holds, from a guess: one test at the guess,
+    then steps away from it that double in log(f) (the first one 1 + tol) until the outcome
+    turns, then geometric bisection until f_fail / f_pass <= 1 + tol. Returns (f_pass, f_fail,
+    tests in order); the tests stay inside the bracket found, so one pass-to-fail edge near
+    the guess is what it finds. Raises SimError after max_tests tests."""
+    if not (guess > 0 and math.isfinite(guess)) or not 0 < tol < 1 or max_tests < 2:
+        raise SimError(f"edge search: guess {guess!r}, tol {tol!r}, max_tests {max_tests!r}")
+    q = math.log1p(tol)
+    trail: list[tuple[float, bool]] = []
+
+    def test(x: float) -> bool:
+        if len(trail) >= max_tests:
+            raise SimError(f"edge search from {guess / 1e9:.4g} GHz: no edge within "
+                           f"{max_tests} tests ({_fmt(trail)})")
+        ok = bool(passes(math.exp(x)))
+        trail.append((math.exp(x), ok))
+        return ok
+
+    x = math.log(guess)
+    lo = hi = None
+    if test(x):
+        lo = x
+    else:
+        hi = x
+    step, d = q, (1 if lo is not None else -1)
+    while lo is None or hi is None:
+        x += d * step
+        if test(x):
+            lo = x
+        else:
+            hi = x
+        step *= 2
+    while hi - lo > q * (1 + 1e-9):
+        m = 0.5 * (lo + hi)
+        if test(m):
+            lo = m
+        else:
+            hi = m
+    return math.exp(lo), math.exp(hi), trail
+
+
+def _fmt(trail) -> str:
+    return ", ".join(f"{f / 1e9:.4g} GHz {'pass' if ok else 'fail'}" for f, ok in trail)
+
+
+def highest_freq(setup: Setup, n: int, guess: float, temp: float | None = None,
+                 tol: float = 0.02, max_tests: int = 12, cycles: int = 2, settle: int = 1,
+                 edge: float = EDGE, tmax: float = TMAX, name: str = "fhi"
+                 ) -> tuple[float, float, list[tuple[float, bool]]]:
+    """The highest correct input frequency of ratio n by edge_search from guess, one run a
+    test (runs <name>_<k>). Returns (f_pass, f_fail, tests); raises SimError as edge_search
+    does or on a failed run."""
+    k = [0]
+
+    def passes(f: float) -> bool:
+        r = divides(setup, (n,), f, temp, cycles, settle, edge, name=f"{name}_{k[0]}",
+                    tmax=tmax)
+        k[0] += 1
+        return r[n].ok
+
+    return edge_search(passes, guess, tol, max_tests)
+
+
 @dataclass
 class AtFreq:
     """One ratio run at one frequency: what the loop and the model need."""
@@ -240,10 +308,11 @@ class AtFreq:
 
 
 def at_freq(setup: Setup, ns=NS, f: float = 4e9, temp: float | None = None, cycles: int = 8,
-            settle: int = 3, edge: float = EDGE, name: str = "atfreq") -> dict[int, AtFreq]:
+            settle: int = 3, edge: float = EDGE, name: str = "atfreq",
+            tmax: float = TMAX) -> dict[int, AtFreq]:
     """One run at f for every ratio in ns. Raises SimError if any ratio divides wrongly."""
     fs = {n: float(f) for n in ns}
-    d = _run(setup, name, fs, _stop(fs, cycles, settle), temp, edge)
+    d = _run(setup, name, fs, _stop(fs, cycles, settle), temp, edge, tmax)
     t = d["time"]
     vdd = _vdd(d)
     per = 1.0 / f
@@ -296,9 +365,10 @@ def at_freq(setup: Setup, ns=NS, f: float = 4e9, temp: float | None = None, cycl
 
 
 def delay(setup: Setup, n: int = 16, f: float = 4e9, temp: float | None = None,
-          edge: float = EDGE, name: str = "delay") -> float:
+          edge: float = EDGE, name: str = "delay", cycles: int = 8, settle: int = 3,
+          tmax: float = TMAX) -> float:
     """The divider's delay from CLK's rising edge to FB's (50 % to 50 %) at f, in seconds."""
-    return at_freq(setup, (n,), f, temp, edge=edge, name=name)[n].delay
+    return at_freq(setup, (n,), f, temp, cycles, settle, edge, name, tmax)[n].delay
 
 
 @dataclass
@@ -324,7 +394,7 @@ def buffer_at_freq(setup: Setup, f: float = 4e9, temp: float | None = None,
         lines.append(f".temp {temp:g}")
     lines += ["Vvdd vdd 0 {vdd}",
               f"Vin in 0 PULSE(0 {{vdd}} 0 {edge:.6g} {edge:.6g} {per / 2 - edge:.6g} {per:.6g})",
-              "Xbuf vdd 0 in out bora_buf",
+              "Xbuf vdd 0 in vdd out bora_buf",
               f"Cl out 0 {{{cl:g}*cscale}}",
               ".control",
               # uic, as for the divider: ngspice's first operating point of this deck needs gmin

@@ -35,7 +35,7 @@ LEAF_CELLS = ["bora_pfd", "bora_cp", "bora_lf", "bora_vco_stage", "bora_vco_bias
 # prints it when one Newton step of an operating point meets a zero pivot and then goes on to
 # gmin or source stepping; a run that does not recover says so with one of the lines below
 # (the operating point "could not be simulated", the analysis aborted), and its outputs are
-# missing, which the benches check (docs note "Runner: a recovered singular matrix voided runs").
+# missing, which the benches check (note "Runner: a recovered singular matrix voided runs").
 _FATAL = re.compile(
     r"(?i)(^\s*error|\berror:|simulation\(s\) aborted|timestep too small|"
     r"could not be simulated|op failed|could not find a valid modelname|"

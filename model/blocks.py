@@ -123,8 +123,8 @@ class Blocks:
     searches: list[SearchPoint]       # the corner's own point among them
     pfd: Pfd
     divider: Divider
-    supply: Supply
-    noise: Noise
+    supply: Supply | None             # None where only the loop's parts are measured
+    noise: Noise | None
     runs: dict[str, str] = field(default_factory=dict)   # figure -> run folder that made it
 
 
@@ -170,6 +170,57 @@ def _keys(d, want, name: str) -> None:
 
 def check(b: Blocks) -> Blocks:
     """Raises BlocksError unless every measurement is there and sane; returns b."""
+    check_loop(b)
+    if not b.searches:
+        raise BlocksError("searches: none")
+    for i, s in enumerate(b.searches):
+        _finite(s.temp, f"searches[{i}].temp")
+        _finite(s.vdd, f"searches[{i}].vdd", positive=True)
+        _keys(s.f_vpre, TRIM_CODES, f"searches[{i}].f_vpre")
+        for c in TRIM_CODES:
+            _finite(s.f_vpre[c], f"searches[{i}].f_vpre[{c}]", positive=True)
+    if not b.divider.f_max or not b.divider.ring_top:
+        raise BlocksError("divider: f_max and ring_top are needed")
+    temps = set(b.divider.ring_top)
+    for t in temps:
+        _finite(b.divider.ring_top[t], f"divider.ring_top[{t}]", positive=True)
+        for n in NS:
+            if (t, n) not in b.divider.f_max:
+                raise BlocksError(f"divider.f_max: no figure at {t} C, N = {n}")
+            _finite(b.divider.f_max[(t, n)], f"divider.f_max[{t}, {n}]", positive=True)
+    s = b.supply
+    if not isinstance(s, Supply):
+        raise BlocksError("supply: missing")
+    for k in ("f_mod", "amp", "ring", "ring_dc", "divider", "pfd_pump", "buffer"):
+        _finite(getattr(s, k), f"supply.{k}", positive=(k in ("f_mod", "amp")))
+    nz = b.noise
+    if not isinstance(nz, Noise):
+        raise BlocksError("noise: missing")
+    f = _arr(nz.f, "noise.f", positive=True, ascending=True)
+    _arr(nz.bias_sy, "noise.bias_sy", f.size, positive=True)
+    _arr(nz.pump_si, "noise.pump_si", f.size, positive=True)
+    _finite(nz.pump_t_on, "noise.pump_t_on", positive=True)
+    for k in ("divider_jitter", "pfd_jitter", "buffer_jitter"):
+        if _finite(getattr(nz, k), f"noise.{k}") < 0:
+            raise BlocksError(f"noise.{k}: negative")
+    r = nz.ring
+    if not isinstance(r.n_nodes, int) or r.n_nodes < 1:
+        raise BlocksError("noise.ring.n_nodes: a positive integer is needed")
+    _finite(r.f0, "noise.ring.f0", positive=True)
+    tau = _arr(r.tau, "noise.ring.tau", ascending=True)
+    if tau[0] < 0 or tau[-1] > 1:
+        raise BlocksError("noise.ring.tau: must lie in 0..1")
+    _arr(r.isf, "noise.ring.isf", tau.size)
+    for k in ("s_white", "s_flicker"):
+        a = _arr(getattr(r, k), f"noise.ring.{k}", tau.size)
+        if np.any(a < 0):
+            raise BlocksError(f"noise.ring.{k}: negative")
+    return b
+
+
+def check_loop(b: Blocks) -> Blocks:
+    """Raises BlocksError unless what the cycle-level loop runs on is there and sane: filter,
+    pump, bands, PFD and the divider's delay (the loop bench measures only these); returns b."""
     if not isinstance(b, Blocks):
         raise BlocksError("not a Blocks")
     for k in ("temp", "vdd", "rscale", "cscale", "wscale", "fref"):
@@ -194,49 +245,9 @@ def check(b: Blocks) -> Blocks:
         _arr(bc.i_bcp, f"bands[{c}].i_bcp", v.size, positive=True)
         _finite(bc.vpre, f"bands[{c}].vpre", positive=True)
         _finite(bc.f_vpre, f"bands[{c}].f_vpre", positive=True)
-    if not b.searches:
-        raise BlocksError("searches: none")
-    for i, s in enumerate(b.searches):
-        _finite(s.temp, f"searches[{i}].temp")
-        _finite(s.vdd, f"searches[{i}].vdd", positive=True)
-        _keys(s.f_vpre, TRIM_CODES, f"searches[{i}].f_vpre")
-        for c in TRIM_CODES:
-            _finite(s.f_vpre[c], f"searches[{i}].f_vpre[{c}]", positive=True)
     _finite(b.pfd.t_reset, "pfd.t_reset", positive=True)
     _finite(b.pfd.t_window, "pfd.t_window", positive=True)
     _finite(b.divider.delay, "divider.delay", positive=True)
-    if not b.divider.f_max or not b.divider.ring_top:
-        raise BlocksError("divider: f_max and ring_top are needed")
-    temps = set(b.divider.ring_top)
-    for t in temps:
-        _finite(b.divider.ring_top[t], f"divider.ring_top[{t}]", positive=True)
-        for n in NS:
-            if (t, n) not in b.divider.f_max:
-                raise BlocksError(f"divider.f_max: no figure at {t} C, N = {n}")
-            _finite(b.divider.f_max[(t, n)], f"divider.f_max[{t}, {n}]", positive=True)
-    s = b.supply
-    for k in ("f_mod", "amp", "ring", "ring_dc", "divider", "pfd_pump", "buffer"):
-        _finite(getattr(s, k), f"supply.{k}", positive=(k in ("f_mod", "amp")))
-    nz = b.noise
-    f = _arr(nz.f, "noise.f", positive=True, ascending=True)
-    _arr(nz.bias_sy, "noise.bias_sy", f.size, positive=True)
-    _arr(nz.pump_si, "noise.pump_si", f.size, positive=True)
-    _finite(nz.pump_t_on, "noise.pump_t_on", positive=True)
-    for k in ("divider_jitter", "pfd_jitter", "buffer_jitter"):
-        if _finite(getattr(nz, k), f"noise.{k}") < 0:
-            raise BlocksError(f"noise.{k}: negative")
-    r = nz.ring
-    if not isinstance(r.n_nodes, int) or r.n_nodes < 1:
-        raise BlocksError("noise.ring.n_nodes: a positive integer is needed")
-    _finite(r.f0, "noise.ring.f0", positive=True)
-    tau = _arr(r.tau, "noise.ring.tau", ascending=True)
-    if tau[0] < 0 or tau[-1] > 1:
-        raise BlocksError("noise.ring.tau: must lie in 0..1")
-    _arr(r.isf, "noise.ring.isf", tau.size)
-    for k in ("s_white", "s_flicker"):
-        a = _arr(getattr(r, k), f"noise.ring.{k}", tau.size)
-        if np.any(a < 0):
-            raise BlocksError(f"noise.ring.{k}: negative")
     return b
 
 
@@ -257,8 +268,13 @@ def _enc(x):
     return x
 
 
-def to_json(b: Blocks, path: str | Path | None = None) -> str:
-    text = json.dumps(_enc(check(b)), indent=1)
+def to_json(b: Blocks, path: str | Path | None = None, generated_by: str | None = None) -> str:
+    """The checked measurements as JSON, led by a generated_by key when one is given (from_dict
+    reads past it)."""
+    d = _enc(check(b))
+    if generated_by:
+        d = {"generated_by": generated_by, **d}
+    text = json.dumps(d, indent=1)
     if path is not None:
         Path(path).write_text(text + "\n")
     return text

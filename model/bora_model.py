@@ -9,7 +9,7 @@ import numpy as np
 
 from bora import search as bora_search
 from bora.pkg import read_pkg
-from model.blocks import NS, Blocks, BlocksError, check
+from model.blocks import NS, Blocks, BlocksError, check, check_loop
 from model.loopsim import BandFit, Controls, Loop, lin_ext
 
 F_MOD = 20e6               # Hz, the specification's supply sine
@@ -292,7 +292,7 @@ def step_response(blocks: Blocks, n: int, icp: int, code: int, vctrl: float,
     the transistor loop holds and the linear loop does not: the PFD's reset overlap, UP and DN
     currents apart, the filter's exact response between pulses. Raises ModelError if the loop does
     not settle within SETTLE_MAX cycles or an FB edge is missing near a REF edge."""
-    b = check(blocks)
+    b = check_loop(blocks)
     loop = Loop(b, vctrl0=vctrl, ref_offset=b.divider.delay)
     ctl = Controls(en=True, trim=code, pre=False, cp_en=True, icp=icp, n=n)
     tref = 1 / b.fref

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from model.blocks import BandCurve, Blocks, check
+from model.blocks import NS, BandCurve, Blocks, check_loop
 
 DV_TAB = 1e-3      # V, pieces of the ring, I_BCP and pump tables
 DV_SEG = 2e-3      # V, largest VCTRL move within one segment
@@ -126,7 +126,7 @@ class Loop:
     """
 
     def __init__(self, blocks: Blocks, *, vctrl0: float | None = None, ref_offset: float = 0.0):
-        b = check(blocks)
+        b = check_loop(blocks)
         self.blocks = b
         self.tref = 1.0 / b.fref
         self.vdd = vdd = float(b.vdd)
@@ -159,6 +159,8 @@ class Loop:
             self._up[c] = (np.interp(g, p.vctrl, p.up) / p.i_bcp).tolist()
             self._dn[c] = (np.interp(g, p.vctrl, p.dn) / p.i_bcp).tolist()
         self._fmax = {n_: div_fmax(b, n_) for n_ in sorted({k[1] for k in b.divider.f_max})}
+        if not b.divider.f_max:   # the loop bench's parts: no f_max, the divider counts every edge
+            self._fmax = {n_: math.inf for n_ in NS}
         # state
         if vctrl0 is None:
             v0 = vdd                          # filter uncharged, as at power-up

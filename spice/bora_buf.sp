@@ -1,22 +1,38 @@
-* bora_buf: BORA's output buffer, tapered CMOS, non-inverting, from the ring's output inverter to
-* the clock tree's input (CL = 20 fF; the bench adds 20 fF x cscale at OUT).
-* Ports: VDD VSS IN OUT
+* bora_buf: output buffer, gated by CKOEN on whole periods
+.subckt bora_buf VDD VSS IN CKOEN OUT
 *
-* Two inverters, so CKO has the ring output's polarity. Taper from the load back: a lvt fin's gate
-* takes about 0.042 fF (ac run, build/dev/div/cgate_tt/cg2) and gives 43 uA (N) / 39 uA (P) at
-* 0.7 V (build/dev/div/char_tt). The total effort IN to OUT is about 20 fF / 1 fF = 20, so each
-* stage has an effort near 4.5.
-* PMOS carry one fin more than NMOS per 10 (39 against 43 uA a fin) for even rise and fall.
-* Device count: four (loop simulation speed); a wide device costs no more time than a narrow one.
-.subckt bora_buf VDD VSS IN OUT
-* first stage: 12 + 13 fins, about 1.05 fF of gate at IN (1.21 fF measured with the Miller
-* charge, tt; 1.05 at ss, 1.46 at ff), inside the 1 to 2 fF the ring's output stage is sized for
-Nn1 mid IN VSS VSS nmos_lvt l=20n nfin=12
-Np1 mid IN VDD VDD pmos_lvt l=20n nfin=13
-* second stage: 48 + 53 fins, about 4.2 fF at mid (effort 4 from the first stage); into 20 fF at
-* 4 GHz its 20-80 % rise and fall are 7.1 and 6.7 ps at tt, 11.3 and 9.9 ps at ss (10 ps input
-* edges; build/dev/div/final/buf_tt, buf_ss, 2026-12-20)
-Nn2 OUT mid VSS VSS nmos_lvt l=20n nfin=48
-Np2 OUT mid VDD VDD pmos_lvt l=20n nfin=53
+* ---- CKOEN retimed on IN: taken while IN is high, passed on while IN is low ----
+NNi  inb IN  VSS VSS nmos_lvt l=20n nfin=1     $ IN's complement for the gates' PMOS halves
+NPi  inb IN  VDD VDD pmos_lvt l=20n nfin=1
+NNt1 m   IN  CKOEN VSS nmos_lvt l=20n nfin=2   $ master gate, open while IN is high
+NPt1 m   inb CKOEN VDD pmos_lvt l=20n nfin=2
+NNm1 mb  m   VSS VSS nmos_lvt l=20n nfin=3     $ 3 fins: overrides the slave's feedback through its gate
+NPm1 mb  m   VDD VDD pmos_lvt l=20n nfin=3     $ (1 fin could not: note "bora_buf: the gate never closed")
+NNm2 m   mb  VSS VSS nmos_rvt l=20n nfin=1     $ weak feedback: the master regenerates once IN falls
+NPm2 m   mb  VDD VDD pmos_rvt l=20n nfin=1
+NNt2 s   inb mb  VSS nmos_lvt l=20n nfin=2     $ slave gate, open while IN is low
+NPt2 s   IN  mb  VDD pmos_lvt l=20n nfin=2
+NNs1 en  s   VSS VSS nmos_lvt l=20n nfin=4     $ drives the NAND's enable devices (58 fins) within IN's low half
+NPs1 en  s   VDD VDD pmos_lvt l=20n nfin=4
+NNs2 s   en  VSS VSS nmos_rvt l=20n nfin=1     $ weak feedback
+NPs2 s   en  VDD VDD pmos_rvt l=20n nfin=1
+*
+* ---- mid = NAND(IN, en) ----
+NPg1 mid IN  VDD VDD pmos_lvt l=20n nfin=12    $ CKO's fall 6.8 ps at tt, 6.7 before the gate (build/e/buf/final_tt_ng, old_tt_ng)
+NPg2 mid en  VDD VDD pmos_lvt l=20n nfin=2     $ holds mid high while gated
+NNg1 mid IN  g1  VSS nmos_lvt l=20n nfin=14    $ IN sees 26 fins here, 6 in the retiming: +0.26 fF at tt (same runs)
+NNg2 g1  en  VSS VSS nmos_lvt l=20n nfin=56    $ 4x IN's device: the stack's drop falls on IN's; CKO's rise 7.2 ps
+*
+* ---- output stage into the clock tree's 20 fF ----
+NNo  OUT mid VSS VSS nmos_lvt l=20n nfin=48    $ effort 4 from mid; PMOS one fin more per 10 for even edges
+NPo  OUT mid VDD VDD pmos_lvt l=20n nfin=53
+*
+* ---- wire load on every local net ----
+Cw_inb inb VSS {cwire*cscale}
+Cw_m   m   VSS {cwire*cscale}
+Cw_mb  mb  VSS {cwire*cscale}
+Cw_s   s   VSS {cwire*cscale}
+Cw_en  en  VSS {cwire*cscale}
+Cw_g1  g1  VSS {cwire*cscale}
 Cw_mid mid VSS {cwire*cscale}
 .ends bora_buf

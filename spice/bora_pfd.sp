@@ -1,42 +1,19 @@
-* bora_pfd: BORA tri-state phase-frequency detector with a delayed reset.
+* bora_pfd: phase-frequency detector with a lock window
+.subckt bora_pfd VDD VSS REF FB UP DN LKW
 *
-* Ports: VDD VSS REF FB UP DN
-*   UP rises on a rising edge of REF (REF leads), DN on a rising edge of FB (FB leads); when both
-*   are high, RST = UP.DN, delayed, clears both. The delay keeps both pump sides on long enough
-*   to reach their full current at zero phase error (no dead zone): 83 ps at tt, 121 ps at ss and
-*   58 ps at ff, with bora_cp at 50 uA, code 1; the pump's current passes 90 % of its value 12 to
-*   18 ps into a pulse (build/dev/pump/final/<corner>/<corner>_zero and _fblag/_fblead,
-*   2026-12-20; 2 ps time step).
-*
-* Each side is a resettable dynamic flip-flop with D = 1 (two stages, six devices), an output
-* inverter and a keeper:
-*   X: precharged high through NP1 (RST low) and NP2 (clock low), discharged by NN1 when RST
-*      rises; it floats only while the clock is high (2 ns at 250 MHz).
-*   Y: discharged by NN2 and NN3 when the clock rises with X high (the edge that sets the output),
-*      pulled high by NP3 when X falls (reset).
-*   The keeper (NP5, NN5: rvt, 1 fin) holds Y between those events, so the output stays put when
-*   the other input is missing for many cycles (acquisition).
-* Sizes: minimum (1 fin) where the node only drives gates inside the cell; 2 fins on the Y
-* evaluate path, against a 1-fin rvt keeper; 2-fin output inverters for the pump's switch drivers
-* (8 fins of gate load on each output). Power: 1.0 to 1.3 uW at 250 MHz over the corners.
-* The reset path is a NAND of UP and DN, then three minimum inverters; Cd sets most of the delay.
-*
-* Wire load: every local net carries cwire*cscale.
-.subckt bora_pfd VDD VSS REF FB UP DN
-*
-* ---- UP side (clock REF) ----
+* ---- UP flip-flop, clocked by REF; D = 1, reset by RST ----
 NPu1 xu1 RST VDD VDD pmos_lvt l=20n nfin=1   $ precharge of X, off during reset
 NPu2 xu  REF xu1 VDD pmos_lvt l=20n nfin=1   $ precharge of X while REF is low
 NNu1 xu  RST VSS VSS nmos_lvt l=20n nfin=1   $ reset discharges X
 NPu3 yu  xu  VDD VDD pmos_lvt l=20n nfin=2   $ X low (reset) pulls Y high
 NNu2 yu  REF yu1 VSS nmos_lvt l=20n nfin=2   $ REF edge with X high discharges Y; 2 fins against the keeper
 NNu3 yu1 xu  VSS VSS nmos_lvt l=20n nfin=2
-NPu4 UP  yu  VDD VDD pmos_lvt l=20n nfin=2   $ output inverter: drives the pump's UP inverter (8 fins)
+NPu4 UP  yu  VDD VDD pmos_lvt l=20n nfin=2   $ drives the pump's UP inverter (8 fins)
 NNu4 UP  yu  VSS VSS nmos_lvt l=20n nfin=2
-NPu5 yu  UP  VDD VDD pmos_rvt l=20n nfin=1   $ keeper: holds Y high while UP is low
-NNu5 yu  UP  VSS VSS nmos_rvt l=20n nfin=1   $ keeper: holds Y low while UP is high
+NPu5 yu  UP  VDD VDD pmos_rvt l=20n nfin=1   $ keeper: Y held between edges (a missing FB)
+NNu5 yu  UP  VSS VSS nmos_rvt l=20n nfin=1
 *
-* ---- DN side (clock FB), the same ----
+* ---- DN flip-flop, clocked by FB ----
 NPd1 xd1 RST VDD VDD pmos_lvt l=20n nfin=1
 NPd2 xd  FB  xd1 VDD pmos_lvt l=20n nfin=1
 NNd1 xd  RST VSS VSS nmos_lvt l=20n nfin=1
@@ -48,18 +25,58 @@ NNd4 DN  yd  VSS VSS nmos_lvt l=20n nfin=2
 NPd5 yd  DN  VDD VDD pmos_rvt l=20n nfin=1
 NNd5 yd  DN  VSS VSS nmos_rvt l=20n nfin=1
 *
-* ---- reset: RST = UP.DN after the delay ----
-NPr1 rb  UP  VDD VDD pmos_lvt l=20n nfin=1   $ NAND of UP and DN, minimum size (slow on purpose)
+* ---- reset: RST = UP.DN, delayed ----
+NPr1 rb  UP  VDD VDD pmos_lvt l=20n nfin=1   $ NAND, minimum: slow on purpose
 NPr2 rb  DN  VDD VDD pmos_lvt l=20n nfin=1
 NNr1 rb  UP  r1  VSS nmos_lvt l=20n nfin=1
 NNr2 r1  DN  VSS VSS nmos_lvt l=20n nfin=1
-Cd   rb  VSS {2f*cscale}                     $ reset delay: with the 1-fin NAND sets most of the pulse width
-NPt0 rd0 rb  VDD VDD pmos_lvt l=20n nfin=1   $ three minimum inverters: delay, and RST active high
+Cd   rb  VSS {2f*cscale}                     $ with the NAND, most of the reset delay: no dead zone
+NPt0 rd0 rb  VDD VDD pmos_lvt l=20n nfin=1   $ three minimum inverters: delay, RST active high
 NNt0 rd0 rb  VSS VSS nmos_lvt l=20n nfin=1
 NPt1 rd1 rd0 VDD VDD pmos_lvt l=20n nfin=1
 NNt1 rd1 rd0 VSS VSS nmos_lvt l=20n nfin=1
 NPt2 RST rd1 VDD VDD pmos_lvt l=20n nfin=1
 NNt2 RST rd1 VSS VSS nmos_lvt l=20n nfin=1
+*
+* ---- lock window: LKW high when the last pump pulse outlasted the reset overlap by about 100 ps ----
+* pp = UP or DN; sampled t_reset + 100 ps after it rose, by a clock that tracks the reset path
+NPw1 pw1 UP  VDD VDD pmos_lvt l=20n nfin=1   $ NOR, minimum: t_reset +1.1 ps at tt (build/e/pfd/fx_tt, old_tt2)
+NPw2 pb  DN  pw1 VDD pmos_lvt l=20n nfin=1
+NNw1 pb  UP  VSS VSS nmos_lvt l=20n nfin=1
+NNw2 pb  DN  VSS VSS nmos_lvt l=20n nfin=1
+NPw3 pp  pb  VDD VDD pmos_lvt l=20n nfin=1
+NNw3 pp  pb  VSS VSS nmos_lvt l=20n nfin=1
+* clock: the reset NAND's replica, then an RC, then two inverters
+NPc1 c1  pp  VDD VDD pmos_lvt l=20n nfin=1   $ recovers only once ck is high: no pulse is lost
+NPc2 cb  kb  c1  VDD pmos_lvt l=20n nfin=1
+NPc4 cb  kd0 c1  VDD pmos_lvt l=20n nfin=1   $ then completes it, once past kd0's threshold
+NNc1 cb  pp  c3  VSS nmos_lvt l=20n nfin=1   $ as the NAND: two minimum NMOS in series into Cd
+NNc2 c3  pp  VSS VSS nmos_lvt l=20n nfin=1
+Ccb  cb  VSS {2f*cscale}
+NPk1 kd0 cb  VDD VDD pmos_lvt l=20n nfin=4   $ 4 fins: a fifth of Rwin, so the RC sets the delay
+NNk1 kd0 cb  VSS VSS nmos_lvt l=20n nfin=4
+Rwin kd0 kd  {20k*rscale}                    $ with Ckd the window: 97.5 ps at tt, 133 at ss, 69 at ff
+Ckd  kd  VSS {7.5f*cscale}                   $ (build/e/pfd/fx_*); a transistor delay alone: x1.7 at ss (v12_ss)
+NNk4 kd  cb  VSS VSS nmos_lvt l=20n nfin=2   $ empties Ckd once cb recovers: the window holds at any pulse rate
+NPk2 kb  kd  VDD VDD pmos_lvt l=20n nfin=1   $ two minimum inverters: a sharp edge for the sampler
+NNk2 kb  kd  VSS VSS nmos_lvt l=20n nfin=1
+NPk3 ck  kb  VDD VDD pmos_lvt l=20n nfin=1
+NNk3 ck  kb  VSS VSS nmos_lvt l=20n nfin=1
+* sampler: TSPC flip-flop, D = pp, clock ck
+NPs1 s1  pp  VDD VDD pmos_lvt l=20n nfin=1   $ X = NOT pp while ck is low
+NPs2 sx  ck  s1  VDD pmos_lvt l=20n nfin=1
+NNs1 sx  pp  VSS VSS nmos_lvt l=20n nfin=1
+NPs3 sy  ck  VDD VDD pmos_lvt l=20n nfin=1   $ Y precharged while ck is low
+NNs2 sy  sx  s2  VSS nmos_lvt l=20n nfin=2   $ Y = NOT X at ck's edge; 2 fins against Y's keeper
+NNs3 s2  ck  VSS VSS nmos_lvt l=20n nfin=2
+NPs5 sy  sx  VDD VDD pmos_rvt l=20n nfin=1   $ keeper while X is low (FB missing); on X, not on LKW: no hysteresis
+NPs4 sq  sy  VDD VDD pmos_lvt l=20n nfin=2   $ Qb = NOT Y while ck is high; 2 fins against the keeper
+NNs4 sq  sy  s3  VSS nmos_lvt l=20n nfin=2
+NNs5 s3  ck  VSS VSS nmos_lvt l=20n nfin=2
+NPo  LKW sq  VDD VDD pmos_lvt l=20n nfin=1   $ to the logic's flip-flop
+NNo  LKW sq  VSS VSS nmos_lvt l=20n nfin=1
+NPk  sq  LKW VDD VDD pmos_rvt l=20n nfin=1   $ keeper: Qb held between samples
+NNk  sq  LKW VSS VSS nmos_rvt l=20n nfin=1
 *
 * ---- wire load on every local net ----
 Cw_xu  xu  VSS {cwire*cscale}
@@ -75,4 +92,20 @@ Cw_r1  r1  VSS {cwire*cscale}
 Cw_rd0 rd0 VSS {cwire*cscale}
 Cw_rd1 rd1 VSS {cwire*cscale}
 Cw_RST RST VSS {cwire*cscale}
+Cw_pw1 pw1 VSS {cwire*cscale}
+Cw_pb  pb  VSS {cwire*cscale}
+Cw_pp  pp  VSS {cwire*cscale}
+Cw_c1  c1  VSS {cwire*cscale}
+Cw_c3  c3  VSS {cwire*cscale}
+Cw_cb  cb  VSS {cwire*cscale}
+Cw_kd0 kd0 VSS {cwire*cscale}
+Cw_kd  kd  VSS {cwire*cscale}
+Cw_kb  kb  VSS {cwire*cscale}
+Cw_ck  ck  VSS {cwire*cscale}
+Cw_s1  s1  VSS {cwire*cscale}
+Cw_sx  sx  VSS {cwire*cscale}
+Cw_sy  sy  VSS {cwire*cscale}
+Cw_s2  s2  VSS {cwire*cscale}
+Cw_sq  sq  VSS {cwire*cscale}
+Cw_s3  s3  VSS {cwire*cscale}
 .ends bora_pfd

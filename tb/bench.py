@@ -203,9 +203,11 @@ class Harness:
             cyc = self.loop.cycle(self.ctl)
             if self.seq is not None:
                 self.seq.sample(cyc)
+            fall = cyc.t_ref + 0.5 / self.b.fref
             self.hist.append(dict(self.out, k=k, raddr=self._read_addr, vctrl=cyc.vctrl,
-                                  f=cyc.f_ring, lkw=cyc.lkw,
-                                  nfb=len(cyc.fb), state=self.seq.state if self.seq else -1))
+                                  f=cyc.f_ring, lkw=cyc.lkw, up=cyc.up, dn=cyc.dn,
+                                  nfb=len(cyc.fb), fbe=sum(1 for t in cyc.fb if t < fall),
+                                  state=self.seq.state if self.seq else -1))
             await Timer(1, unit="fs")
             self._drive_port(k + 1)
             width = round(1e15 / cyc.f_ring) if cyc.f_ring > 0 else half // 4
@@ -222,6 +224,21 @@ class Harness:
                 return
 
     # ------------------------------------------------------------------ helpers
+
+    def fb_sampled(self, k: int) -> int:
+        """FB edges up to cycle k's falling REF edge; raises BenchError if k is not run yet."""
+        if not 0 <= k < len(self.hist) or self.hist[k]["k"] != k:
+            raise BenchError(f"cycle {k} not in the history")
+        return sum(r["nfb"] for r in self.hist[:k]) + self.hist[k]["fbe"]
+
+    def window(self, k_start: int, k_end: int) -> tuple[int, bool]:
+        """(count, LKW seen) of the window from REF edge k_start to k_end as the logic takes it:
+        both through two falling-edge flip-flops, so cycles k_start - 1 to k_end - 2 for LKW.
+        Raises BenchError if a cycle is not run yet."""
+        if k_start < 2 or k_end <= k_start:
+            raise BenchError(f"window {k_start}..{k_end} out of range")
+        c = self.fb_sampled(k_end - 2) - self.fb_sampled(k_start - 2)
+        return c, any(self.hist[j]["lkw"] for j in range(k_start - 1, k_end - 1))
 
     def write_at(self, k: int, addr: int, data: int) -> None:
         if k <= self.k:

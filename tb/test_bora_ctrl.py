@@ -8,6 +8,7 @@ from cocotb.triggers import ReadOnly, Timer
 from bench import Harness, blocks
 from bora.pkg import SEQ_NAMES, read_pkg
 from model.lock import MAX_CYCLES, lock_from_reset, writes_from_reset
+from model.loopsim import F_FLOOR
 
 K = read_pkg(need=SEQ_NAMES)
 W = K["W"]
@@ -291,3 +292,158 @@ async def band_override(dut):
     await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
     assert h.out["locked"] and h.out["trim"] == 9
     assert {r["trim"] for r in h.hist if r["k"] >= 2} == {9}
+
+
+# ---------------------------------------------------------------------- review cases
+
+def hold(h: Harness, ratio: float) -> None:
+    """Scales the ring so that FB runs at ratio x fref at this cycle's VCTRL."""
+    code = h.out["trim"]
+    f = max(float(h.loop.fits[code].f(h.loop.v2)), F_FLOOR * float(min(h.b.bands[code].freq)))
+    h.loop.f_scale = ratio * h.ctl.n * h.b.fref / f
+
+
+def wait_start(h: Harness, k0: int) -> int:
+    """The first cycle from k0 on in WAIT_LOCK, where the count windows start."""
+    return next(r["k"] for r in h.hist if r["k"] >= k0 and r["state"] == K["Q_WAIT"])
+
+
+async def _far_off(dut, ratio: float) -> None:
+    n = 16
+    h = Harness(dut, blocks("tt"))
+    await h.start(writes_from_reset(h.seq, n, K["ICP_RST"]))
+    closes, restarts = [], []
+
+    def hook(h):
+        prev = h.hist[-1] if h.hist else None
+        if h.out["cp_en"]:
+            if prev is None or not prev["cp_en"]:
+                closes.append(h.k)
+            hold(h, ratio)              # closed: FB held off
+        else:
+            if closes and h.out["pre"] and not prev["pre"]:
+                restarts.append(h.k)
+            h.loop.f_scale = 1.0        # searching: the ring as measured
+
+    await h.run(MAX_CYCLES, until=lambda h: len(restarts) >= 2, hook=hook)
+    assert len(restarts) >= 2, f"closes at {closes}, restarts at {restarts}: no second restart"
+    await read_all(h)
+    for kc, kr in zip(closes, restarts):
+        kw = wait_start(h, kc)
+        counts = [h.window(a, a + W)[0] for a in range(kw, kr - W + 1, W)]
+        assert counts and all(abs(c - ratio * W) <= 1.5 for c in counts), \
+            f"hold failed: windows from cycle {kw} read {counts}"
+    assert not any(r["locked"] or r["ckoen"] for r in h.hist), "locked or ckoen rose"
+    assert not any(r["reg_rdata"] >> K["T_LOCKED"] & 1 for r in h.hist
+                   if r["raddr"] == K["A_STATUS"]), "STATUS read locked"
+    k_lol = next((r["k"] for r in h.hist if r["lol"]), None)
+    limit = wait_start(h, closes[0]) + K["TW"] * W
+    assert k_lol is not None and k_lol <= limit, f"lol at cycle {k_lol}, by {limit} wanted"
+    assert k_lol <= restarts[0], "search restarted before lol"
+    assert all(r["lol"] for r in since(h, k_lol)), "lol fell"
+    assert reg(h, "A_ERR") & (1 << K["E_LOCK"]), f"ERR {reg(h, 'A_ERR'):#x}"
+    assert reg(h, "A_STATUS") & (1 << K["T_ERR"])
+    dut._log.info("FB at %.2f: closes %s, lol at %d, restarts %s, VCTRL %.3f V before the first",
+                  ratio, closes, k_lol, restarts, h.hist[restarts[0] - 1]["vctrl"])
+
+
+@cocotb.test()
+async def far_off_slow(dut):
+    """FB held at 0.95 of N x fref whenever the loop is closed (railed far short): never locked,
+    ckoen low, lol by TW windows and held, lock error, and the search restarts."""
+    await _far_off(dut, 0.95)
+
+
+@cocotb.test()
+async def far_off_fast(dut):
+    """FB held at 1.05 of N x fref whenever the loop is closed (railed far over): never locked,
+    ckoen low, lol by TW windows and held, lock error, and the search restarts."""
+    await _far_off(dut, 1.05)
+
+
+@cocotb.test()
+async def relock_tries_neighbours(dut):
+    """Locked in band c, then FB held 2 % short from the next window: lol, and the search that
+    follows counts c - 1, c and c + 1 in turn before any other code, then closes in c and
+    locks. (A lone slip clears with no search: slip_once.)"""
+    ratio = 0.98                        # a loop railed 2 % short
+    h = await locked(dut)
+    k_lock, c = h.k, h.out["trim"]
+    assert 1 <= c <= 14, f"locked in band {c}: no c - 1 or c + 1"
+    k_hold = k_lock + W
+    st = {"search": None}
+
+    def hook(h):
+        if st["search"] is None and h.out["pre"]:
+            st["search"] = h.k
+        if st["search"] is None and h.k >= k_hold:
+            hold(h, ratio)
+        else:
+            h.loop.f_scale = 1.0
+
+    h.k_locked = None
+    await h.run(MAX_CYCLES, until=lambda h: st["search"] is not None and h.out["locked"],
+                hook=hook)
+    ks = st["search"]
+    assert ks is not None, "no search after the count error"
+    k_drop = next(r["k"] for r in since(h, k_lock) if not r["locked"])
+    held = [h.window(a, a + W)[0] for a in range(k_hold, k_drop - W + 1, W)]
+    assert held and all(x != W for x in held), f"held windows read {held}"
+    assert ks == k_drop, f"locked fell at cycle {k_drop}, search from {ks}"
+    assert h.hist[k_drop]["lol"], "lol low as the search starts"
+    k_close = next(r["k"] for r in since(h, ks) if r["cp_en"])
+    span = [r for r in h.hist if ks <= r["k"] < k_close]
+    assert all(r["pre"] and not r["cp_en"] and not r["ckoen"] for r in span)
+    runs: list[list[int]] = []          # [code, cycles held]
+    for r in span:
+        if runs and runs[-1][0] == r["trim"]:
+            runs[-1][1] += 1
+        else:
+            runs.append([r["trim"], 1])
+    dut._log.info("band %d: lock at %d, hold from %d, search from %d (codes %s), close at %d",
+                  c, k_lock, k_hold, ks, runs, k_close)
+    assert [x[0] for x in runs[:3]] == [c - 1, c, c + 1], f"search codes {runs}"
+    assert all(x[1] >= K["S"] + W for x in runs[:3]), f"a code not counted: {runs}"
+    assert h.out["locked"] and h.out["trim"] == c, f"relocked in band {h.out['trim']}"
+    await read_all(h)
+    assert reg(h, "A_ERR") & (1 << K["E_LOCK"]), f"ERR {reg(h, 'A_ERR'):#x}"
+
+
+@cocotb.test()
+async def lock_after_pullin(dut):
+    """The ring 1.5 % slow at VPRE from the close, so that the loop pulls in with windows at W
+    and the PFD's LKW high: locked stays low while any of the last L windows saw LKW, and rises
+    at the first window end after L windows at W with LKW low."""
+    n, ratio = 16, 0.985                # the close from VPRE off frequency
+    L = K["L"]
+    h = Harness(dut, blocks("tt"))
+    await h.start(writes_from_reset(h.seq, n, K["ICP_RST"]))
+    st = {"close": None}
+
+    def hook(h):
+        if h.out["cp_en"] and st["close"] is None:
+            st["close"], code = h.k, h.out["trim"]
+            fit, vpre = h.loop.fits[code], h.b.bands[code].vpre
+            h.loop.f_scale = ratio * n * h.b.fref / float(fit.f(vpre))
+
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"], hook=hook)
+    assert h.out["locked"], f"no lock within {MAX_CYCLES} cycles"
+    kl = h.k_locked
+    kw = wait_start(h, st["close"])
+    ends = list(range(kw + W, kl + 1, W))
+    assert ends and ends[-1] == kl, f"locked at cycle {kl}, not a window end from {kw}"
+    win = {e: h.window(e - W, e) for e in ends}
+    good = {e: cnt == W and not lk for e, (cnt, lk) in win.items()}
+    full = [e for e in ends if e - (L - 1) * W >= kw + W]   # ends with L windows behind
+    blind = [e for e in full if all(win[e - i * W][0] == W for i in range(L))
+             and any(win[e - i * W][1] for i in range(L))]  # where counts alone would lock
+    wide = max(max(r["up"], r["dn"]) for r in since(h, st["close"]) if r["k"] < kl)
+    dut._log.info("close at %d, windows from %d (count, LKW seen): %s; locked at %d; widest "
+                  "pulse %.0f ps", st["close"], kw, [win[e] for e in ends], kl, wide * 1e12)
+    assert blind, "no L windows at W with LKW high by the lock: pull-in not exercised"
+    assert kl in full, f"locked at cycle {kl}, before L windows from {kw}"
+    last = [win[kl - i * W] for i in reversed(range(L))]
+    assert all(good[kl - i * W] for i in range(L)), f"locked at cycle {kl} after windows {last}"
+    first = next(e for e in full if all(good[e - i * W] for i in range(L)))
+    assert kl == first, f"locked at cycle {kl}, L good windows first at {first}"
+    assert not any(r["locked"] for r in h.hist if r["k"] < kl)

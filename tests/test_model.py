@@ -297,6 +297,17 @@ def test_step_response_against_linear():
     assert st[0] == pytest.approx(-25e-12, abs=1e-16) and abs(st[-1]) < 5e-12
 
 
+def test_loop_parts_alone_run_the_step_but_not_the_figures():
+    from dataclasses import replace
+    from model.blocks import BlocksError, Divider
+    b = example()
+    part = replace(b, supply=None, noise=None, divider=Divider(b.divider.delay, {}, {}),
+                   searches=b.searches[:1])
+    assert np.array_equal(bm.step_response(part, 16, 1, 7, 0.34), bm.step_response(b, 16, 1, 7, 0.34))
+    with pytest.raises(BlocksError):
+        bm.figures(part, log=lambda m: None)
+
+
 
 def test_spread_reach_and_the_lesser_current():
     from tests.blocks_example import example_spread
