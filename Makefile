@@ -2,7 +2,7 @@
 PY      := .venv/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all test run venv unit signoff clean
+.PHONY: all test run venv unit signoff corners plots logic clean
 
 all: test
 
@@ -26,6 +26,19 @@ signoff: venv
 # the main job: the transistor loop at tt, its figures, and the lock transient's plot
 run: venv
 	$(PY) benches/pll_bench.py --loop --corner tt --workdir build/run/tt --plot doc/plots/lock_tt.png
+
+# the block measurements the logic bench closes round (model/corners/*.json, generated), then the
+# model's plots from them
+corners: venv
+	for c in tt ss ff; do $(PY) benches/pll_bench.py --corner $$c --workdir build/corners/$$c \
+	  --export model/corners/$$c.json || exit 1; done
+
+plots: venv
+	$(PY) -m model.plots
+
+# the logic bench alone (bora_ctrl in Icarus, closed round the model at each corner)
+logic: venv
+	$(PY) benches/logic_bench.py --workdir build/logic
 
 clean:
 	rm -rf build

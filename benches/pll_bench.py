@@ -37,7 +37,7 @@ P_BITS = {14: (0, 1, 1, 0, 1), 15: (0, 1, 1, 1, 1), 16: (0, 0, 0, 0, 0),
 STEP_PS = 25.0
 FLAT_PS = 0.5
 FLAT_CYCLES = 20
-CHECK_FIRST = 40   # the first flatness check, at this REF edge
+CHECK_FIRST = 20   # the first flatness check, at this REF edge
 CHECK_EVERY = 10   # then every this many reference cycles
 CHECK_LAST = 200   # the last check: the step comes after it whether settled or not
 AFTER_CYCLES = 40  # the step response recorded
@@ -45,13 +45,9 @@ TSTEP = "4p"  # largest transient step: 62 points a 4 GHz period, above the tool
 # frequency; a 2 ps step cost twice the CPU (build/dev/lead/cost2p, cost4p), and with either step
 # the loop at tt came flat within 0.5 ps (ngspice's own checks, build/dev/lead/tr/t2 at 2 ps,
 # cycle 100; t3 at 4 ps, cycle 130)
-STEP_LADDER = ("4p", "3p", "2.5p", "2p")  # a loop run that stops on "timestep too small" is
-# rerun at the next step down: the stop comes at one time point of one step's grid (at tt, 4 ps
-# stopped at 39.39 ns with reltol 1e-3 and 2e-3 and trtol 7 and 1; 3 ps, xmu 0.4 and gear ran
-# through: build/lead/dbg)
-TSTEP_CORNER = {"ff": "3p"}  # at ff a REF edge after a resumed check stopped the 4 ps run
-# (note "Loop bench: the run stopped at ff at the first REF edge after CKOEN rose"); 3 ps ran
-# through (build/e/fftest)
+STEP_LADDER = ("4p", "3p", "2.5p", "2p")  # a loop run that still stops on "timestep too small"
+# is rerun at the next step down
+TSTEP_CORNER: dict[str, str] = {}  # every corner at TSTEP; a run that stops is rerun (STEP_LADDER)
 T_START = 1e-9  # from rest, the first nanosecond is the supply's and the bias's start
 METHOD = "trap"  # integration; outside signoff --method gear serves mixed behavioural runs
 INITIAL_ERROR = 10e-12  # REF's first edge after FB's: the phase error the loop starts with
@@ -256,7 +252,8 @@ def ref_source(vdd: float, t_first: float) -> str:
     """REF's ideal source at node ref: 50 % duty, rising edges at t_first + k*TREF (k >= 0), low
     before; every edge after the node stp is raised comes STEP_PS later. A smooth source (a tanh
     of a sine, 10-90 % in about 20 ps) sets no breakpoints, and stp is a DC source that the run
-    alters mid-period."""
+    alters mid-period. (Two PULSE sources stopped the loop more often: note "Loop bench: the loop
+    run stopped at a REF edge".)"""
     k = TREF / (2 * np.pi * 20e-12) * 2.2  # sharpness for a 20 ps edge
     ph = f"(time-{t_first:.9g}-{STEP_PS * 1e-12:.3g}*v(stp))"
     return "\n".join([
@@ -334,12 +331,17 @@ def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_s
     return "\n".join(deck) + "\n"
 
 
+FB_REGULAR = 0.05  # an FB period this near the reference's is regular (the search's band is within
+# 2 % of N x FREF); 20 % took an edge of the ring's start at ss, 4.73 ns before the next
+# (build/lead/sim/loop_ss/from_vpre)
+
+
 def first_fb(setup: Setup, code: int, vc0: float, icp: int, pre: bool = False,
              name: str = "first_fb") -> float:
     """The first regular FB edge from rest, with REF held low and the pump off (PRE high
     throughout if `pre`): the loop run's start is the same up to there. The edge taken is the
-    first that begins a period within 20 % of the reference's. Raises SimError if there is
-    none in six reference periods."""
+    first that begins two periods each within FB_REGULAR of the reference's. Raises SimError if
+    there is none in six reference periods."""
     vdd = corner_value("vdd")
     t_stop = T_START + 6 * TREF
     build = lambda: loop_deck(setup, "first FB edges", code, vc0, "Vref ref 0 0", t_stop, icp,
@@ -348,8 +350,8 @@ def first_fb(setup: Setup, code: int, vc0: float, icp: int, pre: bool = False,
     d = read_raw(setup.workdir / folder / "fb.raw")
     fb = measure.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > T_START]  # an edge while the supply and bias come up is no divided edge
-    for k in range(len(fb) - 1):
-        if 0.8 * TREF < fb[k + 1] - fb[k] < 1.2 * TREF:
+    for k in range(len(fb) - 2):
+        if all(abs(fb[j + 1] - fb[j] - TREF) < FB_REGULAR * TREF for j in (k, k + 1)):
             if k:
                 log(f"FB from rest: {k} short cycle(s) first, periods "
                     + ", ".join(f"{x * 1e9:.3f}" for x in np.diff(fb[:k + 2])) + " ns")

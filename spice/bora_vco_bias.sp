@@ -71,8 +71,8 @@
 *   the lock frequency near 3.55 GHz (codes 6, 7), 13.6 % near 4.2 GHz (codes 9, 10), 12.3 %
 *   near 4.4 GHz (codes 10, 11) and 9.6 % for codes 12, 13 (4.7 to 4.9 GHz, above N = 18),
 *   against the 13.2 % that ss's drift and pushing ask if both add up in the worst direction:
-*   it is met up to about 4.2 GHz. The search's own hold margin there (bora.oscsim.hold_margin,
-*   W = 64) is +3.1 % (tt +9.3 %, ff +10.2 %).
+*   it is met up to about 4.2 GHz. The logic's search holds there by +2.99 % (the oscillator
+*   bench's temp_hold, over -40 to 125 C and the supply range; build/f/osc_ss).
 *   The drift is mostly the control PMOS's: in weak inversion its current at fixed VCTRL rises
 *   with temperature by about Kvco x 70 mV, the same in every band (note "Bias: a stronger control PMOS doubled the temperature drift").
 *   Twice the wire load (wscale = 2) moved tt's cover by under 0.3 % and VCTRL at N = 16 by

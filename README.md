@@ -100,32 +100,40 @@ verdict is `SIGNOFF OPEN`, and every row that is not met or not built yet stands
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: `pytest` (the measurements against synthetic edge trains), then `signoff run signoff/bora.toml` |
+| `make test` | the test command: `pytest` (measurements, model, logic's twin), then `signoff run signoff/bora.toml` |
 | `make run` | the main job: the transistor loop at tt, locking at N = 16; prints its figures and draws `doc/plots/lock_tt.png` |
+| `make corners` | the model bench at tt, ss and ff with `--export`: writes `model/corners/<corner>.json` (generated; the logic bench closes its loops round them) |
+| `make plots` | the model's closed-loop response and phase noise by source, from `model/corners` |
+| `make logic` | the logic bench alone (bora_ctrl in Icarus under cocotb) |
 | `bash .ci/run` | CI: installs what the project uses (Debian packages, the pinned Python packages in `.venv`), then `make test` |
 
 Design runs, each outside CI: `benches/osc_bench.py --corner tt` (oscillator bench),
-`benches/pll_bench.py --loop --corner tt` (loop bench), `benches/settle_bench.py --corner ss`
-(bias, filter and preset switch settling), `benches/bias_noise.py` (the bias's noise share),
+`benches/pll_bench.py --corner tt` (model bench), `benches/pll_bench.py --loop --corner tt` (loop
+bench), `benches/logic_bench.py` (logic bench), `benches/settle_bench.py --corner ss` (bias, filter
+and preset switch settling), `benches/bias_noise.py` (the bias's noise share),
 `benches/loop_gain.py` (loop gain over N and ICP), `benches/divider_check.py` (divider at the
 ring's highest frequency), `benches/cost_bench.py` (CPU cost of a ring run and a loop slice). While
 designing, one bench at one corner: `signoff sim signoff/bora.toml loop --corner tt`.
 
-The tools it needs and does not install (a missing one is an error, never a pass): ngspice 45
-with OSDI, the ASAP7 kit under `PDK_ROOT` (BSIM-CMG as `models/osdi/bsimcmg.osdi`), `signoff`,
-and Python 3.11.
+The tools it needs: ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT` (BSIM-CMG as
+`models/osdi/bsimcmg.osdi`), `signoff` and Python 3.11, which CI does not install (a missing one
+is an error, never a pass); and Icarus Verilog (`iverilog`, `vvp`), which CI installs from Debian
+when it is missing.
 
 ## Layout of the project
 
 | path | what |
 |---|---|
-| `spice/` | one block a file: `bora_pfd`, `bora_cp`, `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_buf` (the leaf cells), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
+| `spice/` | one block a file: `bora_pfd` (with the lock window LKW), `bora_cp`, `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_buf` (gated by CKOEN), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
 | `spice/behav/` | a behavioural view of each leaf block, with the same ports; the ring stage's and the bias's are written by `gen_ring_views.py` from the transistor bias's I-V tables |
-| `benches/` | the oscillator and loop benches that signoff runs, and the design runs above |
-| `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `window.py` (the pump's control window), `divspeed.py`, `search.py` (the band search) |
-| `tests/` | pytest of the measurements |
+| `rtl/` | `bora_pkg.sv` (W, B, S0, S, L, the register map) and `bora_ctrl.sv` (sequencer, band search, lock and loss of lock, registers), synthesisable SystemVerilog |
+| `tb/` | the logic's cocotb bench, closed round the model's cycle-level loop |
+| `model/` | the phase-domain model: `blocks.py` (the block measurements it is built from), `loopsim.py` (the cycle-level loop), `bora_model.py` (bandwidth, phase margin, supply and random jitter, step response), `bora_seq.py` (the logic's Python twin), `lock.py` (lock from reset), `plots.py`; `corners/` (generated block measurements) |
+| `benches/` | the oscillator, model, loop and logic benches that signoff runs, and the design runs above |
+| `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `window.py` (the pump's control window), `divspeed.py`, `search.py` (the band search), `pkg.py` (reads the logic's package), `blocks_loop.py`, `blocks_noise.py`, `pfd.py` and `modelbench.py` (the model bench's block measurements) |
+| `tests/` | pytest of the measurements, the model and the logic's twin |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `doc/` | `review.md` (each finding of the design review and what shows its fix), `notes/` (each design failure, its cause and fix), `plots/` |
+| `doc/` | `design_review.rst` (each finding of the design reviews, its severity, fix and covering test or run), `bringup.md`, `notes/` (each design failure, its cause and fix), `plots/` |
 
 ## CI time
 

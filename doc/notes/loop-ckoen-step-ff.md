@@ -15,3 +15,5 @@ check and CKOEN's rise leave behind tips it.
 
 **Fix.** At ff the loop bench's largest step is 3 ps (4 ps at tt and ss); CKOEN, a logic
 signal, rises along a 100 ps step.
+Later REF's source became two PULSE sources whose corners are breakpoints (note "Loop bench: the
+loop run stopped at a REF edge"), and every corner runs at 4 ps.
