@@ -45,9 +45,11 @@ TSTEP = "4p"  # largest transient step: 62 points a 4 GHz period, above the tool
 # frequency; a 2 ps step cost twice the CPU (build/dev/lead/cost2p, cost4p), and with either step
 # the loop at tt came flat within 0.5 ps (ngspice's own checks, build/dev/lead/tr/t2 at 2 ps,
 # cycle 100; t3 at 4 ps, cycle 130)
-STEP_LADDER = ("4p", "3p", "2.5p", "2p")  # a loop run that still stops on "timestep too small"
-# is rerun at the next step down
-TSTEP_CORNER: dict[str, str] = {}  # every corner at TSTEP; a run that stops is rerun (STEP_LADDER)
+STEP_LADDER = ("4p", "3p", "2.5p", "2p")  # a transistor run that stops on "timestep too small"
+# sends the whole loop part (lock point, first edges, from VPRE, loop) to the next step down: the
+# ring at a 4 ps step runs 0.26 % slower than at 3 ps at ff (build/lead/rs), so a lock point read
+# at one step is off at another
+TSTEP_CORNER: dict[str, str] = {}  # every corner starts at TSTEP
 T_START = 1e-9  # from rest, the first nanosecond is the supply's and the bias's start
 METHOD = "trap"  # integration; outside signoff --method gear serves mixed behavioural runs
 INITIAL_ERROR = 10e-12  # REF's first edge after FB's: the phase error the loop starts with
@@ -75,27 +77,23 @@ def cpu_minutes() -> float:
     return (ru.ru_utime + ru.ru_stime) / 60
 
 
-def run_retry(setup: Setup, name: str, build, expect=None) -> tuple[str, dict]:
-    """run() of the deck that build() makes at the largest step TSTEP, and on a stop on
-    "timestep too small" at each smaller step of STEP_LADDER in turn (folders <name>_<step>).
-    Returns (the run's folder name, its printed values); raises SimError from the last try."""
-    global TSTEP
-    first = TSTEP
-    ladder = [first] + [x for x in STEP_LADDER if _ps(x) < _ps(first)]
+class StepStop(SimError):
+    """A transient stopped on "timestep too small"."""
+
+
+SUFFIX = ""  # run folders' suffix: the largest step of a rerun
+
+
+def run_loopdeck(setup: Setup, name: str, build, expect=None) -> tuple[str, dict]:
+    """run() of the deck that build() makes, in folder name + SUFFIX. Returns (folder, its
+    printed values); raises StepStop on a stop on "timestep too small", SimError otherwise."""
+    folder = name + SUFFIX
     try:
-        for k, st in enumerate(ladder):
-            TSTEP = st
-            folder = name if k == 0 else f"{name}_{st}"
-            try:
-                return folder, run(setup, folder, build(), expect=expect or ())
-            except SimError as exc:
-                if "Timestep too small" not in str(exc) or k == len(ladder) - 1:
-                    raise
-                log(f"{folder}: stopped on \"timestep too small\" at a {st} largest step; rerun "
-                    f"at {ladder[k + 1]}")
-    finally:
-        TSTEP = first
-    raise SimError(f"{name}: no step left")
+        return folder, run(setup, folder, build(), expect=expect or ())
+    except SimError as exc:
+        if "Timestep too small" in str(exc):
+            raise StepStop(str(exc)) from exc
+        raise
 
 
 def _ps(step: str) -> float:
@@ -152,8 +150,8 @@ def ring_steps(setup: Setup, name: str, code: int, vctrl: list[float],
     deck.append("write ring.raw v(out) v(fb)")
     deck.append(".endc")
     deck.append(".end")
-    run(setup, name, "\n".join(deck) + "\n")
-    d = read_raw(setup.workdir / name / "ring.raw")
+    folder, _ = run_loopdeck(setup, name, lambda: "\n".join(deck) + "\n")
+    d = read_raw(setup.workdir / folder / "ring.raw")
     edges = measure.crossings(d["time"], d["v(out)"], vdd / 2, "rise")
     fbe = measure.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
     fw = fbe[fbe > start]
@@ -346,7 +344,7 @@ def first_fb(setup: Setup, code: int, vc0: float, icp: int, pre: bool = False,
     t_stop = T_START + 6 * TREF
     build = lambda: loop_deck(setup, "first FB edges", code, vc0, "Vref ref 0 0", t_stop, icp,
                               "fb.raw v(fb)", None, pre_until=t_stop + 1e-9 if pre else None)
-    folder, _ = run_retry(setup, name, build)
+    folder, _ = run_loopdeck(setup, name, build)
     d = read_raw(setup.workdir / folder / "fb.raw")
     fb = measure.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > T_START]  # an edge while the supply and bias come up is no divided edge
@@ -458,7 +456,7 @@ def loop_run(setup: Setup, name: str, code: int, vc0: float, t_first: float, icp
                               None, t_close, control=settle_control(t_first, t_end, vdd / 2,
                                                                     check_last, step),
                               pre_until=t_close if pre_until is not None else None)
-    folder, out = run_retry(setup, name, build, ["loop_done", "step_edge", "settled", "kon"])
+    folder, out = run_loopdeck(setup, name, build, ["loop_done", "step_edge", "settled", "kon"])
     d = read_raw(setup.workdir / folder / "loop.raw")
     d["t_first"] = t_first
     d["k_step"] = int(out["step_edge"])
@@ -544,18 +542,37 @@ def lkw_over(d: dict, t0: float, t1: float) -> np.ndarray:
     return np.interp(falls, t, d["v(lkw)"]) / d["vdd"]
 
 
+def driver_delay(src: np.ndarray, refd: np.ndarray, t0: float, t1: float) -> float:
+    """The REF driver's mean delay (s) over the refd edges from t0 to t1, each less the source
+    edge before it. Raises SimError if the window holds none."""
+    w = refd[(refd > t0) & (refd < t1)]
+    j = np.searchsorted(src, w) - 1
+    ok = j >= 0
+    dl = w[ok] - src[j[ok]]
+    dl = dl[dl < 0.5 * TREF]
+    if dl.size == 0:
+        raise SimError("no REF driver edge to time the driver by")
+    return float(np.mean(dl))
+
+
 def analyse(d: dict) -> dict:
     """The settled window is the last FLAT_CYCLES reference cycles before the step. The PFD
-    error is read at the PFD's inputs (REF after its driver)."""
+    error is read at the PFD's inputs: REF as the source's edges plus the driver's mean delay
+    over the window (the driver's own fast edge, read at the largest step, scattered by 0.6 ps
+    from the linear interpolation alone at ff: note "Loop bench: the settled window read 0.76 ps
+    at ff")."""
     vdd = d["vdd"]
     t = d["time"]
-    ref = measure.crossings(t, d["v(refd)"], vdd / 2, "rise")
+    refd = measure.crossings(t, d["v(refd)"], vdd / 2, "rise")
+    src = measure.crossings(t, d["v(ref)"], vdd / 2, "rise")
     fb = measure.crossings(t, d["v(fb)"], vdd / 2, "rise")
     cko = measure.crossings(t, d["v(cko)"], vdd / 2, "rise")
     t_step = d["t_first"] + d["k_step"] * TREF
     res = {"t_step": t_step}
-    res["loose_t"], res["loose_err"] = loose_error(ref, fb)
+    res["loose_t"], res["loose_err"] = loose_error(refd, fb)
     t_a = t_step - (FLAT_CYCLES + 0.5) * TREF
+    res["driver_delay"] = driver_delay(src, refd, t_a, t_step - 0.1 * TREF)
+    ref = src + res["driver_delay"]
     w_ref = ref[(ref > t_a) & (ref < t_step - 0.1 * TREF)]
     w_fb = fb[(fb > t_a - 0.5 * TREF) & (fb < t_step - 0.1 * TREF + 0.5 * TREF)]
     try:
@@ -628,7 +645,7 @@ def vpre_cycles(setup: Setup, lp: LockPoint) -> dict:
     build = lambda: loop_deck(setup, "from VPRE", lp.code, lp.vpre, ref_source(vdd, t_first),
                               t_end, 1, "vpre.raw v(refd) v(fb) v(xpll.vctrl) v(xpll.xlf.nz) "
                               "v(xpll.vpre)", t_close)
-    folder, _ = run_retry(setup, "from_vpre", build)
+    folder, _ = run_loopdeck(setup, "from_vpre", build)
     d = read_raw(setup.workdir / folder / "vpre.raw")
     t = d["time"]
     fb = measure.crossings(t, d["v(fb)"], vdd / 2, "rise")
@@ -874,6 +891,27 @@ def run_loop(setup: Setup, blocks: Blocks, vpre_full: bool = False, behav: bool 
     return out
 
 
+def loop_at_steps(setup: Setup, blocks: Blocks, vpre_full: bool, behav: bool) -> dict:
+    """run_loop at TSTEP and, after a stop on "timestep too small", again from the lock point at
+    each smaller step of STEP_LADDER (run folders with the step as suffix). Raises the last
+    stop's StepStop if every step stops."""
+    global TSTEP, SUFFIX
+    first = TSTEP
+    ladder = [first] + [x for x in STEP_LADDER if _ps(x) < _ps(first)]
+    for k, st in enumerate(ladder):
+        TSTEP, SUFFIX = st, ("" if k == 0 else f"_{st}")
+        try:
+            out = run_loop(setup, blocks, vpre_full, behav)
+            out["tstep"] = st
+            return out
+        except StepStop as exc:
+            if k == len(ladder) - 1:
+                raise
+            log(f"a run stopped on \"timestep too small\" at a {st} largest step ({exc}); the "
+                f"loop part again at {ladder[k + 1]}")
+    raise SimError("no step left")
+
+
 STEP_MIN = 30   # REF edges after the step that the comparison needs at least
 
 
@@ -954,7 +992,8 @@ def main() -> int:
     if a.export:
         raise SimError("--export is the model bench's (no --loop)")
     blocks = measure_loop_parts(setup, note)
-    out = run_loop(setup, blocks, a.vpre_full, a.behav_settle)
+    out = loop_at_steps(setup, blocks, a.vpre_full, a.behav_settle)
+    log(f"the loop part ran at a {out['tstep']} largest step")
     res = out["res"]
     out["model_step"] = model_step(blocks, out)
     for k, v in out["figures"].items():

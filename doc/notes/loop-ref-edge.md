@@ -23,6 +23,7 @@ through in 12 of 12 start phases at ff and at tt and in 24 of 24 at ff (build/le
 the loop the ten cycles from VPRE then stopped at all three corners, at the corner of a REF ramp, on
 the B source's branch or dr_m (the third tries in build/lead/sim, since overwritten), where the tanh
 source had run through in every run. The bench keeps the tanh source and pure trap at a 4 ps largest
-step, and a run that stops is rerun at 3, 2.5 and 2 ps, each in its own folder, the stop and the
-rerun written in the bench's log; PFD bench runs at 2 ps went through at every corner (note "PFD
-bench: the transient stopped on "timestep too small" above 2 ps at ff").
+step, and a stop sends the whole loop part (lock point, first edges, ten cycles from VPRE, loop) to
+3, 2.5 and then 2 ps, each in folders named with the step, the stop written in the bench's log (note
+"Loop bench: the ring's frequency moved with the largest step"); PFD bench runs at 2 ps went through
+at every corner (note "PFD bench: the transient stopped on "timestep too small" above 2 ps at ff").
