@@ -45,10 +45,11 @@ TSTEP = "4p"  # largest transient step: 62 points a 4 GHz period, above the tool
 # frequency; a 2 ps step cost twice the CPU (build/dev/lead/cost2p, cost4p), and with either step
 # the loop at tt came flat within 0.5 ps (ngspice's own checks, build/dev/lead/tr/t2 at 2 ps,
 # cycle 100; t3 at 4 ps, cycle 130)
-STEP_LADDER = ("4p", "3p", "2.5p", "2p")  # a transistor run that stops on "timestep too small"
-# sends the whole loop part (lock point, first edges, from VPRE, loop) to the next step down: the
-# ring at a 4 ps step runs 0.26 % slower than at 3 ps at ff (build/lead/rs), so a lock point read
-# at one step is off at another
+STEP_LADDER = ("4p", "3p")  # a transistor run that stops on "timestep too small" sends the
+# whole loop part (lock point, first edges, from VPRE, loop) to 3 ps: the ring at a 4 ps step runs
+# 0.26 % slower than at 3 ps at ff (build/lead/rs), so a lock point read at one step is off at
+# another. No further: at ff 2.5 ps stopped too, and 2 ps would pass the bench's time-out
+# (note "Loop bench: the loop run stopped at a REF edge")
 TSTEP_CORNER: dict[str, str] = {}  # every corner starts at TSTEP
 T_START = 1e-9  # from rest, the first nanosecond is the supply's and the bias's start
 METHOD = "trap"  # integration; outside signoff --method gear serves mixed behavioural runs

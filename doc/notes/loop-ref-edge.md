@@ -24,6 +24,10 @@ the loop the ten cycles from VPRE then stopped at all three corners, at the corn
 the B source's branch or dr_m (the third tries in build/lead/sim, since overwritten), where the tanh
 source had run through in every run. The bench keeps the tanh source and pure trap at a 4 ps largest
 step, and a stop sends the whole loop part (lock point, first edges, ten cycles from VPRE, loop) to
-3, 2.5 and then 2 ps, each in folders named with the step, the stop written in the bench's log (note
-"Loop bench: the ring's frequency moved with the largest step"); PFD bench runs at 2 ps went through
-at every corner (note "PFD bench: the transient stopped on "timestep too small" above 2 ps at ff").
+3 ps, in folders named with the step, the stop written in the bench's log (note "Loop bench: the
+ring's frequency moved with the largest step"). In the clean-clone run of 2026-12-21 tt stopped at 4
+ps (39.39 ns) and ran at 3 ps; ss ran at 4 ps; ff stopped at 4 ps (4.86 ns, its first REF edge), at
+3 ps (150.87 ns) and at 2.5 ps (18.87 ns), and its 2 ps try was stopped unfinished (build/lead/ci1):
+the ladder ends at 3 ps, since 2 ps at ff passes the bench's time-out, and the loop rows at ff stand
+in the pending list; PFD bench runs at 2 ps went through at every corner (note "PFD bench: the
+transient stopped on "timestep too small" above 2 ps at ff").
