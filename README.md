@@ -32,47 +32,66 @@ tt it moves by 1.3 % over N = 14 to 18, `benches/loop_gain.py`, build/loop_gain/
 ## Results
 
 The table below is signoff's `spec/table.md` from `signoff run signoff/bora.toml`, copied as it
-was written: the run of 2026-12-20 on the sources of commit 8963d8f, on two cores (`taskset -c
-0,1`), 34.7 minutes, 63 CPU-minutes. Its verdict is **SIGNOFF OPEN**: every row that failed is
-in `signoff/pending`, each a row whose bench (the model, the mismatch bench, the logic's search,
-bench and flow) is not built yet. "Met on the schematic": ASAP7 has no drawn analog layout; twice the wire load stands in.
+was written: the clean-clone `.ci/run` of 2026-12-21 on the sources of commit 5415403, eight
+cores, 43.6 minutes, 169 CPU-minutes (logs copied to build/lead/ci2). Its verdict was **SIGNOFF
+FAIL**, for one cause: the loop bench at tt stopped on "timestep too small" at a 4 ps step, reran
+its loop part at 3 ps and printed its figures (+0.36 ppm, -82.1 dBc, -2.40 ps, 2.36 mW,
+step_err_pct 1.77 %), but a stopped ngspice run voids the bench under signoff, so the tt loop
+rows read "not measured" here. The bench now starts tt at 3 ps (the same decks, so the same
+figures); that change was not run again through the whole CI. At ff every loop run stops (note
+"Loop bench: the loop run stopped at a REF edge"), and its rows stand in `signoff/pending` with
+every other row that failed, each with its best figure and reason. "Met on the schematic": ASAP7
+has no drawn analog layout; twice the wire load stands in. Random jitter is the model's ESTIMATE,
+the reference taken as noiseless.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2504 | GHz | ff | 1.799 | 2.2504 | met on the schematic |
-| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5202 | GHz | ss | 5.5202 | 6.9775 | met on the schematic |
-| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 68.139 | % | ss | 68.139 | 77.855 | met on the schematic |
-| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.2601 | %/% | ss | 0.13619 | 0.2601 | met on the schematic |
-| Margin left in the band that the search picks, after a -40 to 125 C drift and a 5 % supply step, worst N | at least 0 |  | % |  |  |  | not measured |
+| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2277 | GHz | ff | 1.7891 | 2.2277 | met on the schematic |
+| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5293 | GHz | ss | 5.5293 | 6.9932 | met on the schematic |
+| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 68.009 | % | ss | 68.009 | 79.032 | met on the schematic |
+| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.26346 | %/% | ss | 0.13605 | 0.26346 | met on the schematic |
+| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 2.9949 | % | ss | 2.9949 | 9.5058 | met on the schematic |
 | Low end of the covered range, worst of the mismatch seeds | at most 3.5 |  | GHz |  |  |  | not measured |
 | High end of the covered range, worst of the mismatch seeds | at least 4.5 |  | GHz |  |  |  | not measured |
 | Least adjacent-band overlap, worst of the mismatch seeds | at least 10 |  | % |  |  |  | not measured |
-| Least closed-loop -3 dB bandwidth over N = 14 to 18 and the control window | at least 3 |  | MHz |  |  |  | not measured |
-| Greatest closed-loop -3 dB bandwidth over N = 14 to 18 and the control window | at most 8 |  | MHz |  |  |  | not measured |
-| Least phase margin over N = 14 to 18 and the control window | at least 50 |  | deg |  |  |  | not measured |
-| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 |  | ps |  |  |  | not measured |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 |  | ps |  |  |  | not measured |
-| Integrated random jitter, stretch goal (estimate) | at most 4 |  | ps |  |  |  | not measured (stretch) |
-| Lock from reset, band search included, worst N | at most 5 |  | us |  |  |  | not measured |
-| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 |  | % |  |  |  | not measured |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | 8.3995 | ppm | tt | 8.3995 | 8.3995 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 | 8.3995 | ppm | tt | -2.5202 | 8.3995 | met on the schematic |
-| Reference spur at the settled end of the loop run | at most -32 | -76.79 | dBc | ss | -84.785 | -76.79 | met on the schematic |
-| Supply power of the transistor loop, typical | at most 12 | 2.3627 | mW | tt | 2.3627 | 2.3627 | met on the schematic |
+| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1231 | MHz | ss | 3.1231 | 5.534 | met on the schematic |
+| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 7.0332 | MHz | ff | 5.1848 | 7.0332 | met on the schematic |
+| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.71 | deg | ff | 58.71 | 59.928 | met on the schematic |
+| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 8.9309 | ps | ff | 3.7402 | 8.9309 | met on the schematic |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 7.0859 | ps | ss | 3.9756 | 7.0859 | missed on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 7.0859 | ps | ss | 3.9756 | 7.0859 | missed on the schematic (stretch) |
+| Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
+| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 190.54 | % | ss | 190.54 | 290.31 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 |  | ppm |  |  |  | not measured |
+| Output frequency error at the settled end, N = 16 | at most 100 |  | ppm |  |  |  | not measured |
+| Reference spur at the settled end of the loop run | at most -32 |  | dBc |  |  |  | not measured |
+| Supply power of the transistor loop, typical | at most 12 |  | mW |  |  |  | not measured |
 | Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | 0.97383 | ps | ss | 0.97383 | 0.97383 | met on the schematic (stretch) |
-| Failing tests of the logic bench | at most 0 |  | tests |  |  |  | not measured |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.91652 | ps | ss | -0.91652 | -0.91652 | met on the schematic (stretch) |
+| Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Design-rule errors left after detailed routing | at most 0 |  | errors |  |  |  | not measured |
-| cover_low_2w | at most 3.5 | 2.2451 | GHz | ff wscale=2 | 1.7928 | 2.2451 | met on the schematic (stretch) |
-| cover_high_2w | at least 4.5 | 5.5041 | GHz | ss wscale=2 | 5.5041 | 6.9632 | met on the schematic (stretch) |
-| band_overlap_2w | at least 10 | 67.704 | % | ss wscale=2 | 67.704 | 77.903 | met on the schematic (stretch) |
-| pushing_2w | at most 0.5 | 0.26117 | %/% | ss wscale=2 | 0.13648 | 0.26117 | met on the schematic (stretch) |
-| temp_hold_2w | at least 0 |  | % |  |  |  | not measured (stretch) |
-| phase_margin_2w | at least 50 |  | deg |  |  |  | not measured (stretch) |
-| supply_jitter_2w | at most 35 |  | ps |  |  |  | not measured (stretch) |
-| random_jitter_2w | at most 5 |  | ps |  |  |  | not measured (stretch) |
+| cover_low_2w | at most 3.5 | 2.2224 | GHz | ff wscale=2 | 1.7829 | 2.2224 | met on the schematic (stretch) |
+| cover_high_2w | at least 4.5 | 5.5001 | GHz | ss wscale=2 | 5.5001 | 6.9772 | met on the schematic (stretch) |
+| band_overlap_2w | at least 10 | 68.277 | % | ss wscale=2 | 68.277 | 78.632 | met on the schematic (stretch) |
+| pushing_2w | at most 0.5 | 0.26151 | %/% | ss wscale=2 | 0.1337 | 0.26151 | met on the schematic (stretch) |
+| temp_hold_2w | at least 0 | 2.6901 | % | ss wscale=2 | 2.6901 | 9.2711 | met on the schematic (stretch) |
+| phase_margin_2w | at least 50 | 58.732 | deg | ff wscale=2 | 58.732 | 59.847 | met on the schematic (stretch) |
+| supply_jitter_2w | at most 35 | 8.179 | ps | ff wscale=2 | 3.9013 | 8.179 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 7.2887 | ps | ss wscale=2 | 3.9272 | 7.2887 | missed on the schematic (stretch) |
+
+Closed-loop response of the model at tt, ss and ff (`make plots`, from `model/corners`, the block
+measurements that `make corners` wrote on 2026-12-21, runs build/lead/export/<corner>): the
+narrowest and the widest operating point of each corner over N = 14 to 18, every lock point that
+the search and a later drift can reach and all four ICP codes; 3 and 8 MHz dotted.
+
+![closed-loop response](doc/plots/closed_loop.png)
+
+Phase noise by source at ss, the corner of the largest random jitter (ESTIMATE; same runs): the
+bias is 91 % of the variance, 6.77 of 7.09 ps rms, the ring 2.01 ps.
+
+![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 Tuning curves at tt (the oscillator bench's band table, `python bora/oscplot.py` on the run's
 `spec/osc/tt/band_table.csv`; -40, 40 and 125 C; codes 0 to 15, VCTRL across the control
@@ -80,10 +99,12 @@ window, 3.5 to 4.5 GHz shaded):
 
 ![tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
-Lock at N = 16 at tt (`make run`, build/run/tt, 2026-12-20): the transistor loop from rest, VCTRL
-started at the lock point and REF 30 ps after FB; ngspice reads the PFD error every ten cycles
-and, once it is flat within 0.5 ps over 20 cycles (at cycle 130), delays REF by 25 ps. Frequency
-error 8.4 ppm, reference spur -80.4 dBc, static phase error 0.74 ps, 2.36 mW:
+Lock at N = 16 at tt (`make run`, build/run/tt, 2026-12-21, its loop part at 3 ps): the
+transistor loop from rest, VCTRL and the R1-C1 node at the lock point and REF 10 ps after FB;
+ngspice reads the PFD error every ten cycles from cycle 20 and raises CKOEN at the first check
+with LKW low (cycle 20); once the error is flat within 0.5 ps over 20 cycles and CKOEN has been
+high 20 cycles (cycle 90), REF is delayed by 25 ps. Frequency error +0.36 ppm, reference spur
+-82.1 dBc, static phase error -2.40 ps, 2.36 mW, step_err_pct 1.77 %:
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -137,22 +158,30 @@ when it is missing.
 
 ## CI time
 
-CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes. The cost
-run (`benches/cost_bench.py --corner tt`, build/cost/tt, 2026-12-20) gives 0.49 CPU-seconds per
-nanosecond of the ring alone (a stepped run of the oscillator bench's kind, 2 ps step) and 0.94
-of the whole loop (the loop bench's deck from rest, 4 ps step), over 10 ns each. What each bench costs in a whole `signoff run` (CPU time of its ngspice runs, as each
-bench prints it; the run of the results table above):
+CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes. This
+machine runs slower than on 2026-12-20: the cost run (`benches/cost_bench.py --corner tt`,
+build/lead/cost3, 2026-12-21, idle) gives 0.94 CPU-seconds per nanosecond of the ring alone and
+2.07 of the whole loop, against 0.49 and 0.94 then (the ring's deck is unchanged: the machine
+is about 1.9 times slower; the loop's deck gained the lock window, the gated buffer and the new
+pump). What each bench cost in the clean-clone `.ci/run` of the results table (CPU time of its
+ngspice runs as each bench prints it, eight benches at a time on eight cores, nothing else
+running), beside the split of 2026-12-20:
 
-| bench | runs | CPU-minutes each | CPU-minutes |
-|---|---|---|---|
-| osc, three temperatures a run | tt, ss, ff, and each at wscale = 2 | 2.9 to 3.3 | 18.5 |
-| loop, settled and stepped | tt, ss, ff | 14.8, 13.0, 16.6 | 44.4 |
-| pytest | one | under 0.1 | under 0.1 |
-| **now** | | | **63** (34.7 minutes on two cores) |
+| bench | runs | CPU-minutes each | CPU-minutes | 2026-12-20 |
+|---|---|---|---|---|
+| osc, three temperatures and both supply ends a run | tt, ss, ff, and each at wscale = 2 | 6.6 to 8.1 | 42.9 | 18.5 |
+| model, every block and the model | tt, ss, ff, and each at wscale = 2 | 5.5 to 5.9 | 34.2 | not built |
+| loop, its blocks, ten cycles from VPRE, settled and stepped | tt (4 ps stopped, ran at 3 ps), ss (4 ps), ff (stopped at 4 and 3 ps) | 41.3, 27.4, about 23 (stopped; the rest of the total) | about 92 | 44.4 |
+| logic, 32 cocotb cases | one | 0.3 | 0.3 | not built |
+| pytest | one | under 0.1 | under 0.1 | under 0.1 |
+| **whole CI** (`time`, user and system) | | | **169** (43.6 minutes on eight cores) | 63 |
 
-Against the plan's split (osc 3, osc_mc 10, model 4 and loop 22 a corner, twice the wire load 5,
-logic and flow 12: 144): the doubled-wire rows cost 10 here, not 5, since the oscillator bench
-reruns whole at wscale = 2; with osc_mc (30), the model (12) and the logic and its flow (12) still
-to come, the whole stays near 120 CPU-minutes. The loop bench's cost is set by how long the loop
-takes to settle (it steps REF as soon as the PFD error is flat, at cycle 130 at tt and 160 at ff)
-and by its 4 ps step; a 2 ps step doubled it (build/dev/lead/cost2p, cost4p).
+It is over the 150 CPU-minutes (open in `signoff/pending`, row `ci_time`). Where it goes: the
+oscillator bench grew with temp_hold's searches at both supply ends (hold tables 2.7 CPU-minutes
+a run) and runs whole at wscale = 2; the model bench runs at wscale = 2 for its three stretch
+rows; the loop bench's transistor loop is 21.6 CPU-minutes at ss (91 cycles to flat, 40 after the
+step, 4 ps), and a stop on "timestep too small" costs a rerun of the loop part at 3 ps, a third
+dearer. The plan's split (osc 3, osc_mc 10, model 4 and loop 22 a corner, twice the wire load 5,
+logic and flow 12: 144) assumed the machine of 2026-12-20; on it this run would be about
+89 CPU-minutes. The mismatch bench and the flow must come with cuts here (the loop's ff
+stops, the oscillator bench's hold tables, the model bench's divider search).

@@ -31,3 +31,8 @@ ps (39.39 ns) and ran at 3 ps; ss ran at 4 ps; ff stopped at 4 ps (4.86 ns, its 
 the ladder ends at 3 ps, since 2 ps at ff passes the bench's time-out, and the loop rows at ff stand
 in the pending list; PFD bench runs at 2 ps went through at every corner (note "PFD bench: the
 transient stopped on "timestep too small" above 2 ps at ff").
+
+Under signoff a stopped ngspice run voids the bench even when its rerun at 3 ps printed the figures
+(the tt loop rows read "not measured" in the clean-clone run of 2026-12-21, build/lead/ci2), so tt
+starts at 3 ps, where its decks ran through in that run and in `make run` (build/run/tt); ss runs at
+4 ps.
