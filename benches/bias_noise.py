@@ -232,8 +232,9 @@ def main(argv=None) -> int:
     share = {d: float(np.trapezoid((F0 / fb) ** 2 * v ** 2 * e2 * band, fb))
              for d, v in bn.device_totals(raw).items()}
     tot = sum(share.values())
-    log("bias devices, share of the bias's jitter variance: " + ", ".join(
-        f"{d} {100 * v / tot:.1f} %" for d, v in sorted(share.items(), key=lambda kv: -kv[1])[:8]))
+    log("bias devices, share of the bias's jitter variance (0.5 % and over): " + ", ".join(
+        f"{d} {100 * v / tot:.1f} %" for d, v in sorted(share.items(), key=lambda kv: -kv[1])
+        if v >= 0.005 * tot))
     # supply jitter through the same loop (the model's form, S at the lock point)
     fm = np.array([bn.F_MOD])
     Lm = loop_L(fm, icp, kvco, r1, c1, c2)

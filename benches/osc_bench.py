@@ -54,7 +54,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from bora import oscsim, search  # noqa: E402
+from bora import mismatch, oscsim, search  # noqa: E402
 from bora.oscsim import Band, Step  # noqa: E402
 from bora.spice import Setup, SimError, corner_value, corners, emit  # noqa: E402
 from bora.window import measure_window  # noqa: E402
@@ -77,8 +77,10 @@ MEAS = 3.0            # periods at f_floor measured: three or more rising edges 
 def f_floor(code: int) -> float:
     """A frequency below every corner's at this code (Hz): 0.80 to 0.84 of the lowest that the
     bench measured at any corner and temperature (build/dev/ring/osc_tt, osc_ss, osc_ff,
-    2026-12-20); it sets how long each step lasts. A ring slower than this still gives three
-    edges or more in MEAS periods of f_floor, else the run raises."""
+    2026-12-20); it sets how long each step lasts. A step of a slower ring with too few edges
+    runs again, longer (bora.oscsim.run_steps, bora.blocks_loop.ring_run): at the ff_rhi
+    crossing codes 2 to 15 ran 1 to 6 % under it (note "Model bench: the band run stopped at the
+    ff_rhi crossing")."""
     return 1.35e9 + 0.19e9 * code
 
 
@@ -385,7 +387,12 @@ def main(argv=None) -> int:
                     help="wire-load scale for design work (signoff sets it through the row)")
     ap.add_argument("--workdir", default=None,
                     help="run folder outside signoff (default build/dev/ring/osc_<corner>)")
+    ap.add_argument("--mismatch", action="store_true",
+                    help="mismatch mode (osc_mc): the seeds of bora.mismatch at the corner's "
+                         "temperature")
     args = ap.parse_args(argv)
+    if args.mismatch and (args.window or args.temps != ap.get_default("temps")):
+        raise SimError("--mismatch runs at the corner's temperature with the pump's window")
     under = bool(os.environ.get("SIGNOFF_HEADER"))
     if under and args.wscale is not None:
         raise SimError("--wscale is for design work; under signoff the header sets wscale")
@@ -399,8 +406,9 @@ def main(argv=None) -> int:
             raise SimError(f"--window {args.window!r}: give A,B with 0 <= A < B")
     params = {} if args.wscale is None else {"wscale": args.wscale}
     sfx = "" if args.wscale is None else f"_w{args.wscale:g}"
+    mc = "_mc" if args.mismatch else ""
     wd = None if under else Path(args.workdir) if args.workdir else (
-        ROOT / "build" / "dev" / "ring" / f"osc_{args.corner}{sfx}")
+        ROOT / "build" / "dev" / "ring" / f"osc{mc}_{args.corner}{sfx}")
     setup = Setup.from_env(workdir=wd, corner=None if under else args.corner, cells=CELLS,
                            params=params or None)
     vdd = corner_value("vdd")
@@ -409,6 +417,10 @@ def main(argv=None) -> int:
 
     def log(s):
         print(s, file=out, flush=True)
+
+    if args.mismatch:
+        emit(mismatch.run_bench(setup, log, window_fragment, ICP_CODE, f_floor, BIAS_HINTS))
+        return 0
 
     log(f"# osc bench: corner {setup.corner}, VDD {vdd:.3f} V, temperatures {temps}, "
         f"run folder {setup.workdir}")

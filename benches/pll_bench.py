@@ -50,8 +50,9 @@ STEP_LADDER = ("4p", "3p")  # a transistor run that stops on "timestep too small
 # 0.26 % slower than at 3 ps at ff (build/lead/rs), so a lock point read at one step is off at
 # another. No further: at ff 2.5 ps stopped too, and 2 ps would pass the bench's time-out
 # (note "Loop bench: the loop run stopped at a REF edge")
-TSTEP_CORNER = {"tt": "3p"}  # tt's loop at 4 ps stops at 39.39 ns (build/lead/ci2/spec/loop/tt), and a
-# stopped ngspice run voids the bench under signoff, so tt starts at 3 ps
+# first step by corner: a stopped ngspice run voids the bench under signoff; tt's loop at 4 ps
+# stops at 39.39 ns and ff's at 4.86 ns, its first REF edge (build/lead/ci2/spec/loop/tt, ff)
+TSTEP_CORNER = {"tt": "3p", "ff": "3p"}
 T_START = 1e-9  # from rest, the first nanosecond is the supply's and the bias's start
 METHOD = "trap"  # integration; outside signoff --method gear serves mixed behavioural runs
 INITIAL_ERROR = 10e-12  # REF's first edge after FB's: the phase error the loop starts with

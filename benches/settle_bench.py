@@ -26,10 +26,11 @@ What is measured, for each event, from the event's start (the middle of its inpu
   VPRE, VCTRL and xlf.nz (the R1-C1 node), each averaged over a centred 2 ns window (the ring's
   ripple is averaged out); the time after which each stays within BAND_V = 1 mV of its final
   value; and the ring's frequency (rising crossings of OUT at VDD/2, phase interpolated between
-  edges, averaged over the same 2 ns window), the time after which it stays within BAND_F = 0.1 %
-  of its final value. The final value is the mean over the event's last FINAL_NS = 20 ns; an
-  event whose mean over the 20 ns before that differs from it by more than half a band has not
-  settled within the event and the bench raises.
+  edges, averaged over the same 2 ns window, the last window ending at the event's last rising
+  edge), the time after which it stays within BAND_F = 0.1 % of its final value. The final value
+  is the mean over the event's last FINAL_NS = 20 ns; an event whose mean over the 20 ns before
+  that differs from it by more than half a band has not settled within the event and the bench
+  raises.
 Why these bands: a count of W = 64 reference cycles resolves 1/W = 1.6 %; the search decides a bit
 from a count, so an unsettled ring adds its frequency error to the count's own +-1: 0.1 % is
 0.064 of a count at W = 64 (1/16 of one count), which moves a decision only when the settled
@@ -47,11 +48,6 @@ moves during the first count).
 It prints '#' lines and 'name = number' lines (settle_b_ns, settle_s0_ns), compares them with the
 architecture's lock-time budget (B 0.2 us, S0 0.5 us), and writes settle_<corner>.csv in the run
 folder. Any failed run, missing vector or measure that cannot be made raises (non-zero exit).
-
-Measured (runs build/dev/settle/ss and build/dev/settle/ff, 2026-12-20; 23 minutes of one core
-at ss, beside other work): B 263.5 ns at ss (power-up from VSS; 227.9 ns from VDD), 112.9 ns
-at ff; S0 42.7 ns at ss (step 8 -> 0, the R1-C1 node), 11.3 ns at ff. B at ss is over the
-architecture's 0.2 us line; S0 is far inside its 0.5 us (note "Settling: the power-up wait B at ss is over the architecture's 0.2 us line").
 """
 
 from __future__ import annotations
@@ -213,7 +209,11 @@ def measure_run(setup: Setup, name: str, vdd: float, starts: list[float], t_stop
         for q, y in avg.items():
             ts, fin, dr = settle_time(grid, y, t0, t1, BAND_V, False, f"{name} {lab} {q}")
             row[f"{q}_ns"], row[f"{q}_final_v"], row[f"{q}_drift_v"] = ts, fin, dr
-        ts, fin, dr = settle_time(grid, freq, t0, t1, BAND_F, True, f"{name} {lab} freq")
+        # the frequency's last average ends at the event's last edge: the phase between that
+        # edge and the next one would carry the next event's step into this one
+        before = edges[edges < t1]
+        t1_f = min(t1, before[-1]) if before.size else t1
+        ts, fin, dr = settle_time(grid, freq, t0, t1_f, BAND_F, True, f"{name} {lab} freq")
         row["freq_ns"], row["freq_final_ghz"], row["freq_drift_pct"] = ts, fin / 1e9, 100 * dr / fin
         first = edges[edges >= t0]
         row["first_edge_ns"] = (first[0] - t0) * 1e9 if first.size else float("nan")

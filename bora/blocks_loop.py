@@ -261,11 +261,39 @@ def ring_deck(setup: Setup, steps: Sequence[RingStep], temp: float | None, *,
     return "\n".join(lines) + "\n"
 
 
+RING_RERUNS = 2   # runs again of the steps short of edges, each measuring RING_LONGER x as long
+RING_LONGER = 2.0
+
+
 def ring_run(setup: Setup, name: str, steps: Sequence[RingStep], temp: float | None, *,
              loads: str = "osc", tmax: float = RING_TMAX, last: int = 2) -> list[RingPoint]:
     """Runs the steps in one transient; returns each step's frequency over its last `last`
-    periods, and readings over the same time. Raises SimError on a failed run, LoopMeasError on
-    a step with fewer than last + 1 rising edges after its settling time."""
+    periods, and readings over the same time. Steps with fewer than last + 1 rising edges after
+    their settling time (a ring slower than the step allows for) run again, longer, in runs
+    `name`_long1, _long2. Raises SimError on a failed run, LoopMeasError on a step still short."""
+    out = _ring_once(setup, name, steps, temp, loads, tmax, last)
+    for k in range(1, RING_RERUNS + 1):
+        short = [i for i, r in enumerate(out) if r is None]
+        if not short:
+            break
+        first = lambda s: TIE_FIRST if s.vctrl is None else CODE_SETTLE
+        again = [RingStep(steps[i].code, steps[i].vctrl, steps[i].vdd,
+                          max(steps[i].settle, first(steps[i])),
+                          steps[i].meas * RING_LONGER ** k) for i in short]
+        res = _ring_once(setup, f"{name}_long{k}", again, temp, loads, tmax, last)
+        for i, r in zip(short, res):
+            if r is not None:
+                out[i] = RingPoint(steps[i], r.freq, r.vctrl, r.vpre, r.ibcp, r.edges)
+    short = [i for i, r in enumerate(out) if r is None]
+    if short:
+        raise LoopMeasError(f"{name}: steps {short} have fewer than {last + 1} rising edges "
+                            f"after {RING_RERUNS} longer runs")
+    return out
+
+
+def _ring_once(setup: Setup, name: str, steps: Sequence[RingStep], temp: float | None,
+               loads: str, tmax: float, last: int) -> list[RingPoint | None]:
+    """One ring transient: each step's RingPoint, None where it has fewer than last + 1 edges."""
     run(setup, name, ring_deck(setup, steps, temp, loads=loads, tmax=tmax, title=name),
         expect=["ring_done"])
     raw = read_raw(setup.workdir / name / "ring.raw")
@@ -274,7 +302,7 @@ def ring_run(setup: Setup, name: str, steps: Sequence[RingStep], temp: float | N
             raise LoopMeasError(f"{name}: ring.raw has no {k}")
     t = raw["time"]
     ts = oscsim.starts(steps)
-    out = []
+    out: list[RingPoint | None] = []
     for k, s in enumerate(steps):
         a, b = ts[k] + s.settle, ts[k + 1]
         m = (t >= a - 5 * tmax) & (t <= b)
@@ -284,7 +312,8 @@ def ring_run(setup: Setup, name: str, steps: Sequence[RingStep], temp: float | N
             raise LoopMeasError(f"{name}: step {k} ({s}): the ring does not run: {exc}") from exc
         e = e[(e >= a) & (e < b)]
         if len(e) < last + 1:
-            raise LoopMeasError(f"{name}: step {k} ({s}): {len(e)} rising edges")
+            out.append(None)
+            continue
         e = e[-(last + 1):]         # the last periods: the most settled
         mm = (t >= e[0]) & (t <= e[-1])
         span = t[mm][-1] - t[mm][0]

@@ -1002,7 +1002,9 @@ def noise_deck(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
     lines += ["Cw_VP VP 0 {cwire*cscale*wscale}", "Cw_VN VN 0 {cwire*cscale*wscale}",
               "Cw_IBCP IBCP 0 {cwire*cscale}", "Cw_VPRE VPRE 0 {cwire*cscale}",
               f"Eyn yn 0 VN 0 {a:.8g}", f"Eyp y yn VP 0 {b:.8g}",
-              ".option rshunt=1e12",
+              # 1 nS: at ss and -40 C the operating point failed with 1e12 (trouble with the
+              # bias's xb.enb); the noise moved by under 3e-4 of itself (build/lead/cross/nz)
+              ".option rshunt=1e9",
               ".control", "set num_threads=1", "op",
               "let op_vn = v(vn)", "let op_vp = v(vp)", "let op_ibcp = -i(vib)",
               "print op_vn op_vp op_ibcp",
@@ -1043,7 +1045,9 @@ def freeze_deck(setup: Setup, freezes: list[Freeze]) -> str:
         lines.append(f"Hf{k} hf{k} {prev} Vf{k}_{fz.target} 1")
         prev = f"hf{k}"
         ctl += [f"let isw{k} = i(vf{k}_{fz.target.lower()})", f"print isw{k}"]
-    lines.append(".option rshunt=1e12")
+    # 1 nS: at ss and -40 C the 40 frozen points found no operating point with 1e12 (note
+    # "Model bench: no operating point for the frozen points at the ss_cold crossing")
+    lines.append(".option rshunt=1e9")
     ctl += [f"noise v({prev}) vin dec {FREEZE_DEC} 1k 1g 1",
             "setplot noise1", "write freeze.raw all", "echo freeze_done = 1", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"

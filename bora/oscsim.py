@@ -6,7 +6,8 @@ and VDD, 100 ps for the trim bits), waits `settle` for the bias and the ring to 
 reads the frequency of OUT over the rest of the step from linearly interpolated rising crossings
 of VDD/2 (bora.measure.crossings):
     f = (n - 1) / (t_n - t_1)      over the n rising edges inside the measuring part of the step.
-A step with fewer than MIN_EDGES edges, a missing vector or a failed run raises SimError.
+A step with fewer than MIN_EDGES edges runs again, longer (RERUNS times); one still short, a
+missing vector or a failed run raises SimError.
 
 The ring is bora_vco (the level: seven stages, bias, output inverter) with EN high, OUT loaded
 with 3 fF (the divider's first cell and the output buffer); IBCP is held at VDD - 0.3 V by an
@@ -143,9 +144,37 @@ class StepResult:
     edges: int
 
 
+RERUNS = 2             # runs again of the steps short of edges, each measuring LONGER x as long
+LONGER = 2.0
+RERUN_SETTLE = 0.8e-9  # s: a rerun step may change the code: the code's settling
+
+
 def run_steps(setup: Setup, name: str, steps: Sequence[Step],
               temp: float | None) -> list[StepResult]:
-    """Runs the steps in one transient and returns the frequency of each."""
+    """Runs the steps in one transient and returns the frequency of each; steps with fewer than
+    MIN_EDGES rising edges (a ring slower than the step allows for) run again, longer, in runs
+    `name`_long1, _long2. Raises SimError on a failed run or a step still short after RERUNS."""
+    out: list[StepResult | None] = _run_once(setup, name, steps, temp)
+    for k in range(1, RERUNS + 1):
+        short = [i for i, r in enumerate(out) if r is None]
+        if not short:
+            break
+        again = [Step(steps[i].code, steps[i].vctrl, steps[i].vdd,
+                      max(steps[i].settle, RERUN_SETTLE), steps[i].meas * LONGER ** k)
+                 for i in short]
+        for i, r in zip(short, _run_once(setup, f"{name}_long{k}", again, temp)):
+            out[i] = None if r is None else StepResult(steps[i], r.freq, r.idd, r.vpre, r.ibcp,
+                                                       r.edges)
+    short = [i for i, r in enumerate(out) if r is None]
+    if short:
+        raise SimError(f"{name}: steps {short} have fewer than {MIN_EDGES} rising edges after "
+                       f"{RERUNS} longer runs; the ring does not run or is too slow")
+    return out
+
+
+def _run_once(setup: Setup, name: str, steps: Sequence[Step],
+              temp: float | None) -> list[StepResult | None]:
+    """One stepped transient: each step's result, None where it has fewer than MIN_EDGES."""
     deck = stepped_deck(setup, steps, temp, title=f"bora_vco stepped run {name}")
     run(setup, name, deck, expect=["steps_done"])
     raw = read_raw(setup.workdir / name / "steps.raw")
@@ -153,7 +182,7 @@ def run_steps(setup: Setup, name: str, steps: Sequence[Step],
         if key not in raw:
             raise SimError(f"{name}: steps.raw has no vector {key}")
     t, v, idd, vpre, ib = (raw[k] for k in ("time", "v(out)", "i(vdd)", "v(vpre)", "i(vib)"))
-    out = []
+    out: list[StepResult | None] = []
     ts = starts(steps)
     for k, s in enumerate(steps):
         t0, t1 = ts[k] + s.settle, ts[k + 1]
@@ -164,8 +193,8 @@ def run_steps(setup: Setup, name: str, steps: Sequence[Step],
             raise SimError(f"{name}: step {k} ({s}): the ring does not run: {exc}") from exc
         e = e[(e >= t0) & (e < t1)]
         if len(e) < MIN_EDGES:
-            raise SimError(f"{name}: step {k} ({s}): only {len(e)} rising edges in "
-                           f"{(t1 - t0) * 1e9:.2f} ns; the ring does not run or is too slow")
+            out.append(None)
+            continue
         f = (len(e) - 1) / (e[-1] - e[0])
         mm = (t >= e[0]) & (t <= e[-1])
         dt = t[mm][-1] - t[mm][0]

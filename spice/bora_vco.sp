@@ -1,16 +1,4 @@
-* bora_vco: BORA's ring oscillator (level): seven bora_vco_stage, bora_vco_bias, output inverter.
-* Ports: VDD VSS EN TRIM3 TRIM2 TRIM1 TRIM0 VCTRL OUT IBCP VPRE
-*   EN            high: bias and ring on; low: off (VN at VSS, VP at VDD; 14.9 uA of leakage at
-*                 ss, 125 C, 0.18 uA at ff, -40 C: build/dev/ring/x/en_ss, en_ff)
-*   TRIM3..TRIM0  band code; a higher code is a faster ring
-*   VCTRL         control voltage, held against VDD by the filter; higher VCTRL, slower ring
-*   OUT           the ring's output, buffered; drives the divider's first 2/3 cell and the
-*                 output buffer (2 to 4 fF in all)
-*   IBCP          the bias sinks I_BCP = I_ring / 20 from the pump's input here
-*   VPRE          the preset for the filter (about 200 ohm)
-* Figures at tt, 40 C (osc bench, build/dev/ring/osc_tt, 2026-12-20): 4.0 GHz at code 7 and
-* VCTRL 0.356 V; Kvco -3.05 .. -2.65 GHz/V over the pump's window (0.12 .. 0.56 V); I_BCP 47 uA;
-* ring and bias 3.26 mA from VDD (2.28 mW). See spice/bora_vco_bias.sp for the band plan.
+* bora_vco: the ring oscillator (level)
 .subckt bora_vco VDD VSS EN TRIM3 TRIM2 TRIM1 TRIM0 VCTRL OUT IBCP VPRE
 Xb VDD VSS EN TRIM3 TRIM2 TRIM1 TRIM0 VCTRL VP VN IBCP VPRE bora_vco_bias
 X1 VDD VSS n7 n1 VP VN bora_vco_stage

@@ -337,3 +337,41 @@ def test_codes_deck_places_a_copy_for_each_code_and_state(tmp_path):
         window.codes_deck(s, "Ib IBCP VSS 50u", (0, 4))
     with pytest.raises(SimError):
         window.codes_deck(s, "Ib IBCP VSS 50u", (1, 1))
+
+
+# ---- ring_run: steps short of edges run again, longer ----
+
+def _fake_ring(monkeypatch, short_until: dict):
+    """_ring_once stand-in: step c is short (None) in the first short_until[c] runs."""
+    from bora import blocks_loop as bl
+    calls = []
+
+    def fake(setup, name, steps, temp, loads, tmax, last):
+        calls.append((name, list(steps)))
+        return [None if len(calls) <= short_until.get(s.code, 0) else
+                bl.RingPoint(s, 4e9 + s.code, s.vctrl or 0.3, 0.35, 5e-5, 3) for s in steps]
+
+    monkeypatch.setattr(bl, "_ring_once", fake)
+    return calls
+
+
+def test_ring_run_reruns_short_steps_longer(monkeypatch):
+    from bora import blocks_loop as bl
+    calls = _fake_ring(monkeypatch, {2: 1, 0: 2})
+    steps = [bl.RingStep(c, 0.3 if c else None, 0.7, 0.2e-9, 0.75e-9) for c in range(4)]
+    res = bl.ring_run(None, "bands", steps, 25.0)
+    assert [c[0] for c in calls] == ["bands", "bands_long1", "bands_long2"]
+    assert [s.code for s in calls[1][1]] == [0, 2]
+    assert calls[1][1][0].settle == bl.TIE_FIRST           # VCTRL tied to VPRE
+    assert calls[1][1][1].settle == bl.CODE_SETTLE
+    assert calls[2][1][0].meas == pytest.approx(0.75e-9 * bl.RING_LONGER ** 2)
+    assert [r.step for r in res] == steps
+    assert [r.freq for r in res] == [4e9, 4e9 + 1, 4e9 + 2, 4e9 + 3]
+
+
+def test_ring_run_still_short_raises(monkeypatch):
+    from bora import blocks_loop as bl
+    _fake_ring(monkeypatch, {3: 99})
+    steps = [bl.RingStep(c, 0.3, 0.7, 0.2e-9, 0.75e-9) for c in range(4)]
+    with pytest.raises(bl.LoopMeasError, match=r"steps \[3\]"):
+        bl.ring_run(None, "bands", steps, 25.0)

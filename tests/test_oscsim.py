@@ -161,3 +161,48 @@ def test_point_from_lone_steps_raises():
         oscsim.hold_point_steps(40, 0.735, (0.1, 0.6), {8: [sr(8, 0.35)]})
     with pytest.raises(HoldError):      # two steps at one VCTRL
         oscsim.hold_point_steps(40, 0.735, (0.1, 0.6), {8: [sr(8, 0.35), sr(8, 0.35)]})
+
+
+# ---- run_steps: steps short of edges run again, longer ----
+
+def _fake_runs(monkeypatch, short_until: dict):
+    """_run_once stand-in: step i is short (None) in the first short_until[i] runs."""
+    calls = []
+
+    def fake(setup, name, steps, temp):
+        calls.append((name, list(steps)))
+        n = len(calls)
+        out = []
+        for s in steps:
+            i = int(round(s.vctrl * 1000))
+            if n <= short_until.get(i, 0):
+                out.append(None)
+            else:
+                out.append(oscsim.StepResult(s, 4e9 + i, 1e-3, 0.35, 5e-5, 4))
+        return out
+
+    monkeypatch.setattr(oscsim, "_run_once", fake)
+    return calls
+
+
+def _steps():
+    return [oscsim.Step(c, c / 1000, 0.7, 0.2e-9, 0.75e-9) for c in range(4)]
+
+
+def test_short_steps_run_again_longer(monkeypatch):
+    calls = _fake_runs(monkeypatch, {1: 1, 3: 2})
+    res = oscsim.run_steps(None, "bands", _steps(), 25.0)
+    assert [c[0] for c in calls] == ["bands", "bands_long1", "bands_long2"]
+    assert [s.code for s in calls[1][1]] == [1, 3]
+    assert calls[1][1][0].meas == pytest.approx(0.75e-9 * oscsim.LONGER)
+    assert calls[2][1][0].meas == pytest.approx(0.75e-9 * oscsim.LONGER ** 2)
+    assert calls[1][1][0].settle == pytest.approx(oscsim.RERUN_SETTLE)
+    # results in the order of the steps, each with its own step
+    assert [r.step.code for r in res] == [0, 1, 2, 3]
+    assert [r.freq for r in res] == [4e9, 4e9 + 1, 4e9 + 2, 4e9 + 3]
+
+
+def test_steps_still_short_raise(monkeypatch):
+    _fake_runs(monkeypatch, {2: 99})
+    with pytest.raises(oscsim.SimError, match=r"steps \[2\]"):
+        oscsim.run_steps(None, "bands", _steps(), 25.0)

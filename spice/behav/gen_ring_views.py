@@ -4,12 +4,14 @@ spice/behav/bora_vco_bias.sp) with the I-V tables of the transistor bias's diode
 
     .venv/bin/python spice/behav/gen_ring_views.py
 
-One DC run at tt, 25 C sweeps the two diode-connected stacks of bora_vco_bias that set the
-stages' gates: VN's (two nmos_lvt of 300 fins in series, 1:1 with each stage's starving NMOS)
-and VP's (two pmos_lvt of 200 fins, half the current, 2:1 with the stages' starving PMOS). The
-stage view takes the currents at its VN and VP from these tables, and the bias view inverts them,
-so that each pairs with the other's transistor cell. The sizes here must follow the transistor
-cells; a run raises if the sweep fails.
+One DC run at tt, 25 C sweeps the two diode-connected stacks that set the stages' gates, at
+one stage's current density: VN's (two nmos_lvt of 300 fins in series, 1:1 with each stage's
+starving NMOS; the transistor bias's 900-fin stack carries 3 I_ring at the same density) and
+VP's (two pmos_lvt of 200 fins at half a stage's current, 2:1 with the stages' starving PMOS;
+the bias's 1200-fin stack carries 3 I_ring at the same density). The stage view takes the
+currents at its VN and VP from these tables, and the bias view inverts them, so that each pairs
+with the other's transistor cell. The densities here must follow the transistor cells; a run
+raises if the sweep fails.
 """
 
 from __future__ import annotations
@@ -25,7 +27,7 @@ sys.path.insert(0, str(ROOT))
 from bora.spice import Setup, SimError, read_raw, run  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-N_FINS, P_FINS = 300, 200   # the bias's VN and VP diode stacks (spice/bora_vco_bias.sp)
+N_FINS, P_FINS = 300, 200   # a stage's density (the bias: 900 and 1200 fins at 3 I_ring)
 STEP = 0.02                 # V between table points
 
 

@@ -1,0 +1,142 @@
+# bora_vco_bias: the ring's bias
+
+The bias of the seven-stage ring: a trimmed Vgs/R core, a share that tracks VDD and the
+degenerated control PMOS, summed into the VN diode stack; VP, IBCP and VPRE are taken from it.
+Netlist: `spice/bora_vco_bias.sp`; behavioural view with the same ports:
+`spice/behav/bora_vco_bias.sp` (written by `spice/behav/gen_ring_views.py`).
+
+## Ports
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V ± 5 % |
+| EN | in | high: bias and ring on; low: header off, VN to VSS, VP to VDD (the ring stops, the bias draws leakage only) |
+| TRIM3..TRIM0 | in | band code; a higher code is a faster ring |
+| VCTRL | in | control voltage, held against VDD by the filter; higher VCTRL, less current, slower ring (Kvco negative) |
+| VP, VN | out | gates of each stage's starving PMOS and NMOS |
+| IBCP | out | sinks I_ring / 20 from the pump's input |
+| VPRE | out | the filter's preset, the VCTRL of mid-window, from a shunt buffer |
+
+## How it works
+
+Three currents are summed into VN's diode stack, less a fixed sink. The stack is 3:1 with each
+stage's starving NMOS (900 fins against the stage's 300), so it carries 3 I_ring, where I_ring is
+the stages' starving current:
+
+- I_core = Vgs(N1) / Ra(code), the Vgs/R core; the trim switches legs of Ra in (code up, more
+  current, faster ring); Ra is ideal x rscale. Npa carries the core's current, Npc copies it 1:1
+  into VN.
+- I_share = (VDD - VN) / Rs, the share that tracks VDD: the ring at fixed current slows as VDD
+  rises, and this share grows with VDD; Rs sets the balance (the pushing in the table below). One
+  resistor, so its pole is VN's (GHz), far above 80 MHz.
+- I_ctrl, the control PMOS Nct, gate VCTRL, source to VDD through Rd (ideal x rscale).
+- less VN / Rsk, taken back out to centre the codes.
+
+VP is a full-current mirror of VN (Nmn, 3 I_ring) into a PMOS diode stack, 3:1 with each stage's
+starving PMOS. IBCP sinks I_ring / 20 through a 15-fin copy of the 900-fin stack. VPRE is the VCTRL
+at which the control PMOS carries 30 times the current of a replica (1/30 of Nct, same gate length
+and fin density, Rd x 30) whose current a resistor sets, buffered by a shunt loop; it does not move
+with the code, so the search at VPRE lands near the window's middle at every code.
+
+Start-up: whenever EN is high the share flows into VN, so VP is up and Npb feeds N1's drain: the
+core cannot rest at zero current; no other start-up device is needed.
+
+## Noise
+
+In a starved ring the bias's relative current noise is the ring's frequency noise, and the loop
+removes it only below a few MHz. Every device of the bias adds a relative current noise that
+falls as its current rises, so the bias is built at three times the current of its first cut
+(every fin count x 3, every resistor / 3, at the same current densities, so that its operating
+point, temperature and supply behaviour stay as they were), with three more changes:
+
+- the VN stack at 3 I_ring (was I_ring);
+- the VP branch at full current, 3 I_ring (was I_ring / 2);
+- N1 and its load Npb at 12 times their first size (N1 48 fins, Npb 72): N1's current density, and
+  so the core's temperature and supply behaviour, are unchanged, and its gm, which divides its own
+  noise and Npb's, is 12 times larger.
+
+No filter on the core's copy was built: the filter, its PRE bypass and the port it needs were left
+out, since the current alone brought the bias under its line (below).
+
+Random jitter, 10 kHz to 125 MHz (ESTIMATE; the model bench, `signoff sim signoff/bora.toml
+model --corner C`, runs build/j/s1_model_tt, s1_model_ss, s1_model_ff, each with its wscale = 2
+run beside it, 2026-12-21); the first cut's figures from the clean-clone CI run of the same day
+(build/lead/ci2) beside them:
+
+| corner | worst point | rj_rms_ps | bias | ring | first cut: rj_rms_ps, bias |
+|---|---|---|---|---|---|
+| tt | N 14, code 5, ICP 0 | 2.82 | 1.90 ps, 45 % | 1.91 ps | 4.71, 4.23 ps (80 %) |
+| ss | N 18, code 10, ICP 0 (3.11 MHz) | 3.50 | 2.81 ps, 64 % | 2.00 ps | 7.09, 6.77 ps (91 %) |
+| ff | N 14, code 4, ICP 0 | 2.44 | 1.64 ps, 45 % | 1.68 ps | 3.98, 3.52 ps (78 %) |
+| ss, wscale = 2 | N 18, code 10, ICP 0 | 3.55 | 2.85 ps, 65 % | 2.03 ps | 7.29, 6.97 ps (91 %) |
+
+The bias's devices at ss, N = 16, ICP 1 (4.98 MHz), as shares of the bias's jitter variance
+(`benches/bias_noise.py --corner ss`, run build/j/bn2_ss): the VN stack Ndn2 15.7 %, Ndn1
+7.1 %; N1 13.8 %, its load Npb 8.5 %; the core's mirror Npc 12.8 %, Npa 11.6 %; the VP branch
+Nmn2 8.0 %, Ndp2 6.0 %, Nmn1 3.7 %, Ndp1 2.6 %; Ra3 3.6 %, Rs 2.9 %, Rd 1.5 %, Rsk 0.7 %, Nct
+0.6 %. The bias there is 2.12 ps rms (4.96 ps with the first cut, build/lead/bn/ss).
+
+## Band plan (on paper, before sizing)
+
+- Target 3.5 to 4.5 GHz = 1.29x; x 1.2 process x 1.5 resistors (0.8 to 1.2 rscale) gives codes
+  spanning at least 2.3x at fixed control. Each code adds the same core current, so the bands step
+  evenly in frequency, by about (2.3 - 1) / 15 = 9 % of the lowest band's frequency, about
+  0.24 GHz (6 % at 4 GHz).
+- Overlap needed: 2/W + 2D with W = 64 (2/W = 3.1 %) and D = drift at a lock point over -40 to
+  125 C (aim 1.5 %) + the whole supply range (0.665 to 0.735 V, 10.5 %) x pushing (aim
+  0.25 %/%: 2.6 %), D = 4.1 %: overlap at least 11.4 % of the lock frequency, about 0.46 GHz at
+  4 GHz, and at least 10 % of a band's range (row band_overlap).
+- Band range = step + overlap, at least 6 % + 11.4 % = 17.4 %, about 0.7 GHz at 4 GHz, inside a
+  0.3 V window (0.2 to 0.5 V at tt): |Kvco| at least 2.3 GHz/V. With Rd = 250 ohm and a 240-fin
+  pmos_slvt the control current moves by about a quarter of the stack's current over the window:
+  |Kvco| about 3 GHz/V (f / (I_ring Rd) would hold only if gm Rd >> 1; at 0.7 V the control PMOS
+  cannot have that much headroom).
+
+## Measured
+
+Oscillator bench (`signoff sim signoff/bora.toml osc --corner C`, runs build/j/s1_osc_tt,
+s1_osc_ss, s1_osc_ff, each with its wscale = 2 run, 2026-12-21) and the model bench's ring top
+(runs build/j/s1_model_*):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| control window at -40 / 40 / 125 C (V) | 0.090..0.595 / 0.105..0.570 / 0.130..0.540 | 0.085..0.560 / 0.105..0.535 / 0.125..0.505 | 0.090..0.625 / 0.110..0.600 / 0.130..0.570 |
+| cover, worst temperature (GHz) | 1.987..6.241 | 1.784..5.532 | 2.221..6.998 |
+| least overlap, % of a band's range | 74.9 | 69.4 | 79.0 |
+| pushing, worst lock point (%/%) | 0.136 | 0.261 | 0.241 |
+| temp_hold, worst (%) | +8.47 | +3.06 | +9.48 |
+| N = 16 at 40 C: code, VCTRL | 7, 0.355 V | 8, 0.283 V | 5, 0.335 V |
+| ring and bias supply at N = 16, 40 C, mid-window | 9.02 mA (6.3 mW) | 7.57 mA | 10.35 mA |
+| ring's top (code 15, VCTRL 0 V) at -40 / 40 / 125 C (GHz) | 6.79 / 6.57 / 6.29 | 6.08 / 5.86 / 5.58 | 7.51 / 7.29 / 7.04 |
+| at wscale = 2: cover, overlap, pushing, temp_hold | 1.982..6.225, 75.3, 0.138, +8.18 | 1.778..5.515, 67.5, 0.260, +2.75 | 2.216..6.984, 79.0, 0.243, +9.24 |
+
+The first cut drew 3.26 mA for ring and bias at tt in the same place (build/lead/ci2/spec/osc/tt);
+the scaled bias draws 9.02 mA, 5.76 mA (4.0 mW) more. Cover, overlap, pushing and temp_hold
+moved little against the first cut's rows in build/lead/ci2 (ss: 1.789..5.529 GHz, 68.0 %,
+0.263 %/%, +2.99 %).
+
+Enable runs (`build/j/enable/enable.py`, bora_vco with IBCP held 0.3 V under VDD and OUT at
+3 fF; VDD ramped from 0 in 2 ns with EN high, then EN low from 20 to 40 ns; runs
+build/j/enable/en_ss at ss, 125 C, code 8, VCTRL 0.27 V and build/j/enable/en_ff at ff, -40 C,
+code 5, VCTRL 0.34 V): the ring's first edge came at 1.07 ns (ss) and 1.20 ns (ff), before VDD
+was full; with EN low the ring and bias drew 49.7 uA (ss) and 0.20 uA (ff), leakage of the larger
+devices; after EN rose again the first edge came 0.28 ns (ss) and 0.37 ns (ff) later, at the
+same frequency as before (3.9905 and 3.9546 GHz over 10 ns).
+
+Settling (`benches/settle_bench.py --corner ss|ff`: bora_vco, the filter with PRE high and the
+pump as IBCP's load; runs build/j/settle_ss, build/j/settle_ff, 2026-12-21), in ns from the
+event's input step:
+
+| event | ss: VPRE, VCTRL, R1-C1, frequency | ff: VPRE, VCTRL, R1-C1, frequency |
+|---|---|---|
+| power-up, filter at VDD | 216.6, 227.6, 250.8, 214.7 | 81.7, 85.5, 95.7, 83.7 |
+| trim 7 -> 8 | 0, 0, 0, 1.7 | 0, 0, 0, 1.1 |
+| trim 8 -> 0 | 9.1, 19.7, 42.7, 28.6 | 0.9, 3.0, 11.4, 8.5 |
+| power-up, filter at VSS | 252.3, 263.0, 285.9, 250.5 | 109.0, 112.7, 122.7, 110.9 |
+| B, S0 | 263.0, 42.7 | 112.7, 11.4 |
+
+B = 80 and S0 = 16 reference cycles (320 and 64 ns) hold them.
+
+Transistor loop at N = 16 (`benches/pll_bench.py --loop`, runs build/j/loop_tt, build/j/loop_ss,
+2026-12-21): tt +0.95 ppm, spur -82.1 dBc, static phase error -2.38 ps, 6.33 mW, step_err_pct
+1.82 %; ss -0.13 ppm, -79.2 dBc, -0.44 ps, 5.66 mW, 3.78 %.
