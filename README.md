@@ -32,64 +32,67 @@ tt it moves by 1.3 % over N = 14 to 18, `benches/loop_gain.py`, build/loop_gain/
 ## Results
 
 The table below is signoff's `spec/table.md` from `signoff run signoff/bora.toml`, copied as it
-was written: the clean-clone `.ci/run` of 2026-12-21 on the sources of commit 5415403, eight
-cores, 43.6 minutes, 169 CPU-minutes (logs copied to build/lead/ci2). Its verdict was **SIGNOFF
-FAIL**, for one cause: the loop bench at tt stopped on "timestep too small" at a 4 ps step, reran
-its loop part at 3 ps and printed its figures (+0.36 ppm, -82.1 dBc, -2.40 ps, 2.36 mW,
-step_err_pct 1.77 %), but a stopped ngspice run voids the bench under signoff, so the tt loop
-rows read "not measured" here. The bench now starts tt at 3 ps (the same decks, so the same
-figures); that change was not run again through the whole CI. At ff every loop run stops (note
-"Loop bench: the loop run stopped at a REF edge"), and its rows stand in `signoff/pending` with
-every other row that failed, each with its best figure and reason. "Met on the schematic": ASAP7
-has no drawn analog layout; twice the wire load stands in. Random jitter is the model's ESTIMATE,
+was written: the clean-clone `.ci/run` of 2026-12-21 on the sources of commit fc53519, eight
+cores, 45.6 minutes, 196 CPU-minutes (logs copied to build/lead/ci3). Its verdict was **SIGNOFF
+OPEN**: every row that failed stands in `signoff/pending` with its best figure and reason. These
+are:
+- cover_high_mismatch, missed at every corner after three recorded attempts;
+- the loop rows at ff, where every loop run stops on "timestep too small" at a REF edge (note
+  "Loop bench: the loop run stopped at a REF edge");
+- the logic flow's three rows, whose flow is not built yet.
+
+"Met on the schematic" means that ASAP7 has no drawn analog layout; twice the wire load stands in
+for it (doc/wire_load.md, generated from this run). Random jitter is the model's ESTIMATE, with
 the reference taken as noiseless.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2277 | GHz | ff | 1.7891 | 2.2277 | met on the schematic |
-| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5293 | GHz | ss | 5.5293 | 6.9932 | met on the schematic |
-| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 68.009 | % | ss | 68.009 | 79.032 | met on the schematic |
-| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.26346 | %/% | ss | 0.13605 | 0.26346 | met on the schematic |
-| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 2.9949 | % | ss | 2.9949 | 9.5058 | met on the schematic |
-| Low end of the covered range, worst of the mismatch seeds | at most 3.5 |  | GHz |  |  |  | not measured |
-| High end of the covered range, worst of the mismatch seeds | at least 4.5 |  | GHz |  |  |  | not measured |
-| Least adjacent-band overlap, worst of the mismatch seeds | at least 10 |  | % |  |  |  | not measured |
-| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1231 | MHz | ss | 3.1231 | 5.534 | met on the schematic |
-| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 7.0332 | MHz | ff | 5.1848 | 7.0332 | met on the schematic |
-| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.71 | deg | ff | 58.71 | 59.928 | met on the schematic |
-| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 8.9309 | ps | ff | 3.7402 | 8.9309 | met on the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 7.0859 | ps | ss | 3.9756 | 7.0859 | missed on the schematic |
-| Integrated random jitter, stretch goal (estimate) | at most 4 | 7.0859 | ps | ss | 3.9756 | 7.0859 | missed on the schematic (stretch) |
+| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2212 | GHz | ff | 1.7841 | 2.2212 | met on the schematic |
+| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5321 | GHz | ss | 5.5321 | 6.9983 | met on the schematic |
+| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.425 | % | ss | 69.425 | 78.963 | met on the schematic |
+| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.26051 | %/% | ss | 0.13648 | 0.26051 | met on the schematic |
+| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.064 | % | ss | 3.064 | 9.476 | met on the schematic |
+| Low end of the covered range, worst of the mismatch seeds | at most 3.5 | 2.7232 | GHz | ff | 2.3165 | 2.7232 | met on the schematic |
+| High end of the covered range, worst of the mismatch seeds | at least 4.5 | 3.4981 | GHz | ss | 3.4981 | 3.7784 | missed on the schematic |
+| Least adjacent-band overlap, worst of the mismatch seeds | at least 10 | 49.679 | % | ss | 49.679 | 53.546 | met on the schematic |
+| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1078 | MHz | ss | 3.1078 | 5.5976 | met on the schematic |
+| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 7.0908 | MHz | ff | 5.2228 | 7.0908 | met on the schematic |
+| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.763 | deg | ff | 58.763 | 59.888 | met on the schematic |
+| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 8.728 | ps | ff | 3.7733 | 8.728 | met on the schematic |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.5016 | ps | ss | 2.4441 | 3.5016 | met on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.5016 | ps | ss | 2.4441 | 3.5016 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
-| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 190.54 | % | ss | 190.54 | 290.31 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 |  | ppm |  |  |  | not measured |
+| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 190.62 | % | ss | 190.62 | 290.19 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | 0.95205 | ppm | tt | 0.95205 | 0.95205 | met on the schematic |
 | Output frequency error at the settled end, N = 16 | at most 100 |  | ppm |  |  |  | not measured |
 | Reference spur at the settled end of the loop run | at most -32 |  | dBc |  |  |  | not measured |
-| Supply power of the transistor loop, typical | at most 12 |  | mW |  |  |  | not measured |
+| Supply power of the transistor loop, typical | at most 12 | 6.3254 | mW | tt | 6.3254 | 6.3254 | met on the schematic |
 | Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.91652 | ps | ss | -0.91652 | -0.91652 | met on the schematic (stretch) |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.4362 | ps | ss | -0.4362 | -0.4362 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Design-rule errors left after detailed routing | at most 0 |  | errors |  |  |  | not measured |
-| cover_low_2w | at most 3.5 | 2.2224 | GHz | ff wscale=2 | 1.7829 | 2.2224 | met on the schematic (stretch) |
-| cover_high_2w | at least 4.5 | 5.5001 | GHz | ss wscale=2 | 5.5001 | 6.9772 | met on the schematic (stretch) |
-| band_overlap_2w | at least 10 | 68.277 | % | ss wscale=2 | 68.277 | 78.632 | met on the schematic (stretch) |
-| pushing_2w | at most 0.5 | 0.26151 | %/% | ss wscale=2 | 0.1337 | 0.26151 | met on the schematic (stretch) |
-| temp_hold_2w | at least 0 | 2.6901 | % | ss wscale=2 | 2.6901 | 9.2711 | met on the schematic (stretch) |
-| phase_margin_2w | at least 50 | 58.732 | deg | ff wscale=2 | 58.732 | 59.847 | met on the schematic (stretch) |
-| supply_jitter_2w | at most 35 | 8.179 | ps | ff wscale=2 | 3.9013 | 8.179 | met on the schematic (stretch) |
-| random_jitter_2w | at most 5 | 7.2887 | ps | ss wscale=2 | 3.9272 | 7.2887 | missed on the schematic (stretch) |
+| cover_low_2w | at most 3.5 | 2.2161 | GHz | ff wscale=2 | 1.7781 | 2.2161 | met on the schematic (stretch) |
+| cover_high_2w | at least 4.5 | 5.5153 | GHz | ss wscale=2 | 5.5153 | 6.984 | met on the schematic (stretch) |
+| band_overlap_2w | at least 10 | 67.518 | % | ss wscale=2 | 67.518 | 78.963 | met on the schematic (stretch) |
+| pushing_2w | at most 0.5 | 0.26003 | %/% | ss wscale=2 | 0.13753 | 0.26003 | met on the schematic (stretch) |
+| temp_hold_2w | at least 0 | 2.7472 | % | ss wscale=2 | 2.7472 | 9.2448 | met on the schematic (stretch) |
+| phase_margin_2w | at least 50 | 58.807 | deg | ff wscale=2 | 58.807 | 59.819 | met on the schematic (stretch) |
+| supply_jitter_2w | at most 35 | 8.5708 | ps | ff wscale=2 | 3.926 | 8.5708 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 3.5471 | ps | ss wscale=2 | 2.4172 | 3.5471 | met on the schematic (stretch) |
 
 Closed-loop response of the model at tt, ss and ff (`make plots`, from `model/corners`, the block
-measurements that `make corners` wrote on 2026-12-21, runs build/lead/export/<corner>): the
+measurements that `make corners` wrote on 2026-12-21 for the quieter bias, runs
+build/j/corners/tt, ff and build/m/corners_j/ss): the
 narrowest and the widest operating point of each corner over N = 14 to 18, every lock point that
 the search and a later drift can reach and all four ICP codes; 3 and 8 MHz dotted.
 
 ![closed-loop response](doc/plots/closed_loop.png)
 
-Phase noise by source at ss, the corner of the largest random jitter (ESTIMATE; same runs): the
-bias is 91 % of the variance, 6.77 of 7.09 ps rms, the ring 2.01 ps.
+Phase noise by source at ss, the corner of the largest random jitter (ESTIMATE; same runs; N 18,
+code 10, ICP 0, 3.11 MHz): 3.50 ps rms, the bias 2.81 ps (64 % of the variance), the ring
+2.00 ps. The first bias gave 7.09 ps, 91 % of it the bias's.
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
@@ -99,12 +102,12 @@ window, 3.5 to 4.5 GHz shaded):
 
 ![tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
-Lock at N = 16 at tt (`make run`, build/run/tt, 2026-12-21, its loop part at 3 ps): the
-transistor loop from rest, VCTRL and the R1-C1 node at the lock point and REF 10 ps after FB;
+Lock at N = 16 at tt (`make run`, build/run/tt, 2026-12-21, quieter bias, its loop part at 3 ps):
+the transistor loop from rest, VCTRL and the R1-C1 node at the lock point and REF 10 ps after FB;
 ngspice reads the PFD error every ten cycles from cycle 20 and raises CKOEN at the first check
 with LKW low (cycle 20); once the error is flat within 0.5 ps over 20 cycles and CKOEN has been
-high 20 cycles (cycle 90), REF is delayed by 25 ps. Frequency error +0.36 ppm, reference spur
--82.1 dBc, static phase error -2.40 ps, 2.36 mW, step_err_pct 1.77 %:
+high 20 cycles (cycle 90), REF is delayed by 25 ps. Frequency error +0.95 ppm, reference spur
+-82.1 dBc, static phase error -2.38 ps, 6.33 mW, step_err_pct 1.82 %:
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -134,7 +137,10 @@ bench), `benches/logic_bench.py` (logic bench), `benches/settle_bench.py --corne
 and preset switch settling), `benches/bias_noise.py` (the bias's noise share),
 `benches/loop_gain.py` (loop gain over N and ICP), `benches/divider_check.py` (divider at the
 ring's highest frequency), `benches/cost_bench.py` (CPU cost of a ring run and a loop slice). While
-designing, one bench at one corner: `signoff sim signoff/bora.toml loop --corner tt`.
+designing, one bench at one corner: `signoff sim signoff/bora.toml loop --corner tt`. The
+crossing cases, outside CI: `signoff sim signoff/crossings.toml model --corner ss_cold --at
+wscale=1`. The wire-load report from a sign-off run: `.venv/bin/python doc/wire_load.py
+build/signoff/bora/spec/values.csv`.
 
 The tools it needs: ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT` (BSIM-CMG as
 `models/osdi/bsimcmg.osdi`), `signoff` and Python 3.11, which CI does not install (a missing one
@@ -151,37 +157,35 @@ when it is missing.
 | `tb/` | the logic's cocotb bench, closed round the model's cycle-level loop |
 | `model/` | the phase-domain model: `blocks.py` (the block measurements it is built from), `loopsim.py` (the cycle-level loop), `bora_model.py` (bandwidth, phase margin, supply and random jitter, step response), `bora_seq.py` (the logic's Python twin), `lock.py` (lock from reset), `plots.py`; `corners/` (generated block measurements) |
 | `benches/` | the oscillator, model, loop and logic benches that signoff runs, and the design runs above |
-| `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `window.py` (the pump's control window), `divspeed.py`, `search.py` (the band search), `pkg.py` (reads the logic's package), `blocks_loop.py`, `blocks_noise.py`, `pfd.py` and `modelbench.py` (the model bench's block measurements) |
+| `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `mismatch.py` (the oscillator bench's mismatch mode: per-instance threshold offsets on netlist copies), `window.py` (the pump's control window), `divspeed.py`, `search.py` (the band search), `pkg.py` (reads the logic's package), `blocks_loop.py`, `blocks_noise.py`, `pfd.py` and `modelbench.py` (the model bench's block measurements) |
 | `tests/` | pytest of the measurements, the model and the logic's twin |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `doc/` | `design_review.rst` (each finding of the design reviews, its severity, fix and covering test or run), `bringup.md`, `notes/` (each design failure, its cause and fix), `plots/` |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list, and `crossings.toml` (the crossing cases, run outside CI) |
+| `doc/` | `design_review.rst` (each finding of the design reviews, its severity, fix and covering test or run), `blocks/` (block pages: ports, how it works, measured figures), `wire_load.md` (generated by `wire_load.py` from a sign-off run's `spec/values.csv`: each binding row at one and twice the wire load), `crossings.md` (each block's bench at the crossing cases), `bringup.md`, `notes/` (each design failure, its cause and fix), `plots/` |
 
 ## CI time
 
 CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes. This
-machine runs slower than on 2026-12-20: the cost run (`benches/cost_bench.py --corner tt`,
+machine runs slower than it did on 2026-12-20. The cost run (`benches/cost_bench.py --corner tt`,
 build/lead/cost3, 2026-12-21, idle) gives 0.94 CPU-seconds per nanosecond of the ring alone and
-2.07 of the whole loop, against 0.49 and 0.94 then (the ring's deck is unchanged: the machine
-is about 1.9 times slower; the loop's deck gained the lock window, the gated buffer and the new
-pump). What each bench cost in the clean-clone `.ci/run` of the results table (CPU time of its
-ngspice runs as each bench prints it, eight benches at a time on eight cores, nothing else
-running), beside the split of 2026-12-20:
+2.07 of the whole loop, against 0.49 and 0.94 then, so the machine is about 1.9 times slower. On
+the quieter bias the same cost run gave 1.11 and 3.14 (build/m/cost_j2). That run shared the
+machine with other runs, so part of the rise may be the machine's and not the bias's.
 
-| bench | runs | CPU-minutes each | CPU-minutes | 2026-12-20 |
-|---|---|---|---|---|
-| osc, three temperatures and both supply ends a run | tt, ss, ff, and each at wscale = 2 | 6.6 to 8.1 | 42.9 | 18.5 |
-| model, every block and the model | tt, ss, ff, and each at wscale = 2 | 5.5 to 5.9 | 34.2 | not built |
-| loop, its blocks, ten cycles from VPRE, settled and stepped | tt (4 ps stopped, ran at 3 ps), ss (4 ps), ff (stopped at 4 and 3 ps) | 41.3, 27.4, about 23 (stopped; the rest of the total) | about 92 | 44.4 |
-| logic, 32 cocotb cases | one | 0.3 | 0.3 | not built |
-| pytest | one | under 0.1 | under 0.1 | under 0.1 |
-| **whole CI** (`time`, user and system) | | | **169** (43.6 minutes on eight cores) | 63 |
+The table gives what each bench cost in the clean-clone `.ci/run` of the results table. Each
+figure is the CPU time of a bench's ngspice runs as the bench prints it, with eight benches at a
+time on eight cores:
 
-It is over the 150 CPU-minutes (open in `signoff/pending`, row `ci_time`). Where it goes: the
-oscillator bench grew with temp_hold's searches at both supply ends (hold tables 2.7 CPU-minutes
-a run) and runs whole at wscale = 2; the model bench runs at wscale = 2 for its three stretch
-rows; the loop bench's transistor loop is 21.6 CPU-minutes at ss (91 cycles to flat, 40 after the
-step, 4 ps), and a stop on "timestep too small" costs a rerun of the loop part at 3 ps, a third
-dearer. The plan's split (osc 3, osc_mc 10, model 4 and loop 22 a corner, twice the wire load 5,
-logic and flow 12: 144) assumed the machine of 2026-12-20; on it this run would be about
-89 CPU-minutes. The mismatch bench and the flow must come with cuts here (the loop's ff
-stops, the oscillator bench's hold tables, the model bench's divider search).
+| bench | runs | CPU-minutes each | CPU-minutes |
+|---|---|---|---|
+| osc, three temperatures and both supply ends a run | tt, ss, ff, and each at wscale = 2 | 7.3 to 9.0 | 47.8 |
+| osc_mc, 16 seeds at the corner's temperature | tt, ss, ff | 10.0 to 10.7 | 31.1 |
+| model, every block and the model | tt, ss, ff, and each at wscale = 2 | 5.4 to 6.5 | 37.1 |
+| loop, its blocks, ten cycles from VPRE, settled and stepped | tt (3 ps), ss (4 ps), ff (3 ps, stopped at 10.69 ns) | 36.3, 31.0, about 12 (the rest of the total) | about 79 |
+| logic, 32 cocotb cases | one | 0.4 | 0.4 |
+| pytest | one | under 0.1 | under 0.1 |
+| **whole CI** (`time`, user and system) | | | **196** (45.6 minutes on eight cores) |
+
+That is over the 150 CPU-minutes: the item is open in `signoff/pending`, row `ci_time`. The
+mismatch bench added 31 CPU-minutes, and the loop bench takes about 79. At the ring's ratio of the
+cost runs (1.9), the same CI on the machine of 2026-12-20 would take about 103 CPU-minutes. On the CI machine, the stop of
+2026-12-21 ran `.ci/run` in 1388 s.
