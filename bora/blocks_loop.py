@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 import re
 import resource
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable, Sequence
 
@@ -271,20 +271,15 @@ def ring_run(setup: Setup, name: str, steps: Sequence[RingStep], temp: float | N
     periods, and readings over the same time. Steps with fewer than last + 1 rising edges after
     their settling time (a ring slower than the step allows for) run again, longer, in runs
     `name`_long1, _long2. Raises SimError on a failed run, LoopMeasError on a step still short."""
-    out = _ring_once(setup, name, steps, temp, loads, tmax, last)
-    for k in range(1, RING_RERUNS + 1):
-        short = [i for i, r in enumerate(out) if r is None]
-        if not short:
-            break
+    def again(k: int, idx: list[int]) -> list[RingPoint | None]:
         first = lambda s: TIE_FIRST if s.vctrl is None else CODE_SETTLE
-        again = [RingStep(steps[i].code, steps[i].vctrl, steps[i].vdd,
-                          max(steps[i].settle, first(steps[i])),
-                          steps[i].meas * RING_LONGER ** k) for i in short]
-        res = _ring_once(setup, f"{name}_long{k}", again, temp, loads, tmax, last)
-        for i, r in zip(short, res):
-            if r is not None:
-                out[i] = RingPoint(steps[i], r.freq, r.vctrl, r.vpre, r.ibcp, r.edges)
-    short = [i for i, r in enumerate(out) if r is None]
+        longer = [replace(steps[i], settle=max(steps[i].settle, first(steps[i])),
+                          meas=steps[i].meas * RING_LONGER ** k) for i in idx]
+        res = _ring_once(setup, f"{name}_long{k}", longer, temp, loads, tmax, last)
+        return [None if r is None else replace(r, step=steps[i]) for i, r in zip(idx, res)]
+
+    out = _ring_once(setup, name, steps, temp, loads, tmax, last)
+    short = oscsim.rerun_short(out, RING_RERUNS, again)
     if short:
         raise LoopMeasError(f"{name}: steps {short} have fewer than {last + 1} rising edges "
                             f"after {RING_RERUNS} longer runs")

@@ -5,7 +5,6 @@ from __future__ import annotations
 import csv
 import dataclasses
 import re
-import resource
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Sequence
@@ -13,7 +12,7 @@ from typing import Callable, Sequence
 import numpy as np
 
 from . import oscsim
-from .blocks_loop import RingStep, ring_deck
+from .blocks_loop import RingStep, cpu_seconds, ring_deck
 from .measure import MeasureError, crossings
 from .oscsim import Band
 from .spice import SPICE, Setup, SimError, corner_value, read_raw, run
@@ -477,18 +476,12 @@ class SeedResult:
     offsets: list[Offset]
 
 
-def cpu_s() -> float:
-    """CPU seconds of the finished ngspice runs so far."""
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return ru.ru_utime + ru.ru_stime
-
-
 def one_seed(setup: Setup, models: dict[str, int], seed: int, vdd: float, temp: float,
              fragment: str, icp_code: int, f_floor: Callable[[int], float],
              sigma: float = SIGMA, log=None, text=None, nodeset: str = "") -> SeedResult:
     """The pump's window and both ends of every band for one seed's circuit; raises SimError
     on any failed run or a band whose window's low end is not its fast end."""
-    t0 = cpu_s()
+    t0 = cpu_seconds()
     s, mc = seed_setup(setup, models, seed, sigma, text)
     w = measure_window(s, fragment, icp_code, name="window", temp=temp)
     f = band_points(s, band_steps(w.a, w.b, vdd, f_floor), temp, log, nodeset)
@@ -499,7 +492,7 @@ def one_seed(setup: Setup, models: dict[str, int], seed: int, vdd: float, temp: 
             raise SimError(f"seed {seed}: code {c} runs at {fa / 1e9:.4f} GHz at VCTRL "
                            f"{w.a:.3f} V and {fb / 1e9:.4f} GHz at {w.b:.3f} V")
         bands.append(Band(c, np.array([w.a, w.b]), np.array([fa, fb])))
-    return SeedResult(seed, w, bands, cover(bands), overlap(bands), cpu_s() - t0, mc.offsets)
+    return SeedResult(seed, w, bands, cover(bands), overlap(bands), cpu_seconds() - t0, mc.offsets)
 
 
 def write_table(path: Path, results: Sequence[SeedResult]) -> None:
@@ -540,7 +533,7 @@ def run_bench(setup: Setup, log: Callable[[str], None], fragment: Callable[[floa
     text = product(setup)
     nodeset = bias_nodeset(text[1], hints, vdd)
     used = sorted({o.model for o in mismatch_netlist(*text, models, 0, sigma).offsets})
-    t0 = cpu_s()
+    t0 = cpu_seconds()
     chk = check_offset(setup, used, models, vdd, temp)
     log(f"# delvtrand check (run {setup.workdir / 'offset_check'}): "
         f"delvtrand = +{SIGMA * 1e3:g} mV moves I_D as a threshold shift of " + ", ".join(
@@ -577,6 +570,6 @@ def run_bench(setup: Setup, log: Callable[[str], None], fragment: Callable[[floa
     log(f"# worst cover_hi_ghz: seed {hi.seed}, {hi.cover[1] / 1e9:.4f} GHz")
     log(f"# worst overlap_pct: seed {ov.seed}, {ov.overlap[0]:.2f} % (codes {ov.overlap[1]}, "
         f"{ov.overlap[1] + 1})")
-    log(f"# osc_mc CPU time of the ngspice runs {(cpu_s() - t0) / 60:.2f} minutes")
+    log(f"# osc_mc CPU time of the ngspice runs {(cpu_seconds() - t0) / 60:.2f} minutes")
     return {"cover_lo_ghz": lo.cover[0] / 1e9, "cover_hi_ghz": hi.cover[1] / 1e9,
             "overlap_pct": ov.overlap[0]}

@@ -24,7 +24,7 @@ from __future__ import annotations
 
 import math
 import numbers
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import Mapping, Sequence
 
 import numpy as np
@@ -149,23 +149,32 @@ LONGER = 2.0
 RERUN_SETTLE = 0.8e-9  # s: a rerun step may change the code: the code's settling
 
 
+def rerun_short(out: list, rounds: int, run_again) -> list[int]:
+    """Fills the None entries of `out` (steps short of edges) from run_again(k, indices), the
+    results of those steps run again in round k = 1 .. rounds (None where still short). Returns
+    the indices still short."""
+    for k in range(1, rounds + 1):
+        short = [i for i, r in enumerate(out) if r is None]
+        if not short:
+            return []
+        for i, r in zip(short, run_again(k, short)):
+            out[i] = r
+    return [i for i, r in enumerate(out) if r is None]
+
+
 def run_steps(setup: Setup, name: str, steps: Sequence[Step],
               temp: float | None) -> list[StepResult]:
     """Runs the steps in one transient and returns the frequency of each; steps with fewer than
     MIN_EDGES rising edges (a ring slower than the step allows for) run again, longer, in runs
     `name`_long1, _long2. Raises SimError on a failed run or a step still short after RERUNS."""
+    def again(k: int, idx: list[int]) -> list[StepResult | None]:
+        longer = [replace(steps[i], settle=max(steps[i].settle, RERUN_SETTLE),
+                          meas=steps[i].meas * LONGER ** k) for i in idx]
+        res = _run_once(setup, f"{name}_long{k}", longer, temp)
+        return [None if r is None else replace(r, step=steps[i]) for i, r in zip(idx, res)]
+
     out: list[StepResult | None] = _run_once(setup, name, steps, temp)
-    for k in range(1, RERUNS + 1):
-        short = [i for i, r in enumerate(out) if r is None]
-        if not short:
-            break
-        again = [Step(steps[i].code, steps[i].vctrl, steps[i].vdd,
-                      max(steps[i].settle, RERUN_SETTLE), steps[i].meas * LONGER ** k)
-                 for i in short]
-        for i, r in zip(short, _run_once(setup, f"{name}_long{k}", again, temp)):
-            out[i] = None if r is None else StepResult(steps[i], r.freq, r.idd, r.vpre, r.ibcp,
-                                                       r.edges)
-    short = [i for i, r in enumerate(out) if r is None]
+    short = rerun_short(out, RERUNS, again)
     if short:
         raise SimError(f"{name}: steps {short} have fewer than {MIN_EDGES} rising edges after "
                        f"{RERUNS} longer runs; the ring does not run or is too slow")
