@@ -1,8 +1,10 @@
-# BORA: make test (the README's test command), make run (the main job), make venv.
+# BORA make targets
+
+# make test is the README's test command; make run is the main job.
 PY      := .venv/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all test run venv unit signoff corners plots logic clean
+.PHONY: all test run venv unit signoff corners plots logic flow power tuning clean
 
 all: test
 
@@ -39,6 +41,19 @@ plots: venv
 # the logic bench alone (bora_ctrl in Icarus, closed round the model at each corner)
 logic: venv
 	$(PY) benches/logic_bench.py --workdir build/logic
+
+# the logic's stock OpenROAD flow on asap7, routed, into build/flow: slack, rule errors, power
+flow: venv
+	$(PY) flow/run_flow.py --workdir build/flow
+
+# power by block at the tt lock point (a design run, not signoff's): writes doc/power.md
+power: venv
+	$(PY) benches/power_split.py --corner tt --workdir build/power --doc doc/power.md
+
+# frequency and Kvco against VCTRL, every code, tt, 40 C (a design run)
+tuning: venv
+	$(PY) benches/tuning_sweep.py --corner tt --temp 40 --workdir build/tuning \
+	  --plot doc/plots/vco_kvco_tt.png
 
 clean:
 	rm -rf build

@@ -3,11 +3,7 @@
 
     bias_noise.py [--corner tt] [--workdir DIR] [--checks] [--plot PNG]
 
-Finds the N = 16 lock point at the corner's code (three oscillator-bench steps about the first
-loop's VCTRL), runs bora.blocks_noise.measure_noise_blocks there and puts every source through
-the loop's equations below; prints '#' lines and 'name = number' lines, all ESTIMATES.
---checks adds the runs that are made once: the ring's 20 MHz reading at twice the amplitude,
-the ISF at twice the kick, and the divider, buffer, PFD and pump under a 20 MHz sine.
+Prints '#' lines and 'name = number' lines, all ESTIMATES; --checks adds the runs made once.
 """
 
 from __future__ import annotations
@@ -34,7 +30,7 @@ FREF = 250e6
 N = 16
 F0 = N * FREF
 K_ICP = 1.0                 # ICP1 ICP0 = 0 1
-F_LO, F_HI = 10e3, 125e6    # the specification's integration band
+F_LO, F_HI = 10e3, 125e6    # Hz: the random jitter's integration band
 KB = 1.380649e-23
 # the first loop's N = 16 lock points (code, VCTRL) and the PFD's reset overlap
 LOCK = {"tt": (7, 0.353), "ss": (8, 0.267), "ff": (5, 0.330)}
@@ -92,11 +88,8 @@ def loop_figures(icp: float, kvco: float, r1: float, c1: float, c2: float) -> di
 
 def source_spectra(noise, fi: np.ndarray, icp: float, kvco: float, r1: float, c1: float,
                    c2: float, temp: float) -> dict[str, np.ndarray]:
-    """One-sided output phase PSD (rad^2/Hz) of each source at fi, the model's form:
-    bias (f0/f)^2 S_y |1-H|^2; ring n [<isf^2 s_w> + <isf sqrt(s_f)>^2 / f] / (2 pi f)^2 |1-H|^2;
-    pump S_i t_on fref (2 pi / Icp)^2 N^2 |H|^2; R1 4kT R1 through C2 against R1 + C1, then
-    (Kvco / f)^2 |1-H|^2; divider and PFD (2 pi f0)^2 2 sigma^2 / fref |H|^2 (the PFD's UP and
-    DN edges both, 2 sigma^2); buffer (2 pi f0)^2 2 sigma^2 / f0."""
+    """One-sided output phase PSD (rad^2/Hz) of each source at fi, in the model's form
+    (model.bora_model.noise_spectra)."""
     L = loop_L(fi, icp, kvco, r1, c1, c2)
     h2 = np.abs(L / (1 + L)) ** 2
     e2 = np.abs(1 / (1 + L)) ** 2

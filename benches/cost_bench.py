@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
-"""BORA's cost run (design review R9): CPU seconds of one ring run and of a 10 ns slice of the
-loop at tt, from which CI's time is split.
+"""BORA's cost run: CPU seconds of one ring run and of a slice of the loop.
 
     cost_bench.py [--corner tt] [--workdir DIR] [--ns 10]
 
-The ring run is one stepped run of the oscillator bench's kind (bora.oscsim: bora_vco, 2 ps
-step); the loop slice is the loop bench's own deck (4 ps step) from rest, with REF a plain pulse.
-Each lasts `--ns` nanoseconds; its CPU time is the child process's user and system time
-(resource.getrusage), so that other work on the machine does not count. It prints a table
-('#' lines) and the two costs in CPU seconds per simulated nanosecond.
+Prints '#' lines and the two costs in CPU seconds per simulated nanosecond (the child
+processes' user and system time).
 """
 
 from __future__ import annotations

@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
-"""BORA's divider against the ring's highest frequency (design review R5).
+"""BORA's divider against the ring's highest frequency.
 
     divider_check.py [--corner tt] [--workdir DIR]
 
-At the corner, at -40, 40 and 125 C:
-  1. the ring's highest frequency: the transistor ring (bora_vco) at the top code with VCTRL at
-     VSS, one stepped run (bora.oscsim);
-  2. the divider (bora_div, transistors) driven by an ideal clock at 1.1 times that frequency
-     (the row divider_speed's 10 % margin), at every N = 14..18 in one run (bora.divspeed): every
-     FB period, after three to settle, must be N input periods.
-It prints '#' lines and, as a figure, the count of (temperature, N) pairs that did not divide
-correctly (div_failures); a failed run raises.
+At -40, 40 and 125 C: the divider at 1.1 times the ring's highest frequency, N = 14..18.
+Prints '#' lines and div_failures, the count of (temperature, N) pairs that failed.
 """
 
 from __future__ import annotations

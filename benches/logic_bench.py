@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Logic bench: bora_ctrl's cocotb bench on Icarus.
+"""Logic bench: bora_ctrl's cocotb cases on Icarus.
 
-Prints each test's name and verdict as '#' lines, then `failures = <n>`. Exits non-zero when the
-simulation cannot run: iverilog, vvp or cocotb missing, a corner file missing, a crash, or a test
-that did not report.
+    .venv/bin/python benches/logic_bench.py --workdir build/logic [--tests REGEX]
+
+Prints each case's verdict as '#' lines, then `failures = <n>`; exits non-zero when the
+simulation cannot run.
 """
 
 from __future__ import annotations

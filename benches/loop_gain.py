@@ -1,22 +1,10 @@
 #!/usr/bin/env python3
-"""BORA's loop gain over N and ICP (design review R6): is the pump's ICP wired, and is the loop
-gain Icp*R1*|Kvco|/N the same at N = 14 and 18?
+"""BORA's loop gain over N and ICP: Icp*R1*|Kvco|/N at N = 14..18, and the ICP ratios.
 
     loop_gain.py [--corner tt] [--temp T] [--workdir DIR]
 
-At the corner (and its own temperature unless --temp), with the transistor bias, ring and pump:
-  1. the pump's current at each ICP code (bora.window: UP on, then DN on, at mid-window, the real
-     bias supplying I_BCP at code 8), and its ratio to code 1 (the plan's k: 0.75, 1, 1.25, 1.5);
-  2. the band table and lock points of the oscillator bench (benches/osc_bench.py) at that
-     temperature, and at each N = 14..18: Kvco at the lock point (from two more steps, VCTRL
-     10 mV either side of it), I_BCP of that code at VPRE, Icp = k*I_BCP at k = 1, R1 of the
-     filter (spice/bora_lf.sp, times rscale), and the crossover wc = Icp*R1*|Kvco|/N with
-     fc = wc/(2*pi);
-  3. at N = 16, the closed loop's -3 dB bandwidth and phase margin at each ICP code, from the
-     loop's equations in benches/bias_noise.py (an estimate of the model's rows, which come with
-     the model bench).
-It prints '#' lines and, as figures, the gain's spread over N (gain_spread_pct: largest less
-smallest over their mean) and the ICP ratios.
+Prints '#' lines and the figures gain_spread_pct (largest less smallest over their mean),
+icp<code>_ratio and bw_icp<code>_mhz (the last an ESTIMATE from the loop's equations).
 """
 
 from __future__ import annotations

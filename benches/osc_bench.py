@@ -1,41 +1,11 @@
 #!/usr/bin/env python3
-"""Oscillator bench: BORA's ring (bora_vco: stages, bias and trim) at -40, 40 and 125 C.
+"""Oscillator bench: BORA's ring (bora_vco: stages, bias and trim).
 
-Run by signoff once per corner with the cells bora_vco_stage, bora_vco_bias and bora_cp (the
-level bora_vco is included from spice/); outside signoff it runs at --corner (default tt) and
-writes into build/dev/ring/osc_<corner>/ (or --workdir). At each temperature (a run of each kind
-per temperature):
-  1. the pump's control window [a, b] (bora.window.measure_window, ICP code 1, the reset code), with the
-     real bias sinking I_BCP at code 8 and its VCTRL tied to its own VPRE;
-  2. the band table: one transient that steps through the 16 codes and, in each, VCTRL = a,
-     (a + b) / 2, b; frequency from interpolated rising crossings of OUT (bora.oscsim); VPRE
-     and I_BCP of each code as the search sees them (VCTRL = VPRE) from the same steps;
-     and, in the same run, the ring's highest frequency: code 15 with VCTRL at VSS;
-  3. pushing at each lock point N = 14..18: the band whose frequency at its VPRE is nearest
-     N x 250 MHz, VCTRL where the band's fit reaches N x 250 MHz; one transient with VDD at
-     0.98, 1 and 1.02 of nominal and VCTRL held against VDD (VDD - VCTRL fixed);
-     pushing = (f(1.02) - f(0.98)) / f(1) / 4 %, in %/%;
-  4. at each supply end (the least and greatest corner supply, 0.665 and 0.735 V) that is not
-     the corner's own: the window, and a stepped run of only the codes that temp_hold needs:
-     one step near VPRE for each code the search counts, and steps at the window's ends for
-     each code it keeps (bora.oscsim.hold_point_steps). At the corner's own supply the band
-     table of 2 serves.
-temp_hold (bora.oscsim.temp_hold): at every temperature and supply end, the logic's search
-(bora.search, W from the logic's package) picks a code for each N from the frequencies at
-VPRE; that code is held at every temperature and supply end (the search's own included), and
-the margin is how far N x 250 MHz lies inside its band in that point's window, as a % of
-N x 250 MHz.
-Figures (cover, overlap and pushing at the corner's supply, the worst over the three
-temperatures; temp_hold over all the points above):
-  cover_lo_ghz         low end of the continuous range that the bands cover inside the window
-  cover_hi_ghz         its high end
-  overlap_pct          least overlap of adjacent bands inside the window, as a share of the
-                       larger band's range, over the pairs that reach into 3.5..4.5 GHz
-  pushing_pct_per_pct  largest |pushing| over the lock points
-  temp_hold_pct        least temp_hold margin over N = 14..18, search and hold points
-Every other line starts with '#'. The band table is written as band_table.csv in the run folder,
-temp_hold's points as hold_table.csv.
-Any failed run, or a figure that cannot be computed, raises (non-zero exit).
+    osc_bench.py [--corner tt] [--temps -40,40,125] [--workdir DIR]   bands, pushing, temp_hold
+    osc_bench.py --mismatch [--corner tt] [--workdir DIR]             the mismatch seeds (osc_mc)
+
+Prints '#' lines and 'name = number' figures; the first mode also writes band_table.csv and
+hold_table.csv in the run folder. A failed run raises (non-zero exit).
 """
 
 from __future__ import annotations
@@ -75,23 +45,15 @@ MEAS = 3.0            # periods at f_floor measured: three or more rising edges 
 
 
 def f_floor(code: int) -> float:
-    """A frequency below every corner's at this code (Hz): 0.80 to 0.84 of the lowest that the
-    bench measured at any corner and temperature (build/dev/ring/osc_tt, osc_ss, osc_ff,
-    2026-12-20); it sets how long each step lasts. A step of a slower ring with too few edges
-    runs again, longer (bora.oscsim.run_steps, bora.blocks_loop.ring_run): at the ff_rhi
-    crossing codes 2 to 15 ran 1 to 6 % under it (note "Model bench: the band run stopped at the
-    ff_rhi crossing")."""
+    """A frequency below every corner's at this code (Hz), 0.80 to 0.84 of the lowest measured
+    (build/dev/ring/osc_tt, osc_ss, osc_ff, 2026-12-20); it sets each step's length."""
     return 1.35e9 + 0.19e9 * code
 
 
 def band_steps(a: float, b: float, vdd: float, floor: dict | None = None,
                codes=range(16), top: bool = True) -> list[Step]:
     """The band table's steps for `codes` at VCTRL = a, (a + b) / 2, b, then (if top) the ring's
-    highest frequency; `floor` gives each code's lowest expected frequency (Hz), else
-    f_floor (the first temperature of a run uses f_floor; the next ones 0.85 of the lowest
-    frequency the previous temperature measured in that code: a code's lowest frequency moved by
-    under 2.5 % from -40 to 40 C and from 40 to 125 C in the runs of 2026-12-20, so no step is
-    longer than it needs to be)."""
+    highest frequency; `floor` gives each code's lowest expected frequency (Hz), else f_floor."""
     steps = []
     for c in codes:
         per = 1.0 / (floor[c] if floor else f_floor(c))
@@ -103,10 +65,8 @@ def band_steps(a: float, b: float, vdd: float, floor: dict | None = None,
     return steps
 
 
-# Starting values for the bias's nets in the window run (fractions of VDD, code 8, VCTRL tied to
-# VPRE, from the bias's operating point at tt): without them the window run's operating point
-# fell into gmin stepping and met a singular matrix at tt, -40 C
-# (build/dev/ring/osc_tt/window_tm40, 2026-12-20).
+# bias net hints for the window run (fractions of VDD, code 8, tt operating point): without them
+# a singular matrix at tt, -40 C (build/dev/ring/osc_tt/window_tm40, 2026-12-20)
 BIAS_HINTS = {"vddh": 0.99, "a": 0.45, "b": 0.40, "c": 0.55, "wb_vn": 0.57, "wb_vp": 0.43,
               "wb_vpre": 0.48, "d": 0.24, "xd": 0.84, "enb": 0.0, "vn1": 0.07, "m1": 0.07,
               "p1": 0.92, "rs": 0.80, "ib1": 0.07, "s3": 0.01, "s2": 0.45, "s1": 0.45,
@@ -271,10 +231,9 @@ def hold_steps(plan: dict, vdd: float, floor: dict) -> list[Step]:
 def hold_points(setup: Setup, vdd: float, results: list, w: int, log, fixed=None,
                 cpu: dict | None = None) -> list:
     """temp_hold's points at every temperature of `results` and either supply end: the corner's
-    band table where the corner's supply is an end; elsewhere a window run and stepped runs
-    (bora.oscsim.hold_point_steps): the codes the search asks for at one step near VPRE, the
-    codes it keeps also at the window's ends; then, in up to HOLD_ROUNDS more runs, any code
-    that a search or a hold still lacks. Raises SimError if one is still missing."""
+    band table where its supply is an end, elsewhere a window run and stepped runs of the codes
+    the search asks for and keeps, with up to HOLD_ROUNDS more runs for codes still lacking.
+    Raises SimError if one is still missing."""
     asked, kept = predicted_codes(results, w)
     lo, hi = supply_ends()
     log(f"# temp_hold: supply ends {lo:.3f} and {hi:.3f} V; first runs at an end other than "

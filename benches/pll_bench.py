@@ -51,11 +51,16 @@ STEP_LADDER = ("4p", "3p")  # a transistor run that stops on "timestep too small
 # another. No further: at ff 2.5 ps stopped too, and 2 ps would pass the bench's time-out
 # (note "Loop bench: the loop run stopped at a REF edge")
 # first step by corner: a stopped ngspice run voids the bench under signoff; tt's loop at 4 ps
-# stops at 39.39 ns and ff's at 4.86 ns, its first REF edge (build/lead/ci2/spec/loop/tt, ff)
-TSTEP_CORNER = {"tt": "3p", "ff": "3p"}
+# stops at 39.39 ns and ff's at 4.86 ns, its first REF edge (build/lead/ci2/spec/loop/tt, ff);
+# driver decks with the 80 ps REF edge stopped in 7 of 16 start phases at 4 ps and none at 3 ps
+# (note "Loop bench: a small deck that stops as the loop does at ff"), so ss starts at 3 ps too
+TSTEP_CORNER = {"tt": "3p", "ss": "3p", "ff": "3p"}
 T_START = 1e-9  # from rest, the first nanosecond is the supply's and the bias's start
 METHOD = "trap"  # integration; outside signoff --method gear serves mixed behavioural runs
 INITIAL_ERROR = 10e-12  # REF's first edge after FB's: the phase error the loop starts with
+REF_EDGE = 80e-12  # ideal REF source's 10-90 % edge into the REF driver (bench fixture): at
+# ff the loop stopped at a REF edge with 20 and 40 ps (note "Loop bench: the loop run stopped at a
+# REF edge")
 
 
 def log(msg: str) -> None:
@@ -252,10 +257,10 @@ def bands_for_lock(setup: Setup, blocks: Blocks | None = None) -> LockPoint:
 def ref_source(vdd: float, t_first: float) -> str:
     """REF's ideal source at node ref: 50 % duty, rising edges at t_first + k*TREF (k >= 0), low
     before; every edge after the node stp is raised comes STEP_PS later. A smooth source (a tanh
-    of a sine, 10-90 % in about 20 ps) sets no breakpoints, and stp is a DC source that the run
+    of a sine, 10-90 % in about REF_EDGE) sets no breakpoints, and stp is a DC source that the run
     alters mid-period. (Two PULSE sources stopped the loop more often: note "Loop bench: the loop
     run stopped at a REF edge".)"""
-    k = TREF / (2 * np.pi * 20e-12) * 2.2  # sharpness for a 20 ps edge
+    k = TREF / (2 * np.pi * REF_EDGE) * 2.2  # sharpness for a REF_EDGE edge
     ph = f"(time-{t_first:.9g}-{STEP_PS * 1e-12:.3g}*v(stp))"
     return "\n".join([
         "Vstp stp 0 0",

@@ -1,53 +1,11 @@
 #!/usr/bin/env python3
-"""Settling bench: the sequencer's waits B and S0 from a transistor transient (design review R2).
+"""Settling bench: the sequencer's waits B and S0 from a transistor transient.
 
     settle_bench.py --corner ss|ff [--workdir DIR] [--power-ns 500] [--event-ns 300]
 
-The deck: bora_vco (bias, seven stages and output inverter: the ring runs), bora_lf with PRE high
-throughout, and bora_cp enabled with UP = DN = 0 and ICP = 01 (the reset code) as the load on IBCP, i.e.
-the bias with its real loads, the filter and the preset switch in the search's state. The nets
-that this level makes (VCTRL, IBCP, VPRE) carry the wire load cwire*cscale; OUT carries 3 fF (the
-divider's first cell and the output buffer). Transient: trapezoidal, largest step TMAX = 2 ps,
-`uic` (started from rest), one thread.
-
-Two runs, with fixed event lengths (power-ups POWER = 500 ns, trim steps EVENT = 300 ns):
-  run "main":  (a) power-up: at T_EN, EN and PRE rise together (the sequencer's BIAS state) with
-               TRIM = 7; every node starts at 0 V except the supply and the inputs the sources
-               drive, and the filter's capacitors are uncharged (VCTRL and the R1-C1 node at VDD,
-               as after the supply's rise with the filter at rest);
-               (b) at T_EN + POWER, TRIM 7 -> 8 (all four bits move);
-               (c) at T_EN + POWER + EVENT, TRIM 8 -> 0 (the largest step down in current).
-  run "pwr0":  (a') the same power-up, but the filter's capacitors charged to the full supply
-               (VCTRL and the R1-C1 node at 0 V, the literal "every node at rest").
-Inputs move along tanh steps (100 ps from one level to the next, no PWL breakpoints: see
-note "Oscillator bench: ngspice stalled on PWL breakpoints").
-
-What is measured, for each event, from the event's start (the middle of its input step):
-  VPRE, VCTRL and xlf.nz (the R1-C1 node), each averaged over a centred 2 ns window (the ring's
-  ripple is averaged out); the time after which each stays within BAND_V = 1 mV of its final
-  value; and the ring's frequency (rising crossings of OUT at VDD/2, phase interpolated between
-  edges, averaged over the same 2 ns window, the last window ending at the event's last rising
-  edge), the time after which it stays within BAND_F = 0.1 % of its final value. The final value
-  is the mean over the event's last FINAL_NS = 20 ns; an event whose mean over the 20 ns before
-  that differs from it by more than half a band has not settled within the event and the bench
-  raises.
-Why these bands: a count of W = 64 reference cycles resolves 1/W = 1.6 %; the search decides a bit
-from a count, so an unsettled ring adds its frequency error to the count's own +-1: 0.1 % is
-0.064 of a count at W = 64 (1/16 of one count), which moves a decision only when the settled
-count is within 0.064 of a boundary, a small fraction of the +-1 the band plan already holds
-(overlap >= 2/W + 2D). With |Kvco| of 2.5 to 4.0 GHz/V at 4 GHz (the local slope at ss and ff:
-benches/bias_noise.py, build/dev/settle/noise_ss, noise_ff), 1 mV on VCTRL is 0.06 to 0.10 % of the
-frequency: the voltage band matches the frequency band.
-The waits:
-  B  (settle_b_ns)  = the worst over the two power-ups of the last of VPRE, VCTRL and the
-                      frequency to settle, counted from EN: a ring whose count can be trusted.
-  S0 (settle_s0_ns) = the worst over the steps 7 -> 8 and 8 -> 0 of the last of VCTRL, the R1-C1
-                      node and the frequency to settle: VCTRL and C1 at VPRE after a trim step.
-A power-up whose R1-C1 node settles later than B + S0 is reported in a '#' line (C1 then still
-moves during the first count).
-It prints '#' lines and 'name = number' lines (settle_b_ns, settle_s0_ns), compares them with the
-architecture's lock-time budget (B 0.2 us, S0 0.5 us), and writes settle_<corner>.csv in the run
-folder. Any failed run, missing vector or measure that cannot be made raises (non-zero exit).
+Prints '#' lines and settle_b_ns, settle_s0_ns; writes settle_<corner>.csv in the run folder.
+A failed run or a measure that cannot be made raises (non-zero exit). Its deck, events and bands
+are described in doc/measurements.md, "Settling bench".
 """
 
 from __future__ import annotations
@@ -79,7 +37,7 @@ FINAL_NS = 20.0       # ns: the final value is the mean over the event's last 20
 BAND_V = 1e-3         # V: band of VPRE, VCTRL and the R1-C1 node about their final values
 BAND_F = 1e-3         # relative: band of the ring's frequency about its final value
 GRID = 0.1e-9         # s: the grid on which the averages are read
-BUDGET = {"B": 200.0, "S0": 500.0}   # ns: the architecture's lock-time budget
+BUDGET = {"B": 200.0, "S0": 500.0}   # ns: the lock-time budget
 CODES = (7, 8, 0)     # TRIM during (a), (b), (c)
 NODES = {"vpre": "v(vpre)", "vctrl": "v(vctrl)", "nz": "v(xlf.nz)"}
 
@@ -270,7 +228,7 @@ def main(argv=None) -> int:
               f"{b + s0:.1f} ns: C1 still moves during the first count")
     for key, val in (("B", b), ("S0", s0)):
         verdict = "inside" if val <= BUDGET[key] else "OUTSIDE"
-        print(f"# {key} = {val:.1f} ns against the architecture's {BUDGET[key]:g} ns: {verdict} "
+        print(f"# {key} = {val:.1f} ns against the budget of {BUDGET[key]:g} ns: {verdict} "
               "the lock-time budget")
     path = setup.workdir / f"settle_{setup.corner}.csv"
     with open(path, "w", newline="") as fh:

@@ -114,12 +114,10 @@ def period_tones(edges, freqs) -> tuple[float, np.ndarray]:
 
 def kick_phases(trains, t_kick, period: float, skip: float, guard: float
                 ) -> tuple[np.ndarray, np.ndarray, float]:
-    """Phase step of each kick from edge trains (one per ring node, rising crossings), all
-    fitted at once: t = a_i + n T + sum of the delays D_j of the kicks before t. Edges within
-    `skip` after a kick or `guard` before one are left out. Returns (dphi, tau, rms): dphi_j =
-    -2 pi D_j / T (rad, positive: earlier edges), tau_j the kick's place in the cycle of the
-    first train (0 at its rising edge, 0..1), rms the residual (s). Raises NoiseError on a
-    missing or doubled edge, or a kick with no edges after it."""
+    """Phase step of each kick from edge trains (one per ring node), fitted at once; edges within
+    `skip` after a kick or `guard` before one are left out. Returns (dphi, tau, rms): dphi_j in
+    rad (positive: earlier edges), tau_j the kick's place in the first train's cycle (0..1), rms
+    the residual (s). Raises NoiseError on a missing or doubled edge or a kick with no later edge."""
     T0 = float(period)
     if not np.isfinite(T0) or T0 <= 0:
         raise NoiseError("period: must be positive")
@@ -351,12 +349,10 @@ def _halves(trains, a: float, b: float, name: str) -> tuple[float, float]:
 
 def ring_supply(setup: Setup, lock: LockPoint, vdd0: float, name: str = "ring",
                 amp: float = A_VDD) -> RingSupply:
-    """One transient of the probe ring (ring_deck), 50 steps a cycle: the lock point, then the
-    stages' gate offsets +-D_GATE on VN and on VP (a, b by central differences), then a sine of
-    amp on VDD at F_MOD from its zero phase (ring: the period means fitted with period_tones
-    over one period, |df/f| / (amp/VDD)), then VDD at 0.98 and 1.02 (ring_dc). Frequencies from
-    the rising VDD/2 crossings of the seven ring nodes, averaged. Returns RingSupply; raises
-    SimError on a failed run, an unsettled step or a fit it cannot make."""
+    """One transient of the probe ring (ring_deck), 50 steps a cycle: the lock point, the gate
+    offsets +-D_GATE on VN and VP (a, b), a sine of amp on VDD at F_MOD (ring), then VDD at 0.98
+    and 1.02 (ring_dc). Returns RingSupply; raises SimError on a failed run, an unsettled step
+    or a fit it cannot make."""
     t1 = R_SETTLE + R_MEAS                    # gate offsets: +VN, -VN, +VP, -VP
     tg = [t1 + k * (R_GATE_SETTLE + R_GATE_MEAS) for k in range(5)]
     ts = tg[-1]                               # the VDD tone from its zero phase to te
@@ -469,12 +465,9 @@ class IsfResult:
 
 def ring_isf(setup: Setup, vdd0: float, vn: float, vp: float, f_est: float,
              name: str = "isf", q: float = Q_KICK, n_kick: int = N_KICK) -> IsfResult:
-    """The ISF at n1 of the ring without its bias (VN, VP held at the running ring's means),
-    200 steps a cycle: a short run for the period, then n_kick triangular kicks of +-q into n1
-    (signs alternate), KICK_CYCLES + 1/n_kick cycles apart so that they walk once through the
-    cycle; kick_phases reads each phase step from n1..n7's rising edges (isf = dphi/q, rad/C).
-    tau is 0 at n1's rising VDD/2 crossing; v_in, v_out are n7 and n1 at each tau in the last
-    unkicked cycle. Returns IsfResult; raises SimError on a failed run or reading."""
+    """The ISF at n1 of the ring without its bias (VN, VP held at the running ring's means), from
+    n_kick kicks of +-q into n1 that walk once through the cycle (isf = dphi/q, rad/C; tau 0 at
+    n1's rising crossing). Returns IsfResult; raises SimError on a failed run or reading."""
     tmax = 1.0 / (I_TMAX_CYCLE * f_est)
     t_k0 = I_SETTLE + I_PRE
     run(setup, name + "_pre", core_deck(setup, f"BORA ring period ({name})", vdd0, vn, vp,
@@ -612,17 +605,13 @@ D_START = 1.0e-9            # s: start-up at VDD (uic: TSPC nodes give no operat
 D_LEVEL = 1.3e-9            # s: each VDD level, read after D_SETTLE
 D_SETTLE = 0.3e-9
 N7_EDGE = 30e-12            # s: 10-90 % of the ideal ring node
-P_TMAX = 5e-12              # s: with 10 ps, ff stopped on "timestep too small" at the PFD's xu1
-                            # as REF fell (build/c2/dev/ff_nofall, ff_fall1, ff_fall5; ff_tmax5 ran)
-P_T0 = 3.0e-9               # s: REF's first rising edge, the run from rest (uic): the PFD with
-                            # its lock-window sampler found no operating point at ff
-                            # (build/lead/pumpx); the pump is within 1 % by 2.5 ns (build/f/startup_*)
-P_FINE = (30e-12, 170e-12, 1e-12)   # s: before and after each REF edge read, and the step there:
-                            # a pulse's net charge (a small difference) moved 50 % with a uniform
-                            # 5 ps step and 10 % with 1 ps against 0.5 ps, and within 0.2 % with
-                            # this (build/c2/dev/tt/p3_*, p5a, p5b)
-P_FALL = (30e-12, 50e-12, 2e-12)      # and about each falling edge (REF is held low before
-                            # its first rising edge: a falling edge in the start-up stopped ff)
+P_TMAX = 5e-12              # s: 10 ps stopped ff at the PFD's xu1 as REF fell
+                            # (doc/notes/noise-pump-charge-timestep.md)
+P_T0 = 3.0e-9               # s: REF's first rising edge, from rest (uic: no operating point at ff,
+                            # build/lead/pumpx); the pump is within 1 % by 2.5 ns
+P_FINE = (30e-12, 170e-12, 1e-12)   # s: before and after each REF edge read, and the step there
+                            # (within 0.2 % of 0.5 ps: build/c2/dev/tt/p5a, p5b)
+P_FALL = (30e-12, 50e-12, 2e-12)      # and about each falling edge (REF held low before its first)
 REF_EDGE = 20e-12           # s: 10-90 % of REF and FB
 
 
@@ -1128,14 +1117,9 @@ def _cpu() -> float:
 def measure_noise_blocks(setup: Setup, lock, t_on: float, log=print,
                          detail: bool = False) -> dict:
     """The model's Supply and Noise at the Setup's corner (ESTIMATES but for Supply), for the
-    N = 16 lock point `lock` (LockPoint or (code, vctrl, freq)) and the PFD's reset overlap t_on
-    (s). Runs: ring (ring_supply), isf (ring_isf), divbuf, pump (pump_supply), noise and
-    freeze (noise_run). Supply.divider, pfd_pump and buffer are DC sensitivities (no memory
-    at 20 MHz: divbuf_sine, pump_sine); the jitters are edge_jitter summed in quadrature over
-    each block's switching points (pfd_jitter: one pulse edge, half the UP and DN paths' sum).
-    Returns
-    {"supply", "noise", "runs": {figure: folders}, "cpu": {run: CPU-s}, "detail"}; raises
-    SimError on a failed run or reading, NoiseError on a bad argument."""
+    N = 16 lock point `lock` and the PFD's reset overlap t_on (s). Returns {"supply", "noise",
+    "runs", "cpu", "detail"}; raises SimError on a failed run or reading, NoiseError on a bad
+    argument."""
     lock = as_lock(lock)
     if not (0 < t_on < 1e-9):
         raise NoiseError(f"t_on {t_on!r} s is out of range")

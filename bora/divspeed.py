@@ -1,36 +1,8 @@
 """The feedback divider's speed and delay, from transistor runs of bora_div.
 
-Each run drives one bora_div instance per division ratio N from its own ideal clock source
-(PULSE, linear edges of `edge` seconds, 10 ps by default, 50 % duty), so that all the ratios asked
-for share one ngspice run. Ratios map to the control pins as the architecture gives them:
-N = 16 + P with EXT low (P = 0..2 on P3..P0), N = 8 + P with EXT high (P = 6, 7).
+    python -m bora.divspeed [--corner tt] [--what fmax|at4g|delay|buf] [--workdir DIR]
 
-A ratio divides correctly at a frequency f when, after `settle` output cycles from power-up, each
-of the next `cycles` FB periods (between FB's rising crossings of VDD/2) lies within a quarter of
-an input period of a whole number of input periods, that number is N, and every FB pulse swings
-fully (its peak above 0.8 VDD, the low between pulses under 0.2 VDD). Anything else, FB stuck or
-missing edges included, is a failure at that frequency. FB is high for one input period (it is
-the first cell's MODOUT), so at the top of the range the swing test, not the count, may be the
-first to fail; Check.reason and each run's checks.txt say which.
-
-  divides(setup, ns, f)                 one run: {N: Check} at frequency f (a float or {N: f})
-  max_input_freq(setup, ns, ...)        the highest correct input frequency for each N: a
-                                        geometric bisection between f_lo and f_hi with a fixed
-                                        count of steps, one run a step, every N in each run
-  highest_freq(setup, n, guess, ...)    the same for one ratio from a guess (edge_search: a
-                                        test at the guess, widening steps, then bisection),
-                                        one run a test
-  at_freq(setup, ns, f=4e9, ...)        one run at f: periods in input cycles, the delay from
-                                        CLK to FB, FB's duty cycle and the divider's supply power
-  delay(setup, n=16, f=4e9, ...)        the mean delay from CLK's rising edge to FB's (50 % to
-                                        50 %), in seconds, for the model
-  buffer_at_freq(setup, f=4e9, ...)     the output buffer (bora_buf) into 20 fF: edges, delay,
-                                        power, input capacitance
-
-Every run uses the Setup's corner; `temp` (C) replaces its temperature with a `.temp` line after
-the corner header, and the run's log is read back to confirm it. Runs go to
-setup.workdir/<name>_<k>/. A failed ngspice run, a run whose log shows another temperature, or a
-figure that cannot be measured raises SimError (bora.spice) with the reason.
+Prints '#' lines. A failed run or a figure that cannot be measured raises SimError.
 """
 
 from __future__ import annotations
@@ -135,7 +107,9 @@ def _vdd(d: dict[str, np.ndarray]) -> float:
 
 
 def _check(d: dict[str, np.ndarray], n: int, f: float, cycles: int, settle: int) -> Check:
-    """Judges one instance of a run (see the module's docstring)."""
+    """Judges one instance of a run: after `settle` FB cycles, each of the next `cycles` FB
+    periods must be N input periods (within a quarter period), each pulse above 0.8 VDD and
+    below 0.2 VDD between pulses."""
     t, fb = d["time"], d[f"v(fb{n})"]
     vdd = _vdd(d)
     per = 1.0 / f
@@ -188,13 +162,9 @@ def divides(setup: Setup, ns=NS, f: float | dict = 4e9, temp: float | None = Non
 def max_input_freq(setup: Setup, ns=NS, temp: float | None = None, f_lo: float = 6e9,
                    f_hi: float = 40e9, steps: int = 7, cycles: int = 4, settle: int = 3,
                    edge: float = EDGE, name: str = "fmax") -> dict[int, tuple[float, float]]:
-    """The highest correct input frequency of each ratio, by geometric bisection of
-    [f_lo, f_hi] in `steps` runs (every ratio in each run, each at its own frequency).
-
-    Returns {N: (f_pass, f_fail)}: the highest frequency that divided correctly and the lowest
-    that did not, f_fail / f_pass = (f_hi / f_lo) ** (1 / 2**steps) at the end (1.5 % for the
-    defaults). Raises SimError when a ratio never passed or never failed in the steps taken (the
-    range does not bracket its limit), or when a pass lies above a failure (not monotonic)."""
+    """The highest correct input frequency of each ratio, by geometric bisection of [f_lo, f_hi]
+    in `steps` runs (every ratio in each run). Returns {N: (f_pass, f_fail)}; raises SimError
+    when the range does not bracket a ratio's limit or a pass lies above a failure."""
     if not 0 < f_lo < f_hi:
         raise SimError(f"f_lo = {f_lo:g} and f_hi = {f_hi:g} do not make a range")
     if steps < 1:

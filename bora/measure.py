@@ -1,24 +1,7 @@
 """Measurements on BORA's waveforms and edge trains: edges, frequency, phase error, jitter, spur.
 
-A bench reads a waveform from ngspice (bora.spice.read_raw), turns it into an edge train with
-`crossings`, and takes its figures from the train:
-
-  crossings(t, v, level)          edge times t_k by linear interpolation (rising, falling or both)
-  frequency(edges), periods()     f = (n - 1) / (t_{n-1} - t_0);  T_k = t_{k+1} - t_k
-  window(edges, t_start, t_stop)  the edges in [t_start, t_stop)
-  phase_error(ref, fb)            e_k = t_FB,k - t_REF,k for each REF edge and its paired FB edge
-  static_phase_error(ref, fb)     mean of e_k
-  tie(edges, period=None)         TIE_k = t_k - (a + k * T), the line (a, T) fitted or T given
-  jitter_rms(edges), jitter_pp()  sqrt(mean(TIE_k^2)) and max(TIE_k) - min(TIE_k)
-  tie_tone(edges, f_m), spur_dbc  the TIE's sine component at f_m, its phase deviation beta and
-                                  the spur 20 * log10(beta / 2) dBc
-
-An edge train is a 1-D array of times in seconds, strictly increasing, one edge per period of the
-signal (for `frequency`, `tie` and the spur: pass rising edges only, or falling edges only).
-Every function raises MeasureError (a ValueError) on input it cannot measure: too few edges,
-times that do not increase, NaN or infinite values, a waveform that never crosses its level,
-arrays of different lengths, a missing or doubled edge, a window shorter than one offset period.
-It never returns a placeholder number in place of a measurement.
+An edge train is a 1-D array of times in seconds, strictly increasing, one edge a period.
+Every function raises MeasureError on input it cannot measure; none returns a placeholder.
 """
 
 from __future__ import annotations
@@ -97,30 +80,12 @@ def _check_periods(t: np.ndarray, period: float, name: str = "edges") -> None:
 
 
 def crossings(t, v, level: float, edge: str = "rise", hysteresis: float = 0.0) -> np.ndarray:
-    """Times at which the sampled waveform v(t) crosses `level`.
+    """Times at which the sampled waveform v(t) crosses `level`, by linear interpolation.
 
-    A sample is high when v >= level. Between samples i and i+1 that differ in state, the edge
-    time is the linear interpolation
-        t_x = t_i + (level - v_i) * (t_{i+1} - t_i) / (v_{i+1} - v_i),
-    a rising edge when sample i+1 is high, a falling one when it is low. `edge` selects "rise",
-    "fall" or "both" (the latter in time order).
-
-    With hysteresis h > 0, an edge counts only when v moves from below level - h/2 to at or
-    above level + h/2 (or back); its time is the last crossing of `level` itself, in that
-    direction, before v reaches the far threshold. This ignores glitches smaller than h around
-    the level.
-
-    The interpolation errs in the third order of the step where the edge is odd about its
-    crossing (mid level of a symmetric edge), in the second order elsewhere. The error is
-    periodic in the crossing's place between two samples: on a uniform grid locked to the carrier
-    it acts as a small gain on the TIE, while uneven or sliding steps average it out. For a 4 GHz
-    sine at 16 samples a period the error is at most 39 fs, and on a grid locked to the carrier
-    a 0.8 ps tone read through `spur_dbc` comes out 0.2 dB high (tests/test_measure.py,
-    test_spur_from_a_sampled_waveform_agrees_with_its_spectrum).
-
-    t must not decrease (equal times are allowed: ngspice may repeat a breakpoint). Raises
-    MeasureError if there is no crossing of the requested kind.
-    """
+    `edge` is "rise", "fall" or "both" (in time order). With hysteresis h > 0 an edge counts
+    only when v goes from below level - h/2 to at or above level + h/2 (or back); its time is
+    the last crossing of `level` before that. t must not decrease (equal times are allowed).
+    Raises MeasureError if there is no crossing of the requested kind."""
     t = _array(t, "t")
     v = _array(v, "v")
     if t.size != v.size:
@@ -211,16 +176,9 @@ def window(edges, t_start: float, t_stop: float, need: int = 2) -> np.ndarray:
 def phase_error(ref_edges, fb_edges) -> tuple[np.ndarray, np.ndarray]:
     """The phase error of each REF edge: e_k = t_FB - t_REF,k, in seconds (positive: FB lags).
 
-    Pairing: each REF edge is paired with the nearest FB edge if that lies within half a mean
-    reference period, -T/2 <= e_k < T/2 with T = 1 / frequency(ref_edges). REF edges outside the
-    time spanned by the FB train (more than T/2 before its first edge or after its last) have no
-    partner and are left out. Inside that span every REF edge must be paired and every FB edge
-    used exactly once, else MeasureError (FB missed or added an edge, slipped a cycle, or runs at
-    another frequency). A phase error of half a period or more therefore cannot be read here.
-
-    Returns (t_ref, e): the times of the paired REF edges and their errors. mean(e) is the static
-    phase error.
-    """
+    Each REF edge pairs with the nearest FB edge within half a reference period; REF edges
+    outside the FB train's span are left out. Inside it every REF edge must pair and every FB
+    edge be used once, else MeasureError. Returns (t_ref, e) of the paired REF edges."""
     ref = _train(ref_edges, "ref_edges", need=2)
     fb = _train(fb_edges, "fb_edges", need=1)
     T = 1.0 / frequency(ref)
@@ -264,15 +222,10 @@ def static_phase_error(ref_edges, fb_edges) -> float:
 
 
 def tie(edges, period: float | None = None) -> np.ndarray:
-    """Time-interval error TIE_k = t_k - (a + k * T), k = 0 .. n-1, in seconds.
+    """Time-interval error TIE_k = t_k - (a + k * T), in seconds.
 
-    Without `period`, (a, T) is the least-squares line through (k, t_k):
-        T = sum((k - kbar)(t_k - tbar)) / sum((k - kbar)^2),  a = tbar - T * kbar,
-    so the TIE holds no offset and no frequency error. With `period` = T given, a is
-    mean(t_k - k * T) (the TIE has zero mean; a frequency error shows as a ramp). Each edge is
-    counted as one period, so every period must lie within 0.5 to 1.5 of T (else an edge is
-    missing or doubled: MeasureError). At least 3 edges (a line through 2 leaves nothing).
-    """
+    Without `period`, (a, T) is the least-squares line through (k, t_k); with it, a makes the
+    TIE's mean zero. Needs at least 3 edges; a missing or doubled edge raises MeasureError."""
     t = _train(edges, need=3)
     u = t - t[0]                                      # keep the digits of the fit
     k = np.arange(t.size, dtype=float)
@@ -313,36 +266,12 @@ class Tone(NamedTuple):
 
 
 def tie_tone(edges, f_offset: float, f0: float | None = None) -> Tone:
-    """The TIE's component at f_offset, and the spur it makes.
+    """The TIE's component at f_offset, and the spur it makes: dBc = 20 * log10(beta / 2).
 
-    The output's phase deviation is sampled at its edges: phi_k = -2 pi f0 TIE_k (a late edge is
-    a phase lag). A sine of amplitude beta in phi,
-        phi(t) = beta * sin(2 pi f_m t + theta),
-    is narrow-band phase modulation: cos(2 pi f0 t + phi(t)) has a carrier of J0(beta) and two
-    sidebands at f0 +/- f_m of J1(beta) each, so one sideband against the carrier is
-        J1(beta) / J0(beta) ~ beta / 2,   spur = 20 * log10(beta / 2) dBc,
-    within 0.05 dB of the Bessel ratio for beta <= 0.2 rad, spurs below -20 dBc (scipy's jv
-    gives 0.044 dB at 0.2 rad, 0.003 dB at 0.05 rad, the -32 dBc limit). Amplitude
-    modulation of the edges' waveform is not seen here (a rail-to-rail clock carries little).
-
-    The fit: the train is cut to the largest whole number M >= 1 of offset periods from its first
-    edge (the edges in [t_0, t_0 + M / f_offset)), then one least-squares fit over those edges of
-    a line and a periodic TIE of period 1 / f_offset,
-        t_k = a + k * T + sum_h [c_h cos(h w (t_k - t_0)) + s_h sin(h w (t_k - t_0))],
-        w = 2 pi f_offset,  h = 1 .. H,
-    gives A = hypot(c_1, s_1) and f0 = 1 / T (unless f0 is given). Over whole periods the
-    harmonics are orthogonal to the fundamental, but a sine is not orthogonal to the line k * T,
-    so a harmonic left out of the fit leaks through the line into c_1, s_1 (a -20 dBc second
-    harmonic over two periods read a -40 dBc fundamental as -49 dBc: the test
-    test_spur_over_a_short_window_uses_whole_offset_periods in tests/test_measure.py, run on a
-    fit of the fundamental alone). Fitting the harmonics too removes that: H is every harmonic
-    below f0 / 2, at most MAX_HARMONICS, and at most (edges - 3) / 2 so that the fit stays
-    overdetermined.
-
-    Raises MeasureError on fewer than 5 edges in the cut train, a window shorter than one offset
-    period, f_offset at or above f0 / 2 (the phase is sampled once a carrier period, so it would
-    alias), a missing or doubled edge, or a deviation of exactly zero.
-    """
+    One least-squares fit over whole offset periods of a line and the harmonics of f_offset
+    below f0 / 2 (at most MAX_HARMONICS). f0 is 1 / T of the fit unless given. Raises
+    MeasureError on fewer than 5 edges, less than one offset period, f_offset at or above
+    f0 / 2, a missing or doubled edge, or a deviation of exactly zero."""
     t = _train(edges, need=5)
     fm = _scalar(f_offset, "f_offset", positive=True)
     span = t[-1] - t[0]

@@ -65,11 +65,9 @@ def measure_blocks(setup: Setup, log) -> Blocks:
 
 
 def measure_loop_parts(setup: Setup, log) -> Blocks:
-    """What the cycle-level loop runs on, measured at the setup's corner as the model bench
-    measures it: filter, pump at every ICP code, bands, the corner's own search point, PFD and
-    the divider's delay. The searches elsewhere, the divider's f_max, the supply and the noise
-    are left out (supply and noise None, f_max empty): the loop bench's step response needs
-    none of them."""
+    """What the cycle-level loop runs on, measured at the setup's corner: filter, pump at every
+    ICP code, bands, the corner's own search point, PFD and the divider's delay (supply and
+    noise None, f_max empty)."""
     temp, vdd = corner_value("temp"), corner_value("vdd")
     c0 = cpu_s()
     corner = blocks_loop.corner_of(setup)

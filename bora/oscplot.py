@@ -2,9 +2,7 @@
 
     python bora/oscplot.py build/dev/ring/osc_tt/band_table.csv doc/plots/vco_tuning_tt.png
 
-One panel per temperature in the table: frequency against VCTRL for each of the 16 codes, through
-the measured points (the control window's ends and middle), with the target 3.5 to 4.5 GHz
-shaded. Needs matplotlib (the project's .venv). Raises on a missing or malformed table.
+Draws one panel per temperature; raises on a missing or malformed table.
 """
 
 from __future__ import annotations

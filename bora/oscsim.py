@@ -1,23 +1,8 @@
 """Stepped transient runs of BORA's ring oscillator (bora_vco) and the figures read from them.
 
-One ngspice transient holds the ring at a list of operating points in turn: each step sets the
-trim code TRIM[3:0], VCTRL and VDD with smooth behavioural sources (tanh steps: 20 ps for VCTRL
-and VDD, 100 ps for the trim bits), waits `settle` for the bias and the ring to settle, then
-reads the frequency of OUT over the rest of the step from linearly interpolated rising crossings
-of VDD/2 (bora.measure.crossings):
-    f = (n - 1) / (t_n - t_1)      over the n rising edges inside the measuring part of the step.
-A step with fewer than MIN_EDGES edges runs again, longer (RERUNS times); one still short, a
-missing vector or a failed run raises SimError.
-
-The ring is bora_vco (the level: seven stages, bias, output inverter) with EN high, OUT loaded
-with 3 fF (the divider's first cell and the output buffer); IBCP is held at VDD - 0.3 V by an
-ideal source (the pump's diode-connected input sits about there), and VPRE is left open, as in
-the search before the filter's preset switch closes. Each step also records the mean supply
-current, I_BCP and VPRE. The step list is what the oscillator bench and the design runs share:
-    Step(code, vctrl, vdd, settle, meas)   VCTRL and VDD absolute, in volts; times in seconds.
-Further down: VPRE as the search applies it, the band table's reading (Band), the continuous
-cover, the least overlap, the search's code, and temp_hold: the margin that the band the logic's
-search picks keeps at the other temperatures and supplies.
+One ngspice transient holds the ring at a list of Steps in turn (trim code, VCTRL, VDD) and
+reads the frequency of OUT in each; then the band table's reading, the cover, the overlap,
+the search's code and temp_hold. A failed run or a step short of edges raises SimError.
 """
 
 from __future__ import annotations
@@ -64,8 +49,7 @@ def starts(steps: Sequence[Step]) -> np.ndarray:
 def tanh_steps(values: Sequence[float], t0: Sequence[float], ramp: float = RAMP) -> str:
     """A behavioural expression that holds values[k] over [t0[k], t0[k+1]) and moves between them
     along tanh steps of time constant ramp/4, centred ramp/2 after each step's start.
-    A PWL source did not serve: ngspice stalled ("timestep too small") on some of its
-    breakpoints (run build/dev/ring/osc_tt/bands_tp40, 2026-12-20); a smooth source sets none."""
+    Smooth, so that it sets no breakpoints (doc/notes/vco-pwl-stall.md)."""
     expr = f"{values[0]:.6g}"
     tau = ramp / 4
     for k in range(1, len(values)):
@@ -219,12 +203,8 @@ def _run_once(setup: Setup, name: str, steps: Sequence[Step],
 
 def vpre_fixed_point(results: Sequence[StepResult]) -> tuple[float, float]:
     """VPRE as the search applies it (VCTRL = VPRE), from one code's steps at several VCTRL:
-    VPRE may move a little with VCTRL (through the bias's shared nodes), so the fixed point of
-    the line through (VCTRL, VPRE) is taken;
-    I_BCP is interpolated to it. Returns (vpre, ibcp). A separate DC or transient run with
-    VCTRL tied to VPRE was tried and dropped: operating points needed gmin stepping and met a
-    singular matrix, and a transient stalled unless its step was 1 ps (runs under
-    build/dev/ring/osc_tt/vpre_tp40 and build/dev/ring/x/vp, 2026-12-20)."""
+    the fixed point of the line through (VCTRL, VPRE), with I_BCP interpolated to it.
+    Returns (vpre, ibcp); see doc/notes/bias-vpre-op.md for why there is no separate run."""
     v = np.array([r.step.vctrl for r in results])
     p = np.array([r.vpre for r in results])
     ib = np.array([r.ibcp for r in results])
@@ -375,14 +355,10 @@ VPRE_NEAR = 0.010    # V: a lone step this close to its VPRE gives f at VPRE by 
 
 def hold_point_steps(temp: float, vdd: float, window: tuple[float, float],
                      by_code: Mapping[int, Sequence[StepResult]]) -> HoldPoint:
-    """The HoldPoint of stepped runs at one temperature and supply, by code:
-    - a code with steps at two VCTRL or more: VPRE by vpre_fixed_point, f at VPRE from the band
-      through its steps (Band.at; left out unless a step lies within VPRE_NEAR of VPRE), and
-      f_a, f_b if it has steps at the window's ends a and b;
-    - a code with one step at v1: VPRE = (VPRE(v1) - g v1) / (1 - g) and f at VPRE =
-      f(v1) + K (VPRE - v1), g and K (VPRE's gain from VCTRL, and df/dVCTRL at v1) from the
-      nearest code with three steps or more; left out if |VPRE - v1| > VPRE_NEAR.
-    Raises HoldError if a lone step has no code with three steps to borrow g and K from."""
+    """The HoldPoint of stepped runs at one temperature and supply, by code. A code with two
+    steps or more: VPRE by vpre_fixed_point, f at VPRE from its band, f_a and f_b from steps at
+    the window's ends. A code with one step: VPRE and f at VPRE by the gain and slope of the
+    nearest code with three steps; raises HoldError if there is none."""
     a, b = window
     multi = {c: sorted(r, key=lambda x: x.step.vctrl) for c, r in by_code.items() if len(r) >= 2}
     full = [c for c, r in multi.items() if len(r) >= 3]
@@ -534,12 +510,10 @@ def hold_missing(points: Sequence[HoldPoint], ns: Sequence[int], fref: float,
 
 def temp_hold(points: Sequence[HoldPoint], ns: Sequence[int], fref: float,
               w: int) -> HoldResult:
-    """temp_hold over the points: every point is a search point and every point a hold point.
-    For each N and search point, the code that the logic's search (bora.search.search, count
-    window w) keeps from the points' f_vpre; at each hold point, the margin
-    100 x min(f_a - N fref, N fref - f_b) / (N fref) of that code's band (negative: N x fref
-    lies outside the band in that point's window). Returns every case and the least.
-    Raises MissingCodes if a point lacks a code that is needed, HoldError on bad input."""
+    """temp_hold over the points, each both a search point and a hold point: for each N, the code
+    the logic's search keeps at a search point, and its margin at each hold point,
+    100 x min(f_a - N fref, N fref - f_b) / (N fref). Returns every case and the least.
+    Raises MissingCodes if a point lacks a needed code, HoldError on bad input."""
     pts = _prepare(points, ns)
     missing = hold_missing(pts, ns, fref, w)
     if missing:

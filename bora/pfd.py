@@ -260,12 +260,9 @@ BRACKET = 4e-12      # widest bracket read as a threshold: 3.4 ps programmed, th
 
 
 def bisect_deck(setup: Setup, title: str = "pfd bisection") -> tuple[str, int]:
-    """The bench of pfd_deck with REF a periodic clock (T_BIS) and FB a pulse whose delay
-    after REF is a DC source that the run alters between cycles: after B_ZERO cycles at zero
-    error it halves the bracket [B_LO, B_HI] of each sign B_STEPS times on LKW read at REF's
-    fall, interleaving the signs; FB is then switched off for B_ABSENT cycles. A threshold
-    outside the bracket leaves LKW the same at every trial, which window_of refuses. Returns
-    the deck and its number of REF cycles."""
+    """The bench of pfd_deck with REF a periodic clock (T_BIS) and FB's delay a DC source altered
+    between cycles: B_ZERO cycles at zero error, then B_STEPS halvings of [B_LO, B_HI] for each
+    sign on LKW at REF's fall, then B_ABSENT cycles with no FB. Returns (deck, REF cycles)."""
     vdd = corner_value("vdd")
     t0 = 1e-9
     T = T_BIS

@@ -1,10 +1,7 @@
 """The band search, as the logic runs it.
 
-Binary over the four trim bits with VCTRL held at VPRE, counting divided edges over W reference
-cycles (a count at or below W keeps the bit: a higher code gives more ring current and so a
-faster ring); then one more count at code c+1, keeping whichever count is nearer W (c on a tie).
-A count is the number of divided edges in W reference periods, floor(W * f_out / (N * fref)) for
-a steady ring. W is the logic's, read from its package (bora.pkg.read_pkg).
+Binary over the four trim bits with VCTRL at VPRE, then one more count at code c+1; W is
+read from the logic's package.
 """
 
 from __future__ import annotations

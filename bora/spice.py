@@ -1,16 +1,7 @@
 """Running ngspice for BORA's benches.
 
-Every bench builds plain ngspice decks from three parts, in this order:
-  1. spice/bora_params.sp (defaults of rscale, cscale, wscale and the wire load),
-  2. the corner's header: $SIGNOFF_HEADER under signoff, whose .param lines win,
-  3. the leaf cells: $SIGNOFF_NETLIST under signoff,
-then the levels above the leaf cells (bora_vco, bora_div, bora_pll) from spice/, and the bench's
-own lines. Outside signoff (while designing, and for `make run`) the header is written from the
-corner table of signoff/bora.limits.toml and the cells are read from spice/.
-
-A run that ngspice does not finish cleanly raises SimError: an aborted transient, a failed measure,
-a missing vector or any line that ngspice flags as an error. ngspice can exit with code 0 after an
-abort, so the log is read as well as the exit code.
+A deck is spice/bora_params.sp, the corner's header, the leaf cells, the levels from spice/
+and the bench's own lines. A run that ngspice does not finish cleanly raises SimError.
 """
 
 from __future__ import annotations
@@ -31,11 +22,8 @@ LIMITS = ROOT / "signoff" / "bora.limits.toml"
 # The leaf blocks: the signoff cells. Levels are included from spice/ by the benches.
 LEAF_CELLS = ["bora_pfd", "bora_cp", "bora_lf", "bora_vco_stage", "bora_vco_bias",
               "bora_div23", "bora_buf"]
-# Lines of an ngspice log that void a run. "Warning: singular matrix" is not among them: ngspice
-# prints it when one Newton step of an operating point meets a zero pivot and then goes on to
-# gmin or source stepping; a run that does not recover says so with one of the lines below
-# (the operating point "could not be simulated", the analysis aborted), and its outputs are
-# missing, which the benches check (note "Runner: a recovered singular matrix voided runs").
+# Lines of an ngspice log that void a run; a recovered "singular matrix" is not one
+# (doc/notes/runner-singular.md)
 _FATAL = re.compile(
     r"(?i)(^\s*error|\berror:|simulation\(s\) aborted|timestep too small|"
     r"could not be simulated|op failed|could not find a valid modelname|"
@@ -56,7 +44,7 @@ def pdk_root() -> Path:
 
 
 def corners() -> dict:
-    """The corners of the specification's check, by name."""
+    """The sign-off corners of signoff/bora.limits.toml, by name."""
     with open(LIMITS, "rb") as fh:
         data = tomllib.load(fh)
     return {c["name"]: c for c in data["corner"]}

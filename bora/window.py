@@ -1,47 +1,8 @@
-"""The charge pump's control window (design review R7).
+"""The charge pump's control window.
 
-The control window is the VCTRL range over which the pump's UP (sink) and DN (source) currents
-each stay within +/- tol (10 %) of their mid-window values.
-
-How it is measured: ONE ngspice run. The deck holds three copies of bora_cp, each with its own
-copy of the IBCP supply and its own VDD ammeter, held in three states:
-  up   EN high, UP high, DN low    -> I_up(v), the current sunk from VCTRL
-  dn   EN high, UP low,  DN high   -> I_dn(v), the current sourced into VCTRL
-  off  EN high, UP low,  DN low    -> I_off(v), leakage into VCTRL
-and one ideal source drives the three VCTRL pins through ammeters (pump_codes: an up and a dn
-copy for each of several ICP codes in the same way). The copies share no node but
-VSS and the swept source, so each sees exactly what one pump would. The source is swept in DC
-from VDD/2 down to the low end, then up to the high end (the measured sweep); both ends stop two
-steps short of the rails. Each sweep point starts from the solution before it.
-Why copies and not successive sweeps of one pump in new states: each new state needs a fresh
-operating point, and BSIM-CMG through OSDI often needs gmin stepping to find one; on this kit gmin
-stepping can print "singular matrix" warnings, which bora.spice.run treats as a failed run. One
-operating point, started from node hints for each copy (.nodeset), needs it less often; a run
-that ngspice still voids is run once more from a second set of hints (see pump_curves). See
-note "bora/window.py: the window run's operating point and "singular matrix"" for what the build/dev/pump runs showed.
-
-Definition of the window, on the swept grid v_0 < v_1 < ... < v_n (step `step`):
-  [a, b] = [v_i, v_j] is admissible when, with m = (a + b) / 2 and I_up(m), I_dn(m) read by
-  linear interpolation between grid points,
-      |I_up(v_k) / I_up(m) - 1| <= tol  and  |I_dn(v_k) / I_dn(m) - 1| <= tol
-  for every grid point v_k with i <= k <= j. The window is the admissible interval of the largest
-  width b - a (at least one step); among equally wide ones, the one with the smallest worst
-  deviation, then the lowest a. "Mid-window" is m = (a + b) / 2 of that interval. A current
-  below IMIN at m is not a pump current and never makes an interval admissible.
-
-The mismatch is (I_dn - I_up) / ((I_dn + I_up) / 2): positive when the pump sources more than it
-sinks, which at zero phase error pushes VCTRL up (the ring slower).
-
-The IBCP supply is a deck fragment: element lines (and .nodeset lines for its own nets, if it
-needs them) that sink I_BCP from node IBCP to node VSS, powered from node VDD. It is wrapped in a
-subcircuit (ports VDD VSS IBCP) and placed three times, so its other nets are private to each copy
-and it must drive its own inputs (EN, TRIM, the bias's own VCTRL). It must not hold .param,
-.include, .temp or .model cards: give levels through `levels` and a temperature through `temp`.
-The deck measures the I_BCP that each copy draws (ammeter between IBCP and the pump), so the
-fragment's current need not be exact. Nets whose names start with "w_" are this deck's.
-
-Any failed run, missing vector, a current that is not positive at mid-window, or an empty window
-raises bora.spice.SimError.
+The window is the VCTRL range over which the pump's UP (sink) and DN (source) currents each
+stay within +/- tol of their mid-window values. One ngspice run holds three pump copies (up,
+dn, off) on one swept VCTRL source; a failed run or an empty window raises SimError.
 """
 
 from __future__ import annotations
@@ -62,12 +23,9 @@ _INPUTS = {"up": (1, 1, 0), "dn": (1, 0, 1), "off": (1, 0, 0)}
 
 
 def _cp_hints(state: str, code: int, level: str = "mid") -> dict[str, float]:
-    """Starting values (as fractions of VDD) for bora_cp's own nets and its IBCP pin in one state
-    and ICP code: the operating point's first Newton iterations hold them, then release them.
-    Level "mid" sits mid-way in the spread of the operating points of spice/bora_cp.sp that the
-    build/dev/pump/hint runs showed (tt 50 uA, ss 150 uA, ff 20 uA, tt -40 C 150 uA, ss 125 C
-    20 uA, ff -40 C 150 uA; e.g. NC from 0.57 to 0.91 VDD, IBCP from 0.47 to 0.71 VDD); level
-    "high" holds the values seen near 150 uA (the retry's start)."""
+    """Starting values (fractions of VDD) for bora_cp's nets and its IBCP pin in one state and
+    ICP code. "mid": mid-way in the operating points seen over corners, currents and
+    temperatures (build/dev/pump/hint); "high": those near 150 uA (the retry's start)."""
     _, up, dn = _INPUTS[state]
     i1, i0 = (code >> 1) & 1, code & 1
     hi = level == "high"
@@ -164,10 +122,8 @@ def _copies_deck(setup: Setup, ibcp: str, copies: Sequence[tuple[str, int, str]]
     for k in range(0, len(nodes), 6):
         lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in nodes[k:k + 6]))
     vecs = " ".join(f"i(Vw_ctl_{s}) i(Vw_ib_{s}) i(Vw_vdd_{s})" for s, _, _ in copies)
-    # The sweep: from mid-supply down to the low end (a walk from the op), then the measured sweep
-    # up from there; each starts from the solution before it. The ends stop two steps short of
-    # the rails, where a side has no current anyway. (The lets come first: they must live in the
-    # constants' plot to be seen from every analysis.)
+    # sweep: from mid-supply down, then the measured sweep up; ends two steps short of the rails.
+    # The lets come first, in the constants' plot, to be seen from every analysis.
     lines += [".control",
               f"let w_lo = {2 * step:g}",
               f"let w_hi = w_vdd - {2 * step:g}",
@@ -184,16 +140,10 @@ def _copies_deck(setup: Setup, ibcp: str, copies: Sequence[tuple[str, int, str]]
 def pump_curves(setup: Setup, ibcp: str, code: int, *, name: str = "window",
                 step: float = 0.005, levels: Sequence[str] = (),
                 temp: float | None = None, retries: int = 1) -> dict:
-    """Runs the window deck and returns the grid 'v' and, as arrays over it: 'iup' (sunk,
-    positive), 'idn' (sourced, positive), 'ioff' (into VCTRL), 'ibcp_<state>' (the I_BCP that
-    each copy draws) and 'ivdd_<state>' (each copy's supply current, pump and fragment), plus
-    'run_dir' and 'attempts'.
-
-    If ngspice voids the run (bora.spice.SimError), it is run again, at most `retries` times, in
-    a new folder (<name>_r1, ...) with the other set of node hints ("high", then "mid"): the
-    operating point is then sought from another start. The void run's folder is kept, and the
-    count of runs is returned as 'attempts'. A deck that fails every time raises the last error.
-    """
+    """Runs the window deck; returns the grid 'v', the arrays 'iup' (sunk), 'idn' (sourced),
+    'ioff' (into VCTRL), 'ibcp_<state>' and 'ivdd_<state>', and 'run_dir' and 'attempts'.
+    A voided run is run again (<name>_r1, ...) from the other node hints, at most `retries`
+    times; a deck that fails every time raises the last SimError."""
     levels_of_hints = ["mid", "high"]
     err = None
     for k in range(1 + max(0, int(retries))):
@@ -264,8 +214,9 @@ def pump_codes(setup: Setup, ibcp: str, codes: Sequence[int] = (0, 1, 2, 3), *,
 
 def find_window(v: np.ndarray, iup: np.ndarray, idn: np.ndarray, tol: float = 0.10,
                 imin: float = IMIN) -> tuple[int, int, float]:
-    """The window on a grid, by the definition in this module's docstring: returns the indices
-    i, j of a and b and the worst relative deviation inside. Raises SimError if it is empty."""
+    """The widest interval [v_i, v_j] of the grid over which I_up and I_dn stay within tol of
+    their values at its middle (each at least imin there); ties go to the least worst deviation,
+    then the lowest v_i. Returns (i, j, worst deviation); raises SimError if there is none."""
     v, iup, idn = (np.asarray(x, dtype=float) for x in (v, iup, idn))
     n = len(v)
     if n < 3 or not (len(iup) == len(idn) == n) or np.any(np.diff(v) <= 0):
@@ -321,17 +272,11 @@ def measure_window(setup: Setup, ibcp: str, code: int, *, name: str = "window",
                    temp: float | None = None, retries: int = 1) -> Window:
     """Measures the pump's control window in one ngspice run.
 
-    setup   the bora.spice Setup (its netlist must hold bora_cp and whatever the fragment uses)
-    ibcp    deck fragment that sinks I_BCP from node IBCP to VSS (see the module docstring)
-    code    the ICP code, ICP1 ICP0 as an integer 0..3 (k = (20 + code) / 24)
-    name    the run's folder under setup.workdir
-    step    the sweep step of VCTRL (V)
-    tol     the relative band (0.10 for the project's +/-10 %)
-    levels  levels above the leaf cells to include (e.g. ["bora_vco"] for the real bias)
-    temp    a temperature (C) that overrides the corner's, or None for the corner's own
-    retries how many more runs, from the other node hints, after a run that ngspice voided
-            (see pump_curves); Window.attempts says how many runs it took
-    """
+    ibcp is a deck fragment that sinks I_BCP from node IBCP to VSS, powered from VDD, and drives
+    its own inputs; it is placed once a copy and holds no .param, .include, .temp or .model cards
+    and no nets named w_*. code is ICP1 ICP0 as an integer 0..3; step the VCTRL sweep step (V);
+    levels the levels to include (e.g. ["bora_vco"]); temp (C) overrides the corner's; retries
+    as in pump_curves."""
     c = pump_curves(setup, ibcp, code, name=name, step=step, levels=levels, temp=temp,
                     retries=retries)
     v, iup, idn, ioff = c["v"], c["iup"], c["idn"], c["ioff"]

@@ -12,7 +12,7 @@ from bora.pkg import read_pkg
 from model.blocks import NS, Blocks, BlocksError, check, check_loop
 from model.loopsim import BandFit, Controls, Loop, lin_ext
 
-F_MOD = 20e6               # Hz, the specification's supply sine
+F_MOD = 20e6               # Hz, the supply sine of the deterministic-jitter limit
 A_MOD = 2e-3               # V, its amplitude
 F_LO, F_HI = 10e3, 125e6   # Hz, the random-jitter band
 NF_INT = 2000              # points of the jitter integrals (log grid)
@@ -132,11 +132,9 @@ def _w() -> int:
 
 
 def lock_points(b: Blocks, w: int | None = None) -> list[LockPoint]:
-    """The lock points that the search and a later drift can reach, by N and code: for each N
-    and SearchPoint, the code bora.search.search picks from that point's f at VPRE (W from the
-    logic's package), at the VCTRL where that code's BandFit (the corner's own temperature and
-    supply) runs at N fref. Raises ModelError if fref is not the search's or a band runs at
-    N fref at two VCTRL."""
+    """The lock points that the search and a later drift can reach, by N and code: the code the
+    search picks at each SearchPoint, at the VCTRL where its BandFit runs at N fref. Raises
+    ModelError if fref is not the search's or a band runs at N fref at two VCTRL."""
     w = _w() if w is None else w
     fref_s = getattr(bora_search, "FREF", 250e6)
     if abs(b.fref / fref_s - 1) > 1e-9:
@@ -174,10 +172,8 @@ class OpPoint:
 
 
 def op_point(b: Blocks, fits: dict, n: int, code: int, k: int, v: float, note: str = "") -> OpPoint:
-    """The loop's parameters at VCTRL v of trim code `code`, ICP code k: Kvco the slope of the
-    band's not-a-knot cubic spline (BandFit, the curve the cycle-level loop runs on), Icp =
-    pump[k].up (.dn) x I_BCP(code, v) / pump[k].i_bcp. Raises ModelError if Kvco is not
-    negative there."""
+    """The loop's parameters at VCTRL v of trim code `code`, ICP code k: Kvco the BandFit's slope,
+    Icp = pump[k].up (.dn) x I_BCP(code, v) / pump[k].i_bcp. Raises ModelError unless Kvco < 0."""
     bc, p = b.bands[code], b.pump[k]
     kv = float(fits[code].kvco(v))
     if not kv < 0:
@@ -210,12 +206,8 @@ def judged(b: Blocks, fits: dict, lp: LockPoint, k: int) -> OpPoint:
 
 def supply_jitter_pp(s_ring: float, s_div: float, s_pfd: float, s_buf: float, h: complex,
                      vdd: float, a: float = A_MOD, fm: float = F_MOD) -> float:
-    """s, peak to peak, for a sine of amplitude a (V) at fm on VDD, worst phase:
-        2 * ( S (a / VDD) / (2 pi fm) |1 - H(fm)|      ring and bias: fractional frequency
-                                                       S a / VDD, integrated to time
-              + (|s_div| + |s_pfd|) a |H(fm)|           REF-referred delays (s/V)
-              + |s_buf| a )                             the buffer's, at the output
-    h is H(j 2 pi fm)."""
+    """s, peak to peak, for a sine of amplitude a (V) at fm on VDD, worst phase, h = H at fm:
+    2 (|s_ring| (a / VDD) / (2 pi fm) |1 - h| + (|s_div| + |s_pfd|) a |h| + |s_buf| a)."""
     return 2 * (abs(s_ring) * (a / vdd) / (2 * np.pi * fm) * abs(1 - h)
                 + (abs(s_div) + abs(s_pfd)) * a * abs(h) + abs(s_buf) * a)
 
@@ -233,17 +225,8 @@ def _tau_mean(tau: np.ndarray, y: np.ndarray) -> float:
 
 def noise_spectra(b: Blocks, f: np.ndarray, L: np.ndarray, icp: float, kvco: float,
                   n: int) -> dict[str, np.ndarray]:
-    """rad^2/Hz: each source's one-sided output phase-noise PSD S_phi(f), at f0 = N fref, given
-    L(j 2 pi f) at the same f (ESTIMATES):
-      bias     (f0/f)^2 bias_sy |1-H|^2
-      ring     n_nodes (mean_tau(isf^2 s_white) + mean_tau(isf sqrt(s_flicker))^2 / f)
-               / (2 pi f)^2 |1-H|^2   (isf rad/C; the ring's noise as measured at RingNoise.f0)
-      pump     pump_si (t_on fref) (2 pi / Icp)^2 N^2 |H|^2
-      r1       4kT R1 |C1 / (C1 + C2 + j 2 pi f R1 C1 C2)|^2 (|Kvco| / f)^2 |1-H|^2
-      divider  (2 pi f0)^2 (2 sigma_div^2 / fref) |H|^2
-      pfd      (2 pi f0)^2 (2 (2 sigma_pfd^2) / fref) |H|^2   (UP's and DN's edges, independent)
-      buffer   (2 pi f0)^2 (2 sigma_buf^2 / f0)
-    The reference is taken as noiseless."""
+    """rad^2/Hz: each source's one-sided output phase-noise PSD S_phi(f) at f0 = N fref, given
+    L(j 2 pi f) at the same f (ESTIMATES); the reference is taken as noiseless."""
     nz, r = b.noise, b.noise.ring
     fref = b.fref
     f0 = n * fref
@@ -286,12 +269,9 @@ def div_margin_pct(b: Blocks) -> float:
 
 def step_response(blocks: Blocks, n: int, icp: int, code: int, vctrl: float,
                   step: float = 25e-12, cycles: int = 40) -> np.ndarray:
-    """s: the PFD error (FB edge less REF edge) at each of `cycles` REF edges from the first
-    delayed one, after REF is delayed by step, less the settled error before the step. From the
-    cycle-level loop (loopsim) started at vctrl with FB on REF and settled first, which holds what
-    the transistor loop holds and the linear loop does not: the PFD's reset overlap, UP and DN
-    currents apart, the filter's exact response between pulses. Raises ModelError if the loop does
-    not settle within SETTLE_MAX cycles or an FB edge is missing near a REF edge."""
+    """s: the PFD error (FB less REF) at each of `cycles` REF edges after REF is delayed by step,
+    less the settled error before, from the cycle-level loop (loopsim) started at vctrl. Raises
+    ModelError if the loop does not settle within SETTLE_MAX cycles or an FB edge is missing."""
     b = check_loop(blocks)
     loop = Loop(b, vctrl0=vctrl, ref_offset=b.divider.delay)
     ctl = Controls(en=True, trim=code, pre=False, cp_en=True, icp=icp, n=n)
@@ -354,11 +334,8 @@ def _require(b: Blocks) -> None:
 
 def figures(blocks: Blocks, log=print) -> dict:
     """bw_min_mhz, bw_max_mhz, pm_min_deg, dj_pp_ps, rj_rms_ps (ESTIMATE), div_margin_pct, and
-    the details a plot needs: 'h' (f, |H| at the narrowest and widest points), 'pn' (f, phase
-    noise L = S_phi / 2 in dBc/Hz by source at the worst random-jitter point), 'shares' (ps rms
-    by source there), 'lock_points', 'ops', 'window_ends'.
-    Raises BlocksError on missing or garbled block measurements, ModelError where a figure cannot
-    be made."""
+    the details a plot needs ('h', 'pn', 'shares', 'lock_points', 'ops', 'window_ends').
+    Raises BlocksError on bad block measurements, ModelError where a figure cannot be made."""
     b = check(blocks)
     _require(b)
     w = _w()

@@ -1,15 +1,9 @@
-"""bora_ctrl, cycle by cycle.
-
-A copy of the logic's sequencer, band search, lock detector and registers, register for register,
-with the constants read from the logic's package. Each reference cycle k:
+"""bora_ctrl, cycle by cycle: a register-for-register copy of the logic. Each reference cycle k:
 
     seq.edge(write)          # REF rising edge k: the registers take their next values
     ctl = seq.controls()     # the logic's outputs over cycle k
     cyc = loop.cycle(ctl)    # the loop over cycle k
     seq.sample(cyc)          # REF falling edge k: FB count and lock window sampled
-
-The FB counter counts every FB edge; the falling-edge sample of cycle k holds the edges before
-t_ref + Tref/2, and passes two flip-flops as in the logic.
 """
 
 from __future__ import annotations

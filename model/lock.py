@@ -1,8 +1,7 @@
 """Lock from reset: the logic's twin closed around the loop.
 
-The count starts at the first REF edge after the reset's release (the logic's own reset
-synchroniser, two cycles, comes before it): N is written there, ICP one cycle later when it is not
-the reset value, and the lock time is the number of REF edges until `locked` is high, times Tref.
+The lock time is the count of REF edges, from the first after the reset's release until
+`locked` is high, times Tref.
 """
 
 from __future__ import annotations
@@ -13,7 +12,7 @@ from model.blocks import NS, Blocks, check
 from model.bora_seq import Seq
 from model.loopsim import Loop
 
-MAX_CYCLES = 5000      # 20 us at 250 MHz: four times the specification's lock limit
+MAX_CYCLES = 5000      # 20 us at 250 MHz: four times the 5 us lock limit
 ICP_CODES = (0, 1, 2, 3)
 
 

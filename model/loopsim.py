@@ -106,24 +106,9 @@ def div_fmax(b: Blocks, n: int) -> float:
 class Loop:
     """The charge-pump loop of one corner, one reference cycle a call, from its Blocks only.
 
-    PFD: tri-state, event-driven over REF and FB edges in time order; a rising edge sets its side
-    unless the reset is on; both high, both fall t_reset later (edges in between are lost); more FB
-    edges in a period set DN once. Pump: UP sinks, DN sources, pump[icp] curves (ends held) at the
-    present VCTRL times I_BCP(trim, VCTRL) / pump[icp].i_bcp, held over a segment. Filter: R1 + C1
-    and C2, VCTRL to VDD, exact for a constant current I: C2*VCTRL + C1*V1 grows as I*t, VCTRL - V1
-    relaxes to I*R1*C1/(C1+C2) with tau = R1*C1*C2/(C1+C2); VCTRL stays in 0..VDD (at a rail the
-    pump holds it while C1 drains through R1). Ring: the trim code's BandFit times f_scale, linear
-    over DV_TAB pieces; in a segment VCTRL(t) = A + B*t + C*exp(-t/tau) exactly and f is the piece
-    at its mid-point voltage, so the ring's phase is an exact integral and the divider's crossings
-    are solved by Newton on it (an exact form, not time steps; a segment is cut where VCTRL has
-    moved DV_SEG, to update the pump's current and the ring's piece: FB edges within 0.05 ps of an
-    ODE integration of the same equations, tests/test_loopsim.py). Divider: FB every N ring cycles
-    plus its delay; above div_fmax(N) it counts every second ring edge. Preset: PRE high holds VCTRL
-    and the R1-C1 node at the code's VPRE; the preset is taken as ideal (at once, VPRE present with
-    EN low too). EN low: no ring edges, no pump current. Times are absolute: the ring's first edge
-    is at min(0, ref_offset) (its FB a divider delay later), REF's first at ref_offset; the first
-    cycle's controls hold from the start.
-    """
+    Event-driven PFD, pump curves at the present VCTRL, the filter's exact response to a
+    constant current, and the ring's phase integrated exactly over each segment (no time steps).
+    vctrl0 None starts with the filter uncharged; REF's first edge is at ref_offset (s)."""
 
     def __init__(self, blocks: Blocks, *, vctrl0: float | None = None, ref_offset: float = 0.0):
         b = check_loop(blocks)

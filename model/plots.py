@@ -2,9 +2,7 @@
 
     python -m model.plots [--corners model/corners] [--out doc/plots]
 
-Reads each corner's block measurements (model/corners/<corner>.json, written by the model bench
-with --export) and draws closed_loop.png (|H| at the narrowest and widest operating points of
-tt, ss and ff) and phase_noise_<corner>.png at the corner with the largest random jitter.
+Writes closed_loop.png and phase_noise_<corner>.png from model/corners/<corner>.json.
 """
 
 from __future__ import annotations

@@ -1,10 +1,10 @@
-* bora_cp: BORA charge pump
+* bora_cp: charge pump
 .subckt bora_cp VDD VSS UP DN EN ICP1 ICP0 IBCP VCTRL
 *
 * ---- input: wide-swing cascoded PMOS diode at IBCP (24 units; a unit is I_BCP/24) ----
 NPina tin   IBCP VDD  VDD pmos_lvt l=20n nfin=48  $ 24 units x 2 fins: 1.04 uA/fin at 50 uA
-NPinb ia    IBCP tin  VDD pmos_lvt l=20n nfin=48  $ stacked: 40 nm mirrors, k within 0.7 % at tt, ss, ff (build/f/final_*)
-NPinc IBCP  PC   ia   VDD pmos_rvt l=20n nfin=56  $ 7/6 of the output cascodes' fins a unit: at its low Vsd, ia within 6 mV of spm (build/f/fin_*/op)
+NPinb ia    IBCP tin  VDD pmos_lvt l=20n nfin=48  $ stacked: 40 nm mirrors, for k's accuracy
+NPinc IBCP  PC   ia   VDD pmos_rvt l=20n nfin=56  $ 7/6 of the output cascodes' fins a unit: at its low Vsd, ia tracks spm
 *
 * ---- NMOS reference branch (6 units): sets NG for the sink ----
 NPra  tr    IBCP VDD  VDD pmos_lvt l=20n nfin=12  $ 6-unit copy of the input, stacked as the input
@@ -17,9 +17,9 @@ NNra  tnr   NG   VSS  VSS nmos_lvt l=20n nfin=12
 * ---- cascode biases, self-biased from the mirrored current ----
 NPbna tbn   IBCP VDD  VDD pmos_lvt l=20n nfin=12  $ 6 units (I_BCP/4) into the NC diode
 NPbnb NC    IBCP tbn  VDD pmos_lvt l=20n nfin=12
-NNbn  NC    NC   VSS  VSS nmos_rvt l=20n nfin=1   $ NC diode: 12x the cascodes' density: NMOS mirrors' Vds 0.16 V (tt, build/f/fin_tt/op)
+NNbn  NC    NC   VSS  VSS nmos_rvt l=20n nfin=1   $ NC diode at 12x the cascodes' density: NMOS mirrors' Vds ~0.16 V
 NNbp  PC    NC   VSS  VSS nmos_rvt l=20n nfin=1   $ mirrors the NC diode 1:1 into the PC diode
-NPbp  PC    PC   VDD  VDD pmos_rvt l=20n nfin=1   $ PC diode: PMOS mirrors' Vsd 0.17 V (tt, build/f/fin_tt/op)
+NPbp  PC    PC   VDD  VDD pmos_rvt l=20n nfin=1   $ PC diode: PMOS mirrors' Vsd ~0.17 V
 Cnc   NC    VSS  {30f*cscale}                      $ holds NC while a cascode gate (about 2 fF) is switched onto it
 Cpc   PC    VDD  {30f*cscale}                      $ holds PC likewise
 *
@@ -54,7 +54,7 @@ NP2o  gp2   ICP1 VDD  VDD pmos_lvt l=20n nfin=1
 NPc   VCTRL pcg  spm  VDD pmos_rvt l=20n nfin=43  $ cascode and pulse switch: 21.5 units x 2 fins; rvt for low leakage
 NPgn  pcg   DN   PC   VSS nmos_lvt l=20n nfin=4   $ DN high: passes PC onto the cascode gate (Vgs ~0.5 V)
 NPgp  pcg   DN   VDD  VDD pmos_lvt l=20n nfin=4   $ DN low: lifts the cascode gate to VDD
-Cspm  spm   VDD  {3f*cscale}                       $ evens the sides' turn-on charge from VCTRL: -0.06..+0.01 fC a cycle (build/f/tfin_*)
+Cspm  spm   VDD  {3f*cscale}                       $ evens the sides' turn-on charge from VCTRL
 *
 * ---- static controls ----
 NPi0  ICP0b ICP0 VDD  VDD pmos_lvt l=20n nfin=1   $ code inverters: static, minimum size

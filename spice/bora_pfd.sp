@@ -40,7 +40,7 @@ NNt2 RST rd1 VSS VSS nmos_lvt l=20n nfin=1
 *
 * ---- lock window: LKW high when the last pump pulse outlasted the reset overlap by about 100 ps ----
 * pp = UP or DN; sampled t_reset + 100 ps after it rose, by a clock that tracks the reset path
-NPw1 pw1 UP  VDD VDD pmos_lvt l=20n nfin=1   $ NOR, minimum: t_reset +1.1 ps at tt (build/e/pfd/fx_tt, old_tt2)
+NPw1 pw1 UP  VDD VDD pmos_lvt l=20n nfin=1   $ NOR, minimum: adds ~1 ps to the reset path
 NPw2 pb  DN  pw1 VDD pmos_lvt l=20n nfin=1
 NNw1 pb  UP  VSS VSS nmos_lvt l=20n nfin=1
 NNw2 pb  DN  VSS VSS nmos_lvt l=20n nfin=1
@@ -50,13 +50,13 @@ NNw3 pp  pb  VSS VSS nmos_lvt l=20n nfin=1
 NPc1 c1  pp  VDD VDD pmos_lvt l=20n nfin=1   $ recovers only once ck is high: no pulse is lost
 NPc2 cb  kb  c1  VDD pmos_lvt l=20n nfin=1
 NPc4 cb  kd0 c1  VDD pmos_lvt l=20n nfin=1   $ then completes it, once past kd0's threshold
-NNc1 cb  pp  c3  VSS nmos_lvt l=20n nfin=1   $ as the NAND: two minimum NMOS in series into Cd
+NNc1 cb  pp  c3  VSS nmos_lvt l=20n nfin=1   $ as the NAND into Cd: two minimum NMOS in series into Ccb
 NNc2 c3  pp  VSS VSS nmos_lvt l=20n nfin=1
 Ccb  cb  VSS {2f*cscale}
 NPk1 kd0 cb  VDD VDD pmos_lvt l=20n nfin=4   $ 4 fins: a fifth of Rwin, so the RC sets the delay
 NNk1 kd0 cb  VSS VSS nmos_lvt l=20n nfin=4
-Rwin kd0 kd  {20k*rscale}                    $ with Ckd the window: 97.5 ps at tt, 133 at ss, 69 at ff
-Ckd  kd  VSS {7.5f*cscale}                   $ (build/e/pfd/fx_*); a transistor delay alone: x1.7 at ss (v12_ss)
+Rwin kd0 kd  {20k*rscale}                    $ with Ckd, the window's ~100 ps delay
+Ckd  kd  VSS {7.5f*cscale}                   $ an RC: less spread over corners than a transistor delay
 NNk4 kd  cb  VSS VSS nmos_lvt l=20n nfin=2   $ empties Ckd once cb recovers: the window holds at any pulse rate
 NPk2 kb  kd  VDD VDD pmos_lvt l=20n nfin=1   $ two minimum inverters: a sharp edge for the sampler
 NNk2 kb  kd  VSS VSS nmos_lvt l=20n nfin=1

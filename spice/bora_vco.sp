@@ -1,5 +1,6 @@
 * bora_vco: the ring oscillator (level)
 .subckt bora_vco VDD VSS EN TRIM3 TRIM2 TRIM1 TRIM0 VCTRL OUT IBCP VPRE
+* bias and seven stages
 Xb VDD VSS EN TRIM3 TRIM2 TRIM1 TRIM0 VCTRL VP VN IBCP VPRE bora_vco_bias
 X1 VDD VSS n7 n1 VP VN bora_vco_stage
 X2 VDD VSS n1 n2 VP VN bora_vco_stage

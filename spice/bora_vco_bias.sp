@@ -1,18 +1,17 @@
 * bora_vco_bias: the ring's bias
 .subckt bora_vco_bias VDD VSS EN TRIM3 TRIM2 TRIM1 TRIM0 VCTRL VP VN IBCP VPRE
 * ---- enable ----
-* ENB: static; x3 with the header (ring's first edge 0.3 to 0.4 ns after EN: build/j/enable)
+* ENB: static; x3 with the header
 Nei  enb EN VSS VSS nmos_lvt l=20n nfin=6
 Nep  enb EN VDD VDD pmos_lvt l=20n nfin=9
-* header: core, share, control PMOS, replica: ~5 mA near 4 GHz, 6 mV drop (tt: build/j/op_tt)
+* header: feeds core, share, control PMOS and replica (~5 mA near 4 GHz) at a few mV drop
 Nhd  vddh enb VDD VDD pmos_lvt l=20n nfin=6000
 * rest with EN low: VN to VSS, VP to VDD
 Npd  VN enb VSS VSS nmos_lvt l=20n nfin=12
 Npu  VP EN VDD VDD pmos_lvt l=20n nfin=12
-* ---- Vgs/R core (Ra holds Vgs(N1); N1 -> N2 -> N3 -> Npa close the loop) ----
-* N1: the core's Vgs, near its zero-TC point; 4 fins a unit of Npb's 6 (denser made the core
-* follow VDD: note "Bias: a denser core device made the core follow VDD"); 12 units, so that its
-* gm divides its own noise and Npb's
+* ---- Vgs/R core: Ra holds Vgs(N1); N1, N2, N3, Npa close the loop ----
+* N1: the core's Vgs, near its zero-TC point; 4 fins a unit against Npb's 6 (denser follows
+* VDD); 12 units, so that its gm divides its own noise and Npb's
 N1   b a VSS VSS nmos_slvt l=20n nfin=48
 * N2: the loop's second stage; Vgs(N2) ~0.26 V keeps N1 saturated
 N2   c b VSS VSS nmos_lvt l=20n nfin=72
@@ -38,15 +37,15 @@ Nsa2 s2 TRIM2 VSS VSS nmos_lvt l=20n nfin=600
 Nsa1 s1 TRIM1 VSS VSS nmos_lvt l=20n nfin=300
 Nsa0 s0 TRIM0 VSS VSS nmos_lvt l=20n nfin=150
 * ---- VDD share ----
-* Rs: ~1.2 mA at tt; sets the pushing: 885 ohm / 3 balances ss (+0.26 %/%) against ff
-* (-0.24 %/%; build/j/s1_osc_ss, s1_osc_ff)
+* Rs: ~1.2 mA at tt; sets the pushing, balancing ss against ff
 Rs   vddh VN {295*rscale}
 * Rsk: takes ~0.3 mA back out of VN, so that every corner locks in the middle codes
 Rsk  VN VSS {1.2667k*rscale}
 * ---- control PMOS ----
 * Rd: degeneration; sets Kvco and bounds the current at VCTRL = 0 V
 Rd   vddh xd {250*rscale}
-* Nct: pmos_slvt, so that it still conducts at the window's top (0.5 V)
+* Nct: pmos_slvt, so that it still conducts at the window's top (0.5 V); 240 fins with Rd move the
+* control current by about a quarter of the stack's over the window: |Kvco| ~3 GHz/V
 Nct  VN VCTRL xd VDD pmos_slvt l=20n nfin=240
 * ---- VN diode stack, 3:1 with each stage's starving NMOS (3 I_ring, for noise) ----
 Ndn1 VN VN vn1 VSS nmos_lvt l=20n nfin=900
@@ -65,8 +64,7 @@ Rdr  vddh rs {7.5k*rscale}
 Nr   d VPRE rs VDD pmos_slvt l=20n nfin=8
 * I_rep = (VPRE - Vsg(Nsh)) / Rrp, the same at every code
 Rrp  d VSS {10k*rscale}
-* shunt device: VPRE up -> less replica current -> D down -> Nsh sinks more; the loop's gain
-* lowers VPRE's output resistance
+* shunt device: VPRE up, less replica current, d down, Nsh sinks more; lowers VPRE's resistance
 Nsh  VSS d VPRE VDD pmos_slvt l=20n nfin=160
 * pull-up: a diode from VDD, the same at every code; sources the preset's charge
 Npp  VPRE VPRE vddh VDD pmos_lvt l=20n nfin=20

@@ -5,8 +5,7 @@
 Nin  OUT IN sn2 VSS nmos_lvt l=20n nfin=260
 Nip  OUT IN sp2 VDD pmos_lvt l=20n nfin=340
 * starving NMOS: 2 in series (a 40 nm channel: the kit is fitted at 20 nm only), 300 fins, 1:3
-* with the bias's VN stack; 200 fins ran short of headroom at ss (note "Ring stage: starving
-* devices short of headroom at ss")
+* with the bias's VN stack; 200 fins ran short of headroom at ss
 Nsn1 sn2 VN sn1 VSS nmos_lvt l=20n nfin=300
 Nsn2 sn1 VN VSS VSS nmos_lvt l=20n nfin=300
 * starving PMOS: 2 in series, 400 fins (a PMOS fin carries ~0.77x an NMOS fin's current); 1:3

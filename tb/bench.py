@@ -1,12 +1,7 @@
-"""Logic bench harness: bora_ctrl closed around the cycle-level loop, with its twin in lockstep.
+"""Logic bench harness.
 
-At each REF rising edge the harness reads the logic's outputs (any X or Z fails), gives them to
-Loop.cycle, and drives the cycle's FB edges on clk_fb (pulses one ring period wide) and its
-lock-window output on lkw (1 ns after the REF edge). The twin takes the same register writes and
-the same loop cycles; any difference in an output fails.
-
-Blocks: model/corners/<corner>.json. BORA_TB_BLOCKS=example swaps in tests/blocks_example
-(development only); a missing corner file is an error.
+Blocks come from model/corners/<corner>.json; BORA_TB_BLOCKS=example takes tests/blocks_example
+(development only).
 """
 
 from __future__ import annotations
@@ -63,7 +58,10 @@ def val(sig, name: str) -> int:
 
 
 class Harness:
-    """One bench run: the logic, its twin and one loop."""
+    """One bench run: the logic, its twin and one loop. At each REF rising edge: the outputs
+    (X or Z fails) go to Loop.cycle, whose FB edges drive clk_fb (pulses a ring period wide) and
+    whose LKW drives lkw 1 ns later; the twin takes the same writes and cycles, and any
+    difference fails."""
 
     def __init__(self, dut, b: Blocks, twin: bool = True):
         self.dut = dut

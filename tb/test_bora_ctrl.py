@@ -1,6 +1,8 @@
-"""Logic bench: bora_ctrl closed around the cycle-level loop."""
+"""Logic bench cases."""
 
 from __future__ import annotations
+
+import math
 
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
@@ -294,7 +296,7 @@ async def band_override(dut):
     assert {r["trim"] for r in h.hist if r["k"] >= 2} == {9}
 
 
-# ---------------------------------------------------------------------- review cases
+# ---------------------------------------------------------------------- lock detector
 
 def hold(h: Harness, ratio: float) -> None:
     """Scales the ring so that FB runs at ratio x fref at this cycle's VCTRL."""
@@ -308,10 +310,12 @@ def wait_start(h: Harness, k0: int) -> int:
     return next(r["k"] for r in h.hist if r["k"] >= k0 and r["state"] == K["Q_WAIT"])
 
 
-async def _far_off(dut, ratio: float) -> None:
+async def _far_off(dut, ratio: float, lkw: bool = True) -> None:
     n = 16
     h = Harness(dut, blocks("tt"))
     await h.start(writes_from_reset(h.seq, n, K["ICP_RST"]))
+    if not lkw:
+        h.loop.t_lkw = math.inf         # the lock window never fires
     closes, restarts = [], []
 
     def hook(h):
@@ -331,8 +335,11 @@ async def _far_off(dut, ratio: float) -> None:
     for kc, kr in zip(closes, restarts):
         kw = wait_start(h, kc)
         counts = [h.window(a, a + W)[0] for a in range(kw, kr - W + 1, W)]
-        assert counts and all(abs(c - ratio * W) <= 1.5 for c in counts), \
+        assert counts and all(abs(c - ratio * W) <= 1.5 and c != W for c in counts), \
             f"hold failed: windows from cycle {kw} read {counts}"
+        if not lkw:
+            seen = [h.window(a, a + W)[1] for a in range(kw, kr - W + 1, W)]
+            assert not any(seen), f"LKW seen in windows from cycle {kw}: {seen}"
     assert not any(r["locked"] or r["ckoen"] for r in h.hist), "locked or ckoen rose"
     assert not any(r["reg_rdata"] >> K["T_LOCKED"] & 1 for r in h.hist
                    if r["raddr"] == K["A_STATUS"]), "STATUS read locked"
@@ -343,7 +350,7 @@ async def _far_off(dut, ratio: float) -> None:
     assert all(r["lol"] for r in since(h, k_lol)), "lol fell"
     assert reg(h, "A_ERR") & (1 << K["E_LOCK"]), f"ERR {reg(h, 'A_ERR'):#x}"
     assert reg(h, "A_STATUS") & (1 << K["T_ERR"])
-    dut._log.info("FB at %.2f: closes %s, lol at %d, restarts %s, VCTRL %.3f V before the first",
+    dut._log.info("FB at %.3f: closes %s, lol at %d, restarts %s, VCTRL %.3f V before the first",
                   ratio, closes, k_lol, restarts, h.hist[restarts[0] - 1]["vctrl"])
 
 
@@ -359,6 +366,21 @@ async def far_off_fast(dut):
     """FB held at 1.05 of N x fref whenever the loop is closed (railed far over): never locked,
     ckoen low, lol by TW windows and held, lock error, and the search restarts."""
     await _far_off(dut, 1.05)
+
+
+@cocotb.test()
+async def near_w_lkw_low_slow(dut):
+    """FB held 1.5 counts a window short of W whenever the loop is closed, with LKW low (the
+    lock window never fires): never locked on the count alone, lol by TW windows, lock error,
+    and the search restarts."""
+    await _far_off(dut, (W - 1.5) / W, lkw=False)
+
+
+@cocotb.test()
+async def near_w_lkw_low_fast(dut):
+    """FB held 1.5 counts a window over W whenever the loop is closed, with LKW low: as
+    near_w_lkw_low_slow."""
+    await _far_off(dut, (W + 1.5) / W, lkw=False)
 
 
 @cocotb.test()
@@ -407,6 +429,43 @@ async def relock_tries_neighbours(dut):
     assert h.out["locked"] and h.out["trim"] == c, f"relocked in band {h.out['trim']}"
     await read_all(h)
     assert reg(h, "A_ERR") & (1 << K["E_LOCK"]), f"ERR {reg(h, 'A_ERR'):#x}"
+
+
+@cocotb.test()
+async def relock_lol_stays_clear(dut):
+    """Locked, then FB held 2 % short until the lock drops with the running sum not zero; lol
+    cleared during the search that follows: after the relock, lol stays low for four windows,
+    as each lock starts from a zero sum."""
+    ratio = 0.98
+    h = await locked(dut)
+    k_lock = h.k
+    k_hold = k_lock + W
+    st = {"search": None, "clear": None}
+
+    def hook(h):
+        if st["search"] is None and h.out["pre"]:
+            st["search"], st["clear"] = h.k, h.k + 2
+            h.write_at(st["clear"], K["A_STATUS"], 1 << K["T_LOL"])
+        if st["search"] is None and h.k >= k_hold:
+            hold(h, ratio)
+        else:
+            h.loop.f_scale = 1.0
+
+    await h.run(MAX_CYCLES, until=lambda h: st["search"] is not None and h.out["locked"],
+                hook=hook)
+    ks = st["search"]
+    assert ks is not None, "no search after the count error"
+    assert h.out["locked"], f"no relock within {MAX_CYCLES} cycles"
+    k_relock = h.k
+    held = [h.window(a, a + W)[0] for a in range(k_hold, ks - W + 1, W)]
+    stale = sum(c - W for c in held[:-1])
+    assert held and stale != 0, f"held windows read {held}: no sum left at the drop"
+    await h.run(4 * W + 2)
+    dut._log.info("lock at %d, hold from %d (windows %s, sum %d left), search from %d, relock "
+                  "at %d", k_lock, k_hold, held, stale, ks, k_relock)
+    after = since(h, st["clear"] + 1)
+    assert all(not r["lol"] for r in after), "lol rose after it was cleared"
+    assert all(r["locked"] and r["ckoen"] for r in since(h, k_relock)), "relock dropped"
 
 
 @cocotb.test()

@@ -1,5 +1,4 @@
-"""Puts the project root on sys.path, so that `import bora` works however pytest is started
-(`pytest` from any folder, not only `python -m pytest` from the root)."""
+"""Test setup: the project root on sys.path, so that `import bora` works however pytest starts."""
 
 import sys
 from pathlib import Path

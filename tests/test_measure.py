@@ -1,6 +1,7 @@
-"""Tests of bora/measure.py on synthetic edge trains and waveforms whose jitter, spur and phase are
-known by construction. Every random draw comes from numpy.random.default_rng with a fixed seed, so
-each run sees the same numbers; each tolerance says beside it why it is that wide."""
+"""Tests of bora/measure.py on synthetic edge trains and waveforms.
+
+Random draws use fixed seeds; each tolerance says beside it why it is that wide.
+"""
 
 import numpy as np
 import pytest
@@ -14,10 +15,8 @@ PS = 1e-12
 
 
 def pm_train(n, f0, tones, t0=0.0, sigma=0.0, seed=0):
-    """Edges of a clock whose phase is 2 pi f0 t + phi(t), phi(t) = sum beta sin(2 pi fm t + th),
-    plus white TIE of rms sigma: edge k sits where the phase is 2 pi k, so
-    t_k = t0 + k / f0 - phi(t_k) / (2 pi f0), solved by fixed-point iteration (each step shrinks
-    the error by sum beta fm / f0, at most 0.03 here, so 20 steps leave float rounding)."""
+    """Edges of a clock whose phase is 2 pi f0 t + sum beta sin(2 pi fm t + th), plus white TIE
+    of rms sigma, by fixed-point iteration (20 steps reach float rounding here)."""
     k = np.arange(n)
     t = t0 + k / f0
     for _ in range(20):
@@ -63,8 +62,7 @@ def test_gaussian_jitter_rms_and_pp():
     # 5 % is over four standard errors.
     assert jitter_rms(t) == pytest.approx(sigma, rel=0.05)
     # The range of 4000 Gaussian samples falls outside [6, 9.5] sigma with probability below 2 %
-    # (union bounds: below 6 sigma needs max < 3 or min > -3 sigma, 2 Phi(3)^4000 = 0.009; above
-    # 9.5 sigma needs |x| > 4.75 sigma somewhere, 4000 * 2 Q(4.75) = 0.008); the seed is fixed.
+    # (union bounds); the seed is fixed.
     assert 6 * sigma < jitter_pp(t) < 9.5 * sigma
     assert jitter_pp(t) == pytest.approx(np.ptp(j - line), rel=1e-9)
 
@@ -114,11 +112,8 @@ def test_spur_over_a_window_of_no_whole_period_with_a_harmonic_and_a_frequency_e
 
 
 def test_spur_over_a_short_window_uses_whole_offset_periods():
-    # 41 edges span 2.5 offset periods; a second harmonic 20 dB above the fundamental. The fit
-    # takes the edges of the first two whole periods (32). Fitting the fundamental and the line
-    # alone, the harmonic leaked through the line and the tone read -49 dBc; with the harmonics
-    # in the fit the model is exact (no noise is added), so beta comes back to float rounding
-    # and the level to 0.01 dB.
+    # 41 edges over 2.5 offset periods, a second harmonic 20 dB up: the fit takes two whole periods
+    # (32 edges) with the harmonics, exact to 0.01 dB (the fundamental alone read -49 dBc).
     t = pm_train(41, F0, [(beta_for(-40.0), FREF, 0.5), (beta_for(-20.0), 2 * FREF, 1.0)])
     tone = tie_tone(t, FREF)
     assert (tone.n_periods, tone.n_edges) == (2, 32)
@@ -142,9 +137,8 @@ def test_random_jitter_alone_reads_no_spur():
 
 @pytest.mark.parametrize("n, tol_db", [(63997, 0.02), (64000, 0.3)])
 def test_spur_from_a_sampled_waveform_agrees_with_its_spectrum(n, tol_db):
-    # v = cos(2 pi f0 t + beta sin(2 pi fm t)) sampled n times in 1 us: a whole number of periods
-    # of both tones, so the FFT's bins at f0 and f0 + fm hold the carrier and the upper sideband
-    # without leakage, J0(beta) and J1(beta).
+    # 1 us holds whole periods of both tones: the FFT's bins at f0 and f0 + fm hold J0(beta) and
+    # J1(beta) without leakage.
     beta, fs = beta_for(-40.0), n / 1e-6
     ts = np.arange(n) / fs
     v = np.cos(2 * np.pi * F0 * ts + beta * np.sin(2 * np.pi * FREF * ts))
@@ -156,20 +150,15 @@ def test_spur_from_a_sampled_waveform_agrees_with_its_spectrum(n, tol_db):
     # cos starts at its peak, so it rises through 0 where the phase is 2 pi (k + 3/4).
     true = pm_train(4000, F0, [(beta, FREF, 0.0)], t0=0.75 / F0)
     assert edges.size == true.size
-    # The worst error of linear interpolation on a pure sine with samples h = 2 pi f0 / fs apart
-    # in phase: a crossing a fraction p of a step after the sample at phase a = -p h, before the
-    # one at b = (1 - p) h, reads at phase a - sin(a) (b - a) / (sin(b) - sin(a)) (39 fs at 4 GHz
-    # here). The modulation swings the frequency by beta fm / f0 = 0.1 %: 15 % over that bounds it.
+    # worst linear-interpolation error on a pure sine at this sampling (39 fs here); 15 % over it
+    # covers the modulation's 0.1 % frequency swing
     h = 2 * np.pi * F0 / fs
     p = np.linspace(0, 1, 10001)[1:-1]
     a, b = -p * h, (1 - p) * h
     worst = np.max(np.abs(a - np.sin(a) * (b - a) / (np.sin(b) - np.sin(a)))) / (2 * np.pi * F0)
     assert np.max(np.abs(edges - true)) < 1.15 * worst
-    # That error is periodic in the crossing's place between two samples. With 63997 samples
-    # the grid slides through the carrier's phase and the error averages out (within 0.02 dB).
-    # With 64000 every unmodulated crossing sits on a sample, where the error grows with the
-    # distance from it at about 2 % of that distance, and the 0.8 ps tone reads 0.2 dB high:
-    # the worst case, a uniform grid locked to the carrier (0.3 dB).
+    # 63997 samples slide through the carrier's phase and the error averages out; 64000 lock the
+    # grid to the carrier, the worst case (the 0.8 ps tone reads 0.2 dB high)
     assert spur_dbc(edges, FREF) == pytest.approx(fft_dbc, abs=tol_db)
 
 
@@ -251,9 +240,7 @@ def test_crossings_off_mid_level():
     fall_true = fall_true[(fall_true > t[0]) & (fall_true < t[-1])]
     rise, fall = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
     assert rise.size == rise_true.size and fall.size == fall_true.size
-    # Second-order error, at most dt^2 |v''| / (8 v') with dt <= 3 ps. Here x = sin(phase) / w
-    # moves at 2 pi f / w = 8.4e10 /s and v''/v' = -2 tanh(x) dx/dt = 0.86 x 8.4e10 = 7.2e10 /s,
-    # so 9e-24 x 7.2e10 / 8 = 0.08 ps; 0.1 ps (5 % of the mean step) bounds it.
+    # second-order error, at most dt^2 |v''| / (8 v') = 0.08 ps with dt <= 3 ps; 0.1 ps bounds it
     assert np.max(np.abs(rise - rise_true)) < 0.1 * PS
     assert np.max(np.abs(fall - fall_true)) < 0.1 * PS
 

@@ -1,5 +1,7 @@
-"""Tests of bora/pfd.py's readings on synthetic PFD waveforms whose overlaps, thresholds and
-pulses are set by construction, and of the loop bench's step comparison."""
+"""Tests of the PFD bench's readings.
+
+Synthetic PFD waveforms, and the loop bench's step comparison.
+"""
 
 import sys
 from pathlib import Path

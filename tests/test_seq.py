@@ -1,5 +1,7 @@
-"""The logic's twin: its search against bora.search, and its error and lock rules, on a ring of
-known counts (the twin's FB input made here, one rate per trim code)."""
+"""Tests of the logic's twin.
+
+Its search against bora.search, and its error and lock rules, on a ring of known counts.
+"""
 
 import math
 

@@ -1,6 +1,6 @@
-* bora_buf, behavioural view
+* bora_buf: output buffer, behavioural view
 .subckt bora_buf VDD VSS IN CKOEN OUT
-* cin: IN's load, as the transistor buffer's at tt (build/e/buf/final_tt_ng)
+* cin: IN's load, as the transistor buffer's at tt
 .param cin=1.7f
 Cin IN VSS {cin}
 * CKOEN sampled on IN's fall, so the gate opens and closes while IN is low

@@ -1,13 +1,13 @@
-* bora_lf, behavioural view: the loop filter with ideal switches.
-* Ports as the transistor cell: VDD VSS VCTRL PRE VPRE.
-* R1 in series with C1, and C2, from VCTRL to VDD; PRE closes ideal 100 ohm switches from VCTRL and
-* from the R1-C1 node to VPRE. Values as the transistor cell.
+* bora_lf: loop filter, behavioural view
 .subckt bora_lf VDD VSS VCTRL PRE VPRE
+* values as the transistor cell
 .param r1=2.7k c1=68p c2=4.3p
 R1 VCTRL nz {r1*rscale}
 C1 nz VDD {c1*cscale}
 C2 VCTRL VDD {c2*cscale}
+* wire load
 Cw nz VSS {cwire*cscale}
+* PRE closes ideal 100 ohm switches from VCTRL and the R1-C1 node to VPRE
 S1 VCTRL VPRE PRE VSS sw_lf
 S2 nz VPRE PRE VSS sw_lf
 .model sw_lf sw(vt=0.35 vh=0.02 ron=100 roff=1e12)

@@ -1,4 +1,4 @@
-* bora_pfd, behavioural view
+* bora_pfd: phase-frequency detector, behavioural view
 .subckt bora_pfd VDD VSS REF FB UP DN LKW
 * tdr: the reset delay; tw: the lock window beyond the reset overlap
 .param tdr=40p tw=100p
@@ -22,7 +22,7 @@ Blk LKW VSS V = v(VSS) + (v(VDD)-v(VSS))*v(LKd)
 .model dff_pfd d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 .model and_pfd d_and(rise_delay={tdr} fall_delay=1e-12)
 .model or_pfd d_or(rise_delay=1e-12 fall_delay=1e-12)
-* its fall later than its rise: no pulse is lost (LKW at 98 ps low, at 102 ps high: build/e/pfd/behav5_tt)
+* its fall later than its rise: no pulse is lost
 .model win_pfd d_buffer(rise_delay={tdr+11p+tw} fall_delay={tdr+11p+tw+50p})
 .model dac_pfd dac_bridge(out_low=0 out_high=1 t_rise=10e-12 t_fall=10e-12)
 .model one_src d_pullup

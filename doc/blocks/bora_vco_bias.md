@@ -38,6 +38,11 @@ at which the control PMOS carries 30 times the current of a replica (1/30 of Nct
 and fin density, Rd x 30) whose current a resistor sets, buffered by a shunt loop; it does not move
 with the code, so the search at VPRE lands near the window's middle at every code.
 
+The header Nhd feeds the core, the share, the control PMOS and the replica: about 5 mA near
+4 GHz at a 6 mV drop (tt, build/j/op_tt). The ENB inverter that drives it was scaled x3 with it.
+Rs sets the pushing: 885 ohm / 3 balances ss (+0.26 %/%) against ff (-0.24 %/%; build/j/s1_osc_ss,
+s1_osc_ff). Rsk takes about 0.3 mA back out of VN, so that every corner locks in the middle codes.
+
 Start-up: whenever EN is high the share flows into VN, so VP is up and Npb feeds N1's drain: the
 core cannot rest at zero current; no other start-up device is needed.
 
@@ -140,3 +145,36 @@ B = 80 and S0 = 16 reference cycles (320 and 64 ns) hold them.
 Transistor loop at N = 16 (`benches/pll_bench.py --loop`, runs build/j/loop_tt, build/j/loop_ss,
 2026-12-21): tt +0.95 ppm, spur -82.1 dBc, static phase error -2.38 ps, 6.33 mW, step_err_pct
 1.82 %; ss -0.13 ppm, -79.2 dBc, -0.44 ps, 5.66 mW, 3.78 %.
+
+## Behavioural view
+
+`spice/behav/bora_vco_bias.sp`, fitted to the transistor bias at tt, with no supply or temperature
+dependence: it is for closing the loop at tt.
+
+- I_ring = EN (i0 (1 + s code) + max(VDD - VCTRL - vsg, 0) / rd): the trimmed reference plus the
+  degenerated control PMOS; code = TRIM[3:0].
+- VN = TNI(I_ring) and VP = VDD - TPI(I_ring / 2): the inverse I-V tables of the generator's diode
+  stacks (see [bora_vco_stage](bora_vco_stage.md#behavioural-view)), so that a stage's starving
+  devices carry I_ring.
+- IBCP sinks I_ring / m, m = 20 as in the transistor bias.
+- VPRE = VDD - vsg - imid rd, through 200 ohm: the control PMOS's replica at mid-window.
+
+Fit (the loop bench's band run at tt, build/dev/lead/tr/t1/ring_codes, on the bias of 2026-12-20):
+the ring gives about 4.26 GHz per mA of I_ring, 2.44 GHz at code 0 and 0.243 GHz a code at
+VPRE = 0.339 V, and Kvco about -3 GHz/V, so rd = 1.42 kohm, i0 = 0.459 mA, s = 0.124,
+imid = 0.113 mA.
+
+## Failures met
+
+- [Bias: a denser core device made the core follow VDD](../notes/bias-core-density.md)
+- [Bias: the Vgs/R core latched at full current](../notes/bias-core-latch.md)
+- [Bias: a stronger control PMOS doubled the temperature drift](../notes/bias-ctrl-ptat.md)
+- [Bias: pushing grew with the trim code](../notes/bias-pushing-code.md)
+- [Bias: VPRE moved with the trim code](../notes/bias-vpre-code.md)
+- [Bias: VPRE from separate DC or transient runs did not converge reliably](../notes/bias-vpre-op.md)
+- [Bias against mismatch: the degenerated copy pair slowed the high bands at ss](../notes/bias-mismatch-bandwidth.md)
+- [Bias against mismatch: degenerating the VN and VP mirrors starved the control PMOS](../notes/bias-mismatch-degeneration.md)
+- [Bias against mismatch: three unit stacks leave the VN stack's offset dominant](../notes/bias-mismatch-units.md)
+- [Mismatch: one offset in the core's mirror collapses the trim](../notes/mc-trim-collapse.md)
+- [Noise: the bias alone is over its jitter line (ESTIMATE)](../notes/noise-bias-budget.md)
+- [Ring: the bias settles slowly at ss, 125 C, and rings at low codes](../notes/ring-bias-settling.md)

@@ -16,3 +16,6 @@ rvt bias diodes (NC, PC) track the rvt cascodes. The leakage at ss became 29 to 
 with 40/32-fin cascodes and is 37 to 41 nA with the final 50/40 (note "bora_cp: one output cascode for all codes, and high current"), about 3 ps of
 static phase error at 50 uA (build/dev/pump/final/win_ss_w1, 2026-12-20); the control window at
 tt widened from 0.125-0.55 V to 0.115-0.565 V.
+
+**Later.** The pump that stands has 43-fin output cascodes that are also its pulse switches
+(note "bora_cp: one output cascode for all codes, and high current", its last paragraph).

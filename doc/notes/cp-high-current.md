@@ -24,3 +24,6 @@ sizes at ss, 150 uA (variant.py, build/dev/pump/var):
 
 **Open.** A cascode per leg would hold every code at the diode's density, at four to eight more
 devices; not done (device count).
+
+**Later.** The pump was rebuilt with each output cascode as its pulse switch (`bora_cp`: NPc and
+NNc, 43 fins each, 21.5 units at 2 fins a unit); the sizes above are those of the earlier pump.

@@ -36,3 +36,30 @@ Under signoff a stopped ngspice run voids the bench even when its rerun at 3 ps 
 (the tt loop rows read "not measured" in the clean-clone run of 2026-12-21, build/lead/ci2), so tt
 starts at 3 ps, where its decks ran through in that run and in `make run` (build/run/tt); ss runs at
 4 ps.
+
+**Second look (2026-12-21, build/e).** With the quieter bias the bench at ff stopped at 3 ps at
+10.69 ns in the loop run from the lock point, 8 ps after the middle of the second REF fall; the
+lock point, the first FB edges and the ten cycles from VPRE ran through (build/e/ff_0; 12.3
+CPU-minutes to the stop). A copy cut at 12 ns stopped at the same time point; with REF 0.37 ps
+later it ran through, and at that stop's phase these ran to 12 ns: igcmod = 0 in the driver (a
+copy of the kit card with that one flag changed), 1 kohm from the source into the driver, a 40 ps
+source edge; gmin 1e-10 stopped at the same point (build/e/cut). Two small decks that stop as the
+loop does at 4 ps, and what did not help there, are in note "Loop bench: a small deck that stops
+as the loop does at ff". The node that the log names is not the cause: the same stops name the FB
+driver's node, or nodes that ideal sources hold.
+
+Loop runs at ff, 3 ps, each changing only the ideal source's 10-90 % edge into the driver:
+1. 40 ps, the whole bench (build/e/ff_k40): the loop run stopped at 82.69 ns, dr_m named.
+2. 160 ps, the loop deck of attempt 1 (build/e/ffloop_k160): stopped by hand after 9 minutes
+   with no stop, to free its core for the tt run.
+3. 80 ps, the loop deck of attempt 1 (build/e/ffloop_k80, 34 CPU-minutes): ran through, with no
+   stop. Its own check found the PFD error flat at cycle 100 (CKOEN at cycle 20); the bench's
+   reading of that run (analyse and gate_check, outside the bench): spread 0.365 ps, static phase
+   error -3.19 ps, -0.34 ppm, spur -83.2 dBc, 7.75 mW, driver delay 11.7 ps. step_err_pct was not
+   computed (it needs the bench's block measurements).
+
+The whole bench at tt with the 80 ps edge ran through at 3 ps (build/e/tt_k80, 39.7 CPU-minutes):
+2.09 ppm, spur -81.8 dBc, static phase error -1.91 ps, step 2.35 %, 6.33 mW.
+
+The bench now drives the REF driver with an 80 ps edge (REF_EDGE). One run through at ff is not a
+cause found: the whole bench at ff and ss with it, and tt at 4 ps, have not been run.

@@ -1,0 +1,62 @@
+# bora_pll: the analog loop
+
+The top level of the analog loop: the ring with its bias, the divider, the PFD, the pump, the
+filter and the output buffer. The logic (start-up sequencer, band search, lock detector) sits
+outside and drives the static inputs. Netlist: `spice/bora_pll.sp`, a level: it includes no
+cells.
+
+## Ports
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V ± 5 % |
+| REF | in | the 250 MHz reference |
+| EN | in | high: ring and bias on |
+| TRIM3..TRIM0 | in | band code |
+| PRE | in | high: the filter held at VPRE (band search, power-up) |
+| CPEN | in | high: pump on |
+| ICP1, ICP0 | in | pump current code: k = (20 + 2 ICP1 + ICP0) / 24 |
+| P3..P0, EXT | in | division code (see [bora_div](bora_div.md)) |
+| CKOEN | in | high: CKO runs; switched on whole periods |
+| FB | out | the divided clock, to the logic's counter |
+| CKO | out | the 4 GHz output, into the clock tree's 20 fF |
+| LKW | out | the PFD's lock window, to the logic |
+
+## Blocks
+
+| instance | block | page |
+|---|---|---|
+| Xvco | ring and bias | [bora_vco](bora_vco.md) |
+| Xdiv | feedback divider | [bora_div](bora_div.md) |
+| Xpfd | phase-frequency detector | [bora_pfd](bora_pfd.md) |
+| Xcp | charge pump | [bora_cp](bora_cp.md) |
+| Xlf | loop filter | [bora_lf](bora_lf.md) |
+| Xbuf | output buffer | [bora_buf](bora_buf.md) |
+
+The nets this level makes (VCTRL, OUT, IBCP, VPRE, UP, DN) carry one wire load each.
+
+## Measured
+
+Transistor loop at N = 16 (`benches/pll_bench.py --loop`, runs build/j/loop_tt, build/j/loop_ss,
+2026-12-21):
+
+| figure | tt | ss |
+|---|---|---|
+| frequency error | +0.95 ppm | -0.13 ppm |
+| reference spur | -82.1 dBc | -79.2 dBc |
+| static phase error | -2.38 ps | -0.44 ps |
+| supply power | 6.33 mW | 5.66 mW |
+| model against transistors, 25 ps step | 1.82 % | 3.78 % |
+
+At ff every loop run stopped on "timestep too small" at a REF edge.
+
+## Failures met
+
+- [Loop run stopped on "timestep too small"](../notes/loop-timestep.md)
+- [Loop bench: the loop run stopped at a REF edge](../notes/loop-ref-edge.md)
+- [Loop bench: the run stopped at ff at the first REF edge after CKOEN rose](../notes/loop-ckoen-step-ff.md)
+- [Loop bench: the first time point failed](../notes/loop-first-timepoint.md)
+- [Loop run: the pump's start dumped charge](../notes/loop-start-charge.md)
+- [Loop bench: the transistor loop closed from VPRE does not fit the bench's budget](../notes/loop-vpre-start.md)
+- [Loop bench: ten cycles from VPRE counted 9 FB edges at ss](../notes/loop-vpre-phase.md)
+- [Loop bench: the ring's frequency moved with the largest step](../notes/loop-step-frequency.md)
