@@ -43,8 +43,8 @@ block measurements (``model/corners``), none failed (build/lead/logic).
      - At ss the ring has not started when BIAS ends: counts of 0, 0, 0 "differ by at most
        one" and read locked with no clock; a loop railed 0.5 % off stays locked.
      - high
-     - Each count judged against W, with the running sum of c - W; a count below W/2 in BIAS or
-       SEARCH is an error and a restart; the Gray count sampled on the falling REF edge.
+     - Each count judged against W, with the running sum of c - W; a count below W/2 in SEARCH
+       is an error and a restart (BIAS only waits, and counts nothing); the Gray count sampled on the falling REF edge.
        Open: the routed logic has 1294 cells against the plan's 500 (flow bench,
        build/a/sim_final; note "Logic: bora_ctrl maps to more cells than the 500 that the budget
        allows").
@@ -52,7 +52,10 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        ``railed_slow`` and ``railed_fast`` (0.5 % short or over with VCTRL at a rail: never
        locked, lol, relock in another band), ``drift_locked``, ``slip_once``,
        ``far_off_slow`` and ``far_off_fast`` (FB held at 0.95 and 1.05 of target: lol, never
-       locked, the search restarts).
+       locked, the search restarts), ``near_w_lkw_low_slow`` and ``_fast`` (FB 1.5 counts a
+       window off W with LKW low: never locked), ``relock_lol_stays_clear``; the planted faults
+       ``lock_sum_not_cleared`` and ``lock_count_near_w`` (``tests/faults/``), each caught by
+       these cases (build/d2, 2026-12-21).
    * - R4. Phase-step comparison
      - Started from a VCTRL near lock, a 1e-3 frequency error leaves a 28 to 75 ps phase
        transient, larger than the 25 ps step.

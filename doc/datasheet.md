@@ -389,10 +389,11 @@ run's figures equal the CI run's at tt: cover 1.987 to 6.241 GHz, overlap 74.9 %
 
 ![lock transient at tt](plots/lock_tt.png)
 
-Lock at N = 16 at tt on transistors (`make run`, build/run/tt, 2026-12-21): VCTRL, FB - REF at
-each reference edge and the supply power, from the lock point with REF 10 ps after FB; the
-settled window is shaded and the 25 ps REF step dashed. Frequency error +0.95 ppm, reference
-spur -82.1 dBc, static phase error -2.38 ps, 6.33 mW, model against transistors 1.82 %.
+Lock at N = 16 at tt on transistors (`make run` on a clean clone, build/run/tt, 2026-12-21):
+VCTRL, FB - REF at each reference edge and the supply power, from the lock point with REF 10 ps
+after FB; the settled window is shaded and the 25 ps REF step dashed. Frequency error
++2.09 ppm, reference spur -81.8 dBc, static phase error -1.91 ps, 6.33 mW, model against
+transistors 2.35 %.
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
