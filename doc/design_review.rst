@@ -64,9 +64,10 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        there, then delays REF by 25 ps; the error less its pre-step mean is set beside the
        model's step response.
      - Loop bench ``step_err_pct`` (row ``model_agreement``; not printed when the loop did not
-       settle) and its line ``largest difference``: 1.77 % at tt, 2.28 % at ss (clean-clone run
-       of 2026-12-21, build/lead/ci2). Not measured at ff: the ff loop run stops on "timestep too
-       small" at every step tried (note "Loop bench: the loop run stopped at a REF edge"); open.
+       settle) and its line ``largest difference``: 2.35 % at tt, 2.02 % at ss and 1.06 % at ff
+       (release run of 2026-12-21 on commit 0ffae82, build/lead/rel). ff ran through once REF's
+       ideal source gave the driver an 80 ps edge (note "Loop bench: the loop run stopped at a
+       REF edge").
    * - R5. Divider speed
      - The divider's ceiling was 1.1 x the ring's top at the preset; with VCTRL pulled to VSS the
        ring reaches about 1.4 x, the first cell drops pulses and the loop sticks.
@@ -168,8 +169,9 @@ block measurements (``model/corners``), none failed (build/lead/logic).
      - The loop bench drove the PFD's REF from a behavioural source with no source impedance.
      - low
      - REF reaches the PFD through two inverters sized like the kit's BUFx4f
-       (``bora.pfd.clock_driver``); the PFD error is read at their output, as the source's edge
-       plus the driver's mean delay (note "Loop bench: the settled window read 0.76 ps at ff").
+       (``bora.pfd.clock_driver``), from an ideal source with an 80 ps edge (20 ps stopped the
+       ff loop run); the PFD error is read at their output, as the source's edge plus the
+       driver's mean delay (note "Loop bench: the settled window read 0.76 ps at ff").
      - Loop bench, every figure (REF at node ``refd``).
    * - F4. The loop starts at the lock point
      - VCTRL and the R1-C1 node started at the lock point, which no sequence of the logic
@@ -210,9 +212,10 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        idle, with the model, the loop comparison, the mismatch bench, the logic and its flow
        still to come.
      - medium
-     - Open: the clean-clone run of 2026-12-21 on commit fc53519, with the mismatch bench, took
-       196 CPU-minutes on this machine (build/lead/ci3; README, "CI time"), about 103 at the
-       machine's speed of 2026-12-20 by the cost runs. ``make corners``, ``plots`` and
+     - Open: the release run of 2026-12-21 on commit 0ffae82, with the loop at 3 ps at every
+       corner, the flow and five planted faults, took 429 CPU-minutes on this machine under a
+       load of 9 to 12 (build/lead/rel; README, "CI time"); the clean-clone run on fc53519,
+       idle, before the flow and the faults, took 196. ``make corners``, ``plots`` and
        ``logic`` are make targets.
      - Every bench's printed CPU time of its ngspice runs; the final ``signoff run``.
    * - V1. ICP span and filter centre

@@ -31,15 +31,16 @@ tt it moves by 1.3 % over N = 14 to 18, `benches/loop_gain.py`, build/loop_gain/
 
 ## Results
 
-The table below is signoff's `spec/table.md` from `signoff run signoff/bora.toml`, copied as it
-was written: the clean-clone `.ci/run` of 2026-12-21 on the sources of commit fc53519, eight
-cores, 45.6 minutes, 196 CPU-minutes (logs copied to build/lead/ci3). Its verdict was **SIGNOFF
-OPEN**: every row that failed stands in `signoff/pending` with its best figure and reason. These
-are:
-- cover_high_mismatch, missed at every corner after three recorded attempts;
-- the loop rows at ff, where every loop run stops on "timestep too small" at a REF edge (note
-  "Loop bench: the loop run stopped at a REF edge");
-- the logic flow's three rows, whose flow is not built yet.
+The table below is signoff's `spec/table.md` from the release run, `signoff run
+signoff/bora.toml --release` on a clean clone of commit 0ffae82 (2026-12-21, eight cores; logs
+copied to build/lead/rel), copied as it was written. Every row is met but one:
+cover_high_mismatch, missed at every corner after three recorded attempts (notes "Bias against
+mismatch: ..."), which stands in `signoff/pending` with its best figure. Its verdict was **SIGNOFF FAIL**, as a release
+with an open row must be: the spec check failed on cover_high_mismatch and on three pending rows
+under which nothing failed any more (the loop rows at ff, which that run measured for the first
+time; the next commit removed them). The five planted faults were each caught (check faults, 5 of
+5). The flow's rows are met (setup slack 0.133 ns, hold slack 0.021 ns, no rule errors). The datasheet
+(`doc/datasheet.md`) is the user guide.
 
 "Met on the schematic" means that ASAP7 has no drawn analog layout; twice the wire load stands in
 for it (doc/wire_load.md, generated from this run). Random jitter is the model's ESTIMATE, with
@@ -63,16 +64,16 @@ the reference taken as noiseless.
 | Integrated random jitter, stretch goal (estimate) | at most 4 | 3.5016 | ps | ss | 2.4441 | 3.5016 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
 | Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 190.62 | % | ss | 190.62 | 290.19 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | 0.95205 | ppm | tt | 0.95205 | 0.95205 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 |  | ppm |  |  |  | not measured |
-| Reference spur at the settled end of the loop run | at most -32 |  | dBc |  |  |  | not measured |
-| Supply power of the transistor loop, typical | at most 12 | 6.3254 | mW | tt | 6.3254 | 6.3254 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.4362 | ps | ss | -0.4362 | -0.4362 | met on the schematic (stretch) |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | 2.0938 | ppm | tt | 2.0938 | 2.0938 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | 2.0938 | ppm | tt | -0.336 | 2.0938 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -78.301 | dBc | ss | -83.16 | -78.301 | met on the schematic |
+| Supply power of the transistor loop, typical | at most 12 | 6.3255 | mW | tt | 6.3255 | 6.3255 | met on the schematic |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3467 | % | tt | 1.0628 | 2.3467 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.04747 | ps | ss | -0.04747 | -0.04747 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Design-rule errors left after detailed routing | at most 0 |  | errors |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1334 | ns | tt | 0.1334 | 0.1334 | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0207 | ns | tt | 0.0207 | 0.0207 | met |
+| Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | cover_low_2w | at most 3.5 | 2.2161 | GHz | ff wscale=2 | 1.7781 | 2.2161 | met on the schematic (stretch) |
 | cover_high_2w | at least 4.5 | 5.5153 | GHz | ss wscale=2 | 5.5153 | 6.984 | met on the schematic (stretch) |
 | band_overlap_2w | at least 10 | 67.518 | % | ss wscale=2 | 67.518 | 78.963 | met on the schematic (stretch) |
@@ -96,11 +97,16 @@ code 10, ICP 0, 3.11 MHz): 3.50 ps rms, the bias 2.81 ps (64 % of the variance),
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-Tuning curves at tt (the oscillator bench's band table, `python bora/oscplot.py` on the run's
-`spec/osc/tt/band_table.csv`; -40, 40 and 125 C; codes 0 to 15, VCTRL across the control
-window, 3.5 to 4.5 GHz shaded):
+Tuning curves at tt (the oscillator bench's band table, `python bora/oscplot.py` on the
+`band_table.csv` of `benches/osc_bench.py --corner tt`, run build/b2/osc_tt, 2026-12-21, whose
+figures equal the release run's at tt; -40, 40 and 125 C; codes 0 to 15, VCTRL at the control
+window's ends and middle, 3.5 to 4.5 GHz shaded), and frequency and Kvco against VCTRL at 11
+points across the window (`make tuning`, build/b2/tuning, 2026-12-21): Kvco is -3.0 to
+-3.4 GHz/V near mid-window and bends to -0.8 to -2.3 GHz/V at the window's ends:
 
 ![tuning curves at tt](doc/plots/vco_tuning_tt.png)
+
+![frequency and Kvco against VCTRL at tt](doc/plots/vco_kvco_tt.png)
 
 Lock at N = 16 at tt (`make run` on a clean clone with an empty HOME, build/run/tt, 2026-12-21;
 REF from an 80 ps ideal edge through the REF driver, 3 ps largest step): the transistor loop
@@ -178,21 +184,27 @@ build/lead/cost3, 2026-12-21, idle) gives 0.94 CPU-seconds per nanosecond of the
 the quieter bias the same cost run gave 1.11 and 3.14 (build/m/cost_j2). That run shared the
 machine with other runs, so part of the rise may be the machine's and not the bias's.
 
-The table gives what each bench cost in the clean-clone `.ci/run` of the results table. Each
-figure is the CPU time of a bench's ngspice runs as the bench prints it, with eight benches at a
-time on eight cores:
+The table gives what each bench cost in the release run of the results table (a clean clone of
+commit 0ffae82, 2026-12-21). Each figure is the CPU time of a bench's ngspice runs as the bench
+prints it, or for the flow and the faults `time` of a run alone. The machine was loaded: a
+`make run` (55 CPU-minutes) shared it for the first hour, and a clean-clone `.ci/run` the last
+45 minutes, with a load of 9 to 12 on eight cores, so every figure is higher than it would be on
+an idle machine (the osc bench took 47.8 CPU-minutes in the idle clean-clone run on fc53519 and
+61.0 here, with the same decks):
 
 | bench | runs | CPU-minutes each | CPU-minutes |
 |---|---|---|---|
-| osc, three temperatures and both supply ends a run | tt, ss, ff, and each at wscale = 2 | 7.3 to 9.0 | 47.8 |
-| osc_mc, 16 seeds at the corner's temperature | tt, ss, ff | 10.0 to 10.7 | 31.1 |
-| model, every block and the model | tt, ss, ff, and each at wscale = 2 | 5.4 to 6.5 | 37.1 |
-| loop, its blocks, ten cycles from VPRE, settled and stepped | tt (3 ps), ss (4 ps), ff (3 ps, stopped at 10.69 ns) | 36.3, 31.0, about 12 (the rest of the total) | about 79 |
-| logic, 32 cocotb cases | one | 0.4 | 0.4 |
-| pytest | one | under 0.1 | under 0.1 |
-| **whole CI** (`time`, user and system) | | | **196** (45.6 minutes on eight cores) |
+| osc, three temperatures and both supply ends a run | tt, ss, ff, and each at wscale = 2 | 9.2 to 11.6 | 61.0 |
+| osc_mc, 16 seeds at the corner's temperature | tt, ss, ff | 12.9 to 13.5 | 39.5 |
+| model, every block and the model | tt, ss, ff, and each at wscale = 2 | 7.6 to 8.7 | 49.3 |
+| loop, its blocks, ten cycles from VPRE, settled and stepped, 3 ps | tt, ss, ff | 55.9 to 59.3 | 171.8 |
+| logic, 35 cocotb cases | one | 0.6 | 0.6 |
+| flow, synthesis to routing on two threads | one | 14.3 (build/a/sim_final, alone) | 14.3 |
+| faults: two osc benches at three corners, two logic benches, one flow | five | osc 9.6 to 14.8; flow 18.6 (build/a/copy, alone) | about 91 |
+| **whole release run** (`time`, user) | | | **429** (2 h 1 min on eight cores) |
 
-That is over the 150 CPU-minutes: the item is open in `signoff/pending`, row `ci_time`. The
-mismatch bench added 31 CPU-minutes, and the loop bench takes about 79. At the ring's ratio of the
-cost runs (1.9), the same CI on the machine of 2026-12-20 would take about 103 CPU-minutes. On the CI machine, the stop of
-2026-12-21 ran `.ci/run` in 1388 s.
+That is far over the 150 CPU-minutes: the item is open in `signoff/pending`, row `ci_time`. The
+loop bench at 3 ps at every corner is 40 % of it: 4 ps stopped at a REF edge. The faults add
+about 91, the flow 14. At the cost runs' ratio of this machine to that of 2026-12-20 (1.9), and
+with the load taken out, the same CI would be roughly 170 to 230 CPU-minutes there; on the CI
+machine the stop of 2026-12-21 ran a CI of 196 CPU-minutes here in 2323 s.

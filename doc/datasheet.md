@@ -19,21 +19,21 @@ locked. BORA runs on the ASAP7 FinFET models (BSIM-CMG) at 0.7 V ± 5 %, -40 to 
 
 ### Figures in brief
 
-"CI run" below is the clean-clone run of 2026-12-21 on commit fc53519 (build/lead/ci3), whose
-table is in [Results](#5-results).
+"Release run" below is `signoff run signoff/bora.toml --release` on a clean clone of commit 0ffae82
+(2026-12-21, build/lead/rel), whose table is in [Results](#5-results).
 
 | figure | value | limit | source |
 |---|---|---|---|
-| output | 3.5 to 4.5 GHz in 250 MHz steps; the bands cover at least 2.22 to 5.53 GHz at every corner and temperature | 3.5 to 4.5 GHz | CI run, rows cover_low, cover_high |
+| output | 3.5 to 4.5 GHz in 250 MHz steps; the bands cover at least 2.22 to 5.53 GHz at every corner and temperature | 3.5 to 4.5 GHz | release run, rows cover_low, cover_high |
 | reference | 250 MHz, taken as noiseless | | the specification |
 | N | 14 to 18 | | `rtl/bora_pkg.sv` (N_MIN, N_MAX) |
 | supply | 0.7 V ± 5 % (0.665 to 0.735 V) | | the specification |
 | temperature | -40 to 125 C | | the specification |
-| lock from reset, band search included | 2.95 us at tt, 3.20 us worst (ss) | at most 5 us | CI run, row lock_time (the model) |
-| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.82 ps rms at tt, 3.50 ps worst (ss) | at most 5 ps (stretch 4 ps) | CI run, row random_jitter (the model) |
-| deterministic jitter, 2 mV 20 MHz on VDD | 8.73 ps p-p worst (ff) | at most 35 ps | CI run, row supply_jitter (the model) |
-| closed-loop bandwidth | 3.11 to 7.09 MHz, phase margin at least 58.8 deg | 3 to 8 MHz, 50 deg | CI run, rows bandwidth_low, bandwidth_high, phase_margin |
-| power, transistor loop at tt | 6.33 mW | at most 12 mW | CI run, row power (the loop bench) |
+| lock from reset, band search included | 2.95 us at tt, 3.20 us worst (ss) | at most 5 us | release run, row lock_time (the model) |
+| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.82 ps rms at tt, 3.50 ps worst (ss) | at most 5 ps (stretch 4 ps) | release run, row random_jitter (the model) |
+| deterministic jitter, 2 mV 20 MHz on VDD | 8.73 ps p-p worst (ff) | at most 35 ps | release run, row supply_jitter (the model) |
+| closed-loop bandwidth | 3.11 to 7.09 MHz, phase margin at least 58.8 deg | 3 to 8 MHz, 50 deg | release run, rows bandwidth_low, bandwidth_high, phase_margin |
+| power, transistor loop at tt | 6.33 mW | at most 12 mW | release run, row power (the loop bench) |
 
 ## 2. Block diagram
 
@@ -159,7 +159,7 @@ the model's loop at the block measurements of `model/corners` (run build/b2/lock
 | 3. preset (BIAS) | the bias starts; PRE holds VCTRL and the R1-C1 node at VPRE, the VCTRL of mid-window; pump off | B = 80 cycles, 320 ns (the settling runs need 263 ns at ss and 113 ns at ff: build/j/settle_ss, build/j/settle_ff, 2026-12-21) |
 | 4. band search (SEARCH) | binary over the four trim bits from code 8: each step settles, then counts FB edges for W = 64 reference cycles; a count at or below 64 keeps the bit. Then one more count at code c + 1, keeping whichever count is nearer 64. At tt the counts were (8, 68), (4, 53), (6, 60), (7, 64), (8, 68): code 7 (the search run on the ring's frequency at each code's VPRE in build/b2/power, 2026-12-21) | S0 + 5 W + 4 S = 400 cycles, 1.60 us; the loop closes at 1.92 us |
 | 5. closing the loop (CLOSE) | PRE falls and the pump is enabled, with VCTRL and C1 already at VPRE | one cycle |
-| 6. lock detect (WAIT_LOCK) | each window of 64 cycles is good if it counts exactly 64 FB edges and LKW stayed low (no pump pulse about 100 ps longer than the reset overlap: 97.5 ps at tt). Locked after L = 2 good windows in a row; the first windows after the close are not good while the loop pulls in | locked at 2.948 us (cycle 737), four windows after the close. Worst over N = 14 to 18 and ICP 0 to 3: 2.948 us at tt and ff, 3.204 us at ss (CI run, row lock_time) |
+| 6. lock detect (WAIT_LOCK) | each window of 64 cycles is good if it counts exactly 64 FB edges and LKW stayed low (no pump pulse about 100 ps longer than the reset overlap: 97.5 ps at tt). Locked after L = 2 good windows in a row; the first windows after the close are not good while the loop pulls in | locked at 2.948 us (cycle 737), four windows after the close. Worst over N = 14 to 18 and ICP 0 to 3: 2.948 us at tt and ff, 3.204 us at ss (release run, row lock_time) |
 | 7. CKOEN | `ckoen` rises with `locked`; the buffer retimes it on the ring's own clock and passes whole pulses only. CKO is low from reset until then | at lock |
 
 On transistors, the loop started at its lock point with REF 10 ps after FB settles within 0.5 ps
@@ -187,10 +187,11 @@ The logic bench closes `bora_ctrl` round the model at every corner in 35 cases, 
 
 <!-- results: from the release run -->
 
-The table below is signoff's table from `signoff run signoff/bora.toml`, copied as written: the
-clean-clone `.ci/run` of 2026-12-21 on the sources of commit fc53519 (logs in build/lead/ci3).
-Its verdict was **SIGNOFF OPEN**; the rows not met stand in [Known limits](#10-known-limits).
-Random jitter is the model's ESTIMATE, with the reference taken as noiseless.
+The table below is signoff's table from the release run, `signoff run signoff/bora.toml
+--release` on a clean clone of commit 0ffae82 (2026-12-21; logs in build/lead/rel), copied as
+written. Every row is met but cover_high_mismatch (see [Known limits](#10-known-limits)). Random
+jitter is the model's ESTIMATE, with the reference taken as noiseless. How each binding margin
+moves at twice the wire load is in the [wire-load report](wire_load.md), from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -210,16 +211,16 @@ Random jitter is the model's ESTIMATE, with the reference taken as noiseless.
 | Integrated random jitter, stretch goal (estimate) | at most 4 | 3.5016 | ps | ss | 2.4441 | 3.5016 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
 | Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 190.62 | % | ss | 190.62 | 290.19 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | 0.95205 | ppm | tt | 0.95205 | 0.95205 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 |  | ppm |  |  |  | not measured |
-| Reference spur at the settled end of the loop run | at most -32 |  | dBc |  |  |  | not measured |
-| Supply power of the transistor loop, typical | at most 12 | 6.3254 | mW | tt | 6.3254 | 6.3254 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.4362 | ps | ss | -0.4362 | -0.4362 | met on the schematic (stretch) |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | 2.0938 | ppm | tt | 2.0938 | 2.0938 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | 2.0938 | ppm | tt | -0.336 | 2.0938 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -78.301 | dBc | ss | -83.16 | -78.301 | met on the schematic |
+| Supply power of the transistor loop, typical | at most 12 | 6.3255 | mW | tt | 6.3255 | 6.3255 | met on the schematic |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3467 | % | tt | 1.0628 | 2.3467 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.04747 | ps | ss | -0.04747 | -0.04747 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Design-rule errors left after detailed routing | at most 0 |  | errors |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1334 | ns | tt | 0.1334 | 0.1334 | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0207 | ns | tt | 0.0207 | 0.0207 | met |
+| Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | cover_low_2w | at most 3.5 | 2.2161 | GHz | ff wscale=2 | 1.7781 | 2.2161 | met on the schematic (stretch) |
 | cover_high_2w | at least 4.5 | 5.5153 | GHz | ss wscale=2 | 5.5153 | 6.984 | met on the schematic (stretch) |
 | band_overlap_2w | at least 10 | 67.518 | % | ss wscale=2 | 67.518 | 78.963 | met on the schematic (stretch) |
@@ -229,11 +230,9 @@ Random jitter is the model's ESTIMATE, with the reference taken as noiseless.
 | supply_jitter_2w | at most 35 | 8.5708 | ps | ff wscale=2 | 3.926 | 8.5708 | met on the schematic (stretch) |
 | random_jitter_2w | at most 5 | 3.5471 | ps | ss wscale=2 | 2.4172 | 3.5471 | met on the schematic (stretch) |
 
-The output frequency error, spur and model agreement rows read "not measured" because the loop
-bench's run at ff stopped; at tt and ss they are met (tt: +0.95 ppm, -82.1 dBc, 1.82 %; ss:
--0.13 ppm, -79.2 dBc, 3.78 %; runs build/j/loop_tt, build/j/loop_ss, 2026-12-21). How each
-binding margin moves at twice the wire load is in the [wire-load report](wire_load.md), from the
-same run.
+The loop rows at N = 16 on transistors, by corner (same run): tt +2.09 ppm, -81.8 dBc, static
+phase error -1.91 ps, model against transistors 2.35 %, 6.33 mW; ss +0.71 ppm, -78.3 dBc,
+-0.05 ps, 2.02 %, 5.65 mW; ff -0.34 ppm, -83.2 dBc, -3.19 ps, 1.06 %, 7.75 mW.
 
 ## 6. What changed at 0.7 V and why
 
@@ -258,7 +257,7 @@ room left. Each choice below is what that left room for.
 - **What you get.** The control window, where the pump's UP and DN currents stay within ±10 % of
   mid-window, is 0.105 to 0.570 V at tt, 40 C and 0.105 to 0.535 V at ss, 40 C (oscillator bench,
   runs build/j/s1_osc_tt and s1_osc_ss, 2026-12-21); 0.105 to 0.570 V again in the tuning sweep
-  (build/b2/tuning, 2026-12-21). Pushing is at most 0.26 %/% (CI run).
+  (build/b2/tuning, 2026-12-21). Pushing is at most 0.26 %/% (release run).
 - **What it costs.** Wide devices make each ring node about 50 fF, so the ring needs about
   0.94 mA near 4 GHz, and each of the bias's two diode stacks, at 3:1, three times that. The
   control PMOS has only 0.3 to 0.4 V for its Vsg and its resistor and works in weak or moderate
@@ -281,7 +280,7 @@ room left. Each choice below is what that left room for.
   share is about constant in absolute terms.
 - **What you get.** Pushing at the worst lock point is 0.136 %/% at tt, 0.261 at ss and 0.241 at
   ff; deterministic jitter for 2 mV at 20 MHz on VDD is 4.54, 3.77 and 8.73 ps p-p against 35 ps
-  (CI run; the [wire-load report](wire_load.md) per corner).
+  (release run; the [wire-load report](wire_load.md) per corner).
 - **What it costs.** The share draws current that the ring does not need for speed. Its balance
   is set once for ss against ff, so pushing still moves with code and corner, and the band plan
   has to hold the whole supply range times the pushing (design review, finding S1).
@@ -302,11 +301,11 @@ room left. Each choice below is what that left room for.
 - **What you get.** The bands cover 1.99 to 6.24 GHz at tt, 1.78 to 5.53 at ss and 2.22 to
   7.00 GHz at ff at their worst temperature, adjacent bands overlap by at least 69 % of a band's
   range, and the band the search picks holds N x 250 MHz inside the window at every other
-  temperature and supply end with at least 3.06 % to spare (CI run). N = 16 locks in band 7 at tt,
+  temperature and supply end with at least 3.06 % to spare (release run). N = 16 locks in band 7 at tt,
   8 at ss and 5 at ff at 40 C (runs build/j/s1_osc_*).
 - **What it costs.** A band search at every start (1.6 us of the 2.95 us lock at tt). The codes
   reach 7 GHz at ff, so the divider must divide correctly up to the ring's top (190 % margin,
-  CI run). Under 20 mV threshold mismatch one offset in the core's copy pair can collapse the
+  release run). Under 20 mV threshold mismatch one offset in the core's copy pair can collapse the
   trim, and the worst seed's bands end at 3.50 GHz (see [Known limits](#10-known-limits)).
 
 ### Filter values
@@ -326,7 +325,7 @@ room left. Each choice below is what that left room for.
   most of the row's 2.67 times (design review, finding V1).
 - **What you get.** 3.11 to 7.09 MHz over N, ICP code, lock point and corner, phase margin at
   least 58.8 deg; random jitter 3.50 ps at worst (ESTIMATE), 64 % of its variance the bias's
-  (CI run; [bora_vco_bias](blocks/bora_vco_bias.md), "Noise").
+  (release run; [bora_vco_bias](blocks/bora_vco_bias.md), "Noise").
 - **What it costs.** 72.3 pF of capacitor: 7,230 of the estimated 7,834 um^2 of the analog
   blocks ([area report](area.md), an estimate at an assumed 10 fF/um^2). The least bandwidth,
   at ss and ICP code 0, is 3.6 % inside the row, and 0.1 % at twice the wire load
@@ -364,7 +363,7 @@ build/b2/power, 2026-12-21): each block's own supply in the transistor loop at t
 | filter (`bora_lf`) | 0.000 | 0 % | |
 | **sum** | **6.324** | 100 % | 4.53 |
 
-The sum is 0.1 % under the loop bench's 6.33 mW (CI run, row power). The logic is not in it: the
+The sum is 0.1 % under the loop bench's 6.33 mW (release run, row power). The logic is not in it: the
 flow puts it at 0.131 mW at the TT Liberty, both clocks at 250 MHz and inputs toggling in 10 % of
 cycles (build/a/sim_final, 2026-12-21), inside its budget of 0.2 mW. The ring and its bias take 98 %: the bias runs at three times its first
 current for noise (see [Known limits](#10-known-limits)).
@@ -384,7 +383,7 @@ judged at the lock points that the search and a later drift reach, near mid-wind
 The oscillator bench's band table at tt: -40, 40 and 125 C, codes 0 to 15, VCTRL at the control
 window's ends and middle, 3.5 to 4.5 GHz shaded (`benches/osc_bench.py --corner tt`, run
 build/b2/osc_tt, 2026-12-21, drawn by `python bora/oscplot.py` from its band_table.csv). The
-run's figures equal the CI run's at tt: cover 1.987 to 6.241 GHz, overlap 74.9 %, pushing
+run's figures equal the release run's at tt: cover 1.987 to 6.241 GHz, overlap 74.9 %, pushing
 0.136 %/%, temp_hold +8.47 %.
 
 ![lock transient at tt](plots/lock_tt.png)
@@ -418,15 +417,15 @@ What is not met or not built, in plain words (the project's open list, `signoff/
   against 4.5 GHz. One offset in the bias's core copy pair moves the trim's effect by tens of
   percent. A part hit this way may not reach N = 15 to 18. Three attempts at a fix missed or cost
   bandwidth and CPU.
-- **The loop is not measured on transistors at ff.** The ff loop run stops on "timestep too
-  small" at a reference edge, so lock, reference spur and model agreement at ff are not measured.
-  At tt and ss they are met.
+- **The loop bench's transistor runs once stopped at reference edges** ("timestep too small"),
+  cause not found. With an 80 ps edge from the ideal source into the REF driver and a 3 ps
+  largest step every corner ran through in the release run; another deck may bring the stop back.
 - **The logic is larger than its budget.** Routed, it has 1294 cells against the 500 of its
   budget (among them 106 tie cells and about 120 hold buffers), on 146 um^2 of cells; its timing
   closes at the slow and fast corners with no rule error.
 - **The close from VPRE stands on one transistor run** (tt, settled by cycle 250). At the other
   corners only its first ten cycles are run on transistors.
-- **Ring and bias draw 6.3 mW at tt**, against the 3.5 mW that the architecture's budget gave
+- **Ring and bias draw 6.2 mW at tt** ([power by block](#8-power-by-block)), against the 3.5 mW that the architecture's budget gave
   them, to bring the bias's noise under its line. The specification's 12 mW row is met.
 - **The least bandwidth has little margin.** 3.11 MHz at ss, ICP code 0, and 3.00 MHz at twice
   the wire load, against 3 MHz.

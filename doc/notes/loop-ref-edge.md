@@ -63,3 +63,10 @@ The whole bench at tt with the 80 ps edge ran through at 3 ps (build/e/tt_k80, 3
 
 The bench now drives the REF driver with an 80 ps edge (REF_EDGE). One run through at ff is not a
 cause found: the whole bench at ff and ss with it, and tt at 4 ps, have not been run.
+
+**Then.** The bench starts every corner at 3 ps (ss too, since the driver decks with the 80 ps
+edge stopped in 7 of 16 start phases at 4 ps and none at 3 ps). In the release run of 2026-12-21
+on commit 0ffae82 (build/lead/rel) the whole loop bench ran through at tt, ss and ff with no
+stop: ff -0.34 ppm, -83.2 dBc, step 1.06 %; ss +0.71 ppm, -78.3 dBc, step 2.02 %; tt as above.
+The cause of the stop is still not found, so a change of deck may bring it back (pending row
+loop_timestep).
