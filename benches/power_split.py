@@ -9,7 +9,6 @@ from __future__ import annotations
 import argparse
 import datetime
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 import pll_bench  # noqa: E402
-from bora import measure  # noqa: E402
+from bora import blocks_loop, measure  # noqa: E402
 from bora.spice import SPICE, Setup, SimError, corner_value, read_raw  # noqa: E402
 
 CYCLES = 20          # reference cycles of the run after REF's first edge
@@ -166,11 +165,6 @@ def write_doc(path: Path, res: dict, meta: dict) -> None:
     path.write_text("\n".join(lines))
 
 
-def cpu_minutes() -> float:
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (ru.ru_utime + ru.ru_stime) / 60
-
-
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
@@ -249,7 +243,7 @@ def main() -> int:
     if a.doc:
         write_doc(Path(a.doc), res, meta)
         log(f"table written to {a.doc}")
-    log(f"CPU time of the ngspice runs: {cpu_minutes():.2f} minutes")
+    log(f"CPU time of the ngspice runs: {blocks_loop.cpu_seconds() / 60:.2f} minutes")
     return 0
 
 

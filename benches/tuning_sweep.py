@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import argparse
 import csv
-import resource
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 import osc_bench  # noqa: E402
-from bora import oscsim  # noqa: E402
+from bora import blocks_loop, oscsim  # noqa: E402
 from bora.oscsim import Step  # noqa: E402
 from bora.spice import Setup, SimError, corner_value  # noqa: E402
 
@@ -103,11 +102,6 @@ def plot(rows: list[dict], out: str | Path, title: str, window: tuple[float, flo
     plt.close(fig)
 
 
-def cpu_minutes() -> float:
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (ru.ru_utime + ru.ru_stime) / 60
-
-
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
@@ -152,7 +146,7 @@ def main() -> int:
     if a.plot:
         plot(rows, a.plot, title, (w.a, w.b))
         log(f"plot written to {a.plot}")
-    log(f"CPU time of the ngspice runs: {cpu_minutes():.2f} minutes")
+    log(f"CPU time of the ngspice runs: {blocks_loop.cpu_seconds() / 60:.2f} minutes")
     return 0
 
 
