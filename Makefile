@@ -4,7 +4,7 @@
 PY      := .venv/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all test run venv unit signoff corners plots logic flow power tuning clean
+.PHONY: all test run venv unit signoff corners plots logic flow power tuning bias-check clean
 
 all: test
 
@@ -49,6 +49,10 @@ flow: venv
 # power by block at the tt lock point (a design run, not signoff's): writes doc/power.md
 power: venv
 	$(PY) benches/power_split.py --corner tt --workdir build/power --doc doc/power.md
+
+# the ring bias's 1:3 copies and supply slope, DC, at tt, ss and ff (the circuit faults' own test)
+bias-check: venv
+	$(PY) benches/bias_check.py
 
 # frequency and Kvco against VCTRL, every code, tt, 40 C (a design run)
 tuning: venv

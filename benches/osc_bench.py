@@ -18,6 +18,7 @@ import resource
 import sys
 import time
 from pathlib import Path
+from typing import Callable
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -35,13 +36,17 @@ TEMPS = (-40.0, 40.0, 125.0)
 CELLS = ["bora_vco_stage", "bora_vco_bias", "bora_cp"]
 WINDOW_CODE = 8       # trim code of the bias that supplies I_BCP in the window run (~4 GHz at tt)
 ICP_CODE = 1          # the reset code
-PUSH = (0.98, 1.0, 1.02)
+PUSH = (0.98, 1.02)   # VDD shares of the pushing steps; the band gives f at the lock point itself
+PUSH_WAIT = 2.0       # the 1.02 step waits this many times V_SETTLE: its supply step is 4 %, not
+                      # 2 % (ss, -40 C, N 18: 0.2556 %/% after one wait, 0.2616, 0.2603 and 0.2600
+                      # after two, three and five; build/h_osc/push2, 2026-12-22)
 
 
 CODE_SETTLE = 0.8e-9  # s: after a code step the ring is within 0.1 % in about 3 periods
                       # (build/dev/ring/osc_tt/bands_tp40, 2026-12-20)
 V_SETTLE = 1.8        # periods at f_floor after a VCTRL or VDD step (within 0.1 % after ~2)
-MEAS = 3.0            # periods at f_floor measured: three or more rising edges at any corner
+MEAS = 3.0            # periods measured, at f_floor or at a step's own floor (FLOOR_SHARE):
+                      # three or more rising edges at any corner
 
 
 def f_floor(code: int) -> float:
@@ -50,16 +55,29 @@ def f_floor(code: int) -> float:
     return 1.35e9 + 0.19e9 * code
 
 
+FLOOR_SHARE = 0.85    # a step's floor: this share of the frequency expected there; a band point
+                      # moved by 5.2 % at most from one temperature to the next (osc runs of
+                      # 2026-12-22 at every corner and wscale, build/base)
+FIRST_POS = (1.15, 1.05, 1.0)   # the first temperature's floors at a, mid-window and b, as
+                      # shares of f_floor: f(a) and f(mid) were at least 1.17 and 1.07 times f(b)
+                      # in the same runs
+
+
 def band_steps(a: float, b: float, vdd: float, floor: dict | None = None,
-               codes=range(16), top: bool = True) -> list[Step]:
+               codes=range(16), top: bool = True, expect: dict | None = None) -> list[Step]:
     """The band table's steps for `codes` at VCTRL = a, (a + b) / 2, b, then (if top) the ring's
-    highest frequency; `floor` gives each code's lowest expected frequency (Hz), else f_floor."""
+    highest frequency; `floor` gives each code's lowest expected frequency (Hz), else f_floor,
+    which sets the settling after a VCTRL step. `expect` gives each code's expected frequencies
+    at the three points (Hz): each point then measures MEAS periods of FLOOR_SHARE of its own,
+    else of FIRST_POS times the code's floor."""
     steps = []
     for c in codes:
         per = 1.0 / (floor[c] if floor else f_floor(c))
         for k, v in enumerate((a, 0.5 * (a + b), b)):
             settle = CODE_SETTLE if k == 0 else V_SETTLE * per
-            steps.append(Step(c, v, vdd, settle, MEAS * per))
+            mper = per / FIRST_POS[k] if expect is None else min(
+                per, 1.0 / (FLOOR_SHARE * expect[c][k]))
+            steps.append(Step(c, v, vdd, settle, MEAS * mper))
     if top:   # the ring's highest frequency: top code, VCTRL at VSS
         steps.append(Step(15, 0.0, vdd, CODE_SETTLE, MEAS / f_floor(15)))
     return steps
@@ -139,12 +157,14 @@ def window_at(setup: Setup, vdd: float, temp: float, tag: str, log, fixed=None,
 
 
 def one_temperature(setup: Setup, vdd: float, temp: float, log, fixed=None, floor=None,
-                    cpu: dict | None = None) -> dict:
+                    cpu: dict | None = None, expect: dict | None = None) -> dict:
+    """One temperature's window, band table and pushing; `floor` and `expect` as in
+    band_steps (from the temperature before)."""
     tag = temp_tag(temp)
     t0 = cpu_s()
     w = window_at(setup, vdd, temp, tag, log, fixed)
     _tally(cpu, "windows", t0)
-    steps = band_steps(w.a, w.b, vdd, floor)
+    steps = band_steps(w.a, w.b, vdd, floor, expect=expect)
     c1 = time.time()
     t0 = cpu_s()
     res = oscsim.run_steps(setup, f"bands_{tag}", steps, temp)
@@ -172,10 +192,10 @@ def one_temperature(setup: Setup, vdd: float, temp: float, log, fixed=None, floo
         locks.append((n, c, v, vdd - v))
     psteps = []
     for n, c, v, dv in locks:
+        per = 1.0 / (0.85 * bands[c].f_lo)    # the lock point lies inside the window
         for k, x in enumerate(PUSH):
-            per = 1.0 / (0.85 * bands[c].f_lo)    # the lock point lies inside the window
-            psteps.append(Step(c, vdd * x - dv, vdd * x, CODE_SETTLE if k == 0 else V_SETTLE * per,
-                               MEAS * per))
+            psteps.append(Step(c, vdd * x - dv, vdd * x,
+                               CODE_SETTLE if k == 0 else PUSH_WAIT * V_SETTLE * per, MEAS * per))
     c3 = time.time()
     t0 = cpu_s()
     pres = oscsim.run_steps(setup, f"push_{tag}", psteps, temp)
@@ -187,9 +207,10 @@ def one_temperature(setup: Setup, vdd: float, temp: float, log, fixed=None, floo
         f"{(c2 - c1 + c4 - c3) / (ns_band + ns_push):.3f} s per ns")
     pushing = []
     for i, (n, c, v, dv) in enumerate(locks):
-        f = [r.freq for r in pres[3 * i:3 * i + 3]]
-        p = (f[2] - f[0]) / f[1] / ((PUSH[2] - PUSH[0]) * 100.0) * 100.0
-        pushing.append((n, c, v, f[1], p))
+        f0, f2 = (r.freq for r in pres[2 * i:2 * i + 2])
+        f1 = bands[c].at(v)                   # at the lock point, VDD as the band's: N x fref
+        p = (f2 - f0) / f1 / ((PUSH[1] - PUSH[0]) * 100.0) * 100.0
+        pushing.append((n, c, v, f1, p))
     return {"temp": temp, "window": w, "vpre": vp, "bands": bands, "pushing": pushing,
             "top": top.freq,
             "idd": {(r.step.code, round(r.step.vctrl, 6)): r.idd for r in res}}
@@ -217,15 +238,27 @@ def predicted_codes(results: list, w: int) -> tuple[set[int], set[int]]:
     return asked, kept
 
 
-def hold_steps(plan: dict, vdd: float, floor: dict) -> list[Step]:
+def hold_steps(plan: dict, vdd: float, floor: dict, expect=None) -> list[Step]:
     """Steps for plan {code: VCTRL points}, each code's points in rising order, lengths as in
-    band_steps."""
+    band_steps; expect(code, VCTRL), if given, is the frequency expected at a step (Hz)."""
     steps = []
     for c in sorted(plan):
         per = 1.0 / floor[c]
         for k, v in enumerate(sorted(plan[c])):
-            steps.append(Step(c, v, vdd, CODE_SETTLE if k == 0 else V_SETTLE * per, MEAS * per))
+            mper = per if expect is None else min(per, 1.0 / (FLOOR_SHARE * expect(c, v)))
+            steps.append(Step(c, v, vdd, CODE_SETTLE if k == 0 else V_SETTLE * per, MEAS * mper))
     return steps
+
+
+def expected_at(bands: list, window, other) -> Callable[[int, float], float]:
+    """expect(code, VCTRL) for steps in window `other`: the band at the same place in the band
+    table's `window` (its fit, held inside the window's ends)."""
+    by = {b.code: b for b in bands}
+
+    def expect(c: int, v: float) -> float:
+        u = (v - other.a) / (other.b - other.a)
+        return by[c].at(window.a + min(1.0, max(0.0, u)) * (window.b - window.a))
+    return expect
 
 
 def hold_points(setup: Setup, vdd: float, results: list, w: int, log, fixed=None,
@@ -258,7 +291,8 @@ def hold_points(setup: Setup, vdd: float, results: list, w: int, log, fixed=None
             for c in kept:
                 plan[c] |= {wv.a, wv.b}
             meas[(t, v)] = {"setup": sv, "window": wv, "plan": plan, "by_code": {},
-                            "floor": {b.code: 0.85 * float(np.min(b.f)) for b in r["bands"]}}
+                            "floor": {b.code: 0.85 * float(np.min(b.f)) for b in r["bands"]},
+                            "expect": expected_at(r["bands"], r["window"], wv)}
     for rnd in range(1 + HOLD_ROUNDS):
         for key, m in meas.items():
             plan = m.pop("plan", None)
@@ -266,7 +300,7 @@ def hold_points(setup: Setup, vdd: float, results: list, w: int, log, fixed=None
                 continue
             t, v = key
             name = f"hold_{temp_tag(t, v)}" + ("" if rnd == 0 else f"_r{rnd}")
-            steps = hold_steps(plan, v, m["floor"])
+            steps = hold_steps(plan, v, m["floor"], m["expect"])
             c1, t0 = time.time(), cpu_s()
             res = oscsim.run_steps(m["setup"], name, steps, t)
             _tally(cpu, "hold tables", t0)
@@ -386,11 +420,12 @@ def main(argv=None) -> int:
     cpu0 = time.time()
     cpu = {}
     w_cycles = search.window_cycles()
-    results, floor = [], None
+    results, floor, expect = [], None, None
     for t in temps:
-        r = one_temperature(setup, vdd, t, log, fixed, floor, cpu)
+        r = one_temperature(setup, vdd, t, log, fixed, floor, cpu, expect)
         results.append(r)
         floor = {b.code: 0.85 * float(np.min(b.f)) for b in r["bands"]}
+        expect = {b.code: tuple(float(x) for x in b.f) for b in r["bands"]}
 
     # band table CSV
     path = setup.workdir / "band_table.csv"
@@ -429,7 +464,7 @@ def main(argv=None) -> int:
             k = np.polyder(np.polyfit(b.v, b.f, 2))
             ka, kb = np.polyval(k, b.v[0]) / 1e9, np.polyval(k, b.v[-1]) / 1e9
             idd = r["idd"][(c, round(float(b.v[1]), 6))]
-            log(f"# {t:+.0f} C: N {n}: code {c}, VCTRL {v:.3f} V, f {f / 1e9:.4f} GHz, "
+            log(f"# {t:+.0f} C: N {n}: code {c}, VCTRL {v:.3f} V, f {f / 1e9:.4f} GHz (band), "
                 f"pushing {p:+.3f} %/%; Kvco {ka:+.2f} (VCTRL {b.v[0]:.3f}) .. {kb:+.2f} GHz/V "
                 f"(VCTRL {b.v[-1]:.3f}); I_BCP at VPRE {r['vpre'][c][1] * 1e6:.1f} uA; "
                 f"ring+bias supply {idd * 1e3:.2f} mA at mid-window")

@@ -37,9 +37,12 @@ P_BITS = {14: (0, 1, 1, 0, 1), 15: (0, 1, 1, 1, 1), 16: (0, 0, 0, 0, 0),
 STEP_PS = 25.0
 FLAT_PS = 0.5
 FLAT_CYCLES = 20
-CHECK_FIRST = 20   # the first flatness check, at this REF edge
+CHECK_FIRST = 5    # the first check, at this REF edge: LKW over the edges so far (CKOEN); the
+# ring runs' lock point has the buffer running, and the ring ran 50 ppm slow at it with CKOEN low
+# (build/exp/ckoen), so the sooner the gate opens the less the loop drifts before it
 CHECK_EVERY = 10   # then every this many reference cycles
-CHECK_LAST = 200   # the last check: the step comes after it whether settled or not
+CHECK_LAST = 100   # the last check: the step comes after it whether settled or not (141
+# cycles at most, about 17 CPU-minutes at tt, under the 20 minutes that one ngspice run may take)
 AFTER_CYCLES = 40  # the step response recorded
 TSTEP = "4p"  # largest transient step: 62 points a 4 GHz period, above the tool notes' 50 for
 # frequency; a 2 ps step cost twice the CPU (build/dev/lead/cost2p, cost4p), and with either step
@@ -57,7 +60,9 @@ STEP_LADDER = ("4p", "3p")  # a transistor run that stops on "timestep too small
 TSTEP_CORNER = {"tt": "3p", "ss": "3p", "ff": "3p"}
 T_START = 1e-9  # from rest, the first nanosecond is the supply's and the bias's start
 METHOD = "trap"  # integration; outside signoff --method gear serves mixed behavioural runs
-INITIAL_ERROR = 10e-12  # REF's first edge after FB's: the phase error the loop starts with
+INITIAL_ERROR = 10e-12  # REF's first source edge after FB's regular edge: the run from VPRE
+START_ERROR = 5e-12  # REF's first edge after FB's at the PFD (the REF driver's delay in the run
+# from VPRE taken out): the phase error that the loop from its lock point starts with
 REF_EDGE = 80e-12  # ideal REF source's 10-90 % edge into the REF driver (bench fixture): at
 # ff the loop stopped at a REF edge with 20 and 40 ps (note "Loop bench: the loop run stopped at a
 # REF edge")
@@ -92,12 +97,13 @@ class StepStop(SimError):
 SUFFIX = ""  # run folders' suffix: the largest step of a rerun
 
 
-def run_loopdeck(setup: Setup, name: str, build, expect=None) -> tuple[str, dict]:
+def run_loopdeck(setup: Setup, name: str, build, expect=None,
+                 on_line=None) -> tuple[str, dict]:
     """run() of the deck that build() makes, in folder name + SUFFIX. Returns (folder, its
     printed values); raises StepStop on a stop on "timestep too small", SimError otherwise."""
     folder = name + SUFFIX
     try:
-        return folder, run(setup, folder, build(), expect=expect or ())
+        return folder, run(setup, folder, build(), expect=expect or (), on_line=on_line)
     except SimError as exc:
         if "Timestep too small" in str(exc):
             raise StepStop(str(exc)) from exc
@@ -270,13 +276,15 @@ def ref_source(vdd: float, t_first: float) -> str:
 
 def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_stop: float,
               icp: int, save: str | None, t_cpen: float | None = None,
-              control: str | None = None, pre_until: float | None = None) -> str:
+              control: str | None = None, pre_until: float | None = None,
+              hold_until: float | None = None) -> str:
     """The loop deck. REF's ideal source (ref_src, node ref) reaches the PFD through a clock
     driver (node refd); the pump is enabled at t_cpen (never, if None); PRE is high until
     pre_until (never, if None) and falls then, as the sequencer closes the loop; CKOEN rises
     once the run raises the DC source vckon, at the time (in 100 ns) that vtck holds. The
-    filter's capacitors start at vc0. The REF driver takes its supply from vddb, so that i(vdd)
-    is the loop's own."""
+    filter's capacitors start at vc0, and a bench hold keeps VCTRL and the R1-C1 node there
+    until hold_until (none, if None). The REF driver takes its supply from vddb, so that
+    i(vdd) is the loop's own."""
     vdd = corner_value("vdd")
     p3, p2, p1, p0, ext = P_BITS[N_LOCK]
     deck = [f"BORA loop bench: the loop at N = {N_LOCK} ({title})",
@@ -320,6 +328,13 @@ def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_s
     deck.append("Clkw lkw 0 {0.5f*cscale}")  # the logic's sampling flip-flop
     deck.append(f".ic v(vdd)={vdd} v(vddb)={vdd} v(xpll.vctrl)={vc0:.5f} "
                 f"v(xpll.xlf.nz)={vc0:.5f}")
+    if hold_until is not None:
+        # bench hold: 10 ohm to vc0 on each filter node, let go along a tanh; the bias's start
+        # from rest kicked VCTRL 0.6 mV up through the pump (note "Loop bench: the start from
+        # rest kicked VCTRL")
+        for net in ("xpll.vctrl", "xpll.xlf.nz"):
+            deck.append(f"Bhold_{net.split('.')[-1]} {net} 0 I = {HOLD_G:g}*(v({net})-{vc0:.5f})"
+                        f"*0.5*(1-tanh((time-{hold_until:.9g})/{HOLD_EDGE:.3g}))")
     # 1 Tohm from every node to ground (0.7 pA at most), and breakpoints closer than 10 fs merged:
     # mixed behavioural runs stopped on 'timestep too small' without them
     # (note 'Loop run stopped on "timestep too small"')
@@ -337,31 +352,41 @@ def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_s
     return "\n".join(deck) + "\n"
 
 
+FB_FIRST_PERIODS = 4    # first FB edges: the first run's length in reference periods (the
+# third regular edge came at 13.2 ns at tt and 15.7 ns at ss: build/l3/tt, ss/first_fb_long)
+FB_LAST_PERIODS = 6     # the run that follows when the first holds no regular edge
+HOLD_G = 0.1       # S: the bench hold's conductance (43 ps with C2, 0.7 ns with C1)
+HOLD_EDGE = 25e-12  # s: the hold's tanh time constant as it lets go
 FB_REGULAR = 0.05  # an FB period this near the reference's is regular (the search's band is within
 # 2 % of N x FREF); 20 % took an edge of the ring's start at ss, 4.73 ns before the next
 # (build/lead/sim/loop_ss/from_vpre)
 
 
 def first_fb(setup: Setup, code: int, vc0: float, icp: int, pre: bool = False,
-             name: str = "first_fb") -> float:
+             name: str = "first_fb", hold: bool = False) -> float:
     """The first regular FB edge from rest, with REF held low and the pump off (PRE high
-    throughout if `pre`): the loop run's start is the same up to there. The edge taken is the
-    first that begins two periods each within FB_REGULAR of the reference's. Raises SimError if
-    there is none in six reference periods."""
+    throughout if `pre`, the filter held at vc0 throughout if `hold`): the loop run's start is
+    the same up to there. The edge taken is the first that begins two periods each within
+    FB_REGULAR of the reference's. The first run stops after FB_FIRST_PERIODS reference
+    periods, and a run to FB_LAST_PERIODS follows only if it holds no such edge. Raises
+    SimError if there is none then."""
     vdd = corner_value("vdd")
-    t_stop = T_START + 6 * TREF
-    build = lambda: loop_deck(setup, "first FB edges", code, vc0, "Vref ref 0 0", t_stop, icp,
-                              "fb.raw v(fb)", None, pre_until=t_stop + 1e-9 if pre else None)
-    folder, _ = run_loopdeck(setup, name, build)
-    d = read_raw(setup.workdir / folder / "fb.raw")
-    fb = measure.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > T_START]  # an edge while the supply and bias come up is no divided edge
-    for k in range(len(fb) - 2):
-        if all(abs(fb[j + 1] - fb[j] - TREF) < FB_REGULAR * TREF for j in (k, k + 1)):
-            if k:
-                log(f"FB from rest: {k} short cycle(s) first, periods "
-                    + ", ".join(f"{x * 1e9:.3f}" for x in np.diff(fb[:k + 2])) + " ns")
-            return float(fb[k])
+    for periods, sfx in ((FB_FIRST_PERIODS, ""), (FB_LAST_PERIODS, "_long")):
+        t_stop = T_START + periods * TREF
+        build = lambda: loop_deck(setup, "first FB edges", code, vc0, "Vref ref 0 0", t_stop,
+                                  icp, "fb.raw v(fb)", None,
+                                  pre_until=t_stop + 1e-9 if pre else None,
+                                  hold_until=t_stop + 1e-9 if hold else None)
+        folder, _ = run_loopdeck(setup, name + sfx, build)
+        d = read_raw(setup.workdir / folder / "fb.raw")
+        fb = measure.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
+        fb = fb[fb > T_START]  # an edge while the supply and bias come up is no divided edge
+        for k in range(len(fb) - 2):
+            if all(abs(fb[j + 1] - fb[j] - TREF) < FB_REGULAR * TREF for j in (k, k + 1)):
+                if k:
+                    log(f"FB from rest: {k} short cycle(s) first, periods "
+                        + ", ".join(f"{x * 1e9:.3f}" for x in np.diff(fb[:k + 2])) + " ns")
+                return float(fb[k])
     raise SimError(f"FB gave no period near the reference's 4 ns in {t_stop * 1e9:.1f} ns from "
                    f"rest (edges at {', '.join(f'{x * 1e9:.3f}' for x in fb)} ns): the lock "
                    "point is wrong or the divider does not run")
@@ -371,11 +396,13 @@ def settle_control(t_first: float, t_end: float, vth: float, check_last: int = C
                    step: bool = True, save: str = "") -> str:
     """The .control block of a loop run. From CHECK_FIRST on, every CHECK_EVERY reference
     cycles, a quarter period after a REF edge, it reads the PFD error over the last FLAT_CYCLES
-    edges (first FB rise after each REF edge less half a period, less that edge) and LKW at the
-    REF falls of those cycles. CKOEN rises at the first check with LKW low at all of them (the
-    logic raises it at lock). The loop is settled at a check where the error's spread is within
-    FLAT_PS and CKOEN rose FLAT_CYCLES or more cycles before, or at check_last. If `step`, REF
-    is then delayed by STEP_PS from the next edge on and the run goes on for AFTER_CYCLES."""
+    edges, or all edges so far if fewer (first FB rise after each REF edge less half a period,
+    less that edge), and LKW at the REF falls of those cycles but the first (whose LKW holds the
+    PFD's state from FB's edges before REF's first: 1.0 VDD at ss, build/l3/ss/loop). CKOEN
+    rises at the first check with LKW low at all of them (the logic raises it at lock). The
+    loop is settled at a check where the error's spread is within FLAT_PS and CKOEN rose
+    FLAT_CYCLES or more cycles before, or at check_last. If `step`, REF is then delayed by
+    STEP_PS from the next edge on and the run goes on for AFTER_CYCLES."""
     vdd = 2 * vth
     return "\n".join([
         ".control",
@@ -388,25 +415,33 @@ def settle_control(t_first: float, t_end: float, vth: float, check_last: int = C
         "stop when time > $&tstop",
         f"tran {TSTEP} {t_end:.9g} uic",
         f"while kchk <= {check_last}",
-        f"  let e = vector({FLAT_CYCLES})",
+        f"  let nw = {FLAT_CYCLES}",
+        f"  if kchk < {FLAT_CYCLES}",
+        "    let nw = kchk",
+        "  end",
+        "  let e = vector(nw)",
         "  let lkmax = 0",
         "  let j = 0",
-        f"  while j < {FLAT_CYCLES}",
-        f"    let tk = tfirst + (kchk - {FLAT_CYCLES - 1} + j)*tref",
+        "  while j < nw",
+        "    let tk = tfirst + (kchk - nw + 1 + j)*tref",
         "    let tdk = tk - 0.5*tref",
         f"    meas tran fbt when v(fb)={vth:.6g} rise=1 td=$&tdk",
         "    let e[j] = fbt - tk",
-        f"    let tlk = tfirst + (kchk - {FLAT_CYCLES} + j + 0.5)*tref",
-        "    meas tran lkv find v(lkw) at=$&tlk",
-        "    if lkv > lkmax",
-        "      let lkmax = lkv",
+        "    let tlk = tfirst + (kchk - nw + j + 0.5)*tref",
+        "    if kchk - nw + j > 0",
+        "      meas tran lkv find v(lkw) at=$&tlk",
+        "      if lkv > lkmax",
+        "        let lkmax = lkv",
+        "      end",
         "    end",
         "    let j = j + 1",
         "  end",
         "  let spread = vecmax(e) - vecmin(e)",
+        "  let spreadps = spread*1e12",
+        "  let lkshare = lkmax/" + f"{vdd:.6g}",
         "  echo check_edge = $&kchk",
-        "  echo check_spread_ps = $&spread",
-        "  echo check_lkw = $&lkmax",
+        "  echo check_spread_ps = $&spreadps",
+        "  echo check_lkw_vdd = $&lkshare",
         "  if kon < 0",
         f"    if lkmax < {0.2 * vdd:.4g}",
         "      let kon = kchk",
@@ -451,20 +486,47 @@ def settle_control(t_first: float, t_end: float, vth: float, check_last: int = C
     ])
 
 
+class CheckLog:
+    """Prints a loop run's settling checks as ngspice makes them: the run's progress."""
+
+    def __init__(self, name: str):
+        self.name, self.seen = name, {}
+
+    def __call__(self, line: str) -> None:
+        m = re.match(r"\s*(check_edge|check_spread_ps|check_lkw_vdd|ckoen_edge|step_edge)"
+                     r"\s*=\s*(\S+)", line)
+        if not m:
+            return
+        key, val = m.group(1), float(m.group(2))
+        self.seen[key] = val
+        if key == "check_lkw_vdd":
+            k, sp = self.seen.get("check_edge", -1), self.seen.get("check_spread_ps", -1)
+            log(f"{self.name}: check at REF edge {k:.0f}: PFD error spread over the last "
+                f"{min(k, FLAT_CYCLES):.0f} cycles {sp:.3f} ps (flat within {FLAT_PS}), LKW "
+                f"{val:.3f} VDD at most")
+        elif key == "ckoen_edge":
+            log(f"{self.name}: CKOEN raised at REF edge {val:.0f}")
+        elif key == "step_edge":
+            log(f"{self.name}: REF step at edge {val:.0f}, then {AFTER_CYCLES} cycles")
+
+
 def loop_run(setup: Setup, name: str, code: int, vc0: float, t_first: float, icp: int = 1,
              pre_until: float | None = None, check_last: int = CHECK_LAST,
-             step: bool = True) -> dict:
+             step: bool = True, hold: bool = False) -> dict:
     """The loop from rest, REF's first edge at t_first, settled (and stepped) by the run
     itself; the pump is enabled half a period after REF's first edge (PRE falls then too when
-    pre_until is given), once the PFD has reset from its state at rest."""
+    pre_until is given), once the PFD has reset from its state at rest. With `hold` the filter
+    is held at vc0 until a quarter period after REF's first edge."""
     vdd = corner_value("vdd")
     t_end = t_first + (check_last + AFTER_CYCLES + 2) * TREF
     t_close = t_first + 0.5 * TREF
     build = lambda: loop_deck(setup, name, code, vc0, ref_source(vdd, t_first), t_end, icp,
                               None, t_close, control=settle_control(t_first, t_end, vdd / 2,
                                                                     check_last, step),
-                              pre_until=t_close if pre_until is not None else None)
-    folder, out = run_loopdeck(setup, name, build, ["loop_done", "step_edge", "settled", "kon"])
+                              pre_until=t_close if pre_until is not None else None,
+                              hold_until=t_first + 0.25 * TREF if hold else None)
+    folder, out = run_loopdeck(setup, name, build, ["loop_done", "step_edge", "settled", "kon"],
+                               on_line=CheckLog(name))
     d = read_raw(setup.workdir / folder / "loop.raw")
     d["t_first"] = t_first
     d["k_step"] = int(out["step_edge"])
@@ -651,8 +713,8 @@ def vpre_cycles(setup: Setup, lp: LockPoint) -> dict:
     t_close = t_first + 0.5 * TREF
     t_end = t_close + VPRE_CYCLES * TREF
     build = lambda: loop_deck(setup, "from VPRE", lp.code, lp.vpre, ref_source(vdd, t_first),
-                              t_end, 1, "vpre.raw v(refd) v(fb) v(xpll.vctrl) v(xpll.xlf.nz) "
-                              "v(xpll.vpre)", t_close)
+                              t_end, 1, "vpre.raw v(ref) v(refd) v(fb) v(xpll.vctrl) "
+                              "v(xpll.xlf.nz) v(xpll.vpre)", t_close)
     folder, _ = run_loopdeck(setup, "from_vpre", build)
     d = read_raw(setup.workdir / folder / "vpre.raw")
     t = d["time"]
@@ -669,8 +731,10 @@ def vpre_cycles(setup: Setup, lp: LockPoint) -> dict:
     z0 = avg(t_close - TREF, t_close, "v(xpll.xlf.nz)")
     z1 = avg(t_end - TREF, t_end, "v(xpll.xlf.nz)")
     want = np.sign(lp.vc_lock - lp.vpre)
+    src = measure.crossings(t, d["v(ref)"], vdd / 2, "rise")
     out = {"fb_count": n_fb, "vctrl0": v0, "vctrl1": v1, "nz0": z0, "nz1": z1,
-           "toward": bool(np.sign(v1 - v0) == want and np.sign(z1 - z0) == want)}
+           "toward": bool(np.sign(v1 - v0) == want and np.sign(z1 - z0) == want),
+           "driver_delay": driver_delay(src, ref, t_first - 0.1 * TREF, t_end)}
     log(f"from VPRE on transistors (run {setup.workdir / folder}; FB - REF "
         f"{e0 * 1e12:.0f} ps at REF's first edge): {n_fb} FB edges in "
         f"{VPRE_CYCLES} reference cycles after the close; VCTRL {v0:.5f} -> {v1:.5f} V, the "
@@ -854,14 +918,16 @@ def run_loop(setup: Setup, blocks: Blocks, vpre_full: bool = False, behav: bool 
             out["behav"] = behav_settle(setup, lp)
             out["cpu"]["behavioural settling from VPRE"] = cpu_minutes() - c0
         c0 = cpu_minutes()
-        t_fb = first_fb(setup, lp.code, lp.vc_lock, 1)
-        t_first = t_fb + INITIAL_ERROR
-        log(f"first FB edge from rest at {t_fb * 1e9:.4f} ns; REF's first edge "
-            f"{INITIAL_ERROR * 1e12:.0f} ps after it")
+        t_fb = first_fb(setup, lp.code, lp.vc_lock, 1, hold=True)
         c1 = cpu_minutes()
         out["vpre"] = vpre_cycles(setup, lp)
         c2 = cpu_minutes()
-        d = loop_run(setup, "loop", lp.code, lp.vc_lock, t_first)
+        t_first = t_fb + START_ERROR - out["vpre"]["driver_delay"]
+        log(f"first FB edge from rest at {t_fb * 1e9:.4f} ns with the filter held at "
+            f"{lp.vc_lock:.5f} V; REF's first edge {START_ERROR * 1e12:.0f} ps after FB's at the "
+            f"PFD (the REF driver's delay {out['vpre']['driver_delay'] * 1e12:.2f} ps in the run "
+            "from VPRE)")
+        d = loop_run(setup, "loop", lp.code, lp.vc_lock, t_first, hold=True)
         out["cpu"]["transistor cycles from VPRE"] = c2 - c1
         out["cpu"]["transistor loop from the lock point"] = (c1 - c0) + (cpu_minutes() - c2)
     res = analyse(d)

@@ -514,11 +514,13 @@ DIV_TOL = 0.02          # f_fail / f_pass at most 1 + this
 DIV_TMAX = 4e-12        # s
 DIV_SETTLE, DIV_CYCLES = 1, 1
 DELAY_F = 4e9
-# f_max times the delay at DELAY_F, both at one temperature: 0.60 at tt, 40 C and at ss, 125 C;
-# f_max against its value at 40 C: 1.077 at -40 C, 0.972 at 125 C, at tt and at ss alike
-# (build/c1/tt_v1, ss_v1). They only place the search's first test.
-FMAX_DELAY = 0.60
-FMAX_TEMP = ((-40.0, 1.077), (40.0, 1.0), (125.0, 0.972))
+# f_max times the delay at DELAY_F, at the corner's temperature: 0.610 at tt, 0.599 at ss, 0.611
+# at ff; f_max against its value at 40 C: 1.077, 1.066, 1.066 at -40 C and 0.953, 0.963, 0.963 at
+# 125 C (N = 16, each bracket the overlap of two runs' brackets: build/h_model/base_tt, new1_tt,
+# base_ss, new2_ss, base_ff, new3_ff). They only place a search's first test, which needs them
+# within the tolerance: two tests then bracket the limit.
+FMAX_DELAY = 0.607
+FMAX_TEMP = ((-40.0, 1.070), (40.0, 1.0), (125.0, 0.958))
 
 
 def fmax_temp(temp: float) -> float:
@@ -527,19 +529,19 @@ def fmax_temp(temp: float) -> float:
     return float(np.interp(temp, t, g))
 
 
-def divider_guess(temp: float, n: int, found: dict[tuple[float, int], float],
+def divider_guess(temp: float, n: int, found: dict[tuple[float, int], tuple[float, float]],
                   first: tuple[float, float]) -> float:
-    """Where ratio n's highest frequency at temp is looked for (Hz), from the brackets' middles
-    found so far ({(temp, N): Hz}): N = 16 here, times this N's ratio to it at an earlier
-    temperature; else this N at the latest temperature, moved along fmax_temp; else first =
-    (temp, Hz) moved along fmax_temp."""
-    if (temp, 16) in found:
-        ratio = [found[(t, n)] / found[(t, 16)] for t, m in found if m == n and (t, 16) in found]
-        return found[(temp, 16)] * (ratio[-1] if ratio else 1.0)
+    """Ratio n's first test at temp (Hz), from the brackets found so far ({(temp, N): (f_pass,
+    f_fail)}): N = 16's f_pass here, for another N (the other ratios' limits lie at it or up to
+    a tolerance below it: build/h_model/base_ss, new2_ss); else this N's bracket middle at the
+    latest temperature, moved along fmax_temp; else first = (temp, Hz) moved likewise. A limit
+    within a tolerance of the first test either way takes two tests."""
+    if n != 16 and (temp, 16) in found:
+        return found[(temp, 16)][0]
     earlier = [t for t, m in found if m == n]
     if earlier:
         t = earlier[-1]
-        return found[(t, n)] * fmax_temp(temp) / fmax_temp(t)
+        return math.sqrt(found[(t, n)][0] * found[(t, n)][1]) * fmax_temp(temp) / fmax_temp(t)
     return first[1] * fmax_temp(temp) / fmax_temp(first[0])
 
 
@@ -547,7 +549,8 @@ def measure_divider(setup: Setup, corner: Corner, top: dict[float, float], log
                     ) -> tuple[Divider, dict[str, str]]:
     """The divider's delay at DELAY_F and the corner's temperature, and its highest correct
     input frequency at every N and temperature of `top` (divspeed.highest_freq, its first test
-    placed by divider_guess). Returns (Divider, runs)."""
+    placed by divider_guess, each run stopped once its verdict is known). Returns (Divider,
+    runs)."""
     runs = {}
     d = divspeed.delay(setup, 16, DELAY_F, corner.temp, name="div_delay", cycles=1, settle=1,
                        tmax=DIV_TMAX)
@@ -558,11 +561,10 @@ def measure_divider(setup: Setup, corner: Corner, top: dict[float, float], log
         for n in (16, 17, 18, 15, 14):
             g = divider_guess(t, n, found, (corner.temp, FMAX_DELAY / d))
             name = f"fmax_{'m' if t < 0 else 'p'}{abs(int(t))}_n{n}"
-            fp, ff, tr = divspeed.highest_freq(setup, n, g / (1 + 0.5 * DIV_TOL), t,
-                                               tol=DIV_TOL, cycles=DIV_CYCLES,
+            fp, ff, tr = divspeed.highest_freq(setup, n, g, t, tol=DIV_TOL, cycles=DIV_CYCLES,
                                                settle=DIV_SETTLE, tmax=DIV_TMAX, name=name)
             f_max[(t, n)] = fp
-            found[(t, n)] = math.sqrt(fp * ff)
+            found[(t, n)] = (fp, ff)
             runs[f"divider.f_max[{t:g}, {n}]"] = str(setup.workdir / f"{name}_*")
             log(f"divider N {n} at {t:+.0f} C: divides at {fp / 1e9:.3f} GHz, fails at "
                 f"{ff / 1e9:.3f} GHz ({len(tr)} runs); over the ring's top "

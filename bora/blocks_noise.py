@@ -29,6 +29,9 @@ NOISE_DEC = 10          # points a decade of the spectra the model takes
 FREEZE_DEC = 5          # points a decade of the frozen points' spectra
 FIT_BAND = (1e3, 1e9)   # Hz: white and flicker fitted over this
 FIT_WORST = 0.25        # largest misfit of a spectrum to white plus 1/f
+OP_GMIN_STEPS = 0       # the .noise decks' operating points go straight to source stepping:
+# gmin stepping failed at ff and crept at tt and ss (both runs 6.5, 5.0, 2.9 CPU-s; 2.1, 1.6,
+# 1.3 without), every spectrum within 2e-5 of itself (build/h_model/dev/op_steps)
 F_GRID = np.logspace(3, 9, 6 * NOISE_DEC + 1)
 
 # ports beyond VDD VSS IN OUT (bora_buf) and VDD VSS REF FB UP DN (bora_pfd): their nets
@@ -613,6 +616,7 @@ P_FINE = (30e-12, 170e-12, 1e-12)   # s: before and after each REF edge read, an
                             # (within 0.2 % of 0.5 ps: build/c2/dev/tt/p5a, p5b)
 P_FALL = (30e-12, 50e-12, 2e-12)      # and about each falling edge (REF held low before its first)
 REF_EDGE = 20e-12           # s: 10-90 % of REF and FB
+PUMP_RUN = "pump_supply"    # the model bench's run of pump_supply
 
 
 @dataclass
@@ -994,6 +998,7 @@ def noise_deck(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
               # 1 nS: at ss and -40 C the operating point failed with 1e12 (trouble with the
               # bias's xb.enb); the noise moved by under 3e-4 of itself (build/lead/cross/nz)
               ".option rshunt=1e9",
+              f".option gminsteps={OP_GMIN_STEPS}",
               ".control", "set num_threads=1", "op",
               "let op_vn = v(vn)", "let op_vp = v(vp)", "let op_ibcp = -i(vib)",
               "print op_vn op_vp op_ibcp",
@@ -1037,6 +1042,7 @@ def freeze_deck(setup: Setup, freezes: list[Freeze]) -> str:
     # 1 nS: at ss and -40 C the 40 frozen points found no operating point with 1e12 (note
     # "Model bench: no operating point for the frozen points at the ss_cold crossing")
     lines.append(".option rshunt=1e9")
+    lines.append(f".option gminsteps={OP_GMIN_STEPS}")
     ctl += [f"noise v({prev}) vin dec {FREEZE_DEC} 1k 1g 1",
             "setplot noise1", "write freeze.raw all", "echo freeze_done = 1", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
@@ -1152,7 +1158,9 @@ def measure_noise_blocks(setup: Setup, lock, t_on: float, log=print,
         f"output inverter and buffer: {db.delay_cko * 1e12:.2f} ps, {db.buffer * 1e12:+.2f} ps/V")
     c = _cpu()
     di = (rs.i_bcp_steps[1] - rs.i_bcp_steps[0]) / (2 * PUSH * vdd0)
-    ps = pump_supply(setup, lock, vdd0, rs.i_bcp, di)
+    # its own folder: "pump" holds the loop part's pump sweep (note "Model bench: the
+    # noise part's pump run overwrote the pump sweep's folder")
+    ps = pump_supply(setup, lock, vdd0, rs.i_bcp, di, name=PUMP_RUN)
     cpu["pump"] = _cpu() - c
     log(f"PFD and pump (I_BCP {rs.i_bcp * 1e6:.2f} uA + {di * 1e6:.1f} uA/V): UP "
         f"{ps.t_up * 1e12:.1f} ps, DN {ps.t_dn * 1e12:.1f} ps wide; net charge per period "
@@ -1203,11 +1211,11 @@ def measure_noise_blocks(setup: Setup, lock, t_on: float, log=print,
 
     runs = {"supply.ring": at("ring"), "supply.ring_dc": at("ring"),
             "supply.divider": at("divbuf"), "supply.buffer": at("divbuf"),
-            "supply.pfd_pump": at("pump", "noise"), "noise.bias_sy": at("ring", "noise"),
+            "supply.pfd_pump": at(PUMP_RUN, "noise"), "noise.bias_sy": at("ring", "noise"),
             "noise.ring.isf": at("isf_pre", "isf"), "noise.ring.s_white": at("isf", "freeze"),
             "noise.ring.s_flicker": at("isf", "freeze"), "noise.pump_si": at("noise"),
             "noise.divider_jitter": at("divbuf", "freeze"),
-            "noise.pfd_jitter": at("pump", "freeze"),
+            "noise.pfd_jitter": at(PUMP_RUN, "freeze"),
             "noise.buffer_jitter": at("divbuf", "freeze")}
     log("CPU of the runs: " + ", ".join(f"{k} {v:.1f} s" for k, v in cpu.items())
         + f"; {sum(cpu.values()):.1f} s in all")

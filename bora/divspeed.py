@@ -14,7 +14,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from bora.measure import MeasureError, crossings
-from bora.spice import Setup, SimError, read_raw, run
+from bora.spice import Setup, SimError, corner_value, read_raw, run
 
 NS = (14, 15, 16, 17, 18)
 EDGE = 10e-12          # 0-100 % edge of the ideal clock: about a ring's output edge at 4 GHz
@@ -45,7 +45,7 @@ class Check:
 
 
 def _deck(setup: Setup, fs: dict[int, float], t_stop: float, temp: float | None,
-          edge: float, tmax: float = TMAX) -> str:
+          edge: float, tmax: float = TMAX, stop: str | None = None) -> str:
     lines = [f"BORA divider speed: N = {', '.join(str(n) for n in fs)}",
              setup.preamble(["bora_div"]).rstrip()]
     if temp is not None:
@@ -72,15 +72,15 @@ def _deck(setup: Setup, fs: dict[int, float], t_stop: float, temp: float | None,
     # the divider starts from whatever state its first clock edges leave (the check allows
     # `settle` output cycles for that).
     lines += [".control",
-              f"tran {tmax:g} {t_stop:.6g} 0 {tmax:g} uic",
+              stop or f"tran {tmax:g} {t_stop:.6g} 0 {tmax:g} uic",
               "write divspeed.raw " + " ".join(save),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def _run(setup: Setup, name: str, fs: dict[int, float], t_stop: float, temp: float | None,
-         edge: float, tmax: float = TMAX) -> dict[str, np.ndarray]:
-    run(setup, name, _deck(setup, fs, t_stop, temp, edge, tmax))
+         edge: float, tmax: float = TMAX, stop: str | None = None) -> dict[str, np.ndarray]:
+    run(setup, name, _deck(setup, fs, t_stop, temp, edge, tmax, stop))
     log = (setup.workdir / name / "run.log").read_text()
     if temp is not None:
         m = re.search(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
@@ -145,15 +145,110 @@ def _check(d: dict[str, np.ndarray], n: int, f: float, cycles: int, settle: int)
     return Check(n, f, True, "", counts)
 
 
+# A run of one ratio may stop as soon as its verdict is known (early_control): after a whole FB
+# pulse past the settling that peaks under 0.8 VDD, or at the rising edge that ends the last
+# checked period. The check reads nothing later, so the verdict is the full run's; ngspice's
+# stops on node values leave its time points as they were (build/h_model/dev/early_tt,
+# early_ss: 66 tests, the same points as the full runs up to the stop, every verdict the same).
+PEAK_LOW = 0.8          # share of VDD that an FB pulse must reach (as _check)
+
+
+def early_control(n: int, f: float, t_stop: float, cycles: int, settle: int, vdd: float,
+                  tmax: float = TMAX) -> str:
+    """The .control lines that run ratio n's transient, stopping at every FB crossing of VDD/2
+    after the settling: it ends after a whole pulse that peaks under PEAK_LOW VDD, or at the
+    rising edge that ends the last checked period, else at t_stop."""
+    vth, t_end = 0.5 * vdd, float(f"{t_stop:.6g}")
+    return "\n".join([
+        f"let tend = {t_end * (1 - 1e-9):.9g}",
+        f"let tstart = {settle * n / f:.9g}",
+        "let nrise = 0",
+        "let tr = 0",
+        f"stop when v(fb{n}) > {vth:.6g}",
+        f"tran {tmax:g} {t_end:.6g} 0 {tmax:g} uic",
+        "let tnow = time[length(time)-1]",
+        "while tnow < tend",
+        "  if tnow >= tstart",
+        "    let nrise = nrise + 1",
+        f"    if nrise > {cycles}",
+        "      break",
+        "    end",
+        "  end",
+        "  let tr = tnow",
+        "  delete all",
+        f"  stop when v(fb{n}) < {vth:.6g}",
+        "  resume",
+        "  let tnow = time[length(time)-1]",
+        "  if tnow >= tend",
+        "    break",
+        "  end",
+        "  if nrise > 0",
+        f"    meas tran pk max v(fb{n}) from=$&tr to=$&tnow",
+        f"    if pk < {PEAK_LOW * vdd:.6g}",
+        "      break",
+        "    end",
+        "  end",
+        "  delete all",
+        f"  stop when v(fb{n}) > {vth:.6g}",
+        "  resume",
+        "  let tnow = time[length(time)-1]",
+        "end"])
+
+
+def _low_pulse(d: dict[str, np.ndarray], n: int, f: float, cycles: int, settle: int
+               ) -> Check | None:
+    """A Check that fails on a whole FB pulse, among the first `cycles` after the settling,
+    that peaks under PEAK_LOW VDD (the full run fails on it too); None if there is none."""
+    t, fb = d["time"], d[f"v(fb{n})"]
+    vdd = _vdd(d)
+    try:
+        rise = crossings(t, fb, vdd / 2, "rise")
+        fall = crossings(t, fb, vdd / 2, "fall")
+    except MeasureError:
+        return None
+    rise = rise[rise >= settle * n / f][:cycles]
+    for k, a in enumerate(rise):
+        fl = fall[fall > a]
+        if fl.size == 0 or (k + 1 < rise.size and fl[0] > rise[k + 1]):
+            return None
+        hi = fb[(t >= a) & (t <= fl[0])]
+        if hi.size and hi.max() < PEAK_LOW * vdd:
+            return Check(n, f, False, "an FB pulse peaks under 0.8 VDD (the run stopped after "
+                         "it)", [])
+    return None
+
+
 def divides(setup: Setup, ns=NS, f: float | dict = 4e9, temp: float | None = None,
             cycles: int = 4, settle: int = 3, edge: float = EDGE,
-            name: str = "divides", tmax: float = TMAX) -> dict[int, Check]:
-    """One run: does each ratio in `ns` divide correctly at f (one frequency, or {N: f})?"""
+            name: str = "divides", tmax: float = TMAX, early: bool = False) -> dict[int, Check]:
+    """One run: does each ratio in `ns` divide correctly at f (one frequency, or {N: f})?
+    early (one ratio only): the run stops once its verdict is known (early_control); if a
+    stopped run does not show it after all, it runs again to its end."""
     fs = {n: float(f[n] if isinstance(f, dict) else f) for n in ns}
-    d = _run(setup, name, fs, _stop(fs, cycles, settle), temp, edge, tmax)
-    res = {n: _check(d, n, fs[n], cycles, settle) for n in ns}
+    t_stop = _stop(fs, cycles, settle)
+    again = ""
+    if early:
+        if len(fs) != 1:
+            raise SimError("an early stop needs a run of one ratio")
+        (n, fn), = fs.items()
+        ctl = early_control(n, fn, t_stop, cycles, settle, corner_value("vdd"), tmax)
+        d = _run(setup, name, fs, t_stop, temp, edge, tmax, ctl)
+        if d["time"][-1] < float(f"{t_stop:.6g}") * (1 - 1e-6):
+            c = _low_pulse(d, n, fn, cycles, settle)
+            if c is None:
+                c = _check(d, n, fn, cycles, settle)
+                if not c.ok and not c.counts:       # short of edges: the stop was not a verdict
+                    d = _run(setup, name, fs, t_stop, temp, edge, tmax)
+                    c = _check(d, n, fn, cycles, settle)
+                    again = "stopped with no verdict, run again to its end\n"
+            res = {n: c}
+        else:
+            res = {n: _check(d, n, fn, cycles, settle)}
+    else:
+        d = _run(setup, name, fs, t_stop, temp, edge, tmax)
+        res = {n: _check(d, n, fs[n], cycles, settle) for n in ns}
     # a record of each judgement beside the run's log
-    (setup.workdir / name / "checks.txt").write_text("".join(
+    (setup.workdir / name / "checks.txt").write_text(again + "".join(
         f"N {c.n}  f {c.f / 1e9:.4f} GHz  {'divides' if c.ok else 'FAILS'}  counts {c.counts}"
         f"{'  ' + c.reason if c.reason else ''}\n" for c in res.values()))
     return res
@@ -250,13 +345,13 @@ def highest_freq(setup: Setup, n: int, guess: float, temp: float | None = None,
                  edge: float = EDGE, tmax: float = TMAX, name: str = "fhi"
                  ) -> tuple[float, float, list[tuple[float, bool]]]:
     """The highest correct input frequency of ratio n by edge_search from guess, one run a
-    test (runs <name>_<k>). Returns (f_pass, f_fail, tests); raises SimError as edge_search
-    does or on a failed run."""
+    test (runs <name>_<k>, each stopped once its verdict is known). Returns (f_pass, f_fail,
+    tests); raises SimError as edge_search does or on a failed run."""
     k = [0]
 
     def passes(f: float) -> bool:
         r = divides(setup, (n,), f, temp, cycles, settle, edge, name=f"{name}_{k[0]}",
-                    tmax=tmax)
+                    tmax=tmax, early=True)
         k[0] += 1
         return r[n].ok
 

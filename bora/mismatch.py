@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import csv
 import dataclasses
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -352,15 +353,43 @@ RERUNS = 3             # reruns of the steps that gave too few edges
 MEAS_MAX = 20e-9       # s: the longest measuring part a rerun may take
 
 
-def band_steps(a: float, b: float, vdd: float, f_floor: Callable[[int], float]
-               ) -> list[RingStep]:
-    """Every code at VCTRL = a and b, snaking (a code step leaves VCTRL where it was)."""
+PARTS = (range(0, 4), range(4, 8), range(8, 12), range(12, 16))   # a seed's band runs, in turn
+FLOOR_SHARE = 0.85     # a later part's floors: this share of the frequency that the part before
+                       # leads one to expect
+
+
+def band_steps(a: float, b: float, vdd: float, f_floor: Callable[[int], float],
+               codes: Sequence[int] = range(16), floors=None) -> list[RingStep]:
+    """Each of `codes` at VCTRL = a and b, snaking (a code step leaves VCTRL where it was);
+    floors(code) gives the frequencies (Hz at a, at b) whose MEAS periods each step measures,
+    else FLOOR_A and FLOOR_B times f_floor."""
     steps = []
-    for c in range(16):
-        pa, pb = 1.0 / (FLOOR_A * f_floor(c)), 1.0 / (FLOOR_B * f_floor(c))
+    for c in codes:
+        fa, fb = floors(c) if floors else (FLOOR_A * f_floor(c), FLOOR_B * f_floor(c))
+        pa, pb = 1.0 / fa, 1.0 / fb
         for k, (v, per) in enumerate(((a, pa), (b, pb)) if c % 2 == 0 else ((b, pb), (a, pa))):
             steps.append(RingStep(c, v, vdd, CODE_SETTLE if k == 0 else V_SETTLE, MEAS * per))
     return steps
+
+
+def part_floors(got: dict, a: float, b: float, prev: Sequence[int],
+                f_floor: Callable[[int], float]) -> Callable[[int], tuple[float, float]]:
+    """floors(code) for the part after `prev` (ascending codes, measured in `got`): at each end,
+    FLOOR_SHARE of the top code's frequency, carried up the codes along f_floor raised to the
+    power that the part before followed, held to 0 .. 1 (a band's frequency rises with its
+    code; one whose trim collapses, note "Mismatch: one offset in the core's mirror collapses
+    the trim", barely rises)."""
+    lo, hi = prev[0], prev[-1]
+    power = {}
+    for v in (a, b):
+        p = (math.log(got[(hi, v)] / got[(lo, v)]) / math.log(f_floor(hi) / f_floor(lo))
+             if hi > lo else 0.0)
+        power[v] = min(1.0, max(0.0, p))
+
+    def floors(c: int) -> tuple[float, float]:
+        return tuple(FLOOR_SHARE * got[(hi, v)] * (f_floor(c) / f_floor(hi)) ** power[v]
+                     for v in (a, b))
+    return floors
 
 
 def read_steps(t: np.ndarray, out: np.ndarray, steps: Sequence[RingStep]
@@ -384,39 +413,59 @@ def read_steps(t: np.ndarray, out: np.ndarray, steps: Sequence[RingStep]
 
 
 def ring_points(setup: Setup, name: str, steps: list[RingStep], temp: float, nodeset: str,
-                log=None) -> tuple[str, dict]:
+                log=None, hinted: bool = False) -> tuple[str, dict]:
     """Runs one ring deck; if ngspice fails it, runs it once more (name_h) with the
-    `nodeset` line. Returns the run's name and its raw vectors; raises SimError."""
+    `nodeset` line, at once if `hinted` (an earlier run of the seed needed it). Returns the
+    run's name and its raw vectors; raises SimError."""
     deck = ring_deck(setup, steps, temp, tmax=TMAX, title=name)
-    try:
-        run(setup, name, deck, expect=["ring_done"])
-    except SimError as exc:
-        if not nodeset:
-            raise
-        if log:
-            log(f"#   {setup.workdir.name}: {name} failed ({str(exc)[:160]}); run again from "
-                "the bias's node hints")
-        if "\n.control\n" not in deck:
-            raise SimError(f"{name}: the ring deck has no .control block for the node hints")
-        name += "_h"
-        run(setup, name, deck.replace("\n.control\n", f"\n{nodeset}\n.control\n", 1),
-            expect=["ring_done"])
+    if not (hinted and nodeset):
+        try:
+            run(setup, name, deck, expect=["ring_done"])
+            return name, read_raw(setup.workdir / name / "ring.raw")
+        except SimError as exc:
+            if not nodeset:
+                raise
+            if log:
+                log(f"#   {setup.workdir.name}: {name} failed ({str(exc)[:160]}); run again "
+                    "from the bias's node hints")
+    if "\n.control\n" not in deck:
+        raise SimError(f"{name}: the ring deck has no .control block for the node hints")
+    name += "_h"
+    run(setup, name, deck.replace("\n.control\n", f"\n{nodeset}\n.control\n", 1),
+        expect=["ring_done"])
     return name, read_raw(setup.workdir / name / "ring.raw")
 
 
-def band_points(setup: Setup, steps: list[RingStep], temp: float, log=None, nodeset: str = ""
-                ) -> dict[tuple[int, float], float]:
+def rerun_settles(steps: Sequence[RingStep]) -> list[RingStep]:
+    """The steps to run again, in their order, each settling as band_steps settles the same
+    move from the step before it: CODE_SETTLE after a code step (and as the run's first),
+    V_SETTLE after a VCTRL step, both after both."""
+    out, prev = [], None
+    for s in steps:
+        if prev is None or (s.code != prev.code and s.vctrl == prev.vctrl):
+            settle = CODE_SETTLE
+        elif s.code == prev.code:
+            settle = V_SETTLE
+        else:
+            settle = CODE_SETTLE + V_SETTLE
+        out.append(dataclasses.replace(s, settle=settle))
+        prev = s
+    return out
+
+
+def band_points(setup: Setup, steps: list[RingStep], temp: float, log=None, nodeset: str = "",
+                name: str = "bands", hinted: bool = False) -> dict[tuple[int, float], float]:
     """Frequency at each step's (code, VCTRL), from one ring run at TMAX (ring_points); steps
-    with too few edges are run again, each after a code step, with MEAS periods of 1.2 x the
-    period their last two edges gave (half the floor with fewer edges), up to RERUNS times.
+    with too few edges are run again in their order (rerun_settles), with MEAS periods of 1.2 x
+    the period their last two edges gave (half the floor with fewer edges), up to RERUNS times.
     Raises SimError on a failed run or a step still short of edges."""
     got: dict[tuple[int, float], float] = {}
     todo = list(steps)
     for k in range(1 + RERUNS):
-        name, raw = ring_points(setup, "bands" if k == 0 else f"bands_r{k}", todo, temp,
-                                nodeset, log)
+        run_name, raw = ring_points(setup, name if k == 0 else f"{name}_r{k}", todo, temp,
+                                    nodeset, log, hinted)
         if "time" not in raw or "v(out)" not in raw:
-            raise SimError(f"{setup.workdir / name}: ring.raw lacks time or v(out)")
+            raise SimError(f"{setup.workdir / run_name}: ring.raw lacks time or v(out)")
         short = []
         for s, (f, n, seen) in zip(todo, read_steps(raw["time"], raw["v(out)"], todo)):
             if f is not None:
@@ -424,14 +473,15 @@ def band_points(setup: Setup, steps: list[RingStep], temp: float, log=None, node
                 continue
             per = 1.2 * seen if seen else 2.0 * s.meas / MEAS
             if MEAS * per > MEAS_MAX:
-                raise SimError(f"{setup.workdir / name}: code {s.code} at VCTRL {s.vctrl:.3f} V:"
-                               f" {n} rising edges in {s.meas * 1e9:.2f} ns; the ring runs too "
-                               "slow to measure or not at all")
-            short.append(RingStep(s.code, s.vctrl, s.vdd, CODE_SETTLE + V_SETTLE, MEAS * per))
+                raise SimError(f"{setup.workdir / run_name}: code {s.code} at VCTRL "
+                               f"{s.vctrl:.3f} V: {n} rising edges in {s.meas * 1e9:.2f} ns; the "
+                               "ring runs too slow to measure or not at all")
+            short.append(RingStep(s.code, s.vctrl, s.vdd, 0.0, MEAS * per))
+        short = rerun_settles(short)
         if not short:
             return got
         if log:
-            log(f"#   {setup.workdir.name}: {len(short)} steps short of edges in {name} "
+            log(f"#   {setup.workdir.name}: {len(short)} steps short of edges in {run_name} "
                 "(codes " + ", ".join(f"{x.code} at {x.vctrl:.3f} V" for x in short)
                 + "): run again with longer steps")
         todo = short
@@ -484,7 +534,12 @@ def one_seed(setup: Setup, models: dict[str, int], seed: int, vdd: float, temp: 
     t0 = cpu_seconds()
     s, mc = seed_setup(setup, models, seed, sigma, text)
     w = measure_window(s, fragment, icp_code, name="window", temp=temp)
-    f = band_points(s, band_steps(w.a, w.b, vdd, f_floor), temp, log, nodeset)
+    f, floors, hinted = {}, None, False
+    for i, part in enumerate(PARTS):
+        f.update(band_points(s, band_steps(w.a, w.b, vdd, f_floor, part, floors), temp, log,
+                             nodeset, f"bands_p{i}", hinted))
+        floors = part_floors(f, w.a, w.b, part, f_floor)
+        hinted = hinted or any(s.workdir.glob(f"bands_p{i}*_h"))
     bands = []
     for c in range(16):
         fa, fb = f[(c, w.a)], f[(c, w.b)]

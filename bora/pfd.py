@@ -248,8 +248,10 @@ def turn_on(t, i, t_start: float, t_end: float) -> tuple[float, float]:
 
 # ---------------------------------------------------------------- runs
 
-T_BIS = 1.2e-9       # the bisection run's reference period, short for CPU: REF falls at 0.6 ns,
-                     # after every FB pulse has ended (error at most B_HI, FB high FB_HIGH)
+T_BIS = 1.0e-9       # the bisection run's reference period, short for CPU: REF falls at 0.5 ns,
+                     # as the latest FB pulse ends (error B_HI, FB high FB_HIGH); against 1.2 ns
+                     # t_reset within 0.05 ps and the thresholds within 0.01 ps at tt, ss and ff,
+                     # for 10 to 18 % less CPU (build/h_model/dev/pfd_t)
 TMAX_BIS = 2e-12     # 3 and 4 ps stopped at ff (note "PFD bench: the transient stopped on
                      # "timestep too small" above 2 ps at ff")
 B_LO, B_HI = 30e-12, 250e-12   # the bracket searched

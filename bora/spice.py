@@ -9,6 +9,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -142,13 +143,22 @@ def write_spiceinit(workdir: Path) -> None:
         f"osdi {osdi}\n")
 
 
+def _read_lines(stream, lines: list[str], on_line) -> None:
+    """Collects a run's output lines, handing each to on_line as it comes."""
+    for ln in stream:
+        lines.append(ln)
+        if on_line is not None:
+            on_line(ln.rstrip("\n"))
+
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
 def run(setup: Setup, name: str, deck: str, timeout: float | None = None,
-        expect: list[str] = ()) -> dict:
+        expect: list[str] = (), on_line=None) -> dict:
     """Runs one deck in setup.workdir/name/ and returns the 'name = value' lines of its log.
-    Every name in `expect` must be among them, else SimError."""
+    Every name in `expect` must be among them, else SimError. on_line(line), if given, sees
+    each line of ngspice's output as it comes (a long run's progress)."""
     d = setup.workdir / name
     d.mkdir(parents=True, exist_ok=True)
     write_spiceinit(d)
@@ -156,17 +166,26 @@ def run(setup: Setup, name: str, deck: str, timeout: float | None = None,
     env = dict(os.environ)
     env["HOME"] = str(d)  # no user .spiceinit; the run folder's own is read
     try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
-                              capture_output=True, text=True, timeout=timeout)
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, env=env, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except FileNotFoundError as exc:
         raise SimError("ngspice is not on PATH") from exc
+    lines: list[str] = []
+    reader = threading.Thread(target=_read_lines, args=(proc.stdout, lines, on_line), daemon=True)
+    reader.start()
+    try:
+        code = proc.wait(timeout)
     except subprocess.TimeoutExpired as exc:
+        proc.kill()
+        proc.wait()
         raise SimError(f"{name}: ngspice did not finish within {timeout} s") from exc
-    log = proc.stdout + "\n" + proc.stderr
+    finally:
+        reader.join()
+    log = "".join(lines)
     (d / "run.log").write_text(log)
     bad = [ln for ln in log.splitlines() if _FATAL.search(ln)]
-    if proc.returncode != 0 or bad:
-        raise SimError(f"{name}: ngspice failed (exit {proc.returncode}); "
+    if code != 0 or bad:
+        raise SimError(f"{name}: ngspice failed (exit {code}); "
                        f"see {d / 'run.log'}: " + " | ".join(bad[:5]))
     out = {}
     for ln in log.splitlines():

@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -204,6 +205,8 @@ def main():
     print(f"area_um2 = {die_area:.2f}")
     print(f"cell_area_um2 = {cell_area:.2f}")
     print(f"power_mw = {power_mw:.4f}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# CPU time of the flow's tools: {(ru.ru_utime + ru.ru_stime) / 60:.1f} minutes")
 
 
 if __name__ == "__main__":

@@ -261,6 +261,82 @@ def test_edge_search_refuses_bad_input(guess, tol):
         divspeed.edge_search(lambda f: True, guess, tol=tol)
 
 
+# ---------------------------------------------------------------- the divider's early stop
+
+def _fb(pulses, vdd=0.7, t_end=12e-9, dt=1e-12):
+    """A divider run's vectors: FB pulses (rise, fall, peak share of VDD) with 10 ps edges."""
+    t = np.arange(0.0, t_end, dt)
+    v = np.zeros_like(t)
+    for a, b, pk in pulses:
+        v = np.maximum(v, pk * vdd * np.clip(np.minimum(t - a + 5e-12, b + 5e-12 - t) / 10e-12,
+                                             0, 1))
+    return {"time": t, "v(fb4)": v, "v(vdd)": np.full_like(t, vdd)}
+
+
+def test_low_pulse_fails_a_low_pulse_after_the_settling():
+    # N = 4 at 1 GHz: the settling ends at 4 ns; the pulse at 6 ns peaks at 0.7 VDD
+    c = divspeed._low_pulse(_fb([(2e-9, 2.5e-9, 1.0), (6e-9, 6.5e-9, 0.7)], t_end=7e-9),
+                            4, 1e9, 1, 1)
+    assert c is not None and not c.ok and "0.8 VDD" in c.reason
+
+
+def test_low_pulse_reads_only_whole_pulses_after_the_settling():
+    # a low pulse in the settling, a full one after it, and a pulse cut short by the run's end
+    assert divspeed._low_pulse(_fb([(2e-9, 2.5e-9, 0.7), (6e-9, 6.5e-9, 1.0)], t_end=7e-9),
+                               4, 1e9, 1, 1) is None
+    assert divspeed._low_pulse(_fb([(6e-9, 8e-9, 0.7)], t_end=7e-9), 4, 1e9, 1, 1) is None
+
+
+def test_early_control_stops_on_fb_and_runs_to_the_end_otherwise():
+    ctl = divspeed.early_control(16, 20e9, 2.4e-9, 1, 1, 0.7, 4e-12)
+    assert "tran 4e-12 2.4e-09 0 4e-12 uic" in ctl
+    assert "stop when v(fb16) > 0.35" in ctl and "stop when v(fb16) < 0.35" in ctl
+    assert "if pk < 0.56" in ctl and "if nrise > 1" in ctl
+    assert "let tstart = 8e-10" in ctl
+    assert not any("stop when time" in ln for ln in ctl.splitlines())   # no breakpoints
+
+
+def test_early_stop_needs_one_ratio():
+    with pytest.raises(SimError):
+        divspeed.divides(None, (14, 15), 20e9, 40.0, 1, 1, early=True)
+
+
+def test_early_stop_without_a_verdict_runs_again_to_the_end(tmp_path, monkeypatch):
+    # N = 4 at 1 GHz: the first run stops at 7 ns with one whole pulse past the settling
+    runs = [_fb([(2e-9, 2.5e-9, 1.0), (6e-9, 6.5e-9, 1.0)], t_end=7e-9),
+            _fb([(2e-9, 2.5e-9, 1.0), (6e-9, 6.5e-9, 1.0), (10e-9, 10.5e-9, 1.0)],
+                t_end=12e-9 + 1e-12)]
+    calls = []
+
+    def fake_run(setup, name, fs, t_stop, temp, edge, tmax=None, stop=None):
+        calls.append(stop)
+        (setup.workdir / name).mkdir(exist_ok=True)
+        return runs[len(calls) - 1]
+
+    monkeypatch.setattr(divspeed, "_run", fake_run)
+    monkeypatch.setattr(divspeed, "corner_value", lambda k: 0.7)
+    setup = Setup(tmp_path, tmp_path / "h", tmp_path / "n", "tt", False)
+    c = divspeed.divides(setup, (4,), 1e9, 40.0, 1, 1, name="t", early=True)[4]
+    assert c.ok and c.counts == [4]
+    assert calls[0] is not None and calls[1] is None      # early control, then the whole run
+    assert "run again" in (tmp_path / "t" / "checks.txt").read_text()
+
+
+def test_early_stop_on_a_low_pulse_fails_without_a_second_run(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(setup, name, fs, t_stop, temp, edge, tmax=None, stop=None):
+        calls.append(stop)
+        (setup.workdir / name).mkdir(exist_ok=True)
+        return _fb([(2e-9, 2.5e-9, 1.0), (6e-9, 6.5e-9, 0.7)], t_end=7e-9)
+
+    monkeypatch.setattr(divspeed, "_run", fake_run)
+    monkeypatch.setattr(divspeed, "corner_value", lambda k: 0.7)
+    setup = Setup(tmp_path, tmp_path / "h", tmp_path / "n", "tt", False)
+    c = divspeed.divides(setup, (4,), 1e9, 40.0, 1, 1, name="t", early=True)[4]
+    assert not c.ok and len(calls) == 1
+
+
 # ---------------------------------------------------------------- lock point, divider guesses
 
 def test_lock_point_of_linear_bands():
@@ -286,18 +362,28 @@ def test_divider_guess():
     assert bl.divider_guess(25.0, 16, {}, first) == pytest.approx(20e9)
     assert bl.divider_guess(125.0, 16, {}, first) == pytest.approx(
         20e9 * bl.fmax_temp(125.0) / bl.fmax_temp(25.0))
-    # N = 16 found here: it, times this N's ratio to N = 16 at an earlier temperature
-    found = {(40.0, 16): 22e9, (40.0, 17): 21.78e9, (-40.0, 16): 24e9}
-    assert bl.divider_guess(-40.0, 17, found, first) == pytest.approx(24e9 * 0.99)
+    # N = 16 found here: its f_pass, whatever the other N gave elsewhere
+    found = {(40.0, 16): (22e9, 22.44e9), (40.0, 17): (21.5e9, 21.93e9),
+             (-40.0, 16): (24e9, 24.48e9)}
+    assert bl.divider_guess(-40.0, 17, found, first) == pytest.approx(24e9)
     assert bl.divider_guess(-40.0, 18, found, first) == pytest.approx(24e9)
-    # this N at an earlier temperature only
+    # this N at an earlier temperature only: its bracket's middle moved along the line
     assert bl.divider_guess(125.0, 17, found, first) == pytest.approx(
-        21.78e9 * bl.fmax_temp(125.0) / bl.fmax_temp(40.0))
+        math.sqrt(21.5e9 * 21.93e9) * bl.fmax_temp(125.0) / bl.fmax_temp(40.0))
+    assert bl.divider_guess(125.0, 16, found, first) == pytest.approx(
+        math.sqrt(24e9 * 24.48e9) * bl.fmax_temp(125.0) / bl.fmax_temp(-40.0))
+
+
+def test_first_test_within_a_tolerance_takes_two_tests():
+    # a limit up to one tolerance either side of the first test: one pass and one fail
+    for limit in (9.81e9, 10.0e9, 10.19e9):
+        _, _, trail = divspeed.edge_search(lambda f: f <= limit, 10e9, tol=0.02)
+        assert len(trail) == 2
 
 
 def test_fmax_temp():
     assert bl.fmax_temp(40.0) == 1.0
-    assert bl.fmax_temp(0.0) == pytest.approx(1.0 + 0.077 / 2)
+    assert bl.fmax_temp(0.0) == pytest.approx(1.0 + 0.070 / 2)
     assert bl.fmax_temp(-55.0) == bl.fmax_temp(-40.0)
 
 

@@ -200,3 +200,33 @@ def test_bias_nodeset_names_the_ring_runs_bias_nets():
     line = mm.bias_nodeset(levels, {"a": 0.5, "vddh": 1.0, "wb_vn": 0.5}, 0.7)
     assert line == ".nodeset v(xosc.xb.a)=0.35 v(xosc.xb.vddh)=0.7"
     assert mm.bias_nodeset({"top": TOP}, {"a": 0.5}, 0.7) == ""
+
+
+def test_reruns_settle_as_the_first_pass_does():
+    RS = mm.RingStep
+    short = [RS(3, 0.6, 0.7, 0.0, 1e-9), RS(4, 0.6, 0.7, 0.0, 1e-9), RS(4, 0.1, 0.7, 0.0, 1e-9),
+             RS(6, 0.6, 0.7, 0.0, 1e-9)]
+    got = mm.rerun_settles(short)
+    # the run's first step, a code step at a held VCTRL, a VCTRL step, then both at once
+    assert [s.settle for s in got] == pytest.approx(
+        [mm.CODE_SETTLE, mm.CODE_SETTLE, mm.V_SETTLE, mm.CODE_SETTLE + mm.V_SETTLE])
+    assert [(s.code, s.vctrl, s.meas) for s in got] == [(s.code, s.vctrl, s.meas) for s in short]
+
+
+def test_later_parts_measure_from_the_part_before():
+    floor = lambda c: 1e9 * (1 + c)               # noqa: E731
+    a, b = 0.1, 0.6
+    # a seed that follows the floor's rise at the low end and barely rises at the high end
+    got = {(c, a): 2.0 * floor(c) for c in range(4)} | {(c, b): 1.5e9 for c in range(4)}
+    fl = mm.part_floors(got, a, b, range(4), floor)
+    fa, fb = fl(7)
+    assert fa == pytest.approx(mm.FLOOR_SHARE * 2.0 * floor(7))
+    assert fb == pytest.approx(mm.FLOOR_SHARE * 1.5e9)   # no rise: the top code's own
+    steps = mm.band_steps(a, b, 0.7, floor, [4, 5], fl)
+    assert [(s.code, s.vctrl) for s in steps] == [(4, a), (4, b), (5, b), (5, a)]
+    assert steps[0].meas == pytest.approx(mm.MEAS / fl(4)[0])
+    assert steps[1].meas == pytest.approx(mm.MEAS / fl(4)[1])
+    # the first part: FLOOR_A and FLOOR_B times f_floor
+    st = mm.band_steps(a, b, 0.7, floor, [0])
+    assert st[0].meas == pytest.approx(mm.MEAS / (mm.FLOOR_A * floor(0)))
+    assert st[1].meas == pytest.approx(mm.MEAS / (mm.FLOOR_B * floor(0)))

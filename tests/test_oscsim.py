@@ -1,4 +1,4 @@
-"""Tests of temp_hold's arithmetic."""
+"""Tests of temp_hold's arithmetic and of the oscillator bench's step lengths."""
 
 # Synthetic points whose answer is known by construction: at every point code c runs at
 # (12 + c) x 250 MHz at VPRE, so the search keeps code N - 12 for every N (the counts are worked
@@ -206,3 +206,55 @@ def test_steps_still_short_raise(monkeypatch):
     _fake_runs(monkeypatch, {2: 99})
     with pytest.raises(oscsim.SimError, match=r"steps \[2\]"):
         oscsim.run_steps(None, "bands", _steps(), 25.0)
+
+
+# ------------------------------------------------------------------------------------------------
+# The oscillator bench's step lengths
+
+def _osc_bench():
+    import sys
+    from pathlib import Path
+    path = str(Path(__file__).resolve().parent.parent / "benches")
+    if path not in sys.path:
+        sys.path.insert(0, path)
+    import osc_bench
+    return osc_bench
+
+
+def test_band_steps_measure_each_points_own_periods():
+    ob = _osc_bench()
+    floor = {c: 2e9 for c in range(16)}
+    expect = {c: (4e9, 3e9, 2.2e9) for c in range(16)}
+    st = ob.band_steps(0.1, 0.6, 0.7, floor, codes=[5], top=False, expect=expect)
+    per = 1 / 2e9
+    assert [s.vctrl for s in st] == pytest.approx([0.1, 0.35, 0.6])
+    # settling as before: a code's wait, then V_SETTLE periods of the code's floor
+    assert [s.settle for s in st] == pytest.approx([ob.CODE_SETTLE, ob.V_SETTLE * per,
+                                                    ob.V_SETTLE * per])
+    # MEAS periods of FLOOR_SHARE of each point's own, never longer than of the floor
+    assert [s.meas for s in st] == pytest.approx(
+        [ob.MEAS / (ob.FLOOR_SHARE * 4e9), ob.MEAS / (ob.FLOOR_SHARE * 3e9), ob.MEAS * per])
+    # the first temperature: FIRST_POS times f_floor
+    st = ob.band_steps(0.1, 0.6, 0.7, codes=[5], top=False)
+    assert [s.meas for s in st] == pytest.approx(
+        [ob.MEAS / (k * ob.f_floor(5)) for k in ob.FIRST_POS])
+
+
+def test_hold_steps_take_the_band_at_the_same_place_in_the_window():
+    ob = _osc_bench()
+
+    class W:
+        def __init__(self, a, b):
+            self.a, self.b = a, b
+
+    bands = [Band(7, np.array([0.1, 0.35, 0.6]), np.array([5e9, 4e9, 3e9]))]
+    expect = ob.expected_at(bands, W(0.1, 0.6), W(0.2, 0.5))
+    assert expect(7, 0.2) == pytest.approx(5e9)
+    assert expect(7, 0.35) == pytest.approx(4e9)
+    assert expect(7, 0.5) == pytest.approx(3e9)
+    assert expect(7, 0.7) == pytest.approx(3e9)          # held inside the window's ends
+    st = ob.hold_steps({7: {0.5, 0.2}}, 0.665, {7: 2.6e9}, expect)
+    assert [s.vctrl for s in st] == [0.2, 0.5]
+    assert [s.meas for s in st] == pytest.approx(
+        [ob.MEAS / (ob.FLOOR_SHARE * 5e9), ob.MEAS / 2.6e9])    # never longer than the floor
+    assert st[1].settle == pytest.approx(ob.V_SETTLE / 2.6e9)

@@ -2,7 +2,9 @@
 
 Four cases beyond the specification's three corners, where process, supply, temperature and the
 passives' spread do not move together. They are the `[[corner]]` entries of
-`signoff/crossings.toml`, which includes `signoff/bora.toml`; CI does not run them.
+`benches/crossings.toml`, which includes `signoff/bora.toml`; CI does not run them. (The file
+stood in `signoff/` until 2026-12-22, when it left the folder whose every configuration CI runs;
+the commands below name its new place, and notes written before then its old one.)
 
 | Case | Process | VDD | Temp | rscale | cscale | What crosses |
 |---|---|---|---|---|---|---|
@@ -11,7 +13,7 @@ passives' spread do not move together. They are the `[[corner]]` entries of
 | ss_rlo | ss | 0.665 V | 125 C | 0.8 | 0.9 | slow transistors, low R and C |
 | ff_rhi | ff | 0.735 V | -40 C | 1.2 | 1.1 | fast transistors, high R and C |
 
-Each run is `signoff sim signoff/crossings.toml BENCH --corner CASE --at wscale=1 -j 1 --out
+Each run is `signoff sim benches/crossings.toml BENCH --corner CASE --at wscale=1 -j 1 --out
 build/l/BENCH_CASE`, on the sources of commit d92f71e exported with `git archive` to
 build/l/src (the working tree held other helpers' unfinished edits). `--at wscale=1` runs each
 bench once, at the specification's wire load; the `*_2w` rows that it also prints are then at
@@ -32,7 +34,7 @@ Run on the working tree of 2026-12-21, 12:20 to 12:40 UTC (the quieter bias of
 doc/blocks/bora_vco_bias.md, the one committed with this file), with the two mends of the stops
 below: a 1 nS shunt in the noise and frozen-point decks (bora/blocks_noise.py) and the ring runs'
 rerun of steps short of edges (bora/oscsim.py, bora/blocks_loop.py). Each run is `signoff sim
-signoff/crossings.toml model --corner CASE --at wscale=1 -j 1 --out build/lead/cross/model_CASE`.
+benches/crossings.toml model --corner CASE --at wscale=1 -j 1 --out build/lead/cross/model_CASE`.
 
 | Block | Case | Figure | Verdict | Run |
 |---|---|---|---|---|

@@ -18,15 +18,23 @@ At each of -40, 40 and 125 C:
 2. The band table: one stepped transient through the 16 codes, VCTRL at a, (a + b)/2 and b in
    each, and code 15 with VCTRL at VSS (the ring's top). VPRE and I_BCP of each code at
    VCTRL = VPRE, as the search sees them.
-3. Pushing at each lock point N = 14 to 18: VDD at 0.98, 1 and 1.02 of nominal with VDD - VCTRL
-   held; pushing = (f(1.02) - f(0.98)) / f(1) / 4, in % per %.
+3. Pushing at each lock point N = 14 to 18: VDD at 0.98 and 1.02 of nominal with VDD - VCTRL
+   held; pushing = (f(1.02) - f(0.98)) / f(1) / 4, in % per %, where f(1) is the band's own at the
+   lock point (N x 250 MHz).
 4. At each supply end (0.665 and 0.735 V) other than the corner's own: the window again, and the
    codes that temp_hold needs.
 
 Stepped ring runs: tanh steps of 20 ps on VCTRL and VDD and 100 ps on the trim bits; the output
 loaded with 3 fF; IBCP held at VDD - 0.3 V; VPRE open, as in the search before the preset switch
 closes. The frequency of a step is (n - 1) / (t_n - t_1) over the rising VDD/2 crossings of the
-output in the step's measuring part; a step with too few edges is rerun longer.
+output in the step's measuring part; a step with too few edges is rerun longer. A step settles
+0.8 ns after a code step and 1.8 periods of its code's floor after a VCTRL or VDD step (0.85 of
+the code's slowest frequency at the temperature before; `f_floor` at the first), then measures
+three periods of its own floor, at most three of the code's: 0.85 of the frequency expected at
+that point (the temperature before at the same point of the window; for the supply ends, the
+band at the same place in the window; at the first temperature 1.15 and 1.05 times `f_floor` at
+a and mid-window). The pushing steps measure three periods of the code's floor; the 1.02
+step, after a supply step of 4 %, waits twice as long.
 
 Figures:
 - `cover_lo_ghz`, `cover_hi_ghz`: the continuous range that the bands cover inside the window,
@@ -42,7 +50,13 @@ Figures:
 Mismatch mode (`--mismatch`, bench osc_mc): 16 fixed seeds (NumPy `default_rng(1)` to `(16)`) of
 a 20 mV sigma threshold offset on every transistor of ring, bias and pump, each of the seven
 stages its own copy; every code at both window ends at the corner's temperature; the worst seed of
-each figure is printed with its seed.
+each figure is printed with its seed. A seed's bands run in four parts of four codes: the first
+measures three periods of 1.25 and 1 times `f_floor` at the window's low and high end, each later
+one three periods of 0.85 of what the part before leads one to expect (its top code's frequency,
+carried up the codes along `f_floor` to the power that the part before followed, 0 to 1). A step
+is read over its last two periods; steps with fewer than three rising edges run again with three
+periods of 1.2 times the last period seen, in their order, each settling as the first pass
+settles the same move (1 ns after a code step, 0.6 ns after a VCTRL step, both after both).
 
 ## Model bench (`benches/pll_bench.py`, bench model)
 Each block is measured at the corner (pump curves and window, the ring's bands and Kvco, the
@@ -62,12 +76,36 @@ phase-domain model (`model/`) gives:
   FB periods after settling is N input periods within a quarter period, and each FB pulse swings
   above 0.8 VDD and below 0.2 VDD.
 
+The divider's highest frequency at each N and temperature is an edge search to 2 %: each test is
+a run of `bora_div` from rest (one FB period of settling, then one checked period, 4 ps largest
+step) that stops once its verdict is known, after the first FB pulse past the settling that
+peaks under 0.8 VDD or at the rising edge that ends the checked period; the verdict is the one
+that the whole run gives. The first test of N = 16 at the first temperature comes from the
+divider's delay at 4 GHz, at the next temperatures from N = 16's bracket moved along a line in
+temperature, and the first test of every other N from N = 16's highest pass at that temperature,
+so that each search takes two runs. The PFD's reset overlap and lock window come from one
+bisection run of 1 ns reference periods. The `.noise` runs find their operating points by source
+stepping. At tt the block measurements took 3.3 to 3.4 CPU-minutes a run on a loaded machine
+(build/h_model/final_tt, against 3.7 before: base_tt; the notes "Model bench: the divider's edge
+searches ran every test to its end", "PFD bench: the bisection run idled through most of each
+reference period" and "Noise bench: the .noise operating points spent most of their run in gmin
+stepping").
+
 ## Loop bench (`benches/pll_bench.py --loop`, bench loop)
 The whole transistor loop at N = 16: REF through a driver of the kit's transistors from an ideal
 source; ten cycles from VPRE; then the loop from the lock point until the PFD error is flat within
 0.5 ps over 20 cycles, where the frequency error, the reference spur and the power are read; then
 a 25 ps REF step, whose phase error less its mean before the step is set beside the model's step
 response (`step_err_pct`: the largest difference as a share of the step).
+
+The run from the lock point starts from rest with a bench hold (10 ohm to the lock point's VCTRL
+on VCTRL and the R1-C1 node, let go a quarter period after REF's first edge, before the pump is
+enabled), REF's first edge 5 ps after FB's at the PFD, and the pump enabled half a period after
+it. ngspice itself checks the run every ten REF edges from edge 5 and prints each check as it
+makes it (`# loop: check at REF edge ...`): the PFD error's spread over the last 20 edges and
+LKW at the REF falls since the second. CKOEN rises at the first check with LKW low; the loop is
+settled at the first check after that with the spread within 0.5 ps and CKOEN risen 20 edges
+before, at cycle 100 at the latest.
 
 Edges are read at interpolated VDD/2 crossings (for a 4 GHz sine at 16 samples a period the
 error is under 40 fs). The spur is read from the time-interval error: the phase modulation's
@@ -113,3 +151,49 @@ small part of the ±1 that the band plan already holds. With |Kvco| of 2.5 to 4 
 B is the worst over the two power-ups of the last of VPRE, VCTRL and the frequency to settle,
 from EN; S0 the worst over the two trim steps of the last of VCTRL, the R1-C1 node and the
 frequency to settle.
+
+## Bias check (`benches/bias_check.py`, an own test)
+A DC check of the ring's bias, run as a plain command outside signoff's corners: for each of tt,
+ss and ff, `bora.spice` writes the corner's header from the corner table, and one ngspice run
+(about 0.7 CPU-seconds) takes three operating points. The deck holds `bora_vco_bias` at the
+corner's N = 16 lock point (code and VCTRL from the release run's model bench; VCTRL held that far
+below VDD, as the filter holds it; IBCP 0.3 V under VDD, where the pump's input diode holds it)
+and stage copies on its VP and VN: one with IN high, whose starving NMOS stack conducts, and one
+with IN low, whose starving PMOS stack conducts, each with OUT held at VDD/2, the switching point
+where a stage's current sets its delay (and at VDD/2 -+ VDD/8, printed only). The level adds
+nothing else at DC: the seven stages' gates are the only other load on VP and VN. The currents are
+the devices' own (`@n.xb.ndn1[ids]` and so on), at VDD x 0.98, 1 and 1.02.
+
+1. The copies: each stage's starving NMOS and PMOS stack carries a third of the bias's VN and VP
+   diode stacks' current (300 fins against 900, 400 against 1200). Band 1:3 +-10 %: twice the
+   copy's largest move when OUT goes VDD/8 either way from VDD/2 (5.1 %, PMOS at ss), the mirrors'
+   own drain dependence.
+2. The supply compensation: the VN stack's relative slope S = (dI/I)/(dVDD/VDD), centred over the
+   two supply steps. The VDD share is sized so that the starving current cancels the ring's
+   roughly 1/VDD slope (the specification, section "The specification"), so the pushing at fixed
+   VDD-referred control is S - a, with a the ring's own slope at a fixed starving current:
+   a = S - pushing = 1.125 (tt), 0.962 (ss), 1.270 (ff), from this check's S and the release run's
+   DC pushing at the same lock points (-0.087, +0.067, -0.164 %/%). One share serves all three
+   corners, and S moves by under 0.08 between them, so S must lie where every corner's pushing
+   stays within the row's 0.5 %/%: from the largest a less 0.5 to the least a plus 0.5,
+   0.770 to 1.462.
+
+It prints a line a corner and check (figure, band, the currents behind it), then a summary; it
+exits 0 when all hold, and 1 with "bias check failed" when one does not. A run that cannot be made
+(ngspice error, a missing device or figure, no kit) exits 2 without that text: it is no catch.
+`tests/test_bias_check.py` checks its deck, parsing and judging on synthetic currents.
+
+Figures (build/bias_check/tt, ss, ff, 2026-12-22; equal at wscale = 2, build/bias_check/*_wscale_2;
+the faults each on a patched copy of the project, made by hand outside it and not kept (the
+sign-off's faults check plants the same patches); the lock points
+and the DC pushing from the release run of 2026-12-21, build/lead/rel):
+
+| corner | NMOS copy | PMOS copy | S | NMOS copy, NMOS at 200 fins | S, Rs at 885 ohm |
+|---|---|---|---|---|---|
+| tt | 0.3302 | 0.3273 | 1.038 | 0.2208 | 0.657 |
+| ss | 0.3274 | 0.3234 | 1.029 | 0.2192 | 0.666 |
+| ff | 0.3320 | 0.3284 | 1.107 | 0.2219 | 0.728 |
+
+Each fault leaves the other checks inside their bands. The VDD-share fault would keep the pushing
+within the row at ss's own lock point (S - a = -0.30 %/%) and only just break it at ff's
+(-0.54 %/%); the check fails it at every corner because one share must serve every corner's ring.
