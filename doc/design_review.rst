@@ -2,8 +2,9 @@ BORA review table
 =================
 
 One row for each finding of the document "Design review of the BORA plan": R1 to R10 (the plan),
-S1 to S3 ("Second review of the plan"), F1 to F8 ("Review of the first loop") and V1 to V5
-("Review of the revised plan"). Severity is what the failing case would cost: high, the product
+S1 to S3 ("Second review of the plan"), F1 to F8 ("Review of the first loop"), V1 to V5
+("Review of the revised plan"), and T6 and T7 of "Review of the as-built loop" (T1 to T5 are
+not repaired yet). Severity is what the failing case would cost: high, the product
 fails a row or its function; medium, a figure is wrong or unshown; low, a document or CI only.
 Each figure names the run folder that printed it. The logic bench's 32 cases ran on the corners'
 block measurements (``model/corners``), none failed (build/lead/logic).
@@ -212,11 +213,10 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        idle, with the model, the loop comparison, the mismatch bench, the logic and its flow
        still to come.
      - medium
-     - Open: the release run of 2026-12-21 on commit 0ffae82, with the loop at 3 ps at every
-       corner, the flow and five planted faults, took 429 CPU-minutes on this machine under a
-       load of 9 to 12 (build/lead/rel; README, "CI time"); the clean-clone run on fc53519,
-       idle, before the flow and the faults, took 196. ``make corners``, ``plots`` and
-       ``logic`` are make targets.
+     - Each bench prints the CPU time of its own tools, and CI is measured on an idle machine:
+       the clean-clone ``.ci/run`` of 2026-12-22 on commit 8be8dfd took 139.4 CPU-minutes and
+       28.5 minutes on eight cores (build/ci/8be8dfd; README, "CI time"; finding T6).
+       ``make corners``, ``plots`` and ``logic`` are make targets.
      - Every bench's printed CPU time of its ngspice runs; the final ``signoff run``.
    * - V1. ICP span and filter centre
      - With the filter set for 4.5 MHz at k = 1 at tt and k from 0.85 to 1.3, ss at code 0 reads
@@ -270,3 +270,26 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        ``lock_us`` (row ``lock_time``); loop bench line ``LKW at the`` (settled window, fails
        if not low); ``lock_after_pullin`` (ring 1.5 % slow at the close: windows at W with LKW
        high do not lock; locked rises at the first window end after L windows with LKW low).
+   * - T6. CI cannot land on a small machine
+     - A clean clone of commit 19dcb0d took 80.5 minutes and 329 CPU-minutes on eight cores; on
+       two cores that is over 160 minutes, past CI's 120.
+     - high
+     - The loop from its lock point settles at cycle 25 to 45 instead of 100 to 120 (filter held
+       through the start from rest, REF 5 ps after FB at the PFD, CKOEN at the check of edge 5,
+       LKW from the second REF fall; notes "Loop bench: the loop from its lock point waited 100
+       cycles to settle", "... the start from rest kicked VCTRL", "... the loop waited for
+       CKOEN's gate"); the circuit faults are caught by the bias check, an own test; shorter
+       oscillator, mismatch and model runs, each figure within a tenth of its margin (their
+       notes). No row, corner, wire-load scale or catch is given up.
+     - The clean-clone ``.ci/run`` of 2026-12-22 on commit 8be8dfd: 139.4 CPU-minutes, 28.5
+       minutes on eight cores, the longest ngspice run about 13 CPU-minutes (build/ci/8be8dfd;
+       README, "CI time"). The loop bench's lines ``# loop: check at REF edge`` as each check is
+       made.
+   * - T7. A configuration in signoff/ that CI does not run
+     - ``signoff/crossings.toml``, the crossing cases run outside CI, stood in the folder whose
+       every configuration the specification has CI run.
+     - low
+     - Moved to ``benches/crossings.toml``; the README's and ``doc/crossings.md``'s commands
+       follow.
+     - ``signoff/`` holds ``bora.toml``, ``bora.limits.toml`` and ``pending`` only; CI runs
+       ``signoff run signoff/bora.toml``.

@@ -31,57 +31,58 @@ tt it moves by 1.3 % over N = 14 to 18, `benches/loop_gain.py`, build/loop_gain/
 
 ## Results
 
-The table below is signoff's `spec/table.md` from the release run, `signoff run
-signoff/bora.toml --release` on a clean clone of commit 0ffae82 (2026-12-21, eight cores; logs
-copied to build/lead/rel), copied as it was written. Every row is met but one:
-cover_high_mismatch, missed at every corner after three recorded attempts (notes "Bias against
-mismatch: ..."), which stands in `signoff/pending` with its best figure. Its verdict was **SIGNOFF FAIL**, as a release
-with an open row must be: the spec check failed on cover_high_mismatch and on three pending rows
-under which nothing failed any more (the loop rows at ff, which that run measured for the first
-time; the next commit removed them). The five planted faults were each caught (check faults, 5 of
-5). The flow's rows are met (setup slack 0.133 ns, hold slack 0.021 ns, no rule errors). The datasheet
-(`doc/datasheet.md`) is the user guide.
+The table below is signoff's `spec/table.md` from the CI run of this issue's change, `.ci/run`
+(which runs `signoff run signoff/bora.toml`) on a clean clone of commit 8be8dfd with an empty HOME
+(2026-12-22, eight cores, idle; logs copied to build/ci/8be8dfd), copied as it was written. Its
+verdict was **SIGNOFF OPEN**: every row is met but one, cover_high_mismatch, missed at every
+corner after three recorded attempts (notes "Bias against mismatch: ..."), which stands in
+`signoff/pending` with its best figure. The five planted faults were each caught (check faults,
+5 of 5): the two circuit faults by the bias check (`make bias-check`), the two logic faults by the
+logic bench, the flow fault by the setup-slack row. The flow's rows are met (setup slack
+0.133 ns, hold slack 0.021 ns, no rule errors). The last release run, `signoff run
+signoff/bora.toml --release` on commit 0ffae82 (2026-12-21, build/lead/rel), gave **SIGNOFF
+FAIL**, as a release with an open row must. The datasheet (`doc/datasheet.md`) is the user guide.
 
 "Met on the schematic" means that ASAP7 has no drawn analog layout; twice the wire load stands in
-for it (doc/wire_load.md, generated from this run). Random jitter is the model's ESTIMATE, with
-the reference taken as noiseless.
+for it (doc/wire_load.md, generated from the same CI run). Random jitter is the
+model's ESTIMATE, with the reference taken as noiseless.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2212 | GHz | ff | 1.7841 | 2.2212 | met on the schematic |
-| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5321 | GHz | ss | 5.5321 | 6.9983 | met on the schematic |
-| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.425 | % | ss | 69.425 | 78.963 | met on the schematic |
-| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.26051 | %/% | ss | 0.13648 | 0.26051 | met on the schematic |
-| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.064 | % | ss | 3.064 | 9.476 | met on the schematic |
+| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2218 | GHz | ff | 1.7848 | 2.2218 | met on the schematic |
+| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.528 | GHz | ss | 5.528 | 6.9975 | met on the schematic |
+| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.712 | % | ss | 69.712 | 78.897 | met on the schematic |
+| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.26156 | %/% | ss | 0.13694 | 0.26156 | met on the schematic |
+| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.003 | % | ss | 3.003 | 9.4846 | met on the schematic |
 | Low end of the covered range, worst of the mismatch seeds | at most 3.5 | 2.7232 | GHz | ff | 2.3165 | 2.7232 | met on the schematic |
-| High end of the covered range, worst of the mismatch seeds | at least 4.5 | 3.4981 | GHz | ss | 3.4981 | 3.7784 | missed on the schematic |
+| High end of the covered range, worst of the mismatch seeds | at least 4.5 | 3.4821 | GHz | ss | 3.4821 | 3.7789 | missed on the schematic |
 | Least adjacent-band overlap, worst of the mismatch seeds | at least 10 | 49.679 | % | ss | 49.679 | 53.546 | met on the schematic |
 | Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1078 | MHz | ss | 3.1078 | 5.5976 | met on the schematic |
 | Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 7.0908 | MHz | ff | 5.2228 | 7.0908 | met on the schematic |
 | Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.763 | deg | ff | 58.763 | 59.888 | met on the schematic |
 | Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 8.728 | ps | ff | 3.7733 | 8.728 | met on the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.5016 | ps | ss | 2.4441 | 3.5016 | met on the schematic |
-| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.5016 | ps | ss | 2.4441 | 3.5016 | met on the schematic (stretch) |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.5016 | ps | ss | 2.4442 | 3.5016 | met on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.5016 | ps | ss | 2.4442 | 3.5016 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
-| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 190.62 | % | ss | 190.62 | 290.19 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | 2.0938 | ppm | tt | 2.0938 | 2.0938 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 | 2.0938 | ppm | tt | -0.336 | 2.0938 | met on the schematic |
-| Reference spur at the settled end of the loop run | at most -32 | -78.301 | dBc | ss | -83.16 | -78.301 | met on the schematic |
+| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.18 | % | ss | 191.18 | 294.41 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | -3.3237 | ppm | tt | -3.3237 | -3.3237 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | -0.48488 | ppm | ff | -4.4964 | -0.48488 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -78.791 | dBc | ss | -85.269 | -78.791 | met on the schematic |
 | Supply power of the transistor loop, typical | at most 12 | 6.3255 | mW | tt | 6.3255 | 6.3255 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3467 | % | tt | 1.0628 | 2.3467 | met on the schematic |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.04747 | ps | ss | -0.04747 | -0.04747 | met on the schematic (stretch) |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 1.754 | % | ff | 1.4246 | 1.754 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.30433 | ps | ss | -0.30433 | -0.30433 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1334 | ns | tt | 0.1334 | 0.1334 | met |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0207 | ns | tt | 0.0207 | 0.0207 | met |
 | Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
-| cover_low_2w | at most 3.5 | 2.2161 | GHz | ff wscale=2 | 1.7781 | 2.2161 | met on the schematic (stretch) |
-| cover_high_2w | at least 4.5 | 5.5153 | GHz | ss wscale=2 | 5.5153 | 6.984 | met on the schematic (stretch) |
-| band_overlap_2w | at least 10 | 67.518 | % | ss wscale=2 | 67.518 | 78.963 | met on the schematic (stretch) |
-| pushing_2w | at most 0.5 | 0.26003 | %/% | ss wscale=2 | 0.13753 | 0.26003 | met on the schematic (stretch) |
-| temp_hold_2w | at least 0 | 2.7472 | % | ss wscale=2 | 2.7472 | 9.2448 | met on the schematic (stretch) |
+| cover_low_2w | at most 3.5 | 2.2168 | GHz | ff wscale=2 | 1.7788 | 2.2168 | met on the schematic (stretch) |
+| cover_high_2w | at least 4.5 | 5.5117 | GHz | ss wscale=2 | 5.5117 | 6.9829 | met on the schematic (stretch) |
+| band_overlap_2w | at least 10 | 68.175 | % | ss wscale=2 | 68.175 | 78.934 | met on the schematic (stretch) |
+| pushing_2w | at most 0.5 | 0.2602 | %/% | ss wscale=2 | 0.13742 | 0.2602 | met on the schematic (stretch) |
+| temp_hold_2w | at least 0 | 2.6934 | % | ss wscale=2 | 2.6934 | 9.2527 | met on the schematic (stretch) |
 | phase_margin_2w | at least 50 | 58.807 | deg | ff wscale=2 | 58.807 | 59.819 | met on the schematic (stretch) |
 | supply_jitter_2w | at most 35 | 8.5708 | ps | ff wscale=2 | 3.926 | 8.5708 | met on the schematic (stretch) |
-| random_jitter_2w | at most 5 | 3.5471 | ps | ss wscale=2 | 2.4172 | 3.5471 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 3.5471 | ps | ss wscale=2 | 2.4173 | 3.5471 | met on the schematic (stretch) |
 
 Closed-loop response of the model at tt, ss and ff (`make plots`, from `model/corners`, the block
 measurements that `make corners` wrote on 2026-12-21 for the quieter bias, runs
@@ -108,14 +109,15 @@ points across the window (`make tuning`, build/b2/tuning, 2026-12-21): Kvco is -
 
 ![frequency and Kvco against VCTRL at tt](doc/plots/vco_kvco_tt.png)
 
-Lock at N = 16 at tt (`make run` on a clean clone with an empty HOME, build/run/tt, 2026-12-21;
-REF from an 80 ps ideal edge through the REF driver, 3 ps largest step): the transistor loop
-from its lock point, REF 10 ps after FB; ngspice reads the PFD error every ten cycles from cycle
-20 and raises CKOEN at the first check with LKW low (cycle 20, 86.6 ns); once the error is flat
-within 0.5 ps over 20 cycles (spread 0.41 ps), REF is delayed by 25 ps at edge 101 (409.2 ns).
-Frequency error +2.09 ppm, reference spur -81.8 dBc, static phase error -1.91 ps, 6.33 mW,
-step_err_pct 2.35 %; 55 CPU-minutes of ngspice, 60 minutes on a machine shared with a sign-off
-run:
+Lock at N = 16 at tt (`make run` on the working tree of commit 8be8dfd, build/run/tt,
+2026-12-22; REF from an 80 ps ideal edge through the REF driver, 3 ps largest step): the
+transistor loop from its lock point, the filter held there through the start from rest and let
+go before the pump is enabled, REF 5 ps after FB at the PFD; ngspice checks the PFD error every
+ten cycles from cycle 5, printing each check as it makes it, and raises CKOEN at the first check
+with LKW low (cycle 5, 26.6 ns); once the error is flat within 0.5 ps over 20 cycles (cycle 25,
+spread 0.16 ps), REF is delayed by 25 ps at edge 26 (109.2 ns). Frequency error -3.32 ppm,
+reference spur -85.3 dBc, static phase error -2.60 ps, 6.33 mW, step_err_pct 1.59 %; 13.0
+CPU-minutes of ngspice on an otherwise idle machine:
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -178,34 +180,49 @@ Debian when they are missing.
 
 ## CI time
 
-CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes. This
-machine runs slower than it did on 2026-12-20. The cost run (`benches/cost_bench.py --corner tt`,
-build/lead/cost3, 2026-12-21, idle) gives 0.94 CPU-seconds per nanosecond of the ring alone and
-2.07 of the whole loop, against 0.49 and 0.94 then, so the machine is about 1.9 times slower. On
-the quieter bias the same cost run gave 1.11 and 3.14 (build/m/cost_j2). That run shared the
-machine with other runs, so part of the rise may be the machine's and not the bias's.
+CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes and 45
+minutes on eight cores, with no single ngspice run over 20 minutes. A clean clone of commit
+8be8dfd ran `.ci/run` with an empty HOME on an idle eight-core machine on 2026-12-22 in **28.5
+minutes and 139.4 CPU-minutes** (`/usr/bin/time`: 137.6 user, 1.8 system; 431 pytest cases passed,
+SIGNOFF OPEN with the same one row open as before; logs in build/ci/8be8dfd). The specification's
+checks took 22.7 minutes, the planted faults 5.4. Each figure below is the CPU time that a bench
+prints for its own tools (ngspice, the flow's, Icarus), read from that run's logs; all of them ran
+side by side, which makes each about a fifth dearer than alone (the oscillator bench at tt: 5.55
+CPU-minutes here, 4.88 at a load of 5, build/h_osc/osc_tt_v3).
 
-The table gives what each bench cost in the release run of the results table (a clean clone of
-commit 0ffae82, 2026-12-21). Each figure is the CPU time of a bench's ngspice runs as the bench
-prints it, or for the flow and the faults `time` of a run alone. The machine was loaded: a
-`make run` (55 CPU-minutes) shared it for the first hour, and a clean-clone `.ci/run` the last
-45 minutes, with a load of 9 to 12 on eight cores, so every figure is higher than it would be on
-an idle machine (the osc bench took 47.8 CPU-minutes in the idle clean-clone run on fc53519 and
-61.0 here, with the same decks):
+| part | CPU-minutes | wall |
+|---|---|---|
+| loop bench, tt / ss / ff (blocks, lock point, ten cycles from VPRE, the loop settled at cycle 25 / 45 / 35 and stepped) | 15.0 / 17.4 / 16.4 = 48.8 | 16 to 19 minutes a corner, one after another on one core each: the critical path |
+| osc bench, tt / ss / ff, and each at wscale = 2 | 5.55, 5.56 / 4.78, 4.66 / 4.67, 4.74 = 30.0 | 5 to 6 minutes a run |
+| model bench, the same six | 3.9, 3.9 / 4.0, 3.6 / 3.9, 3.5 = 22.8 | |
+| osc_mc, tt / ss / ff | 6.63 / 6.43 / 6.89 = 20.0 | |
+| flow | 7.2 | |
+| logic | 0.4 | |
+| faults: the flow bench once (the SDC fault), the logic bench twice, the bias check four times (each circuit fault and a clean copy) | 8.3 + 0.5 + 0.1 = 8.9 | 5.4 minutes |
+| **whole `.ci/run`** (user and system) | **139.4** | **28.5 minutes** |
 
-| bench | runs | CPU-minutes each | CPU-minutes |
-|---|---|---|---|
-| osc, three temperatures and both supply ends a run | tt, ss, ff, and each at wscale = 2 | 9.2 to 11.6 | 61.0 |
-| osc_mc, 16 seeds at the corner's temperature | tt, ss, ff | 12.9 to 13.5 | 39.5 |
-| model, every block and the model | tt, ss, ff, and each at wscale = 2 | 7.6 to 8.7 | 49.3 |
-| loop, its blocks, ten cycles from VPRE, settled and stepped, 3 ps | tt, ss, ff | 55.9 to 59.3 | 171.8 |
-| logic, 35 cocotb cases | one | 0.6 | 0.6 |
-| flow, synthesis to routing on two threads | one | 14.3 (build/a/sim_final, alone) | 14.3 |
-| faults: two osc benches at three corners, two logic benches, one flow | five | osc 9.6 to 14.8; flow 18.6 (build/a/copy, alone) | about 91 |
-| **whole release run** (`time`, user) | | | **429** (2 h 1 min on eight cores) |
+Before this, a clean clone of commit 19dcb0d on an eight-core machine took 80.5 minutes and 329
+CPU-minutes. On this machine on 2026-12-22 the benches of that commit cost about three fifths of
+that: the loop bench 22.6, 29.3 and 27.4 CPU-minutes at tt, ss and ff, the osc bench 28.9 for its
+six runs, the model bench 23.2, osc_mc 18.3 and the flow 5.3 (signoff sim runs, build/base; see
+the notes below). What the cut is made of:
+- The loop from its lock point settled at cycle 100 to 120 and now at 25 to 45: the filter is
+  held through the start from rest, REF comes 5 ps after FB at the PFD, and CKOEN rises at the
+  check of edge 5 (notes "Loop bench: the loop from its lock point waited 100 cycles to settle",
+  "Loop bench: the start from rest kicked VCTRL", "Loop bench: the loop waited for CKOEN's gate").
+  Its settling checks, 0.5 ps over 20 cycles, and the 40 cycles after the step are as they were.
+- The two circuit faults are caught by the bias check, a DC own test of a few CPU-seconds at all
+  three corners, instead of the oscillator bench at three corners each (about 28 CPU-minutes).
+- Shorter oscillator, mismatch and model runs: each step measures three periods of its own
+  frequency, the pushing's middle step is the band's lock point, the mismatch seeds run in parts,
+  the divider's searches stop once the verdict is known, the noise operating points skip gmin
+  stepping (notes "Oscillator bench: every step measured three periods of its code's slowest
+  frequency", "Oscillator bench: the pushing runs measured the lock point that the band gives",
+  "Mismatch bench: slow seeds measured their bands twice", "Model bench: the divider's edge
+  searches ran every test to its end", "Noise bench: the .noise operating points spent most of
+  their run in gmin stepping", "PFD bench: the bisection run idled through most of each
+  reference period"). Every figure of those benches moved by less than a tenth of its margin.
 
-That is far over the 150 CPU-minutes: the item is open in `signoff/pending`, row `ci_time`. The
-loop bench at 3 ps at every corner is 40 % of it: 4 ps stopped at a REF edge. The faults add
-about 91, the flow 14. At the cost runs' ratio of this machine to that of 2026-12-20 (1.9), and
-with the load taken out, the same CI would be roughly 170 to 230 CPU-minutes there; on the CI
-machine the stop of 2026-12-21 ran a CI of 196 CPU-minutes here in 2323 s.
+The loop bench prints each settling check as ngspice makes it (`# loop: check at REF edge ...`,
+with the PFD error's spread and LKW), so `make run` and the sign-off log show where the loop is.
+The longest single ngspice run is the loop at ss, about 13 CPU-minutes.

@@ -162,8 +162,12 @@ the model's loop at the block measurements of `model/corners` (run build/b2/lock
 | 6. lock detect (WAIT_LOCK) | each window of 64 cycles is good if it counts exactly 64 FB edges and LKW stayed low (no pump pulse about 100 ps longer than the reset overlap: 97.5 ps at tt). Locked after L = 2 good windows in a row; the first windows after the close are not good while the loop pulls in | locked at 2.948 us (cycle 737), four windows after the close. Worst over N = 14 to 18 and ICP 0 to 3: 2.948 us at tt and ff, 3.204 us at ss (release run, row lock_time) |
 | 7. CKOEN | `ckoen` rises with `locked`; the buffer retimes it on the ring's own clock and passes whole pulses only. CKO is low from reset until then | at lock |
 
-On transistors, the loop started at its lock point with REF 10 ps after FB settles within 0.5 ps
-over 20 cycles by cycle 90 (`make run`, build/run/tt, 2026-12-21). The whole close from VPRE on
+On transistors, the loop started at its lock point with REF 5 ps after FB at the PFD settles
+within 0.5 ps over 20 cycles by cycle 25 at tt (`make run`, build/run/tt, 2026-12-22), 45 at ss
+and 35 at ff (CI run of commit 8be8dfd, build/ci/8be8dfd). As CKOEN rises, the buffer's gate
+moves the ring by about 50 ppm and FB by about 0.6 ps (build/exp/ckoen), a disturbance that the
+loop takes out in its slow tail (note [Loop bench: the loop waited for CKOEN's
+gate](notes/loop-ckoen-frequency.md)). The whole close from VPRE on
 transistors settled by cycle 250 at tt (build/e/exp/vpre_tt), on one run only.
 
 ### Special cases
@@ -185,50 +189,50 @@ The logic bench closes `bora_ctrl` round the model at every corner in 35 cases, 
 
 ## 5. Results
 
-<!-- results: from the release run -->
+<!-- results: from the CI run of commit 8be8dfd -->
 
-The table below is signoff's table from the release run, `signoff run signoff/bora.toml
---release` on a clean clone of commit 0ffae82 (2026-12-21; logs in build/lead/rel), copied as
-written. Every row is met but cover_high_mismatch (see [Known limits](#10-known-limits)). Random
-jitter is the model's ESTIMATE, with the reference taken as noiseless. How each binding margin
-moves at twice the wire load is in the [wire-load report](wire_load.md), from the same run.
+The table below is signoff's table from the CI run on a clean clone of commit 8be8dfd
+(`.ci/run`, which runs `signoff run signoff/bora.toml`; 2026-12-22; logs in build/ci/8be8dfd),
+copied as written. Every row is met but cover_high_mismatch (see [Known limits](#10-known-limits)).
+Random jitter is the model's ESTIMATE, with the reference taken as noiseless. How each binding
+margin moves at twice the wire load is in the [wire-load report](wire_load.md), from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2212 | GHz | ff | 1.7841 | 2.2212 | met on the schematic |
-| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5321 | GHz | ss | 5.5321 | 6.9983 | met on the schematic |
-| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.425 | % | ss | 69.425 | 78.963 | met on the schematic |
-| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.26051 | %/% | ss | 0.13648 | 0.26051 | met on the schematic |
-| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.064 | % | ss | 3.064 | 9.476 | met on the schematic |
+| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2218 | GHz | ff | 1.7848 | 2.2218 | met on the schematic |
+| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.528 | GHz | ss | 5.528 | 6.9975 | met on the schematic |
+| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.712 | % | ss | 69.712 | 78.897 | met on the schematic |
+| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.26156 | %/% | ss | 0.13694 | 0.26156 | met on the schematic |
+| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.003 | % | ss | 3.003 | 9.4846 | met on the schematic |
 | Low end of the covered range, worst of the mismatch seeds | at most 3.5 | 2.7232 | GHz | ff | 2.3165 | 2.7232 | met on the schematic |
-| High end of the covered range, worst of the mismatch seeds | at least 4.5 | 3.4981 | GHz | ss | 3.4981 | 3.7784 | missed on the schematic |
+| High end of the covered range, worst of the mismatch seeds | at least 4.5 | 3.4821 | GHz | ss | 3.4821 | 3.7789 | missed on the schematic |
 | Least adjacent-band overlap, worst of the mismatch seeds | at least 10 | 49.679 | % | ss | 49.679 | 53.546 | met on the schematic |
 | Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1078 | MHz | ss | 3.1078 | 5.5976 | met on the schematic |
 | Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 7.0908 | MHz | ff | 5.2228 | 7.0908 | met on the schematic |
 | Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.763 | deg | ff | 58.763 | 59.888 | met on the schematic |
 | Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 8.728 | ps | ff | 3.7733 | 8.728 | met on the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.5016 | ps | ss | 2.4441 | 3.5016 | met on the schematic |
-| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.5016 | ps | ss | 2.4441 | 3.5016 | met on the schematic (stretch) |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.5016 | ps | ss | 2.4442 | 3.5016 | met on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.5016 | ps | ss | 2.4442 | 3.5016 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
-| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 190.62 | % | ss | 190.62 | 290.19 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | 2.0938 | ppm | tt | 2.0938 | 2.0938 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 | 2.0938 | ppm | tt | -0.336 | 2.0938 | met on the schematic |
-| Reference spur at the settled end of the loop run | at most -32 | -78.301 | dBc | ss | -83.16 | -78.301 | met on the schematic |
+| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.18 | % | ss | 191.18 | 294.41 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | -3.3237 | ppm | tt | -3.3237 | -3.3237 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | -0.48488 | ppm | ff | -4.4964 | -0.48488 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -78.791 | dBc | ss | -85.269 | -78.791 | met on the schematic |
 | Supply power of the transistor loop, typical | at most 12 | 6.3255 | mW | tt | 6.3255 | 6.3255 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3467 | % | tt | 1.0628 | 2.3467 | met on the schematic |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.04747 | ps | ss | -0.04747 | -0.04747 | met on the schematic (stretch) |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 1.754 | % | ff | 1.4246 | 1.754 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.30433 | ps | ss | -0.30433 | -0.30433 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1334 | ns | tt | 0.1334 | 0.1334 | met |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0207 | ns | tt | 0.0207 | 0.0207 | met |
 | Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
-| cover_low_2w | at most 3.5 | 2.2161 | GHz | ff wscale=2 | 1.7781 | 2.2161 | met on the schematic (stretch) |
-| cover_high_2w | at least 4.5 | 5.5153 | GHz | ss wscale=2 | 5.5153 | 6.984 | met on the schematic (stretch) |
-| band_overlap_2w | at least 10 | 67.518 | % | ss wscale=2 | 67.518 | 78.963 | met on the schematic (stretch) |
-| pushing_2w | at most 0.5 | 0.26003 | %/% | ss wscale=2 | 0.13753 | 0.26003 | met on the schematic (stretch) |
-| temp_hold_2w | at least 0 | 2.7472 | % | ss wscale=2 | 2.7472 | 9.2448 | met on the schematic (stretch) |
+| cover_low_2w | at most 3.5 | 2.2168 | GHz | ff wscale=2 | 1.7788 | 2.2168 | met on the schematic (stretch) |
+| cover_high_2w | at least 4.5 | 5.5117 | GHz | ss wscale=2 | 5.5117 | 6.9829 | met on the schematic (stretch) |
+| band_overlap_2w | at least 10 | 68.175 | % | ss wscale=2 | 68.175 | 78.934 | met on the schematic (stretch) |
+| pushing_2w | at most 0.5 | 0.2602 | %/% | ss wscale=2 | 0.13742 | 0.2602 | met on the schematic (stretch) |
+| temp_hold_2w | at least 0 | 2.6934 | % | ss wscale=2 | 2.6934 | 9.2527 | met on the schematic (stretch) |
 | phase_margin_2w | at least 50 | 58.807 | deg | ff wscale=2 | 58.807 | 59.819 | met on the schematic (stretch) |
 | supply_jitter_2w | at most 35 | 8.5708 | ps | ff wscale=2 | 3.926 | 8.5708 | met on the schematic (stretch) |
-| random_jitter_2w | at most 5 | 3.5471 | ps | ss wscale=2 | 2.4172 | 3.5471 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 3.5471 | ps | ss wscale=2 | 2.4173 | 3.5471 | met on the schematic (stretch) |
 
 The loop rows at N = 16 on transistors, by corner (same run): tt +2.09 ppm, -81.8 dBc, static
 phase error -1.91 ps, model against transistors 2.35 %, 6.33 mW; ss +0.71 ppm, -78.3 dBc,
@@ -280,7 +284,7 @@ room left. Each choice below is what that left room for.
   share is about constant in absolute terms.
 - **What you get.** Pushing at the worst lock point is 0.136 %/% at tt, 0.261 at ss and 0.241 at
   ff; deterministic jitter for 2 mV at 20 MHz on VDD is 4.54, 3.77 and 8.73 ps p-p against 35 ps
-  (release run; the [wire-load report](wire_load.md) per corner).
+  (release run).
 - **What it costs.** The share draws current that the ring does not need for speed. Its balance
   is set once for ss against ff, so pushing still moves with code and corner, and the band plan
   has to hold the whole supply range times the pushing (design review, finding S1).
@@ -388,11 +392,11 @@ run's figures equal the release run's at tt: cover 1.987 to 6.241 GHz, overlap 7
 
 ![lock transient at tt](plots/lock_tt.png)
 
-Lock at N = 16 at tt on transistors (`make run` on a clean clone, build/run/tt, 2026-12-21):
-VCTRL, FB - REF at each reference edge and the supply power, from the lock point with REF 10 ps
-after FB; the settled window is shaded and the 25 ps REF step dashed. Frequency error
-+2.09 ppm, reference spur -81.8 dBc, static phase error -1.91 ps, 6.33 mW, model against
-transistors 2.35 %.
+Lock at N = 16 at tt on transistors (`make run`, build/run/tt, 2026-12-22): VCTRL, FB - REF at
+each reference edge and the supply power, from the lock point with the filter held through the
+start and REF 5 ps after FB at the PFD; the settled window is shaded and the 25 ps REF step dashed.
+Frequency error -3.32 ppm, reference spur -85.3 dBc, static phase error -2.60 ps, 6.33 mW, model
+against transistors 1.59 %.
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
@@ -413,13 +417,14 @@ solid.
 What is not met or not built, in plain words (the project's open list, `signoff/pending`).
 
 - **Mismatch can cut the top of the range.** With a 20 mV sigma threshold offset on every
-  transistor, the worst of 16 seeds covers only up to 3.50 GHz at ss (3.71 at tt, 3.78 at ff),
+  transistor, the worst of 16 seeds covers only up to 3.48 GHz at ss (3.71 at tt, 3.78 at ff; CI run of commit 8be8dfd),
   against 4.5 GHz. One offset in the bias's core copy pair moves the trim's effect by tens of
   percent. A part hit this way may not reach N = 15 to 18. Three attempts at a fix missed or cost
   bandwidth and CPU.
 - **The loop bench's transistor runs once stopped at reference edges** ("timestep too small"),
   cause not found. With an 80 ps edge from the ideal source into the REF driver and a 3 ps
-  largest step every corner ran through in the release run; another deck may bring the stop back.
+  largest step every corner ran through in the release run and in the CI run of commit 8be8dfd;
+  another deck may bring the stop back.
 - **The logic is larger than its budget.** Routed, it has 1294 cells against the 500 of its
   budget (among them 106 tie cells and about 120 hold buffers), on 146 um^2 of cells; its timing
   closes at the slow and fast corners with no rule error.

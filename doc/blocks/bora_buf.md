@@ -41,3 +41,4 @@ ss at 3.5 GHz (build/e/buf/sw45_*, fine45_*, sw35_ss).
 
 - [bora_buf: the gate never closed](../notes/buf-gate-feedback.md)
 - [Buffer bench: the operating point logged a singular matrix](../notes/buf-op-singular.md)
+- [Loop bench: the loop waited for CKOEN's gate](../notes/loop-ckoen-frequency.md)

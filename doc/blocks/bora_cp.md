@@ -67,3 +67,4 @@ The control window is the oscillator bench's (see [bora_vco_bias](bora_vco_bias.
 - [PFD + pump transient: "timestep too small" with REF and FB edges 5 ps apart](../notes/cp-tran-breakpoint.md)
 - [bora_cp: the stacked cut drew twice the charge per cycle at zero phase error](../notes/cp-turn-on-charge.md)
 - [bora/window.py: the window run's operating point and "singular matrix"](../notes/cp-window-operating-point.md)
+- [Model bench: the noise part's pump run overwrote the pump sweep's folder](../notes/model-pump-folder.md)

@@ -53,3 +53,4 @@ per ns each (build/dev/div/final/at4g_tt: 54 ns in 279 s).
 
 - [Divider: charge sharing in the F flip-flop's input stage](../notes/div-charge-sharing.md)
 - [Divider: lvt dynamic nodes leaked at 125 C with a 0.5 GHz input](../notes/div-leakage.md)
+- [Model bench: the divider's edge searches ran every test to its end](../notes/model-divider-search-cost.md)

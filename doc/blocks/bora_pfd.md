@@ -50,3 +50,4 @@ The window buffer's fall is 50 ps later than its rise, so no pulse is lost.
 - [bora_pfd: the lock window read high at 40 ps, then spread, then drifted](../notes/pfd-lock-window.md)
 - [PFD bench: the transient stopped on "timestep too small" above 2 ps at ff](../notes/pfd-bench-timestep.md)
 - [PFD + pump transient: "timestep too small" with REF and FB edges 5 ps apart](../notes/cp-tran-breakpoint.md)
+- [PFD bench: the bisection run idled through most of each reference period](../notes/pfd-bisection-period.md)

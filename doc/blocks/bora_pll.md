@@ -60,3 +60,6 @@ At ff every loop run stopped on "timestep too small" at a REF edge.
 - [Loop bench: the transistor loop closed from VPRE does not fit the bench's budget](../notes/loop-vpre-start.md)
 - [Loop bench: ten cycles from VPRE counted 9 FB edges at ss](../notes/loop-vpre-phase.md)
 - [Loop bench: the ring's frequency moved with the largest step](../notes/loop-step-frequency.md)
+- [Loop bench: the loop from its lock point waited 100 cycles to settle](../notes/loop-settle-shorter.md)
+- [Loop bench: the start from rest kicked VCTRL](../notes/loop-start-kick.md)
+- [Loop bench: the loop waited for CKOEN's gate](../notes/loop-ckoen-frequency.md)

@@ -38,3 +38,6 @@ top frequency, are on the [bias page](bora_vco_bias.md#measured) (runs build/j/s
 - [Model bench: the ring run with the loop's loads found no operating point](../notes/ring-loaded-op.md)
 - [Mismatch bench: a seed's ring run found no operating point at ff](../notes/mc-ring-op.md)
 - [Mismatch bench: slow seeds gave too few edges](../notes/mc-short-steps.md)
+- [Oscillator bench: every step measured three periods of its code's slowest frequency](../notes/osc-step-floors.md)
+- [Oscillator bench: the pushing runs measured the lock point that the band gives](../notes/osc-pushing-lock-point.md)
+- [Mismatch bench: slow seeds measured their bands twice](../notes/mc-seed-parts.md)

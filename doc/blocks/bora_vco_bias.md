@@ -164,6 +164,14 @@ the ring gives about 4.26 GHz per mA of I_ring, 2.44 GHz at code 0 and 0.243 GHz
 VPRE = 0.339 V, and Kvco about -3 GHz/V, so rd = 1.42 kohm, i0 = 0.459 mA, s = 0.124,
 imid = 0.113 mA.
 
+## Own test
+
+`make bias-check` (`benches/bias_check.py`, DC, a few CPU-seconds; "How the benches measure",
+section "Bias check") holds each stage's starving stacks at a third of the VN and VP stacks'
+current (0.323 to 0.332 at tt, ss and ff) and the starving current's supply slope inside the band
+that keeps pushing within its row at every corner (1.03 to 1.11 against 0.77 to 1.46;
+build/bias_check, 2026-12-22). The two planted circuit faults fail it at every corner.
+
 ## Failures met
 
 - [Bias: a denser core device made the core follow VDD](../notes/bias-core-density.md)
@@ -178,3 +186,5 @@ imid = 0.113 mA.
 - [Mismatch: one offset in the core's mirror collapses the trim](../notes/mc-trim-collapse.md)
 - [Noise: the bias alone is over its jitter line (ESTIMATE)](../notes/noise-bias-budget.md)
 - [Ring: the bias settles slowly at ss, 125 C, and rings at low codes](../notes/ring-bias-settling.md)
+- [Noise bench: the .noise operating points spent most of their run in gmin stepping](../notes/noise-op-gmin-steps.md)
+- [Loop bench: the start from rest kicked VCTRL](../notes/loop-start-kick.md)
