@@ -23,7 +23,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import osc_bench  # noqa: E402
 from bora import measure, oscsim, search  # noqa: E402
 from bora.pfd import clock_driver  # noqa: E402
-from bora.spice import LEAF_CELLS, Setup, SimError, corner_value, read_raw, run  # noqa: E402
+from bora.spice import (FIGURE, LEAF_CELLS, Setup, SimError, corner_value, read_raw,  # noqa: E402
+                        run)
 from bora.modelbench import FIGURES, measure_blocks, measure_loop_parts, model_figures  # noqa: E402
 from model.blocks import Blocks, to_json  # noqa: E402
 from model.bora_model import ModelError, step_response  # noqa: E402
@@ -492,12 +493,13 @@ class CheckLog:
     def __init__(self, name: str):
         self.name, self.seen = name, {}
 
+    KEYS = ("check_edge", "check_spread_ps", "check_lkw_vdd", "ckoen_edge", "step_edge")
+
     def __call__(self, line: str) -> None:
-        m = re.match(r"\s*(check_edge|check_spread_ps|check_lkw_vdd|ckoen_edge|step_edge)"
-                     r"\s*=\s*(\S+)", line)
-        if not m:
+        m = FIGURE.match(line)
+        if not m or m.group(1).lower() not in self.KEYS:
             return
-        key, val = m.group(1), float(m.group(2))
+        key, val = m.group(1).lower(), float(m.group(2))
         self.seen[key] = val
         if key == "check_lkw_vdd":
             k, sp = self.seen.get("check_edge", -1), self.seen.get("check_spread_ps", -1)
