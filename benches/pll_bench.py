@@ -22,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import osc_bench  # noqa: E402
 from bora import measure, oscsim, search  # noqa: E402
+from bora.blocks_loop import BandError  # noqa: E402
 from bora.pfd import clock_driver  # noqa: E402
 from bora.spice import (FIGURE, LEAF_CELLS, Setup, SimError, corner_value, read_raw,  # noqa: E402
                         run)
@@ -136,15 +137,15 @@ class RingSteps:
 
 def ring_steps(setup: Setup, name: str, code: int, vctrl: list[float],
                hold: float = 3.5e-9, settle: float = 0.8e-9, start: float = 6.0e-9,
-               tol: float = 2e-3) -> RingSteps:
+               tol: float = 2e-3, n_div: int = N_LOCK) -> RingSteps:
     """One transient of the ring at one trim code with the loads it has in the loop (divider at
-    N = 16, output buffer enabled into 20 fF, pump enabled with both switches open), from rest;
-    VCTRL steps every `hold` after `start`. Frequency of OUT from interpolated crossings after
+    N = n_div, output buffer enabled into 20 fF, pump enabled with both switches open), from
+    rest; VCTRL steps every `hold` after `start`. Frequency of OUT from interpolated crossings after
     `settle`, and the divider's delay. Raises SimError if a step has not settled (its halves
     differ by more than tol)."""
     vdd = corner_value("vdd")
     n = len(vctrl)
-    p3, p2, p1, p0, ext = P_BITS[N_LOCK]
+    p3, p2, p1, p0, ext = P_BITS[n_div]
     deck = [f"BORA loop bench: ring steps ({name})", setup.preamble(["bora_vco", "bora_div"])]
     deck.append(f"Vdd vdd 0 {vdd}")
     deck.append(f"Ven en 0 {vdd}")
@@ -154,7 +155,7 @@ def ring_steps(setup: Setup, name: str, code: int, vctrl: list[float],
     deck.append("Xvco vdd 0 en t3 t2 t1 t0 vctrl out ibcp vpre bora_vco")
     pins = " ".join("vdd" if b else "0" for b in (p3, p2, p1, p0, ext))
     deck.append(f"Xdiv vdd 0 out {pins} fb bora_div")
-    deck.append("Xbuf vdd 0 out vdd cko bora_buf")
+    deck.append("Xbuf vdd 0 out vdd en cko bora_buf")
     deck.append("Ccl cko 0 {20f*cscale}")
     deck.append("Xcp vdd 0 0 0 vdd 0 vdd ibcp vctrl bora_cp")  # ICP = 1, UP = DN = 0
     for net in ("out", "ibcp", "vpre", "fb"):
@@ -198,14 +199,15 @@ class LockPoint:
     div_delay: float          # s, OUT's rise to FB's rise at the lock point
 
 
-def bands_for_lock(setup: Setup, blocks: Blocks | None = None) -> LockPoint:
-    """The code that the search takes for N = 16 (the frequencies at each code's VPRE), its
-    VPRE, and the VCTRL of lock at that code with the loop's loads. The search and VPRE are the
-    block measurements' when `blocks` is given (the bands and search point at the corner's own
-    temperature and supply), else a ring run of every code here. Raises SimError if the code
-    does not reach N x FREF."""
+def bands_for_lock(setup: Setup, blocks: Blocks | None = None, n: int = N_LOCK,
+                   at_code: int | None = None) -> LockPoint:
+    """The code that the search takes for N = n (the frequencies at each code's VPRE), or
+    at_code if given, its VPRE, and the VCTRL of lock at that code with the loop's loads. The
+    search and VPRE are the block measurements' when `blocks` is given (the bands and search
+    point at the corner's own temperature and supply), else a ring run of every code here.
+    Raises SimError if the code does not reach N x FREF."""
     vdd = corner_value("vdd")
-    target = N_LOCK * FREF
+    target = n * FREF
     res: list = []
     if blocks is not None:
         own = [s for s in blocks.searches
@@ -213,7 +215,8 @@ def bands_for_lock(setup: Setup, blocks: Blocks | None = None) -> LockPoint:
         if not own:
             raise SimError("the block measurements hold no search point at the corner's own "
                            "temperature and supply")
-        code, trail = search.search(lambda c: own[0].f_vpre[c], N_LOCK)
+        found, trail = search.search(lambda c: own[0].f_vpre[c], n)
+        code = found if at_code is None else at_code
         vpre = {code: blocks.bands[code].vpre}
         bc = blocks.bands[code]
         vc0 = BandFit(bc).vctrl_of(target, float(bc.vctrl[0]), float(bc.vctrl[-1]))
@@ -235,14 +238,15 @@ def bands_for_lock(setup: Setup, blocks: Blocks | None = None) -> LockPoint:
                                    np.array([r.freq for r in rc]))
             vpre[c] = oscsim.vpre_fixed_point(rc)[0]
             log(f"code {c:2d}: VPRE {vpre[c]:.4f} V, {bands[c].at(vpre[c]) / 1e9:.4f} GHz there")
-        code, trail = search.search(lambda c: bands[c].at(vpre[c]), N_LOCK)
+        found, trail = search.search(lambda c: bands[c].at(vpre[c]), n)
+        code = found if at_code is None else at_code
         vc0 = bands[code].vctrl_for(target)
-    log("search (code, count): " + ", ".join(f"({c}, {n})" for c, n in trail)
-        + f" -> code {code}")
+    log("search (code, count): " + ", ".join(f"({c}, {k})" for c, k in trail)
+        + f" -> code {found}" + ("" if at_code is None else f"; code {code} taken"))
     vcs = [round(vc0 + d, 5) for d in (-0.03, 0.0, 0.03)]
     ring = None
     for name in ("ring_vctrl", "ring_vctrl_fine"):
-        rs = ring_steps(setup, name, code, vcs)
+        rs = ring_steps(setup, name, code, vcs, n_div=n)
         ring = ring or (list(vcs), list(rs.freq))
         for v, f in zip(vcs, rs.freq):
             log(f"{name}: code {code} VCTRL {v:.5f} V: {f / 1e9:.5f} GHz")
@@ -278,7 +282,7 @@ def ref_source(vdd: float, t_first: float) -> str:
 def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_stop: float,
               icp: int, save: str | None, t_cpen: float | None = None,
               control: str | None = None, pre_until: float | None = None,
-              hold_until: float | None = None) -> str:
+              hold_until: float | None = None, n: int = N_LOCK) -> str:
     """The loop deck. REF's ideal source (ref_src, node ref) reaches the PFD through a clock
     driver (node refd); the pump is enabled at t_cpen (never, if None); PRE is high until
     pre_until (never, if None) and falls then, as the sequencer closes the loop; CKOEN rises
@@ -287,8 +291,8 @@ def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_s
     until hold_until (none, if None). The REF driver takes its supply from vddb, so that
     i(vdd) is the loop's own."""
     vdd = corner_value("vdd")
-    p3, p2, p1, p0, ext = P_BITS[N_LOCK]
-    deck = [f"BORA loop bench: the loop at N = {N_LOCK} ({title})",
+    p3, p2, p1, p0, ext = P_BITS[n]
+    deck = [f"BORA loop bench: the loop at N = {n} ({title})",
             setup.preamble(["bora_vco", "bora_div", "bora_pll"])]
     deck.append(f"Vdd vdd 0 {vdd}")
     deck.append(f"Vddb vddb 0 {vdd}")
@@ -364,7 +368,7 @@ FB_REGULAR = 0.05  # an FB period this near the reference's is regular (the sear
 
 
 def first_fb(setup: Setup, code: int, vc0: float, icp: int, pre: bool = False,
-             name: str = "first_fb", hold: bool = False) -> float:
+             name: str = "first_fb", hold: bool = False, n: int = N_LOCK) -> float:
     """The first regular FB edge from rest, with REF held low and the pump off (PRE high
     throughout if `pre`, the filter held at vc0 throughout if `hold`): the loop run's start is
     the same up to there. The edge taken is the first that begins two periods each within
@@ -377,7 +381,7 @@ def first_fb(setup: Setup, code: int, vc0: float, icp: int, pre: bool = False,
         build = lambda: loop_deck(setup, "first FB edges", code, vc0, "Vref ref 0 0", t_stop,
                                   icp, "fb.raw v(fb)", None,
                                   pre_until=t_stop + 1e-9 if pre else None,
-                                  hold_until=t_stop + 1e-9 if hold else None)
+                                  hold_until=t_stop + 1e-9 if hold else None, n=n)
         folder, _ = run_loopdeck(setup, name + sfx, build)
         d = read_raw(setup.workdir / folder / "fb.raw")
         fb = measure.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
@@ -1052,12 +1056,20 @@ def main() -> int:
     # each bench measures its blocks itself (benches share no results)
     c0 = cpu_minutes()
     if not a.loop:
-        blocks = measure_blocks(setup, note)
+        why = ""
+        try:
+            blocks = measure_blocks(setup, note)
+        except (BandError, ModelError) as exc:   # measured, but no band or point to model
+            blocks, why = None, str(exc)
+            log(f"FAIL: no band or operating point that the model can take ({why}); every "
+                "figure is printed failing")
         if a.export:
+            if blocks is None:
+                raise SimError(f"--export: no block measurements to write ({why})")
             to_json(blocks, a.export, generated_by=f"benches/pll_bench.py --corner "
                     f"{setup.corner} --export (block measurements; work folder {setup.workdir})")
             log(f"block measurements written to {a.export}")
-        model = model_figures(blocks, note)
+        model = model_figures(blocks, note, why)
         log(f"CPU of the block measurements and the model: {cpu_minutes() - c0:.2f} minutes")
         log("rj_rms_ps is an ESTIMATE (the model's phase noise by source; the reference taken as "
             "noiseless)")

@@ -22,6 +22,12 @@ class LoopMeasError(SimError):
     """A loop block measurement cannot be made or read."""
 
 
+class BandError(LoopMeasError):
+    """The ring ran and was read, but gives no band that the model can take: it does not run
+    at a step, or its frequency does not fall with VCTRL. A failure of the design, not of the
+    run: the model bench prints its figures as failing, with this reason."""
+
+
 # ---------------------------------------------------------------- the corner's parameters
 
 _UNITS = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -184,7 +190,7 @@ def _buf_line(setup: Setup, inp: str, out: str) -> str:
     m = re.search(r"^\s*\.subckt\s+bora_buf\s+([^\n$]*)", text, re.I | re.M)
     if not m:
         raise LoopMeasError("the setup's netlist has no bora_buf")
-    conn = {"vdd": "VDD", "vss": "0", "in": inp, "out": out, "ckoen": "VDD"}
+    conn = {"vdd": "VDD", "vss": "0", "in": inp, "out": out, "ckoen": "VDD", "en": "VDD"}
     ports = m.group(1).lower().split()
     if any(p not in conn for p in ports):
         raise LoopMeasError(f"bora_buf ports {ports}: not known here")
@@ -281,30 +287,42 @@ def ring_run(setup: Setup, name: str, steps: Sequence[RingStep], temp: float | N
     out = _ring_once(setup, name, steps, temp, loads, tmax, last)
     short = oscsim.rerun_short(out, RING_RERUNS, again)
     if short:
-        raise LoopMeasError(f"{name}: steps {short} have fewer than {last + 1} rising edges "
-                            f"after {RING_RERUNS} longer runs")
+        where = ", ".join(f"code {steps[i].code} at "
+                          + ("VPRE" if steps[i].vctrl is None else f"{steps[i].vctrl:.4f} V")
+                          + f" and {steps[i].vdd:g} V" for i in short)
+        raise BandError(f"{name}: steps {short} have fewer than {last + 1} rising edges "
+                        f"after {RING_RERUNS} longer runs: the ring does not run, or runs "
+                        f"under a quarter of the frequency the plan allows for, at {where}")
     return out
 
 
 def _ring_once(setup: Setup, name: str, steps: Sequence[RingStep], temp: float | None,
                loads: str, tmax: float, last: int) -> list[RingPoint | None]:
-    """One ring transient: each step's RingPoint, None where it has fewer than last + 1 edges."""
+    """One ring transient: each step's RingPoint, None where it has fewer than last + 1 edges
+    (none at all included: a ring that has stopped). Raises LoopMeasError on a missing or
+    non-finite vector."""
     run(setup, name, ring_deck(setup, steps, temp, loads=loads, tmax=tmax, title=name),
         expect=["ring_done"])
     raw = read_raw(setup.workdir / name / "ring.raw")
     for k in ("time", "v(out)", "v(vctrl)", "v(vpre)", "i(vib)"):
         if k not in raw:
             raise LoopMeasError(f"{name}: ring.raw has no {k}")
+        if not np.all(np.isfinite(raw[k])):
+            raise LoopMeasError(f"{name}: ring.raw's {k} is not finite")
     t = raw["time"]
+    if np.any(np.diff(t) < 0):
+        raise LoopMeasError(f"{name}: ring.raw's time goes back")
     ts = oscsim.starts(steps)
     out: list[RingPoint | None] = []
     for k, s in enumerate(steps):
         a, b = ts[k] + s.settle, ts[k + 1]
         m = (t >= a - 5 * tmax) & (t <= b)
+        if np.count_nonzero(m) < 2:
+            raise LoopMeasError(f"{name}: step {k} ({s}) has no time points")
         try:
             e = crossings(t[m], raw["v(out)"][m], 0.5 * s.vdd, "rise")
-        except MeasureError as exc:
-            raise LoopMeasError(f"{name}: step {k} ({s}): the ring does not run: {exc}") from exc
+        except MeasureError:
+            e = np.array([])        # no rising edge: the ring does not run here (run again)
         e = e[(e >= a) & (e < b)]
         if len(e) < last + 1:
             out.append(None)
@@ -405,21 +423,45 @@ def band_plan(a: float, b: float, vdd: float, f_floor: Callable[[int], float],
     return steps
 
 
+FLAT_TOP = 0.01     # a band is flat at the window's top where every point from its first
+                    # that does not fall on lies within this share of that point's frequency:
+                    # a reading moves by 0.05 to 0.6 % with the time step (RING_TMAX)
+
+
+def flat_top(v: np.ndarray, f: np.ndarray) -> int | None:
+    """Index of the first point of a band's flat top (VCTRL ascending), None if the band falls
+    throughout. Raises BandError if it stops falling and then moves by more than FLAT_TOP."""
+    up = np.flatnonzero(np.diff(f) >= 0)
+    if up.size == 0:
+        return None
+    i = int(up[0])
+    if np.any(np.abs(f[i:] / f[i] - 1) > FLAT_TOP):
+        raise BandError(f"the frequency does not fall as VCTRL rises: at {v[i + 1]:.4f} V it "
+                        f"is {f[i + 1] / 1e9:.4f} GHz after {f[i] / 1e9:.4f} GHz at "
+                        f"{v[i]:.4f} V, and the points above move by more than "
+                        f"{FLAT_TOP * 100:g} %")
+    return i
+
+
 def band_curve(code: int, pts: Sequence[RingPoint]) -> BandCurve:
     """A code's BandCurve from its points: VPRE as the search applies it (the fixed point of
-    VPRE against VCTRL, oscsim.vpre_fixed_point) and f there by a cubic spline. Raises
-    LoopMeasError if VPRE lies outside the points or the band does not fall with VCTRL."""
+    VPRE against VCTRL, oscsim.vpre_fixed_point) and f there by a cubic spline. A band flat at
+    the window's top (flat_top) is kept as measured. Raises LoopMeasError on too few or
+    repeated points, BandError if VPRE lies outside the points or the band does not fall with
+    VCTRL below such a top."""
     from scipy.interpolate import CubicSpline
     pts = sorted(pts, key=lambda p: p.step.vctrl)
     v = np.array([p.step.vctrl for p in pts])
     f = np.array([p.freq for p in pts])
     if len(v) < 4 or np.any(np.diff(v) <= 0):
         raise LoopMeasError(f"code {code}: {len(v)} points, or VCTRL repeats")
-    if np.any(np.diff(f) >= 0):
-        raise LoopMeasError(f"code {code}: the frequency does not fall as VCTRL rises")
+    try:
+        flat_top(v, f)
+    except BandError as exc:
+        raise BandError(f"code {code}: {exc}") from exc
     vpre, _ = oscsim.vpre_fixed_point(pts)
     if not v[0] <= vpre <= v[-1]:
-        raise LoopMeasError(f"code {code}: VPRE {vpre:.4f} V outside {v[0]:.3f}..{v[-1]:.3f} V")
+        raise BandError(f"code {code}: VPRE {vpre:.4f} V outside {v[0]:.3f}..{v[-1]:.3f} V")
     return BandCurve(code, v, f, np.array([p.ibcp for p in pts]), float(vpre),
                      float(CubicSpline(v, f)(vpre)))
 
@@ -435,6 +477,10 @@ def measure_bands(setup: Setup, corner: Corner, a: float, b: float, log
         log(f"code {c:2d}: {bc.freq[0] / 1e9:.3f} .. {bc.freq[-1] / 1e9:.3f} GHz over "
             f"{bc.vctrl[0]:.3f} .. {bc.vctrl[-1]:.3f} V; VPRE {bc.vpre:.4f} V, "
             f"{bc.f_vpre / 1e9:.4f} GHz there, I_BCP {np.interp(bc.vpre, bc.vctrl, bc.i_bcp) * 1e6:.2f} uA")
+        i = flat_top(bc.vctrl, bc.freq)
+        if i is not None:
+            log(f"FLAG code {c:2d}: flat at the window's top from {bc.vctrl[i]:.4f} V "
+                f"({bc.freq[i] / 1e9:.4f} GHz): no Kvco there")
     return out, str(setup.workdir / "bands")
 
 
@@ -514,6 +560,9 @@ DIV_TOL = 0.02          # f_fail / f_pass at most 1 + this
 DIV_TMAX = 4e-12        # s
 DIV_SETTLE, DIV_CYCLES = 1, 1
 DELAY_F = 4e9
+DIV_FLOOR = 0.5         # no f_max test below this share of the ring's top: a ratio that fails
+# there has a margin under -50 %, a fail of the 10 % row whatever lies below, and a wrong count
+# fails at every frequency (pending item divider_count: the search stepped down to the time-out)
 # f_max times the delay at DELAY_F, at the corner's temperature: 0.610 at tt, 0.599 at ss, 0.611
 # at ff; f_max against its value at 40 C: 1.077, 1.066, 1.066 at -40 C and 0.953, 0.963, 0.963 at
 # 125 C (N = 16, each bracket the overlap of two runs' brackets: build/h_model/base_tt, new1_tt,
@@ -561,11 +610,22 @@ def measure_divider(setup: Setup, corner: Corner, top: dict[float, float], log
         for n in (16, 17, 18, 15, 14):
             g = divider_guess(t, n, found, (corner.temp, FMAX_DELAY / d))
             name = f"fmax_{'m' if t < 0 else 'p'}{abs(int(t))}_n{n}"
+            floor = DIV_FLOOR * top[t]
             fp, ff, tr = divspeed.highest_freq(setup, n, g, t, tol=DIV_TOL, cycles=DIV_CYCLES,
-                                               settle=DIV_SETTLE, tmax=DIV_TMAX, name=name)
+                                               settle=DIV_SETTLE, tmax=DIV_TMAX, name=name,
+                                               floor=floor)
+            runs[f"divider.f_max[{t:g}, {n}]"] = str(setup.workdir / f"{name}_*")
+            if fp == 0.0:
+                # f_max lies below the floor: the floor stands for it, an upper bound, so the
+                # margin that the model prints is at most (DIV_FLOOR - 1) x 100 %, a fail
+                f_max[(t, n)] = floor
+                log(f"FLAG divider N {n} at {t:+.0f} C: fails at the floor {floor / 1e9:.3f} GHz "
+                    f"({DIV_FLOOR:g} x the ring's top; {len(tr)} runs: {divspeed._fmt(tr)}); "
+                    f"f_max below it, recorded as the floor: margin under "
+                    f"{(DIV_FLOOR - 1) * 100:.0f} %")
+                continue
             f_max[(t, n)] = fp
             found[(t, n)] = (fp, ff)
-            runs[f"divider.f_max[{t:g}, {n}]"] = str(setup.workdir / f"{name}_*")
             log(f"divider N {n} at {t:+.0f} C: divides at {fp / 1e9:.3f} GHz, fails at "
                 f"{ff / 1e9:.3f} GHz ({len(tr)} runs); over the ring's top "
                 f"{(fp / top[t] - 1) * 100:.0f} %")
@@ -598,7 +658,16 @@ def log_figures(parts: dict, log) -> None:
     """Logs the figures the model leans on: the N = 16 lock point and its Kvco and Icp, the
     Kvco at the union window's ends, and the divider's margin over the ring's top."""
     bands, pump, div = parts["bands"], parts["pump"], parts["divider"]
-    code, v, k = lock_point(bands)
+    try:
+        code, v, k = lock_point(bands)
+    except LoopMeasError as exc:
+        log(f"N 16 lock point: none ({exc})")
+        code = None
+    m = min((f / div.ring_top[t] - 1, t, n) for (t, n), f in div.f_max.items())
+    log(f"divider: least margin of f_max over the ring's top {m[0] * 100:.0f} % ({m[1]:+.0f} C, "
+        f"N {m[2]}); delay {div.delay * 1e12:.2f} ps")
+    if code is None:
+        return
     bc = bands[code]
     ib = float(np.interp(v, bc.vctrl, bc.i_bcp))
     p1 = pump[1]
@@ -607,9 +676,6 @@ def log_figures(parts: dict, log) -> None:
         f"{k / 1e9:.3f} GHz/V, I_BCP {ib * 1e6:.2f} uA, Icp (ICP 1, UP) {icp * 1e6:.2f} uA; "
         f"Kvco at {bc.vctrl[0]:.3f} V {kvco(bc, bc.vctrl[0]) / 1e9:.3f}, at {bc.vctrl[-1]:.3f} V "
         f"{kvco(bc, bc.vctrl[-1]) / 1e9:.3f} GHz/V")
-    m = min((f / div.ring_top[t] - 1, t, n) for (t, n), f in div.f_max.items())
-    log(f"divider: least margin of f_max over the ring's top {m[0] * 100:.0f} % ({m[1]:+.0f} C, "
-        f"N {m[2]}); delay {div.delay * 1e12:.2f} ps")
 
 
 def measure_loop_blocks(setup: Setup, log) -> dict:

@@ -9,9 +9,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import nnls
 
-from model.blocks import Noise, RingNoise, Supply
+from model.blocks import Noise, OpSupply, RingNoise, Supply
 from .measure import MeasureError, crossings
-from .oscsim import tanh_steps
+from .oscsim import RAMP_TRIM, tanh_steps
 from .spice import SPICE, Setup, SimError, corner_value, read_raw, run
 
 CELLS = ["bora_vco_stage", "bora_vco_bias", "bora_cp", "bora_div23", "bora_buf", "bora_pfd"]
@@ -36,7 +36,7 @@ F_GRID = np.logspace(3, 9, 6 * NOISE_DEC + 1)
 
 # ports beyond VDD VSS IN OUT (bora_buf) and VDD VSS REF FB UP DN (bora_pfd): their nets
 EXTRA_PORTS: dict[str, dict[str, str]] = {"bora_pfd": {"LKW": "lkw"},
-                                          "bora_buf": {"CKOEN": "vdd"}}
+                                          "bora_buf": {"CKOEN": "vdd", "EN": "vdd"}}
 
 
 class NoiseError(ValueError):
@@ -253,27 +253,37 @@ def _bits(code: int) -> str:
 
 
 def ring_deck(setup: Setup, title: str, lock: LockPoint, vdd0: float, vdd_expr: str,
-              vng: str, vpg: str, t_stop: float, tmax: float, save: list[str]) -> str:
+              vng: str, vpg: str, t_stop: float, tmax: float, save: list[str],
+              ctl_expr: str | None = None, bit_exprs: list[str] | None = None) -> str:
     """A transient of the probe ring at the lock code with VCTRL = v(VDD) - (vdd0 - vctrl),
-    IBCP held 0.3 V under VDD (read by Vib), OUT with 3 fF; writes ring.raw."""
+    IBCP held 0.3 V under VDD (read by Vib), OUT with 3 fF; writes ring.raw. ctl_expr, if
+    given, is VCTRL's offset under VDD instead, and bit_exprs (TRIM3..TRIM0, 0..1) the code's
+    bits as shares of VDD."""
+    ctl = f"{vdd0 - lock.vctrl:.6f}" if ctl_expr is None else f"({ctl_expr})"
     lines = [f"* {title}", setup.preamble([]).rstrip(), probe_level(setup),
              f"Bvdd VDD 0 V = {vdd_expr}",
-             f"Bctl VCTRL 0 V = v(VDD) - {vdd0 - lock.vctrl:.6f}",
+             f"Bctl VCTRL 0 V = v(VDD) - {ctl}",
              f"Bvn VNG VN V = {vng}",
-             f"Bvp VPG VP V = {vpg}",
-             f"Xosc VDD 0 VDD {_bits(lock.code)} VCTRL OUT IBCPb VPRE VN VNG VP VPG "
-             + " ".join(f"n{k}" for k in range(1, 8)) + " bora_vco_probe",
-             # IBCP 0.3 V under VDD, where the pump's input diode holds it (as bora.oscsim)
-             "Vib IBCPb ibx -0.3", "Eib ibx 0 VDD 0 1",
-             "Cout OUT 0 3f",
-             "Cw_IBCP IBCP 0 {cwire*cscale}", "Cw_VPRE VPRE 0 {cwire*cscale}",
-             ".option rshunt=1e12",
-             f".ic v(n1)=0 v(n2)={vdd0:g}",
-             ".control", "set num_threads=1",
-             "save " + " ".join(save),
-             f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
-             "write ring.raw " + " ".join(save),
-             "echo ring_done = 1", ".endc", ".end"]
+             f"Bvp VPG VP V = {vpg}"]
+    bits = _bits(lock.code)
+    if bit_exprs is not None:
+        if len(bit_exprs) != 4:
+            raise NoiseError("ring_deck: four trim bits are needed")
+        bits = "TR3 TR2 TR1 TR0"
+        lines += [f"Btr{3 - i} TR{3 - i} 0 V = v(VDD)*({e})" for i, e in enumerate(bit_exprs)]
+    lines += [f"Xosc VDD 0 VDD {bits} VCTRL OUT IBCPb VPRE VN VNG VP VPG "
+              + " ".join(f"n{k}" for k in range(1, 8)) + " bora_vco_probe",
+              # IBCP 0.3 V under VDD, where the pump's input diode holds it (as bora.oscsim)
+              "Vib IBCPb ibx -0.3", "Eib ibx 0 VDD 0 1",
+              "Cout OUT 0 3f",
+              "Cw_IBCP IBCP 0 {cwire*cscale}", "Cw_VPRE VPRE 0 {cwire*cscale}",
+              ".option rshunt=1e12",
+              f".ic v(n1)=0 v(n2)={vdd0:g}",
+              ".control", "set num_threads=1",
+              "save " + " ".join(save),
+              f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+              "write ring.raw " + " ".join(save),
+              "echo ring_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -304,31 +314,56 @@ def _mean(t, x, a: float, b: float) -> float:
     return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
-# timeline of the ring run (s)
-R_SETTLE, R_MEAS = 1.5e-9, 1.0e-9        # from the .ic to the lock point, then read it
-R_GATE_SETTLE, R_GATE_MEAS = 0.3e-9, 1.2e-9   # each gate offset
-R_TONE = 1.0 / F_MOD + 1.3e-9            # the tone, from its zero phase; read over one
-R_LEAD = 0.3e-9                          # period from R_LEAD after its start
+# timeline of the ring run (s): the operating points one after another, each with its gate
+# offsets and its tone; and of the pushing run (the VDD steps), at the N = 16 lock point alone
+R_SETTLE = 1.5e-9                        # from the .ic to the first point
+P_SETTLE = 1.0e-9                        # from a step of code and VCTRL to the next point
+R_GATE_SETTLE, R_GATE_MEAS = 0.3e-9, 1.2e-9   # each gate offset, read over 3.3 cycles or more
+GATE_CYCLES = 3.3
+R_TONE_LEAD = 1.0e-9                     # from the tone's start to its read: 3 ns moved S by 0.2
+# and 2.7 % at tt's codes 7 and 9 (build/h3/dev/lead_1e-9, lead_3e-9)
+R_TONE_HALF = 4.0e-9                     # the tone read over 8 ns about its rising zero crossing:
+# the ring's quadratic pushing cancels there; within 0.7 % of a whole period's read at 8 and
+# 10 ns, nodes within 1.5 % (build/h3/dev/phasefit.py on build/h_model/ab_final_tt's ring run).
+# The point's frequency, I_BCP, VN and VP are read over the same window: VDD's mean is nominal
+R_TONE_TAIL = 0.1e-9
+TONE_GRID = 2                            # harmonics of the step grid's pattern in the edge times
 R_STEP_SETTLE, R_STEP_MEAS = 1.0e-9, 1.5e-9   # each VDD step: within 1e-4 after 1 ns
                                          # (build/c2/dev/tt/step)
-R_TMAX_CYCLE = 50                        # steps a cycle (frequency)
+R_TMAX_CYCLE = 50                        # steps a cycle (frequency), of the fastest point, at least
+GRID_SPAN = (float(R_TMAX_CYCLE), 58.0)  # the fastest point's steps a cycle are chosen in this span
+# so that no point's period is near a whole number of steps: at 53.007 the step grid's pattern
+# followed the tone and the nodes' readings spread by 290 % (build/h3/dev/ring_tt, code 8)
+TONE_SPREAD = 0.2                        # largest spread of a point's reading over the nodes, as a
+S_FLOOR = 0.05                           # share of S or of this, the larger: at ss's code 6, S
+# 0.021 with the nodes 13 % apart (build/h3/dev1_ss)
 STEP_SETTLED = 5e-4                      # a step's two halves agree within this share
 
 
 @dataclass
 class RingSupply:
-    f: float               # Hz, at the lock point
+    f: float               # Hz, at the point
     i_bcp: float           # A
     vn: float              # V, mean
     vp: float              # V, mean
     ring: float            # (df/f)/(dV/V) at F_MOD
     ring_phase: float      # deg, the frequency tone against the VDD tone
-    ring_dc: float         # the same from the two VDD steps (signed)
+    ring_dc: float | None  # the same from the two VDD steps (signed; ring_dc_run)
     a: float               # d ln f / dV(VN gates), 1/V
     b: float               # d ln f / dV(VP gates), 1/V
     curv: float            # larger curvature of the gate steps, as a share of the step
-    i_bcp_steps: tuple     # A, at the two VDD steps
+    i_bcp_steps: tuple | None   # A, at the two VDD steps (ring_dc_run)
     spread: float          # the 20 MHz reading's spread over the seven nodes, as a share
+    code: int = -1
+    vctrl: float = float("nan")
+
+
+@dataclass
+class PointPlan:
+    start: float           # s: the step of code and VCTRL to this point (0: the .ic)
+    gates: list            # five instants: +VN, -VN, +VP, -VP offsets, then none
+    tone: tuple            # (on, zero, off): the tone's start, its rising zero crossing, its end
+    end: float
 
 
 def _node_freq(trains, a: float, b: float, name: str) -> float:
@@ -350,39 +385,186 @@ def _halves(trains, a: float, b: float, name: str) -> tuple[float, float]:
     return float(np.mean(fa)), float(np.mean(fb))
 
 
-def ring_supply(setup: Setup, lock: LockPoint, vdd0: float, name: str = "ring",
-                amp: float = A_VDD) -> RingSupply:
-    """One transient of the probe ring (ring_deck), 50 steps a cycle: the lock point, the gate
-    offsets +-D_GATE on VN and VP (a, b), a sine of amp on VDD at F_MOD (ring), then VDD at 0.98
-    and 1.02 (ring_dc). Returns RingSupply; raises SimError on a failed run, an unsettled step
-    or a fit it cannot make."""
-    t1 = R_SETTLE + R_MEAS                    # gate offsets: +VN, -VN, +VP, -VP
-    tg = [t1 + k * (R_GATE_SETTLE + R_GATE_MEAS) for k in range(5)]
-    ts = tg[-1]                               # the VDD tone from its zero phase to te
-    te = ts + R_TONE
-    t2 = te + 0.1e-9                          # VDD at 0.98
-    t3 = t2 + R_STEP_SETTLE + R_STEP_MEAS     # VDD at 1.02
-    t_stop = t3 + R_STEP_SETTLE + R_STEP_MEAS
-    t_fit = ts + R_LEAD
-    win = f"0.5*(tanh((time-{ts:.6g})/5e-11)-tanh((time-{te:.6g})/5e-11))"
-    vdd_expr = (tanh_steps([vdd0, vdd0 * (1 - PUSH), vdd0 * (1 + PUSH)], [0, t2, t3])
-                + f" + {amp:.6g}*sin({2 * np.pi * F_MOD:.9g}*(time-{ts:.6g}))*{win}")
-    vng = tanh_steps([0.0, D_GATE, -D_GATE, 0.0, 0.0, 0.0], [0] + tg)
-    vpg = tanh_steps([0.0, 0.0, 0.0, D_GATE, -D_GATE, 0.0], [0] + tg)
+def ring_plan(n_points: int, f_low: float = 3.3e9) -> list[PointPlan]:
+    """The timeline of a ring run over n_points operating points, f_low (Hz) the slowest
+    (pure)."""
+    if n_points < 1 or not f_low > 0:
+        raise NoiseError("ring_plan: no operating point or no frequency")
+    gate = R_GATE_SETTLE + max(R_GATE_MEAS, GATE_CYCLES / f_low)
+    out, s = [], 0.0
+    for p in range(n_points):
+        t1 = s + (R_SETTLE if p == 0 else P_SETTLE)
+        tg = [t1 + k * gate for k in range(5)]
+        on = tg[-1]
+        tz = on + R_TONE_LEAD + R_TONE_HALF
+        off = tz + R_TONE_HALF + R_TONE_TAIL
+        out.append(PointPlan(s, tg, (on, tz, off), off))
+        s = off
+    return out
+
+
+def grid_step(freqs, span=GRID_SPAN, n_try: int = 3201) -> float:
+    """s: the largest transient step, 1 / (n f_top) with n in span, that keeps each frequency's
+    period furthest from a whole number of steps (pure)."""
+    f = _vec(freqs, "freqs", 1)
+    if np.any(f <= 0):
+        raise NoiseError("grid_step: frequencies must be positive")
+    per = 1.0 / f
+    best = None
+    for n in np.linspace(span[0], span[1], n_try):
+        fr = np.mod(per * n / per.min(), 1.0)
+        d = float(np.min(np.minimum(fr, 1 - fr)))
+        if best is None or d > best[0] + 1e-12:
+            best = (d, n)
+    return float(per.min() / best[1])
+
+
+def step_place(t, edges) -> np.ndarray:
+    """Each edge's place (0..1) within the simulator step that holds it; t the run's time points."""
+    t = _vec(t, "t", 2)
+    e = _vec(edges, "edges", 1)
+    i = np.clip(np.searchsorted(t, e, side="right"), 1, t.size - 1)
+    return np.clip((e - t[i - 1]) / (t[i] - t[i - 1]), 0.0, 1.0)
+
+
+def tone_fit(edges, place, f_mod: float, t_zero: float, n_grid: int = TONE_GRID
+             ) -> tuple[float, complex, float, np.ndarray]:
+    """Least squares of rising edge times t_k = o + k T + c_s sin(w (t_k - t_zero)) +
+    c_c cos(w (t_k - t_zero)) + sum over m = 1..n_grid of the step grid's pattern cos and sin
+    (2 pi m u_k), u_k each edge's place within its simulator step (place None: no pattern),
+    w = 2 pi f_mod. The frequency is then (1 + Re(G exp(j w (t - t_zero)))) / T with
+    G = -w (c_s + j c_c). Returns (1/T, G, rms residual in s, the pattern's coefficients).
+    Raises NoiseError on bad input, an edge missing or doubled, too few edges for the fit or a
+    span under a tenth of the tone's period."""
+    t = _rising(edges, "edges", 4)
+    if f_mod <= 0 or not np.isfinite(f_mod) or not np.isfinite(t_zero):
+        raise NoiseError("tone_fit: f_mod must be positive and t_zero finite")
+    if n_grid < 0 or (n_grid and place is None):
+        raise NoiseError("tone_fit: the grid's pattern needs each edge's place")
+    d = np.diff(t)
+    med = float(np.median(d))
+    if np.any(d > 1.5 * med) or np.any(d < 0.5 * med):
+        raise NoiseError("tone_fit: an edge is missing or doubled")
+    if (t[-1] - t[0]) * f_mod < 0.1 - 1e-9:
+        raise NoiseError(f"tone_fit: the edges span {t[-1] - t[0]:.4g} s, under a tenth of "
+                         f"the tone's period")
+    w = 2 * np.pi * f_mod
+    k = np.arange(t.size, dtype=float)
+    x = t - t_zero
+    cols = [np.ones_like(t), k, np.sin(w * x), np.cos(w * x)]
+    if n_grid:
+        u = _vec(place, "place", 1)
+        if u.size != t.size:
+            raise NoiseError("tone_fit: place and edges differ in length")
+        for m in range(1, n_grid + 1):
+            cols += [np.cos(2 * np.pi * m * u), np.sin(2 * np.pi * m * u)]
+    if t.size < 2 * len(cols):
+        raise NoiseError(f"tone_fit: {t.size} edges are too few for {len(cols)} terms")
+    m_ = np.column_stack(cols)
+    c, *_ = np.linalg.lstsq(m_, t - t[0], rcond=None)
+    rms = float(np.sqrt(np.mean((m_ @ c - (t - t[0])) ** 2)))
+    return float(1.0 / c[1]), complex(-w * c[2], -w * c[3]), rms, np.array(c[4:])
+
+
+def ring_points(setup: Setup, points, vdd0: float, name: str = "ring", amp: float = A_VDD,
+                log=None) -> list[RingSupply]:
+    """One transient of the probe ring (ring_deck) over the operating points in turn, 50 to 58
+    steps a cycle of the fastest (grid_step): at each (its code, and VCTRL = v(VDD) - (vdd0 -
+    vctrl)) the point's frequency, the gate offsets +-D_GATE on VN and VP (a, b), and a sine of amp on VDD at
+    F_MOD read over 2 R_TONE_HALF about its rising zero crossing by tone_fit (ring). Returns a
+    RingSupply a point (ring_dc and i_bcp_steps None: ring_dc_run's); raises SimError on a
+    failed run or a fit it cannot make."""
+    pts = [as_lock(p) for p in points]
+    if not pts:
+        raise NoiseError("ring_points: no operating point")
+    plan = ring_plan(len(pts), min(p.freq for p in pts))
+    t_stop = plan[-1].end
+    w = 2 * np.pi * F_MOD
+    vdd_expr = f"{vdd0:.6g}"
+    for pl in plan:
+        on, tz, off = pl.tone
+        vdd_expr += (f" + {amp:.6g}*sin({w:.9g}*(time-{tz:.6g}))*0.5*(tanh((time-{on:.6g})"
+                     f"/5e-11)-tanh((time-{off:.6g})/5e-11))")
+    starts = [pl.start for pl in plan]
+    ctl = tanh_steps([vdd0 - p.vctrl for p in pts], starts)
+    bits = [tanh_steps([float((p.code >> b) & 1) for p in pts], starts, RAMP_TRIM)
+            for b in (3, 2, 1, 0)]
+    gv, gn, gp = [0.0], [0.0], [0.0]
+    for pl in plan:
+        gv += pl.gates
+        gn += [D_GATE, -D_GATE, 0.0, 0.0, 0.0]
+        gp += [0.0, 0.0, D_GATE, -D_GATE, 0.0]
+    vng = tanh_steps(gn, gv)
+    vpg = tanh_steps(gp, gv)
     save = ["v(vdd)", "i(vib)", "v(vn)", "v(vp)"] + [f"v(n{k})" for k in range(1, 8)]
-    deck = ring_deck(setup, f"BORA ring supply run {name}", lock, vdd0, vdd_expr, vng, vpg,
-                     t_stop, 1.0 / (R_TMAX_CYCLE * lock.freq), save)
+    tmax = grid_step([p.freq for p in pts])
+    deck = ring_deck(setup, f"BORA ring supply run {name}, {len(pts)} operating points",
+                     pts[0], vdd0, vdd_expr, vng, vpg, t_stop, tmax, save, ctl_expr=ctl,
+                     bit_exprs=bits)
     run(setup, name, deck, expect=["ring_done"])
     raw = _read(setup, name, "ring.raw", ["time"] + save)
     t = raw["time"]
     trains = [_edges(t, raw[f"v(n{k})"], 0.5 * raw["v(vdd)"], name) for k in range(1, 8)]
-    f0 = _node_freq(trains, R_SETTLE, t1, name)
-    fg = [_node_freq(trains, tg[k] + R_GATE_SETTLE, tg[k + 1], name) for k in range(4)]
-    a = (fg[0] - fg[1]) / (2 * D_GATE * f0)
-    b = (fg[2] - fg[3]) / (2 * D_GATE * f0)
-    # curvature of the gate steps, as a share of the step
-    curv = max(abs(fg[0] + fg[1] - 2 * f0) / abs(fg[0] - fg[1]),
-               abs(fg[2] + fg[3] - 2 * f0) / abs(fg[2] - fg[3]))
+    places = [step_place(t, e) for e in trains]
+    out = []
+    for p, pl in zip(pts, plan):
+        tg = pl.gates
+        tz = pl.tone[1]
+        a0, t1 = tz - R_TONE_HALF, tz + R_TONE_HALF
+        where = f"{name} (code {p.code}, VCTRL {p.vctrl:.4f} V)"
+        fits = []
+        for e, u in zip(trains, places):
+            m = (e >= a0) & (e <= t1)
+            try:
+                fits.append(tone_fit(e[m], u[m], F_MOD, tz))
+            except NoiseError as exc:
+                raise SimError(f"{where}: {exc}") from exc
+        f0 = float(np.mean([x[0] for x in fits]))
+        gs = [x[1] for x in fits]
+        g = complex(np.mean(gs)) * vdd0 / amp
+        spread = float(np.ptp(np.abs(gs)) / abs(np.mean(gs)))
+        if spread * abs(g) > TONE_SPREAD * max(abs(g), S_FLOOR):
+            raise SimError(f"{where}: the nodes' {F_MOD / 1e6:g} MHz readings spread by "
+                           f"{100 * spread:.0f} % of S {abs(g):.4f}")
+        fg = [_node_freq(trains, tg[k] + R_GATE_SETTLE, tg[k + 1], where) for k in range(4)]
+        a = (fg[0] - fg[1]) / (2 * D_GATE * f0)
+        b = (fg[2] - fg[3]) / (2 * D_GATE * f0)
+        # curvature of the gate steps, as a share of the step
+        curv = max(abs(fg[0] + fg[1] - 2 * f0) / abs(fg[0] - fg[1]),
+                   abs(fg[2] + fg[3] - 2 * f0) / abs(fg[2] - fg[3]))
+        rs = RingSupply(f0, -_mean(t, raw["i(vib)"], a0, t1), _mean(t, raw["v(vn)"], a0, t1),
+                        _mean(t, raw["v(vp)"], a0, t1), float(abs(g)),
+                        float(np.degrees(np.angle(g / -1j))), None, float(a), float(b),
+                        float(curv), None, spread, p.code, p.vctrl)
+        if log is not None:
+            log(f"  ring at code {p.code:2d}, VCTRL {p.vctrl:.4f} V: {f0 / 1e9:.4f} GHz, I_BCP "
+                f"{rs.i_bcp * 1e6:.2f} uA, VN {rs.vn:.4f} V, VP {rs.vp:.4f} V; S at "
+                f"{F_MOD / 1e6:g} MHz {rs.ring:.4f} %/% (phase {rs.ring_phase:.0f} deg, nodes "
+                f"within {100 * spread:.1f} %); a {a:.4f} /V, b {b:.4f} /V (curvature "
+                f"{100 * curv:.1f} % of the step)")
+        out.append(rs)
+    return out
+
+
+def ring_dc_run(setup: Setup, lock: LockPoint, vdd0: float, rs: RingSupply,
+                name: str = "ring_dc") -> tuple[float, tuple]:
+    """A transient of the probe ring at `lock` with VDD at 0.98, then 1.02 of vdd0, its step
+    chosen (grid_step) for the three frequencies that rs's S foretells: (ring_dc, the signed
+    pushing; I_BCP at the two steps, A). Raises SimError on a failed run or an unsettled
+    step."""
+    t2 = R_SETTLE
+    t3 = t2 + R_STEP_SETTLE + R_STEP_MEAS
+    t_stop = t3 + R_STEP_SETTLE + R_STEP_MEAS
+    s_dc = rs.ring * float(np.sign(np.cos(np.radians(rs.ring_phase))) or 1.0)
+    tmax = grid_step([rs.f, rs.f * (1 - PUSH * s_dc), rs.f * (1 + PUSH * s_dc)])
+    vdd_expr = tanh_steps([vdd0, vdd0 * (1 - PUSH), vdd0 * (1 + PUSH)], [0, t2, t3])
+    save = ["v(vdd)", "i(vib)"] + [f"v(n{k})" for k in range(1, 8)]
+    deck = ring_deck(setup, f"BORA ring pushing run {name}", lock, vdd0, vdd_expr, "0", "0",
+                     t_stop, tmax, save)
+    run(setup, name, deck, expect=["ring_done"])
+    raw = _read(setup, name, "ring.raw", ["time"] + save)
+    t = raw["time"]
+    trains = [_edges(t, raw[f"v(n{k})"], 0.5 * raw["v(vdd)"], name) for k in range(1, 8)]
     fs, ibs = [], []
     for k, (x, y) in enumerate(((t2 + R_STEP_SETTLE, t3), (t3 + R_STEP_SETTLE, t_stop))):
         fa, fb = _halves(trains, x, y, name)
@@ -391,25 +573,15 @@ def ring_supply(setup: Setup, lock: LockPoint, vdd0: float, name: str = "ring",
                            f"{fb / 1e9:.5f} GHz")
         fs.append(_node_freq(trains, x, y, name))
         ibs.append(-_mean(t, raw["i(vib)"], x, y))
-    ring_dc = (fs[1] - fs[0]) / f0 / (2 * PUSH)
-    fits = []
-    for e in trains:
-        ef = e[e >= t_fit]
-        ef = ef[ef <= ef[0] + 1.0 / F_MOD + 1.1 / f0]
-        if ef[-1] > te - 0.2e-9:
-            raise SimError(f"{name}: the tone ends before the fit's last edge")
-        try:
-            fits.append(period_tones(ef, [F_MOD]))
-        except NoiseError as exc:
-            raise SimError(f"{name}: {exc}") from exc
-    c0 = float(np.mean([x[0] for x in fits]))
-    amps = np.mean([x[1] for x in fits], axis=0)
-    g_vdd = amps[0] / amp / c0 * vdd0
-    spread = float(np.ptp([abs(x[1][0]) / x[0] for x in fits]) / (abs(amps[0]) / c0))
-    return RingSupply(f0, -_mean(t, raw["i(vib)"], R_SETTLE, t1),
-                      _mean(t, raw["v(vn)"], R_SETTLE, t1), _mean(t, raw["v(vp)"], R_SETTLE, t1),
-                      float(abs(g_vdd)), _phase_to(g_vdd, ts), float(ring_dc),
-                      float(a), float(b), float(curv), (ibs[0], ibs[1]), spread)
+    return float((fs[1] - fs[0]) / rs.f / (2 * PUSH)), (ibs[0], ibs[1])
+
+
+def ring_supply(setup: Setup, lock: LockPoint, vdd0: float, name: str = "ring",
+                amp: float = A_VDD) -> RingSupply:
+    """ring_points at the one point `lock`, with ring_dc_run's pushing and I_BCP steps."""
+    rs = ring_points(setup, [lock], vdd0, name, amp)[0]
+    rs.ring_dc, rs.i_bcp_steps = ring_dc_run(setup, lock, vdd0, rs, name + "_dc")
+    return rs
 
 
 # ------------------------------------------------------------------------------------------------
@@ -974,17 +1146,25 @@ def _ports_of(setup: Setup, cell: str) -> list[str]:
     return subckt_ports(cell_source(setup, cell))
 
 
+def _bit_levels(code: int, vdd0: float) -> list[float]:
+    return [vdd0 if (code >> b) & 1 else 0.0 for b in (3, 2, 1, 0)]
+
+
 def noise_deck(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
-               detail: bool = False) -> str:
+               detail: bool = False, extra=()) -> str:
     """The bias with its loads as in the ring (y = a v(VN) + b v(VP)) and the pump at VCTRL:
     .noise of y, then of the pump's current with UP and DN high (Hcp), then the pump's UP and
-    DN currents one side on."""
+    DN currents one side on; then, for each (LockPoint, a, b) of extra, the code and VCTRL
+    moved there, both pump sides off, its operating point and the .noise of its own y (yj)."""
     lines = [f"* BORA noise of the bias and the pump at code {lock.code}, VCTRL "
-             f"{lock.vctrl:.4f} V", setup.preamble([]).rstrip(),
+             f"{lock.vctrl:.4f} V" + (f", and the bias at {len(extra)} more points"
+                                      if extra else ""),
+             setup.preamble([]).rstrip(),
              ".options sparse",                               # KLU does not run .noise
              f"Vdd VDD 0 {vdd0:g}",
              f"Vctl VCTRL 0 {lock.vctrl:.6f} ac 1",           # the noise analyses' input
-             f"Xb VDD 0 VDD {_bits(lock.code)} VCTRL VP VN IBCPb VPRE bora_vco_bias",
+             *[f"Vt{3 - i} T{3 - i} 0 {x:g}" for i, x in enumerate(_bit_levels(lock.code, vdd0))],
+             "Xb VDD 0 VDD T3 T2 T1 T0 VCTRL VP VN IBCPb VPRE bora_vco_bias",
              "Vib IBCPb IBCP 0",
              "Vup UPn 0 0", "Vdn DNn 0 0",
              "Xcp VDD 0 UPn DNn VDD 0 VDD IBCP VCP bora_cp",    # EN high, ICP = 01, the reset code
@@ -995,6 +1175,8 @@ def noise_deck(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
     lines += ["Cw_VP VP 0 {cwire*cscale*wscale}", "Cw_VN VN 0 {cwire*cscale*wscale}",
               "Cw_IBCP IBCP 0 {cwire*cscale}", "Cw_VPRE VPRE 0 {cwire*cscale}",
               f"Eyn yn 0 VN 0 {a:.8g}", f"Eyp y yn VP 0 {b:.8g}",
+              *[ln for j, (_, aj, bj) in enumerate(extra)
+                for ln in (f"Eyn{j} yn{j} 0 VN 0 {aj:.8g}", f"Eyp{j} y{j} yn{j} VP 0 {bj:.8g}")],
               # 1 nS: at ss and -40 C the operating point failed with 1e12 (trouble with the
               # bias's xb.enb); the noise moved by under 3e-4 of itself (build/lead/cross/nz)
               ".option rshunt=1e9",
@@ -1010,7 +1192,20 @@ def noise_deck(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
               # one side on at a time; i(vcp) flows into the source
               "alter vdn dc = 0", "op", "let i_up = -i(vcp)", "print i_up",
               "alter vup dc = 0", f"alter vdn dc = {vdd0:g}", "op", "let i_dn = i(vcp)",
-              "print i_dn", "echo noise_done = 1", ".endc", ".end"]
+              "print i_dn"]
+    if extra:
+        lines.append("alter vdn dc = 0")
+    for j, (lp, _, _) in enumerate(extra):
+        lines += [*[f"alter vt{3 - i} dc = {x:g}"
+                    for i, x in enumerate(_bit_levels(lp.code, vdd0))],
+                  f"alter vctl dc = {lp.vctrl:.6f}", f"alter vcp dc = {lp.vctrl:.6f}", "op",
+                  f"let op_vn{j} = v(vn)", f"let op_vp{j} = v(vp)", f"let op_ibcp{j} = -i(vib)",
+                  f"print op_vn{j} op_vp{j} op_ibcp{j}",
+                  f"noise v(y{j}) vctl dec {NOISE_DEC} 1k 1g",
+                  # the spectra: the plot before the integrated noise (the plots' numbers
+                  # count the op plots too, build/h3/dev/mnb_tt/noisedbg)
+                  "setplot previous", f"write bias{j}.raw all"]
+    lines += ["echo noise_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -1069,17 +1264,20 @@ class NoiseRun:
     vn: float
     vp: float
     raw_bias: dict
+    extra: list | None = None    # each extra point: {"bias_sy", "i_bcp", "vn", "vp"}
 
 
 def noise_run(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
-              freezes: list[Freeze], detail: bool = False) -> NoiseRun:
+              freezes: list[Freeze], detail: bool = False, extra=()) -> NoiseRun:
     """NoiseRun from noise_deck (run "noise") and freeze_deck (run "freeze"): bias_sy (1/Hz:
     y's one-sided PSD, y = df/f) and pump_si (A^2/Hz) on F_GRID, each frozen point's
     short-circuit noise current (A^2/Hz) and held current (A), the pump's UP and DN currents
-    one side on, and the bias's operating point. Raises SimError on a failed run, a missing
-    vector or shares that do not sum to the total."""
-    res = run(setup, "noise", noise_deck(setup, lock, vdd0, a, b, detail),
-              expect=["noise_done", "op_vn", "op_vp", "op_ibcp", "i_up", "i_dn"])
+    one side on, and the bias's operating point; for each (LockPoint, a, b) of extra its own
+    bias_sy and operating point. Raises SimError on a failed run, a missing vector or shares
+    that do not sum to the total."""
+    exp = [f"{k}{j}" for j in range(len(extra)) for k in ("op_vn", "op_vp", "op_ibcp")]
+    res = run(setup, "noise", noise_deck(setup, lock, vdd0, a, b, detail, extra),
+              expect=["noise_done", "op_vn", "op_vp", "op_ibcp", "i_up", "i_dn"] + exp)
 
     def on_grid(file: str):
         raw = _read(setup, "noise", file, ["frequency", "onoise_spectrum"])
@@ -1091,6 +1289,8 @@ def noise_run(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
 
     sb, rawb = on_grid("bias.raw")
     sp, _ = on_grid("pump.raw")
+    more = [{"bias_sy": on_grid(f"bias{j}.raw")[0], "i_bcp": res[f"op_ibcp{j}"],
+             "vn": res[f"op_vn{j}"], "vp": res[f"op_vp{j}"]} for j in range(len(extra))]
     spectra, i_sw, name = [], [], "freeze"
     if freezes:
         exp = ["freeze_done"] + [f"isw{k}" for k in range(len(freezes))]
@@ -1109,7 +1309,7 @@ def noise_run(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
         if not np.allclose(total, raw["onoise_spectrum"] ** 2, rtol=1e-3, atol=0):
             raise SimError("freeze: the frozen points' device shares do not sum to the total")
     return NoiseRun(F_GRID.copy(), sb, sp, spectra, i_sw, res["i_up"], res["i_dn"],
-                    res["op_ibcp"], res["op_vn"], res["op_vp"], rawb)
+                    res["op_ibcp"], res["op_vn"], res["op_vp"], rawb, more)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -1120,27 +1320,36 @@ def _cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
+def same_point(p, q) -> bool:
+    """Two operating points alike: the same code, VCTRL within 1 uV."""
+    return int(p.code) == int(q.code) and abs(p.vctrl - q.vctrl) <= 1e-6
+
+
 def measure_noise_blocks(setup: Setup, lock, t_on: float, log=print,
-                         detail: bool = False) -> dict:
+                         detail: bool = False, points=()) -> dict:
     """The model's Supply and Noise at the Setup's corner (ESTIMATES but for Supply), for the
-    N = 16 lock point `lock` and the PFD's reset overlap t_on (s). Returns {"supply", "noise",
-    "runs", "cpu", "detail"}; raises SimError on a failed run or reading, NoiseError on a bad
-    argument."""
+    N = 16 lock point `lock` and the PFD's reset overlap t_on (s), and the ring's S and the
+    bias's noise at `lock` and each further operating point (LockPoint or (code, vctrl, freq))
+    of `points`. Returns {"supply", "noise", "points" (OpSupply, lock first), "runs", "cpu",
+    "detail"}; raises SimError on a failed run or reading, NoiseError on a bad argument."""
     lock = as_lock(lock)
     if not (0 < t_on < 1e-9):
         raise NoiseError(f"t_on {t_on!r} s is out of range")
+    more = []
+    for p in (as_lock(x) for x in points):
+        if not any(same_point(p, q) for q in [lock] + more):
+            more.append(p)
     vdd0 = corner_value("vdd")
     wd = setup.workdir
     cpu = {}
     c = _cpu()
-    rs = ring_supply(setup, lock, vdd0)
+    log(f"ring (probe ring, OUT 3 fF, IBCP held 0.3 V under VDD) at {1 + len(more)} operating "
+        "points, the N = 16 lock point first:")
+    rss = ring_points(setup, [lock] + more, vdd0, log=log)
+    rs = rss[0]
+    rs.ring_dc, rs.i_bcp_steps = ring_dc_run(setup, lock, vdd0, rs)
     cpu["ring"] = _cpu() - c
-    log(f"ring (probe ring, OUT 3 fF, IBCP held 0.3 V under VDD): {rs.f / 1e9:.4f} GHz, "
-        f"I_BCP {rs.i_bcp * 1e6:.2f} uA, VN {rs.vn:.4f} V, VP {rs.vp:.4f} V; "
-        f"S at {F_MOD / 1e6:g} MHz {rs.ring:.4f} %/% (phase {rs.ring_phase:.0f} deg), "
-        f"at DC {rs.ring_dc:+.4f} %/%; a {rs.a:.4f} /V, b {rs.b:.4f} /V "
-        f"(curvature {100 * rs.curv:.1f} % of the step); nodes agree within "
-        f"{100 * rs.spread:.1f} %")
+    log(f"ring at the N = 16 lock point: at DC {rs.ring_dc:+.4f} %/%")
     c = _cpu()
     isf = ring_isf(setup, vdd0, rs.vn, rs.vp, rs.f)
     cpu["isf"] = _cpu() - c
@@ -1170,11 +1379,22 @@ def measure_noise_blocks(setup: Setup, lock, t_on: float, log=print,
                    "OUT", 0.0) for t, vi, vo in zip(isf.tau, isf.v_in, isf.v_out)]
     edges = db.freezes + ps.freezes
     c = _cpu()
-    nz = noise_run(setup, lock, vdd0, rs.a, rs.b, taus + edges, detail=detail)
+    nz = noise_run(setup, lock, vdd0, rs.a, rs.b, taus + edges, detail=detail,
+                   extra=[(p, r.a, r.b) for p, r in zip(more, rss[1:])])
     cpu["noise"] = _cpu() - c
-    if abs(nz.i_bcp / rs.i_bcp - 1) > 0.03:
-        raise SimError(f"noise: I_BCP at the operating point ({nz.i_bcp * 1e6:.2f} uA) is more "
-                       f"than 3 % from the running ring's ({rs.i_bcp * 1e6:.2f} uA)")
+    for p, r, ib in zip([lock] + more, rss, [nz.i_bcp] + [x["i_bcp"] for x in nz.extra]):
+        if abs(ib / r.i_bcp - 1) > 0.03:
+            raise SimError(f"noise: I_BCP at the operating point of code {p.code}, VCTRL "
+                           f"{p.vctrl:.4f} V ({ib * 1e6:.2f} uA) is more than 3 % from the "
+                           f"running ring's ({r.i_bcp * 1e6:.2f} uA)")
+    ops = [OpSupply(p.code, p.vctrl, r.f, r.i_bcp, r.ring, r.a, r.b, sy)
+           for p, r, sy in zip([lock] + more, rss, [nz.bias_sy] + [x["bias_sy"]
+                                                                  for x in nz.extra])]
+    k1, k2 = (int(np.argmin(np.abs(nz.f - x))) for x in (1e4, 1e6))
+    for o in ops:
+        log(f"  bias noise at code {o.code:2d}, VCTRL {o.vctrl:.4f} V: df/f "
+            f"{o.bias_sy[k1]:.3g} /Hz at {nz.f[k1] / 1e3:g} kHz, {o.bias_sy[k2]:.3g} /Hz at "
+            f"{nz.f[k2] / 1e6:g} MHz")
     icp = 0.5 * (nz.i_up + nz.i_dn)
     s_w, s_f, mis = [], [], []
     for (f, s) in nz.spectra[:len(taus)]:
@@ -1209,16 +1429,18 @@ def measure_noise_blocks(setup: Setup, lock, t_on: float, log=print,
     def at(*names: str) -> str:
         return ", ".join(str(wd / n) for n in names)
 
-    runs = {"supply.ring": at("ring"), "supply.ring_dc": at("ring"),
+    runs = {"supply.ring": at("ring"), "supply.ring_dc": at("ring_dc"),
             "supply.divider": at("divbuf"), "supply.buffer": at("divbuf"),
             "supply.pfd_pump": at(PUMP_RUN, "noise"), "noise.bias_sy": at("ring", "noise"),
             "noise.ring.isf": at("isf_pre", "isf"), "noise.ring.s_white": at("isf", "freeze"),
             "noise.ring.s_flicker": at("isf", "freeze"), "noise.pump_si": at("noise"),
             "noise.divider_jitter": at("divbuf", "freeze"),
             "noise.pfd_jitter": at(PUMP_RUN, "freeze"),
-            "noise.buffer_jitter": at("divbuf", "freeze")}
+            "noise.buffer_jitter": at("divbuf", "freeze"),
+            "points.ring": at("ring"), "points.bias_sy": at("ring", "noise")}
     log("CPU of the runs: " + ", ".join(f"{k} {v:.1f} s" for k, v in cpu.items())
         + f"; {sum(cpu.values()):.1f} s in all")
-    return {"supply": supply, "noise": noise, "runs": runs,
-            "cpu": cpu, "detail": {"ring": rs, "isf": isf, "divbuf": db, "pump": ps,
-                                    "noise": nz, "edges": sig, "icp": icp, "fit_misfit": mis}}
+    return {"supply": supply, "noise": noise, "points": ops, "runs": runs,
+            "cpu": cpu, "detail": {"ring": rs, "ring_points": rss, "isf": isf, "divbuf": db,
+                                    "pump": ps, "noise": nz, "edges": sig, "icp": icp,
+                                    "fit_misfit": mis}}

@@ -293,16 +293,21 @@ def max_input_freq(setup: Setup, ns=NS, temp: float | None = None, f_lo: float =
     return out
 
 
-def edge_search(passes, guess: float, tol: float = 0.02, max_tests: int = 12
-                ) -> tuple[float, float, list[tuple[float, bool]]]:
+def edge_search(passes, guess: float, tol: float = 0.02, max_tests: int = 12,
+                floor: float | None = None) -> tuple[float, float, list[tuple[float, bool]]]:
     """The highest frequency at which passes(f) holds, from a guess: one test at the guess,
     then steps away from it that double in log(f) (the first one 1 + tol) until the outcome
     turns, then geometric bisection until f_fail / f_pass <= 1 + tol. Returns (f_pass, f_fail,
     tests in order); the tests stay inside the bracket found, so one pass-to-fail edge near
-    the guess is what it finds. Raises SimError after max_tests tests."""
+    the guess is what it finds. With a floor (Hz), no test goes below it (a guess below it
+    starts there); a failing test at the floor ends the search with (0.0, floor, tests): the
+    limit lies below the floor. Raises SimError after max_tests tests."""
     if not (guess > 0 and math.isfinite(guess)) or not 0 < tol < 1 or max_tests < 2:
         raise SimError(f"edge search: guess {guess!r}, tol {tol!r}, max_tests {max_tests!r}")
+    if floor is not None and not (floor > 0 and math.isfinite(floor)):
+        raise SimError(f"edge search: floor {floor!r}")
     q = math.log1p(tol)
+    x_floor = -math.inf if floor is None else math.log(floor)
     trail: list[tuple[float, bool]] = []
 
     def test(x: float) -> bool:
@@ -313,7 +318,7 @@ def edge_search(passes, guess: float, tol: float = 0.02, max_tests: int = 12
         trail.append((math.exp(x), ok))
         return ok
 
-    x = math.log(guess)
+    x = max(math.log(guess), x_floor)
     lo = hi = None
     if test(x):
         lo = x
@@ -321,7 +326,9 @@ def edge_search(passes, guess: float, tol: float = 0.02, max_tests: int = 12
         hi = x
     step, d = q, (1 if lo is not None else -1)
     while lo is None or hi is None:
-        x += d * step
+        if hi is not None and x <= x_floor:
+            return 0.0, math.exp(x_floor), trail      # fails at the floor
+        x = max(x + d * step, x_floor)
         if test(x):
             lo = x
         else:
@@ -342,11 +349,12 @@ def _fmt(trail) -> str:
 
 def highest_freq(setup: Setup, n: int, guess: float, temp: float | None = None,
                  tol: float = 0.02, max_tests: int = 12, cycles: int = 2, settle: int = 1,
-                 edge: float = EDGE, tmax: float = TMAX, name: str = "fhi"
-                 ) -> tuple[float, float, list[tuple[float, bool]]]:
+                 edge: float = EDGE, tmax: float = TMAX, name: str = "fhi",
+                 floor: float | None = None) -> tuple[float, float, list[tuple[float, bool]]]:
     """The highest correct input frequency of ratio n by edge_search from guess, one run a
-    test (runs <name>_<k>, each stopped once its verdict is known). Returns (f_pass, f_fail,
-    tests); raises SimError as edge_search does or on a failed run."""
+    test (runs <name>_<k>, each stopped once its verdict is known), no test below floor (Hz).
+    Returns (f_pass, f_fail, tests), f_pass 0.0 where the ratio fails at the floor; raises
+    SimError as edge_search does or on a failed run."""
     k = [0]
 
     def passes(f: float) -> bool:
@@ -355,7 +363,7 @@ def highest_freq(setup: Setup, n: int, guess: float, temp: float | None = None,
         k[0] += 1
         return r[n].ok
 
-    return edge_search(passes, guess, tol, max_tests)
+    return edge_search(passes, guess, tol, max_tests, floor)
 
 
 @dataclass
@@ -459,7 +467,7 @@ def buffer_at_freq(setup: Setup, f: float = 4e9, temp: float | None = None,
         lines.append(f".temp {temp:g}")
     lines += ["Vvdd vdd 0 {vdd}",
               f"Vin in 0 PULSE(0 {{vdd}} 0 {edge:.6g} {edge:.6g} {per / 2 - edge:.6g} {per:.6g})",
-              "Xbuf vdd 0 in vdd out bora_buf",
+              "Xbuf vdd 0 in vdd vdd out bora_buf",
               f"Cl out 0 {{{cl:g}*cscale}}",
               ".control",
               # uic, as for the divider: ngspice's first operating point of this deck needs gmin

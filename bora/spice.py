@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
 import threading
 import tomllib
@@ -166,7 +167,9 @@ def run(setup: Setup, name: str, deck: str, timeout: float | None = None,
     env = dict(os.environ)
     env["HOME"] = str(d)  # no user .spiceinit; the run folder's own is read
     try:
-        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, env=env, text=True,
+        # stdout line-buffered, so that a long run's lines reach on_line as they are printed
+        line = ["stdbuf", "-oL", "-eL"] if shutil.which("stdbuf") else []
+        proc = subprocess.Popen(line + ["ngspice", "-b", "deck.sp"], cwd=d, env=env, text=True,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except FileNotFoundError as exc:
         raise SimError("ngspice is not on PATH") from exc

@@ -3,8 +3,7 @@ BORA review table
 
 One row for each finding of the document "Design review of the BORA plan": R1 to R10 (the plan),
 S1 to S3 ("Second review of the plan"), F1 to F8 ("Review of the first loop"), V1 to V5
-("Review of the revised plan"), and T6 and T7 of "Review of the as-built loop" (T1 to T5 are
-not repaired yet). Severity is what the failing case would cost: high, the product
+("Review of the revised plan"), and T1 to T7 ("Review of the as-built loop"). Severity is what the failing case would cost: high, the product
 fails a row or its function; medium, a figure is wrong or unshown; low, a document or CI only.
 Each figure names the run folder that printed it. The logic bench's 32 cases ran on the corners'
 block measurements (``model/corners``), none failed (build/lead/logic).
@@ -270,6 +269,63 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        ``lock_us`` (row ``lock_time``); loop bench line ``LKW at the`` (settled window, fails
        if not low); ``lock_after_pullin`` (ring 1.5 % slow at the close: windows at W with LKW
        high do not lock; locked rises at the first window end after L windows with LKW low).
+   * - T1. CKOEN after a persistent error with auto-relock clear
+     - ff, -40 C, N = 14, AR clear: FB stopped or the loop railed; the persist branch cleared
+       ``locked`` and went to WAIT_LOCK with CKOEN high, so band 4 ran into the clock tree
+       (4.72 GHz in the model with FB stopped, build/h1/logic_dev2).
+     - high
+     - CKOEN falls with ``locked`` in the persist branch, AR set or clear, in the RTL and its
+       twin. A lone slip that the loop wins back inside one window (at ff) raised no ``lol``;
+       a locked window that saw LKW now raises it (note "Logic: a lone slip at ff raised no
+       lol").
+     - Logic bench: twelve cases with AR clear (``no_ar_fb_stopped``, ``no_ar_railed_slow``,
+       ``no_ar_railed_fast``, ``no_ar_slip`` at tt, ss and ff), and a monitor over all 47 cases
+       that fails any REF edge with ``ckoen`` high and ``locked`` low; the nine persist cases
+       failed on the committed RTL (build/h1/old_rtl) and all 47 pass (build/i14/logic). Twin
+       tests in ``tests/test_seq.py``.
+   * - T2. CKO with EN low
+     - From power-up with EN low the buffer's gate latch, clocked only by the stopped ring,
+       kept its power-up state: with it preset open, CKO gave a pulse about 4 ns before CKOEN
+       at every corner (build/h2/old_gate_tt, ss, ff).
+     - medium
+     - ``bora_buf`` has an EN input (carried up through ``bora_pll``): the slave latch's output
+       inverter is a NOR with EN's complement, and EN low loads CKOEN-low into the master; IN's
+       load and the path IN to CKO are unchanged (note "bora_buf: CKO with EN low").
+     - Gate bench (``benches/cko_gate_bench.py``), the project's row ``early_cko``
+       (``gate.early_cko_pulses``, at most 0): 0 at tt, ss and ff (build/h2/gate_tt, ss, ff),
+       from power-up with EN low and the latch preset open, through BIAS and the close, to
+       CKOEN; ``tests/test_cko_gate.py`` for its count.
+   * - T3. Supply sensitivity and bias noise at one operating point
+     - S and the bias noise were measured at N = 16's lock point only; at ss S runs from 0.019
+       to 0.213 %/% over the points that the model judges, against 0.069 there
+       (build/h3/model_ss).
+     - medium
+     - The model bench measures S at 20 MHz, the gate sensitivities and the bias noise at every
+       distinct (code, VCTRL) that the model judges, in one ring transient, and each row takes
+       the worst (note "Model bench: the ring's supply sensitivity and the bias's noise came from one lock point").
+     - Model bench ``dj_pp_ps`` and ``rj_rms_ps``, with ``#`` lines naming the worst point and
+       every point's S; ``tests/test_model_ops.py``. A transistor loop with 2 mV at 20 MHz on VDD
+       beside the model at its worst point (``benches/ripple_run.py``, note "Ripple run: the
+       transistor loop with 2 mV at 20 MHz on VDD beside the model").
+   * - T4. No circuit fault moves a model row
+     - Both planted circuit faults were caught by the bias check; none by a row of the model.
+     - medium
+     - A planted slip in the filter, C2 written 43p for 4.3p (``tests/faults/lf_c2_decimal.patch``):
+       the phase margin falls to about 23 deg at every corner.
+     - Fault on row ``phase_margin``: 23.24, 22.89, 23.76 deg at tt, ss, ff on a patched copy
+       (build/h4/copy1_tt, ss, ff); run by ``signoff run`` in CI.
+   * - T5. A fault that breaks lock crashes the model bench
+     - Rd left at 750 ohm (ss) and Rs at 2655 ohm (ff) raised in the model bench with no figure;
+       a divider that counts wrong stepped down to the bench's time-out.
+     - medium
+     - Failing figures with a ``#`` line saying why: ``lock_us`` as the lock run's bound (20 us)
+       where a pair does not lock, the figures of a missing lock point past their limits, the
+       divider's search with a floor (half the ring's top) and its failing margin; a garbled or
+       missing input still fails the bench (note "Model bench: a fault that breaks lock crashed
+       the bench instead of failing a row").
+     - ``tests/test_model_fail.py`` (each path, no ngspice). Rd 750 ohm at ss: every model row
+       but ``divider_speed`` missed, ``lock_us`` 20 (build/h4/rd750_after); Rs 2655 ohm at ff:
+       all seven failing (build/h4/rs2655_after); both outside CI.
    * - T6. CI cannot land on a small machine
      - A clean clone of commit 19dcb0d took 80.5 minutes and 329 CPU-minutes on eight cores; on
        two cores that is over 160 minutes, past CI's 120.

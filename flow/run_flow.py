@@ -132,27 +132,33 @@ def drc_count(reports, logs):
     return in_json
 
 
+def flow_and_work(workdir, name):
+    """FLOW_HOME and the work folder: workdir (relative to the project, under its build/), else
+    $SIGNOFF_DIR/name under signoff, else build/name."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        fail("FLOW_HOME does not name the OpenROAD flow scripts' flow folder")
+    if workdir:
+        if Path(workdir).is_absolute():
+            fail("give the work folder as a path relative to the project")
+        work = (ROOT / workdir).resolve()
+    elif os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"]).resolve() / name
+    else:
+        work = ROOT / "build" / name
+    if work.is_relative_to(Path(flow_home).resolve()):
+        fail("the work folder must not lie under FLOW_HOME")
+    if work.is_relative_to(ROOT) and not work.is_relative_to(ROOT / "build") or work == ROOT / "build":
+        fail(f"the work folder must lie inside {ROOT / 'build'}")
+    return flow_home, work
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--workdir", help="work folder, relative to the project and under its build/ "
                     "(default: $SIGNOFF_DIR/flow under signoff, else build/flow)")
     args = ap.parse_args()
-
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not Path(flow_home, "Makefile").is_file():
-        fail("FLOW_HOME does not name the OpenROAD flow scripts' flow folder")
-    if args.workdir:
-        if Path(args.workdir).is_absolute():
-            fail("give the work folder as a path relative to the project")
-        work = (ROOT / args.workdir).resolve()
-    elif os.environ.get("SIGNOFF_DIR"):
-        work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
-    else:
-        work = ROOT / "build" / "flow"
-    if work.is_relative_to(Path(flow_home).resolve()):
-        fail("the work folder must not lie under FLOW_HOME")
-    if work.is_relative_to(ROOT) and not work.is_relative_to(ROOT / "build") or work == ROOT / "build":
-        fail(f"the work folder must lie inside {ROOT / 'build'}")
+    flow_home, work = flow_and_work(args.workdir, "flow")
 
     # a fresh run every time: the flow's make would reuse stale results
     marker = work / ".bora_flow"

@@ -109,6 +109,19 @@ class Noise:
 
 
 @dataclass
+class OpSupply:
+    """The ring's supply sensitivity and the bias's noise at one operating point."""
+    code: int                 # trim code
+    vctrl: float              # V, where the model judges the point
+    f: float                  # Hz, the ring there
+    i_bcp: float              # A
+    ring: float               # (df/f)/(dV/V) at Supply.f_mod, VCTRL held against VDD
+    a: float                  # 1/V, d ln f / dV of the stages' VN gates
+    b: float                  # 1/V, the same of their VP gates
+    bias_sy: np.ndarray       # 1/Hz on Noise.f, one-sided PSD of the ring's df/f from the bias
+
+
+@dataclass
 class Blocks:
     corner: str
     temp: float
@@ -126,6 +139,9 @@ class Blocks:
     supply: Supply | None             # None where only the loop's parts are measured
     noise: Noise | None
     runs: dict[str, str] = field(default_factory=dict)   # figure -> run folder that made it
+    # each operating point's S and bias noise; None: a hand-made Blocks without them, whose
+    # figures take Supply.ring and Noise.bias_sy everywhere and say so (never written to JSON)
+    points: list[OpSupply] | None = None
 
 
 # ---------------------------------------------------------------- checks
@@ -215,7 +231,36 @@ def check(b: Blocks) -> Blocks:
         a = _arr(getattr(r, k), f"noise.ring.{k}", tau.size)
         if np.any(a < 0):
             raise BlocksError(f"noise.ring.{k}: negative")
+    if b.points is not None:
+        check_points(b.points, f.size)
     return b
+
+
+def check_points(points, n_f: int) -> list:
+    """Raises BlocksError unless each OpSupply is sane, its bias_sy n_f long, and no (code,
+    VCTRL) comes twice; returns points."""
+    if not isinstance(points, list) or not points:
+        raise BlocksError("points: a list of one or more operating points is needed")
+    seen = set()
+    for i, p in enumerate(points):
+        if not isinstance(p, OpSupply):
+            raise BlocksError(f"points[{i}]: not an OpSupply")
+        if isinstance(p.code, bool) or not isinstance(p.code, (int, np.integer)) or \
+                p.code not in TRIM_CODES:
+            raise BlocksError(f"points[{i}].code: {p.code!r} is not a trim code")
+        v = _finite(p.vctrl, f"points[{i}].vctrl")
+        for k in ("f", "i_bcp"):
+            _finite(getattr(p, k), f"points[{i}].{k}", positive=True)
+        if _finite(p.ring, f"points[{i}].ring") < 0:
+            raise BlocksError(f"points[{i}].ring: negative")
+        for k in ("a", "b"):
+            _finite(getattr(p, k), f"points[{i}].{k}")
+        _arr(p.bias_sy, f"points[{i}].bias_sy", n_f, positive=True)
+        key = (int(p.code), round(v, 9))
+        if key in seen:
+            raise BlocksError(f"points[{i}]: code {p.code}, VCTRL {v} V comes twice")
+        seen.add(key)
+    return points
 
 
 def check_loop(b: Blocks) -> Blocks:
@@ -272,6 +317,8 @@ def to_json(b: Blocks, path: str | Path | None = None, generated_by: str | None 
     """The checked measurements as JSON, led by a generated_by key when one is given (from_dict
     reads past it)."""
     d = _enc(check(b))
+    if b.points is None:
+        raise BlocksError("points: the operating points' supply and bias noise are missing")
     if generated_by:
         d = {"generated_by": generated_by, **d}
     text = json.dumps(d, indent=1)
@@ -314,9 +361,11 @@ def from_dict(d: dict) -> Blocks:
         noise = Noise(np.asarray(nz["f"], float), np.asarray(nz["bias_sy"], float), ring,
                       np.asarray(nz["pump_si"], float), nz["pump_t_on"], nz["divider_jitter"],
                       nz["pfd_jitter"], nz["buffer_jitter"])
+        points = [OpSupply(int(p["code"]), p["vctrl"], p["f"], p["i_bcp"], p["ring"], p["a"],
+                           p["b"], np.asarray(p["bias_sy"], float)) for p in d["points"]]
         b = Blocks(d["corner"], d["temp"], d["vdd"], d["rscale"], d["cscale"], d["wscale"],
                    d["fref"], Filter(**d["filt"]), pump, bands, searches, Pfd(**d["pfd"]),
-                   divider, Supply(**d["supply"]), noise, dict(d.get("runs", {})))
+                   divider, Supply(**d["supply"]), noise, dict(d.get("runs", {})), points)
     except (KeyError, TypeError, ValueError, AttributeError) as exc:
         raise BlocksError(f"block measurements garbled or incomplete: {exc!r}") from exc
     return check(b)

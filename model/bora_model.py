@@ -188,12 +188,13 @@ def op_point(b: Blocks, fits: dict, n: int, code: int, k: int, v: float, note: s
 
 
 def judged(b: Blocks, fits: dict, lp: LockPoint, k: int) -> OpPoint:
-    """lp at ICP code k: at its VCTRL, or at the window's nearer end if outside (noted)."""
+    """lp at ICP code k: at its VCTRL, or at the window's nearer end if outside (noted).
+    Raises ModelError if lp has no VCTRL (its band cannot reach N fref): no figure is judged
+    for a loop that does not lock there."""
     a, z = b.pump[k].window
     if lp.vctrl is None:
-        v_t = fits[lp.code].f(a) - lp.n * b.fref
-        v = a if v_t < 0 else z
-        note = "band cannot reach N fref in 0..VDD: judged at the window's end"
+        raise ModelError(f"N = {lp.n}, code {lp.code}: the band cannot reach "
+                         f"{lp.n * b.fref / 1e9:g} GHz in 0..{b.vdd:g} V: no lock point")
     elif lp.vctrl < a or lp.vctrl > z:
         v = min(max(lp.vctrl, a), z)
         note = f"lock point {lp.vctrl:.4f} V outside window {a:.4f}..{z:.4f} V: judged at its end"
@@ -224,10 +225,12 @@ def _tau_mean(tau: np.ndarray, y: np.ndarray) -> float:
 
 
 def noise_spectra(b: Blocks, f: np.ndarray, L: np.ndarray, icp: float, kvco: float,
-                  n: int) -> dict[str, np.ndarray]:
+                  n: int, bias_sy: np.ndarray | None = None) -> dict[str, np.ndarray]:
     """rad^2/Hz: each source's one-sided output phase-noise PSD S_phi(f) at f0 = N fref, given
-    L(j 2 pi f) at the same f (ESTIMATES); the reference is taken as noiseless."""
+    L(j 2 pi f) at the same f (ESTIMATES); the reference is taken as noiseless. bias_sy (on
+    b.noise.f): the operating point's own bias noise, else b.noise.bias_sy."""
     nz, r = b.noise, b.noise.ring
+    sy = nz.bias_sy if bias_sy is None else np.asarray(bias_sy, float)
     fref = b.fref
     f0 = n * fref
     H = L / (1 + L)
@@ -235,7 +238,7 @@ def noise_spectra(b: Blocks, f: np.ndarray, L: np.ndarray, icp: float, kvco: flo
     h2 = np.abs(H) ** 2
     w = 2 * np.pi * f
     out = {}
-    out["bias"] = (f0 / f) ** 2 * _loglog(f, nz.f, nz.bias_sy) * hp2
+    out["bias"] = (f0 / f) ** 2 * _loglog(f, nz.f, sy) * hp2
     white = _tau_mean(r.tau, r.isf ** 2 * r.s_white)
     flick = _tau_mean(r.tau, r.isf * np.sqrt(r.s_flicker)) ** 2
     out["ring"] = r.n_nodes * (white + flick / f) / w ** 2 * hp2
@@ -257,6 +260,18 @@ def w0sq(f0: float) -> float:
 def rms_ps(f: np.ndarray, sphi: np.ndarray, f0: float) -> float:
     """ps rms: sqrt of the integral of S_phi over f (trapezoid), over 2 pi f0."""
     return math.sqrt(float(np.trapezoid(sphi, f))) / (2 * np.pi * f0) * 1e12
+
+
+def point_of(b: Blocks, code: int, vctrl: float):
+    """The OpSupply that b holds for (code, VCTRL within 1 uV); None where b holds no points
+    (a hand-made Blocks). Raises ModelError where b holds points but none there."""
+    if b.points is None:
+        return None
+    for p in b.points:
+        if int(p.code) == int(code) and abs(p.vctrl - vctrl) <= 1e-6:
+            return p
+    raise ModelError(f"no supply and bias-noise measurement at code {code}, VCTRL "
+                     f"{vctrl:.6f} V, where the model judges the loop")
 
 
 # ---------------------------------------------------------------- the divider and the step
@@ -335,7 +350,8 @@ def _require(b: Blocks) -> None:
 def figures(blocks: Blocks, log=print) -> dict:
     """bw_min_mhz, bw_max_mhz, pm_min_deg, dj_pp_ps, rj_rms_ps (ESTIMATE), div_margin_pct, and
     the details a plot needs ('h', 'pn', 'shares', 'lock_points', 'ops', 'window_ends').
-    Raises BlocksError on bad block measurements, ModelError where a figure cannot be made."""
+    Raises BlocksError on bad block measurements, ModelError where a figure cannot be made (a
+    lock point that a band cannot reach among them)."""
     b = check(blocks)
     _require(b)
     w = _w()
@@ -371,18 +387,32 @@ def figures(blocks: Blocks, log=print) -> dict:
         vs = [lp.vctrl for lp in lps if lp.n == n and lp.vctrl is not None]
         if vs:
             log(f"  reach N {n}: VCTRL {min(vs):.4f} .. {max(vs):.4f} V")
+    missing = [lp for lp in lps if lp.vctrl is None]
+    if missing:   # the loop rails there: no bandwidth, margin or jitter is judged
+        raise ModelError("no lock point at " + "; ".join(
+            f"N {lp.n}, code {lp.code} (searched at "
+            + ", ".join(f"{t:g} C {v:g} V" for t, v in lp.where) + ")" for lp in missing)
+            + f": the band cannot reach N x {b.fref / 1e6:g} MHz in 0..{b.vdd:g} V")
 
     f = np.logspace(math.log10(F_LO), math.log10(F_HI), NF_INT)
     ops = []
     bw_min = bw_max = pm_min = None
     dj = rj = None
     worst = {}
+    if b.points is None:
+        log("FLAG: these blocks hold no operating point's own S and bias noise: every point "
+            "takes the supply's S and the noise's bias_sy")
     for lp in lps:
         for k in sorted(b.pump):
             op = judged(b, fits, lp, k)
             if op.note:
                 log(f"  FLAG N {lp.n} code {lp.code} ICP {k}: {op.note}")
             ops.append(op)
+            pt = point_of(b, op.code, op.vctrl)
+            s_ring = b.supply.ring if pt is None else pt.ring
+            w_pt = worst.setdefault((op.code, round(op.vctrl, 6)),
+                                    {"point": pt, "vctrl": op.vctrl, "s": s_ring, "dj": None,
+                                     "rj": None})
             for which, icp in (("lesser", min(op.icp_up, op.icp_dn)),
                                ("greater", max(op.icp_up, op.icp_dn))):
                 lf = loop_figures(icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2, td)
@@ -397,15 +427,20 @@ def figures(blocks: Blocks, log=print) -> dict:
                               / (1 + open_loop(F_MOD, icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2,
                                                td)))
                 s = b.supply
-                d = supply_jitter_pp(s.ring, s.divider, s.pfd_pump, s.buffer, h20, b.vdd)
+                d = supply_jitter_pp(s_ring, s.divider, s.pfd_pump, s.buffer, h20, b.vdd)
                 if dj is None or d > dj[0]:
-                    dj = (d, tag, abs(1 - h20), abs(h20))
+                    dj = (d, tag, abs(1 - h20), abs(h20), op, s_ring)
+                if w_pt["dj"] is None or d > w_pt["dj"][0]:
+                    w_pt["dj"] = (d, tag)
                 L = open_loop(f, icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2, td)
-                sp = noise_spectra(b, f, L, icp, op.kvco, lp.n)
+                sp = noise_spectra(b, f, L, icp, op.kvco, lp.n,
+                                   None if pt is None else pt.bias_sy)
                 f0 = lp.n * b.fref
                 tot = rms_ps(f, sum(sp.values()), f0)
                 if rj is None or tot > rj[0]:
                     rj = (tot, tag, sp, f0, icp, op)
+                if w_pt["rj"] is None or tot > w_pt["rj"][0]:
+                    w_pt["rj"] = (tot, tag, rms_ps(f, sp["bias"], f0))
     if not ops:
         raise ModelError("no lock point")
 
@@ -419,19 +454,35 @@ def figures(blocks: Blocks, log=print) -> dict:
         f"ICP {pm_min[1][2]} ({pm_min[1][3]} current)")
     s = b.supply
     log(f"supply jitter, 2 mV at 20 MHz on VDD, peak to peak: {dj[0] * 1e12:.3f} ps at N "
-        f"{dj[1][0]}, code {dj[1][1]}, ICP {dj[1][2]} ({dj[1][3]} current): S {s.ring:.4g}, "
-        f"|1-H| {dj[2]:.3f}, |H| {dj[3]:.3f}; divider {abs(s.divider):.3g} s/V, PFD and pump "
-        f"{abs(s.pfd_pump):.3g} s/V, buffer {abs(s.buffer):.3g} s/V")
+        f"{dj[1][0]}, code {dj[1][1]}, VCTRL {dj[4].vctrl:.4f} V, ICP {dj[1][2]} ({dj[1][3]} "
+        f"current): S {dj[5]:.4g} (that point's), |1-H| {dj[2]:.3f}, |H| {dj[3]:.3f}; divider "
+        f"{abs(s.divider):.3g} s/V, PFD and pump {abs(s.pfd_pump):.3g} s/V, buffer "
+        f"{abs(s.buffer):.3g} s/V (the N = 16 lock point's)")
     tot, tag, sp, f0, icp_rj, op_rj = rj
     log(f"random jitter ESTIMATE, {F_LO / 1e3:g} kHz to {F_HI / 1e6:g} MHz, reference "
-        f"noiseless: {tot:.3f} ps rms at N {tag[0]}, code {tag[1]}, ICP {tag[2]} ({tag[3]} "
-        f"current, Icp {icp_rj * 1e6:.2f} uA, Kvco {op_rj.kvco / 1e9:.3f} GHz/V)")
+        f"noiseless: {tot:.3f} ps rms at N {tag[0]}, code {tag[1]}, VCTRL {op_rj.vctrl:.4f} V, "
+        f"ICP {tag[2]} ({tag[3]} current, Icp {icp_rj * 1e6:.2f} uA, Kvco "
+        f"{op_rj.kvco / 1e9:.3f} GHz/V; that point's bias noise)")
     shares = {}
     var = sum(rms_ps(f, v, f0) ** 2 for v in sp.values())
     for name, v in sp.items():
         r = rms_ps(f, v, f0)
         shares[name] = r
         log(f"  ESTIMATE {name:8s} {r:.3f} ps rms, {100 * r * r / var:5.1f} % of the variance")
+    log("supply and bias noise by operating point (code, VCTRL: the ring there, S at 20 MHz, "
+        "the gates' a and b; its worst supply jitter, and its worst random jitter ESTIMATE with "
+        "the bias's share):")
+    by_point = []
+    for (code, _), wp in sorted(worst.items()):
+        pt, (d, dt), (r, rt, rb) = wp["point"], wp["dj"], wp["rj"]
+        ring = "" if pt is None else (f"{pt.f / 1e9:.4f} GHz, ")
+        gates = "" if pt is None else f", a {pt.a:.3f}, b {pt.b:.3f} /V"
+        log(f"  code {code:2d}, {wp['vctrl']:.4f} V: {ring}S {wp['s']:.4f}{gates}; dj "
+            f"{d * 1e12:.3f} ps (N {dt[0]}, ICP {dt[2]}, {dt[3]}), rj {r:.3f} ps (N {rt[0]}, "
+            f"ICP {rt[2]}, {rt[3]}), bias {rb:.3f} ps, {100 * rb * rb / (r * r):.1f} % of the "
+            "variance")
+        by_point.append({"code": code, "vctrl": wp["vctrl"], "s": wp["s"], "dj_pp_ps": d * 1e12,
+                         "rj_rms_ps": r, "bias_ps": rb})
 
     # the window's ends: printed, not judged
     ends = []
@@ -469,4 +520,4 @@ def figures(blocks: Blocks, log=print) -> dict:
             "div_margin_pct": dm, "h": hplot,
             "pn": {"f": f, **{k: 10 * np.log10(v / 2) for k, v in sp.items()}},
             "shares": shares,
-            "lock_points": lps, "ops": ops, "window_ends": ends}
+            "lock_points": lps, "ops": ops, "window_ends": ends, "by_point": by_point}

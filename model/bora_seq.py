@@ -271,13 +271,15 @@ class Seq:
                             nx["nw"] = o["nw"] + 1
                 else:
                     sum_a = o["sum"] + cnt - W
-                    if sum_a != 0 and o["sum"] != 0:
+                    # nonzero at two window ends, or LKW in the window (a slip won back inside it)
+                    if (sum_a != 0 and o["sum"] != 0) or lk_a:
                         nx["lol"] = True
                     persist = abs(sum_a) >= 2 or (not good and o["ub"] == k["P"] - 1)
                     if persist:
                         nx["lol"] = True
                         nx["err"] |= 1 << k["E_LOCK"]
                         nx["locked"] = False
+                        nx["ckoen"] = False         # AR clear too: no CKO in WAIT
                         if o["ar_r"]:
                             go_relock = True
                         else:

@@ -337,13 +337,15 @@ module bora_ctrl
           st_n  = fbn;
           tmr_n = tmr_t'(W - 1);
           lk_n  = 1'b0;
-          if (sum_a != '0 && sum_q != '0) lol_n = 1'b1;  // nonzero at two window ends
+          // nonzero at two window ends, or LKW in the window: a slip won back inside one window
+          if ((sum_a != '0 && sum_q != '0) || lk_a) lol_n = 1'b1;
           persist = (sum_a >= sum_t'(2)) || (sum_a <= -sum_t'(2))
                     || (!good && ub_q == ub_t'(P - 1));
           if (persist) begin
             lol_n         = 1'b1;
             err_n[E_LOCK] = 1'b1;
             locked_n      = 1'b0;
+            ckoen_n       = 1'b0;             // AR clear too: no CKO in WAIT
             if (ar_r) go_relock = 1'b1;
             else begin
               state_n = 3'(Q_WAIT);

@@ -7,7 +7,7 @@ Xdiv VDD VSS OUT P3 P2 P1 P0 EXT FB bora_div
 Xpfd VDD VSS REF FB UP DN LKW bora_pfd
 Xcp VDD VSS UP DN CPEN ICP1 ICP0 IBCP VCTRL bora_cp
 Xlf VDD VSS VCTRL PRE VPRE bora_lf
-Xbuf VDD VSS OUT CKOEN CKO bora_buf
+Xbuf VDD VSS OUT CKOEN EN CKO bora_buf
 * wire load on each net this level makes; wscale on the ring's and pump's nets
 Cw_vctrl VCTRL VSS {cwire*cscale*wscale}
 Cw_out OUT VSS {cwire*cscale*wscale}

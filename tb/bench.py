@@ -79,6 +79,8 @@ class Harness:
         self._seen_locked = False
         self._read_addr = 0
         self._lkw = 0
+        self._mon = None                # the CKOEN monitor's task, from start()
+        self.mon_edges = 0              # REF edges that it has sampled
 
     # ------------------------------------------------------------------ start
 
@@ -110,6 +112,23 @@ class Harness:
         self.writes.update(writes or {})
         self.loop = Loop(self.b)
         self._drive_port(0)
+        self._mon = cocotb.start_soon(self._ckoen_monitor())
+
+    async def _ckoen_monitor(self) -> None:
+        """CKOEN never high while locked is low, at every REF rising edge from REF edge 0 to the
+        case's end; raises BenchError, which fails the case it runs in. It reads bora_ctrl's own
+        ckoen and locked ports: both are flip-flops on the same REF edge, with no retiming in the
+        logic, so no lag is allowed between them (the retiming on the ring's clock is bora_buf's,
+        outside this bench)."""
+        d = self.dut
+        while True:
+            await RisingEdge(d.clk_ref)
+            await ReadOnly()
+            ckoen, lock = val(d.ckoen, "ckoen"), val(d.locked, "locked")
+            if ckoen and not lock:
+                raise BenchError(f"REF edge {self.mon_edges} ({get_sim_time('ns'):.3f} ns): "
+                                 "ckoen high while locked is low")
+            self.mon_edges += 1
 
     # ------------------------------------------------------------------ outputs
 
@@ -187,6 +206,9 @@ class Harness:
             await ReadOnly()
             self.k += 1
             k = self.k
+            if self._mon is None or self._mon.done() or self.mon_edges < k:
+                raise BenchError(f"cycle {k}: the ckoen monitor is not running (edges sampled "
+                                 f"{self.mon_edges})")
             w = self.writes.pop(k, None)
             self.read_outputs()
             self.regs[self._read_addr] = self.out["reg_rdata"]

@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 
 import cocotb
+import numpy as np
 from cocotb.triggers import ReadOnly, Timer
 
 from bench import Harness, blocks
@@ -506,3 +507,136 @@ async def lock_after_pullin(dut):
     first = next(e for e in full if all(good[e - i * W] for i in range(L)))
     assert kl == first, f"locked at cycle {kl}, L good windows first at {first}"
     assert not any(r["locked"] for r in h.hist if r["k"] < kl)
+
+
+# ---------------------------------------------------------------------- auto-relock clear
+
+CTRL_NO_AR = 1 << K["C_EN"]
+NO_AR_N = 14                            # the design review's finding T1 fails at N = 14
+RAIL_OFF = 0.005                        # the ring 0.5 % off N x fref at the end of its reach
+
+
+async def locked_no_ar(dut, corner: str, n: int = NO_AR_N) -> Harness:
+    """A harness locked from reset at N with CTRL.AR cleared before the search; fails if it does
+    not lock."""
+    h = Harness(dut, blocks(corner))
+    w = writes_from_reset(h.seq, n, K["ICP_RST"])
+    w[max(w) + 1] = (K["A_CTRL"], CTRL_NO_AR)
+    await h.start(w)
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+    assert h.out["locked"], f"no lock within {MAX_CYCLES} cycles at N = {n} with AR clear"
+    await read_all(h)
+    assert reg(h, "A_CTRL") == CTRL_NO_AR, f"CTRL {reg(h, 'A_CTRL'):#x}"
+    assert h.out["locked"] and h.out["ckoen"], "lock dropped after the lock"
+    return h
+
+
+def reach(h: Harness, code: int) -> tuple[float, float]:
+    """The ring's slowest and fastest frequency in band code over VCTRL 0..VDD as the loop
+    models it (the band's fit, floored as the loop floors it), on a 1 mV grid."""
+    g = np.linspace(0.0, h.b.vdd, int(round(h.b.vdd / 1e-3)) + 1)
+    f = np.maximum(h.loop.fits[code].f(g), F_FLOOR * float(np.min(h.b.bands[code].freq)))
+    return float(f.min()), float(f.max())
+
+
+def _no_ar_fault(h: Harness, kind: str) -> None:
+    """Sets the fault on the loop: FB stopped, or the ring scaled so that at the end of its reach
+    (its fastest point for slow, its slowest for fast) it is still RAIL_OFF short or over."""
+    b, n, code = h.b, h.ctl.n, h.out["trim"]
+    f_lo, f_hi = reach(h, code)
+    if kind == "fb_stopped":
+        h.loop.fb_enabled = False
+    elif kind == "railed_slow":
+        h.loop.f_scale = (1 - RAIL_OFF) * n * b.fref / f_hi
+    else:
+        h.loop.f_scale = (1 + RAIL_OFF) * n * b.fref / f_lo
+
+
+def _no_ar_persist_test(kind: str, corner: str):
+    async def t(dut):
+        """AR clear, locked at N = 14, then FB stopped or the loop railed: locked and ckoen fall
+        on the same edge at a window end; the logic waits in WAIT (lol, the lock error, no
+        search) with the fault held for TW + 1 windows; once the fault goes it locks again in
+        the same band, locked and ckoen together."""
+        h = await locked_no_ar(dut, corner)
+        k_lock, code = h.k_locked, h.out["trim"]
+        k0 = h.k + W // 2               # the fault from the middle of a window
+        st = {"on": False}
+
+        def hook(h):
+            if h.k >= k0 and not st["on"]:
+                _no_ar_fault(h, kind)
+                st["on"] = True
+
+        # the persist branch: locked falls at a window end, ckoen with it
+        await h.run(K["TW"] * W, until=lambda h: not h.out["locked"], hook=hook)
+        assert st["on"] and not h.out["locked"], f"locked held {K['TW']} windows into the fault"
+        k_drop = h.k
+        assert not h.out["ckoen"], f"cycle {k_drop}: ckoen high as locked fell"
+        assert h.out["lol"], f"cycle {k_drop}: lol low as locked fell"
+        # WAIT with the fault held: TW windows and the no-lock branch, which with AR clear
+        # raises lol and the lock error and does not search
+        await h.run((K["TW"] + 1) * W)
+        held = since(h, k_drop)
+        assert not any(r["ckoen"] or r["locked"] for r in held), "ckoen or locked high in WAIT"
+        assert all(r["lol"] for r in held), "lol fell in WAIT"
+        assert all(r["state"] == K["Q_WAIT"] and r["cp_en"] and not r["pre"] for r in held), \
+            "left WAIT with AR clear"
+        await read_all(h)
+        assert reg(h, "A_ERR") & (1 << K["E_LOCK"]), f"ERR {reg(h, 'A_ERR'):#x}"
+        assert reg(h, "A_STATE") == K["Q_WAIT"], f"STATE {reg(h, 'A_STATE')}"
+        assert not reg(h, "A_STATUS") & (1 << K["T_LOCKED"]), "STATUS read locked"
+        last = h.hist[-1]
+        dut._log.info("%s at %s, N = %d, band %d: locked at %d, fault from %d, locked and ckoen "
+                      "low from %d, ring at %.3f GHz (%.4f of N x fref), VCTRL %.3f V after %d "
+                      "cycles in WAIT", kind, corner, h.ctl.n, code, k_lock, k0, k_drop,
+                      last["f"] / 1e9, last["f"] / (h.ctl.n * h.b.fref), last["vctrl"],
+                      h.k - k_drop)
+        # the fault cleared: the loop pulls in, and locked and ckoen rise together in WAIT
+        h.loop.fb_enabled, h.loop.f_scale = True, 1.0
+        k_clear = h.k
+        h.k_locked = None
+        await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+        assert h.out["locked"] and h.out["ckoen"], f"no lock {MAX_CYCLES} cycles after the fault"
+        after = since(h, k_drop)
+        assert not any(r["pre"] for r in after), "searched with AR clear"
+        assert h.out["trim"] == code, f"locked again in band {h.out['trim']}, not {code}"
+        dut._log.info("fault cleared at %d: locked and ckoen high again at %d", k_clear, h.k)
+    t.__name__ = t.__qualname__ = f"no_ar_{kind}_{corner}"
+    return cocotb.test(name=t.__name__)(t)
+
+
+def _no_ar_slip_test(corner: str):
+    async def t(dut):
+        """One FB edge dropped while locked with AR clear: the loop recovers on its own, locked
+        and ckoen stay high throughout (no WAIT, no search), lol rises within two windows and
+        clears when written."""
+        h = await locked_no_ar(dut, corner)
+        k0 = h.k + 2 * W
+
+        def hook(h):
+            if h.k == k0:
+                h.loop.slip(-1)
+
+        await h.run(2 * W + 2 * W + 2, hook=hook)
+        lol = h.out["lol"]
+        await h.run(6 * W)
+        after = since(h, k0)
+        peak = max(abs(r["f"] / (h.ctl.n * h.b.fref) - 1) for r in after)
+        dut._log.info("slip at %s, N = %d: at cycle %d, lol %d two windows on, peak ring "
+                      "frequency error %.1f %%", corner, h.ctl.n, k0, lol, 100 * peak)
+        assert all(r["locked"] and r["ckoen"] for r in after), "locked or ckoen dropped"
+        assert all(r["state"] == K["Q_LOCKED"] and not r["pre"] for r in after), "left LOCKED"
+        assert lol, "lol low two windows after the slip"
+        h.write_at(h.k + 2, K["A_STATUS"], 1 << K["T_LOL"])
+        await h.run(3 + 3 * W)
+        assert not h.out["lol"], "lol still high after clearing"
+        assert all(r["locked"] and r["ckoen"] for r in since(h, k0))
+    t.__name__ = t.__qualname__ = f"no_ar_slip_{corner}"
+    return cocotb.test(name=t.__name__)(t)
+
+
+for _c in LOCK_CORNERS:
+    for _kind in ("fb_stopped", "railed_slow", "railed_fast"):
+        globals()[f"no_ar_{_kind}_{_c}"] = _no_ar_persist_test(_kind, _c)
+    globals()[f"no_ar_slip_{_c}"] = _no_ar_slip_test(_c)

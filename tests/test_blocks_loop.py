@@ -207,6 +207,8 @@ def test_buf_line_follows_the_ports(tmp_path):
     assert bl._buf_line(s, "OUT", "cko") == "Xbuf VDD 0 OUT cko bora_buf"
     s = _setup(tmp_path, ".subckt bora_buf VDD VSS IN CKOEN OUT")
     assert bl._buf_line(s, "OUT", "cko") == "Xbuf VDD 0 OUT VDD cko bora_buf"
+    s = _setup(tmp_path, ".subckt bora_buf VDD VSS IN CKOEN EN OUT")
+    assert bl._buf_line(s, "OUT", "cko") == "Xbuf VDD 0 OUT VDD VDD cko bora_buf"
 
 
 def test_buf_line_refuses_an_unknown_port(tmp_path):

@@ -23,13 +23,16 @@ T = 1 / FREF
 
 class Ring:
     """FB at count[code] edges per W reference cycles while EN is high; phase kept across
-    codes, first edge a fraction `phase` of an FB period in."""
+    codes, first edge a fraction `phase` of an FB period in; LKW as `lkw` says; `drop` FB edges
+    left out from the next one on (a slip)."""
 
     def __init__(self, counts, phase=0.37):
         self.counts = counts
         self.ph = -phase
         self.k = 0
         self.stop = False
+        self.lkw = False
+        self.drop = 0
 
     def cycle(self, ctl):
         t0 = self.k * T
@@ -43,20 +46,26 @@ class Ring:
             edges.append(t0 + (m - self.ph) / rate * T)
             m += 1
         self.ph += rate
-        return Cycle(t0, edges, 0.0, 0.0, False, 0.0, 1e9)
+        while self.drop and edges:
+            edges.pop(0)
+            self.drop -= 1
+        return Cycle(t0, edges, 0.0, 0.0, self.lkw, 0.0, 1e9)
 
 
 def run(seq, ring, cycles, writes=None, until=None):
-    """Runs `cycles` cycles; returns the list of (state, trim) after each edge, stopping early
-    once until(seq) is true."""
+    """Runs `cycles` whole cycles (edge, then sample); returns the list of (state, trim) after
+    each edge, stopping after the cycle whose edge made until(seq) true. Fails at an edge with
+    ckoen high while locked is low."""
     out = []
     writes = writes or {}
     for k in range(cycles):
         seq.edge(writes.get(k))
+        assert not (seq.ckoen and not seq.locked), f"edge {k}: ckoen high while locked is low"
         out.append((seq.state, seq.trim))
-        if until and until(seq):
-            break
+        stop = until is not None and until(seq)
         seq.sample(ring.cycle(seq.controls()))
+        if stop:
+            break
     return out
 
 
@@ -155,8 +164,10 @@ def test_lock_after_l_good_windows_and_slip_raises_lol():
     ring = Ring(counts)
     run(seq, ring, 3000, until=lambda s: s.locked)
     assert seq.locked and not seq.lol and seq.ckoen
+    run(seq, ring, 2 * W)
+    assert seq.locked and not seq.lol, "lol before the slip"
     # one FB edge lost: lol at the next window end, no search
-    ring.ph -= 1
+    ring.drop = 1
     trace = run(seq, ring, 4 * W)
     assert seq.lol and seq.locked
     assert all(s == K["Q_LOCKED"] for s, _ in trace)
@@ -214,3 +225,75 @@ def test_lock_from_reset_raises_without_lock():
         c.f_vpre *= 0.5
     with pytest.raises(LockError):
         lock_from_reset(b, 16, max_cycles=1500)
+
+
+# ---------------------------------------------------------------------- auto-relock clear
+
+def steps(seq, ring, cycles):
+    """Runs whole cycles as run() does; returns (state, locked, ckoen, lol) after each edge."""
+    out = []
+
+    def rec(s):
+        out.append((s.state, s.locked, s.ckoen, s.lol))
+        return False
+
+    run(seq, ring, cycles, until=rec)
+    return out
+
+
+def locked_ar_clear():
+    """The twin locked on a ring at W with CTRL.AR cleared before the search: the next edge is
+    the first of the first locked window."""
+    seq, ring = Seq(), Ring([W] * 16)
+    run(seq, ring, 3000, writes={1: (K["A_CTRL"], 1 << K["C_EN"])}, until=lambda s: s.locked)
+    assert seq.locked and seq.ckoen and not seq.ar_r and seq.state == K["Q_LOCKED"]
+    return seq, ring
+
+
+def assert_drop_at(trace, j):
+    """Locked and ckoen high up to edge j - 1 (j counted from the lock edge), both low from j
+    on, in WAIT with lol and the lock error, and no search."""
+    before, after = trace[:j - 1], trace[j - 1:]
+    assert all(s == K["Q_LOCKED"] and lk and ck for s, lk, ck, _ in before), before[-3:]
+    assert all(s == K["Q_WAIT"] and not lk and not ck and lol for s, lk, ck, lol in after), \
+        after[:3]
+
+
+@pytest.mark.parametrize("fault", ["fb stopped", "railed slow", "railed fast", "lkw"])
+def test_ar_clear_persist_waits_with_ckoen_low(fault):
+    """AR clear, a persistent count error while locked: at the window end that judges it,
+    locked and ckoen fall on the same edge and the logic waits in WAIT (TW windows and the
+    no-lock branch, with no search); once the error goes, locked and ckoen rise together.
+    FB stopped or 4 counts off W: the sum's branch at the first window end; LKW high with
+    counts at W: P unsettled windows in a row."""
+    seq, ring = locked_ar_clear()
+    if fault == "fb stopped":
+        ring.stop = True
+    elif fault == "lkw":
+        ring.lkw = True
+    else:
+        ring.counts = [W - 4 if fault == "railed slow" else W + 4] * 16
+    j = K["P"] * W if fault == "lkw" else W
+    trace = steps(seq, ring, j + (K["TW"] + 1) * W)
+    assert_drop_at(trace, j)
+    assert seq.err & (1 << K["E_LOCK"]) and seq.read(K["A_STATE"]) == K["Q_WAIT"]
+    ring.stop, ring.lkw, ring.counts = False, False, [W] * 16
+    trace = steps(seq, ring, (K["L"] + 2) * W)
+    up = [i for i, (_, lk, _, _) in enumerate(trace) if lk]
+    assert up, "no lock after the error went"
+    assert all(ck == lk and s in (K["Q_WAIT"], K["Q_LOCKED"]) for s, lk, ck, _ in trace)
+    assert all(lk for _, lk, _, _ in trace[up[0]:])
+
+
+def test_ar_clear_slip_keeps_lock_and_ckoen():
+    """AR clear, one FB edge dropped in the middle of a locked window: lol at the second window
+    end (the sum nonzero at two ends), and locked and ckoen stay high in LOCKED throughout."""
+    seq, ring = locked_ar_clear()
+    steps(seq, ring, W // 2)
+    ring.drop = 1
+    trace = steps(seq, ring, 6 * W)
+    assert all(s == K["Q_LOCKED"] and lk and ck for s, lk, ck, _ in trace)
+    lol = [i for i, (_, _, _, x) in enumerate(trace) if x]
+    end2 = 2 * W - W // 2 - 1           # the lock edge's second window end, in trace's edges
+    assert lol and lol[0] == end2, f"lol from trace edge {lol[:1]}, {end2} wanted"
+    assert seq.lol and not seq.err

@@ -26,10 +26,10 @@ its flow reports its area. Routing between the blocks is not counted.
 | [bora_pfd](blocks/bora_pfd.md) | 1 | 62 | 84 | 0.5 | 3 | 11.5 fF | 1.2 | 1 | 29 |
 | [bora_cp](blocks/bora_cp.md) | 1 | 51 | 581 | 3.4 | 3 | 63 fF | 6.3 | 0 | 28 |
 | [bora_lf](blocks/bora_lf.md) | 1 | 6 | 100 | 0.6 | 2 | 72.3 pF | 7,230.0 | 1 | 2 |
-| [bora_buf](blocks/bora_buf.md) | 1 | 20 | 213 | 1.2 | 0 | - | 0.0 | 0 | 7 |
-| total | | 320 | 31959 | 186.4 | 10 | 76.47 pF | 7,647.4 | 12 | 191 |
+| [bora_buf](blocks/bora_buf.md) | 1 | 25 | 233 | 1.4 | 0 | - | 0.0 | 0 | 9 |
+| total | | 325 | 31979 | 186.5 | 10 | 76.47 pF | 7,647.4 | 12 | 193 |
 
-Devices and capacitors together: 7,833.8 um^2 (0.0078 mm^2), resistors and routing not included. As MOM capacitors at 2 fF/um^2 the capacitors would take 38,237.2 um^2 instead.
+Devices and capacitors together: 7,834.0 um^2 (0.0078 mm^2), resistors and routing not included. As MOM capacitors at 2 fF/um^2 the capacitors would take 38,237.2 um^2 instead.
 
 ## Capacitors
 

@@ -1,0 +1,94 @@
+# Ripple run: the transistor loop with 2 mV at 20 MHz on VDD beside the model
+
+**What was run.** `benches/ripple_run.py --corner tt --n 17 --code 8 --icp 3` (a design run,
+outside CI), at the model's worst supply-jitter point at tt (N 17, code 8, ICP 3: the model
+bench's log of CI run build/ci/8be8dfd, 4.542 ps), in build/h5/tt_n17_c8_i3_b, on the working
+tree of 2026-12-22 about 05:50 (commit f4ce1ee with the output buffer's uncommitted EN gate; the
+leaf cells as run are in the folder's cells.spice). The loop's parts are measured as the loop
+bench measures them; the lock point comes from the loop bench's two ring runs at code 8 (VCTRL
+0.34953 V); the REF driver's delay (14.35 ps) from a three-period run with the pump off. Two loop
+runs, ripple_on and ripple_off, are the same deck but for one number (the sine's amplitude switch,
+1 or 0): the loop from its lock point as the loop bench starts it, its settling checks, and from
+the last check a 2 mV 20 MHz sine on VDD (in series with the DC source; the logic's high static
+outputs, EN, trim, ICP and divider bits, and CPEN and CKOEN ride on VDD; REF's driver stays on its
+own clean supply), raised over two ripple periods by
+a raised cosine, then three more periods. CKO's and the ring's OUT rising edges of the two runs
+are subtracted edge by edge (crossings of half of v(vdd)); the peak to peak is read over the last
+two whole periods, the 4th and 5th after the onset, where the model's onset transient is 0.14
+and 0.06 % of the steady figure (1.2 % in the 3rd).
+
+**Figures** (build/h5/tt_n17_c8_i3_b; log build/h5/tt_n17_c8_i3_b.log; plot
+doc/plots/ripple_tt.png):
+
+| figure | value |
+|---|---|
+| CKO, ripple on less off, pp over periods 4 and 5 | 4.043 ps (each period 4.023, 4.020 ps) |
+| CKO, the 20 MHz tone alone | 3.889 ps pp; fit residual 51 fs rms |
+| OUT, pp over periods 4 and 5 | 3.994 ps (3.962, 3.954 ps) |
+| edges before the onset, on less off | within 0.00 fs (the runs agree bit for bit) |
+| S at the point (ring_supply at code 8, VCTRL 0.3475 V, the model's lock point) | 0.0781 %/% (the model's S, N 16's point: 0.0861) |
+| the model's \|1 - H\|, \|H\| at N 17, ICP 3 (loop parts of this run) | 1.1186, 0.1263 |
+| model with the point's S: ring, divider and PFD/pump, buffer | 3.975 + 0.033 + 0.127 = 4.135 ps |
+| model with N 16's S (the model row's figure at this point) | 4.542 ps |
+| CKO against the model's whole figure | -2.2 % |
+| OUT against the model without the buffer term | 3.994 against 4.008 ps, -0.3 % |
+
+The model's figure holds the ring (S |1 - H|), the divider and PFD/pump (through |H|) and the
+buffer (CKO's delay from the ring node: the output inverter and the buffer), added at the worst
+phase; its divider, PFD/pump and buffer terms are those of model/corners/tt.json (the buffer
+before its EN gate). CKO is the like edge for that figure; OUT has no buffer term, but the
+model's buffer term also holds the output inverter's share. The two loop runs cost 13.76 and
+14.12 CPU-minutes of ngspice, the loop's parts 1.24, the ring runs, first FB edge and driver run
+1.96, ring_supply 0.10.
+
+Not met: the ripple started at the last check (REF edge 35) with the PFD error's spread at
+0.650 ps, not within the loop bench's 0.5 ps (0.631, 1.351, 1.910 and 0.650 ps at edges 5 to 35).
+Both runs carry the same settling, and their edges agree to 0.00 fs before the onset, so the
+difference holds the ripple's part alone as long as the loop is linear over a few ps.
+ring_supply read
+0.07831 %/% in the first attempt (build/h5/tt_n17_c8_i3/ring_supply) and 0.07814 in this one:
+bora/blocks_noise.py changed between them (the deck's VDD steps and gate timing differ).
+
+## Ripple run: the progress lines came at the run's end
+
+**Failure.** The first attempt (build/h5/tt_n17_c8_i3, three measured periods) printed the checks
+of REF edges 5, 15 and 25 and then nothing for minutes; at 9.6 CPU-minutes a run, with no line of
+the check of edge 35 (146.5 ns), the run read as at least 3.9 CPU-s a ns, well over budget, and
+was stopped. The same deck run alone printed the checks of edges 5, 15 and 25 at 125, 209 and
+286 CPU-s (build/h5/cost_loop/watch.log): 2.0 CPU-s a ns after the start. In the second attempt
+the ripple_on ngspice process made no write to its output from 06:02 to 06:03 (its write count
+stood at 134, /proc/<pid>/io), a minute before its end, though at 2.0 CPU-s a ns it had passed
+the check of edge 35 some 6 CPU-minutes into its 13.8; the lines of that check and of all five
+ripple periods came together at the end (build/h5/tt_n17_c8_i3_b.log).
+
+**Cause.** ngspice's output into the runner's pipe is held in a buffer, so the echo lines of a
+long run come in bursts, not as ngspice makes them. Not traced further (which stream buffers).
+
+**Fix.** None here: bora/spice.py, which starts ngspice, is outside this run's files. The run
+was started again and let run to its end; each run's CPU is printed at its end.
+
+## Ripple run: three measured periods over the CPU budget
+
+**Failure.** Two ramp periods, one wait and three measured periods after a settling to REF edge 35
+come to about 450 ns of loop, about 15.5 CPU-minutes a run at tt, over the 15 that a run may take.
+
+**Cause.** The loop costs 2.0 CPU-s a ns after its first 26 ns, which cost 4.8 a ns
+(build/h5/cost_loop); the ripple's deck costs what the loop bench's does (65 and 72 CPU-s over 30
+ns, build/h5/cost/ripdeck, base; 91.5 and 90.2 over 40 ns with CKO running, the EN-gated buffer
+and the buffer before it, build/h5/cost/ckoen_newbuf, build/h5/cost_old/ckoen_oldbuf).
+
+**Fix.** Two measured periods (the 4th and 5th after the onset): 13.76 and 14.12 CPU-minutes
+(build/h5/tt_n17_c8_i3_b). The two periods read 4.023 and 4.020 ps at CKO, so the transient had
+died before them.
+
+## Ripple run: the search line named the last code tried
+
+**Failure.** The log's search line reads "(8, 64), (12, 79), (10, 71), (9, 68), (9, 68) -> code
+9; code 8 taken" (build/h5/tt_n17_c8_i3_b.log), but the search at N 17 on that run's bands (f at
+VPRE of each code, as the log prints them) picks code 8, as the model's searches do.
+
+**Cause.** The line as first edited for at_code printed the last code of the search's trail, not
+the code the search returned (at N 16 the trail ends at 8 and the search returns 7).
+
+**Fix.** bands_for_lock keeps the search's code apart from the code taken and prints it; the run's
+code (8, as given) and every figure are unchanged. The run was not repeated for the line.
