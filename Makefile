@@ -4,7 +4,7 @@
 PY      := .venv/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all test run venv unit signoff corners plots logic flow power tuning bias-check clean
+.PHONY: all test run venv unit signoff corners plots logic flow sdc-check power tuning bias-check clean
 
 all: test
 
@@ -45,6 +45,10 @@ logic: venv
 # the logic's stock OpenROAD flow on asap7, routed, into build/flow: slack, rule errors, power
 flow: venv
 	$(PY) flow/run_flow.py --workdir build/flow
+
+# the SDC against the synthesised logic, pre-route, at the slow and fast Liberty (the SDC fault's own test)
+sdc-check: venv
+	$(PY) flow/sdc_check.py --workdir build/sdc
 
 # power by block at the tt lock point (a design run, not signoff's): writes doc/power.md
 power: venv

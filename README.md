@@ -140,6 +140,7 @@ verdict is `SIGNOFF OPEN`, and every row that is not met or not built yet stands
 | `make plots` | the model's closed-loop response and phase noise by source, from `model/corners` |
 | `make logic` | the logic bench alone (bora_ctrl in Icarus under cocotb) |
 | `make flow` | the logic's flow alone: bora_ctrl through the kit's stock OpenROAD flow on asap7, routed, into `build/flow` |
+| `make sdc-check` | the SDC's own test (`flow/sdc_check.py`, about 15 CPU-seconds): the flow's synthesis, then OpenSTA with `flow/bora_ctrl.sdc` before placement, clocks ideal, at the slow and fast Liberty; fails on a negative setup slack, an unconstrained endpoint or a missing clock; the own test that the planted SDC fault fails |
 | `make power` | power by block at tt (`benches/power_split.py`): writes `doc/power.md` (generated) |
 | `make bias-check` | the ring bias's design check at tt, ss and ff (`benches/bias_check.py`, DC, a few CPU-seconds): each stage's starving stacks copy a third of the bias's, and the starving current's supply slope lies in the band that holds pushing at every corner; the own test that the two planted circuit faults fail |
 | `make tuning` | the ring's frequency and Kvco against VCTRL at tt, every code (`benches/tuning_sweep.py`): draws `doc/plots/vco_kvco_tt.png` |
@@ -150,7 +151,10 @@ Design runs, each outside CI: `benches/osc_bench.py --corner tt` (oscillator ben
 bench), `benches/logic_bench.py` (logic bench), `benches/settle_bench.py --corner ss` (bias, filter
 and preset switch settling), `benches/bias_noise.py` (the bias's noise share),
 `benches/loop_gain.py` (loop gain over N and ICP), `benches/divider_check.py` (divider at the
-ring's highest frequency), `benches/cost_bench.py` (CPU cost of a ring run and a loop slice). While
+ring's highest frequency), `benches/cost_bench.py` (CPU cost of a ring run and a loop slice),
+`benches/cko_gate_bench.py --corner tt` (gate bench: CKO from power-up with EN low to CKOEN),
+`benches/ripple_run.py --corner tt --n 14 --code 5 --icp 3` (the transistor loop with 2 mV at
+20 MHz on VDD beside the model's supply jitter at that point). While
 designing, one bench at one corner: `signoff sim signoff/bora.toml loop --corner tt`. The
 crossing cases, outside CI: `signoff sim benches/crossings.toml model --corner ss_cold --at
 wscale=1`. The wire-load report from a sign-off run: `.venv/bin/python doc/wire_load.py
@@ -166,14 +170,14 @@ Debian when they are missing.
 
 | path | what |
 |---|---|
-| `spice/` | one block a file: `bora_pfd` (with the lock window LKW), `bora_cp`, `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_buf` (gated by CKOEN), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
+| `spice/` | one block a file: `bora_pfd` (with the lock window LKW), `bora_cp`, `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_buf` (gated by CKOEN, held low by EN), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
 | `spice/behav/` | a behavioural view of each leaf block, with the same ports; the ring stage's and the bias's are written by `gen_ring_views.py` from the transistor bias's I-V tables |
 | `rtl/` | `bora_pkg.sv` (W, B, S0, S, L, the register map) and `bora_ctrl.sv` (sequencer, band search, lock and loss of lock, registers), synthesisable SystemVerilog |
 | `tb/` | the logic's cocotb bench, closed round the model's cycle-level loop |
 | `model/` | the phase-domain model: `blocks.py` (the block measurements it is built from), `loopsim.py` (the cycle-level loop), `bora_model.py` (bandwidth, phase margin, supply and random jitter, step response), `bora_seq.py` (the logic's Python twin), `lock.py` (lock from reset), `plots.py`; `corners/` (generated block measurements) |
-| `benches/` | the oscillator, model, loop and logic benches that signoff runs, the design runs above, and `crossings.toml` (the crossing cases, run outside CI) |
+| `benches/` | the oscillator, model, loop, gate and logic benches that signoff runs, the design runs above, and `crossings.toml` (the crossing cases, run outside CI) |
 | `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `mismatch.py` (the oscillator bench's mismatch mode: per-instance threshold offsets on netlist copies), `window.py` (the pump's control window), `divspeed.py`, `search.py` (the band search), `pkg.py` (reads the logic's package), `blocks_loop.py`, `blocks_noise.py`, `pfd.py` and `modelbench.py` (the model bench's block measurements) |
-| `flow/` | the logic's flow: `config.mk`, `bora_ctrl.sdc` (ps and fF) and `run_flow.py`, which runs the kit's stock OpenROAD flow and prints the routed slack and rule errors |
+| `flow/` | the logic's flow: `config.mk`, `bora_ctrl.sdc` (ps and fF), `run_flow.py`, which runs the kit's stock OpenROAD flow and prints the routed slack and rule errors, and `sdc_check.py`, the SDC's pre-route own test |
 | `tests/` | pytest of the measurements, the model, the logic's twin, the area script and the house style; `tests/faults/` holds the planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list; CI runs `signoff run` on each configuration here |
 | `doc/` | `datasheet.md` (the user guide: ports, registers, start-up, results, what changed at 0.7 V, area, power), `measurements.md` (how each bench measures), `area.md` and `power.md` (generated by `area.py` and `benches/power_split.py`), `design_review.rst` (each finding of the design reviews, its severity, fix and covering test or run), `blocks/` (block pages: ports, how it works, measured figures), `wire_load.md` (generated by `wire_load.py` from a sign-off run's `spec/values.csv`: each binding row at one and twice the wire load), `crossings.md` (each block's bench at the crossing cases), `bringup.md`, `notes/` (each design failure, its cause and fix), `plots/` |

@@ -75,7 +75,7 @@ EXT, CKOEN); FB and LKW come back to it.
 | `bora_vco` | the ring: seven stages, the bias and an output inverter | [bora_vco](blocks/bora_vco.md) |
 | `bora_div23` | TSPC 2/3 cell | [bora_div23](blocks/bora_div23.md) |
 | `bora_div` | four 2/3 cells, N = 14 to 18 | [bora_div](blocks/bora_div.md) |
-| `bora_buf` | output buffer into 20 fF, gated on whole periods by CKOEN | [bora_buf](blocks/bora_buf.md) |
+| `bora_buf` | output buffer into 20 fF, gated on whole periods by CKOEN and held low while EN is low | [bora_buf](blocks/bora_buf.md) |
 | `bora_pll` | the analog loop: every block above | [bora_pll](blocks/bora_pll.md) |
 | `bora_ctrl` | the logic, synthesisable SystemVerilog | [bora_ctrl](blocks/bora_ctrl.md) |
 
@@ -87,7 +87,7 @@ EXT, CKOEN); FB and LKW come back to it.
 |---|---|---|
 | VDD, VSS | supply | 0.7 V ± 5 % |
 | REF | in | the 250 MHz reference |
-| EN | in | high: ring and bias on (from the logic's `en`) |
+| EN | in | high: ring and bias on (from the logic's `en`); low: CKO held low at once, whatever the buffer's retiming holds or the ring does, and the retiming reset to CKOEN low |
 | TRIM3..TRIM0 | in | band code; a higher code is a faster ring (from `trim`) |
 | PRE | in | high: VCTRL and the R1-C1 node held at VPRE (from `pre`) |
 | CPEN | in | high: pump on (from `cp_en`) |
@@ -121,7 +121,7 @@ to clear. Unlisted bits read 0; address 7 reads 0.
 
 | address | register | field | bits | reset | access | what |
 |---|---|---|---|---|---|---|
-| 0 | CTRL | EN | 0 | 1 | rw | enable. Writing 0 stops BORA at once (OFF: ring, bias and pump off, CKO low); writing 1 while off starts the sequence from BIAS |
+| 0 | CTRL | EN | 0 | 1 | rw | enable. Writing 0 stops BORA at once (OFF: ring, bias and pump off, CKO low by the buffer's EN input; a CKO pulse in flight may be cut); writing 1 while off starts the sequence from BIAS |
 | 0 | CTRL | AR | 1 | 1 | rw | auto-relock: a persistent count error starts a relock search |
 | 0 | CTRL | OVR | 2 | 0 | rw | band override: the search is replaced by one count at BAND.OVR_CODE |
 | 1 | NDIV | N | 7:0 | 16 | rw | division ratio, 14 to 18. A valid write restarts the sequence; any other value is refused, the old N kept and ERR.N set |
@@ -160,7 +160,7 @@ the model's loop at the block measurements of `model/corners` (run build/b2/lock
 | 4. band search (SEARCH) | binary over the four trim bits from code 8: each step settles, then counts FB edges for W = 64 reference cycles; a count at or below 64 keeps the bit. Then one more count at code c + 1, keeping whichever count is nearer 64. At tt the counts were (8, 68), (4, 53), (6, 60), (7, 64), (8, 68): code 7 (the search run on the ring's frequency at each code's VPRE in build/b2/power, 2026-12-21) | S0 + 5 W + 4 S = 400 cycles, 1.60 us; the loop closes at 1.92 us |
 | 5. closing the loop (CLOSE) | PRE falls and the pump is enabled, with VCTRL and C1 already at VPRE | one cycle |
 | 6. lock detect (WAIT_LOCK) | each window of 64 cycles is good if it counts exactly 64 FB edges and LKW stayed low (no pump pulse about 100 ps longer than the reset overlap: 97.5 ps at tt). Locked after L = 2 good windows in a row; the first windows after the close are not good while the loop pulls in | locked at 2.948 us (cycle 737), four windows after the close. Worst over N = 14 to 18 and ICP 0 to 3: 2.948 us at tt and ff, 3.204 us at ss (release run, row lock_time) |
-| 7. CKOEN | `ckoen` rises with `locked`; the buffer retimes it on the ring's own clock and passes whole pulses only. CKO is low from reset until then | at lock |
+| 7. CKOEN | `ckoen` rises with `locked`; the buffer retimes it on the ring's own clock and passes whole pulses only. CKO is low from reset until then: while `en` is low the buffer holds CKO low itself (the stopped ring does not clock its retiming), and after `en` rises the gate opens only through CKOEN (row early_cko: no CKO pulse before CKOEN at tt, ss and ff, the buffer's latch preset open, build/h2/gate_tt, ss, ff) | at lock |
 
 On transistors, the loop started at its lock point with REF 5 ps after FB at the PFD settles
 within 0.5 ps over 20 cycles by cycle 25 at tt (`make run`, build/run/tt, 2026-12-22), 45 at ss
@@ -174,8 +174,8 @@ transistors settled by cycle 250 at tt (build/e/exp/vpre_tt), on one run only.
 
 | case | what BORA does | what you do |
 |---|---|---|
-| a lone cycle slip while locked | the running sum of (count - 64) is nonzero at two window ends: `lol` rises, the loop stays closed and locked, CKO keeps running | read STATUS; write STATUS.LOL = 1 to clear it |
-| loss of lock that persists (sum of count errors reaches ±2, or 4 unsettled windows in a row) | `lol` and ERR.LOCK rise, `locked` and CKOEN fall. With CTRL.AR set: a relock search with PRE high, a first wait of B (320 ns, since VCTRL may sit at a rail), then counts at c - 1, c and c + 1, keeping the nearest; if none is within one count, the whole binary search follows. Without AR: back to WAIT_LOCK in the same band | nothing with AR set. By the logic's parameters the relock closes B + W + 2 (S + W) = 304 cycles (1.22 us) after the loss, and locks two to four windows later: about 1.7 to 2.3 us |
+| a lone cycle slip while locked | the running sum of (count - 64) is nonzero at two window ends, or LKW rose in a window (a slip that the loop wins back inside one window, as at ff): `lol` rises, the loop stays closed and locked, CKO keeps running | read STATUS; write STATUS.LOL = 1 to clear it |
+| loss of lock that persists (sum of count errors reaches ±2, or 4 unsettled windows in a row) | `lol` and ERR.LOCK rise, `locked` and CKOEN fall, with CTRL.AR set or clear. With CTRL.AR set: a relock search with PRE high, a first wait of B (320 ns, since VCTRL may sit at a rail), then counts at c - 1, c and c + 1, keeping the nearest; if none is within one count, the whole binary search follows. Without AR: back to WAIT_LOCK in the same band | nothing with AR set. By the logic's parameters the relock closes B + W + 2 (S + W) = 304 cycles (1.22 us) after the loss, and locks two to four windows later: about 1.7 to 2.3 us |
 | band override | with CTRL.OVR set, the next sequence start (a write of N, or CTRL.EN 0 then 1) and every relock count once at BAND.OVR_CODE and close there; the count's distance from 64 is not judged. A band that cannot reach N x 250 MHz never locks: after 12 windows `lol` and ERR.LOCK rise and, with AR, the same band is tried again | write BAND[7:4], then CTRL with OVR; watch STATUS.LOCKED |
 | writing N while locked | a valid N (14 to 18) restarts from BIAS: CKO stops, and the whole search runs again (the lock-from-reset time, up to 3.2 us). Another value is refused: N and the lock are kept and ERR.N rises | write NDIV; wait for LOCKED |
 | writing ICP | takes effect at once, no restart; every code holds the bandwidth and phase-margin rows | |
@@ -183,9 +183,11 @@ transistors settled by cycle 250 at tt (build/e/exp/vpre_tt), on one run only.
 | railed control (VCTRL at a rail, the band wrong) | the counts leave 64, and LKW stays high, so the loop never reads locked; after 12 windows (3.1 us) `lol`, ERR.LOCK and, with AR, a relock search. The divider works up to 190 % above the ring's fastest (code 15, VCTRL at VSS), so a railed loop still counts true | nothing with AR set |
 | a search whose best count is off by more than 8 | ERR.CAL and a restart from BIAS | read ERR.CAL |
 
-The logic bench closes `bora_ctrl` round the model at every corner in 35 cases, among them
+The logic bench closes `bora_ctrl` round the model at every corner in 47 cases, among them
 `fb_absent`, `railed_slow`, `railed_fast`, `slip_once`, `ckoen_gating`,
-`relock_tries_neighbours` and `lock_after_pullin`; none failed (build/d2/logic_final, 2026-12-21).
+`relock_tries_neighbours`, `lock_after_pullin` and twelve with AR clear (FB stopped, the loop
+railed slow and fast, a lone slip, at each corner); a monitor fails any case at a REF edge with
+`ckoen` high and `locked` low. None failed (build/i14/logic, 2026-12-22).
 
 ## 5. Results
 
@@ -341,7 +343,7 @@ room left. Each choice below is what that left room for.
 
 Area is reported, not binding. The [area report](area.md) (generated by `doc/area.py` from the
 netlists) counts transistors by fin count and capacitors at a stated density; each figure is an
-ESTIMATE, not a layout. The analog blocks: 320 transistors of 31,959 fins, 186 um^2, and
+ESTIMATE, not a layout. The analog blocks: 325 transistors of 31,979 fins, 186.5 um^2, and
 76.5 pF of capacitors, 7,647 um^2 as MOS capacitors at an assumed 10 fF/um^2; in all about
 7,834 um^2 (0.0078 mm^2), without resistors and routing. The filter's 72.3 pF is 92 % of it. As
 MOM capacitors at 2 fF/um^2 the capacitors alone would take about 38,237 um^2.

@@ -1,6 +1,17 @@
 # Ripple run: the transistor loop with 2 mV at 20 MHz on VDD beside the model
 
-**What was run.** `benches/ripple_run.py --corner tt --n 17 --code 8 --icp 3` (a design run,
+**At the worst point after the model measured S at every operating point.** The model bench's
+worst supply-jitter point at tt moved to N 14, code 5, VCTRL 0.3538 V, ICP 3 (4.884 ps,
+build/h3/model_tt). `benches/ripple_run.py --corner tt --n 14 --code 5 --icp 3` on commit aa94e89
+(build/i14/ripple_tt_n14; log build/i14/ripple_tt_n14.log; plot doc/plots/ripple_tt.png): the
+same deck and reading as below, settled at the check of REF edge 35 (spread 0.450 ps, within the
+loop bench's 0.5 ps). CKO 4.789 ps pp over periods 4 and 5 (4.762, 4.747 ps each; the 20 MHz tone
+alone 4.668 ps, residual 49 fs rms); OUT 4.735 ps. The model at that point with S measured there
+(0.0922 %/%, ring_supply; |1 - H| 1.1173, |H| 0.1249): ring 4.683, divider and PFD/pump 0.033,
+buffer 0.127, in all 4.843 ps: CKO against the model -1.1 %. With N 16's S the model would give
+4.667 ps. The two loop runs cost 14.09 and 14.40 CPU-minutes of ngspice.
+
+**The first point.** `benches/ripple_run.py --corner tt --n 17 --code 8 --icp 3` (a design run,
 outside CI), at the model's worst supply-jitter point at tt (N 17, code 8, ICP 3: the model
 bench's log of CI run build/ci/8be8dfd, 4.542 ps), in build/h5/tt_n17_c8_i3_b, on the working
 tree of 2026-12-22 about 05:50 (commit f4ce1ee with the output buffer's uncommitted EN gate; the
@@ -61,11 +72,11 @@ stood at 134, /proc/<pid>/io), a minute before its end, though at 2.0 CPU-s a ns
 the check of edge 35 some 6 CPU-minutes into its 13.8; the lines of that check and of all five
 ripple periods came together at the end (build/h5/tt_n17_c8_i3_b.log).
 
-**Cause.** ngspice's output into the runner's pipe is held in a buffer, so the echo lines of a
-long run come in bursts, not as ngspice makes them. Not traced further (which stream buffers).
+**Cause.** ngspice's standard output is fully buffered on a pipe, so the echo lines of a long
+run come in bursts, not as ngspice makes them (note "Runner: ngspice's lines reached the bench
+only when the run ended", build/i14/buftest).
 
-**Fix.** None here: bora/spice.py, which starts ngspice, is outside this run's files. The run
-was started again and let run to its end; each run's CPU is printed at its end.
+**Fix.** bora/spice.py runs ngspice under `stdbuf -oL`; this run was let run to its end.
 
 ## Ripple run: three measured periods over the CPU budget
 
