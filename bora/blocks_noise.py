@@ -32,6 +32,10 @@ FIT_WORST = 0.25        # largest misfit of a spectrum to white plus 1/f
 OP_GMIN_STEPS = 0       # the .noise decks' operating points go straight to source stepping:
 # gmin stepping failed at ff and crept at tt and ss (both runs 6.5, 5.0, 2.9 CPU-s; 2.1, 1.6,
 # 1.3 without), every spectrum within 2e-5 of itself (build/h_model/dev/op_steps)
+NOISE_OP_GMIN_STEPS = 1 # the bias deck's, ngspice's own (gmin stepping, then source stepping):
+# with 0 its fourth operating point found no solution at ff and twice the wire load (source
+# stepping and the transient op failed, build/i14/pf_ff2); with 1 that deck ran in 27 against 40
+# CPU-s, at tt 7.9 against 2.1 and at ss 5.1 against 2.5 (build/i14/pumpfix/nz_*)
 F_GRID = np.logspace(3, 9, 6 * NOISE_DEC + 1)
 
 # ports beyond VDD VSS IN OUT (bora_buf) and VDD VSS REF FB UP DN (bora_pfd): their nets
@@ -787,6 +791,8 @@ P_T0 = 3.0e-9               # s: REF's first rising edge, from rest (uic: no ope
 P_FINE = (30e-12, 170e-12, 1e-12)   # s: before and after each REF edge read, and the step there
                             # (within 0.2 % of 0.5 ps: build/c2/dev/tt/p5a, p5b)
 P_FALL = (30e-12, 50e-12, 2e-12)      # and about each falling edge (REF held low before its first)
+P_START = (0.5e-9, 1e-12)   # s: the start from rest, and the step there (5 ps stopped the PFD's xu1
+                            # at 113 ps at ff, twice the wire load: build/i14/pumpfix)
 REF_EDGE = 20e-12           # s: 10-90 % of REF and FB
 PUMP_RUN = "pump_supply"    # the model bench's run of pump_supply
 
@@ -1019,7 +1025,8 @@ def pump_deck(setup: Setup, name: str, lock: LockPoint, vdd0: float, i_bcp: floa
              f"Bib ibcp 0 I = {i_bcp:.6g} + {di_bcp:.6g}*(v(vdd)-{vdd0:g})",
              f"Vhold vdd vcp {vdd0 - lock.vctrl:.6f}",             # VCTRL held against VDD
              "Cw_ibcp ibcp 0 {cwire*cscale}",
-             _fine_steps([(e - P_FINE[0], e + P_FINE[1], P_FINE[2]) for e in edges]
+             _fine_steps([(0.0, P_START[0], P_START[1])]
+                         + [(e - P_FINE[0], e + P_FINE[1], P_FINE[2]) for e in edges]
                          + [(e + 0.5 * tref - P_FALL[0], e + 0.5 * tref + P_FALL[1], P_FALL[2])
                             for e in edges]),
              ".option rshunt=1e12",
@@ -1180,7 +1187,7 @@ def noise_deck(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
               # 1 nS: at ss and -40 C the operating point failed with 1e12 (trouble with the
               # bias's xb.enb); the noise moved by under 3e-4 of itself (build/lead/cross/nz)
               ".option rshunt=1e9",
-              f".option gminsteps={OP_GMIN_STEPS}",
+              f".option gminsteps={NOISE_OP_GMIN_STEPS}",
               ".control", "set num_threads=1", "op",
               "let op_vn = v(vn)", "let op_vp = v(vp)", "let op_ibcp = -i(vib)",
               "print op_vn op_vp op_ibcp",

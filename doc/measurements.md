@@ -65,9 +65,14 @@ points and the ring's impulse sensitivity from 200 steps a cycle with small char
 phase-domain model (`model/`) gives:
 - bandwidth and phase margin over N = 14 to 18, all four ICP codes and every lock point that the
   search and a later drift can reach;
-- supply jitter for a 2 mV, 20 MHz sine on VDD, from the blocks' supply sensitivities;
+- supply jitter for a 2 mV, 20 MHz sine on VDD, from the blocks' supply sensitivities, worst
+  over every operating point that the model judges: the ring's S at 20 MHz is measured at each
+  distinct (code, VCTRL) of those points (each N's lock point at the corner and the ends that a
+  drift can reach), the divider's, PFD/pump's and buffer's at N = 16's lock point;
 - random jitter from 10 kHz to 125 MHz (ESTIMATE; the reference is taken as noiseless), the sum of
-  the bias, ring, pump, R1, divider, PFD and buffer terms, each shaped by the loop;
+  the bias, ring, pump, R1, divider, PFD and buffer terms, each shaped by the loop, worst over the
+  same points; the bias term at each point from its own gate sensitivities and bias noise, the
+  ring's own noise (impulse sensitivity and node noise) from N = 16's lock point;
 - lock time from reset, band search included, from the cycle-level loop (PFD, pump curves, the
   filter's exact response between pulses, the ring's band fits) run with a twin of the logic's
   sequencer; N is written at the first REF edge after the reset's release;
@@ -75,6 +80,17 @@ phase-domain model (`model/`) gives:
   (code 15, VCTRL at VSS), least of -40, 40 and 125 C. Correct division means that each of the
   FB periods after settling is N input periods within a quarter period, and each FB pulse swings
   above 0.8 VDD and below 0.2 VDD.
+
+The ring's supply sensitivity at every point comes from one probe-ring transient: the code and
+VCTRL stepped from point to point, each settled, the 20 MHz tone of 2 mV on VDD read over 8 ns
+centred on a zero crossing by a fit with the tone's frequency known, and gate offsets on VN and
+VP for the gate sensitivities; the +-2 % VDD steps (S at DC) in a separate run at N = 16's lock
+point (notes "Model bench: the ring's supply sensitivity and the bias's noise came from one lock
+point", "Noise bench: a point whose period was a whole number of steps read a wrong 20 MHz tone"). Where the model makes no
+figure, the bench prints it failing with a `#` line saying why: the lock time as the lock run's
+bound (20 us) where a pair of N and ICP does not lock, the figures of a missing lock point past
+their limits, a divider that fails at its search's floor (half the ring's top) at that floor, a
+margin of -50 %; a failed run, a missing vector or an unreadable log still fails the bench.
 
 The divider's highest frequency at each N and temperature is an edge search to 2 %: each test is
 a run of `bora_div` from rest (one FB period of settling, then one checked period, 4 ps largest
@@ -112,9 +128,25 @@ error is under 40 fs). The spur is read from the time-interval error: the phase 
 sideband beta/2, in dBc (within 0.05 dB for beta up to 0.2 rad), after a fit of a line and the
 harmonics below f0/2 over whole offset periods.
 
+## Gate bench (`benches/cko_gate_bench.py`, bench gate)
+One transient of `bora_pll` a corner (about 0.2 CPU-minutes), from power-up with EN low, the
+buffer's retiming latch preset open (its worst power-up state) and the stopped ring's output low:
+EN and PRE rise at 1 ns, REF starts, the loop closes (PRE low, CPEN high) half a period after
+REF's first edge, and CKOEN rises 2 ns later; BIAS is compressed from 80 REF cycles and the search
+left out (trim held at 8), as the gate's state follows EN, CKOEN and IN's edges only. It prints
+`early_cko_pulses`, CKO's pulses before CKOEN (each rise through VDD/2, and a runt or a mid-rail
+level above 0.1 VDD counted as one), and fails if CKO gives too few whole pulses after CKOEN (the
+gate did not open) or the run fails.
+
 ## Logic bench (`benches/logic_bench.py`, bench logic)
 `bora_ctrl` in Icarus under cocotb, closed round the model's cycle-level loop at each corner's
-block measurements (`model/corners/*.json`); it prints each case's verdict and `failures`.
+block measurements (`model/corners/*.json`); it prints each case's verdict and `failures`. A
+monitor at the logic's own ports fails any case at a REF edge with `ckoen` high and `locked` low.
+
+## SDC check (`flow/sdc_check.py`, an own test)
+The flow's synthesis, then OpenSTA with `flow/bora_ctrl.sdc` on the netlist before placement,
+clocks ideal and no wires, at the slow and fast Liberty: fails on a negative setup slack, an
+unconstrained endpoint or a clock count other than two.
 
 ## Other scripts
 - `benches/loop_gain.py`: ICP ratios to code 1 and Kvco from steps 10 mV either side of each lock

@@ -60,8 +60,9 @@ and 0.16 ps.
 CPU: the noise and supply part took 0.84, 1.11 and 1.37 CPU-minutes at tt, ss and ff (ring
 runs 29.6, 46.3 and 60.6 CPU-s with the pushing run) against 0.74, 0.58 and 0.60 alone before
 (build/h_model/ab_final_tt, ss, ff); the whole model bench 3.48, 3.79 and 3.84 CPU-minutes,
-its loop part 2.46, 2.47 and 2.30 after the other cuts now in the tree (2.89, 3.32, 2.88 before).
-These runs were not alone on the machine; no run alone was made.
+its loop part 2.46, 2.47 and 2.30 (2.89, 3.32, 2.88 in the runs before, whose code for that part
+differs only in its failure paths: the difference is the machine's load). These runs were not
+alone on the machine; no run alone was made. The CI run's split is in the README, "CI time".
 
 Left open: the gate offsets' reads of a and b move by up to 9 % with the step grid's phase at
 4.5 GHz (same note as the pushing steps; ff's two 4.5 GHz points read curvatures of 17 and 22 %
