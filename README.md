@@ -32,16 +32,29 @@ tt it moves by 1.3 % over N = 14 to 18, `benches/loop_gain.py`, build/loop_gain/
 ## Results
 
 The table below is signoff's `spec/table.md` from the CI run of this issue's change, `.ci/run`
-(which runs `signoff run signoff/bora.toml`) on a clean clone of commit 8be8dfd with an empty HOME
-(2026-12-22, eight cores, idle; logs copied to build/ci/8be8dfd), copied as it was written. Its
+(which runs `signoff run signoff/bora.toml`) on a clean clone of commit c3dfd5d with an empty HOME
+(2026-12-22, eight cores, idle; logs copied to build/ci/c3dfd5d), copied as it was written. Its
 verdict was **SIGNOFF OPEN**: every row is met but one, cover_high_mismatch, missed at every
 corner after three recorded attempts (notes "Bias against mismatch: ..."), which stands in
-`signoff/pending` with its best figure. The five planted faults were each caught (check faults,
-5 of 5): the two circuit faults by the bias check (`make bias-check`), the two logic faults by the
-logic bench, the flow fault by the setup-slack row. The flow's rows are met (setup slack
-0.133 ns, hold slack 0.021 ns, no rule errors). The last release run, `signoff run
-signoff/bora.toml --release` on commit 0ffae82 (2026-12-21, build/lead/rel), gave **SIGNOFF
+`signoff/pending` with its best figure. The six planted faults were each caught (check faults,
+6 of 6): the two circuit faults of the bias by the bias check (`make bias-check`), the filter's C2
+written 43p for 4.3p by the phase-margin row (22.9 to 23.8 deg), the two logic faults by the logic
+bench, and the SDC fault by the SDC check (`make sdc-check`). The flow's rows are met (setup slack
+0.169 ns, hold slack 0.020 ns, no rule errors), and so is the project's own row early_cko (no CKO
+pulse before CKOEN, from power-up with EN low, at every corner). The last release run, `signoff
+run signoff/bora.toml --release` on commit 0ffae82 (2026-12-21, build/lead/rel), gave **SIGNOFF
 FAIL**, as a release with an open row must. The datasheet (`doc/datasheet.md`) is the user guide.
+
+Supply and random jitter are the worst over every operating point that the model judges, each
+with the ring's supply sensitivity and the bias's noise measured at that point (same run):
+supply jitter 4.88 ps at tt (N 14, code 5, VCTRL 0.354 V, ICP 3), 10.98 ps at ss (N 18, code 10,
+0.217 V, ICP 3, where S is 0.213 %/%) and 12.35 ps at ff (N 18, code 7, 0.332 V, ICP 3, S
+0.245 %/%); random jitter 2.83, 3.34 and 2.40 ps, each at N 14, ICP 0 (tt code 5, ss code 6 at
+0.295 V, ff code 4 at 0.385 V). With S from N = 16's lock point alone, as before, the supply jitter
+read 4.54, 3.77 and 8.73 ps. A transistor loop with 2 mV at 20 MHz on VDD at tt's worst point,
+two runs from one start with their output edges subtracted, gives 4.79 ps peak to peak at CKO
+against the model's 4.84 ps with S measured there (a design run, `benches/ripple_run.py`,
+build/i14/ripple_tt_n14; note "Ripple run: ...").
 
 "Met on the schematic" means that ASAP7 has no drawn analog layout; twice the wire load stands in
 for it (doc/wire_load.md, generated from the same CI run). Random jitter is the
@@ -60,20 +73,20 @@ model's ESTIMATE, with the reference taken as noiseless.
 | Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1078 | MHz | ss | 3.1078 | 5.5976 | met on the schematic |
 | Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 7.0908 | MHz | ff | 5.2228 | 7.0908 | met on the schematic |
 | Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.763 | deg | ff | 58.763 | 59.888 | met on the schematic |
-| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 8.728 | ps | ff | 3.7733 | 8.728 | met on the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.5016 | ps | ss | 2.4442 | 3.5016 | met on the schematic |
-| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.5016 | ps | ss | 2.4442 | 3.5016 | met on the schematic (stretch) |
+| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 12.354 | ps | ff | 4.8838 | 12.354 | met on the schematic |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.3372 | ps | ss | 2.4032 | 3.3372 | met on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.3372 | ps | ss | 2.4032 | 3.3372 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
 | Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.18 | % | ss | 191.18 | 294.41 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | -3.3237 | ppm | tt | -3.3237 | -3.3237 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 | -0.48488 | ppm | ff | -4.4964 | -0.48488 | met on the schematic |
-| Reference spur at the settled end of the loop run | at most -32 | -78.791 | dBc | ss | -85.269 | -78.791 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | -3.3358 | ppm | tt | -3.3358 | -3.3358 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | -0.67208 | ppm | ff | -3.3358 | -0.67208 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -78.615 | dBc | ss | -85.266 | -78.615 | met on the schematic |
 | Supply power of the transistor loop, typical | at most 12 | 6.3255 | mW | tt | 6.3255 | 6.3255 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 1.754 | % | ff | 1.4246 | 1.754 | met on the schematic |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.30433 | ps | ss | -0.30433 | -0.30433 | met on the schematic (stretch) |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 1.776 | % | ff | 1.4648 | 1.776 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.07548 | ps | ss | -0.07548 | -0.07548 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1334 | ns | tt | 0.1334 | 0.1334 | met |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0207 | ns | tt | 0.0207 | 0.0207 | met |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0202 | ns | tt | 0.0202 | 0.0202 | met |
 | Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | cover_low_2w | at most 3.5 | 2.2168 | GHz | ff wscale=2 | 1.7788 | 2.2168 | met on the schematic (stretch) |
 | cover_high_2w | at least 4.5 | 5.5117 | GHz | ss wscale=2 | 5.5117 | 6.9829 | met on the schematic (stretch) |
@@ -81,20 +94,22 @@ model's ESTIMATE, with the reference taken as noiseless.
 | pushing_2w | at most 0.5 | 0.2602 | %/% | ss wscale=2 | 0.13742 | 0.2602 | met on the schematic (stretch) |
 | temp_hold_2w | at least 0 | 2.6934 | % | ss wscale=2 | 2.6934 | 9.2527 | met on the schematic (stretch) |
 | phase_margin_2w | at least 50 | 58.807 | deg | ff wscale=2 | 58.807 | 59.819 | met on the schematic (stretch) |
-| supply_jitter_2w | at most 35 | 8.5708 | ps | ff wscale=2 | 3.926 | 8.5708 | met on the schematic (stretch) |
-| random_jitter_2w | at most 5 | 3.5471 | ps | ss wscale=2 | 2.4173 | 3.5471 | met on the schematic (stretch) |
+| supply_jitter_2w | at most 35 | 13.194 | ps | ff wscale=2 | 4.9107 | 13.194 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 3.3324 | ps | ss wscale=2 | 2.3826 | 3.3324 | met on the schematic (stretch) |
+| CKO pulses before CKOEN rises, from power-up with EN low | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 
 Closed-loop response of the model at tt, ss and ff (`make plots`, from `model/corners`, the block
-measurements that `make corners` wrote on 2026-12-21 for the quieter bias, runs
-build/j/corners/tt, ff and build/m/corners_j/ss): the
+measurements that `make corners` wrote on 2026-12-22 with every operating point's supply
+sensitivity and bias noise, runs build/corners/tt, ss, ff): the
 narrowest and the widest operating point of each corner over N = 14 to 18, every lock point that
 the search and a later drift can reach and all four ICP codes; 3 and 8 MHz dotted.
 
 ![closed-loop response](doc/plots/closed_loop.png)
 
-Phase noise by source at ss, the corner of the largest random jitter (ESTIMATE; same runs; N 18,
-code 10, ICP 0, 3.11 MHz): 3.50 ps rms, the bias 2.81 ps (64 % of the variance), the ring
-2.00 ps. The first bias gave 7.09 ps, 91 % of it the bias's.
+Phase noise by source at ss, the corner of the largest random jitter (ESTIMATE; same runs; N 14,
+code 6, VCTRL 0.295 V, ICP 0): 3.34 ps rms, the bias 2.31 ps (48 % of the variance), the ring
+2.22 ps. Judged with N = 16's bias noise at every point, as before, it read 3.50 ps at N 18; the
+first bias gave 7.09 ps, 91 % of it the bias's.
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 

@@ -212,20 +212,20 @@ margin moves at twice the wire load is in the [wire-load report](wire_load.md), 
 | Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1078 | MHz | ss | 3.1078 | 5.5976 | met on the schematic |
 | Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 7.0908 | MHz | ff | 5.2228 | 7.0908 | met on the schematic |
 | Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.763 | deg | ff | 58.763 | 59.888 | met on the schematic |
-| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 8.728 | ps | ff | 3.7733 | 8.728 | met on the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.5016 | ps | ss | 2.4442 | 3.5016 | met on the schematic |
-| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.5016 | ps | ss | 2.4442 | 3.5016 | met on the schematic (stretch) |
+| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 12.354 | ps | ff | 4.8838 | 12.354 | met on the schematic |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.3372 | ps | ss | 2.4032 | 3.3372 | met on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.3372 | ps | ss | 2.4032 | 3.3372 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
 | Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.18 | % | ss | 191.18 | 294.41 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | -3.3237 | ppm | tt | -3.3237 | -3.3237 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 | -0.48488 | ppm | ff | -4.4964 | -0.48488 | met on the schematic |
-| Reference spur at the settled end of the loop run | at most -32 | -78.791 | dBc | ss | -85.269 | -78.791 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | -3.3358 | ppm | tt | -3.3358 | -3.3358 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | -0.67208 | ppm | ff | -3.3358 | -0.67208 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -78.615 | dBc | ss | -85.266 | -78.615 | met on the schematic |
 | Supply power of the transistor loop, typical | at most 12 | 6.3255 | mW | tt | 6.3255 | 6.3255 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 1.754 | % | ff | 1.4246 | 1.754 | met on the schematic |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.30433 | ps | ss | -0.30433 | -0.30433 | met on the schematic (stretch) |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 1.776 | % | ff | 1.4648 | 1.776 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.07548 | ps | ss | -0.07548 | -0.07548 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1334 | ns | tt | 0.1334 | 0.1334 | met |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0207 | ns | tt | 0.0207 | 0.0207 | met |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0202 | ns | tt | 0.0202 | 0.0202 | met |
 | Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | cover_low_2w | at most 3.5 | 2.2168 | GHz | ff wscale=2 | 1.7788 | 2.2168 | met on the schematic (stretch) |
 | cover_high_2w | at least 4.5 | 5.5117 | GHz | ss wscale=2 | 5.5117 | 6.9829 | met on the schematic (stretch) |
@@ -233,8 +233,9 @@ margin moves at twice the wire load is in the [wire-load report](wire_load.md), 
 | pushing_2w | at most 0.5 | 0.2602 | %/% | ss wscale=2 | 0.13742 | 0.2602 | met on the schematic (stretch) |
 | temp_hold_2w | at least 0 | 2.6934 | % | ss wscale=2 | 2.6934 | 9.2527 | met on the schematic (stretch) |
 | phase_margin_2w | at least 50 | 58.807 | deg | ff wscale=2 | 58.807 | 59.819 | met on the schematic (stretch) |
-| supply_jitter_2w | at most 35 | 8.5708 | ps | ff wscale=2 | 3.926 | 8.5708 | met on the schematic (stretch) |
-| random_jitter_2w | at most 5 | 3.5471 | ps | ss wscale=2 | 2.4173 | 3.5471 | met on the schematic (stretch) |
+| supply_jitter_2w | at most 35 | 13.194 | ps | ff wscale=2 | 4.9107 | 13.194 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 3.3324 | ps | ss wscale=2 | 2.3826 | 3.3324 | met on the schematic (stretch) |
+| CKO pulses before CKOEN rises, from power-up with EN low | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 
 The loop rows at N = 16 on transistors, by corner (same run): tt +2.09 ppm, -81.8 dBc, static
 phase error -1.91 ps, model against transistors 2.35 %, 6.33 mW; ss +0.71 ppm, -78.3 dBc,
