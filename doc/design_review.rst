@@ -213,8 +213,8 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        still to come.
      - medium
      - Each bench prints the CPU time of its own tools, and CI is measured on an idle machine:
-       the clean-clone ``.ci/run`` of 2026-12-22 on commit 8be8dfd took 139.4 CPU-minutes and
-       28.5 minutes on eight cores (build/ci/8be8dfd; README, "CI time"; finding T6).
+       the clean-clone ``.ci/run`` of 2026-12-22 on commit fddc9c5 took 133.2 CPU-minutes and
+       31.5 minutes on eight cores (build/ci/fddc9c5; README, "CI time"; finding T6).
        ``make corners``, ``plots`` and ``logic`` are make targets.
      - Every bench's printed CPU time of its ngspice runs; the final ``signoff run``.
    * - V1. ICP span and filter centre
@@ -338,8 +338,9 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        oscillator, mismatch and model runs, each figure within a tenth of its margin (their
        notes). No row, corner, wire-load scale or catch is given up.
      - The clean-clone ``.ci/run`` of 2026-12-22 on commit 8be8dfd: 139.4 CPU-minutes, 28.5
-       minutes on eight cores, the longest ngspice run about 13 CPU-minutes (build/ci/8be8dfd;
-       README, "CI time"). The loop bench's lines ``# loop: check at REF edge`` as each check is
+       minutes on eight cores (build/ci/8be8dfd); with this issue's repairs, the clean-clone run
+       on commit fddc9c5: 133.2 CPU-minutes, 31.5 minutes, the loop bench at ss 15.2
+       CPU-minutes in all (build/ci/fddc9c5; README, "CI time"). The loop bench's lines ``# loop: check at REF edge`` as each check is
        made.
    * - T7. A configuration in signoff/ that CI does not run
      - ``signoff/crossings.toml``, the crossing cases run outside CI, stood in the folder whose

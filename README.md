@@ -32,8 +32,9 @@ tt it moves by 1.3 % over N = 14 to 18, `benches/loop_gain.py`, build/loop_gain/
 ## Results
 
 The table below is signoff's `spec/table.md` from the CI run of this issue's change, `.ci/run`
-(which runs `signoff run signoff/bora.toml`) on a clean clone of commit c3dfd5d with an empty HOME
-(2026-12-22, eight cores, idle; logs copied to build/ci/c3dfd5d), copied as it was written. Its
+(which runs `signoff run signoff/bora.toml`) on a clean clone of commit fddc9c5 (the circuits, benches and logic
+of c3dfd5d) with an empty HOME (2026-12-22, eight cores, idle; logs copied to build/ci/fddc9c5),
+copied as it was written. Its
 verdict was **SIGNOFF OPEN**: every row is met but one, cover_high_mismatch, missed at every
 corner after three recorded attempts (notes "Bias against mismatch: ..."), which stands in
 `signoff/pending` with its best figure. The six planted faults were each caught (check faults,
@@ -201,24 +202,36 @@ Debian when they are missing.
 
 CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes and 45
 minutes on eight cores, with no single ngspice run over 20 minutes. A clean clone of commit
-8be8dfd ran `.ci/run` with an empty HOME on an idle eight-core machine on 2026-12-22 in **28.5
-minutes and 139.4 CPU-minutes** (`/usr/bin/time`: 137.6 user, 1.8 system; 431 pytest cases passed,
-SIGNOFF OPEN with the same one row open as before; logs in build/ci/8be8dfd). The specification's
-checks took 22.7 minutes, the planted faults 5.4. Each figure below is the CPU time that a bench
-prints for its own tools (ngspice, the flow's, Icarus), read from that run's logs; all of them ran
-side by side, which makes each about a fifth dearer than alone (the oscillator bench at tt: 5.55
-CPU-minutes here, 4.88 at a load of 5, build/h_osc/osc_tt_v3).
+fddc9c5 (the circuits, benches and logic of c3dfd5d; the commit changes only the README, the
+datasheet and a plot) ran `.ci/run` with an empty HOME on an idle eight-core machine on 2026-12-22
+in **31.5 minutes and 133.2 CPU-minutes** (`/usr/bin/time`: 132.0 user, 1.2 system; 528 pytest
+cases passed, SIGNOFF OPEN with the one row cover_high_mismatch open, faults 6 of 6; its results
+table is the one above, line for line; logs in build/ci/fddc9c5). The specification's checks took
+19.6 minutes, the planted faults 11.4. Each figure below is the CPU time that a bench prints for
+its own tools (ngspice, the flow's, Icarus), read from that run's logs; all of them ran side by
+side, which makes each dearer than alone.
 
 | part | CPU-minutes | wall |
 |---|---|---|
-| loop bench, tt / ss / ff (blocks, lock point, ten cycles from VPRE, the loop settled at cycle 25 / 45 / 35 and stepped) | 15.0 / 17.4 / 16.4 = 48.8 | 16 to 19 minutes a corner, one after another on one core each: the critical path |
-| osc bench, tt / ss / ff, and each at wscale = 2 | 5.55, 5.56 / 4.78, 4.66 / 4.67, 4.74 = 30.0 | 5 to 6 minutes a run |
-| model bench, the same six | 3.9, 3.9 / 4.0, 3.6 / 3.9, 3.5 = 22.8 | |
-| osc_mc, tt / ss / ff | 6.63 / 6.43 / 6.89 = 20.0 | |
-| flow | 7.2 | |
-| logic | 0.4 | |
-| faults: the flow bench once (the SDC fault), the logic bench twice, the bias check four times (each circuit fault and a clean copy) | 8.3 + 0.5 + 0.1 = 8.9 | 5.4 minutes |
-| **whole `.ci/run`** (user and system) | **139.4** | **28.5 minutes** |
+| loop bench, tt / ss / ff (blocks, lock point, ten cycles from VPRE, the loop settled and stepped) | 12.8 / 15.2 / 14.4 = 42.4 | the critical path, one after another on one core each |
+| osc bench, tt / ss / ff, and each at wscale = 2 | 4.91, 4.95 / 4.48, 4.15 / 4.11, 4.07 = 26.7 | 4 to 5 minutes a run |
+| model bench, the same six (every operating point's S and bias noise included) | 3.8, 4.0 / 4.0, 4.1 / 4.4, 4.2 = 24.5 | about 4 minutes a run |
+| osc_mc, tt / ss / ff | 6.58 / 5.71 / 6.67 = 19.0 | |
+| flow | 5.5 | |
+| gate bench, tt / ss / ff | 0.20 / 0.18 / 0.21 = 0.6 | |
+| logic (47 cases) | 0.4 | |
+| faults: the model bench three times (the C2 fault, caught by the phase-margin row), the logic bench twice, the bias check four times and the SDC check twice (a few CPU-seconds each, not counted by a bench) | 3.5 + 3.7 + 4.0 + 0.7 = 11.9 | 11.4 minutes |
+| Python, pytest, the installs and the checks that print no CPU figure | 2.2 | |
+| **whole `.ci/run`** (user and system) | **133.2** | **31.5 minutes** |
+
+What this issue's change added and what paid for it: the C2 fault runs the model bench at three
+corners (11.2 CPU-minutes); the model bench measures S and the bias noise at every operating point
+(about 0.3 CPU-minutes a run over the N = 16 point alone); the gate bench costs 0.6. The SDC fault
+is caught by the SDC's own pre-route check (`make sdc-check`, `flow/sdc_check.py`) instead of a
+second run of the flow (5.5 CPU-minutes saved), and the loop bench's settling checks are
+shorter (48.8 CPU-minutes in the run of 8be8dfd, 42.4 here). The run of 8be8dfd took 139.4
+CPU-minutes and 28.5 minutes; this one 133.2 and 31.5, the longer wall time from the fault's three
+model runs after the specification's checks.
 
 Before this, a clean clone of commit 19dcb0d on an eight-core machine took 80.5 minutes and 329
 CPU-minutes. On this machine on 2026-12-22 the benches of that commit cost about three fifths of
@@ -244,4 +257,5 @@ the notes below). What the cut is made of:
 
 The loop bench prints each settling check as ngspice makes it (`# loop: check at REF edge ...`,
 with the PFD error's spread and LKW), so `make run` and the sign-off log show where the loop is.
-The longest single ngspice run is the loop at ss, about 13 CPU-minutes.
+The longest single ngspice run is the loop's at ss, under the loop bench's 15.2 CPU-minutes there
+in the run of fddc9c5.

@@ -30,8 +30,8 @@ locked. BORA runs on the ASAP7 FinFET models (BSIM-CMG) at 0.7 V ± 5 %, -40 to 
 | supply | 0.7 V ± 5 % (0.665 to 0.735 V) | | the specification |
 | temperature | -40 to 125 C | | the specification |
 | lock from reset, band search included | 2.95 us at tt, 3.20 us worst (ss) | at most 5 us | release run, row lock_time (the model) |
-| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.82 ps rms at tt, 3.50 ps worst (ss) | at most 5 ps (stretch 4 ps) | release run, row random_jitter (the model) |
-| deterministic jitter, 2 mV 20 MHz on VDD | 8.73 ps p-p worst (ff) | at most 35 ps | release run, row supply_jitter (the model) |
+| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.83 ps rms at tt, 3.34 ps worst (ss), the worst over every operating point | at most 5 ps (stretch 4 ps) | CI run of commit fddc9c5, row random_jitter (the model) |
+| deterministic jitter, 2 mV 20 MHz on VDD | 4.88 ps p-p at tt, 12.35 ps worst (ff, N 18, code 7), the worst over every operating point | at most 35 ps | CI run of commit fddc9c5, row supply_jitter (the model) |
 | closed-loop bandwidth | 3.11 to 7.09 MHz, phase margin at least 58.8 deg | 3 to 8 MHz, 50 deg | release run, rows bandwidth_low, bandwidth_high, phase_margin |
 | power, transistor loop at tt | 6.33 mW | at most 12 mW | release run, row power (the loop bench) |
 
@@ -164,7 +164,7 @@ the model's loop at the block measurements of `model/corners` (run build/b2/lock
 
 On transistors, the loop started at its lock point with REF 5 ps after FB at the PFD settles
 within 0.5 ps over 20 cycles by cycle 25 at tt (`make run`, build/run/tt, 2026-12-22), 45 at ss
-and 35 at ff (CI run of commit 8be8dfd, build/ci/8be8dfd). As CKOEN rises, the buffer's gate
+and 35 at ff (CI run of commit fddc9c5, build/ci/fddc9c5). As CKOEN rises, the buffer's gate
 moves the ring by about 50 ppm and FB by about 0.6 ps (build/exp/ckoen), a disturbance that the
 loop takes out in its slow tail (note [Loop bench: the loop waited for CKOEN's
 gate](notes/loop-ckoen-frequency.md)). The whole close from VPRE on
@@ -191,10 +191,11 @@ railed slow and fast, a lone slip, at each corner); a monitor fails any case at 
 
 ## 5. Results
 
-<!-- results: from the CI run of commit 8be8dfd -->
+<!-- results: from the CI run of commit fddc9c5 -->
 
-The table below is signoff's table from the CI run on a clean clone of commit 8be8dfd
-(`.ci/run`, which runs `signoff run signoff/bora.toml`; 2026-12-22; logs in build/ci/8be8dfd),
+The table below is signoff's table from the CI run on a clean clone of commit fddc9c5, whose
+circuits, benches and logic are those of c3dfd5d (`.ci/run`, which runs `signoff run
+signoff/bora.toml`; 2026-12-22; logs in build/ci/fddc9c5),
 copied as written. Every row is met but cover_high_mismatch (see [Known limits](#10-known-limits)).
 Random jitter is the model's ESTIMATE, with the reference taken as noiseless. How each binding
 margin moves at twice the wire load is in the [wire-load report](wire_load.md), from the same run.
@@ -237,9 +238,19 @@ margin moves at twice the wire load is in the [wire-load report](wire_load.md), 
 | random_jitter_2w | at most 5 | 3.3324 | ps | ss wscale=2 | 2.3826 | 3.3324 | met on the schematic (stretch) |
 | CKO pulses before CKOEN rises, from power-up with EN low | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 
-The loop rows at N = 16 on transistors, by corner (same run): tt +2.09 ppm, -81.8 dBc, static
-phase error -1.91 ps, model against transistors 2.35 %, 6.33 mW; ss +0.71 ppm, -78.3 dBc,
--0.05 ps, 2.02 %, 5.65 mW; ff -0.34 ppm, -83.2 dBc, -3.19 ps, 1.06 %, 7.75 mW.
+The loop rows at N = 16 on transistors, by corner (same run): tt -3.34 ppm, -85.3 dBc, static
+phase error -2.60 ps, model against transistors 1.59 %, 6.33 mW; ss -2.66 ppm, -78.6 dBc,
+-0.08 ps, 1.46 %, 5.65 mW; ff -0.67 ppm, -83.8 dBc, -3.51 ps, 1.78 %, 7.75 mW.
+
+Supply and random jitter are the worst over every operating point that the model judges (each
+N's lock point and the codes a drift can reach, all four ICP codes), each with the ring's supply
+sensitivity S and the bias's noise measured at that point (same run). Supply jitter: 4.88 ps at
+tt (N 14, code 5, VCTRL 0.354 V, ICP 3), 10.98 ps at ss (N 18, code 10, 0.217 V, ICP 3, S
+0.213 %/%), 12.35 ps at ff (N 18, code 7, 0.332 V, ICP 3, S 0.245 %/%). Random jitter: 2.83,
+3.34 and 2.40 ps, each at N 14 and ICP 0. A design run, the transistor loop at tt's worst point
+with 2 mV at 20 MHz on VDD, two runs from one start with their output edges subtracted, gave
+4.79 ps peak to peak at CKO against the model's 4.84 ps there (`benches/ripple_run.py`,
+build/i14/ripple_tt_n14, 2026-12-22).
 
 ## 6. What changed at 0.7 V and why
 
@@ -350,8 +361,8 @@ ESTIMATE, not a layout. The analog blocks: 325 transistors of 31,979 fins, 186.5
 MOM capacitors at 2 fF/um^2 the capacitors alone would take about 38,237 um^2.
 
 The logic, `bora_ctrl`, routed by the kit's stock OpenROAD flow on asap7 (`signoff sim
-signoff/bora.toml flow --corner tt`, build/a/sim_final, 2026-12-21): 1294 cells of 146.4 um^2
-(tie cells counted; taps and fillers not), on a die of 587.1 um^2 at 30 % utilisation
+signoff/bora.toml`, CI run of commit fddc9c5, build/ci/fddc9c5, 2026-12-22): 1251 cells of
+138.4 um^2 (tie cells counted; taps and fillers not), on a die of 573.6 um^2 at 30 % utilisation
 ([bora_ctrl](blocks/bora_ctrl.md)). These are the flow's figures, not estimates.
 
 ## 8. Power by block
@@ -420,16 +431,17 @@ solid.
 What is not met or not built, in plain words (the project's open list, `signoff/pending`).
 
 - **Mismatch can cut the top of the range.** With a 20 mV sigma threshold offset on every
-  transistor, the worst of 16 seeds covers only up to 3.48 GHz at ss (3.71 at tt, 3.78 at ff; CI run of commit 8be8dfd),
+  transistor, the worst of 16 seeds covers only up to 3.48 GHz at ss (3.71 at tt, 3.78 at ff; CI run of commit fddc9c5),
   against 4.5 GHz. One offset in the bias's core copy pair moves the trim's effect by tens of
   percent. A part hit this way may not reach N = 15 to 18. Three attempts at a fix missed or cost
   bandwidth and CPU.
 - **The loop bench's transistor runs once stopped at reference edges** ("timestep too small"),
   cause not found. With an 80 ps edge from the ideal source into the REF driver and a 3 ps
-  largest step every corner ran through in the release run and in the CI run of commit 8be8dfd;
+  largest step every corner ran through in the release run and in the CI run of commit fddc9c5;
   another deck may bring the stop back.
-- **The logic is larger than its budget.** Routed, it has 1294 cells against the 500 of its
-  budget (among them 106 tie cells and about 120 hold buffers), on 146 um^2 of cells; its timing
+- **The logic is larger than its budget.** Routed, it has 1251 cells against the 500 of its
+  budget (CI run of commit fddc9c5; 1294 before the CKOEN and lol repairs, among them 106 tie
+  cells and about 120 hold buffers), on 138 um^2 of cells; its timing
   closes at the slow and fast corners with no rule error.
 - **The close from VPRE stands on one transistor run** (tt, settled by cycle 250). At the other
   corners only its first ten cycles are run on transistors.
