@@ -54,8 +54,20 @@ PUSH_LIMIT = 0.5           # %/%: the pushing row's limit
 SLOPE_BAND = (max(A_RING.values()) - PUSH_LIMIT, min(A_RING.values()) + PUSH_LIMIT)
 
 # device currents (A) read at each step; the stage copies are Xsn (IN high) and Xsp (IN low)
-PROBES = {"ivn": "@n.xb.ndn1[ids]",   # bias: VN diode stack
-          "ivp": "@n.xb.ndp1[ids]",   # bias: VP diode stack
+
+
+def units(device: str) -> int:
+    """The m of a device of the bias netlist (its unit count; ngspice's ids is one unit's)."""
+    for line in (ROOT / "spice" / "bora_vco_bias.sp").read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == device:
+            m = [t.split("=", 1)[1] for t in tok if t.lower().startswith("m=")]
+            return int(m[0]) if m else 1
+    raise SystemExit(f"bias check: no device {device} in spice/bora_vco_bias.sp")
+
+
+PROBES = {"ivn": f"{units('ndn1')}*@n.xb.ndn1[ids]",   # bias: VN diode stack, all its units
+          "ivp": f"{units('ndp1')}*@n.xb.ndp1[ids]",   # bias: VP diode stack, all its units
           "irs": "@r.xb.rs[i]",       # bias: the VDD share Rs
           "isn": "@n.xsn.nsn1[ids]",  # stage: starving NMOS stack, OUT at VDD/2
           "isp": "@n.xsp.nsp1[ids]"}  # stage: starving PMOS stack, OUT at VDD/2

@@ -141,6 +141,22 @@ def is_transistor(line: str, models: dict[str, int]) -> bool:
     return True
 
 
+def units(line: str, params: list[str]) -> tuple[int, list[str]]:
+    """A transistor's unit count (m=K: K units in parallel, each its own device) and its other
+    parameters. Raises MismatchError on an m that is not a whole number of at least 1."""
+    rest = [p for p in params if not p.lower().startswith("m=")]
+    ms = [p.split("=", 1)[1] for p in params if p.lower().startswith("m=")]
+    if not ms:
+        return 1, rest
+    try:
+        k = float(ms[-1])
+    except ValueError:
+        raise MismatchError(f"m is not a number: {line!r}") from None
+    if len(ms) > 1 or k < 1 or k != int(k):
+        raise MismatchError(f"m is not one whole number of units: {line!r}")
+    return int(k), rest
+
+
 @dataclass(frozen=True)
 class Offset:
     path: str      # instance path of the subcircuit copy, e.g. bora_vco/x3
@@ -159,8 +175,8 @@ class McNetlist:
 
 def mismatch_netlist(cells: str, levels: dict[str, str], models: dict[str, int], seed: int,
                      sigma: float = SIGMA, tops: Sequence[str] = TOPS) -> McNetlist:
-    """Copies of the cells and levels in which every transistor instance under `tops` carries
-    its own threshold offset, drawn from numpy's default_rng(seed) with `sigma`: a subcircuit
+    """Copies of the cells and levels in which every transistor under `tops` carries its own
+    threshold offset (an instance with m=K is K units, written as K instances), drawn from numpy's default_rng(seed) with `sigma`: a subcircuit
     placed more than once gets a copy for each place (name__path), one placed once keeps its
     name. Raises MismatchError on a netlist it cannot read or a cell that no top reaches."""
     outside, defs = parse(cells)
@@ -222,11 +238,14 @@ def mismatch_netlist(cells: str, levels: dict[str, str], models: dict[str, int],
         body = []
         for line in sc.body:
             if is_transistor(line, models):
-                pos, _ = split(line)
-                dv = float(rng.normal(0.0, sigma))
-                offsets.append(Offset(where, nn, pos[0], pos[-1].lower(), dv))
-                # the kit's delvtrand lowers |Vth| (check_offset): the offset enters negated
-                body.append(f"{line} delvtrand={-dv:.6g}")
+                pos, params = split(line)
+                k, rest = units(line, params)
+                for j in range(k):
+                    dev = pos[0] if k == 1 else f"{pos[0]}_u{j + 1}"
+                    dv = float(rng.normal(0.0, sigma))
+                    offsets.append(Offset(where, nn, dev, pos[-1].lower(), dv))
+                    # the kit's delvtrand lowers |Vth| (check_offset): the offset enters negated
+                    body.append(" ".join([dev, *pos[1:], *rest, f"delvtrand={-dv:.6g}"]))
             elif line[0] in "Xx":
                 pos, params = split(line)
                 child = pos[-1].lower()

@@ -94,7 +94,8 @@ def read_cells(text: str, where: str) -> dict[str, Cell]:
             kv = dict(re.findall(r"(\w+)=(\S+)", line))
             if len(tok) < 6 or "nfin" not in kv or "l" not in kv:
                 raise AreaError(f"{where}: transistor line without model, l or nfin: '{line}'")
-            cur.fets.append((tok[0], tok[5], int(kv["nfin"]), number(kv["l"], where)))
+            units = int(kv.get("m", "1"))                       # m=K: K units in parallel
+            cur.fets += [(tok[0], tok[5], int(kv["nfin"]), number(kv["l"], where))] * units
         elif kind == "c":
             if len(tok) != 4:
                 raise AreaError(f"{where}: capacitor line not of the form 'C a b value': '{line}'")

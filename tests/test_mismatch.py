@@ -43,8 +43,10 @@ def test_every_transistor_gets_one_offset():
     cells, levels = product_text()
     mc = mm.mismatch_netlist(cells, levels, MODELS, seed=3)
     src = transistors(cells + "\n" + levels["bora_vco"])
-    n_stage = len(src["bora_vco_stage"])
-    want = 7 * n_stage + len(src["bora_vco_bias"]) + len(src["bora_cp"]) + len(src["bora_vco"])
+    def count(cell):                     # units: an m=K instance is K devices
+        return sum(mm.units(ln, mm.split(ln)[1])[0] for ln in src[cell])
+    want = (7 * count("bora_vco_stage") + count("bora_vco_bias") + count("bora_cp")
+            + count("bora_vco"))
     out = transistors(mc.cells + "\n" + mc.levels["bora_vco"])
     lines = [ln for body in out.values() for ln in body]
     assert len(lines) == want == len(mc.offsets)
@@ -137,6 +139,27 @@ def test_nested_copies_and_continuations():
     assert len(lines) == 8 and all(len(delvt(ln)) == 1 for ln in lines)
     assert any("nfin=2" in ln for ln in lines)
     assert not any("$" in ln or ";" in ln for ln in lines)
+
+
+def test_m_units_each_get_their_own_offset():
+    """An instance with m=3 is three units: three instances, each with its own draw, no m."""
+    text = SYNTH.replace(".ends inv", "Nu Y A VSS VSS nmos_lvt l=20n nfin=4 m=3\n.ends inv")
+    mc = mm.mismatch_netlist(text, {"top": TOP}, MODELS, seed=2, tops=("top",))
+    _, defs = mm.parse(mc.cells)
+    body = defs["inv__xa_x1"].body
+    units = [ln for ln in body if ln.split()[0].startswith("Nu")]
+    assert [ln.split()[0] for ln in units] == ["Nu_u1", "Nu_u2", "Nu_u3"]
+    assert all(" m=" not in ln and "nfin=4" in ln and len(delvt(ln)) == 1 for ln in units)
+    assert len({delvt(ln)[0] for ln in units}) == 3
+    assert len(mc.offsets) == 4 * 5      # four inverters, each 2 devices and 3 units
+    assert mm.units("N", ["nfin=4"]) == (1, ["nfin=4"])
+
+
+@pytest.mark.parametrize("m", ["2.5", "0", "x"])
+def test_refuses_an_m_that_is_not_a_unit_count(m):
+    text = SYNTH.replace(".ends inv", f"Nu Y A VSS VSS nmos_lvt l=20n nfin=4 m={m}\n.ends inv")
+    with pytest.raises(mm.MismatchError, match="m is not"):
+        mm.mismatch_netlist(text, {"top": TOP}, MODELS, seed=1, tops=("top",))
 
 
 @pytest.mark.parametrize("bad, err", [
