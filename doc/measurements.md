@@ -49,7 +49,8 @@ Figures:
 
 Mismatch mode (`--mismatch`, bench osc_mc): 16 fixed seeds (NumPy `default_rng(1)` to `(16)`) of
 a 20 mV sigma threshold offset on every transistor of ring, bias and pump, each of the seven
-stages its own copy; every code at both window ends at the corner's temperature; the worst seed of
+stages its own copy, and each unit of a device drawn as K units (m=K) its own instance with its own
+offset (the other benches simulate such a device as one instance, which is exact with no offsets); every code at both window ends at the corner's temperature; the worst seed of
 each figure is printed with its seed. A seed's bands run in four parts of four codes: the first
 measures three periods of 1.25 and 1 times `f_floor` at the window's low and high end, each later
 one three periods of 0.85 of what the part before leads one to expect (its top code's frequency,
