@@ -23,7 +23,7 @@ the six-unit stacks 1.8 % (VN), 2.0 % (VP mirror), 1.7 % (VP diode) (build/i15/v
 pair's node c falls from 0.336 to 0.249 V at ss, 125 C, code 15 (N2's drain); Npc's drain keeps
 its 0.25 V (VN 0.397 V, vddh 0.652 V).
 
-**Fix.** The units are drawn as SPICE's unit multiplier, m=K (K identical units in parallel,
+**Fix, tried and withdrawn.** The units were drawn as SPICE's unit multiplier, m=K (K identical units in parallel,
 each a device of the layout), and the stacks' middle nodes strapped, with one wire load a unit on
 them: every bench but the mismatch mode simulates each group as one instance, at the standing
 design's cost (model bench 3.7, 3.9, 4.3 CPU-minutes at tt, ss, ff; build/i15/model_tt_run,
@@ -34,3 +34,11 @@ corner: worst cover_hi 5.786 GHz at tt, 4.974 at ss and 6.426 at ff, each seed 4
 9.10 CPU-minutes). C1 went from 68 to 72 pF, the zero lower by 6 %: the least phase margin at ff
 rose to 59.52 deg (bandwidth 5.34 to 6.94 MHz), at ss 60.47 deg with the least bandwidth
 3.163 MHz, at tt 60.41 deg (same runs).
+But in the clean-clone CI run of that design (commit acd8970, build/ci/acd8970/osc_ss) the
+oscillator bench at ss stopped: the pump window's DC sweep at -40 C, 0.735 V found no operating
+point ("Timestep too small; vw_sweep = 0.01: trouble with node xw_sup_up.xosc_b.enb"), which the
+same bias drawn as separate instances had passed. There was no time left to mend the window deck's
+convergence and run CI again, so the bias on main is the one before; the mismatch mode's unit
+expansion (m=K written as K instances) and the bias check's unit count stay, and do nothing to a
+netlist with no m. Next: the window deck's DC sweep with gmin stepping or a nodeset from the bias's
+operating point, then the whole CI.
