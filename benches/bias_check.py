@@ -20,6 +20,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bora.mismatch import logical_lines, split  # noqa: E402
+from bora.mismatch import units as mm_units  # noqa: E402
 from bora.spice import Setup, SimError, corners, run  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -53,19 +55,17 @@ PUSH_LIMIT = 0.5           # %/%: the pushing row's limit
 # less the limit to the flattest's plus it, every corner's pushing stays within the limit
 SLOPE_BAND = (max(A_RING.values()) - PUSH_LIMIT, min(A_RING.values()) + PUSH_LIMIT)
 
-# device currents (A) read at each step; the stage copies are Xsn (IN high) and Xsp (IN low)
 
 
 def units(device: str) -> int:
-    """The m of a device of the bias netlist (its unit count; ngspice's ids is one unit's)."""
-    for line in (ROOT / "spice" / "bora_vco_bias.sp").read_text().splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == device:
-            m = [t.split("=", 1)[1] for t in tok if t.lower().startswith("m=")]
-            return int(m[0]) if m else 1
+    """The unit count (m) of a device of the bias netlist; ngspice's ids is one unit's."""
+    for line in logical_lines((ROOT / "spice" / "bora_vco_bias.sp").read_text()):
+        if line.split()[0].lower() == device:
+            return mm_units(line, split(line)[1])[0]
     raise SystemExit(f"bias check: no device {device} in spice/bora_vco_bias.sp")
 
 
+# device currents (A) read at each step; the stage copies are Xsn (IN high) and Xsp (IN low)
 PROBES = {"ivn": f"{units('ndn1')}*@n.xb.ndn1[ids]",   # bias: VN diode stack, all its units
           "ivp": f"{units('ndp1')}*@n.xb.ndp1[ids]",   # bias: VP diode stack, all its units
           "irs": "@r.xb.rs[i]",       # bias: the VDD share Rs

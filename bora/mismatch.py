@@ -176,9 +176,9 @@ class McNetlist:
 def mismatch_netlist(cells: str, levels: dict[str, str], models: dict[str, int], seed: int,
                      sigma: float = SIGMA, tops: Sequence[str] = TOPS) -> McNetlist:
     """Copies of the cells and levels in which every transistor under `tops` carries its own
-    threshold offset (an instance with m=K is K units, written as K instances), drawn from numpy's default_rng(seed) with `sigma`: a subcircuit
-    placed more than once gets a copy for each place (name__path), one placed once keeps its
-    name. Raises MismatchError on a netlist it cannot read or a cell that no top reaches."""
+    threshold offset (an instance with m=K is K units, written as K instances), drawn from
+    numpy's default_rng(seed) with `sigma`: a subcircuit placed more than once gets a copy for
+    each place (name__path), one placed once keeps its name. Raises MismatchError on a netlist it cannot read or a cell that no top reaches."""
     outside, defs = parse(cells)
     level_defs = {}
     for name, text in levels.items():
