@@ -4,7 +4,7 @@
 PY      := .venv/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all test run venv unit signoff corners plots logic flow sdc-check power tuning bias-check clean
+.PHONY: all test run venv unit signoff corners plots logic flow sdc-check power tuning bias-check filter-check clean
 
 all: test
 
@@ -57,6 +57,11 @@ power: venv
 # the ring bias's 1:3 copies and supply slope, DC, at tt, ss and ff (the circuit faults' own test)
 bias-check: venv
 	$(PY) benches/bias_check.py
+
+# the netlist's filter in the model at each corner's committed block measurements (the filter
+# fault's own test; no simulation)
+filter-check: venv
+	$(PY) benches/filter_check.py
 
 # frequency and Kvco against VCTRL, every code, tt, 40 C (a design run)
 tuning: venv

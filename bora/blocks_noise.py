@@ -32,10 +32,12 @@ FIT_WORST = 0.25        # largest misfit of a spectrum to white plus 1/f
 OP_GMIN_STEPS = 0       # the .noise decks' operating points go straight to source stepping:
 # gmin stepping failed at ff and crept at tt and ss (both runs 6.5, 5.0, 2.9 CPU-s; 2.1, 1.6,
 # 1.3 without), every spectrum within 2e-5 of itself (build/h_model/dev/op_steps)
-NOISE_OP_GMIN_STEPS = 1 # the bias deck's, ngspice's own (gmin stepping, then source stepping):
+NOISE_OP_GMIN_STEPS = 10 # the bias deck's, ngspice's own (gmin stepping, then source stepping):
 # with 0 its fourth operating point found no solution at ff and twice the wire load (source
 # stepping and the transient op failed, build/i14/pf_ff2); with 1 that deck ran in 27 against 40
-# CPU-s, at tt 7.9 against 2.1 and at ss 5.1 against 2.5 (build/i14/pumpfix/nz_*)
+# CPU-s, at tt 7.9 against 2.1 and at ss 5.1 against 2.5 (build/i14/pumpfix/nz_*); with the
+# unit-stack bias its first point failed again with 1 and ran with 10, in 7.2 CPU-s
+# (build/i15/model_ff/spec/model/ff_wscale_2/noise; the deck with 10, build/i15/nz_gm10)
 F_GRID = np.logspace(3, 9, 6 * NOISE_DEC + 1)
 
 # ports beyond VDD VSS IN OUT (bora_buf) and VDD VSS REF FB UP DN (bora_pfd): their nets

@@ -122,15 +122,17 @@ def _copies_deck(setup: Setup, ibcp: str, copies: Sequence[tuple[str, int, str]]
     for k in range(0, len(nodes), 6):
         lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in nodes[k:k + 6]))
     vecs = " ".join(f"i(Vw_ctl_{s}) i(Vw_ib_{s}) i(Vw_vdd_{s})" for s, _, _ in copies)
-    # sweep: from mid-supply down, then the measured sweep up; ends two steps short of the rails.
-    # The lets come first, in the constants' plot, to be seen from every analysis.
+    # sweeps: each from mid-supply outwards, where the nodesets hold (a sweep that starts at a
+    # rail end solves a fresh operating point there, away from them); ends two steps short of
+    # the rails. The lets come first, in the constants' plot, to be seen from every analysis.
     lines += [".control",
               f"let w_lo = {2 * step:g}",
               f"let w_hi = w_vdd - {2 * step:g}",
               "let w_mid = w_vdd / 2",
               f"dc Vw_sweep $&w_mid $&w_lo {-step:g}",
-              f"dc Vw_sweep $&w_lo $&w_hi {step:g}",
-              f"write window.raw v(w_sweep) {vecs}",
+              f"write window_lo.raw v(w_sweep) {vecs}",
+              f"dc Vw_sweep $&w_mid $&w_hi {step:g}",
+              f"write window_hi.raw v(w_sweep) {vecs}",
               "echo window_done = 1",
               ".endc",
               ".end"]
@@ -159,8 +161,17 @@ def pump_curves(setup: Setup, ibcp: str, code: int, *, name: str = "window",
     raise err
 
 
+def read_window_raw(d) -> dict[str, np.ndarray]:
+    """The two half sweeps of a window run (window_lo.raw, mid down; window_hi.raw, mid up)
+    joined into one rising grid, the shared mid point once."""
+    lo, hi = read_raw(d / "window_lo.raw"), read_raw(d / "window_hi.raw")
+    if set(lo) != set(hi):
+        raise SimError(f"{d}: the two half sweeps hold different vectors")
+    return {k: np.concatenate([lo[k][::-1], hi[k][1:]]) for k in lo}
+
+
 def _read_curves(d, name: str) -> dict:
-    r = read_raw(d / "window.raw")
+    r = read_window_raw(d)
     need = ["v(w_sweep)"] + [f"i(vw_{k}_{s})" for s in STATES for k in ("ctl", "ib", "vdd")]
     missing = [k for k in need if k not in r]
     if missing:
@@ -195,7 +206,7 @@ def pump_codes(setup: Setup, ibcp: str, codes: Sequence[int] = (0, 1, 2, 3), *,
             err = exc
             continue
         d = setup.workdir / tag
-        r = read_raw(d / "window.raw")
+        r = read_window_raw(d)
         out = {}
         v = r.get("v(w_sweep)")
         if v is None or len(v) < 3 or np.any(np.diff(v) <= 0):

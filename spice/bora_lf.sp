@@ -1,9 +1,10 @@
 * bora_lf: loop filter, passive, second order
 .subckt bora_lf VDD VSS VCTRL PRE VPRE
 * R1-C1 and C2 to VDD, so the filter holds VDD - VCTRL: zero at a quarter of the 3.5 MHz
-* crossover, pole at four times it
+* crossover, pole at four times it; C1 72p (68p left ff's least phase margin at 58.6 deg with
+* the unit-stack bias)
 R1 VCTRL nz {2.7k*rscale}
-C1 nz VDD {68p*cscale}
+C1 nz VDD {72p*cscale}
 C2 VCTRL VDD {4.3p*cscale}
 * PRE's complement for the PMOS halves of the gates
 Nib preb PRE VSS VSS nmos_lvt l=20n nfin=2    $ drives two 16/32-fin gates in well under 1 ns

@@ -11,18 +11,25 @@ Npd  VN enb VSS VSS nmos_lvt l=20n nfin=12
 Npu  VP EN VDD VDD pmos_lvt l=20n nfin=12
 * ---- Vgs/R core: Ra holds Vgs(N1); N1, N2, N3, Npa close the loop ----
 * N1: the core's Vgs, near its zero-TC point; 4 fins a unit against Npb's 6 (denser follows
-* VDD); 12 units, so that its gm divides its own noise and Npb's
-N1   b a VSS VSS nmos_slvt l=20n nfin=48
+* VDD); 12 units, so that its gm divides its own noise and Npb's; four units of 12 fins (m=4),
+* each its own offset: one offset on all 48 fins moved the ring current 4.5 %
+N1   b a VSS VSS nmos_slvt l=20n nfin=12 m=4
 * N2: the loop's second stage; Vgs(N2) ~0.26 V keeps N1 saturated
 N2   c b VSS VSS nmos_lvt l=20n nfin=72
-* N3: diode for Npa and Npc (1:15); C tracks VDD, so the core ignores VDD
-N3   c c vddh VDD pmos_lvt l=20n nfin=60
-* Npa: Vgs(N1)/Ra, 0.12 mA at code 0 to ~3 mA at code 15 (1.5 mA at code 7, tt)
-Npa  a c vddh VDD pmos_lvt l=20n nfin=900
-* Npc: the core's copy into VN, 1:1 with Npa
-Npc  VN c vddh VDD pmos_lvt l=20n nfin=900
-* Npb: N1's load, a copy of VP; keeps the core off zero current (start-up)
-Npb  b VP VDD VDD pmos_lvt l=20n nfin=72
+* N3: diode for Npa and Npc (1:15), a 40 nm stack as theirs; C tracks VDD, so the core ignores VDD
+N3   c c c3 VDD pmos_lvt l=20n nfin=60
+N3s  c3 c vddh VDD pmos_lvt l=20n nfin=60
+* Npa: Vgs(N1)/Ra, 0.12 mA at code 0 to ~3 mA at code 15 (1.5 mA at code 7, tt); eight units
+* (m=8), each a 40 nm stack (2 in series) of 112 fins: more overdrive than 900 fins at 20 nm,
+* and each unit its own offset, so that the pair's spread falls with the count; the stacks'
+* middle nodes strapped (pa); no resistor, so Npc keeps its 0.25 V at ss
+Npa  a c pa VDD pmos_lvt l=20n nfin=112 m=8
+Npas pa c vddh VDD pmos_lvt l=20n nfin=112 m=8
+* Npc: the core's copy into VN, 1:1 with Npa, drawn as its units
+Npc  VN c pc VDD pmos_lvt l=20n nfin=112 m=8
+Npcs pc c vddh VDD pmos_lvt l=20n nfin=112 m=8
+* Npb: N1's load, a copy of VP; keeps the core off zero current (start-up); three units of 24
+Npb  b VP VDD VDD pmos_lvt l=20n nfin=24 m=3
 * Ccb: the loop's dominant pole, 0.3 pF per 4 fins of N1, as N1's gm grows
 Ccb  b VSS {3.6p*cscale}
 * Ra: base leg (code 0) and binary legs; each code adds Vgs(N1)/1.6k ~ 0.2 mA of core current
@@ -48,14 +55,17 @@ Rd   vddh xd {250*rscale}
 * control current by about a quarter of the stack's over the window: |Kvco| ~3 GHz/V
 Nct  VN VCTRL xd VDD pmos_slvt l=20n nfin=240
 * ---- VN diode stack, 3:1 with each stage's starving NMOS (3 I_ring, for noise) ----
-Ndn1 VN VN vn1 VSS nmos_lvt l=20n nfin=900
-Ndn2 vn1 VN VSS VSS nmos_lvt l=20n nfin=900
+* six unit stacks of 150/150 (m=6), each unit its own offset (one offset on 900 fins moved the
+* ring current 11 %), middle nodes strapped
+Ndn1 VN VN vn1 VSS nmos_lvt l=20n nfin=150 m=6
+Ndn2 vn1 VN VSS VSS nmos_lvt l=20n nfin=150 m=6
 * ---- VP: 3 I_ring into a PMOS diode stack, 3:1 with each stage's starving PMOS ----
-Nmn1 VP VN m1 VSS nmos_lvt l=20n nfin=900
-Nmn2 m1 VN VSS VSS nmos_lvt l=20n nfin=900
-Ndp1 VP VP p1 VDD pmos_lvt l=20n nfin=1200
-Ndp2 p1 VP VDD VDD pmos_lvt l=20n nfin=1200
-* ---- IBCP: sinks I_ring / 20 (15 of the stack's 900 fins carry 3 I_ring / 60) ----
+* six unit stacks each (m=6): mirror 150/150, diode 200/200, as the VN stack
+Nmn1 VP VN m1 VSS nmos_lvt l=20n nfin=150 m=6
+Nmn2 m1 VN VSS VSS nmos_lvt l=20n nfin=150 m=6
+Ndp1 VP VP p1 VDD pmos_lvt l=20n nfin=200 m=6
+Ndp2 p1 VP VDD VDD pmos_lvt l=20n nfin=200 m=6
+* ---- IBCP: sinks I_ring / 20 (15 of the stack's 6 x 150 fins carry 3 I_ring / 60) ----
 Nb1  IBCP VN ib1 VSS nmos_lvt l=20n nfin=15
 Nb2  ib1 VN VSS VSS nmos_lvt l=20n nfin=15
 * ---- VPRE: replica of the control PMOS at mid-window, shunt-buffered ----
@@ -81,9 +91,13 @@ Cw_s2 s2 VSS {cwire*cscale*wscale}
 Cw_s1 s1 VSS {cwire*cscale*wscale}
 Cw_s0 s0 VSS {cwire*cscale*wscale}
 Cw_xd xd VSS {cwire*cscale*wscale}
-Cw_vn1 vn1 VSS {cwire*cscale*wscale}
-Cw_m1 m1 VSS {cwire*cscale*wscale}
-Cw_p1 p1 VSS {cwire*cscale*wscale}
+* the strapped middle nodes: one wire for each unit
+Cw_c3 c3 VSS {cwire*cscale*wscale}
+Cw_pa pa VSS {8*cwire*cscale*wscale}
+Cw_pc pc VSS {8*cwire*cscale*wscale}
+Cw_vn1 vn1 VSS {6*cwire*cscale*wscale}
+Cw_m1 m1 VSS {6*cwire*cscale*wscale}
+Cw_p1 p1 VSS {6*cwire*cscale*wscale}
 Cw_ib1 ib1 VSS {cwire*cscale*wscale}
 Cw_rs rs VSS {cwire*cscale*wscale}
 Cw_d d VSS {cwire*cscale*wscale}

@@ -427,6 +427,34 @@ def test_codes_deck_places_a_copy_for_each_code_and_state(tmp_path):
         window.codes_deck(s, "Ib IBCP VSS 50u", (1, 1))
 
 
+def test_window_sweeps_start_at_mid_supply(tmp_path):
+    from bora import window
+    s = _setup(tmp_path, ".subckt bora_cp VDD VSS UP DN EN ICP1 ICP0 IBCP VCTRL")
+    deck = window.window_deck(s, "Ib IBCP VSS 50u", 1)
+    dcs = [x for x in deck.splitlines() if x.startswith("dc ")]
+    assert [x.split()[2] for x in dcs] == ["$&w_mid", "$&w_mid"]
+    assert [x.split()[3] for x in dcs] == ["$&w_lo", "$&w_hi"]
+
+
+def _ascii_raw(path, names, rows):
+    head = ["Title: t", "Plotname: DC transfer characteristic", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{k}\t{n}\tvoltage" for k, n in enumerate(names)]
+    body = ["Values:"] + [f" {k}\t" + "\n\t".join(f"{v:g}" for v in r)
+                         for k, r in enumerate(rows)]
+    path.write_text("\n".join(head + body) + "\n")
+
+
+def test_window_half_sweeps_join_into_one_rising_grid(tmp_path):
+    from bora import window
+    names = ["v(w_sweep)", "i(vw_ctl_up)"]
+    _ascii_raw(tmp_path / "window_lo.raw", names, [(0.35, 1.0), (0.34, 2.0), (0.33, 3.0)])
+    _ascii_raw(tmp_path / "window_hi.raw", names, [(0.35, 1.0), (0.36, 4.0)])
+    r = window.read_window_raw(tmp_path)
+    assert np.allclose(r["v(w_sweep)"], [0.33, 0.34, 0.35, 0.36])
+    assert np.allclose(r["i(vw_ctl_up)"], [3.0, 2.0, 1.0, 4.0])
+
+
 # ---- ring_run: steps short of edges run again, longer ----
 
 def _fake_ring(monkeypatch, short_until: dict):

@@ -323,8 +323,13 @@ room left. Each choice below is what that left room for.
   8 at ss and 5 at ff at 40 C (runs build/j/s1_osc_*).
 - **What it costs.** A band search at every start (1.6 us of the 2.95 us lock at tt). The codes
   reach 7 GHz at ff, so the divider must divide correctly up to the ring's top (190 % margin,
-  release run). Under 20 mV threshold mismatch one offset in the core's copy pair can collapse the
-  trim, and the worst seed's bands end at 3.50 GHz (see [Known limits](#10-known-limits)).
+  release run). Under 20 mV threshold mismatch one offset in the core's copy pair collapsed the trim
+  (the worst seed's bands ended at 3.48 GHz at ss): the pair is now eight 40 nm unit stacks a
+  side, and the VN stack, the VP mirror and the VP diode six unit stacks each, every unit with its
+  own offset, and the worst seed reaches 4.97 GHz at ss (bench runs of 2026-12-22, build/i15/mc_ss;
+  note [Bias against mismatch: the copy pair as unit stacks costs three quarters more ring
+  CPU](notes/bias-mismatch-unit-pair.md)). The filter's C1 went from 68 to 72 pF with it, for the
+  phase margin at ff.
 
 ### Filter values
 
@@ -430,11 +435,6 @@ solid.
 
 What is not met or not built, in plain words (the project's open list, `signoff/pending`).
 
-- **Mismatch can cut the top of the range.** With a 20 mV sigma threshold offset on every
-  transistor, the worst of 16 seeds covers only up to 3.48 GHz at ss (3.71 at tt, 3.78 at ff; CI run of commit fddc9c5),
-  against 4.5 GHz. One offset in the bias's core copy pair moves the trim's effect by tens of
-  percent. A part hit this way may not reach N = 15 to 18. Three attempts at a fix missed or cost
-  bandwidth and CPU.
 - **The loop bench's transistor runs once stopped at reference edges** ("timestep too small"),
   cause not found. With an 80 ps edge from the ideal source into the REF driver and a 3 ps
   largest step every corner ran through in the release run and in the CI run of commit fddc9c5;

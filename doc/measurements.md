@@ -14,7 +14,9 @@ signoff the corner's header comes from the corner table of `signoff/bora.limits.
 At each of -40, 40 and 125 C:
 1. The pump's control window [a, b]: ICP code 1, the real bias at code 8, its VCTRL tied to its
    own VPRE. Three pump copies (UP on, DN on, both off), each with its own IBCP supply and
-   ammeter, on one swept source, swept from VDD/2 down and then up, two steps short of the rails.
+   ammeter, on one swept source, swept from VDD/2 down and then from VDD/2 again up, each sweep
+   starting where the nodesets hold, two steps short of the rails (note "bora/window.py: the
+   window run's second sweep started at a rail, away from its nodesets").
 2. The band table: one stepped transient through the 16 codes, VCTRL at a, (a + b)/2 and b in
    each, and code 15 with VCTRL at VSS (the ring's top). VPRE and I_BCP of each code at
    VCTRL = VPRE, as the search sees them.
@@ -149,6 +151,18 @@ The flow's synthesis, then OpenSTA with `flow/bora_ctrl.sdc` on the netlist befo
 clocks ideal and no wires, at the slow and fast Liberty: fails on a negative setup slack, an
 unconstrained endpoint or a clock count other than two.
 
+## Filter check (`benches/filter_check.py`, an own test)
+No simulation: R1, C1 and C2 are read from `spice/bora_lf.sp` (the same reader as the model
+bench's, times each corner's rscale and cscale) and put in place of the filter in each corner's
+committed block measurements (`model/corners/*.json`, written by `make corners`); the model then
+gives the least and greatest bandwidth and the least phase margin over every lock point and ICP
+code, each judged against its row's limit in the locked limits. It exits 0 when all hold, 1 with
+"filter check failed" when one misses, and 2 (without that text) when it cannot run (no corner
+file, a garbled filter). The planted filter fault (C2 written 43p) fails it at every corner
+(phase margin 23.8, 23.4 and 24.5 deg at tt, ss and ff; the fault's patch applied to a copy of
+the project's tracked files, 2026-12-22), where the whole model bench at three corners cost about
+11 CPU-minutes. What it does not judge: the blocks themselves, which the model bench measures.
+
 ## Other scripts
 - `benches/loop_gain.py`: ICP ratios to code 1 and Kvco from steps 10 mV either side of each lock
   point.
@@ -216,16 +230,19 @@ exits 0 when all hold, and 1 with "bias check failed" when one does not. A run t
 (ngspice error, a missing device or figure, no kit) exits 2 without that text: it is no catch.
 `tests/test_bias_check.py` checks its deck, parsing and judging on synthetic currents.
 
-Figures (build/bias_check/tt, ss, ff, 2026-12-22; equal at wscale = 2, build/bias_check/*_wscale_2;
-the faults each on a patched copy of the project, made by hand outside it and not kept (the
-sign-off's faults check plants the same patches); the lock points
-and the DC pushing from the release run of 2026-12-21, build/lead/rel):
+Figures with the unit-stack bias (build/w1/bias_check/tt, ss, ff, 2026-12-22; the faults each
+on a copy of the project's tracked files with the fault's patch applied, runs
+build/w1/bias_fault_stage_nmos_size and build/w1/bias_fault_vdd_share_size, not kept; the
+sign-off's faults check plants the same patches; the lock points and the DC pushing from the
+release run of 2026-12-21, build/lead/rel):
 
 | corner | NMOS copy | PMOS copy | S | NMOS copy, NMOS at 200 fins | S, Rs at 885 ohm |
 |---|---|---|---|---|---|
-| tt | 0.3302 | 0.3273 | 1.038 | 0.2208 | 0.657 |
-| ss | 0.3274 | 0.3234 | 1.029 | 0.2192 | 0.666 |
-| ff | 0.3320 | 0.3284 | 1.107 | 0.2219 | 0.728 |
+| tt | 0.3301 | 0.3272 | 1.022 | 0.2207 | 0.640 |
+| ss | 0.3273 | 0.3233 | 1.019 | 0.2192 | 0.654 |
+| ff | 0.3319 | 0.3282 | 1.086 | 0.2218 | 0.705 |
+
+With the bias before it (27 transistors, 2026-12-22, build/bias_check): S 1.038, 1.029 and 1.107.
 
 Each fault leaves the other checks inside their bands. The VDD-share fault would keep the pushing
 within the row at ss's own lock point (S - a = -0.30 %/%) and only just break it at ff's

@@ -20,12 +20,15 @@ Netlist: `spice/bora_vco_bias.sp`; behavioural view with the same ports:
 ## How it works
 
 Three currents are summed into VN's diode stack, less a fixed sink. The stack is 3:1 with each
-stage's starving NMOS (900 fins against the stage's 300), so it carries 3 I_ring, where I_ring is
+stage's starving NMOS (six units of 150 fins against the stage's 300), so it carries 3 I_ring, where I_ring is
 the stages' starving current:
 
 - I_core = Vgs(N1) / Ra(code), the Vgs/R core; the trim switches legs of Ra in (code up, more
   current, faster ring); Ra is ideal x rscale. Npa carries the core's current, Npc copies it 1:1
-  into VN.
+  into VN. Each is eight units (m=8), a 40 nm stack of 112 fins each, and the VN stack, the VP
+  mirror and the VP diode six unit stacks each: every unit has its own offset, so that one 20 mV
+  offset moves the ring current by 0.4 to 2 % instead of 10 to 13 % (note "Bias against mismatch:
+  the copy pair as unit stacks costs three quarters more ring CPU").
 - I_share = (VDD - VN) / Rs, the share that tracks VDD: the ring at fixed current slows as VDD
   rises, and this share grows with VDD; Rs sets the balance (the pushing in the table below). One
   resistor, so its pole is VN's (GHz), far above 80 MHz.
@@ -33,7 +36,7 @@ the stages' starving current:
 - less VN / Rsk, taken back out to centre the codes.
 
 VP is a full-current mirror of VN (Nmn, 3 I_ring) into a PMOS diode stack, 3:1 with each stage's
-starving PMOS. IBCP sinks I_ring / 20 through a 15-fin copy of the 900-fin stack. VPRE is the VCTRL
+starving PMOS. IBCP sinks I_ring / 20 through a 15-fin copy of the 6 x 150-fin stack. VPRE is the VCTRL
 at which the control PMOS carries 30 times the current of a replica (1/30 of Nct, same gate length
 and fin density, Rd x 30) whose current a resistor sets, buffered by a shunt loop; it does not move
 with the code, so the search at VPRE lands near the window's middle at every code.

@@ -23,22 +23,23 @@ the six-unit stacks 1.8 % (VN), 2.0 % (VP mirror), 1.7 % (VP diode) (build/i15/v
 pair's node c falls from 0.336 to 0.249 V at ss, 125 C, code 15 (N2's drain); Npc's drain keeps
 its 0.25 V (VN 0.397 V, vddh 0.652 V).
 
-**Fix, tried and withdrawn.** The units were drawn as SPICE's unit multiplier, m=K (K identical units in parallel,
+**Fix.** The units are drawn as SPICE's unit multiplier, m=K (K identical units in parallel,
 each a device of the layout), and the stacks' middle nodes strapped, with one wire load a unit on
 them: every bench but the mismatch mode simulates each group as one instance, at the standing
 design's cost (model bench 3.7, 3.9, 4.3 CPU-minutes at tt, ss, ff; build/i15/model_tt_run,
 build/i15/model_ss, build/i15/model_ff), and the mismatch mode writes each unit as its own
-instance with its own offset (bora/mismatch.py). With that netlist the mismatch rows held at every
-corner: worst cover_hi 5.786 GHz at tt, 4.974 at ss and 6.426 at ff, each seed 4
-(build/i15/mc_tt_run/spec/osc_mc/tt, build/i15/mc_ss, build/i15/mc_ff; 8.98, 8.84 and
-9.10 CPU-minutes). C1 went from 68 to 72 pF, the zero lower by 6 %: the least phase margin at ff
-rose to 59.52 deg (bandwidth 5.34 to 6.94 MHz), at ss 60.47 deg with the least bandwidth
-3.163 MHz, at tt 60.41 deg (same runs).
-But in the clean-clone CI run of that design (commit acd8970, build/ci/acd8970/osc_ss) the
-oscillator bench at ss stopped: the pump window's DC sweep at -40 C, 0.735 V found no operating
-point ("Timestep too small; vw_sweep = 0.01: trouble with node xw_sup_up.xosc_b.enb"), which the
-same bias drawn as separate instances had passed. There was no time left to mend the window deck's
-convergence and run CI again, so the bias on main is the one before; the mismatch mode's unit
-expansion (m=K written as K instances) and the bias check's unit count stay, and do nothing to a
-netlist with no m. Next: the window deck's DC sweep with gmin stepping or a nodeset from the bias's
-operating point, then the whole CI.
+instance with its own offset (bora/mismatch.py). C1 went from 68 to 72 pF, the zero lower by
+6 %, for the least phase margin at ff (58.6 deg with 68 pF).
+
+The first landing of this bias (commit acd8970) was withdrawn the same day: in its clean-clone
+CI run the oscillator bench at ss stopped in the pump window's DC sweep at -40 C, 0.735 V (note
+"bora/window.py: the window run's second sweep started at a rail, away from its nodesets").
+With both of that deck's sweeps started at mid-supply the bench ran through, and the bias
+stands again. Bench runs of 2026-12-22 on the working tree (signoff sim, one bench at one
+corner, -j 1, build/w1): osc_mc's worst cover_hi 5.786 GHz at tt, 4.977 at ss and 6.463 at ff,
+each seed 4; worst cover_lo 2.288, 2.190, 2.503 GHz (seed 2); least overlap 74.1, 62.2, 77.2 %
+(7.6 CPU-minutes a corner, against 5.7 to 6.7); the osc bench at ss pushing 0.232 %/%,
+temp_hold +3.67 % (0.262 and +3.00 before); the model bench at ss least bandwidth 3.162 MHz
+(3.032 at twice the wire load, 3.004 before), at ff greatest 6.961 MHz (6.989; 7.154 before),
+least phase margin 59.54 deg at ff, random jitter 3.24 ps at ss (3.34 before). The whole CI run
+is in the README ("Results", "CI time").
