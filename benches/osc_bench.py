@@ -83,12 +83,14 @@ def band_steps(a: float, b: float, vdd: float, floor: dict | None = None,
     return steps
 
 
-# bias net hints for the window run (fractions of VDD, code 8, tt operating point): without them
-# a singular matrix at tt, -40 C (build/dev/ring/osc_tt/window_tm40, 2026-12-20)
-BIAS_HINTS = {"vddh": 0.99, "a": 0.45, "b": 0.40, "c": 0.55, "wb_vn": 0.57, "wb_vp": 0.43,
-              "wb_vpre": 0.48, "d": 0.24, "xd": 0.84, "enb": 0.0, "vn1": 0.07, "m1": 0.07,
-              "p1": 0.92, "rs": 0.80, "ib1": 0.07, "s3": 0.01, "s2": 0.45, "s1": 0.45,
-              "s0": 0.45}
+# bias net hints for the window run (fractions of VDD, code 8, the window deck's operating point
+# at tt, 40 C): without them a singular matrix at tt, -40 C (build/dev/ring/osc_tt/window_tm40,
+# 2026-12-20); without the unit stacks' middle nodes (c3, pa, pc) the first try at ff, -40 C,
+# 0.665 V found no operating point (build/ci/fd76a5b/spec/osc/ff/window_tm40_v665)
+BIAS_HINTS = {"vddh": 0.99, "a": 0.455, "b": 0.384, "c": 0.504, "c3": 0.918, "pa": 0.917,
+              "pc": 0.918, "wb_vn": 0.511, "wb_vp": 0.478, "wb_vpre": 0.483, "d": 0.238,
+              "xd": 0.82, "enb": 0.0, "vn1": 0.071, "m1": 0.070, "p1": 0.918, "rs": 0.813,
+              "ib1": 0.071, "s3": 0.01, "s2": 0.455, "s1": 0.455, "s0": 0.455}
 
 
 def window_fragment(vdd: float) -> str:

@@ -1,7 +1,7 @@
 * bora_lf: loop filter, behavioural view
 .subckt bora_lf VDD VSS VCTRL PRE VPRE
 * values as the transistor cell
-.param r1=2.7k c1=68p c2=4.3p
+.param r1=2.7k c1=72p c2=4.3p
 R1 VCTRL nz {r1*rscale}
 C1 nz VDD {c1*cscale}
 C2 VCTRL VDD {c2*cscale}

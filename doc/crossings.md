@@ -112,6 +112,30 @@ and 0.64 V, against -3.06 GHz/V at the N = 16 lock point; ss_cold, code 9: -0.73
 ff_rhi the top code at VPRE reaches 4.428 GHz at 125 C and 0.735 V, under N = 18's 4.5 GHz: the
 search's last step there rests on the loop pulling VCTRL down, inside code 15's band.
 
+## Oscillator bench, unit-stack bias
+
+The bias's shortest bench at each case once more, on the bias of commit fd76a5b (the core's copy
+pair as eight 40 nm unit stacks a side, the VN stack, VP mirror and VP diode as six unit stacks,
+C1 72 pF) and the window deck's sweeps from mid-supply, run on the working tree of that commit
+on 2026-12-22. Each run is `signoff sim benches/crossings.toml osc --corner CASE --at wscale=1
+-j 1 --out build/w1/cross/osc_CASE`, four side by side; figures copied from each run's
+`command.log`. As before, each run covers -40, 40 and 125 C and both supply ends, so ss_cold's
+figures are the ss corner's.
+
+| Block | Case | Figure | Verdict | Run |
+|---|---|---|---|---|
+| ring, bias, pump | ss_cold | cover 1.779 .. 5.532 GHz; overlap 69.9 %; pushing 0.232 %/%; temp_hold +3.67 % | met | build/w1/cross/osc_ss_cold |
+| ring, bias, pump | ff_hot | cover 2.194 .. 6.757 GHz; overlap 75.9 %; pushing 0.154 %/%; temp_hold +8.98 % | met | build/w1/cross/osc_ff_hot |
+| ring, bias, pump | ss_rlo | cover 2.470 .. 6.645 GHz; overlap 65.3 %; pushing 0.495 %/% (-40 C, N 15); temp_hold +5.33 % | met; pushing 0.005 %/% inside its limit | build/w1/cross/osc_ss_rlo |
+| ring, bias, pump | ff_rhi | cover 1.551 .. 4.973 GHz; overlap 82.6 %; pushing 0.462 %/% (-0.462, 40 C, N 14); temp_hold +4.93 % | met; cover_high 0.47 GHz over 4.5 | build/w1/cross/osc_ff_rhi |
+
+Against the bias before (the section below): at the specification's corners pushing fell (ss
+0.261 to 0.232 %/%), but at the two cases where the passives cross the transistors it rose,
+ss_rlo from 0.477 to 0.495 %/% and ff_rhi from 0.432 to 0.462 %/%; which device moved the
+balance that Rs sets was not looked into. They are not corners of the specification; ss_rlo's
+pushing stands 1 % inside the row's limit. ff_rhi's temp_hold fell
+from +6.31 to +4.93 %. CPU 3.0 to 3.7 minutes a run.
+
 ## Oscillator bench
 
 Run at 12:00 UTC on a copy of the working tree of that time (build/l/src12; its file SNAPSHOT

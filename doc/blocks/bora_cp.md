@@ -56,6 +56,7 @@ The control window is the oscillator bench's (see [bora_vco_bias](bora_vco_bias.
 ## Failures met
 
 - [bora_cp: a self-biased cascode loop with a zero-current solution](../notes/cp-bias-startup.md)
+- [bora/window.py: the window run's second sweep started at a rail, away from its nodesets](../notes/cp-window-sweep-start.md)
 - [bora_cp: lvt cascodes leaked into VCTRL at 125 C](../notes/cp-cascode-leakage.md)
 - [bora_cp: EN low did not turn the source side off at high current](../notes/cp-disable-leak.md)
 - [bora_cp: slow cascode-gate drive left the pump short of its current inside the reset pulse](../notes/cp-gate-drive.md)

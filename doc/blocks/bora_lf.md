@@ -30,7 +30,7 @@ Icp = 47 uA at N = 16 (the oscillator's first tt runs):
 | value | rule | result |
 |---|---|---|
 | R1 | wc N / (Icp \|Kvco\|) = 2.2e7 x 16 / (47 uA x 2.8 GHz/V) | 2.7 kohm |
-| C1 | 4 / (wc R1): the zero at a quarter of the crossover (0.87 MHz) | 68 pF |
+| C1 | 4 / (wc R1): the zero at a quarter of the crossover (0.87 MHz); 72 pF since the unit-stack bias, the zero at 0.82 MHz, for ff's least phase margin (58.6 deg with 68 pF; note "Bias against mismatch: the copy pair as unit stacks costs three quarters more ring CPU") | 72 pF |
 | C2 | 1 / (4 wc R1): the pole at four times the crossover (14 MHz) | 4.3 pF |
 | phase margin | atan(4) - atan(1/4) - wc Tref / 2 = 76 - 14 - 2.5 | 59.5 deg |
 

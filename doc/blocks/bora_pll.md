@@ -61,5 +61,6 @@ At ff every loop run stopped on "timestep too small" at a REF edge.
 - [Loop bench: ten cycles from VPRE counted 9 FB edges at ss](../notes/loop-vpre-phase.md)
 - [Loop bench: the ring's frequency moved with the largest step](../notes/loop-step-frequency.md)
 - [Loop bench: the loop from its lock point waited 100 cycles to settle](../notes/loop-settle-shorter.md)
+- [Loop bench: at tt the loop from its lock point took 85 cycles to settle](../notes/loop-tt-slow-tail.md)
 - [Loop bench: the start from rest kicked VCTRL](../notes/loop-start-kick.md)
 - [Loop bench: the loop waited for CKOEN's gate](../notes/loop-ckoen-frequency.md)

@@ -78,11 +78,13 @@ run beside it, 2026-12-21); the first cut's figures from the clean-clone CI run 
 | ff | N 14, code 4, ICP 0 | 2.44 | 1.64 ps, 45 % | 1.68 ps | 3.98, 3.52 ps (78 %) |
 | ss, wscale = 2 | N 18, code 10, ICP 0 | 3.55 | 2.85 ps, 65 % | 2.03 ps | 7.29, 6.97 ps (91 %) |
 
-The bias's devices at ss, N = 16, ICP 1 (4.98 MHz), as shares of the bias's jitter variance
-(`benches/bias_noise.py --corner ss`, run build/j/bn2_ss): the VN stack Ndn2 15.7 %, Ndn1
-7.1 %; N1 13.8 %, its load Npb 8.5 %; the core's mirror Npc 12.8 %, Npa 11.6 %; the VP branch
-Nmn2 8.0 %, Ndp2 6.0 %, Nmn1 3.7 %, Ndp1 2.6 %; Ra3 3.6 %, Rs 2.9 %, Rd 1.5 %, Rsk 0.7 %, Nct
-0.6 %. The bias there is 2.12 ps rms (4.96 ps with the first cut, build/lead/bn/ss).
+The bias's devices at ss, N = 16, ICP 1 (5.03 MHz), as shares of the bias's jitter variance
+(`benches/bias_noise.py --corner ss`, run build/w1/bn_ss, 2026-12-22, the unit-stack bias): the
+VN stack Ndn2 17.3 %, Ndn1 7.7 %; N1 13.4 %, its load Npb 8.3 %; the core's copy pair's
+source-side units Npcs 7.5 %, Npas 7.1 % and drain-side units Npc 3.2 %, Npa 2.9 %; the VP
+branch Nmn2 8.5 %, Ndp2 6.3 %, Nmn1 3.9 %, Ndp1 2.7 %; Ra3 4.0 %, Rs 3.2 %, Rd 1.7 %, Rsk
+0.8 %, Nct 0.7 %. The bias there is 2.00 ps rms of 2.80 ps (2.12 ps with the bias before,
+build/j/bn2_ss; 4.96 ps with the first cut, build/lead/bn/ss).
 
 ## Band plan (on paper, before sizing)
 
@@ -132,18 +134,21 @@ devices; after EN rose again the first edge came 0.28 ns (ss) and 0.37 ns (ff) l
 same frequency as before (3.9905 and 3.9546 GHz over 10 ns).
 
 Settling (`benches/settle_bench.py --corner ss|ff`: bora_vco, the filter with PRE high and the
-pump as IBCP's load; runs build/j/settle_ss, build/j/settle_ff, 2026-12-21), in ns from the
-event's input step:
+pump as IBCP's load; runs build/w1/settle_ss, build/w1/settle_ff, 2026-12-22, on the unit-stack
+bias of commit fd76a5b), in ns from the event's input step:
 
 | event | ss: VPRE, VCTRL, R1-C1, frequency | ff: VPRE, VCTRL, R1-C1, frequency |
 |---|---|---|
-| power-up, filter at VDD | 216.6, 227.6, 250.8, 214.7 | 81.7, 85.5, 95.7, 83.7 |
-| trim 7 -> 8 | 0, 0, 0, 1.7 | 0, 0, 0, 1.1 |
-| trim 8 -> 0 | 9.1, 19.7, 42.7, 28.6 | 0.9, 3.0, 11.4, 8.5 |
-| power-up, filter at VSS | 252.3, 263.0, 285.9, 250.5 | 109.0, 112.7, 122.7, 110.9 |
-| B, S0 | 263.0, 42.7 | 112.7, 11.4 |
+| power-up, filter at VDD | 228.9, 240.4, 265.1, 226.3 | 86.4, 90.4, 101.3, 88.3 |
+| trim 7 -> 8 | 0, 0, 0, 1.5 | 0, 0, 0, 1.1 |
+| trim 8 -> 0 | 9.8, 20.8, 45.3, 30.1 | 1.0, 3.1, 12.2, 12.2 |
+| power-up, filter at VSS | 266.3, 277.5, 301.7, 263.6 | 115.1, 119.0, 129.7, 117.1 |
+| B, S0 | 277.5, 45.3 | 119.0, 12.2 |
 
-B = 80 and S0 = 16 reference cycles (320 and 64 ns) hold them.
+B = 80 and S0 = 16 reference cycles (320 and 64 ns) hold them, with 42 ns and 19 ns to spare at
+ss. The bias before (27 transistors; runs build/j/settle_ss, build/j/settle_ff, 2026-12-21) gave
+B 263.0 and 112.7 ns, S0 42.7 and 11.4 ns: the unit-stack bias settles 5 to 7 % slower; the
+shares of C1's 72 pF and of the 40 nm copy pair in that were not separated.
 
 Transistor loop at N = 16 (`benches/pll_bench.py --loop`, runs build/j/loop_tt, build/j/loop_ss,
 2026-12-21): tt +0.95 ppm, spur -82.1 dBc, static phase error -2.38 ps, 6.33 mW, step_err_pct
@@ -189,6 +194,7 @@ build/bias_check, 2026-12-22). The two planted circuit faults fail it at every c
 - [Bias against mismatch: the copy pair as unit stacks costs three quarters more ring CPU](../notes/bias-mismatch-unit-pair.md)
 - [Bias against mismatch: a wider code step and a stronger copy pair cost temp_hold and pushing](../notes/bias-trim-wide-step.md)
 - [Bias against mismatch: a lower VN put every VN-gated device deeper into weak inversion](../notes/bias-mismatch-lower-vn.md)
+- [bora/window.py: the window run's second sweep started at a rail, away from its nodesets](../notes/cp-window-sweep-start.md)
 - [Mismatch: one offset in the core's mirror collapses the trim](../notes/mc-trim-collapse.md)
 - [Noise: the bias alone is over its jitter line (ESTIMATE)](../notes/noise-bias-budget.md)
 - [Ring: the bias settles slowly at ss, 125 C, and rings at low codes](../notes/ring-bias-settling.md)
