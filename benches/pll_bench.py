@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import dataclasses
 import os
 import re
 import resource
@@ -361,6 +362,10 @@ FB_FIRST_PERIODS = 4    # first FB edges: the first run's length in reference pe
 # third regular edge came at 13.2 ns at tt and 15.7 ns at ss: build/l3/tt, ss/first_fb_long)
 FB_LAST_PERIODS = 6     # the run that follows when the first holds no regular edge
 HOLD_G = 0.1       # S: the bench hold's conductance (43 ps with C2, 0.7 ns with C1)
+HELD_CYCLES = 15   # the lock point's held-loop run: reference cycles from REF's first edge
+HELD_MEAS = 7      # its last FB periods, read for the frequency: a copy of the loop deck held at
+# tt read 4.000082, 4.000064 and 4.000043 GHz over 20-40, 40-60 and 30-60 ns, within 10 ppm
+# (11 uV of VCTRL) of each other (run by hand, 2026-12-23)
 HOLD_EDGE = 25e-12  # s: the hold's tanh time constant as it lets go
 FB_REGULAR = 0.05  # an FB period this near the reference's is regular (the search's band is within
 # 2 % of N x FREF); 20 % took an edge of the ring's start at ss, 4.73 ns before the next
@@ -395,6 +400,35 @@ def first_fb(setup: Setup, code: int, vc0: float, icp: int, pre: bool = False,
     raise SimError(f"FB gave no period near the reference's 4 ns in {t_stop * 1e9:.1f} ns from "
                    f"rest (edges at {', '.join(f'{x * 1e9:.3f}' for x in fb)} ns): the lock "
                    "point is wrong or the divider does not run")
+
+
+def lock_in_loop(setup: Setup, lp: LockPoint, t_first: float, n: int = N_LOCK) -> dict:
+    """The lock point in the loop's own context: the whole loop deck with REF running from
+    t_first, the pump enabled and CKOEN high, the filter held at lp.vc_lock throughout; the
+    ring's frequency from FB's last HELD_MEAS periods, and VCTRL moved by the frequency's
+    error over the ring runs' slope. The ring runs read the loop's lock point 40 to 80 uV low
+    once settled, and 30 to 100 uV off as the bench reads them (note "Loop bench: at tt the
+    loop from its lock point took 85 cycles to settle"). Returns {'f', 'vc_lock', 'slope',
+    'name'}; raises SimError if FB has too few edges."""
+    vdd = corner_value("vdd")
+    t_stop = t_first + HELD_CYCLES * TREF
+    control = "\n".join([".control", "alter vckon dc = 1", f"tran {TSTEP} {t_stop:.6g} uic",
+                         "write held.raw v(fb)", "echo held_done = 1", ".endc"])
+    build = lambda: loop_deck(setup, "lock point, the filter held", lp.code, lp.vc_lock,
+                              ref_source(vdd, t_first), t_stop, 1, None, t_first + 0.5 * TREF,
+                              control=control, hold_until=t_stop + 1e-9, n=n)
+    folder, _ = run_loopdeck(setup, "lock_held", build, ["held_done"])
+    d = read_raw(setup.workdir / folder / "held.raw")
+    fb = measure.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > t_stop - (HELD_MEAS + 0.5) * TREF]
+    if len(fb) < HELD_MEAS:
+        raise SimError(f"{folder}: {len(fb)} FB edges in the last {HELD_MEAS} reference periods")
+    f = n * (len(fb) - 1) / (fb[-1] - fb[0])
+    slope = float(np.polyfit(lp.vc_ring, lp.f_ring, 1)[0])   # Hz/V, negative
+    if slope >= 0:
+        raise SimError(f"the ring runs' slope {slope:g} Hz/V is not negative")
+    vc = lp.vc_lock + (n * FREF - f) / slope
+    return {"f": f, "vc_lock": vc, "slope": slope, "name": folder}
 
 
 def settle_control(t_first: float, t_end: float, vth: float, check_last: int = CHECK_LAST,
@@ -933,9 +967,20 @@ def run_loop(setup: Setup, blocks: Blocks, vpre_full: bool = False, behav: bool 
             f"{lp.vc_lock:.5f} V; REF's first edge {START_ERROR * 1e12:.0f} ps after FB's at the "
             f"PFD (the REF driver's delay {out['vpre']['driver_delay'] * 1e12:.2f} ps in the run "
             "from VPRE)")
+        held = lock_in_loop(setup, lp, t_first)
+        out["held"] = held
+        c3 = cpu_minutes()
+        log(f"lock point in the loop (run {setup.workdir / held['name']}; filter held at "
+            f"{lp.vc_lock:.5f} V, REF running, pump on, CKOEN high): the ring at "
+            f"{held['f'] / 1e9:.6f} GHz, {1e6 * (held['f'] / (N_LOCK * FREF) - 1):+.1f} ppm; "
+            f"VCTRL {held['vc_lock']:.5f} V by the ring runs' slope "
+            f"{held['slope'] / 1e9:.3f} GHz/V")
+        lp = dataclasses.replace(lp, vc_lock=round(held["vc_lock"], 5))
+        out["lock_point"] = lp
         d = loop_run(setup, "loop", lp.code, lp.vc_lock, t_first, hold=True)
         out["cpu"]["transistor cycles from VPRE"] = c2 - c1
-        out["cpu"]["transistor loop from the lock point"] = (c1 - c0) + (cpu_minutes() - c2)
+        out["cpu"]["lock point in the loop, the filter held"] = c3 - c2
+        out["cpu"]["transistor loop from the lock point"] = (c1 - c0) + (cpu_minutes() - c3)
     res = analyse(d)
     out["d"], out["res"] = d, res
     log(f"run {setup.workdir / d['name']}: REF step at edge {d['k_step']} "

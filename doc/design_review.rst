@@ -313,7 +313,11 @@ block measurements (``model/corners``), none failed (build/lead/logic).
      - A planted slip in the filter, C2 written 43p for 4.3p (``tests/faults/lf_c2_decimal.patch``):
        the phase margin falls to about 23 deg at every corner.
      - Fault on row ``phase_margin``: 23.24, 22.89, 23.76 deg at tt, ss, ff on a patched copy
-       (build/h4/copy1_tt, ss, ff); run by ``signoff run`` in CI.
+       (build/h4/copy1_tt, ss, ff). Since commit fd76a5b the fault is caught by the filter check
+       (``benches/filter_check.py``, ``make filter-check``, an own test with no simulation: the
+       netlist's filter in the model at each corner's committed block measurements), 23.8, 23.4
+       and 24.5 deg, instead of three model bench runs (about 11 CPU-minutes); run by ``signoff
+       run`` in CI.
    * - T5. A fault that breaks lock crashes the model bench
      - Rd left at 750 ohm (ss) and Rs at 2655 ohm (ff) raised in the model bench with no figure;
        a divider that counts wrong stepped down to the bench's time-out.

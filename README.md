@@ -32,30 +32,40 @@ tt it moves by 1.3 % over N = 14 to 18, `benches/loop_gain.py`, build/loop_gain/
 ## Results
 
 The table below is signoff's `spec/table.md` from the CI run of this issue's change, `.ci/run`
-(which runs `signoff run signoff/bora.toml`) on a clean clone of commit fddc9c5 (the circuits, benches and logic
-of c3dfd5d) with an empty HOME (2026-12-22, eight cores, idle; logs copied to build/ci/fddc9c5),
-copied as it was written. Its
-verdict was **SIGNOFF OPEN**: every row is met but one, cover_high_mismatch, missed at every
-corner after three recorded attempts (notes "Bias against mismatch: ..."), which stands in
-`signoff/pending` with its best figure. The six planted faults were each caught (check faults,
-6 of 6): the two circuit faults of the bias by the bias check (`make bias-check`), the filter's C2
-written 43p for 4.3p by the phase-margin row (22.9 to 23.8 deg), the two logic faults by the logic
-bench, and the SDC fault by the SDC check (`make sdc-check`). The flow's rows are met (setup slack
-0.169 ns, hold slack 0.020 ns, no rule errors), and so is the project's own row early_cko (no CKO
-pulse before CKOEN, from power-up with EN low, at every corner). The last release run, `signoff
-run signoff/bora.toml --release` on commit 0ffae82 (2026-12-21, build/lead/rel), gave **SIGNOFF
-FAIL**, as a release with an open row must. The datasheet (`doc/datasheet.md`) is the user guide.
+(which runs `signoff run signoff/bora.toml`) on a clean clone of commit 1d63878 with an empty HOME
+(2026-12-23, eight cores, idle; logs copied to build/ci/1d63878), copied as it was written. Its
+verdict was **SIGNOFF PASS**: every row is met, cover_high_mismatch among them, at 4.977 GHz at
+its worst (ss, seed 4; tt 5.786 and ff 6.463 GHz, also seed 4), against 4.5 GHz. The bias that
+holds it draws the core's copy pair as eight 40 nm unit stacks a side and the VN stack, VP mirror
+and VP diode as six unit stacks, each unit with its own offset in the mismatch mode (note "Bias
+against mismatch: the copy pair as unit stacks costs three quarters more ring CPU"). The six
+planted faults were each caught (check faults, 6 of 6): the two circuit faults of the bias by the
+bias check (`make bias-check`), the filter's C2 written 43p for 4.3p by the filter check (`make
+filter-check`: phase margin 23.4 to 24.5 deg), the two logic faults by the logic bench, and the
+SDC fault by the SDC check (`make sdc-check`). The flow's rows are met (setup slack 0.169 ns, hold
+slack 0.020 ns, no rule errors), and so is the project's own row early_cko (no CKO pulse before
+CKOEN, from power-up with EN low, at every corner). The release run, `signoff run
+signoff/bora.toml --release` on the same clean clone after it (build/ci/1d63878_release), gave
+**SIGNOFF PASS**. The open items of `signoff/pending` are the project's own: gaps of what is built
+and the fractional-N mode, none of them a row of the specification. The datasheet
+(`doc/datasheet.md`) is the user guide.
+
+Against the CI run of fddc9c5 (the bias before): the least bandwidth at ss 3.162 MHz (3.108), at
+twice the wire load 3.032 (3.004); the greatest 6.961 MHz at ff (7.091), 6.989 at twice the wire
+load (7.154); the least phase margin 59.54 deg at ff (58.76); pushing 0.250 %/% at ff, worst of
+the corners (0.262 at ss); temp_hold +3.67 % at ss (+3.00); random jitter 3.24 ps at ss (3.34).
+Supply jitter rose at ff, 13.07 ps against 12.35, against 35.
 
 Supply and random jitter are the worst over every operating point that the model judges, each
 with the ring's supply sensitivity and the bias's noise measured at that point (same run):
-supply jitter 4.88 ps at tt (N 14, code 5, VCTRL 0.354 V, ICP 3), 10.98 ps at ss (N 18, code 10,
-0.217 V, ICP 3, where S is 0.213 %/%) and 12.35 ps at ff (N 18, code 7, 0.332 V, ICP 3, S
-0.245 %/%); random jitter 2.83, 3.34 and 2.40 ps, each at N 14, ICP 0 (tt code 5, ss code 6 at
-0.295 V, ff code 4 at 0.385 V). With S from N = 16's lock point alone, as before, the supply jitter
-read 4.54, 3.77 and 8.73 ps. A transistor loop with 2 mV at 20 MHz on VDD at tt's worst point,
-two runs from one start with their output edges subtracted, gives 4.79 ps peak to peak at CKO
-against the model's 4.84 ps with S measured there (a design run, `benches/ripple_run.py`,
-build/i14/ripple_tt_n14; note "Ripple run: ...").
+supply jitter 5.31 ps at tt (N 15, code 6, VCTRL 0.357 V, ICP 3, S 0.102 %/%), 10.46 ps at ss
+(N 18, code 10, 0.223 V, ICP 3, S 0.203 %/%) and 13.07 ps at ff (N 18, code 7, 0.340 V, ICP 3,
+S 0.259 %/%); random jitter 2.78, 3.24 and 2.37 ps, each at N 14, ICP 0 (tt code 5 at 0.359 V,
+ss code 6 at 0.298 V, ff code 4 at 0.394 V). On the bias before, a transistor loop with 2 mV at
+20 MHz on VDD at tt's then worst point, two runs from one start with their output edges
+subtracted, gave 4.79 ps peak to peak at CKO against the model's 4.84 ps with S measured there (a
+design run, `benches/ripple_run.py`, build/i14/ripple_tt_n14; note "Ripple run: ..."); it was not
+run again on this bias.
 
 "Met on the schematic" means that ASAP7 has no drawn analog layout; twice the wire load stands in
 for it (doc/wire_load.md, generated from the same CI run). Random jitter is the
@@ -100,17 +110,18 @@ model's ESTIMATE, with the reference taken as noiseless.
 | CKO pulses before CKOEN rises, from power-up with EN low | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 
 Closed-loop response of the model at tt, ss and ff (`make plots`, from `model/corners`, the block
-measurements that `make corners` wrote on 2026-12-22 with every operating point's supply
-sensitivity and bias noise, runs build/corners/tt, ss, ff): the
-narrowest and the widest operating point of each corner over N = 14 to 18, every lock point that
-the search and a later drift can reach and all four ICP codes; 3 and 8 MHz dotted.
+measurements that `make corners` wrote on 2026-12-22 for the unit-stack bias with every operating
+point's supply sensitivity and bias noise, runs build/corners/tt, ss, ff; their figures equal the
+CI run's at wscale 1): the narrowest and the widest operating point of each corner over N = 14 to
+18, every lock point that the search and a later drift can reach and all four ICP codes; 3 and
+8 MHz dotted.
 
 ![closed-loop response](doc/plots/closed_loop.png)
 
 Phase noise by source at ss, the corner of the largest random jitter (ESTIMATE; same runs; N 14,
-code 6, VCTRL 0.295 V, ICP 0): 3.34 ps rms, the bias 2.31 ps (48 % of the variance), the ring
-2.22 ps. Judged with N = 16's bias noise at every point, as before, it read 3.50 ps at N 18; the
-first bias gave 7.09 ps, 91 % of it the bias's.
+code 6, VCTRL 0.298 V, ICP 0): 3.24 ps rms, the bias 2.18 ps (45 % of the variance), the ring
+2.22 ps. The bias before gave 3.34 ps there, the bias 2.31 ps; the first bias 7.09 ps, 91 % of it
+the bias's.
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
@@ -192,7 +203,7 @@ Debian when they are missing.
 | `rtl/` | `bora_pkg.sv` (W, B, S0, S, L, the register map) and `bora_ctrl.sv` (sequencer, band search, lock and loss of lock, registers), synthesisable SystemVerilog |
 | `tb/` | the logic's cocotb bench, closed round the model's cycle-level loop |
 | `model/` | the phase-domain model: `blocks.py` (the block measurements it is built from), `loopsim.py` (the cycle-level loop), `bora_model.py` (bandwidth, phase margin, supply and random jitter, step response), `bora_seq.py` (the logic's Python twin), `lock.py` (lock from reset), `plots.py`; `corners/` (generated block measurements) |
-| `benches/` | the oscillator, model, loop, gate and logic benches that signoff runs, the design runs above, and `crossings.toml` (the crossing cases, run outside CI) |
+| `benches/` | the oscillator, model, loop, gate and logic benches that signoff runs, the bias and filter checks (own tests that the planted faults fail), the design runs above, and `crossings.toml` (the crossing cases, run outside CI) |
 | `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `mismatch.py` (the oscillator bench's mismatch mode: per-instance threshold offsets on netlist copies), `window.py` (the pump's control window), `divspeed.py`, `search.py` (the band search), `pkg.py` (reads the logic's package), `blocks_loop.py`, `blocks_noise.py`, `pfd.py` and `modelbench.py` (the model bench's block measurements) |
 | `flow/` | the logic's flow: `config.mk`, `bora_ctrl.sdc` (ps and fF), `run_flow.py`, which runs the kit's stock OpenROAD flow and prints the routed slack and rule errors, and `sdc_check.py`, the SDC's pre-route own test |
 | `tests/` | pytest of the measurements, the model, the logic's twin, the area script and the house style; `tests/faults/` holds the planted faults, each a patch that signoff applies to a copy |

@@ -19,20 +19,22 @@ locked. BORA runs on the ASAP7 FinFET models (BSIM-CMG) at 0.7 V ± 5 %, -40 to 
 
 ### Figures in brief
 
-"Release run" below is `signoff run signoff/bora.toml --release` on a clean clone of commit 0ffae82
-(2026-12-21, build/lead/rel), whose table is in [Results](#5-results).
+"Release run" below is `signoff run signoff/bora.toml --release` on a clean clone of commit 1d63878
+(2026-12-23, build/ci/1d63878_release; verdict SIGNOFF PASS), and "CI run" the clean-clone `.ci/run`
+of the same commit just before it (build/ci/1d63878), whose table is in [Results](#5-results);
+both gave the same figures.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| output | 3.5 to 4.5 GHz in 250 MHz steps; the bands cover at least 2.22 to 5.53 GHz at every corner and temperature | 3.5 to 4.5 GHz | release run, rows cover_low, cover_high |
+| output | 3.5 to 4.5 GHz in 250 MHz steps; the bands cover at least 2.21 to 5.53 GHz at every corner and temperature, and 2.50 to 4.98 GHz for the worst of 16 mismatch seeds | 3.5 to 4.5 GHz | release run, rows cover_low, cover_high, cover_*_mismatch |
 | reference | 250 MHz, taken as noiseless | | the specification |
 | N | 14 to 18 | | `rtl/bora_pkg.sv` (N_MIN, N_MAX) |
 | supply | 0.7 V ± 5 % (0.665 to 0.735 V) | | the specification |
 | temperature | -40 to 125 C | | the specification |
 | lock from reset, band search included | 2.95 us at tt, 3.20 us worst (ss) | at most 5 us | release run, row lock_time (the model) |
-| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.83 ps rms at tt, 3.34 ps worst (ss), the worst over every operating point | at most 5 ps (stretch 4 ps) | CI run of commit fddc9c5, row random_jitter (the model) |
-| deterministic jitter, 2 mV 20 MHz on VDD | 4.88 ps p-p at tt, 12.35 ps worst (ff, N 18, code 7), the worst over every operating point | at most 35 ps | CI run of commit fddc9c5, row supply_jitter (the model) |
-| closed-loop bandwidth | 3.11 to 7.09 MHz, phase margin at least 58.8 deg | 3 to 8 MHz, 50 deg | release run, rows bandwidth_low, bandwidth_high, phase_margin |
+| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.78 ps rms at tt, 3.24 ps worst (ss), the worst over every operating point | at most 5 ps (stretch 4 ps) | release run, row random_jitter (the model) |
+| deterministic jitter, 2 mV 20 MHz on VDD | 5.31 ps p-p at tt, 13.07 ps worst (ff, N 18, code 7), the worst over every operating point | at most 35 ps | release run, row supply_jitter (the model) |
+| closed-loop bandwidth | 3.16 to 6.96 MHz, phase margin at least 59.5 deg | 3 to 8 MHz, 50 deg | release run, rows bandwidth_low, bandwidth_high, phase_margin |
 | power, transistor loop at tt | 6.33 mW | at most 12 mW | release run, row power (the loop bench) |
 
 ## 2. Block diagram
@@ -156,15 +158,16 @@ the model's loop at the block measurements of `model/corners` (run build/b2/lock
 |---|---|---|
 | 1. reset | rst_n low sets every register to its reset value: enabled, auto-relock on, N = 16, ICP code 1, band 8. Its release takes two clk_ref edges | 8 ns |
 | 2. enable | CTRL.EN is 1 from reset, so the sequencer leaves OFF at the first edge: `en` and `pre` rise. To keep BORA off, write CTRL = 0 | one cycle |
-| 3. preset (BIAS) | the bias starts; PRE holds VCTRL and the R1-C1 node at VPRE, the VCTRL of mid-window; pump off | B = 80 cycles, 320 ns (the settling runs need 263 ns at ss and 113 ns at ff: build/j/settle_ss, build/j/settle_ff, 2026-12-21) |
+| 3. preset (BIAS) | the bias starts; PRE holds VCTRL and the R1-C1 node at VPRE, the VCTRL of mid-window; pump off | B = 80 cycles, 320 ns (the settling runs need 277.5 ns at ss and 119.0 ns at ff: build/w1/settle_ss, build/w1/settle_ff, 2026-12-22, the unit-stack bias) |
 | 4. band search (SEARCH) | binary over the four trim bits from code 8: each step settles, then counts FB edges for W = 64 reference cycles; a count at or below 64 keeps the bit. Then one more count at code c + 1, keeping whichever count is nearer 64. At tt the counts were (8, 68), (4, 53), (6, 60), (7, 64), (8, 68): code 7 (the search run on the ring's frequency at each code's VPRE in build/b2/power, 2026-12-21) | S0 + 5 W + 4 S = 400 cycles, 1.60 us; the loop closes at 1.92 us |
 | 5. closing the loop (CLOSE) | PRE falls and the pump is enabled, with VCTRL and C1 already at VPRE | one cycle |
 | 6. lock detect (WAIT_LOCK) | each window of 64 cycles is good if it counts exactly 64 FB edges and LKW stayed low (no pump pulse about 100 ps longer than the reset overlap: 97.5 ps at tt). Locked after L = 2 good windows in a row; the first windows after the close are not good while the loop pulls in | locked at 2.948 us (cycle 737), four windows after the close. Worst over N = 14 to 18 and ICP 0 to 3: 2.948 us at tt and ff, 3.204 us at ss (release run, row lock_time) |
 | 7. CKOEN | `ckoen` rises with `locked`; the buffer retimes it on the ring's own clock and passes whole pulses only. CKO is low from reset until then: while `en` is low the buffer holds CKO low itself (the stopped ring does not clock its retiming), and after `en` rises the gate opens only through CKOEN (row early_cko: no CKO pulse before CKOEN at tt, ss and ff, the buffer's latch preset open, build/h2/gate_tt, ss, ff) | at lock |
 
 On transistors, the loop started at its lock point with REF 5 ps after FB at the PFD settles
-within 0.5 ps over 20 cycles by cycle 25 at tt (`make run`, build/run/tt, 2026-12-22), 45 at ss
-and 35 at ff (CI run of commit fddc9c5, build/ci/fddc9c5). As CKOEN rises, the buffer's gate
+within 0.5 ps over 20 cycles by cycle 25 at tt and 35 at ss and ff (CI run), from a lock point
+read in the loop's own context (a run with the filter held there; note [Loop bench: at tt the
+loop from its lock point took 85 cycles to settle](notes/loop-tt-slow-tail.md)). As CKOEN rises, the buffer's gate
 moves the ring by about 50 ppm and FB by about 0.6 ps (build/exp/ckoen), a disturbance that the
 loop takes out in its slow tail (note [Loop bench: the loop waited for CKOEN's
 gate](notes/loop-ckoen-frequency.md)). The whole close from VPRE on
@@ -191,14 +194,14 @@ railed slow and fast, a lone slip, at each corner); a monitor fails any case at 
 
 ## 5. Results
 
-<!-- results: from the CI run of commit fddc9c5 -->
+<!-- results: from the CI run of commit 1d63878 -->
 
-The table below is signoff's table from the CI run on a clean clone of commit fddc9c5, whose
-circuits, benches and logic are those of c3dfd5d (`.ci/run`, which runs `signoff run
-signoff/bora.toml`; 2026-12-22; logs in build/ci/fddc9c5),
-copied as written. Every row is met but cover_high_mismatch (see [Known limits](#10-known-limits)).
-Random jitter is the model's ESTIMATE, with the reference taken as noiseless. How each binding
-margin moves at twice the wire load is in the [wire-load report](wire_load.md), from the same run.
+The table below is signoff's table from the CI run on a clean clone of commit 1d63878 (`.ci/run`,
+which runs `signoff run signoff/bora.toml`; 2026-12-23; logs in build/ci/1d63878), copied as
+written; the release run on the same clone gave the same figures and SIGNOFF PASS. Every row is
+met. Random jitter is the model's ESTIMATE, with the reference taken as noiseless. How each
+binding margin moves at twice the wire load is in the [wire-load report](wire_load.md), from the
+same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -238,19 +241,20 @@ margin moves at twice the wire load is in the [wire-load report](wire_load.md), 
 | random_jitter_2w | at most 5 | 3.3324 | ps | ss wscale=2 | 2.3826 | 3.3324 | met on the schematic (stretch) |
 | CKO pulses before CKOEN rises, from power-up with EN low | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 
-The loop rows at N = 16 on transistors, by corner (same run): tt -3.34 ppm, -85.3 dBc, static
-phase error -2.60 ps, model against transistors 1.59 %, 6.33 mW; ss -2.66 ppm, -78.6 dBc,
--0.08 ps, 1.46 %, 5.65 mW; ff -0.67 ppm, -83.8 dBc, -3.51 ps, 1.78 %, 7.75 mW.
+The loop rows at N = 16 on transistors, by corner (same run): tt +2.70 ppm, -81.3 dBc, static
+phase error -1.81 ps, model against transistors 2.72 %, 6.33 mW; ss -8.87 ppm, -80.2 dBc,
+-1.28 ps, 2.92 %, 5.65 mW; ff -0.64 ppm, -84.3 dBc, -3.65 ps, 2.89 %, 7.76 mW.
 
 Supply and random jitter are the worst over every operating point that the model judges (each
 N's lock point and the codes a drift can reach, all four ICP codes), each with the ring's supply
-sensitivity S and the bias's noise measured at that point (same run). Supply jitter: 4.88 ps at
-tt (N 14, code 5, VCTRL 0.354 V, ICP 3), 10.98 ps at ss (N 18, code 10, 0.217 V, ICP 3, S
-0.213 %/%), 12.35 ps at ff (N 18, code 7, 0.332 V, ICP 3, S 0.245 %/%). Random jitter: 2.83,
-3.34 and 2.40 ps, each at N 14 and ICP 0. A design run, the transistor loop at tt's worst point
-with 2 mV at 20 MHz on VDD, two runs from one start with their output edges subtracted, gave
-4.79 ps peak to peak at CKO against the model's 4.84 ps there (`benches/ripple_run.py`,
-build/i14/ripple_tt_n14, 2026-12-22).
+sensitivity S and the bias's noise measured at that point (same run). Supply jitter: 5.31 ps at
+tt (N 15, code 6, VCTRL 0.357 V, ICP 3, S 0.102 %/%), 10.46 ps at ss (N 18, code 10, 0.223 V,
+ICP 3, S 0.203 %/%), 13.07 ps at ff (N 18, code 7, 0.340 V, ICP 3, S 0.259 %/%). Random jitter:
+2.78, 3.24 and 2.37 ps, each at N 14 and ICP 0. On the bias before, a design run, the transistor
+loop at tt's then worst point with 2 mV at 20 MHz on VDD, two runs from one start with their
+output edges subtracted, gave 4.79 ps peak to peak at CKO against the model's 4.84 ps there
+(`benches/ripple_run.py`, build/i14/ripple_tt_n14, 2026-12-22); it was not run again on the
+unit-stack bias.
 
 ## 6. What changed at 0.7 V and why
 
@@ -273,9 +277,8 @@ room left. Each choice below is what that left room for.
   and at ss the pump's input mirror fell into triode (note
   [bora_cp: series pulse switches cost the window its headroom](notes/cp-switch-headroom.md)).
 - **What you get.** The control window, where the pump's UP and DN currents stay within ±10 % of
-  mid-window, is 0.105 to 0.570 V at tt, 40 C and 0.105 to 0.535 V at ss, 40 C (oscillator bench,
-  runs build/j/s1_osc_tt and s1_osc_ss, 2026-12-21); 0.105 to 0.570 V again in the tuning sweep
-  (build/b2/tuning, 2026-12-21). Pushing is at most 0.26 %/% (release run).
+  mid-window, is 0.105 to 0.565 V at tt, 40 C, 0.107 to 0.533 V at ss and 0.112 to 0.598 V at ff
+  (oscillator bench, CI run). Pushing is at most 0.25 %/% (release run).
 - **What it costs.** Wide devices make each ring node about 50 fF, so the ring needs about
   0.94 mA near 4 GHz, and each of the bias's two diode stacks, at 3:1, three times that. The
   control PMOS has only 0.3 to 0.4 V for its Vsg and its resistor and works in weak or moderate
@@ -296,9 +299,9 @@ room left. Each choice below is what that left room for.
   at 1.2 mA (note [Bias: pushing grew with the trim code](notes/bias-pushing-code.md)), over the
   0.5 %/% row. A share in proportion to the ring current over-compensated the high codes, so the
   share is about constant in absolute terms.
-- **What you get.** Pushing at the worst lock point is 0.136 %/% at tt, 0.261 at ss and 0.241 at
-  ff; deterministic jitter for 2 mV at 20 MHz on VDD is 4.54, 3.77 and 8.73 ps p-p against 35 ps
-  (release run).
+- **What you get.** Pushing at the worst lock point is 0.184 %/% at tt, 0.232 at ss and 0.250 at
+  ff; deterministic jitter for 2 mV at 20 MHz on VDD is 5.31, 10.46 and 13.07 ps p-p at the worst
+  operating point of each corner, against 35 ps (release run).
 - **What it costs.** The share draws current that the ring does not need for speed. Its balance
   is set once for ss against ff, so pushing still moves with code and corner, and the band plan
   has to hold the whole supply range times the pushing (design review, finding S1).
@@ -316,26 +319,33 @@ room left. Each choice below is what that left room for.
   process, temperature and resistor spread is much wider, so the trim does the coarse tuning and
   the loop the fine. The bands must overlap by at least 2/W + 2D, the count's resolution
   plus twice the drift over temperature and supply (design review, findings R1 and S1).
-- **What you get.** The bands cover 1.99 to 6.24 GHz at tt, 1.78 to 5.53 at ss and 2.22 to
-  7.00 GHz at ff at their worst temperature, adjacent bands overlap by at least 69 % of a band's
+- **What you get.** The bands cover 1.98 to 6.25 GHz at tt, 1.78 to 5.53 at ss and 2.21 to
+  7.00 GHz at ff at their worst temperature, adjacent bands overlap by at least 69.9 % of a band's
   range, and the band the search picks holds N x 250 MHz inside the window at every other
-  temperature and supply end with at least 3.06 % to spare (release run). N = 16 locks in band 7 at tt,
-  8 at ss and 5 at ff at 40 C (runs build/j/s1_osc_*).
+  temperature and supply end with at least 3.67 % to spare (release run). N = 16 locks in band 7
+  at tt, 8 at ss and 5 at ff at 40 C (oscillator bench, CI run). Under a 20 mV sigma threshold
+  offset on every transistor, the worst of 16 fixed seeds covers 2.29 to 5.79 GHz at tt, 2.19 to
+  4.98 at ss and 2.50 to 6.46 at ff, with at least 62.2 % overlap (release run, the mismatch
+  rows).
 - **What it costs.** A band search at every start (1.6 us of the 2.95 us lock at tt). The codes
-  reach 7 GHz at ff, so the divider must divide correctly up to the ring's top (190 % margin,
-  release run). Under 20 mV threshold mismatch one offset in the core's copy pair collapsed the trim
-  (the worst seed's bands ended at 3.48 GHz at ss): the pair is now eight 40 nm unit stacks a
-  side, and the VN stack, the VP mirror and the VP diode six unit stacks each, every unit with its
-  own offset, and the worst seed reaches 4.97 GHz at ss (bench runs of 2026-12-22, build/i15/mc_ss;
-  note [Bias against mismatch: the copy pair as unit stacks costs three quarters more ring
-  CPU](notes/bias-mismatch-unit-pair.md)). The filter's C1 went from 68 to 72 pF with it, for the
-  phase margin at ff.
+  reach 7.6 GHz at ff, so the divider must divide correctly up to the ring's top (191 % margin,
+  release run). Mismatch: with the core's copy pair as two large devices, one offset moved the
+  pair's ratio by tens of percent in their weak to moderate inversion, and the worst seed's bands
+  ended at 3.48 GHz at ss. The pair is now eight 40 nm unit stacks a side, at more overdrive than
+  900 fins at 20 nm, and the VN stack, the VP mirror and the VP diode six unit stacks each; one
+  20 mV offset on one unit moves the ring current by 0.4 to 2 % where one on a whole device moved
+  it by 10 to 13 % (note [Bias against mismatch: the copy pair as unit stacks costs three quarters
+  more ring CPU](notes/bias-mismatch-unit-pair.md)). The bias has 93 transistors instead of 27:
+  the mismatch mode, which writes every unit as its own instance, costs 9.2 to 9.4 CPU-minutes a
+  corner against 5.7 to 6.7 (CI run), and the other benches draw each unit group as one instance
+  with m, at the old cost. The filter's C1 went from 68 to 72 pF with it, for the phase margin at
+  ff (58.6 deg with 68 pF).
 
 ### Filter values
 
-- **The choice.** R1 = 2.7 kohm in series with C1 = 68 pF, and C2 = 4.3 pF, from VCTRL to VDD
-  (x rscale, x cscale): a crossover near 3.5 MHz, the zero at a quarter of it (0.87 MHz) and the
-  pole at four times it (14 MHz). The pump mirrors the ring's current, Icp = k x I_ring / 20 with
+- **The choice.** R1 = 2.7 kohm in series with C1 = 72 pF, and C2 = 4.3 pF, from VCTRL to VDD
+  (x rscale, x cscale): a crossover near 3.5 MHz, the zero a little under a quarter of it
+  (0.82 MHz; 0.87 MHz with the first C1 of 68 pF) and the pole at four times it (14 MHz). The pump mirrors the ring's current, Icp = k x I_ring / 20 with
   k = (20 + code) / 24, and the control PMOS is degenerated by Rd = 250 ohm, so the loop gain is
   about k x fref x R1 / Rd whatever N, band, process and resistor spread (design review,
   finding R6). At tt it moves 1.3 % over N = 14 to 18 (`benches/loop_gain.py`,
@@ -346,27 +356,28 @@ room left. Each choice below is what that left room for.
   it only below its bandwidth, so the loop is as wide as the 3 to 8 MHz row allows (design
   review, findings R10 and V4). The spread of corners and ICP codes then fills
   most of the row's 2.67 times (design review, finding V1).
-- **What you get.** 3.11 to 7.09 MHz over N, ICP code, lock point and corner, phase margin at
-  least 58.8 deg; random jitter 3.50 ps at worst (ESTIMATE), 64 % of its variance the bias's
+- **What you get.** 3.16 to 6.96 MHz over N, ICP code, lock point and corner, phase margin at
+  least 59.5 deg; random jitter 3.24 ps at worst (ESTIMATE), 45 % of its variance the bias's
   (release run; [bora_vco_bias](blocks/bora_vco_bias.md), "Noise").
-- **What it costs.** 72.3 pF of capacitor: 7,230 of the estimated 7,834 um^2 of the analog
+- **What it costs.** 76.3 pF of capacitor: 7,630 of the estimated 8,245 um^2 of the analog
   blocks ([area report](area.md), an estimate at an assumed 10 fF/um^2). The least bandwidth,
-  at ss and ICP code 0, is 3.6 % inside the row, and 0.1 % at twice the wire load
+  at ss and ICP code 0, is 5.4 % inside the row, and 1.1 % at twice the wire load
   ([wire-load report](wire_load.md)). The quieter bias that the jitter row needed at this
-  bandwidth draws 9.02 mA (6.3 mW) at tt, against the 3.5 mW that the architecture's budget gave
-  ring and bias.
+  bandwidth draws 9.08 mA (6.4 mW) at tt, 40 C, N = 16 (oscillator bench, CI run), against the
+  3.5 mW that the architecture's budget gave ring and bias.
 
 ## 7. Area
 
 Area is reported, not binding. The [area report](area.md) (generated by `doc/area.py` from the
 netlists) counts transistors by fin count and capacitors at a stated density; each figure is an
-ESTIMATE, not a layout. The analog blocks: 325 transistors of 31,979 fins, 186.5 um^2, and
-76.5 pF of capacitors, 7,647 um^2 as MOS capacitors at an assumed 10 fF/um^2; in all about
-7,834 um^2 (0.0078 mm^2), without resistors and routing. The filter's 72.3 pF is 92 % of it. As
-MOM capacitors at 2 fF/um^2 the capacitors alone would take about 38,237 um^2.
+ESTIMATE, not a layout. The analog blocks: 391 transistors of 33,823 fins, 197.3 um^2, and
+80.5 pF of capacitors, 8,047 um^2 as MOS capacitors at an assumed 10 fF/um^2; in all about
+8,245 um^2 (0.0082 mm^2), without resistors and routing. The filter's 76.3 pF is 93 % of it. As
+MOM capacitors at 2 fF/um^2 the capacitors alone would take about 40,237 um^2. The bias's unit
+stacks count as 93 transistors (27 before), each unit a device.
 
 The logic, `bora_ctrl`, routed by the kit's stock OpenROAD flow on asap7 (`signoff sim
-signoff/bora.toml`, CI run of commit fddc9c5, build/ci/fddc9c5, 2026-12-22): 1251 cells of
+signoff/bora.toml`, CI run of commit 1d63878, build/ci/1d63878, 2026-12-23): 1251 cells of
 138.4 um^2 (tie cells counted; taps and fillers not), on a die of 573.6 um^2 at 30 % utilisation
 ([bora_ctrl](blocks/bora_ctrl.md)). These are the flow's figures, not estimates.
 
@@ -437,18 +448,20 @@ What is not met or not built, in plain words (the project's open list, `signoff/
 
 - **The loop bench's transistor runs once stopped at reference edges** ("timestep too small"),
   cause not found. With an 80 ps edge from the ideal source into the REF driver and a 3 ps
-  largest step every corner ran through in the release run and in the CI run of commit fddc9c5;
+  largest step every corner ran through in the release run and the CI run of commit 1d63878;
   another deck may bring the stop back.
 - **The logic is larger than its budget.** Routed, it has 1251 cells against the 500 of its
-  budget (CI run of commit fddc9c5; 1294 before the CKOEN and lol repairs, among them 106 tie
+  budget (CI run of commit 1d63878; 1294 before the CKOEN and lol repairs, among them 106 tie
   cells and about 120 hold buffers), on 138 um^2 of cells; its timing
   closes at the slow and fast corners with no rule error.
 - **The close from VPRE stands on one transistor run** (tt, settled by cycle 250). At the other
   corners only its first ten cycles are run on transistors.
 - **Ring and bias draw 6.2 mW at tt** ([power by block](#8-power-by-block)), against the 3.5 mW that the architecture's budget gave
   them, to bring the bias's noise under its line. The specification's 12 mW row is met.
-- **The least bandwidth has little margin.** 3.11 MHz at ss, ICP code 0, and 3.00 MHz at twice
+- **The least bandwidth has little margin.** 3.16 MHz at ss, ICP code 0, and 3.03 MHz at twice
   the wire load, against 3 MHz.
+- **The fractional-N mode is not built.** The specification names it as later work on the same
+  ring.
 - **Random jitter is an estimate** from .noise and impulse sensitivity through the model, with
   the reference taken as noiseless.
 - **No layout.** Every figure is on the schematic with twice the wire load standing in for

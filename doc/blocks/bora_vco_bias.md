@@ -66,17 +66,20 @@ point, temperature and supply behaviour stay as they were), with three more chan
 No filter on the core's copy was built: the filter, its PRE bypass and the port it needs were left
 out, since the current alone brought the bias under its line (below).
 
-Random jitter, 10 kHz to 125 MHz (ESTIMATE; the model bench, `signoff sim signoff/bora.toml
-model --corner C`, runs build/j/s1_model_tt, s1_model_ss, s1_model_ff, each with its wscale = 2
-run beside it, 2026-12-21); the first cut's figures from the clean-clone CI run of the same day
-(build/lead/ci2) beside them:
+Random jitter, 10 kHz to 125 MHz (ESTIMATE; the model bench in the clean-clone CI run of commit
+1d63878, build/ci/1d63878/spec/model, the worst over every operating point, each with its own
+bias noise), the unit-stack bias; the bias before (CI run of fddc9c5) and the first cut (CI run of
+2026-12-21, build/lead/ci2, N = 16's bias noise at every point) beside it:
 
-| corner | worst point | rj_rms_ps | bias | ring | first cut: rj_rms_ps, bias |
+| corner | worst point | rj_rms_ps | bias | before: rj_rms_ps | first cut: rj_rms_ps, bias |
 |---|---|---|---|---|---|
-| tt | N 14, code 5, ICP 0 | 2.82 | 1.90 ps, 45 % | 1.91 ps | 4.71, 4.23 ps (80 %) |
-| ss | N 18, code 10, ICP 0 (3.11 MHz) | 3.50 | 2.81 ps, 64 % | 2.00 ps | 7.09, 6.77 ps (91 %) |
-| ff | N 14, code 4, ICP 0 | 2.44 | 1.64 ps, 45 % | 1.68 ps | 3.98, 3.52 ps (78 %) |
-| ss, wscale = 2 | N 18, code 10, ICP 0 | 3.55 | 2.85 ps, 65 % | 2.03 ps | 7.29, 6.97 ps (91 %) |
+| tt | N 14, code 5, 0.359 V, ICP 0 | 2.78 | 1.83 ps, 44 % | 2.83 | 4.71, 4.23 ps (80 %) |
+| ss | N 14, code 6, 0.298 V, ICP 0 | 3.24 | 2.18 ps, 45 % | 3.34 | 7.09, 6.77 ps (91 %) |
+| ff | N 14, code 4, 0.394 V, ICP 0 | 2.37 | 1.51 ps, 40 % | 2.40 | 3.98, 3.52 ps (78 %) |
+| ss, wscale = 2 | N 14, code 6, 0.294 V, ICP 0 | 3.24 | 2.17 ps, 45 % | 3.33 | 7.29, 6.97 ps (91 %) |
+
+At ss the ring's own share is 2.22 ps (the phase-noise plot's terms, `make plots` from
+`model/corners`).
 
 The bias's devices at ss, N = 16, ICP 1 (5.03 MHz), as shares of the bias's jitter variance
 (`benches/bias_noise.py --corner ss`, run build/w1/bn_ss, 2026-12-22, the unit-stack bias): the
@@ -104,28 +107,36 @@ build/j/bn2_ss; 4.96 ps with the first cut, build/lead/bn/ss).
 
 ## Measured
 
-Oscillator bench (`signoff sim signoff/bora.toml osc --corner C`, runs build/j/s1_osc_tt,
-s1_osc_ss, s1_osc_ff, each with its wscale = 2 run, 2026-12-21) and the model bench's ring top
-(runs build/j/s1_model_*):
+Oscillator bench in the clean-clone CI run of commit 1d63878 (`signoff run`, build/ci/1d63878/spec/osc,
+each corner with its wscale = 2 run), the unit-stack bias:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| control window at -40 / 40 / 125 C (V) | 0.090..0.595 / 0.105..0.570 / 0.130..0.540 | 0.085..0.560 / 0.105..0.535 / 0.125..0.505 | 0.090..0.625 / 0.110..0.600 / 0.130..0.570 |
-| cover, worst temperature (GHz) | 1.987..6.241 | 1.784..5.532 | 2.221..6.998 |
-| least overlap, % of a band's range | 74.9 | 69.4 | 79.0 |
-| pushing, worst lock point (%/%) | 0.136 | 0.261 | 0.241 |
-| temp_hold, worst (%) | +8.47 | +3.06 | +9.48 |
-| N = 16 at 40 C: code, VCTRL | 7, 0.355 V | 8, 0.283 V | 5, 0.335 V |
-| ring and bias supply at N = 16, 40 C, mid-window | 9.02 mA (6.3 mW) | 7.57 mA | 10.35 mA |
-| ring's top (code 15, VCTRL 0 V) at -40 / 40 / 125 C (GHz) | 6.79 / 6.57 / 6.29 | 6.08 / 5.86 / 5.58 | 7.51 / 7.29 / 7.04 |
-| at wscale = 2: cover, overlap, pushing, temp_hold | 1.982..6.225, 75.3, 0.138, +8.18 | 1.778..5.515, 67.5, 0.260, +2.75 | 2.216..6.984, 79.0, 0.243, +9.24 |
+| control window at -40 / 40 / 125 C (V) | 0.090..0.595 / 0.105..0.565 / 0.130..0.540 | 0.087..0.563 / 0.107..0.533 / 0.122..0.508 | 0.092..0.628 / 0.112..0.598 / 0.132..0.573 |
+| cover, worst temperature (GHz) | 1.984..6.255 | 1.779..5.532 | 2.213..7.000 |
+| least overlap, % of a band's range | 75.3 | 69.9 | 79.0 |
+| pushing, worst lock point (%/%) | 0.184 | 0.232 | 0.250 |
+| temp_hold, worst (%) | +9.05 | +3.67 | +8.97 |
+| N = 16 at 40 C: code, VCTRL | 7, 0.364 V | 8, 0.291 V | 5, 0.342 V |
+| ring and bias supply at N = 16, 40 C, mid-window | 9.08 mA (6.4 mW) | 7.60 mA | 10.40 mA |
+| ring's top (code 15, VCTRL 0 V) at -40 / 40 / 125 C (GHz) | 6.89 / 6.65 / 6.34 | 6.15 / 5.90 / 5.60 | 7.63 / 7.40 / 7.09 |
+| at wscale = 2: cover, overlap, pushing, temp_hold | 1.978..6.238, 75.4, 0.186, +8.74 | 1.773..5.515, 69.3, 0.236, +3.34 | 2.206..6.985, 79.0, 0.253, +9.11 |
+
+Mismatch mode (osc_mc, same run; 16 fixed seeds of a 20 mV sigma offset on every transistor
+instance, each unit its own): worst cover_lo 2.288 / 2.190 / 2.503 GHz (seed 2), worst cover_hi
+5.786 / 4.977 / 6.463 GHz (seed 4), least overlap 74.1 / 62.2 / 77.2 % at tt / ss / ff. The bias
+before gave 3.71, 3.48 and 3.78 GHz for the worst cover_hi (CI run of fddc9c5).
+
+The bias before (27 transistors; CI run of fddc9c5): cover 1.986..6.239, 1.785..5.528 and
+2.222..6.998 GHz, overlap 75.2, 69.7 and 78.9 %, pushing 0.137, 0.262 and 0.244 %/%, temp_hold
++8.45, +3.00 and +9.48 % at tt, ss and ff; 9.02 mA at tt.
 
 The first cut drew 3.26 mA for ring and bias at tt in the same place (build/lead/ci2/spec/osc/tt);
-the scaled bias draws 9.02 mA, 5.76 mA (4.0 mW) more. Cover, overlap, pushing and temp_hold
+the tripled bias before the unit stacks drew 9.02 mA, 5.76 mA (4.0 mW) more. Cover, overlap, pushing and temp_hold
 moved little against the first cut's rows in build/lead/ci2 (ss: 1.789..5.529 GHz, 68.0 %,
 0.263 %/%, +2.99 %).
 
-Enable runs (`build/j/enable/enable.py`, bora_vco with IBCP held 0.3 V under VDD and OUT at
+Enable runs on the bias before the unit stacks, not run again on it (`build/j/enable/enable.py`, bora_vco with IBCP held 0.3 V under VDD and OUT at
 3 fF; VDD ramped from 0 in 2 ns with EN high, then EN low from 20 to 40 ns; runs
 build/j/enable/en_ss at ss, 125 C, code 8, VCTRL 0.27 V and build/j/enable/en_ff at ff, -40 C,
 code 5, VCTRL 0.34 V): the ring's first edge came at 1.07 ns (ss) and 1.20 ns (ff), before VDD
@@ -150,9 +161,10 @@ ss. The bias before (27 transistors; runs build/j/settle_ss, build/j/settle_ff, 
 B 263.0 and 112.7 ns, S0 42.7 and 11.4 ns: the unit-stack bias settles 5 to 7 % slower; the
 shares of C1's 72 pF and of the 40 nm copy pair in that were not separated.
 
-Transistor loop at N = 16 (`benches/pll_bench.py --loop`, runs build/j/loop_tt, build/j/loop_ss,
-2026-12-21): tt +0.95 ppm, spur -82.1 dBc, static phase error -2.38 ps, 6.33 mW, step_err_pct
-1.82 %; ss -0.13 ppm, -79.2 dBc, -0.44 ps, 5.66 mW, 3.78 %.
+Transistor loop at N = 16 (the loop bench in the CI run of commit 1d63878,
+build/ci/1d63878/spec/loop): tt +2.70 ppm, spur -81.3 dBc, static phase error -1.81 ps, 6.33 mW,
+step_err_pct 2.72 %; ss -8.87 ppm, -80.2 dBc, -1.28 ps, 5.65 mW, 2.92 %; ff -0.64 ppm,
+-84.3 dBc, -3.65 ps, 7.76 mW, 2.89 %.
 
 ## Behavioural view
 
@@ -177,8 +189,9 @@ imid = 0.113 mA.
 `make bias-check` (`benches/bias_check.py`, DC, a few CPU-seconds; "How the benches measure",
 section "Bias check") holds each stage's starving stacks at a third of the VN and VP stacks'
 current (0.323 to 0.332 at tt, ss and ff) and the starving current's supply slope inside the band
-that keeps pushing within its row at every corner (1.03 to 1.11 against 0.77 to 1.46;
-build/bias_check, 2026-12-22). The two planted circuit faults fail it at every corner.
+that keeps pushing within its row at every corner (1.02 to 1.09 against 0.77 to 1.46;
+build/w1/bias_check, 2026-12-22, the unit-stack bias). The two planted circuit faults fail it at
+every corner.
 
 ## Failures met
 
