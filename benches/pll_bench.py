@@ -200,13 +200,34 @@ class LockPoint:
     div_delay: float          # s, OUT's rise to FB's rise at the lock point
 
 
+def parabola_root(v, f, target: float) -> float:
+    """The VCTRL in [min(v), max(v)] where the parabola through three (v, f) points gives
+    target. Raises SimError if there is none."""
+    c = np.polyfit(np.asarray(v, float), np.asarray(f, float) - target, 2)
+    roots = [float(r.real) for r in np.roots(c) if abs(r.imag) < 1e-12
+             and min(v) - 1e-9 <= r.real <= max(v) + 1e-9]
+    if len(roots) != 1:
+        raise SimError(f"the parabola through the ring runs gives {len(roots)} VCTRLs for "
+                       f"{target / 1e9:g} GHz in {min(v):g}..{max(v):g} V")
+    return roots[0]
+
+
+def parabola_slope(v, f, at: float) -> float:
+    """df/dV of the parabola through three (v, f) points, at `at`."""
+    c = np.polyfit(np.asarray(v, float), np.asarray(f, float), 2)
+    return float(2 * c[0] * at + c[1])
+
+
 def bands_for_lock(setup: Setup, blocks: Blocks | None = None, n: int = N_LOCK,
-                   at_code: int | None = None) -> LockPoint:
+                   at_code: int | None = None, fine: bool = True) -> LockPoint:
     """The code that the search takes for N = n (the frequencies at each code's VPRE), or
     at_code if given, its VPRE, and the VCTRL of lock at that code with the loop's loads. The
     search and VPRE are the block measurements' when `blocks` is given (the bands and search
     point at the corner's own temperature and supply), else a ring run of every code here.
-    Raises SimError if the code does not reach N x FREF."""
+    The VCTRL of lock comes from ring runs at +-30 mV, then (if `fine`) at +-6 mV about the
+    first's read; without `fine`, from the parabola through the first's three points (the
+    loop bench's run with the filter held reads it in the loop's context next). Raises
+    SimError if the code does not reach N x FREF."""
     vdd = corner_value("vdd")
     target = n * FREF
     res: list = []
@@ -246,7 +267,7 @@ def bands_for_lock(setup: Setup, blocks: Blocks | None = None, n: int = N_LOCK,
         + f" -> code {found}" + ("" if at_code is None else f"; code {code} taken"))
     vcs = [round(vc0 + d, 5) for d in (-0.03, 0.0, 0.03)]
     ring = None
-    for name in ("ring_vctrl", "ring_vctrl_fine"):
+    for name in ("ring_vctrl", "ring_vctrl_fine")[:2 if fine else 1]:
         rs = ring_steps(setup, name, code, vcs, n_div=n)
         ring = ring or (list(vcs), list(rs.freq))
         for v, f in zip(vcs, rs.freq):
@@ -257,6 +278,8 @@ def bands_for_lock(setup: Setup, blocks: Blocks | None = None, n: int = N_LOCK,
                            f"{vcs[0]}..{vcs[-1]} V with the loop's loads")
         order = np.argsort(f_arr)
         vc_lock = float(np.interp(target, f_arr[order], np.array(vcs)[order]))
+        if not fine:
+            vc_lock = parabola_root(vcs, f_arr, target)
         delay = rs.delay
         vcs = [round(vc_lock + d, 5) for d in (-0.006, 0.0, 0.006)]
     log(f"lock point: code {code}, VCTRL {vc_lock:.5f} V; VPRE {vpre[code]:.5f} V; divider "
@@ -362,8 +385,9 @@ FB_FIRST_PERIODS = 4    # first FB edges: the first run's length in reference pe
 # third regular edge came at 13.2 ns at tt and 15.7 ns at ss: build/l3/tt, ss/first_fb_long)
 FB_LAST_PERIODS = 6     # the run that follows when the first holds no regular edge
 HOLD_G = 0.1       # S: the bench hold's conductance (43 ps with C2, 0.7 ns with C1)
-HELD_CYCLES = 15   # the lock point's held-loop run: reference cycles from REF's first edge
-HELD_MEAS = 7      # its last FB periods, read for the frequency: a copy of the loop deck held at
+HELD_CYCLES = 10   # the lock point's held-loop run: reference cycles from REF's first edge (about
+# 13 ns from rest), so that it ends near 53 ns
+HELD_MEAS = 5      # its last FB periods, read for the frequency: a copy of the loop deck held at
 # tt read 4.000082, 4.000064 and 4.000043 GHz over 20-40, 40-60 and 30-60 ns, within 10 ppm
 # (11 uV of VCTRL) of each other (run by hand, 2026-12-23)
 HOLD_EDGE = 25e-12  # s: the hold's tanh time constant as it lets go
@@ -406,10 +430,10 @@ def lock_in_loop(setup: Setup, lp: LockPoint, t_first: float, n: int = N_LOCK) -
     """The lock point in the loop's own context: the whole loop deck with REF running from
     t_first, the pump enabled and CKOEN high, the filter held at lp.vc_lock throughout; the
     ring's frequency from FB's last HELD_MEAS periods, and VCTRL moved by the frequency's
-    error over the ring runs' slope. The ring runs read the loop's lock point 40 to 80 uV low
-    once settled, and 30 to 100 uV off as the bench reads them (note "Loop bench: at tt the
-    loop from its lock point took 85 cycles to settle"). Returns {'f', 'vc_lock', 'slope',
-    'name'}; raises SimError if FB has too few edges."""
+    error over the slope of the parabola through the ring runs. The ring runs read the loop's
+    lock point 40 to 80 uV low once settled, and 30 to 100 uV off as the bench reads them
+    (note "Loop bench: at tt the loop from its lock point took 85 cycles to settle"). Returns
+    {'f', 'vc_lock', 'slope', 'name'}; raises SimError if FB has too few edges."""
     vdd = corner_value("vdd")
     t_stop = t_first + HELD_CYCLES * TREF
     control = "\n".join([".control", "alter vckon dc = 1", f"tran {TSTEP} {t_stop:.6g} uic",
@@ -424,7 +448,7 @@ def lock_in_loop(setup: Setup, lp: LockPoint, t_first: float, n: int = N_LOCK) -
     if len(fb) < HELD_MEAS:
         raise SimError(f"{folder}: {len(fb)} FB edges in the last {HELD_MEAS} reference periods")
     f = n * (len(fb) - 1) / (fb[-1] - fb[0])
-    slope = float(np.polyfit(lp.vc_ring, lp.f_ring, 1)[0])   # Hz/V, negative
+    slope = parabola_slope(lp.vc_ring, lp.f_ring, lp.vc_lock)   # Hz/V, negative
     if slope >= 0:
         raise SimError(f"the ring runs' slope {slope:g} Hz/V is not negative")
     vc = lp.vc_lock + (n * FREF - f) / slope
@@ -943,7 +967,7 @@ def run_loop(setup: Setup, blocks: Blocks, vpre_full: bool = False, behav: bool 
     step response and runs' data. Raises SimError on any failed run or check."""
     out = {"cpu": {}}
     c0 = cpu_minutes()
-    lp = bands_for_lock(setup, None if behav else blocks)
+    lp = bands_for_lock(setup, None if behav else blocks, fine=vpre_full)
     out["lock_point"] = lp
     out["cpu"]["ring runs"] = cpu_minutes() - c0
     if vpre_full:

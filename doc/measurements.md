@@ -117,10 +117,11 @@ source; ten cycles from VPRE; then the loop from the lock point until the PFD er
 a 25 ps REF step, whose phase error less its mean before the step is set beside the model's step
 response (`step_err_pct`: the largest difference as a share of the step).
 
-The lock point's VCTRL comes from ring runs with the loop's loads at +-30 and +-6 mV, then from
-one run of the whole loop deck with the filter held there throughout (REF running, the pump
-enabled, CKOEN high; 15 reference cycles from rest): the ring's frequency over FB's last seven
-periods, and VCTRL moved by its error over the ring runs' slope (note "Loop bench: at tt the loop
+The lock point's VCTRL comes from ring runs with the loop's loads at +-30 mV about the band's
+estimate (the parabola through the three), then from one run of the whole loop deck with the
+filter held there throughout (REF running, the pump enabled, CKOEN high; 10 reference cycles from
+rest): the ring's frequency over FB's last five periods, and VCTRL moved by its error over the
+parabola's slope (note "Loop bench: at tt the loop
 from its lock point took 85 cycles to settle"). The run from the lock point starts from rest with
 a bench hold (10 ohm to that VCTRL on VCTRL and the R1-C1 node, let go a quarter period after
 REF's first edge, before the pump is enabled), REF's first edge 5 ps after FB's at the PFD, and the pump enabled half a period after

@@ -29,15 +29,26 @@ loop's context that moves the ring by 30 to 60 ppm was not found.
 
 **Fix.** The lock point is read in the loop's own context: after the ring runs, one run of the
 whole loop deck from rest with the filter held at their lock point throughout (REF running, the
-pump enabled, CKOEN high, 15 reference cycles) gives the ring's frequency over FB's last seven
+pump enabled, CKOEN high, 10 reference cycles) gives the ring's frequency over FB's last five
 periods, and VCTRL moves by that error over the ring runs' slope (`lock_in_loop` in
 benches/pll_bench.py). A copy of the loop deck held at 0.35735 V read 4.00004 to 4.00008 GHz and
 at 0.35730 V 4.00023 GHz, so the loop's context, not the ring runs' settling alone, holds the
-offset. Signoff sim runs of the loop bench, three side by side (build/w3/loop_tt, loop_ss,
-loop_ff, 2026-12-23): the held run read -78.3 ppm at tt and moved VCTRL from 0.35745 to 0.35736 V,
-+7.3 ppm at ss (0.35031 to 0.35032 V) and +10.2 ppm at ff (0.40279 to 0.40280 V); the loop then
-settled at REF edge 25 at tt (85 before) and 35 at ss and ff (35 before). The held run costs 2.6
-to 2.8 CPU-minutes a corner; the run from the lock point at tt fell from 15.6 to 9.4 CPU-minutes,
-and the bench at tt from 20.3 to 16.9 (machines not equally idle). Every loop row moved within its
-margin: tt -9.09 ppm, -85.0 dBc, static phase error -2.39 ps, step_err_pct 1.73 %; ss -9.24 ppm,
--79.6 dBc, -0.98 ps, 2.48 %; ff +0.69 ppm, -83.4 dBc, -3.39 ps, 2.34 %.
+offset. The ring runs at +-6 mV were then dropped: the parabola through the three runs at
++-30 mV gave 0.35736, 0.35029 and 0.40279 V at tt, ss and ff in the CI run of commit df4aa79,
+nearer the held runs' 0.35736, 0.35032 and 0.40280 V than the +-6 mV runs' 0.35745, 0.35031 and
+0.40279 V.
+
+First try, with 15 held cycles and the +-6 mV runs (signoff sim runs, three side by side,
+build/w3, 2026-12-23): the held run read -78.3 ppm at tt and moved VCTRL from 0.35745 to 0.35736
+V; the loop settled at REF edge 25 at tt (85 before) and 35 at ss and ff (35 before); the run from
+the lock point at tt fell from 15.6 to 9.4 CPU-minutes; the held run cost 2.6 to 2.8. In the
+clean-clone CI run of that commit (df4aa79, build/ci/df4aa79) the same, but CI took 154.1
+CPU-minutes on a host about a fifth slower than that of fd76a5b's run (the oscillator, mismatch
+and model benches, unchanged between the two, cost 1.16 to 1.22 times as much), so the held run
+was cut to 10 cycles and the +-6 mV runs dropped. As built (build/w4, 2026-12-23, three side by
+side): the held runs read -1.1, +19.2 and +3.1 ppm at tt, ss and ff and gave 0.35736, 0.35032 and
+0.40280 V; the loop settled at REF edge 25, 35 and 35; the held run cost 1.4 to 1.5 CPU-minutes,
+the ring runs 0.4 to 0.6 (0.9 to 1.0 before), the run from the lock point at tt 8.7, the bench
+14.0, 16.0 and 16.5 at tt, ss and ff (20.3, 14.4 and 14.7 in the CI run of fd76a5b). Every loop
+row moved within its margin: tt -1.88 ppm, -84.4 dBc, static phase error -2.26 ps, step_err_pct
+1.56 %; ss -8.32 ppm, -79.5 dBc, -0.99 ps, 2.40 %; ff +0.69 ppm, -83.4 dBc, -3.39 ps, 2.34 %.
