@@ -214,7 +214,10 @@ block measurements (``model/corners``), none failed (build/lead/logic).
      - medium
      - Each bench prints the CPU time of its own tools, and CI is measured on an idle machine:
        the clean-clone ``.ci/run`` of 2026-12-22 on commit fddc9c5 took 133.2 CPU-minutes and
-       31.5 minutes on eight cores (build/ci/fddc9c5; README, "CI time"; finding T6).
+       31.5 minutes on eight cores (build/ci/fddc9c5; README, "CI time"; finding T6); with the
+       unit-stack bias, commit 9097620 took 136.3 and 21.9 (build/ci/9097620). The machine's
+       speed moves between runs: the same benches cost up to a fifth more in one run than in
+       another (README, "CI time").
        ``make corners``, ``plots`` and ``logic`` are make targets.
      - Every bench's printed CPU time of its ngspice runs; the final ``signoff run``.
    * - V1. ICP span and filter centre

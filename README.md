@@ -32,8 +32,8 @@ tt it moves by 1.3 % over N = 14 to 18, `benches/loop_gain.py`, build/loop_gain/
 ## Results
 
 The table below is signoff's `spec/table.md` from the CI run of this issue's change, `.ci/run`
-(which runs `signoff run signoff/bora.toml`) on a clean clone of commit 1d63878 with an empty HOME
-(2026-12-23, eight cores, idle; logs copied to build/ci/1d63878), copied as it was written. Its
+(which runs `signoff run signoff/bora.toml`) on a clean clone of commit 9097620 with an empty HOME
+(2026-12-23, eight cores, nothing else of the project's running; logs copied to build/ci/9097620), copied as it was written. Its
 verdict was **SIGNOFF PASS**: every row is met, cover_high_mismatch among them, at 4.977 GHz at
 its worst (ss, seed 4; tt 5.786 and ff 6.463 GHz, also seed 4), against 4.5 GHz. The bias that
 holds it draws the core's copy pair as eight 40 nm unit stacks a side and the VN stack, VP mirror
@@ -45,7 +45,7 @@ filter-check`: phase margin 23.4 to 24.5 deg), the two logic faults by the logic
 SDC fault by the SDC check (`make sdc-check`). The flow's rows are met (setup slack 0.169 ns, hold
 slack 0.020 ns, no rule errors), and so is the project's own row early_cko (no CKO pulse before
 CKOEN, from power-up with EN low, at every corner). The release run, `signoff run
-signoff/bora.toml --release` on the same clean clone after it (build/ci/1d63878_release), gave
+signoff/bora.toml --release` on the same clean clone after it (build/ci/9097620_release), gave
 **SIGNOFF PASS**. The open items of `signoff/pending` are the project's own: gaps of what is built
 and the fractional-N mode, none of them a row of the specification. The datasheet
 (`doc/datasheet.md`) is the user guide.
@@ -73,40 +73,40 @@ model's ESTIMATE, with the reference taken as noiseless.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2218 | GHz | ff | 1.7848 | 2.2218 | met on the schematic |
-| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.528 | GHz | ss | 5.528 | 6.9975 | met on the schematic |
-| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.712 | % | ss | 69.712 | 78.897 | met on the schematic |
-| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.26156 | %/% | ss | 0.13694 | 0.26156 | met on the schematic |
-| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.003 | % | ss | 3.003 | 9.4846 | met on the schematic |
-| Low end of the covered range, worst of the mismatch seeds | at most 3.5 | 2.7232 | GHz | ff | 2.3165 | 2.7232 | met on the schematic |
-| High end of the covered range, worst of the mismatch seeds | at least 4.5 | 3.4821 | GHz | ss | 3.4821 | 3.7789 | missed on the schematic |
-| Least adjacent-band overlap, worst of the mismatch seeds | at least 10 | 49.679 | % | ss | 49.679 | 53.546 | met on the schematic |
-| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1078 | MHz | ss | 3.1078 | 5.5976 | met on the schematic |
-| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 7.0908 | MHz | ff | 5.2228 | 7.0908 | met on the schematic |
-| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.763 | deg | ff | 58.763 | 59.888 | met on the schematic |
-| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 12.354 | ps | ff | 4.8838 | 12.354 | met on the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.3372 | ps | ss | 2.4032 | 3.3372 | met on the schematic |
-| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.3372 | ps | ss | 2.4032 | 3.3372 | met on the schematic (stretch) |
+| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2131 | GHz | ff | 1.7794 | 2.2131 | met on the schematic |
+| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5316 | GHz | ss | 5.5316 | 7.0005 | met on the schematic |
+| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.931 | % | ss | 69.931 | 78.988 | met on the schematic |
+| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.2503 | %/% | ff | 0.18372 | 0.2503 | met on the schematic |
+| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.6707 | % | ss | 3.6707 | 9.047 | met on the schematic |
+| Low end of the covered range, worst of the mismatch seeds | at most 3.5 | 2.5026 | GHz | ff | 2.1904 | 2.5026 | met on the schematic |
+| High end of the covered range, worst of the mismatch seeds | at least 4.5 | 4.9769 | GHz | ss | 4.9769 | 6.4627 | met on the schematic |
+| Least adjacent-band overlap, worst of the mismatch seeds | at least 10 | 62.2 | % | ss | 62.2 | 77.192 | met on the schematic |
+| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1625 | MHz | ss | 3.1625 | 5.3632 | met on the schematic |
+| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 6.9605 | MHz | ff | 5.2054 | 6.9605 | met on the schematic |
+| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 59.543 | deg | ff | 59.543 | 60.467 | met on the schematic |
+| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 13.067 | ps | ff | 5.31 | 13.067 | met on the schematic |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.2437 | ps | ss | 2.3711 | 3.2437 | met on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.2437 | ps | ss | 2.3711 | 3.2437 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
-| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.18 | % | ss | 191.18 | 294.41 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | -3.3358 | ppm | tt | -3.3358 | -3.3358 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 | -0.67208 | ppm | ff | -3.3358 | -0.67208 | met on the schematic |
-| Reference spur at the settled end of the loop run | at most -32 | -78.615 | dBc | ss | -85.266 | -78.615 | met on the schematic |
-| Supply power of the transistor loop, typical | at most 12 | 6.3255 | mW | tt | 6.3255 | 6.3255 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 1.776 | % | ff | 1.4648 | 1.776 | met on the schematic |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.07548 | ps | ss | -0.07548 | -0.07548 | met on the schematic (stretch) |
+| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.4 | % | ss | 191.4 | 293.02 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | -1.8843 | ppm | tt | -1.8843 | -1.8843 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | 0.69279 | ppm | ff | -8.324 | 0.69279 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -79.512 | dBc | ss | -84.384 | -79.512 | met on the schematic |
+| Supply power of the transistor loop, typical | at most 12 | 6.3276 | mW | tt | 6.3276 | 6.3276 | met on the schematic |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3971 | % | ss | 1.5568 | 2.3971 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.99184 | ps | ss | -0.99184 | -0.99184 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0202 | ns | tt | 0.0202 | 0.0202 | met |
 | Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
-| cover_low_2w | at most 3.5 | 2.2168 | GHz | ff wscale=2 | 1.7788 | 2.2168 | met on the schematic (stretch) |
-| cover_high_2w | at least 4.5 | 5.5117 | GHz | ss wscale=2 | 5.5117 | 6.9829 | met on the schematic (stretch) |
-| band_overlap_2w | at least 10 | 68.175 | % | ss wscale=2 | 68.175 | 78.934 | met on the schematic (stretch) |
-| pushing_2w | at most 0.5 | 0.2602 | %/% | ss wscale=2 | 0.13742 | 0.2602 | met on the schematic (stretch) |
-| temp_hold_2w | at least 0 | 2.6934 | % | ss wscale=2 | 2.6934 | 9.2527 | met on the schematic (stretch) |
-| phase_margin_2w | at least 50 | 58.807 | deg | ff wscale=2 | 58.807 | 59.819 | met on the schematic (stretch) |
-| supply_jitter_2w | at most 35 | 13.194 | ps | ff wscale=2 | 4.9107 | 13.194 | met on the schematic (stretch) |
-| random_jitter_2w | at most 5 | 3.3324 | ps | ss wscale=2 | 2.3826 | 3.3324 | met on the schematic (stretch) |
+| cover_low_2w | at most 3.5 | 2.2061 | GHz | ff wscale=2 | 1.7735 | 2.2061 | met on the schematic (stretch) |
+| cover_high_2w | at least 4.5 | 5.5153 | GHz | ss wscale=2 | 5.5153 | 6.9847 | met on the schematic (stretch) |
+| band_overlap_2w | at least 10 | 69.346 | % | ss wscale=2 | 69.346 | 78.998 | met on the schematic (stretch) |
+| pushing_2w | at most 0.5 | 0.2531 | %/% | ff wscale=2 | 0.18643 | 0.2531 | met on the schematic (stretch) |
+| temp_hold_2w | at least 0 | 3.339 | % | ss wscale=2 | 3.339 | 9.1133 | met on the schematic (stretch) |
+| phase_margin_2w | at least 50 | 59.565 | deg | ff wscale=2 | 59.565 | 60.484 | met on the schematic (stretch) |
+| supply_jitter_2w | at most 35 | 13.966 | ps | ff wscale=2 | 5.2918 | 13.966 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 3.2375 | ps | ss wscale=2 | 2.3998 | 3.2375 | met on the schematic (stretch) |
 | CKO pulses before CKOEN rises, from power-up with EN low | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 
 Closed-loop response of the model at tt, ss and ff (`make plots`, from `model/corners`, the block
@@ -126,25 +126,27 @@ the bias's.
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 Tuning curves at tt (the oscillator bench's band table, `python bora/oscplot.py` on the
-`band_table.csv` of `benches/osc_bench.py --corner tt`, run build/b2/osc_tt, 2026-12-21, whose
-figures equal the release run's at tt; -40, 40 and 125 C; codes 0 to 15, VCTRL at the control
-window's ends and middle, 3.5 to 4.5 GHz shaded), and frequency and Kvco against VCTRL at 11
-points across the window (`make tuning`, build/b2/tuning, 2026-12-21): Kvco is -3.0 to
--3.4 GHz/V near mid-window and bends to -0.8 to -2.3 GHz/V at the window's ends:
+`band_table.csv` of the osc bench at tt in the CI run of commit 9097620, build/ci/9097620/spec/osc/tt;
+-40, 40 and 125 C; codes 0 to 15, VCTRL at the control window's ends and middle, 3.5 to 4.5 GHz
+shaded), and frequency and Kvco against VCTRL at 11 points across the window at 40 C (`make
+tuning`, build/tuning, 2026-12-23, the unit-stack bias): Kvco is -3.0 to -3.4 GHz/V near
+mid-window and bends to -0.9 to -2.1 GHz/V at the window's low end and -1.1 to -1.3 at its high
+end:
 
 ![tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
 ![frequency and Kvco against VCTRL at tt](doc/plots/vco_kvco_tt.png)
 
-Lock at N = 16 at tt (`make run` on the working tree of commit 8be8dfd, build/run/tt,
-2026-12-22; REF from an 80 ps ideal edge through the REF driver, 3 ps largest step): the
-transistor loop from its lock point, the filter held there through the start from rest and let
-go before the pump is enabled, REF 5 ps after FB at the PFD; ngspice checks the PFD error every
-ten cycles from cycle 5, printing each check as it makes it, and raises CKOEN at the first check
-with LKW low (cycle 5, 26.6 ns); once the error is flat within 0.5 ps over 20 cycles (cycle 25,
-spread 0.16 ps), REF is delayed by 25 ps at edge 26 (109.2 ns). Frequency error -3.32 ppm,
-reference spur -85.3 dBc, static phase error -2.60 ps, 6.33 mW, step_err_pct 1.59 %; 13.0
-CPU-minutes of ngspice on an otherwise idle machine:
+Lock at N = 16 at tt (`make run` on the working tree of commit 9097620, build/run/tt,
+2026-12-23, with the release run beside it on the machine; REF from an 80 ps ideal edge through
+the REF driver, 3 ps largest step): the transistor loop from its lock point, read in the loop's
+own context with the filter held (0.35736 V), the filter held there through the start from rest
+and let go before the pump is enabled, REF 5 ps after FB at the PFD; ngspice checks the PFD error
+every ten cycles from cycle 5, printing each check as it makes it, and raises CKOEN at the first
+check with LKW low (cycle 5, 26.7 ns); once the error is flat within 0.5 ps over 20 cycles (cycle
+25, spread 0.26 ps), REF is delayed by 25 ps at edge 26 (109.3 ns). Frequency error -1.88 ppm,
+reference spur -84.4 dBc, static phase error -2.26 ps, 6.33 mW, step_err_pct 1.56 %, as in the
+CI run; 16.0 CPU-minutes of ngspice:
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -214,60 +216,52 @@ Debian when they are missing.
 
 CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes and 45
 minutes on eight cores, with no single ngspice run over 20 minutes. A clean clone of commit
-fddc9c5 (the circuits, benches and logic of c3dfd5d; the commit changes only the README, the
-datasheet and a plot) ran `.ci/run` with an empty HOME on an idle eight-core machine on 2026-12-22
-in **31.5 minutes and 133.2 CPU-minutes** (`/usr/bin/time`: 132.0 user, 1.2 system; 528 pytest
-cases passed, SIGNOFF OPEN with the one row cover_high_mismatch open, faults 6 of 6; its results
-table is the one above, line for line; logs in build/ci/fddc9c5). The specification's checks took
-19.6 minutes, the planted faults 11.4. Each figure below is the CPU time that a bench prints for
+9097620 ran `.ci/run` with an empty HOME on an eight-core machine with nothing else of the
+project's running on 2026-12-23 in **21.9 minutes and 136.3 CPU-minutes** (`/usr/bin/time`:
+135.6 user, 0.8 system; 536 pytest cases passed, SIGNOFF PASS, faults 6 of 6; its results table is
+the one above, line for line; logs in build/ci/9097620). The specification's checks took 20.7
+minutes, the planted faults 36 seconds. Each figure below is the CPU time that a bench prints for
 its own tools (ngspice, the flow's, Icarus), read from that run's logs; all of them ran side by
 side, which makes each dearer than alone.
 
 | part | CPU-minutes | wall |
 |---|---|---|
-| loop bench, tt / ss / ff (blocks, lock point, ten cycles from VPRE, the loop settled and stepped) | 12.8 / 15.2 / 14.4 = 42.4 | the critical path, one after another on one core each |
-| osc bench, tt / ss / ff, and each at wscale = 2 | 4.91, 4.95 / 4.48, 4.15 / 4.11, 4.07 = 26.7 | 4 to 5 minutes a run |
-| model bench, the same six (every operating point's S and bias noise included) | 3.8, 4.0 / 4.0, 4.1 / 4.4, 4.2 = 24.5 | about 4 minutes a run |
-| osc_mc, tt / ss / ff | 6.58 / 5.71 / 6.67 = 19.0 | |
-| flow | 5.5 | |
-| gate bench, tt / ss / ff | 0.20 / 0.18 / 0.21 = 0.6 | |
-| logic (47 cases) | 0.4 | |
-| faults: the model bench three times (the C2 fault, caught by the phase-margin row), the logic bench twice, the bias check four times and the SDC check twice (a few CPU-seconds each, not counted by a bench) | 3.5 + 3.7 + 4.0 + 0.7 = 11.9 | 11.4 minutes |
-| Python, pytest, the installs and the checks that print no CPU figure | 2.2 | |
-| **whole `.ci/run`** (user and system) | **133.2** | **31.5 minutes** |
+| loop bench, tt / ss / ff (blocks, lock point with the filter held in the loop, ten cycles from VPRE, the loop settled and stepped) | 14.8 / 15.5 / 16.0 = 46.3 | the critical path; its longest ngspice run, the loop from the lock point at ff, under 10.4 |
+| osc bench, tt / ss / ff, and each at wscale = 2 | 5.58, 4.43 / 4.26, 3.99 / 4.42, 3.91 = 26.6 | 4 to 5 minutes a run |
+| model bench, the same six | 3.7, 3.6 / 3.8, 3.8 / 4.5, 3.8 = 23.2 | about 4 minutes a run |
+| osc_mc, tt / ss / ff (the bias's units each an instance) | 9.70 / 10.33 / 10.19 = 30.2 | |
+| flow | 5.8 | |
+| gate bench, tt / ss / ff | 0.29 / 0.25 / 0.22 = 0.8 | |
+| logic (47 cases) | 0.5 | |
+| faults: the logic bench twice, the bias check four times, the filter check once and the SDC check twice (the last three a few CPU-seconds each, not counted by a bench), and Python, pytest, the installs and the checks that print no CPU figure | 3.0 | 36 seconds of faults |
+| **whole `.ci/run`** (user and system) | **136.3** | **21.9 minutes** |
 
-What this issue's change added and what paid for it: the C2 fault runs the model bench at three
-corners (11.2 CPU-minutes); the model bench measures S and the bias noise at every operating point
-(about 0.3 CPU-minutes a run over the N = 16 point alone); the gate bench costs 0.6. The SDC fault
-is caught by the SDC's own pre-route check (`make sdc-check`, `flow/sdc_check.py`) instead of a
-second run of the flow (5.5 CPU-minutes saved), and the loop bench's settling checks are
-shorter (48.8 CPU-minutes in the run of 8be8dfd, 42.4 here). The run of 8be8dfd took 139.4
-CPU-minutes and 28.5 minutes; this one 133.2 and 31.5, the longer wall time from the fault's three
-model runs after the specification's checks.
+The same machine's speed moved from run to run: the benches that did not change between this
+issue's clean-clone runs cost up to a fifth more in one than in another. Three runs of this
+issue's work, each with nothing else of the project's running: commit fd76a5b 133.0 CPU-minutes
+and 25.1 minutes (build/ci/fd76a5b); commit 1d63878, the same benches but the oscillator bench's
+window hints, 177.7 and 33.9 (build/ci/1d63878, its mismatch bench 12.3 to 12.7 CPU-minutes a
+corner against 9.2 to 9.4); commit df4aa79, with a first cut of the loop's held run, 154.1 and
+25.3 (build/ci/df4aa79). The run of fddc9c5, the bias before, took 133.2 and 31.5.
+
+What this issue's change added and what paid for it:
+- The bias's 93 transistors cost the mismatch mode, which writes every unit as its own instance,
+  30.2 CPU-minutes against 19.0 in the run of fddc9c5; the other benches draw each unit group
+  as one instance with m, at the old cost.
+- The filter fault is caught by the filter check (`make filter-check`, no simulation) instead
+  of three model bench runs: 11.2 CPU-minutes saved.
+- The loop bench reads the lock point in the loop's own context (a run of ten cycles with the
+  filter held, 1.5 CPU-minutes a corner) and drops its +-6 mV ring runs (0.5 a corner saved).
+  With the unit-stack bias the loop at tt had settled only at REF edge 85, and its one run took
+  15.6 to 21.7 CPU-minutes; it settles at edge 25 again (note "Loop bench: at tt the loop from
+  its lock point took 85 cycles to settle").
+- The oscillator bench's window hints name every net of the bias: the window run at ff, -40 C,
+  0.665 V no longer fails once and retries (its failed try took 106 CPU-seconds in the run of
+  fd76a5b).
 
 Before this, a clean clone of commit 19dcb0d on an eight-core machine took 80.5 minutes and 329
-CPU-minutes. On this machine on 2026-12-22 the benches of that commit cost about three fifths of
-that: the loop bench 22.6, 29.3 and 27.4 CPU-minutes at tt, ss and ff, the osc bench 28.9 for its
-six runs, the model bench 23.2, osc_mc 18.3 and the flow 5.3 (signoff sim runs, build/base; see
-the notes below). What the cut is made of:
-- The loop from its lock point settled at cycle 100 to 120 and now at 25 to 45: the filter is
-  held through the start from rest, REF comes 5 ps after FB at the PFD, and CKOEN rises at the
-  check of edge 5 (notes "Loop bench: the loop from its lock point waited 100 cycles to settle",
-  "Loop bench: the start from rest kicked VCTRL", "Loop bench: the loop waited for CKOEN's gate").
-  Its settling checks, 0.5 ps over 20 cycles, and the 40 cycles after the step are as they were.
-- The two circuit faults are caught by the bias check, a DC own test of a few CPU-seconds at all
-  three corners, instead of the oscillator bench at three corners each (about 28 CPU-minutes).
-- Shorter oscillator, mismatch and model runs: each step measures three periods of its own
-  frequency, the pushing's middle step is the band's lock point, the mismatch seeds run in parts,
-  the divider's searches stop once the verdict is known, the noise operating points skip gmin
-  stepping (notes "Oscillator bench: every step measured three periods of its code's slowest
-  frequency", "Oscillator bench: the pushing runs measured the lock point that the band gives",
-  "Mismatch bench: slow seeds measured their bands twice", "Model bench: the divider's edge
-  searches ran every test to its end", "Noise bench: the .noise operating points spent most of
-  their run in gmin stepping", "PFD bench: the bisection run idled through most of each
-  reference period"). Every figure of those benches moved by less than a tenth of its margin.
+CPU-minutes; the cuts since are in the notes "Loop bench: the loop from its lock point waited 100
+cycles to settle" and those that it names, and in the design review table, finding T6.
 
 The loop bench prints each settling check as ngspice makes it (`# loop: check at REF edge ...`,
 with the PFD error's spread and LKW), so `make run` and the sign-off log show where the loop is.
-The longest single ngspice run is the loop's at ss, under the loop bench's 15.2 CPU-minutes there
-in the run of fddc9c5.

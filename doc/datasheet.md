@@ -19,9 +19,9 @@ locked. BORA runs on the ASAP7 FinFET models (BSIM-CMG) at 0.7 V ± 5 %, -40 to 
 
 ### Figures in brief
 
-"Release run" below is `signoff run signoff/bora.toml --release` on a clean clone of commit 1d63878
-(2026-12-23, build/ci/1d63878_release; verdict SIGNOFF PASS), and "CI run" the clean-clone `.ci/run`
-of the same commit just before it (build/ci/1d63878), whose table is in [Results](#5-results);
+"Release run" below is `signoff run signoff/bora.toml --release` on a clean clone of commit 9097620
+(2026-12-23, build/ci/9097620_release; verdict SIGNOFF PASS), and "CI run" the clean-clone `.ci/run`
+of the same commit just before it (build/ci/9097620), whose table is in [Results](#5-results);
 both gave the same figures.
 
 | figure | value | limit | source |
@@ -194,10 +194,10 @@ railed slow and fast, a lone slip, at each corner); a monitor fails any case at 
 
 ## 5. Results
 
-<!-- results: from the CI run of commit 1d63878 -->
+<!-- results: from the CI run of commit 9097620 -->
 
-The table below is signoff's table from the CI run on a clean clone of commit 1d63878 (`.ci/run`,
-which runs `signoff run signoff/bora.toml`; 2026-12-23; logs in build/ci/1d63878), copied as
+The table below is signoff's table from the CI run on a clean clone of commit 9097620 (`.ci/run`,
+which runs `signoff run signoff/bora.toml`; 2026-12-23; logs in build/ci/9097620), copied as
 written; the release run on the same clone gave the same figures and SIGNOFF PASS. Every row is
 met. Random jitter is the model's ESTIMATE, with the reference taken as noiseless. How each
 binding margin moves at twice the wire load is in the [wire-load report](wire_load.md), from the
@@ -205,45 +205,45 @@ same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2218 | GHz | ff | 1.7848 | 2.2218 | met on the schematic |
-| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.528 | GHz | ss | 5.528 | 6.9975 | met on the schematic |
-| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.712 | % | ss | 69.712 | 78.897 | met on the schematic |
-| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.26156 | %/% | ss | 0.13694 | 0.26156 | met on the schematic |
-| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.003 | % | ss | 3.003 | 9.4846 | met on the schematic |
-| Low end of the covered range, worst of the mismatch seeds | at most 3.5 | 2.7232 | GHz | ff | 2.3165 | 2.7232 | met on the schematic |
-| High end of the covered range, worst of the mismatch seeds | at least 4.5 | 3.4821 | GHz | ss | 3.4821 | 3.7789 | missed on the schematic |
-| Least adjacent-band overlap, worst of the mismatch seeds | at least 10 | 49.679 | % | ss | 49.679 | 53.546 | met on the schematic |
-| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1078 | MHz | ss | 3.1078 | 5.5976 | met on the schematic |
-| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 7.0908 | MHz | ff | 5.2228 | 7.0908 | met on the schematic |
-| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.763 | deg | ff | 58.763 | 59.888 | met on the schematic |
-| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 12.354 | ps | ff | 4.8838 | 12.354 | met on the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.3372 | ps | ss | 2.4032 | 3.3372 | met on the schematic |
-| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.3372 | ps | ss | 2.4032 | 3.3372 | met on the schematic (stretch) |
+| Low end of the continuous range that the bands cover inside the control window, -40 to 125 C | at most 3.5 | 2.2131 | GHz | ff | 1.7794 | 2.2131 | met on the schematic |
+| High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5316 | GHz | ss | 5.5316 | 7.0005 | met on the schematic |
+| Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.931 | % | ss | 69.931 | 78.988 | met on the schematic |
+| Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.2503 | %/% | ff | 0.18372 | 0.2503 | met on the schematic |
+| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.6707 | % | ss | 3.6707 | 9.047 | met on the schematic |
+| Low end of the covered range, worst of the mismatch seeds | at most 3.5 | 2.5026 | GHz | ff | 2.1904 | 2.5026 | met on the schematic |
+| High end of the covered range, worst of the mismatch seeds | at least 4.5 | 4.9769 | GHz | ss | 4.9769 | 6.4627 | met on the schematic |
+| Least adjacent-band overlap, worst of the mismatch seeds | at least 10 | 62.2 | % | ss | 62.2 | 77.192 | met on the schematic |
+| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1625 | MHz | ss | 3.1625 | 5.3632 | met on the schematic |
+| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 6.9605 | MHz | ff | 5.2054 | 6.9605 | met on the schematic |
+| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 59.543 | deg | ff | 59.543 | 60.467 | met on the schematic |
+| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 13.067 | ps | ff | 5.31 | 13.067 | met on the schematic |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.2437 | ps | ss | 2.3711 | 3.2437 | met on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.2437 | ps | ss | 2.3711 | 3.2437 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
-| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.18 | % | ss | 191.18 | 294.41 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | -3.3358 | ppm | tt | -3.3358 | -3.3358 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 | -0.67208 | ppm | ff | -3.3358 | -0.67208 | met on the schematic |
-| Reference spur at the settled end of the loop run | at most -32 | -78.615 | dBc | ss | -85.266 | -78.615 | met on the schematic |
-| Supply power of the transistor loop, typical | at most 12 | 6.3255 | mW | tt | 6.3255 | 6.3255 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 1.776 | % | ff | 1.4648 | 1.776 | met on the schematic |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.07548 | ps | ss | -0.07548 | -0.07548 | met on the schematic (stretch) |
+| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.4 | % | ss | 191.4 | 293.02 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | -1.8843 | ppm | tt | -1.8843 | -1.8843 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | 0.69279 | ppm | ff | -8.324 | 0.69279 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -79.512 | dBc | ss | -84.384 | -79.512 | met on the schematic |
+| Supply power of the transistor loop, typical | at most 12 | 6.3276 | mW | tt | 6.3276 | 6.3276 | met on the schematic |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3971 | % | ss | 1.5568 | 2.3971 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.99184 | ps | ss | -0.99184 | -0.99184 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0202 | ns | tt | 0.0202 | 0.0202 | met |
 | Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
-| cover_low_2w | at most 3.5 | 2.2168 | GHz | ff wscale=2 | 1.7788 | 2.2168 | met on the schematic (stretch) |
-| cover_high_2w | at least 4.5 | 5.5117 | GHz | ss wscale=2 | 5.5117 | 6.9829 | met on the schematic (stretch) |
-| band_overlap_2w | at least 10 | 68.175 | % | ss wscale=2 | 68.175 | 78.934 | met on the schematic (stretch) |
-| pushing_2w | at most 0.5 | 0.2602 | %/% | ss wscale=2 | 0.13742 | 0.2602 | met on the schematic (stretch) |
-| temp_hold_2w | at least 0 | 2.6934 | % | ss wscale=2 | 2.6934 | 9.2527 | met on the schematic (stretch) |
-| phase_margin_2w | at least 50 | 58.807 | deg | ff wscale=2 | 58.807 | 59.819 | met on the schematic (stretch) |
-| supply_jitter_2w | at most 35 | 13.194 | ps | ff wscale=2 | 4.9107 | 13.194 | met on the schematic (stretch) |
-| random_jitter_2w | at most 5 | 3.3324 | ps | ss wscale=2 | 2.3826 | 3.3324 | met on the schematic (stretch) |
+| cover_low_2w | at most 3.5 | 2.2061 | GHz | ff wscale=2 | 1.7735 | 2.2061 | met on the schematic (stretch) |
+| cover_high_2w | at least 4.5 | 5.5153 | GHz | ss wscale=2 | 5.5153 | 6.9847 | met on the schematic (stretch) |
+| band_overlap_2w | at least 10 | 69.346 | % | ss wscale=2 | 69.346 | 78.998 | met on the schematic (stretch) |
+| pushing_2w | at most 0.5 | 0.2531 | %/% | ff wscale=2 | 0.18643 | 0.2531 | met on the schematic (stretch) |
+| temp_hold_2w | at least 0 | 3.339 | % | ss wscale=2 | 3.339 | 9.1133 | met on the schematic (stretch) |
+| phase_margin_2w | at least 50 | 59.565 | deg | ff wscale=2 | 59.565 | 60.484 | met on the schematic (stretch) |
+| supply_jitter_2w | at most 35 | 13.966 | ps | ff wscale=2 | 5.2918 | 13.966 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 3.2375 | ps | ss wscale=2 | 2.3998 | 3.2375 | met on the schematic (stretch) |
 | CKO pulses before CKOEN rises, from power-up with EN low | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 
-The loop rows at N = 16 on transistors, by corner (same run): tt +2.70 ppm, -81.3 dBc, static
-phase error -1.81 ps, model against transistors 2.72 %, 6.33 mW; ss -8.87 ppm, -80.2 dBc,
--1.28 ps, 2.92 %, 5.65 mW; ff -0.64 ppm, -84.3 dBc, -3.65 ps, 2.89 %, 7.76 mW.
+The loop rows at N = 16 on transistors, by corner (same run): tt -1.88 ppm, -84.4 dBc, static
+phase error -2.26 ps, model against transistors 1.56 %, 6.33 mW; ss -8.32 ppm, -79.5 dBc,
+-0.99 ps, 2.40 %, 5.65 mW; ff +0.69 ppm, -83.4 dBc, -3.39 ps, 2.34 %, 7.76 mW.
 
 Supply and random jitter are the worst over every operating point that the model judges (each
 N's lock point and the codes a drift can reach, all four ICP codes), each with the ring's supply
@@ -284,8 +284,8 @@ room left. Each choice below is what that left room for.
   control PMOS has only 0.3 to 0.4 V for its Vsg and its resistor and works in weak or moderate
   inversion, so the frequency drifts with temperature at a fixed control (note
   [Bias: a stronger control PMOS doubled the temperature drift](notes/bias-ctrl-ptat.md)). Only
-  about 0.47 V of VCTRL is usable, and Kvco bends across it: -3.4 GHz/V at mid-window, -1.6 and
-  -1.2 GHz/V at its ends in band 7 at tt, 40 C ([the tuning sweep](#9-plots)).
+  about 0.46 V of VCTRL is usable, and Kvco bends across it: -3.4 GHz/V at mid-window, -1.5 and
+  -1.3 GHz/V at its ends in band 7 at tt, 40 C ([the tuning sweep](#9-plots)).
 
 ### Supply compensation
 
@@ -314,8 +314,8 @@ room left. Each choice below is what that left room for.
   were planned to span at least 2.3 times at fixed control: 1.29 (3.5 to 4.5 GHz) x 1.2 (process)
   x 1.5 (resistors at ±20 %).
 - **Why at 0.7 V.** The control PMOS has too little headroom for strong degeneration, so the
-  loop tunes only about 0.47 V of VCTRL: band 7 at tt, 40 C spans 4.72 to 3.42 GHz across the
-  window, with Kvco -3.4 GHz/V at mid-window (tuning sweep, build/b2/tuning, 2026-12-21). The
+  loop tunes only about 0.46 V of VCTRL: band 7 at tt, 40 C spans 4.73 to 3.45 GHz across the
+  window, with Kvco -3.4 GHz/V at mid-window (tuning sweep, build/tuning, 2026-12-23). The
   process, temperature and resistor spread is much wider, so the trim does the coarse tuning and
   the loop the fine. The bands must overlap by at least 2/W + 2D, the count's resolution
   plus twice the drift over temperature and supply (design review, findings R1 and S1).
@@ -377,25 +377,25 @@ MOM capacitors at 2 fF/um^2 the capacitors alone would take about 40,237 um^2. T
 stacks count as 93 transistors (27 before), each unit a device.
 
 The logic, `bora_ctrl`, routed by the kit's stock OpenROAD flow on asap7 (`signoff sim
-signoff/bora.toml`, CI run of commit 1d63878, build/ci/1d63878, 2026-12-23): 1251 cells of
+signoff/bora.toml`, CI run of commit 9097620, build/ci/9097620, 2026-12-23): 1251 cells of
 138.4 um^2 (tie cells counted; taps and fillers not), on a die of 573.6 um^2 at 30 % utilisation
 ([bora_ctrl](blocks/bora_ctrl.md)). These are the flow's figures, not estimates.
 
 ## 8. Power by block
 
 From the [power report](power.md) (generated by `benches/power_split.py`, `make power`; run
-build/b2/power, 2026-12-21): each block's own supply in the transistor loop at tt, N = 16,
+build/power, 2026-12-23, the unit-stack bias): each block's own supply in the transistor loop at tt, N = 16,
 4 GHz, band 7, averaged over reference cycles 10 to 20 after a start at the lock point.
 
 | block | power (mW) | share | budget in the architecture (mW) |
 |---|---|---|---|
-| ring with its bias and output inverter (`bora_vco`) | 6.201 | 98.0 % | 3.5 |
+| ring with its bias and output inverter (`bora_vco`) | 6.203 | 98.0 % | 3.5 |
 | output buffer into 20 fF (`bora_buf`) | 0.059 | 0.9 % | 0.3 |
 | pump, locked, with its reference current I_BCP (`bora_cp`) | 0.056 | 0.9 % | 0.1 |
 | divider at 4 GHz (`bora_div`) | 0.006 | 0.1 % | 0.6 |
 | PFD at 250 MHz (`bora_pfd`) | 0.003 | 0.04 % | 0.03 |
 | filter (`bora_lf`) | 0.000 | 0 % | |
-| **sum** | **6.324** | 100 % | 4.53 |
+| **sum** | **6.326** | 100 % | 4.53 |
 
 The sum is 0.1 % under the loop bench's 6.33 mW (release run, row power). The logic is not in it: the
 flow puts it at 0.131 mW at the TT Liberty, both clocks at 250 MHz and inputs toggling in 10 % of
@@ -407,33 +407,33 @@ current for noise (see [Known limits](#10-known-limits)).
 ![frequency and Kvco against VCTRL at tt, 40 C](plots/vco_kvco_tt.png)
 
 Frequency and Kvco against VCTRL at tt, 40 C, every code, 11 points across the control window
-of 0.105 to 0.570 V (`make tuning`, run build/b2/tuning, 2026-12-21; Kvco from the slope between
-points). Kvco is steepest near mid-window, -3.0 to -3.4 GHz/V, and falls to -0.8 to -2.3 GHz/V
-at the window's low end and -1.0 to -1.2 GHz/V at its high end. The loop's bandwidth rows are
-judged at the lock points that the search and a later drift reach, near mid-window.
+of 0.105 to 0.565 V (`make tuning`, run build/tuning, 2026-12-23, the unit-stack bias; Kvco from
+the slope between points). Kvco is steepest near mid-window, -3.0 to -3.4 GHz/V, and falls to
+-0.9 to -2.1 GHz/V at the window's low end and -1.1 to -1.3 GHz/V at its high end. The loop's
+bandwidth rows are judged at the lock points that the search and a later drift reach, near
+mid-window.
 
 ![tuning curves at tt](plots/vco_tuning_tt.png)
 
 The oscillator bench's band table at tt: -40, 40 and 125 C, codes 0 to 15, VCTRL at the control
-window's ends and middle, 3.5 to 4.5 GHz shaded (`benches/osc_bench.py --corner tt`, run
-build/b2/osc_tt, 2026-12-21, drawn by `python bora/oscplot.py` from its band_table.csv). The
-run's figures equal the release run's at tt: cover 1.987 to 6.241 GHz, overlap 74.9 %, pushing
-0.136 %/%, temp_hold +8.47 %.
+window's ends and middle, 3.5 to 4.5 GHz shaded (the osc bench at tt in the CI run,
+build/ci/9097620/spec/osc/tt, drawn by `python bora/oscplot.py` from its band_table.csv): cover
+1.984 to 6.255 GHz, overlap 75.3 %, pushing 0.184 %/%, temp_hold +9.05 %.
 
 ![lock transient at tt](plots/lock_tt.png)
 
-Lock at N = 16 at tt on transistors (`make run`, build/run/tt, 2026-12-22): VCTRL, FB - REF at
-each reference edge and the supply power, from the lock point with the filter held through the
-start and REF 5 ps after FB at the PFD; the settled window is shaded and the 25 ps REF step dashed.
-Frequency error -3.32 ppm, reference spur -85.3 dBc, static phase error -2.60 ps, 6.33 mW, model
-against transistors 1.59 %.
+Lock at N = 16 at tt on transistors (`make run`, build/run/tt, 2026-12-23): VCTRL, FB - REF at
+each reference edge and the supply power, from the lock point read in the loop with the filter
+held, the filter held through the start and REF 5 ps after FB at the PFD; the settled window is
+shaded and the 25 ps REF step dashed. Frequency error -1.88 ppm, reference spur -84.4 dBc,
+static phase error -2.26 ps, 6.33 mW, model against transistors 1.56 %, as in the CI run.
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
 Phase noise by source at ss, the corner of the largest random jitter (ESTIMATE; the model, the
 reference taken as noiseless; `make plots` from `model/corners`, block measurements of
-2026-12-21, runs build/j/corners/tt, ff and build/m/corners_j/ss): N = 18, code 10, ICP 0,
-3.11 MHz; 3.50 ps rms, the bias 2.81 ps, the ring 2.00 ps.
+2026-12-22 for the unit-stack bias, runs build/corners/tt, ss, ff): N = 14, code 6, ICP 0;
+3.24 ps rms, the bias 2.18 ps, the ring 2.22 ps.
 
 ![closed-loop response](plots/closed_loop.png)
 
@@ -448,10 +448,10 @@ What is not met or not built, in plain words (the project's open list, `signoff/
 
 - **The loop bench's transistor runs once stopped at reference edges** ("timestep too small"),
   cause not found. With an 80 ps edge from the ideal source into the REF driver and a 3 ps
-  largest step every corner ran through in the release run and the CI run of commit 1d63878;
+  largest step every corner ran through in the release run and the CI run of commit 9097620;
   another deck may bring the stop back.
 - **The logic is larger than its budget.** Routed, it has 1251 cells against the 500 of its
-  budget (CI run of commit 1d63878; 1294 before the CKOEN and lol repairs, among them 106 tie
+  budget (CI run of commit 9097620; 1294 before the CKOEN and lol repairs, among them 106 tie
   cells and about 120 hold buffers), on 138 um^2 of cells; its timing
   closes at the slow and fast corners with no rule error.
 - **The close from VPRE stands on one transistor run** (tt, settled by cycle 250). At the other

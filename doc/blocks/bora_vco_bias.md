@@ -67,7 +67,7 @@ No filter on the core's copy was built: the filter, its PRE bypass and the port 
 out, since the current alone brought the bias under its line (below).
 
 Random jitter, 10 kHz to 125 MHz (ESTIMATE; the model bench in the clean-clone CI run of commit
-1d63878, build/ci/1d63878/spec/model, the worst over every operating point, each with its own
+9097620, build/ci/9097620/spec/model, the worst over every operating point, each with its own
 bias noise), the unit-stack bias; the bias before (CI run of fddc9c5) and the first cut (CI run of
 2026-12-21, build/lead/ci2, N = 16's bias noise at every point) beside it:
 
@@ -107,7 +107,7 @@ build/j/bn2_ss; 4.96 ps with the first cut, build/lead/bn/ss).
 
 ## Measured
 
-Oscillator bench in the clean-clone CI run of commit 1d63878 (`signoff run`, build/ci/1d63878/spec/osc,
+Oscillator bench in the clean-clone CI run of commit 9097620 (`signoff run`, build/ci/9097620/spec/osc,
 each corner with its wscale = 2 run), the unit-stack bias:
 
 | figure | tt | ss | ff |
@@ -161,10 +161,10 @@ ss. The bias before (27 transistors; runs build/j/settle_ss, build/j/settle_ff, 
 B 263.0 and 112.7 ns, S0 42.7 and 11.4 ns: the unit-stack bias settles 5 to 7 % slower; the
 shares of C1's 72 pF and of the 40 nm copy pair in that were not separated.
 
-Transistor loop at N = 16 (the loop bench in the CI run of commit 1d63878,
-build/ci/1d63878/spec/loop): tt +2.70 ppm, spur -81.3 dBc, static phase error -1.81 ps, 6.33 mW,
-step_err_pct 2.72 %; ss -8.87 ppm, -80.2 dBc, -1.28 ps, 5.65 mW, 2.92 %; ff -0.64 ppm,
--84.3 dBc, -3.65 ps, 7.76 mW, 2.89 %.
+Transistor loop at N = 16 (the loop bench in the CI run of commit 9097620,
+build/ci/9097620/spec/loop): tt -1.88 ppm, spur -84.4 dBc, static phase error -2.26 ps, 6.33 mW,
+step_err_pct 1.56 %; ss -8.32 ppm, -79.5 dBc, -0.99 ps, 5.65 mW, 2.40 %; ff +0.69 ppm,
+-83.4 dBc, -3.39 ps, 7.76 mW, 2.34 %.
 
 ## Behavioural view
 
