@@ -463,8 +463,7 @@ def main(argv=None) -> int:
                 f"   {vp:.3f}   {b.at(vp) / 1e9:.3f}   {ib * 1e6:.1f}")
         for n, c, v, f, p in r["pushing"]:
             b = r["bands"][c]
-            k = np.polyder(np.polyfit(b.v, b.f, 2))
-            ka, kb = np.polyval(k, b.v[0]) / 1e9, np.polyval(k, b.v[-1]) / 1e9
+            ka, kb = b.kvco(b.v[0]) / 1e9, b.kvco(b.v[-1]) / 1e9
             idd = r["idd"][(c, round(float(b.v[1]), 6))]
             log(f"# {t:+.0f} C: N {n}: code {c}, VCTRL {v:.3f} V, f {f / 1e9:.4f} GHz (band), "
                 f"pushing {p:+.3f} %/%; Kvco {ka:+.2f} (VCTRL {b.v[0]:.3f}) .. {kb:+.2f} GHz/V "

@@ -200,24 +200,6 @@ class LockPoint:
     div_delay: float          # s, OUT's rise to FB's rise at the lock point
 
 
-def parabola_root(v, f, target: float) -> float:
-    """The VCTRL in [min(v), max(v)] where the parabola through three (v, f) points gives
-    target. Raises SimError if there is none."""
-    c = np.polyfit(np.asarray(v, float), np.asarray(f, float) - target, 2)
-    roots = [float(r.real) for r in np.roots(c) if abs(r.imag) < 1e-12
-             and min(v) - 1e-9 <= r.real <= max(v) + 1e-9]
-    if len(roots) != 1:
-        raise SimError(f"the parabola through the ring runs gives {len(roots)} VCTRLs for "
-                       f"{target / 1e9:g} GHz in {min(v):g}..{max(v):g} V")
-    return roots[0]
-
-
-def parabola_slope(v, f, at: float) -> float:
-    """df/dV of the parabola through three (v, f) points, at `at`."""
-    c = np.polyfit(np.asarray(v, float), np.asarray(f, float), 2)
-    return float(2 * c[0] * at + c[1])
-
-
 def bands_for_lock(setup: Setup, blocks: Blocks | None = None, n: int = N_LOCK,
                    at_code: int | None = None, fine: bool = True) -> LockPoint:
     """The code that the search takes for N = n (the frequencies at each code's VPRE), or
@@ -267,7 +249,7 @@ def bands_for_lock(setup: Setup, blocks: Blocks | None = None, n: int = N_LOCK,
         + f" -> code {found}" + ("" if at_code is None else f"; code {code} taken"))
     vcs = [round(vc0 + d, 5) for d in (-0.03, 0.0, 0.03)]
     ring = None
-    for name in ("ring_vctrl", "ring_vctrl_fine")[:2 if fine else 1]:
+    for name in ("ring_vctrl", "ring_vctrl_fine") if fine else ("ring_vctrl",):
         rs = ring_steps(setup, name, code, vcs, n_div=n)
         ring = ring or (list(vcs), list(rs.freq))
         for v, f in zip(vcs, rs.freq):
@@ -276,10 +258,11 @@ def bands_for_lock(setup: Setup, blocks: Blocks | None = None, n: int = N_LOCK,
         if not (f_arr.min() <= target <= f_arr.max()):
             raise SimError(f"code {code} does not reach {target / 1e9:.3f} GHz over VCTRL "
                            f"{vcs[0]}..{vcs[-1]} V with the loop's loads")
-        order = np.argsort(f_arr)
-        vc_lock = float(np.interp(target, f_arr[order], np.array(vcs)[order]))
-        if not fine:
-            vc_lock = parabola_root(vcs, f_arr, target)
+        if fine:
+            order = np.argsort(f_arr)
+            vc_lock = float(np.interp(target, f_arr[order], np.array(vcs)[order]))
+        else:
+            vc_lock = oscsim.Band(code, np.array(vcs), f_arr).vctrl_for(target)
         delay = rs.delay
         vcs = [round(vc_lock + d, 5) for d in (-0.006, 0.0, 0.006)]
     log(f"lock point: code {code}, VCTRL {vc_lock:.5f} V; VPRE {vpre[code]:.5f} V; divider "
@@ -448,7 +431,8 @@ def lock_in_loop(setup: Setup, lp: LockPoint, t_first: float, n: int = N_LOCK) -
     if len(fb) < HELD_MEAS:
         raise SimError(f"{folder}: {len(fb)} FB edges in the last {HELD_MEAS} reference periods")
     f = n * (len(fb) - 1) / (fb[-1] - fb[0])
-    slope = parabola_slope(lp.vc_ring, lp.f_ring, lp.vc_lock)   # Hz/V, negative
+    slope = oscsim.Band(lp.code, np.array(lp.vc_ring),
+                        np.array(lp.f_ring)).kvco(lp.vc_lock)   # Hz/V, negative
     if slope >= 0:
         raise SimError(f"the ring runs' slope {slope:g} Hz/V is not negative")
     vc = lp.vc_lock + (n * FREF - f) / slope

@@ -232,6 +232,11 @@ class Band:
         deg = min(2, len(self.v) - 1)
         return float(np.polyval(np.polyfit(self.v, self.f, deg), vctrl))
 
+    def kvco(self, vctrl: float) -> float:
+        """df/dVCTRL at vctrl, in Hz/V: the slope of the fit that `at` uses."""
+        deg = min(2, len(self.v) - 1)
+        return float(np.polyval(np.polyder(np.polyfit(self.v, self.f, deg)), vctrl))
+
     def vctrl_for(self, f: float) -> float:
         """The VCTRL at which the band's fit reaches f, searched between the band's ends and
         a little beyond (up to 25 % of the span on each side); raises if it is not there."""
@@ -390,7 +395,7 @@ def hold_point_steps(temp: float, vdd: float, window: tuple[float, float],
             continue
         bd = Band(near, np.array([x.step.vctrl for x in multi[near]]),
                   np.array([x.freq for x in multi[near]]))
-        k = float(np.polyval(np.polyder(np.polyfit(bd.v, bd.f, 2)), v1))
+        k = bd.kvco(v1)
         f_vpre[c] = r.freq + k * (vp - v1)
     return HoldPoint(temp, vdd, f_vpre, f_a, f_b, (a, b))
 

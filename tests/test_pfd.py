@@ -158,13 +158,15 @@ def test_compare_step_is_the_largest_difference_as_a_share_of_the_step():
         pll_bench.compare_step(t, np.where(t > 1e-7, np.nan, tr), model)
 
 
-def test_lock_point_parabola_known_answer():
-    import pll_bench
+def test_band_fit_root_and_slope_known_answer():
+    from bora.oscsim import Band
+    from bora.spice import SimError
     v = [0.30, 0.33, 0.36]
     f = [4.1e9 - 3.0e9 * (x - 0.33) - 10e9 * (x - 0.33) ** 2 for x in v]
-    root = pll_bench.parabola_root(v, np.array(f), 4.05e9)
+    band = Band(7, np.array(v), np.array(f))
+    root = band.vctrl_for(4.05e9)
     assert 4.1e9 - 3.0e9 * (root - 0.33) - 10e9 * (root - 0.33) ** 2 == pytest.approx(4.05e9)
-    assert pll_bench.parabola_slope(v, f, 0.33) == pytest.approx(-3.0e9)
-    assert pll_bench.parabola_slope(v, f, 0.36) == pytest.approx(-3.6e9)
-    with pytest.raises(pll_bench.SimError):
-        pll_bench.parabola_root(v, np.array(f), 5.0e9)   # outside the three points
+    assert band.kvco(0.33) == pytest.approx(-3.0e9)
+    assert band.kvco(0.36) == pytest.approx(-3.6e9)
+    with pytest.raises(SimError):
+        band.vctrl_for(5.0e9)   # beyond the points and a quarter of their span
