@@ -242,7 +242,12 @@ issue's work, each with nothing else of the project's running: commit fd76a5b 13
 and 25.1 minutes (build/ci/fd76a5b); commit 1d63878, the same benches but the oscillator bench's
 window hints, 177.7 and 33.9 (build/ci/1d63878, its mismatch bench 12.3 to 12.7 CPU-minutes a
 corner against 9.2 to 9.4); commit df4aa79, with a first cut of the loop's held run, 154.1 and
-25.3 (build/ci/df4aa79). The run of fddc9c5, the bias before, took 133.2 and 31.5.
+25.3 (build/ci/df4aa79). The run of fddc9c5, the bias before, took 133.2 and 31.5. The last
+clean-clone run, of commit 1cdb508 (the loop bench's lock point through oscsim.Band, the same
+figures to under 0.01 uV), gave the same table line for line and SIGNOFF PASS, but took **165.2
+CPU-minutes** and 27.5 minutes (build/ci/1cdb508): every bench cost 1.1 to 1.4 times what it cost
+in the run of 9097620, the longest ngspice run 12.3 CPU-minutes. By that run CI is over its 150
+CPU-minutes; the row ci_time in `signoff/pending` says so.
 
 What this issue's change added and what paid for it:
 - The bias's 93 transistors cost the mismatch mode, which writes every unit as its own instance,
