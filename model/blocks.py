@@ -63,6 +63,7 @@ class SearchPoint:
 class Pfd:
     t_reset: float            # s, UP and DN both high at zero phase error
     t_window: float           # s, lock-window threshold: a wider pump pulse reads as out of lock
+    t_off: float = 0.0
 
 
 @dataclass

@@ -4,6 +4,10 @@
     ctl = seq.controls()     # the logic's outputs over cycle k
     cyc = loop.cycle(ctl)    # the loop over cycle k
     seq.sample(cyc)          # REF falling edge k: FB count and lock window sampled
+
+Fractional mode (FRAC != 0 at the last restart): the controls carry FRAC, the dither and the
+modulator's reset (out of it from SEARCH on), and the lock window is REF's level at FB's last rise
+before REF's falling edge in place of LKW (low while FB leads REF by under half a period).
 """
 
 from __future__ import annotations
@@ -12,6 +16,11 @@ from dataclasses import dataclass
 
 from bora.pkg import SEQ_NAMES, PkgError, read_pkg
 from model.loopsim import Controls, Cycle
+
+
+# the fractional mode's registers and bits besides SEQ_NAMES
+FRAC_NAMES = ("AW", "A_FRACL", "A_FRACH", "C_DOFF", "S_FRACEN")
+NEED = SEQ_NAMES + FRAC_NAMES
 
 
 class SeqError(ValueError):
@@ -37,8 +46,8 @@ class Seq:
     bora.pkg.PkgError if one is missing."""
 
     def __init__(self, pkg: dict[str, int] | None = None, fref: float = 250e6):
-        k = read_pkg(need=SEQ_NAMES) if pkg is None else dict(pkg)
-        missing = [n for n in SEQ_NAMES if n not in k]
+        k = read_pkg(need=NEED) if pkg is None else dict(pkg)
+        missing = [n for n in NEED if n not in k]
         if missing:
             raise PkgError(f"the logic's constants lack {', '.join(missing)}")
         self.k = k
@@ -46,6 +55,7 @@ class Seq:
         self.cw = clog2(4 * k["W"])
         self.cmod = 1 << self.cw
         self.dtop = (1 << clog2(k["TOL"] + 2)) - 1     # |c - W| held up to this
+        self.naddr = 1 << k["AW"]
         self._reset()
 
     # ------------------------------------------------------------------ state
@@ -71,6 +81,10 @@ class Seq:
         self.ar_r = True
         self.ovr_r = False
         self.ndiv = k["N_RST"]
+        self.frac = 0
+        self.doff = False              # dither off as written
+        self.dith = True               # dither on, taken at the restart
+        self.fracen = False            # FRAC != 0 at the restart
         self.bov = 0
         self.icp = k["ICP_RST"]
         self.lol = False
@@ -82,12 +96,19 @@ class Seq:
         self.gs1 = self.gs2 = 0
         self.lk1 = self.lk2 = False
         self.fb_total = 0
+        self.rhi = False               # REF at FB's last rise
 
     # ------------------------------------------------------------------ outputs
 
     def p_ext(self) -> tuple[int, bool]:
         """The divider's pins: N = 16 + P with EXT low, 8 + P with EXT high."""
         return (self.ndiv - 8, True) if self.ndiv < 16 else (self.ndiv - 16, False)
+
+    def sdm_run(self) -> bool:
+        """The modulator out of reset: fractional mode, SEARCH on."""
+        k = self.k
+        return self.fracen and self.state in (k["Q_SEARCH"], k["Q_CLOSE"], k["Q_WAIT"],
+                                              k["Q_LOCKED"])
 
     def controls(self) -> Controls:
         """The analog controls over the present cycle."""
@@ -96,7 +117,8 @@ class Seq:
         return Controls(en=s != k["Q_OFF"], trim=self.trim,
                         pre=s in (k["Q_BIAS"], k["Q_SEARCH"]),
                         cp_en=s in (k["Q_CLOSE"], k["Q_WAIT"], k["Q_LOCKED"]),
-                        icp=self.icp, n=self.ndiv)
+                        icp=self.icp, n=self.ndiv, frac=self.frac, dither=self.dith,
+                        fracen=self.fracen, sdm_run=self.sdm_run())
 
     def outs(self) -> Outs:
         return Outs(self.locked, self.lol, self.ckoen, self.state)
@@ -105,7 +127,8 @@ class Seq:
         """The register port's read data at addr."""
         k = self.k
         if addr == k["A_CTRL"]:
-            return (self.en_r << k["C_EN"]) | (self.ar_r << k["C_AR"]) | (self.ovr_r << k["C_OVR"])
+            return ((self.en_r << k["C_EN"]) | (self.ar_r << k["C_AR"])
+                    | (self.ovr_r << k["C_OVR"]) | (self.doff << k["C_DOFF"]))
         if addr == k["A_NDIV"]:
             return self.ndiv
         if addr == k["A_BAND"]:
@@ -119,21 +142,31 @@ class Seq:
         if addr == k["A_ERR"]:
             return self.err
         if addr == k["A_STATE"]:
-            return self.state
-        if 0 <= addr < 8:
+            return self.state | (self.fracen << k["S_FRACEN"])
+        if addr == k["A_FRACL"]:
+            return self.frac & 0xFF
+        if addr == k["A_FRACH"]:
+            return self.frac >> 8
+        if 0 <= addr < self.naddr:
             return 0
-        raise SeqError(f"register address {addr} outside 0..7")
+        raise SeqError(f"register address {addr} outside 0..{self.naddr - 1}")
 
     # ------------------------------------------------------------------ cycle
 
     def sample(self, cyc: Cycle) -> None:
-        """REF falling edge of the cycle that cyc describes; then its remaining FB edges."""
+        """REF falling edge of the cycle that cyc describes; then its remaining FB edges. REF is
+        high from t_ref to the falling edge; FB edges before t_ref (after a REF delay) read it
+        low."""
         half = cyc.t_ref + 0.5 * self.tref
-        early = sum(1 for t in cyc.fb if t < half)
+        early = [t for t in cyc.fb if t < half]
+        if early:
+            self.rhi = cyc.t_ref <= early[-1]
         self.gs2 = self.gs1
-        self.gs1 = (self.fb_total + early) % self.cmod
+        self.gs1 = (self.fb_total + len(early)) % self.cmod
         self.lk2 = self.lk1
-        self.lk1 = bool(cyc.lkw)
+        self.lk1 = self.rhi if self.fracen else bool(cyc.lkw)
+        if len(cyc.fb) > len(early):
+            self.rhi = False                # REF low from its falling edge on
         self.fb_total += len(cyc.fb)
 
     def _dist(self, c: int) -> int:
@@ -146,7 +179,7 @@ class Seq:
         W = k["W"]
         if write is not None:
             addr, data = write
-            if not (0 <= addr < 8 and 0 <= data < 256):
+            if not (0 <= addr < self.naddr and 0 <= data < 256):
                 raise SeqError(f"register write {write!r} out of range")
         o = dict(self.__dict__)        # the registers before the edge
         nx = self.__dict__              # their next values, written in place
@@ -298,13 +331,24 @@ class Seq:
                 nx["en_r"] = bool((data >> k["C_EN"]) & 1)
                 nx["ar_r"] = bool((data >> k["C_AR"]) & 1)
                 nx["ovr_r"] = bool((data >> k["C_OVR"]) & 1)
-            elif addr == k["A_NDIV"]:
-                if k["N_MIN"] <= data <= k["N_MAX"]:
+                nx["doff"] = bool((data >> k["C_DOFF"]) & 1)
+            elif addr == k["A_NDIV"]:          # N + FRAC/2^16 above N_MAX refused
+                if k["N_MIN"] <= data <= k["N_MAX"] and not (data == k["N_MAX"] and o["frac"]):
                     nx["ndiv"] = data
                     if o["en_r"]:
                         go_bias = True
                 else:
                     nx["err"] |= 1 << k["E_N"]
+            elif addr in (k["A_FRACL"], k["A_FRACH"]):
+                if o["ndiv"] == k["N_MAX"] and data:
+                    nx["err"] |= 1 << k["E_N"]
+                else:
+                    if addr == k["A_FRACL"]:
+                        nx["frac"] = (o["frac"] & 0xFF00) | data
+                    else:
+                        nx["frac"] = (o["frac"] & 0x00FF) | (data << 8)
+                    if o["en_r"]:
+                        go_bias = True
             elif addr == k["A_BAND"]:
                 nx["bov"] = (data >> 4) & 0xF
             elif addr == k["A_ICP"]:
@@ -344,6 +388,8 @@ class Seq:
             nx["bitm"] = 8
             nx["sp"] = k["K_OVR"] if o["ovr_r"] else k["K_BIN"]
             nx["trim"] = o["bov"] if o["ovr_r"] else 8
+            nx["fracen"] = nx["frac"] != 0    # the mode changes only here
+            nx["dith"] = not nx["doff"]
         if write is not None and write[0] == k["A_CTRL"] and not (write[1] >> k["C_EN"]) & 1:
             nx["state"] = k["Q_OFF"]
             nx["locked"] = False

@@ -1,9 +1,16 @@
-"""BORA's loop, cycle by cycle."""
+"""BORA's loop, cycle by cycle.
+
+Fractional mode (Controls.fracen): the modulator's twin (model.bora_sdm) is clocked by FB; the
+N(k) that it registers at FB rise k sets the divider's count of the FB period DIV_LATENCY periods
+later (DIV_LATENCY = 1: the period from FB rise k + 1 to k + 2). In reset (sdm_run low) and for
+SDM_SYNC FB rises after its release it registers NDIV. The pump's offset adds a REF-leads pulse of
+width pfd.t_off from each REF rising edge while the pump runs.
+"""
 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -16,6 +23,8 @@ F_FLOOR = 0.02     # the ring's frequency is kept above this share of its band's
 V_EPS = 1e-9       # V, VCTRL this close to a rail is at it
 T_EPS = 1e-16      # s, REF edges this close to the simulated time are taken as at it
 DPH0 = -1e-9       # ring cycles: the divider's first count ends with the ring's first edge
+DIV_LATENCY = 1    # FB periods from the FB rise that registers N(k) to the period it sets
+SDM_SYNC = 2       # FB rises after the modulator's release that its reset synchroniser takes
 
 
 @dataclass
@@ -25,7 +34,11 @@ class Controls:            # the logic's outputs during one reference cycle
     pre: bool = True       # preset: VCTRL and the R1-C1 node held at the code's VPRE
     cp_en: bool = False    # pump enabled
     icp: int = 1           # ICP[1:0]
-    n: int = 16            # division ratio
+    n: int = 16            # division ratio; NDIV in fractional mode
+    frac: int = 0          # FRAC, 0..65535
+    dither: bool = True    # the modulator's dither
+    fracen: bool = False   # fractional mode: P and EXT from the modulator, the pump's offset
+    sdm_run: bool = False  # the modulator out of reset
 
 
 @dataclass
@@ -37,6 +50,8 @@ class Cycle:               # what one reference cycle gave
     lkw: bool              # a pump pulse wider than t_reset + t_window was seen
     vctrl: float           # V, at the cycle's end
     f_ring: float          # Hz, at the cycle's end
+    nk: list[int] = field(default_factory=list)  # fractional mode: N that P and EXT show after
+                                                 # each FB edge of fb (empty in integer mode)
 
 
 class BandFit:
@@ -171,6 +186,15 @@ class Loop:
         self._since: list[float] = []        # FB edges reported since the snapshot
         self._given: set[float] = set()       # and, after a rollback, not to be reported again
         self._wu = self._wd = 0.0
+        # fractional mode
+        self.t_off = float(b.pfd.t_off)
+        self.off_end = -math.inf              # the pump's offset pulse ends here
+        self.sdm = None                       # the modulator's twin, made at the first fracen
+        self._sdm_key = None
+        self._sync = 0                        # FB rises since the modulator's release
+        self._nq: list[int] = []              # N registered, not yet taken by the divider
+        self._nlast = 16
+        self._nk: list[int] = []
 
     # ------------------------------------------------------------------ public
 
@@ -188,6 +212,7 @@ class Loop:
             self._rollback(t_ref)
         t_ref = max(t_ref, self.t)
         fb: list[float] = []
+        self._nk = []
         self._wu = self._wd = 0.0
         self._run(t_ref, fb)
         self._apply(ctl)
@@ -198,7 +223,7 @@ class Loop:
         c = self.ctl
         f = self._f_now() if c.en else 0.0
         return Cycle(t_ref, fb, self._wu, self._wd, max(self._wu, self._wd) > self.t_lkw,
-                     self.v2, f)
+                     self.v2, f, self._nk if c.fracen else [])
 
     def delay_ref(self, dt: float) -> None:
         """Every later REF edge comes dt later. A negative dt reaches back at most to the last
@@ -224,7 +249,20 @@ class Loop:
 
     def _apply(self, ctl: Controls) -> None:
         self.ctl = Controls(bool(ctl.en), int(ctl.trim), bool(ctl.pre), bool(ctl.cp_en),
-                            int(ctl.icp), int(ctl.n))
+                            int(ctl.icp), int(ctl.n), int(ctl.frac), bool(ctl.dither),
+                            bool(ctl.fracen), bool(ctl.sdm_run))
+        c = self.ctl
+        if c.fracen:
+            key = (c.n, c.frac, c.dither)
+            if self.sdm is None or key != self._sdm_key:
+                from model.bora_sdm import Sdm    # the modulator's twin, fractional mode only
+                self.sdm = Sdm(c.n, c.frac, dither=c.dither)
+                self._sdm_key = key
+            if not c.sdm_run:                 # in reset: P and EXT show NDIV at once
+                self.sdm.reset()
+                self._sync = 0
+                self._nq = [c.n] * DIV_LATENCY
+                self._nlast = c.n
         if self.ctl.pre:
             self.v2 = self.v1 = float(self.blocks.bands[self.ctl.trim].vpre)
 
@@ -239,6 +277,8 @@ class Loop:
         self._since = []
 
     def _rollback(self, t_ref: float) -> None:
+        if self.ctl.fracen:
+            raise ValueError("a REF advance back in time is not modelled in fractional mode")
         s = self._snap
         if s is None or t_ref < s[0]:
             raise ValueError("a REF advance reaches back past the loop's last event")
@@ -249,6 +289,9 @@ class Loop:
         self._since = []
 
     def _ref_edge(self, t: float) -> None:
+        c = self.ctl
+        if c.fracen and c.en and c.cp_en and not c.pre:
+            self.off_end = t + self.t_off     # the pump's offset, REF-leads
         if self.reset_at < math.inf or self.up:
             return                            # held in reset, or already high
         self.up, self.up_t0 = True, t
@@ -262,6 +305,16 @@ class Loop:
         else:
             fb.append(t)
             self._since.append(t)
+        c = self.ctl
+        if c.fracen:                          # the modulator registers N at FB's rise
+            if c.sdm_run and self._sync >= SDM_SYNC:
+                nk = self.sdm.step()
+            else:
+                nk = c.n
+                if c.sdm_run:
+                    self._sync += 1
+            self._nq.append(nk)
+            self._nk.append(nk)
         if self.reset_at == math.inf and not self.dn:
             self.dn, self.dn_t0 = True, t
             if self.up:
@@ -295,6 +348,8 @@ class Loop:
             t1 = t_end
             if self.pending and self.pending[0] < t1:
                 t1 = self.pending[0]
+            if self.t < self.off_end < t1:
+                t1 = self.off_end
             if self.reset_at < t1:
                 t1 = self.reset_at
             self._segment(t1)
@@ -317,6 +372,9 @@ class Loop:
                 cur += self._dn[ctl.icp][i] * ib
             if self.up:
                 cur -= self._up[ctl.icp][i] * ib
+        if ctl.fracen and ctl.en and ctl.cp_en and not ctl.pre and self.t < self.off_end:
+            i = min(max(int(v2 * self._inv_dv + 0.5), 0), self._n)
+            cur -= self._up[ctl.icp][i] * self._ibcp[ctl.trim][i]   # the offset, REF-leads
         # VCTRL(t) = A + B t + C exp(-t/tau); V1 likewise with (A1, B1, C1x, tau1)
         if ctl.pre:
             mode = 0
@@ -404,7 +462,12 @@ class Loop:
         self.dph += drate * p
         self.t = t1 if h == h_full else t0 + h
         if crossed:
-            self.thr += ctl.n
+            if ctl.fracen:                    # the count that the divider took
+                if self._nq:
+                    self._nlast = self._nq.pop(0)
+                self.thr += self._nlast
+            else:
+                self.thr += ctl.n
             if self.fb_enabled:
                 self.pending.append(self.t + self.delay)
                 self.pending.sort()

@@ -1,4 +1,9 @@
 // BORA control logic
+//
+// Registers (8 bits, address AW bits): CTRL 0 (EN, AR, OVR, DOFF), NDIV 1, BAND 2, ICP 3,
+// STATUS 4, ERR 5, STATE 6 ([3] FRACEN), FRACL 7, FRACH 8 (bora_pkg). Fractional mode: FRAC != 0
+// at a restart; the modulator bora_sdm then gives P and EXT, and locked and lol read REF at FB's
+// rise in place of LKW.
 module bora_ctrl
   import bora_pkg::*;
 (
@@ -7,7 +12,7 @@ module bora_ctrl
   input  logic       clk_fb,
   input  logic       reg_en,
   input  logic       reg_we,
-  input  logic [2:0] reg_addr,
+  input  logic [AW-1:0] reg_addr,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   output logic       en,
@@ -17,6 +22,7 @@ module bora_ctrl
   output logic [1:0] icp,
   output logic [3:0] p,
   output logic       ext,
+  output logic       fracen,    // fractional mode: the pump's offset
   output logic       ckoen,
   input  logic       lkw,
   output logic       locked,
@@ -73,7 +79,17 @@ module bora_ctrl
     if (!rst_s) gray <= '0;
     else        gray <= b2g(g2b(gray) + 1'b1);
 
-  // count and lock window sampled on REF's falling edge, two flip-flops
+  // REF at FB's rise: low while FB leads REF by under half a REF period (the fractional
+  // mode's lock window, the pump's offset keeping FB ahead over the modulator's excursion)
+  logic rhi;
+  always_ff @(posedge clk_fb or negedge rst_s)
+    if (!rst_s) rhi <= 1'b0;
+    else        rhi <= clk_ref;
+
+  logic fracen_q;
+
+  // count and lock window sampled on REF's falling edge, two flip-flops; the lock window is
+  // LKW in integer mode, REF at FB's last rise in fractional mode
   cnt_t gs1, gs2;
   logic lk1, lk2;
   always_ff @(negedge clk_ref or negedge rst_s)
@@ -85,7 +101,7 @@ module bora_ctrl
     end else begin
       gs1 <= gray;
       gs2 <= gs1;
-      lk1 <= lkw;
+      lk1 <= fracen_q ? rhi : lkw;
       lk2 <= lk1;
     end
 
@@ -93,12 +109,13 @@ module bora_ctrl
   assign fbn = g2b(gs2);
 
   // register port fields
-  logic       w_en, w_ar, w_ovr, w_lol;
+  logic       w_en, w_ar, w_ovr, w_doff, w_lol;
   logic [3:0] w_band, w_err;
   logic [1:0] w_icp;
   assign w_en   = reg_wdata[C_EN];
   assign w_ar   = reg_wdata[C_AR];
   assign w_ovr  = reg_wdata[C_OVR];
+  assign w_doff = reg_wdata[C_DOFF];
   assign w_lol  = reg_wdata[T_LOL];
   assign w_band = reg_wdata[7:4];
   assign w_err  = reg_wdata[3:0];
@@ -123,6 +140,12 @@ module bora_ctrl
   logic       en_r, en_rn, ar_r, ar_rn, ovr_r, ovr_rn;
   logic [3:0] p_q, p_n;
   logic       ext_q, ext_n;
+  logic [15:0] frac_q, frac_n;     // FRAC
+  logic       doff_r, doff_rn;     // dither off as written
+  logic       dith_q, dith_n;      // dither on, taken at the restart
+  logic       fracen_n;            // FRAC != 0 at the restart
+  logic       run_q;               // modulator out of reset: SEARCH on, fractional mode
+  logic       n_max;               // N = N_MAX: FRAC must stay 0
   logic [3:0] bov_q, bov_n;        // band override value
   logic [1:0] icp_q, icp_n;
   logic       lol_q, lol_n, done_q, done_n, locked_q, locked_n, ckoen_q, ckoen_n;
@@ -135,6 +158,7 @@ module bora_ctrl
   logic       lk_a, good;
   sum_t       sum_a;
   logic [1:0] sum_a2;
+  assign n_max  = !ext_q && p_q == 4'(N_MAX - 16);
   assign cnt    = fbn - st_q;
   assign dc     = cdist(cnt);
   assign lk_a   = lk_q | lk2;
@@ -169,6 +193,10 @@ module bora_ctrl
     ovr_rn   = ovr_r;
     p_n      = p_q;
     ext_n    = ext_q;
+    frac_n   = frac_q;
+    doff_rn  = doff_r;
+    dith_n   = dith_q;
+    fracen_n = fracen_q;
     bov_n    = bov_q;
     icp_n    = icp_q;
     lol_n    = lol_q;
@@ -193,8 +221,8 @@ module bora_ctrl
     go_close  = 1'b0;
 
     // sticky bits: write 1 to clear
-    if (wr && reg_addr == 3'(A_STATUS) && w_lol) lol_n = 1'b0;
-    if (wr && reg_addr == 3'(A_ERR)) err_n = err_q & ~w_err;
+    if (wr && reg_addr == AW'(A_STATUS) && w_lol) lol_n = 1'b0;
+    if (wr && reg_addr == AW'(A_ERR)) err_n = err_q & ~w_err;
 
     // sequencer
     case (state_q)
@@ -364,19 +392,28 @@ module bora_ctrl
     // register writes
     if (wr) begin
       case (reg_addr)
-        3'(A_CTRL): begin
-          en_rn  = w_en;
-          ar_rn  = w_ar;
-          ovr_rn = w_ovr;
+        AW'(A_CTRL): begin
+          en_rn   = w_en;
+          ar_rn   = w_ar;
+          ovr_rn  = w_ovr;
+          doff_rn = w_doff;
         end
-        3'(A_NDIV):
-          if (reg_wdata >= 8'(N_MIN) && reg_wdata <= 8'(N_MAX)) begin
+        AW'(A_NDIV):                           // N + FRAC/2^16 above N_MAX refused
+          if (reg_wdata >= 8'(N_MIN) && reg_wdata <= 8'(N_MAX)
+              && !(reg_wdata == 8'(N_MAX) && frac_q != '0)) begin
             ext_n = reg_wdata < 8'd16;        // N = 8 + P with EXT, else 16 + P
             p_n   = (reg_wdata < 8'd16) ? 4'(reg_wdata - 8'd8) : 4'(reg_wdata - 8'd16);
             if (en_r) go_bias = 1'b1;
           end else err_n[E_N] = 1'b1;
-        3'(A_BAND): bov_n = w_band;
-        3'(A_ICP):  icp_n = w_icp;
+        AW'(A_FRACL), AW'(A_FRACH):
+          if (n_max && reg_wdata != '0) err_n[E_N] = 1'b1;
+          else begin
+            if (reg_addr == AW'(A_FRACL)) frac_n[7:0]  = reg_wdata;
+            else                          frac_n[15:8] = reg_wdata;
+            if (en_r) go_bias = 1'b1;
+          end
+        AW'(A_BAND): bov_n = w_band;
+        AW'(A_ICP):  icp_n = w_icp;
         default: ;
       endcase
     end
@@ -418,8 +455,10 @@ module bora_ctrl
       bitm_n   = 4'd8;
       sp_n     = ovr_r ? 3'(K_OVR) : 3'(K_BIN);
       trim_n   = ovr_r ? bov_q : 4'd8;
+      fracen_n = frac_n != '0;         // the mode changes only here
+      dith_n   = !doff_rn;
     end
-    if (wr && reg_addr == 3'(A_CTRL) && !w_en) begin
+    if (wr && reg_addr == AW'(A_CTRL) && !w_en) begin
       state_n  = 3'(Q_OFF);
       locked_n = 1'b0;
       ckoen_n  = 1'b0;
@@ -449,6 +488,11 @@ module bora_ctrl
       ovr_r    <= 1'b0;
       p_q      <= 4'(N_RST < 16 ? N_RST - 8 : N_RST - 16);
       ext_q    <= N_RST < 16;
+      frac_q   <= '0;
+      doff_r   <= 1'b0;
+      dith_q   <= 1'b1;
+      fracen_q <= 1'b0;
+      run_q    <= 1'b0;
       bov_q    <= 4'd0;
       icp_q    <= 2'(ICP_RST);
       lol_q    <= 1'b0;
@@ -480,6 +524,12 @@ module bora_ctrl
       ovr_r    <= ovr_rn;
       p_q      <= p_n;
       ext_q    <= ext_n;
+      frac_q   <= frac_n;
+      doff_r   <= doff_rn;
+      dith_q   <= dith_n;
+      fracen_q <= fracen_n;
+      run_q    <= fracen_n && (state_n == 3'(Q_SEARCH) || state_n == 3'(Q_CLOSE)
+                               || state_n == 3'(Q_WAIT) || state_n == 3'(Q_LOCKED));
       bov_q    <= bov_n;
       icp_q    <= icp_n;
       lol_q    <= lol_n;
@@ -498,8 +548,24 @@ module bora_ctrl
   assign cp_en  = cp_q;
   assign trim   = trim_q;
   assign icp    = icp_q;
-  assign p      = p_q;
-  assign ext    = ext_q;
+  // the modulator: held in reset in OFF and BIAS and in integer mode; N from P and EXT
+  // (P below 8: N = 16 + P or 8 + P is {!EXT, EXT, P[2:0]})
+  logic [3:0] sdm_p;
+  logic       sdm_ext;
+  bora_sdm u_sdm (
+    .clk_fb    (clk_fb),
+    .rst_n     (run_q),
+    .ndiv      ({!ext_q, ext_q, p_q[2:0]}),
+    .frac      (frac_q),
+    .dither_en (dith_q),
+    .p         (sdm_p),
+    .ext       (sdm_ext)
+  );
+
+  // P and EXT: today's flip-flops in integer mode, the modulator's in fractional mode
+  assign p      = fracen_q ? sdm_p : p_q;
+  assign ext    = fracen_q ? sdm_ext : ext_q;
+  assign fracen = fracen_q;
   assign ckoen  = ckoen_q;
   assign locked = locked_q;
   assign lol    = lol_q;
@@ -509,23 +575,29 @@ module bora_ctrl
     reg_rdata = '0;
     if (reg_en)
       case (reg_addr)
-        3'(A_CTRL): begin
-          reg_rdata[C_EN]  = en_r;
-          reg_rdata[C_AR]  = ar_r;
-          reg_rdata[C_OVR] = ovr_r;
+        AW'(A_CTRL): begin
+          reg_rdata[C_EN]   = en_r;
+          reg_rdata[C_AR]   = ar_r;
+          reg_rdata[C_OVR]  = ovr_r;
+          reg_rdata[C_DOFF] = doff_r;
         end
-        3'(A_NDIV):  reg_rdata = {3'd0, ext_q ? 5'd8 + 5'(p_q) : 5'd16 + 5'(p_q)};
-        3'(A_BAND):  reg_rdata = {bov_q, trim_q};
-        3'(A_ICP):   reg_rdata[1:0] = icp_q;
-        3'(A_STATUS): begin
+        AW'(A_NDIV):  reg_rdata = {3'd0, ext_q ? 5'd8 + 5'(p_q) : 5'd16 + 5'(p_q)};
+        AW'(A_BAND):  reg_rdata = {bov_q, trim_q};
+        AW'(A_ICP):   reg_rdata[1:0] = icp_q;
+        AW'(A_STATUS): begin
           reg_rdata[T_LOCKED]        = locked_q;
           reg_rdata[T_LOL]           = lol_q;
           reg_rdata[T_DONE]          = done_q;
           reg_rdata[T_ERR]           = |err_q;
           reg_rdata[T_BAND+3:T_BAND] = trim_q;
         end
-        3'(A_ERR):   reg_rdata[3:0] = err_q;
-        3'(A_STATE): reg_rdata[2:0] = state_q;
+        AW'(A_ERR):   reg_rdata[3:0] = err_q;
+        AW'(A_STATE): begin
+          reg_rdata[2:0]     = state_q;
+          reg_rdata[S_FRACEN] = fracen_q;
+        end
+        AW'(A_FRACL): reg_rdata = frac_q[7:0];
+        AW'(A_FRACH): reg_rdata = frac_q[15:8];
         default: ;
       endcase
   end

@@ -18,19 +18,23 @@ package bora_pkg;
   localparam int N_RST = 16;
   localparam int ICP_RST = 1;  // k = 0.875
 
-  // register addresses
-  localparam int A_CTRL   = 0;  // enable, auto-relock, band override (rw)
-  localparam int A_NDIV   = 1;  // N (rw; 14..18, else refused)
+  // register addresses, AW bits
+  localparam int AW       = 4;
+  localparam int A_CTRL   = 0;  // enable, auto-relock, band override, dither off (rw)
+  localparam int A_NDIV   = 1;  // N (rw; 14..18, N + FRAC/2^16 up to 18.0, else refused)
   localparam int A_BAND   = 2;  // [3:0] band in use (r), [7:4] override value (rw)
   localparam int A_ICP    = 3;  // ICP code (rw)
   localparam int A_STATUS = 4;  // locked, lol (w1c), search done, error, [7:4] band (r)
   localparam int A_ERR    = 5;  // error causes (w1c)
-  localparam int A_STATE  = 6;  // sequencer state (r)
+  localparam int A_STATE  = 6;  // [2:0] sequencer state, [3] fractional mode (r)
+  localparam int A_FRACL  = 7;  // FRAC[7:0] (rw; restarts as an NDIV write does)
+  localparam int A_FRACH  = 8;  // FRAC[15:8] (rw; likewise)
 
   // CTRL bits
   localparam int C_EN  = 0;
   localparam int C_AR  = 1;
   localparam int C_OVR = 2;
+  localparam int C_DOFF = 3;  // modulator's dither off, taken at the next restart
 
   // STATUS bits
   localparam int T_LOCKED = 0;
@@ -42,8 +46,11 @@ package bora_pkg;
   // ERR bits
   localparam int E_RUN  = 0;  // a search count below W/2: ring not running
   localparam int E_CAL  = 1;  // search kept a count further than TOL from W
-  localparam int E_N    = 2;  // N refused
+  localparam int E_N    = 2;  // N or FRAC refused
   localparam int E_LOCK = 3;  // persistent count error, or no lock within TW windows
+
+  // STATE bits besides the state
+  localparam int S_FRACEN = 3;
 
   // sequencer states
   localparam int Q_OFF    = 0;

@@ -2,6 +2,10 @@
 
 Blocks come from model/corners/<corner>.json; BORA_TB_BLOCKS=example takes tests/blocks_example
 (development only).
+
+Fractional mode (the logic's fracen high): the loop runs the modulator's twin with NDIV, FRAC, the
+dither and the modulator's reset from the logic's twin, and P and EXT are checked after every FB
+rise against the N(k) that the loop's divider takes from it.
 """
 
 from __future__ import annotations
@@ -22,11 +26,19 @@ for p in (str(ROOT), str(ROOT / "tests")):
 
 from model.blocks import Blocks, from_json  # noqa: E402
 from model.bora_seq import Seq  # noqa: E402
+from bora.pkg import read_pkg  # noqa: E402
 from model.loopsim import Controls, Loop  # noqa: E402
 
 CORNERS = ROOT / "model" / "corners"
 LKW_DELAY_FS = 1_000_000          # lkw set 1 ns after the REF edge
-OUTS = ("en", "trim", "pre", "cp_en", "icp", "p", "ext", "ckoen", "locked", "lol", "reg_rdata")
+OUTS = ("en", "trim", "pre", "cp_en", "icp", "p", "ext", "fracen", "ckoen", "locked", "lol",
+        "reg_rdata")
+NADDR = 1 << read_pkg(need=("AW",))["AW"]   # register addresses, read in turn
+
+
+def n_of(p: int, ext: int) -> int:
+    """The divider's N from its pins: 8 + P with EXT, else 16 + P."""
+    return (8 if ext else 16) + p
 
 _blocks: dict[str, Blocks] = {}
 
@@ -81,6 +93,8 @@ class Harness:
         self._lkw = 0
         self._mon = None                # the CKOEN monitor's task, from start()
         self.mon_edges = 0              # REF edges that it has sampled
+        self.fb_checked = 0             # FB rises whose P and EXT were checked (fractional mode)
+        self.pe_errors: list[str] = []  # P and EXT against the loop's N(k)
 
     # ------------------------------------------------------------------ start
 
@@ -138,14 +152,22 @@ class Harness:
         return o
 
     def controls(self) -> Controls:
+        """The loop's controls from the logic's outputs; in fractional mode NDIV, FRAC, the dither
+        and the modulator's reset, which the logic does not put out, from its twin (after the
+        twin's edge), checked through P and EXT at every FB rise."""
         o = self.out
+        if not o["fracen"]:
+            return Controls(en=bool(o["en"]), trim=o["trim"], pre=bool(o["pre"]),
+                            cp_en=bool(o["cp_en"]), icp=o["icp"], n=n_of(o["p"], o["ext"]))
+        if self.seq is None:
+            raise BenchError(f"cycle {self.k}: fractional mode needs the twin")
+        t = self.seq.controls()
         return Controls(en=bool(o["en"]), trim=o["trim"], pre=bool(o["pre"]),
-                        cp_en=bool(o["cp_en"]), icp=o["icp"],
-                        n=(8 if o["ext"] else 16) + o["p"])
+                        cp_en=bool(o["cp_en"]), icp=o["icp"], n=t.n, frac=t.frac,
+                        dither=t.dither, fracen=True, sdm_run=t.sdm_run)
 
-    def _compare(self, w) -> None:
+    def _compare(self) -> None:
         s = self.seq
-        s.edge(w)
         want = s.controls()
         got = self.ctl
         so = s.outs()
@@ -181,15 +203,24 @@ class Harness:
             d.reg_we.value = 1
             d.reg_wdata.value = w[1]
         else:
-            self._read_addr = (k * 5) % 8
+            self._read_addr = (k * 5) % NADDR
             d.reg_we.value = 0
             d.reg_wdata.value = 0
         d.reg_addr.value = self._read_addr
 
-    async def _pulse(self, at_fs: int, width_fs: int) -> None:
+    async def _pulse(self, at_fs: int, width_fs: int, nk: int | None = None) -> None:
+        """An FB pulse; with nk, P and EXT read before its fall must show N = nk."""
         await Timer(at_fs, unit="fs")
         self.dut.clk_fb.value = 1
         await Timer(width_fs, unit="fs")
+        if nk is not None:
+            got = n_of(val(self.dut.p, "p"), val(self.dut.ext, "ext"))
+            self.fb_checked += 1
+            if got != nk:
+                msg = (f"{get_sim_time('ns'):.3f} ns: P and EXT give N = {got} after an FB rise, "
+                       f"the loop's divider takes {nk}")
+                self.pe_errors.append(msg)
+                raise BenchError(msg)
         self.dut.clk_fb.value = 0
 
     async def _set_lkw(self, at_fs: int, v: int) -> None:
@@ -212,9 +243,13 @@ class Harness:
             w = self.writes.pop(k, None)
             self.read_outputs()
             self.regs[self._read_addr] = self.out["reg_rdata"]
+            if self.pe_errors:
+                raise BenchError(self.pe_errors[0])
+            if self.seq is not None:
+                self.seq.edge(w)
             self.ctl = self.controls()
             if self.seq is not None:
-                self._compare(w)
+                self._compare()
             self._invariants()
             if self.out["locked"] and self.k_locked is None:
                 self.k_locked = k
@@ -227,16 +262,23 @@ class Harness:
             self.hist.append(dict(self.out, k=k, raddr=self._read_addr, vctrl=cyc.vctrl,
                                   f=cyc.f_ring, lkw=cyc.lkw, up=cyc.up, dn=cyc.dn,
                                   nfb=len(cyc.fb), fbe=sum(1 for t in cyc.fb if t < fall),
-                                  state=self.seq.state if self.seq else -1))
+                                  state=self.seq.state if self.seq else -1,
+                                  lkin=self.seq.lk1 if self.seq else cyc.lkw,
+                                  lead=[cyc.t_ref + 1 / self.b.fref - t for t in cyc.fb]))
             await Timer(1, unit="fs")
             self._drive_port(k + 1)
             width = round(1e15 / cyc.f_ring) if cyc.f_ring > 0 else half // 4
             width = max(1, min(width, half // 2))
-            for t in cyc.fb:
+            if cyc.nk and len(cyc.nk) != len(cyc.fb):
+                raise BenchError(f"cycle {k}: {len(cyc.fb)} FB edges, {len(cyc.nk)} N(k)")
+            for i, t in enumerate(cyc.fb):
                 rel = round((t - cyc.t_ref) * 1e15)
                 if rel == half:         # keep the side of the falling edge that the twin sees
                     rel += 1 if t - cyc.t_ref >= 0.5 / self.b.fref else -1
-                cocotb.start_soon(self._pulse(max(rel, 2) - 1, width))
+                if rel < 2 and t < cyc.t_ref and self.ctl.fracen:
+                    raise BenchError(f"cycle {k}: an FB edge before the REF edge")
+                cocotb.start_soon(self._pulse(max(rel, 2) - 1, width,
+                                              cyc.nk[i] if cyc.nk else None))
             if int(cyc.lkw) != self._lkw:
                 self._lkw = int(cyc.lkw)
                 cocotb.start_soon(self._set_lkw(LKW_DELAY_FS - 1, self._lkw))
@@ -251,14 +293,15 @@ class Harness:
             raise BenchError(f"cycle {k} not in the history")
         return sum(r["nfb"] for r in self.hist[:k]) + self.hist[k]["fbe"]
 
-    def window(self, k_start: int, k_end: int) -> tuple[int, bool]:
+    def window(self, k_start: int, k_end: int, key: str = "lkw") -> tuple[int, bool]:
         """(count, LKW seen) of the window from REF edge k_start to k_end as the logic takes it:
         both through two falling-edge flip-flops, so cycles k_start - 1 to k_end - 2 for LKW.
-        Raises BenchError if a cycle is not run yet."""
+        key "lkin": the lock window bit as the twin sampled it (REF at FB's rise in fractional
+        mode). Raises BenchError if a cycle is not run yet."""
         if k_start < 2 or k_end <= k_start:
             raise BenchError(f"window {k_start}..{k_end} out of range")
         c = self.fb_sampled(k_end - 2) - self.fb_sampled(k_start - 2)
-        return c, any(self.hist[j]["lkw"] for j in range(k_start - 1, k_end - 1))
+        return c, any(self.hist[j][key] for j in range(k_start - 1, k_end - 1))
 
     def write_at(self, k: int, addr: int, data: int) -> None:
         if k <= self.k:

@@ -8,7 +8,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import ReadOnly, Timer
 
-from bench import Harness, blocks
+from bench import NADDR, Harness, blocks
 from bora.pkg import SEQ_NAMES, read_pkg
 from model.lock import MAX_CYCLES, lock_from_reset, writes_from_reset
 from model.loopsim import F_FLOOR
@@ -38,9 +38,9 @@ def reg(h: Harness, name: str) -> int:
 
 
 async def read_all(h: Harness) -> None:
-    """Runs until every address has been read since now."""
+    """Runs until every address has been read since now (each in turn, NADDR cycles)."""
     h.regs = {}
-    await h.run(8)
+    await h.run(NADDR)
 
 
 # ---------------------------------------------------------------------- reset
