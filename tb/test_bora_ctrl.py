@@ -6,9 +6,9 @@ import math
 
 import cocotb
 import numpy as np
-from cocotb.triggers import ReadOnly, Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from bench import NADDR, Harness, blocks
+from bench import NADDR, Harness, blocks, val
 from bora.pkg import SEQ_NAMES, read_pkg
 from model.lock import MAX_CYCLES, lock_from_reset, writes_from_reset
 from model.loopsim import F_FLOOR
@@ -640,3 +640,304 @@ for _c in LOCK_CORNERS:
     for _kind in ("fb_stopped", "railed_slow", "railed_fast"):
         globals()[f"no_ar_{_kind}_{_c}"] = _no_ar_persist_test(_kind, _c)
     globals()[f"no_ar_slip_{_c}"] = _no_ar_slip_test(_c)
+
+
+# ---------------------------------------------------------------------- fractional mode
+
+FRAC_T_OFF = 0.8e-9          # s, the pump's offset where the corner has none measured yet
+# the architecture's fractions (section "Fractional-N mode"): NDIV, FRAC
+FRAC_TARGETS = {"middle": (15, 0x5555), "near_integer": (17, 0xFF00), "near_half": (14, 0x7F00),
+                "lsb": (16, 0x0001), "n16_3": (16, 0x4CCD)}
+FRAC_N, FRAC_F = FRAC_TARGETS["n16_3"]
+
+
+def frac_blocks(corner: str):
+    """The corner's Blocks with the pump's offset: its own pfd.t_off, or FRAC_T_OFF where it
+    has none (a copy; the corner's Blocks are not changed)."""
+    import copy
+    b = blocks(corner)
+    if b.pfd.t_off > 0.0:
+        return b
+    c = copy.deepcopy(b)
+    c.pfd.t_off = FRAC_T_OFF
+    return c
+
+
+async def frac_locked(dut, corner="tt", n=FRAC_N, frac=FRAC_F, icp=None) -> Harness:
+    """A harness locked from reset at NDIV + FRAC/2^16; fails if it does not lock."""
+    h = Harness(dut, frac_blocks(corner))
+    await h.start(writes_from_reset(h.seq, n, K["ICP_RST"] if icp is None else icp, frac))
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+    assert h.out["locked"], f"no lock within {MAX_CYCLES} cycles at {n} + {frac:#06x}/2^16"
+    assert h.out["fracen"], "locked with fracen low"
+    return h
+
+
+def lead_range(rows: list[dict]) -> tuple[float, float]:
+    """ns, FB's least and greatest lead on REF's next rise over rows."""
+    x = [v for r in rows for v in r["lead"]]
+    return min(x) * 1e9, max(x) * 1e9
+
+
+def _frac_lock_test(corner: str, name: str):
+    n, fr = FRAC_TARGETS[name]
+
+    async def t(dut):
+        """Lock from reset at a fractional target: locked at the cycle where the twin's
+        lock_from_reset locks; fracen high from the restart on; P and EXT as the modulator's twin
+        at every FB rise; then eight windows settled with no lol and locked held."""
+        b = frac_blocks(corner)
+        want, _, _ = lock_from_reset(b, n, frac=fr)
+        h = await frac_locked(dut, corner, n, fr)
+        assert h.k_locked == want, f"locked at cycle {h.k_locked}, the twin's lock_from_reset {want}"
+        k_frac = next(r["k"] for r in h.hist if r["fracen"])
+        assert all(r["fracen"] for r in since(h, k_frac)), "fracen fell"
+        assert not any(r["ckoen"] for r in h.hist if r["k"] < h.k_locked), "ckoen before locked"
+        kl = h.k
+        await h.run(8 * W)
+        after = since(h, kl)
+        assert all(r["locked"] and r["ckoen"] and not r["lol"] for r in after), \
+            "lock dropped or lol rose while settled"
+        assert not any(r["lkin"] for r in after), "REF read high at an FB rise while settled"
+        assert h.fb_checked >= len(after), f"P and EXT checked at {h.fb_checked} FB rises"
+        lo, hi = lead_range(after)
+        dut._log.info("%s (%d + %#06x/2^16) at %s: locked at cycle %d (%.3f us), band %d; FB "
+                      "leads REF by %.3f to %.3f ns over 8 windows; P and EXT checked at %d FB "
+                      "rises", name, n, fr, corner, h.k_locked, h.k_locked / b.fref * 1e6,
+                      h.out["trim"], lo, hi, h.fb_checked)
+    t.__name__ = t.__qualname__ = f"frac_lock_{corner}_{name}"
+    return cocotb.test(name=t.__name__)(t)
+
+
+for _c in LOCK_CORNERS:
+    for _name in FRAC_TARGETS:
+        globals()[f"frac_lock_{_c}_{_name}"] = _frac_lock_test(_c, _name)
+
+
+@cocotb.test()
+async def reset_no_x_frac(dut):
+    """reset_no_x in fractional mode: no output X or Z from reset through a lock at
+    16 + 0x4CCD/2^16, and an asynchronous reset in the middle of a cycle clears every output,
+    fracen among them, and puts P and EXT back to N = 16."""
+    h = Harness(dut, frac_blocks("tt"))
+    await h.start(writes_from_reset(h.seq, FRAC_N, K["ICP_RST"], FRAC_F), check_reset=True)
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+    assert h.out["locked"] and h.out["fracen"]
+    await Timer(1_300_000, unit="fs")
+    dut.rst_n.value = 0
+    await Timer(100_000, unit="fs")
+    await ReadOnly()
+    o = h.read_outputs()
+    assert (o["en"], o["pre"], o["cp_en"], o["locked"], o["ckoen"], o["lol"], o["fracen"]) == \
+        (0,) * 7, o
+    assert (o["p"], o["ext"]) == (K["N_RST"] - 16, 0), o
+
+
+@cocotb.test()
+async def frac_pullin(dut):
+    """The ring 3 % slow at VPRE from the close at 16 + 0x4CCD/2^16, so that the loop pulls in
+    with windows at W while REF reads high at some FB rises: locked stays low while any of the
+    last L windows read REF high, and rises at the first window end after L windows at W that
+    read it low at every FB rise."""
+    ratio = 0.97
+    L = K["L"]
+    h = Harness(dut, frac_blocks("tt"))
+    await h.start(writes_from_reset(h.seq, FRAC_N, K["ICP_RST"], FRAC_F))
+    nt = FRAC_N + FRAC_F / 65536
+    st = {"close": None}
+
+    def hook(h):
+        if h.out["cp_en"] and st["close"] is None:
+            st["close"], code = h.k, h.out["trim"]
+            fit, vpre = h.loop.fits[code], h.b.bands[code].vpre
+            h.loop.f_scale = ratio * nt * h.b.fref / float(fit.f(vpre))
+
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"], hook=hook)
+    assert h.out["locked"], f"no lock within {MAX_CYCLES} cycles"
+    kl = h.k_locked
+    kw = wait_start(h, st["close"])
+    ends = list(range(kw + W, kl + 1, W))
+    assert ends and ends[-1] == kl, f"locked at cycle {kl}, not a window end from {kw}"
+    win = {e: h.window(e - W, e, key="lkin") for e in ends}
+    good = {e: cnt == W and not hi for e, (cnt, hi) in win.items()}
+    full = [e for e in ends if e - (L - 1) * W >= kw + W]
+    blind = [e for e in full if all(win[e - i * W][0] == W for i in range(L))
+             and any(win[e - i * W][1] for i in range(L))]   # where counts alone would lock
+    dut._log.info("close at %d, windows from %d (count, REF read high): %s; locked at %d",
+                  st["close"], kw, [win[e] for e in ends], kl)
+    assert blind, "no L windows at W with REF read high by the lock: pull-in not exercised"
+    assert all(good[kl - i * W] for i in range(L)), f"locked at cycle {kl} after bad windows"
+    first = next(e for e in full if all(good[e - i * W] for i in range(L)))
+    assert kl == first, f"locked at cycle {kl}, L good windows first at {first}"
+
+
+async def _frac_railed(dut, side: str):
+    b = frac_blocks("tt")
+    h = Harness(dut, b)
+    await h.start(writes_from_reset(h.seq, FRAC_N, K["ICP_RST"], FRAC_F))
+    nt = FRAC_N + FRAC_F / 65536
+    st = {"close": None, "code": None}
+
+    def hook(h):
+        if h.out["cp_en"] and st["close"] is None:
+            st["close"], st["code"] = h.k, h.out["trim"]
+            f_lo, f_hi = reach(h, st["code"])
+            if side == "slow":      # the fastest point 0.5 % short
+                h.loop.f_scale = (1 - RAIL_OFF) * nt * b.fref / f_hi
+            else:                   # the slowest point 0.5 % over
+                h.loop.f_scale = (1 + RAIL_OFF) * nt * b.fref / f_lo
+
+    await h.run(MAX_CYCLES, until=lambda h: st["close"] is not None and h.out["pre"], hook=hook)
+    assert st["close"] is not None and h.out["pre"], "no search after the close"
+    closed = since(h, st["close"])
+    assert not any(r["locked"] or r["ckoen"] for r in closed), "locked while railed"
+    assert h.out["lol"], "lol low at the restart"
+    kw = wait_start(h, st["close"])
+    win = [h.window(a, a + W, key="lkin") for a in range(kw, h.k - W + 1, W)]
+    dut._log.info("%s rail at %s: closed at %d (band %d), windows (count, REF read high) %s, "
+                  "restart at %d", side, "tt", st["close"], st["code"], win, h.k)
+    await read_all(h)
+    assert reg(h, "A_ERR") & (1 << K["E_LOCK"]), f"ERR {reg(h, 'A_ERR'):#x}"
+
+
+@cocotb.test()
+async def frac_railed_slow(dut):
+    """Fractional mode, the ring 0.5 % short of the target at its fastest from the close: never
+    locked, lol and the lock error, then a search."""
+    await _frac_railed(dut, "slow")
+
+
+@cocotb.test()
+async def frac_railed_fast(dut):
+    """Fractional mode, the ring 0.5 % over the target at its slowest from the close: never
+    locked, lol and the lock error, then a search."""
+    await _frac_railed(dut, "fast")
+
+
+@cocotb.test()
+async def frac_fb_stopped(dut):
+    """Fractional mode with no FB edges (the modulator frozen): the ring-not-running error,
+    restarts, never locked; and FB stopped for three windows while locked: locked falls, a
+    search, and a lock again."""
+    h = Harness(dut, frac_blocks("tt"))
+    await h.start(writes_from_reset(h.seq, FRAC_N, K["ICP_RST"], FRAC_F))
+    h.loop.fb_enabled = False
+    await h.run(1400)
+    await read_all(h)
+    assert not any(r["locked"] or r["ckoen"] for r in h.hist), "locked or ckoen rose"
+    assert reg(h, "A_ERR") & (1 << K["E_RUN"]), f"ERR {reg(h, 'A_ERR'):#x}"
+    states = [r["reg_rdata"] & 7 for r in h.hist if r["raddr"] == K["A_STATE"]]
+    first = states.index(K["Q_SEARCH"])
+    assert K["Q_BIAS"] in states[first:], "no restart after the search"
+    h.loop.fb_enabled = True
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+    assert h.out["locked"], "no lock once FB runs"
+    k0 = h.k + W
+
+    def hook(h):
+        h.loop.fb_enabled = not (k0 <= h.k < k0 + 3 * W)
+
+    await h.run(MAX_CYCLES, until=lambda h: h.k > k0 + 3 * W and h.out["locked"], hook=hook)
+    assert h.out["locked"], "no lock after FB came back"
+    stopped = since(h, k0)
+    assert any(not r["locked"] for r in stopped), "locked held with FB stopped"
+    assert any(r["pre"] for r in stopped), "no search after FB stopped"
+
+
+@cocotb.test()
+async def frac_refused(dut):
+    """Locked at N = 18: a FRAC byte other than 0 is refused (E_N, FRAC and the lock kept, no
+    restart); then FRAC = 0x4CCD at N = 16 and N = 18 written while locked there: refused, the
+    lock kept."""
+    h = Harness(dut, frac_blocks("tt"))
+    await h.start(writes_from_reset(h.seq, 18, K["ICP_RST"]))
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+    assert h.out["locked"], "no lock at N = 18"
+    k0 = h.k
+    h.write_at(k0 + 2, K["A_FRACL"], 0x10)
+    h.write_at(k0 + 4, K["A_FRACH"], 0x01)
+    await h.run(W)
+    await read_all(h)
+    assert (reg(h, "A_FRACL"), reg(h, "A_FRACH"), reg(h, "A_NDIV")) == (0, 0, 18)
+    assert reg(h, "A_ERR") == 1 << K["E_N"], f"ERR {reg(h, 'A_ERR'):#x}"
+    after = since(h, k0)
+    assert all(r["locked"] and not r["fracen"] and (r["p"], r["ext"]) == (2, 0) for r in after)
+    h2 = await frac_locked_again(h, FRAC_N, FRAC_F)
+    k1 = h2.k
+    h2.write_at(k1 + 2, K["A_ERR"], 0xF)
+    h2.write_at(k1 + 4, K["A_NDIV"], 18)
+    await h2.run(W)
+    await read_all(h2)
+    assert reg(h2, "A_NDIV") == FRAC_N and reg(h2, "A_ERR") == 1 << K["E_N"], \
+        f"NDIV {reg(h2, 'A_NDIV')}, ERR {reg(h2, 'A_ERR'):#x}"
+    assert all(r["locked"] and r["fracen"] for r in since(h2, k1)), "lock dropped"
+
+
+async def frac_locked_again(h: Harness, n: int, frac: int) -> Harness:
+    """From where h stands: NDIV, FRACH and FRACL written, run until locked; fails if not."""
+    k = h.k
+    h.write_at(k + 2, K["A_NDIV"], n)
+    h.write_at(k + 3, K["A_FRACH"], frac >> 8)
+    h.write_at(k + 4, K["A_FRACL"], frac & 0xFF)
+    h.k_locked = None
+    await h.run(MAX_CYCLES, until=lambda h: h.k > k + 4 and h.out["locked"])
+    assert h.out["locked"] and h.out["fracen"], "no fractional lock"
+    return h
+
+
+@cocotb.test()
+async def frac_write_locked(dut):
+    """Locked at 16 + 0x4CCD/2^16: a FRACL write restarts the sequence at once (locked, ckoen low,
+    PRE high) and the loop locks at the new target; then FRAC = 0 written: the next restart
+    leaves fractional mode, fracen falls, and P and EXT hold N = 16 at every FB rise to the
+    lock."""
+    h = await frac_locked(dut)
+    k0 = h.k + 2
+    h.write_at(k0, K["A_FRACL"], 0x00)              # 0x4C00
+    await h.run(2)
+    assert h.k == k0 and not h.out["locked"] and not h.out["ckoen"] and h.out["pre"]
+    assert h.out["fracen"], "fracen fell with FRAC still nonzero"
+    h.k_locked = None
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+    assert h.out["locked"] and h.out["fracen"]
+    dut._log.info("relocked at 16 + 0x4c00/2^16 after %d cycles, band %d", h.k_locked - k0,
+                  h.out["trim"])
+    k1 = h.k + 2
+    h.write_at(k1, K["A_FRACH"], 0x00)
+    await h.run(2)
+    assert not h.out["fracen"] and h.out["pre"], "fracen high after FRAC = 0 and a restart"
+    h.k_locked = None
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+    after = since(h, k1)
+    assert h.out["locked"] and all(not r["fracen"] and (r["p"], r["ext"]) == (0, 0)
+                                   for r in after)
+
+
+@cocotb.test()
+async def frac_integer_unchanged(dut):
+    """FRAC written 0 (both bytes) and the dither bit toggled before the search at N = 15: fracen
+    low and the modulator held in reset throughout, P and EXT the integer decode at every FB
+    rise, and the lock at the cycle of the integer lock_from_reset plus the two added writes."""
+    b = blocks("tt")
+    want, _, _ = lock_from_reset(b, 15)
+    h = Harness(dut, b)
+    w = {0: (K["A_FRACH"], 0), 1: (K["A_FRACL"], 0), 2: (K["A_CTRL"], CTRL_ON | 1 << K["C_DOFF"]),
+         3: (K["A_CTRL"], CTRL_ON), 4: (K["A_NDIV"], 15)}
+    await h.start(w)
+    pe = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk_fb)
+            await ReadOnly()
+            pe.append((val(dut.p, "p"), val(dut.ext, "ext"), val(dut.u_sdm.rst_n, "rst_n")))
+
+    task = cocotb.start_soon(watch())
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+    task.cancel()
+    assert h.out["locked"]
+    assert not any(r["fracen"] for r in h.hist), "fracen rose"
+    pe_late = pe[len(pe) // 4:]   # after the NDIV write
+    assert pe_late and all(x == (7, 1, 0) for x in pe_late), \
+        f"P, EXT, modulator reset at FB rises: {sorted(set(pe_late))}"
+    assert h.k_locked == want + 4, f"locked at {h.k_locked}, integer lock_from_reset {want} + 4"
