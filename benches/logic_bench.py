@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: bora_ctrl's cocotb cases on Icarus.
+"""Logic bench: bora_ctrl's and bora_sdm's cocotb cases on Icarus.
 
     .venv/bin/python benches/logic_bench.py --workdir build/logic [--tests REGEX]
 
@@ -20,7 +20,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-SOURCES = ("rtl/bora_pkg.sv", "rtl/bora_ctrl.sv")
+SOURCES = ("rtl/bora_pkg.sv", "rtl/bora_sdm.sv", "rtl/bora_ctrl.sv")
+TOPS = (("bora_ctrl", "test_bora_ctrl"), ("bora_sdm", "test_bora_sdm"))  # toplevel, cases
 
 
 class BenchError(RuntimeError):
@@ -66,24 +67,31 @@ def run(workdir: Path, example: bool, tests: str | None) -> list[tuple[str, str,
     workdir.mkdir(parents=True, exist_ok=True)
     ver = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()
     print(f"# {ver[0] if ver else 'iverilog: no version'}, {shutil.which('iverilog')}")
-    runner = get_runner("icarus")
-    runner.build(sources=[ROOT / s for s in SOURCES], hdl_toplevel="bora_ctrl",
-                 build_dir=workdir / "sim", timescale=("1ns", "1fs"), always=True,
-                 log_file=workdir / "build.log")
     for p in (str(ROOT), str(ROOT / "tb")):      # the runner passes sys.path on as PYTHONPATH
         if p not in sys.path:
             sys.path.insert(0, p)
     env = {"BORA_TB_BLOCKS": "example" if example else "corners"}
-    xml = workdir / "results.xml"
-    if xml.exists():
-        xml.unlink()
-    try:
-        runner.test(test_module="test_bora_ctrl", hdl_toplevel="bora_ctrl",
-                    build_dir=workdir / "sim", test_dir=workdir, results_xml=str(xml.resolve()),
-                    extra_env=env, log_file=workdir / "sim.log", test_filter=tests)
-    except SystemExit as exc:
-        raise BenchError(f"the simulator exited with {exc.code} (log: {workdir / 'sim.log'})")
-    got = results(xml)
+    got = []
+    for top, cases in TOPS:
+        runner = get_runner("icarus")
+        sim = workdir / ("sim" if top == "bora_ctrl" else f"sim_{top}")
+        tag = "" if top == "bora_ctrl" else f"_{top}"
+        runner.build(sources=[ROOT / s for s in SOURCES], hdl_toplevel=top,
+                     build_dir=sim, timescale=("1ns", "1fs"), always=True,
+                     log_file=workdir / f"build{tag}.log")
+        xml = workdir / f"results{tag}.xml"
+        if xml.exists():
+            xml.unlink()
+        try:
+            runner.test(test_module=cases, hdl_toplevel=top, build_dir=sim, test_dir=workdir,
+                        results_xml=str(xml.resolve()), extra_env=env,
+                        log_file=workdir / f"sim{tag}.log", test_filter=tests)
+        except SystemExit as exc:
+            raise BenchError(f"the simulator exited with {exc.code} "
+                             f"(log: {workdir / f'sim{tag}.log'})")
+        got += results(xml)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"# {top}: simulation CPU so far {cpu.ru_utime + cpu.ru_stime:.1f} s")
     if not got:
         raise BenchError("no test ran")
     return got
