@@ -22,7 +22,7 @@ module bora_sdm #(
   logic        c1, c2, c3;
   logic        c2_d, c3_d, c3_dd;     // earlier carries
   logic [15:0] lfsr;                  // x^16 + x^14 + x^13 + x^11 + 1
-  logic        d;
+  logic        d;                     // on average half an LSB on FRAC
   assign d = dither_en & lfsr[0];
   assign {c1, s1_n} = {1'b0, s1_q} + {1'b0, frac} + {16'd0, d};
   assign {c2, s2_n} = {1'b0, s2_q} + {1'b0, s1_n};
