@@ -4,6 +4,9 @@
     s2 = s2 + s1            carry c2
     s3 = s3 + s2            carry c3
     y(k) = c1 + c2 - c2' + c3 - 2 c3' + c3''  (' one FB period earlier), N(k) = ndiv + y(k)
+
+The RTL makes the same N(k) three rises later (its second and third stages add the sums of the
+rise before, its carries are registered) and shows ndiv for those three and the synchroniser's two.
 """
 
 from __future__ import annotations
@@ -14,7 +17,7 @@ BITS = 16
 M = 1 << BITS                 # FRAC's full scale
 MASK = M - 1
 SEED = 0xACE1
-SYNC_RISES = 2                # FB rises after rst_n's release that still show ndiv
+SYNC_RISES = 5                # FB rises after rst_n's release that still show ndiv
 N_MIN, N_MAX = 14, 18
 Y_MIN, Y_MAX = -3, 4
 
