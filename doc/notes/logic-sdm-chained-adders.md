@@ -3,8 +3,8 @@
 **Failure.** The first bora_sdm, each accumulator adding the new sum of the one before and N(k)
 decoded from the same rise's carries, had a worst setup slack of -548 ps at the slow Liberty
 into p (the kit's synthesis of the modulator alone at clk_fb 1250 ps, ideal clocks, no wires;
-build/sdmflow; that log was overwritten by the fixed version's). The path ran through all three 16-bit carry
-chains, then the sum of six carries and ndiv: about 1.75 ns.
+build/sdmflow, whose log the fixed version's overwrote). The path ran through all three 16-bit
+carry chains, then the sum of six carries and ndiv: about 1.75 ns.
 
 **Cause.** One carry chain is about 0.8 ns at slow; chained, the three ripple one after another,
 and the carry sum behind them adds about 0.45 ns.
