@@ -1,19 +1,29 @@
 """Modulator twin: known answers for bora_sdm's MASH 1-1-1 (no simulator).
 
-Phase: from the three accumulators' sums, sum_k (y(k) - FRAC/2^16) = (sum_k d(k) - s3(K) + 2 s3(K-1)
-- s3(K-2)) / 2^16, s3 the third sum after rise K (zero before the first), so with the dither off the
-divider's phase in VCO periods stays strictly inside +-2, and with it on the mean of y over K rises
-is (FRAC + sum d / K) / 2^16 within 2/K: within 2^-16 + 2/K of FRAC/2^16, d being 0 or 1.
+Phase: after the FILL rises of ndiv, from the three sums, sum_k<K (y(k) - FRAC/2^16) = (sum d(k)
+- s3(K) + 2 s3(K-1) - s3(K-2)) / 2^16, s3 the third sum (zero before the start), so with the dither
+off the divider's phase in VCO periods stays strictly inside +-2, and with it on the mean of y over
+K rises is (FRAC + sum d / K) / 2^16 within 2/K: within 2^-16 + 2/K of FRAC/2^16, d being 0 or 1.
 """
+
+from functools import lru_cache
 
 import numpy as np
 import pytest
 
-from model.bora_sdm import M, SEED, Y_MAX, Y_MIN, Sdm, decode, lfsr_next, sequence
+from model.bora_sdm import FILL, M, SEED, Y_MAX, Y_MIN, Sdm, decode, lfsr_next, sequence
 
 K = 1 << 16
 FRACS = (1, 0x5A3C, 0x7FFF, 0x8001, 0xFFFF, 0x4CCD)   # 1, middle, near 0.5, near 1, 0.3
 NDIV = 16
+
+
+@lru_cache(maxsize=None)
+def ys(frac: int, dither: bool) -> np.ndarray:
+    """y(k) for K rises after the fill, which must show ndiv."""
+    n = sequence(NDIV, frac, FILL + K, dither=dither)
+    assert (n[:FILL] == NDIV).all()
+    return n[FILL:] - NDIV
 
 
 def dither_bits(count: int, seed: int = SEED) -> np.ndarray:
@@ -27,7 +37,7 @@ def dither_bits(count: int, seed: int = SEED) -> np.ndarray:
 
 @pytest.mark.parametrize("frac", FRACS, ids=hex)
 def test_phase_inside_two_periods_dither_off(frac):
-    y = sequence(NDIV, frac, K, dither=False) - NDIV
+    y = ys(frac, False)
     phase_m = np.cumsum(y) * M - np.arange(1, K + 1) * frac   # phase times 2^16
     assert np.abs(phase_m).max() < 2 * M, np.abs(phase_m).max() / M
 
@@ -35,23 +45,23 @@ def test_phase_inside_two_periods_dither_off(frac):
 @pytest.mark.parametrize("dither", (False, True), ids=("off", "on"))
 @pytest.mark.parametrize("frac", FRACS, ids=hex)
 def test_output_range(frac, dither):
-    y = sequence(NDIV, frac, K, dither=dither) - NDIV
+    y = ys(frac, dither)
     assert y.min() >= Y_MIN and y.max() <= Y_MAX
 
 
 def test_hand_sequence_one_eighth():
-    # FRAC = 0x2000, an eighth; sums in eighths of 2^16, * a carry, from rise 0:
+    # FRAC = 0x2000, an eighth; the textbook MASH's sums in eighths of 2^16, * a carry:
     #   s1: 1 2 3  4  5  6  7  0*       c1: 0 0 0 0 0 0 0 1
     #   s2: 1 3 6  2* 7  5* 4* 4        c2: 0 0 0 1 0 1 1 0
     #   s3: 1 4 2* 4  3* 0* 4  0*       c3: 0 0 1 0 1 1 0 1
     #   y = c1 + c2 - c2' + c3 - 2 c3' + c3'':  0 0 1 -1 1 0 -1 2
-    want = np.array([0, 0, 1, -1, 1, 0, -1, 2]) + 15
-    assert list(sequence(15, 0x2000, 8, dither=False)) == list(want)
+    want = [15] * FILL + list(np.array([0, 0, 1, -1, 1, 0, -1, 2]) + 15)
+    assert list(sequence(15, 0x2000, FILL + 8, dither=False)) == want
 
 
 @pytest.mark.parametrize("frac", FRACS, ids=hex)
 def test_dithered_mean(frac):
-    y = sequence(NDIV, frac, K, dither=True) - NDIV
+    y = ys(frac, True)
     d = dither_bits(K)
     err_m = int(y.sum()) * M - K * frac - int(d.sum())      # (sum y - K FRAC/2^16 - sum d/2^16) 2^16
     assert abs(err_m) < 2 * M
