@@ -13,5 +13,5 @@ and the carry sum behind them adds about 0.45 ns.
 before, and the carries are registered and aligned (the first's three rises, the second's one
 and two, the third's one to three), so N(k) is the chained form's N three rises later, the same
 sequence after three more rises of ndiv. The twin takes the same registers (model.bora_sdm.FILL
-counts the three rises). Worst
-setup slack between flip-flops +285 ps, 517 cells against 488 (the same run, build/sdmflow).
+counts the three rises). Worst setup slack between flip-flops +285 ps, 517 cells against 488
+(the same run, build/sdmflow).
