@@ -2,13 +2,17 @@
 current_design bora_ctrl
 
 set ref_period 4000
-set fb_period  1600
+set fb_period  1250
 set io_pct     0.2
 set cross_ps   1000
+# P and EXT's window after FB's rise at the divider: placeholder, the as-built divider's (under
+# one VCO period, 222 ps at 4.5 GHz) until the changed divider's measured window replaces it
+set win_ps     222
 
 # reference, 250 MHz
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
-# divided ring: top near 7 GHz, /14 = 500 MHz; 1600 ps leaves 25 % over that
+# divided ring: N(k) down to 11 with a trial band 35 % fast gives FB periods of 1.6 ns; 1250 ps
+# leaves about 25 % over that
 create_clock -name clk_fb -period $fb_period [get_ports clk_fb]
 set_clock_uncertainty -setup 50 [all_clocks]
 set_clock_uncertainty -hold 10 [all_clocks]
@@ -29,10 +33,30 @@ set_input_delay  -clock clk_ref -min 0 $sync_in
 set_output_delay -clock clk_ref -max [expr {$ref_period * $io_pct}] [all_outputs]
 set_output_delay -clock clk_ref -min 0 [all_outputs]
 
-# Gray count into REF's falling edge: bits within half an FB period of each other
+# P and EXT from the modulator (FB domain): settled within the divider's window after FB's rise,
+# changing no earlier than the rise; a REF-domain source reaches them only through FRACEN's static
+# select (integer mode: changed only at a restart), the modulator's only against the REF bound
+set pe [get_ports {p[*] ext}]
+set_output_delay -clock clk_fb -max [expr {$fb_period - $win_ps}] -add_delay $pe
+set_output_delay -clock clk_fb -min 0 -add_delay $pe
+set_false_path -from [get_clocks clk_ref] -through $pe -to [get_clocks clk_fb]
+set_false_path -from [get_clocks clk_fb] -through $pe -to [get_clocks clk_ref]
+
+# Gray count and REF at FB's rise into REF's falling edge: bits within half an FB period of
+# each other, the lock window's flip-flop a synchroniser
 set fb_regs [all_registers -clock clk_fb]
-set_max_delay $cross_ps -ignore_clock_latency -from $fb_regs -to [get_cells {gs1*}]
-set_false_path -hold -from $fb_regs -to [get_cells {gs1*}]
+set_max_delay $cross_ps -ignore_clock_latency -from $fb_regs -to [get_cells {gs1* lk1*}]
+set_false_path -hold -from $fb_regs -to [get_cells {gs1* lk1*}]
+# REF sampled at FB's rise (rhi): asynchronous by design, a synchroniser's first flip-flop
+set_max_delay $cross_ps -ignore_clock_latency -from [get_ports clk_ref] -to [get_cells {rhi*}]
+set_false_path -hold -from [get_ports clk_ref] -to [get_cells {rhi*}]
+# FRAC, NDIV and the dither bit into the modulator, and its reset: static while it runs, since
+# every change of them restarts the sequence, which holds the modulator in reset from that REF
+# edge on (the sums are cleared; P and EXT show NDIV's decode from the next FB rise); the
+# reset's release goes through the modulator's own synchroniser on FB
+set sdm_regs [get_cells {u_sdm.*}]
+if {[llength $sdm_regs] == 0} { error "no modulator registers u_sdm.*" }
+set_false_path -from [all_registers -clock clk_ref] -to $sdm_regs
 # synchronised reset's release into the FB counter, asynchronous to FB
 set_max_delay $cross_ps -ignore_clock_latency -from [get_cells {rst_s*}] -to $fb_regs
 set_false_path -hold -from [get_cells {rst_s*}] -to $fb_regs
