@@ -5,9 +5,11 @@ set ref_period 4000
 set fb_period  1250
 set io_pct     0.2
 set cross_ps   1000
-# P and EXT's window after FB's rise at the divider: placeholder, the as-built divider's (under
-# one VCO period, 222 ps at 4.5 GHz) until the changed divider's measured window replaces it
-set win_ps     222
+# P and EXT's update window after FB's rise at the divider ("bora_div: update window and
+# latency of P and EXT", Window): 20 ps to 7.5 VCO periods, 890 ps at the fastest ring; both
+# corners
+set win_min_ps 20
+set win_max_ps 890
 
 # reference, 250 MHz
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
@@ -33,12 +35,12 @@ set_input_delay  -clock clk_ref -min 0 $sync_in
 set_output_delay -clock clk_ref -max [expr {$ref_period * $io_pct}] [all_outputs]
 set_output_delay -clock clk_ref -min 0 [all_outputs]
 
-# P and EXT from the modulator (FB domain): settled within the divider's window after FB's rise,
-# changing no earlier than the rise; a REF-domain source reaches them only through FRACEN's static
-# select (integer mode: changed only at a restart), the modulator's only against the REF bound
+# P and EXT from the modulator (FB domain): changing inside the divider's window after FB's
+# rise; a REF-domain source reaches them only through FRACEN's static select (integer mode:
+# changed only at a restart), the modulator's only against the REF bound
 set pe [get_ports {p[*] ext}]
-set_output_delay -clock clk_fb -max [expr {$fb_period - $win_ps}] -add_delay $pe
-set_output_delay -clock clk_fb -min 0 -add_delay $pe
+set_output_delay -clock clk_fb -max [expr {$fb_period - $win_max_ps}] -add_delay $pe
+set_output_delay -clock clk_fb -min [expr {-$win_min_ps}] -add_delay $pe
 set_false_path -from [get_clocks clk_ref] -through $pe -to [get_clocks clk_fb]
 set_false_path -from [get_clocks clk_fb] -through $pe -to [get_clocks clk_ref]
 
