@@ -37,9 +37,15 @@ with the CKOEN change, build/h1/fault2_*, 2026-12-22).
 
 `flow/run_flow.py` runs the kit's stock OpenROAD flow on asap7 through routing (`flow/config.mk`,
 `flow/bora_ctrl.sdc`; `make flow`). Synthesis at the slow Liberty, repair at the slow and fast
-corners, a 5 % derate. The SDC is in ps and fF: REF at 4000 ps; FB at 1600 ps, 25 % over the
-divided ring's fastest (about 7 GHz / 14); the Gray count and the synchronised inputs bounded at
-1000 ps.
+corners, a 5 % derate. The SDC is in ps and fF: REF at 4000 ps; FB at 1250 ps, about 25 % over
+the shortest FB period of fractional mode (N(k) down to 11 with a trial band 35 % fast: 1.6 ns);
+the Gray count and the synchronised inputs bounded at 1000 ps. With the modulator (bora_sdm) the
+flow times two clocks: P and EXT leave the FB domain with an output delay on clk_fb that holds
+them inside the divider's update window, 20 to 890 ps after FB's rise ("bora_div: update window
+and latency of P and EXT"); FRAC, NDIV and the dither bit reach the modulator under a written
+false path (static while it runs: every change restarts the sequence, which holds it in reset),
+and REF sampled at FB's rise, with its lock-window flip-flop, is bounded at 1000 ps as the other
+crossings.
 
 Routed, `signoff sim signoff/bora.toml flow --corner tt` (build/a/sim_final, 2026-12-21):
 
@@ -57,12 +63,24 @@ With the CKOEN change and lol on LKW (`flow/run_flow.py`, build/i14/flow, 2026-1
 slack 0.169 ns (slow; fast 0.910 ns), hold slack 0.020 ns (fast; slow 0.054 ns), no rule errors,
 1251 cells, 138.4 um^2 of cells, 573.6 um^2 of die, 0.149 mW.
 
+With the modulator (bora_sdm) and FB at 1250 ps (`flow/run_flow.py`, build/flow2, 2026-12-23,
+8.2 minutes, 11.8 CPU-minutes on two threads): setup slack 0.144 ns (slow, the modulator's second
+accumulator; the REF half-cycle path 0.151 ns; fast 0.697 ns), hold slack 0.020 ns (fast; slow
+0.055 ns), no rule errors, 1992 cells, 234.8 um^2 of cells, 885.5 um^2 of die, 0.354 mW (FB at
+250 MHz in the power run, the modulator running). P and EXT settle 295 ps after FB's rise at
+slow, 545 ps inside the window. With the as-built divider's window (settled within 222 ps) the
+same flow missed setup by 113 ps at slow (build/flow1; note "Flow: P and EXT missed the as-built
+divider's window by 113 ps at slow").
+
 The SDC's own test (`flow/sdc_check.py`, about 15 CPU-seconds) synthesises the logic with the
 flow and times the netlist against the SDC before placement, clocks ideal: it fails on a negative
 setup slack, an unconstrained endpoint or a clock missing. It catches the planted SDC fault
 (clk_fb's period in ns): slack -0.647 ns slow, -0.335 ns fast (build/i14/sdcfault). On the
 product it reads 0.051 ns slow and 0.755 ns fast (build/i14/sdc): the REF domain's half-cycle
 path is tight before the flow's repair, so an RTL change that lengthens it shows here first.
+With the modulator and FB at 1250 ps it reads 0.0005 ns slow and 0.710 ns fast (build/sdc2), and
+the planted fault, now clk_fb's period written 1.25, -1.077 ns slow and -0.539 ns fast (on a
+patched copy, build/sdcfault, 2026-12-23).
 
 The worst setup path runs from the Gray count's second sampling flip-flop (REF's falling edge)
 through the Gray-to-binary chain and the subtraction into the rising-edge logic, about 45 cells
@@ -82,3 +100,5 @@ in half a REF period (note "Flow: the count's half-cycle path had 86 ps of setup
 - "Flow: a bound on an asynchronous input left its synchroniser untimed"
 - "Flow: the count's half-cycle path had 86 ps of setup slack at slow"
 - "Flow: the routed run costs 12 to 15 CPU-minutes"
+- "Flow: P and EXT missed the as-built divider's window by 113 ps at slow"
+- "Logic: the modulator's chained accumulators missed clk_fb's 1250 ps by 548 ps"
