@@ -3,7 +3,7 @@
 Fractional mode (Controls.fracen): the modulator's twin (model.bora_sdm) is clocked by FB; the
 N(k) that it registers at FB rise k sets the divider's count of the FB period DIV_LATENCY periods
 later (DIV_LATENCY = 1: the period from FB rise k + 1 to k + 2). In reset (sdm_run low) and for
-SDM_SYNC FB rises after its release it registers NDIV. The pump's offset adds a REF-leads pulse of
+the twin's SYNC_RISES FB rises after its release (its reset synchroniser) it registers NDIV. The pump's offset adds a REF-leads pulse of
 width pfd.t_off from each REF rising edge while the pump runs.
 """
 
@@ -24,7 +24,6 @@ V_EPS = 1e-9       # V, VCTRL this close to a rail is at it
 T_EPS = 1e-16      # s, REF edges this close to the simulated time are taken as at it
 DPH0 = -1e-9       # ring cycles: the divider's first count ends with the ring's first edge
 DIV_LATENCY = 1    # FB periods from the FB rise that registers N(k) to the period it sets
-SDM_SYNC = 2       # FB rises after the modulator's release that its reset synchroniser takes
 
 
 @dataclass
@@ -255,8 +254,9 @@ class Loop:
         if c.fracen:
             key = (c.n, c.frac, c.dither)
             if self.sdm is None or key != self._sdm_key:
-                from model.bora_sdm import Sdm    # the modulator's twin, fractional mode only
+                from model.bora_sdm import SYNC_RISES, Sdm   # fractional mode only
                 self.sdm = Sdm(c.n, c.frac, dither=c.dither)
+                self._sync_rises = SYNC_RISES
                 self._sdm_key = key
             if not c.sdm_run:                 # in reset: P and EXT show NDIV at once
                 self.sdm.reset()
@@ -307,7 +307,7 @@ class Loop:
             self._since.append(t)
         c = self.ctl
         if c.fracen:                          # the modulator registers N at FB's rise
-            if c.sdm_run and self._sync >= SDM_SYNC:
+            if c.sdm_run and self._sync >= self._sync_rises:
                 nk = self.sdm.step()
             else:
                 nk = c.n
