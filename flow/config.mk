@@ -7,7 +7,8 @@ export DESIGN_NAME        = bora_ctrl
 export DESIGN_NICKNAME    = bora_ctrl
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(ROOT_DIR)/rtl/bora_pkg.sv $(ROOT_DIR)/rtl/bora_ctrl.sv
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/bora_pkg.sv $(ROOT_DIR)/rtl/bora_sdm.sv \
+                            $(ROOT_DIR)/rtl/bora_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/bora_ctrl.sdc
 # half of REF: the Gray count is sampled on the falling edge
 export ABC_CLOCK_PERIOD_IN_PS = 2000
