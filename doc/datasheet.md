@@ -104,29 +104,32 @@ EXT, CKOEN); FB and LKW come back to it.
 
 | port | direction | width | what |
 |---|---|---|---|
-| clk_ref | in | 1 | the reference; every register is clocked on it |
+| clk_ref | in | 1 | the reference; every register is clocked on it but the FB counter, the fractional lock window's sample and the modulator |
 | rst_n | in | 1 | reset, active low: asserted at once, released in step with clk_ref (two flip-flops) |
-| clk_fb | in | 1 | FB; a Gray counter counts its rising edges |
-| lkw | in | 1 | LKW, sampled on the falling clk_ref edge through two flip-flops |
+| clk_fb | in | 1 | FB; a Gray counter counts its rising edges; it clocks the modulator `bora_sdm` and samples clk_ref (fractional mode's lock window) |
+| lkw | in | 1 | LKW, sampled on the falling clk_ref edge through two flip-flops (integer mode) |
 | reg_en, reg_we | in | 1, 1 | register access; a write takes effect at the rising clk_ref edge with both high |
-| reg_addr | in | 3 | register address |
+| reg_addr | in | 4 | register address |
 | reg_wdata | in | 8 | write data |
 | reg_rdata | out | 8 | read data (combinational, zero while reg_en is low) |
-| en, trim, pre, cp_en, icp, p, ext, ckoen | out | 1, 4, 1, 1, 2, 4, 1, 1 | to `bora_pll`, each from a flip-flop |
+| en, trim, pre, cp_en, icp, ckoen | out | 1, 4, 1, 1, 2, 1 | to `bora_pll`, each from a flip-flop |
+| p, ext | out | 4, 1 | to the divider: in integer mode from REF-domain flip-flops (N's decode); in fractional mode from the modulator's FB-domain flip-flops (N(k)'s decode); a static select, FRACEN, changed only at a restart |
+| fracen | out | 1 | fractional mode (FRAC not 0 at the last restart), from a flip-flop: the pump's offset |
 | locked | out | 1 | high while locked |
 | lol | out | 1 | loss of lock, sticky until you clear it |
 
 ### Registers
 
 From `rtl/bora_pkg.sv` and `rtl/bora_ctrl.sv`. Access: rw read and write, r read only, w1c write 1
-to clear. Unlisted bits read 0; address 7 reads 0.
+to clear. Unlisted bits read 0; addresses 9 to 15 read 0.
 
 | address | register | field | bits | reset | access | what |
 |---|---|---|---|---|---|---|
 | 0 | CTRL | EN | 0 | 1 | rw | enable. Writing 0 stops BORA at once (OFF: ring, bias and pump off, CKO low by the buffer's EN input; a CKO pulse in flight may be cut); writing 1 while off starts the sequence from BIAS |
 | 0 | CTRL | AR | 1 | 1 | rw | auto-relock: a persistent count error starts a relock search |
 | 0 | CTRL | OVR | 2 | 0 | rw | band override: the search is replaced by one count at BAND.OVR_CODE |
-| 1 | NDIV | N | 7:0 | 16 | rw | division ratio, 14 to 18. A valid write restarts the sequence; any other value is refused, the old N kept and ERR.N set |
+| 0 | CTRL | DOFF | 3 | 0 | rw | the modulator's dither off; taken at the next restart |
+| 1 | NDIV | N | 7:0 | 16 | rw | division ratio, 14 to 18, the integer part in fractional mode. A valid write restarts the sequence; any other value, and 18 while FRAC is not 0, is refused, the old N kept and ERR.N set |
 | 2 | BAND | CODE | 3:0 | 8 | r | the band (trim code) in use |
 | 2 | BAND | OVR_CODE | 7:4 | 0 | rw | the band that the override uses |
 | 3 | ICP | ICP | 1:0 | 1 | rw | pump code: k = 0.833, 0.875, 0.917, 0.958 for codes 0 to 3; takes effect at once |
@@ -137,9 +140,24 @@ to clear. Unlisted bits read 0; address 7 reads 0.
 | 4 | STATUS | BAND | 7:4 | 8 | r | the band in use |
 | 5 | ERR | RUN | 0 | 0 | w1c | a search count was below W/2 = 32: the ring was not running; the sequence restarted |
 | 5 | ERR | CAL | 1 | 0 | w1c | the search kept a count further than 8 from W = 64; the sequence restarted |
-| 5 | ERR | N | 2 | 0 | w1c | a write of N outside 14 to 18 was refused |
+| 5 | ERR | N | 2 | 0 | w1c | a write of N outside 14 to 18, or one that would make N + FRAC/2^16 more than 18.0, was refused |
 | 5 | ERR | LOCK | 3 | 0 | w1c | a persistent count error while locked, or no lock within 12 windows |
 | 6 | STATE | STATE | 2:0 | 0 | r | 0 OFF, 1 BIAS, 2 SEARCH, 3 CLOSE, 4 WAIT_LOCK, 5 LOCKED |
+| 6 | STATE | FRACEN | 3 | 0 | r | fractional mode (as the `fracen` output) |
+| 7 | FRACL | FRAC | 7:0 | 0 | rw | the fraction's low byte: N + FRAC/2^16. A write restarts the sequence as an NDIV write does; a byte other than 0 while N = 18 is refused, FRAC kept and ERR.N set |
+| 8 | FRACH | FRAC | 15:8 | 0 | rw | the fraction's high byte, as FRACL |
+
+Fractional mode: FRAC not 0 at a restart (an NDIV or FRAC write, EN set, or a restart after an
+error) selects it, and only a restart leaves it. The modulator runs from SEARCH on, so the band is
+searched for N + FRAC/2^16; it is held in reset in OFF and BIAS and throughout integer mode. With
+FRAC = 0 the logic is integer mode as before, bit for bit on P and EXT. Each FRAC byte's write
+restarts: write FRACH and FRACL, then the sequence runs once more from the last write. To go to
+N = 18, write FRAC = 0 first. In fractional mode the lock window is not LKW (the pump's offset
+widens every pump pulse past it) but REF's level at FB's rising edge: the offset keeps FB ahead of
+REF by about 0.8 ns, ±2 VCO periods with the modulator, so REF reads low at every FB edge of a
+settled loop; a loop pulling in or railed reads it high at some. Locked needs L = 2 windows of
+exactly W with REF low at every FB edge; while locked, an FB edge that reads REF high raises lol,
+as LKW does in integer mode.
 
 The logic's timing parameters, in reference cycles of 4 ns (`rtl/bora_pkg.sv`): count window
 W = 64, bias wait B = 80, first search settle S0 = 16, later settles S = 16, lock windows L = 2,

@@ -1,9 +1,10 @@
 # bora_ctrl: the control logic
 
 Starts the loop from reset, searches the band, closes the loop, detects lock and loss of lock,
-gates the output clock, and holds a small register block. Synthesisable SystemVerilog:
-`rtl/bora_pkg.sv` (parameters, register map) and `rtl/bora_ctrl.sv`. Its ports, registers and
-sequence are in the [datasheet](../datasheet.md), sections 3 and 4.
+gates the output clock, and holds a small register block; in fractional mode it runs the
+modulator `bora_sdm` (`rtl/bora_sdm.sv`) that sets P and EXT at each FB edge. Synthesisable
+SystemVerilog: `rtl/bora_pkg.sv` (parameters, register map) and `rtl/bora_ctrl.sv`. Its ports,
+registers and sequence are in the [datasheet](../datasheet.md), sections 3 and 4.
 
 ## How it works
 
@@ -21,9 +22,39 @@ sequence are in the [datasheet](../datasheet.md), sections 3 and 4.
 - Reset is asserted at once and released in step with REF through two flip-flops; LKW is
   sampled on REF's falling edge through two flip-flops.
 
+## Fractional mode
+
+- FRAC is two registers (FRACL 7, FRACH 8; the address port is four bits). A FRAC write restarts
+  the sequence as an NDIV write does; N + FRAC/2^16 above 18.0 is refused with ERR.N (a FRAC byte
+  other than 0 at N = 18, or N = 18 with FRAC not 0), the old values kept.
+- The mode (FRACEN, FRAC not 0) and the dither (CTRL.DOFF clear) are taken at each restart and at
+  no other time; `fracen` is that flip-flop, for the pump's offset, and STATE bit 3 reads it.
+- The modulator is held in reset in OFF and BIAS and throughout integer mode (`run_q`, a REF
+  flip-flop on its asynchronous reset, released through its own synchroniser on FB). From SEARCH
+  on it runs, so the search counts FB against W for N + FRAC/2^16 and picks the band for the
+  fractional target. FRAC, NDIV and the dither change only with it in reset.
+- P and EXT: FRACEN selects the modulator's flip-flops or today's; with FRAC = 0 they are today's
+  flip-flops' values at every instant.
+- Lock window. The pump's offset widens every pump pulse past LKW's 100 ps, so in fractional mode
+  lk1 samples `rhi` in place of LKW: REF's level at FB's rising edge, one FB flip-flop. The offset
+  keeps FB ahead of REF by about t_off (0.65 to 0.9 ns), and the modulator moves FB by up to ±2
+  VCO periods (±570 ps at 3.5 GHz) about that, so a settled loop has FB inside REF's low half
+  before its rise on every cycle and reads REF low; a loop pulling in or railed lets FB fall behind
+  REF on some cycles and reads it high. The window's edge is REF's rise (margin: t_off less the
+  excursion, 0.3 ns in the model at t_off = 0.8 ns) on one side and REF's fall, 2 ns before it,
+  on the other; L windows of exactly W with REF low at every FB edge lock, and while locked an FB
+  edge that reads REF high raises lol. The rules of counts, sums and windows are the integer
+  mode's. A loop in fractional mode whose phase stays inside the 2 ns window reads locked while
+  its frequency is off by up to about (2 ns - 2 x excursion)/(L W Tref), some 1700 ppm at worst,
+  against about 400 ppm for LKW's 100 ps in integer mode; the loop's own settling from the close
+  (tens of cycles) is far faster than the two windows.
+- Added logic: 81 cells at synthesis besides the modulator's (1043 against 962, the modulator
+  replaced by five flip-flops, build/ctrlonly/build/sdc; the modulator brings the whole to 1510,
+  build/sdc2).
+
 ## Bench
 
-The logic bench (`benches/logic_bench.py`, bench logic) runs 47 cocotb cases on Icarus, closed
+The logic bench (`benches/logic_bench.py`, bench logic) runs 70 cocotb cases of bora_ctrl on Icarus, closed
 round the model's cycle-level loop at each corner's block measurements (`model/corners`), beside
 a cycle-by-cycle twin of the logic (`model/bora_seq.py`). A monitor at the logic's own ports fails
 any case at a REF edge with `ckoen` high and `locked` low. Twelve cases run with AR clear (FB
@@ -32,6 +63,21 @@ stopped, the loop railed slow and fast, a lone slip; N = 14 at each corner). All
 raised no lol"). Two planted faults of the logic (`tests/faults/lock_sum_not_cleared.patch`,
 `tests/faults/lock_count_near_w.patch`) are each caught by it (runs build/d2/copy_*, 2026-12-21;
 with the CKOEN change, build/h1/fault2_*, 2026-12-22).
+
+Its 23 fractional cases run the model's loop in fractional mode (the modulator's twin clocked by
+the loop's FB edges, the divider's latency, the pump's offset: each corner's own `pfd.t_off`, or
+0.8 ns where the corner has none measured) with NDIV, FRAC and the modulator's reset from the
+logic's twin, and check the logic's P and EXT after every FB rise against the N(k) that the loop's
+divider takes. Lock from reset at the architecture's fractions (15 + 0x5555, 17 + 0xFF00,
+14 + 0x7F00, 16 + 0x0001 and 16 + 0x4CCD over 2^16) at each corner, at the twin's cycle, then eight
+settled windows with no lol and REF low at every FB edge; reset in fractional mode; a pull-in
+from 3 % slow whose windows count W while REF reads high (locked waits for L clean windows);
+railed 0.5 % slow and fast (never locked, lol, the lock error, a search); FB stopped from reset
+and while locked; refused FRAC and N; FRAC writes while locked, into integer mode too; and integer
+mode with FRAC written 0 (fracen low, the modulator held in reset, P and EXT the integer decode at
+every FB rise, the integer lock's cycle). All 72 cases of the bench pass, bora_sdm's two
+among them (build/logic_all, 2026-12-23): 35.5 CPU-seconds in all, about 12 of them the
+fractional cases. FB leads REF by 0.32 to 1.27 ns over the settled windows at every corner.
 
 ## Flow
 
@@ -57,6 +103,14 @@ With the CKOEN change and lol on LKW (`flow/run_flow.py`, build/i14/flow, 2026-1
 slack 0.169 ns (slow; fast 0.910 ns), hold slack 0.020 ns (fast; slow 0.054 ns), no rule errors,
 1251 cells, 138.4 um^2 of cells, 573.6 um^2 of die, 0.149 mW.
 
+With the fractional mode (bora_sdm instantiated, the SDC's exceptions for its crossings: note
+"Flow: the modulator's crossings were timed as paths within one clock"), `signoff sim
+signoff/bora.toml flow --corner tt` (build/flow1, 2026-12-23): setup slack 0.151 ns (slow; fast
+0.665 ns), hold slack 0.020 ns (fast; slow 0.054 ns), no rule errors, 1990 cells, 233.9 um^2 of
+cells, 885.5 um^2 of die, 0.352 mW (FB clocks the modulator at 250 MHz in the power figure).
+clk_fb is still timed at 1600 ps and P and EXT's FB-domain output delay is a stand-in, until the
+divider's update window is measured (the architecture's 1250 ps for clk_fb is not applied here).
+
 The SDC's own test (`flow/sdc_check.py`, about 15 CPU-seconds) synthesises the logic with the
 flow and times the netlist against the SDC before placement, clocks ideal: it fails on a negative
 setup slack, an unconstrained endpoint or a clock missing. It catches the planted SDC fault
@@ -69,6 +123,9 @@ through the Gray-to-binary chain and the subtraction into the rising-edge logic,
 in half a REF period (note "Flow: the count's half-cycle path had 86 ps of setup slack at slow").
 
 ## Notes
+
+- "Flow: the modulator's crossings were timed as paths within one clock"
+- "Logic bench: a refused-FRAC case ran its fractional loop with no pump offset"
 
 - "Logic: bora_ctrl maps to more cells than the 500 that the budget allows"
 - "Logic: a relock search cannot start its first count after S0"
