@@ -67,24 +67,3 @@ set_false_path -hold -from [get_cells {rst_s*}] -to $fb_regs
 set_input_delay -clock clk_ref 0 $async_in
 set_max_delay $cross_ps -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
-
-# fractional mode
-# FRAC, NDIV (P and EXT's flip-flops) and the dither into the modulator: written only with the
-# modulator held in reset (a write restarts the sequence, and the reset is asserted on that REF
-# edge), so static while it runs; a change in OFF or BIAS at most upsets the FB period that it
-# meets, where no count is judged
-set sdm_regs [get_cells {u_sdm.*}]
-set_false_path -from [get_cells {frac_q* p_q* ext_q* dith_q*}] -to $sdm_regs
-# REF sampled at FB's rise, resolved by lk1 and lk2: REF as data is asynchronous to FB; rhi into
-# lk1 as the Gray count into gs1
-set_false_path -from [get_ports clk_ref] -to [get_cells {rhi*}]
-set_max_delay $cross_ps -ignore_clock_latency -from [get_cells {rhi*}] -to [get_cells {lk1*}]
-set_false_path -hold -from [get_cells {rhi*}] -to [get_cells {lk1*}]
-# P and EXT: the modulator's flip-flops (FB domain) in fractional mode, P and EXT's own (REF
-# domain) in integer mode, a static select (FRACEN) between them: each timed in its own clock.
-# The FB-domain output delay is a stand-in until the divider's measured update window
-set pe [get_ports {p[*] ext}]
-set_output_delay -clock clk_fb -max [expr {$fb_period * $io_pct}] -add_delay $pe
-set_output_delay -clock clk_fb -min 0 -add_delay $pe
-set_false_path -from [get_clocks clk_ref] -through $pe -to [get_clocks clk_fb]
-set_false_path -from [get_clocks clk_fb] -through $pe -to [get_clocks clk_ref]
