@@ -111,14 +111,16 @@ class Seq:
                                               k["Q_LOCKED"])
 
     def controls(self) -> Controls:
-        """The analog controls over the present cycle."""
+        """The analog controls over the present cycle; FRAC and the dither as the defaults in
+        integer mode, where nothing takes them."""
         k = self.k
         s = self.state
         return Controls(en=s != k["Q_OFF"], trim=self.trim,
                         pre=s in (k["Q_BIAS"], k["Q_SEARCH"]),
                         cp_en=s in (k["Q_CLOSE"], k["Q_WAIT"], k["Q_LOCKED"]),
-                        icp=self.icp, n=self.ndiv, frac=self.frac, dither=self.dith,
-                        fracen=self.fracen, sdm_run=self.sdm_run())
+                        icp=self.icp, n=self.ndiv, frac=self.frac if self.fracen else 0,
+                        dither=self.dith or not self.fracen, fracen=self.fracen,
+                        sdm_run=self.sdm_run())
 
     def outs(self) -> Outs:
         return Outs(self.locked, self.lol, self.ckoen, self.state)

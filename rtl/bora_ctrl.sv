@@ -2,8 +2,8 @@
 //
 // Registers (8 bits, address AW bits): CTRL 0 (EN, AR, OVR, DOFF), NDIV 1, BAND 2, ICP 3,
 // STATUS 4, ERR 5, STATE 6 ([3] FRACEN), FRACL 7, FRACH 8 (bora_pkg). Fractional mode: FRAC != 0
-// at a restart; the modulator bora_sdm then gives P and EXT, and locked and lol read REF at FB's
-// rise in place of LKW.
+// at a restart; the modulator bora_sdm then gives P and EXT from SEARCH on, and locked and lol
+// read REF at FB's rise in place of LKW.
 module bora_ctrl
   import bora_pkg::*;
 (
@@ -562,9 +562,12 @@ module bora_ctrl
     .ext       (sdm_ext)
   );
 
-  // P and EXT: today's flip-flops in integer mode, the modulator's in fractional mode
-  assign p      = fracen_q ? sdm_p : p_q;
-  assign ext    = fracen_q ? sdm_ext : ext_q;
+  // P and EXT: the modulator's while it runs (fractional mode, SEARCH on), else today's
+  // flip-flops. Its P and EXT flip-flops have no reset and show NDIV's decode only from FB's first
+  // rise in reset, so they are not taken in BIAS; from BIAS into SEARCH both sides show NDIV's
+  // decode, and integer mode never selects them
+  assign p      = run_q ? sdm_p : p_q;
+  assign ext    = run_q ? sdm_ext : ext_q;
   assign fracen = fracen_q;
   assign ckoen  = ckoen_q;
   assign locked = locked_q;

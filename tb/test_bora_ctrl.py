@@ -941,3 +941,20 @@ async def frac_integer_unchanged(dut):
     assert pe_late and all(x == (7, 1, 0) for x in pe_late), \
         f"P, EXT, modulator reset at FB rises: {sorted(set(pe_late))}"
     assert h.k_locked == want + 4, f"locked at {h.k_locked}, integer lock_from_reset {want} + 4"
+
+
+@cocotb.test()
+async def frac_from_off(dut):
+    """EN cleared at reset, FRAC written while off (no restart, integer mode kept), then EN set:
+    no output X or Z with the ring stopped before (the modulator's P and EXT flip-flops never
+    clocked), P and EXT show N = 16 through BIAS, and the loop locks in fractional mode."""
+    h = Harness(dut, frac_blocks("tt"))
+    w = {0: (K["A_CTRL"], 1 << K["C_AR"]), 3: (K["A_FRACH"], FRAC_F >> 8),
+         4: (K["A_FRACL"], FRAC_F & 0xFF), 8: (K["A_CTRL"], CTRL_ON)}
+    await h.start(w)
+    await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
+    assert h.out["locked"] and h.out["fracen"]
+    off = [r for r in h.hist if 1 <= r["k"] < 8]
+    assert all(not r["en"] and not r["fracen"] for r in off), "left OFF or fracen before EN"
+    bias = [r for r in h.hist if r["pre"] and r["state"] == K["Q_BIAS"]]
+    assert bias and all((r["p"], r["ext"]) == (0, 0) for r in bias), "P and EXT not N = 16 in BIAS"

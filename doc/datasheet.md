@@ -113,7 +113,7 @@ EXT, CKOEN); FB and LKW come back to it.
 | reg_wdata | in | 8 | write data |
 | reg_rdata | out | 8 | read data (combinational, zero while reg_en is low) |
 | en, trim, pre, cp_en, icp, ckoen | out | 1, 4, 1, 1, 2, 1 | to `bora_pll`, each from a flip-flop |
-| p, ext | out | 4, 1 | to the divider: in integer mode from REF-domain flip-flops (N's decode); in fractional mode from the modulator's FB-domain flip-flops (N(k)'s decode); a static select, FRACEN, changed only at a restart |
+| p, ext | out | 4, 1 | to the divider: N's decode from REF-domain flip-flops, or in fractional mode from SEARCH on N(k)'s decode from the modulator's FB-domain flip-flops |
 | fracen | out | 1 | fractional mode (FRAC not 0 at the last restart), from a flip-flop: the pump's offset |
 | locked | out | 1 | high while locked |
 | lol | out | 1 | loss of lock, sticky until you clear it |

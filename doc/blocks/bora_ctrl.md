@@ -33,8 +33,10 @@ registers and sequence are in the [datasheet](../datasheet.md), sections 3 and 4
   flip-flop on its asynchronous reset, released through its own synchroniser on FB). From SEARCH
   on it runs, so the search counts FB against W for N + FRAC/2^16 and picks the band for the
   fractional target. FRAC, NDIV and the dither change only with it in reset.
-- P and EXT: FRACEN selects the modulator's flip-flops or today's; with FRAC = 0 they are today's
-  flip-flops' values at every instant.
+- P and EXT: the modulator's flip-flops while it runs (`run_q`), else today's; with FRAC = 0 they
+  are today's flip-flops' values at every instant. In BIAS the modulator's P and EXT are not taken:
+  they have no reset and show NDIV's decode only once FB has risen (note "Logic: P and EXT unknown
+  after EN with FRAC set and the ring stopped"); at SEARCH's first edge both sides show it.
 - Lock window. The pump's offset widens every pump pulse past LKW's 100 ps, so in fractional mode
   lk1 samples `rhi` in place of LKW: REF's level at FB's rising edge, one FB flip-flop. The offset
   keeps FB ahead of REF by about t_off (0.65 to 0.9 ns), and the modulator moves FB by up to ±2
@@ -54,7 +56,7 @@ registers and sequence are in the [datasheet](../datasheet.md), sections 3 and 4
 
 ## Bench
 
-The logic bench (`benches/logic_bench.py`, bench logic) runs 70 cocotb cases of bora_ctrl on Icarus, closed
+The logic bench (`benches/logic_bench.py`, bench logic) runs 71 cocotb cases of bora_ctrl on Icarus, closed
 round the model's cycle-level loop at each corner's block measurements (`model/corners`), beside
 a cycle-by-cycle twin of the logic (`model/bora_seq.py`). A monitor at the logic's own ports fails
 any case at a REF edge with `ckoen` high and `locked` low. Twelve cases run with AR clear (FB
@@ -64,13 +66,14 @@ raised no lol"). Two planted faults of the logic (`tests/faults/lock_sum_not_cle
 `tests/faults/lock_count_near_w.patch`) are each caught by it (runs build/d2/copy_*, 2026-12-21;
 with the CKOEN change, build/h1/fault2_*, 2026-12-22).
 
-Its 23 fractional cases run the model's loop in fractional mode (the modulator's twin clocked by
+Its 24 fractional cases run the model's loop in fractional mode (the modulator's twin clocked by
 the loop's FB edges, the divider's latency, the pump's offset: each corner's own `pfd.t_off`, or
 0.8 ns where the corner has none measured) with NDIV, FRAC and the modulator's reset from the
 logic's twin, and check the logic's P and EXT after every FB rise against the N(k) that the loop's
 divider takes. Lock from reset at the architecture's fractions (15 + 0x5555, 17 + 0xFF00,
 14 + 0x7F00, 16 + 0x0001 and 16 + 0x4CCD over 2^16) at each corner, at the twin's cycle, then eight
-settled windows with no lol and REF low at every FB edge; reset in fractional mode; a pull-in
+settled windows with no lol and REF low at every FB edge; reset in fractional mode; FRAC written
+while off, then EN (no X on P and EXT); a pull-in
 from 3 % slow whose windows count W while REF reads high (locked waits for L clean windows);
 railed 0.5 % slow and fast (never locked, lol, the lock error, a search); FB stopped from reset
 and while locked; refused FRAC and N; FRAC writes while locked, into integer mode too; and integer
@@ -126,6 +129,7 @@ in half a REF period (note "Flow: the count's half-cycle path had 86 ps of setup
 
 - "Flow: the modulator's crossings were timed as paths within one clock"
 - "Logic bench: a refused-FRAC case ran its fractional loop with no pump offset"
+- "Logic: P and EXT unknown after EN with FRAC set and the ring stopped"
 
 - "Logic: bora_ctrl maps to more cells than the 500 that the budget allows"
 - "Logic: a relock search cannot start its first count after S0"
