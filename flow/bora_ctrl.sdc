@@ -36,8 +36,9 @@ set_output_delay -clock clk_ref -max [expr {$ref_period * $io_pct}] [all_outputs
 set_output_delay -clock clk_ref -min 0 [all_outputs]
 
 # P and EXT from the modulator (FB domain): changing inside the divider's window after FB's
-# rise; a REF-domain source reaches them only through FRACEN's static select (integer mode:
-# changed only at a restart), the modulator's only against the REF bound
+# rise. The REF-domain flip-flops reach them through run_q's select, which switches only where
+# both sides show NDIV's decode (the modulator held in reset) or at a restart, whose BIAS drops
+# the counts; so no REF-to-FB path there, and the modulator's only against the window
 set pe [get_ports {p[*] ext}]
 set_output_delay -clock clk_fb -max [expr {$fb_period - $win_max_ps}] -add_delay $pe
 set_output_delay -clock clk_fb -min [expr {-$win_min_ps}] -add_delay $pe
