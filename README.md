@@ -169,7 +169,7 @@ verdict is `SIGNOFF OPEN`, and every row that is not met or not built yet stands
 | `make plots` | the model's closed-loop response and phase noise by source, from `model/corners` |
 | `make logic` | the logic bench alone (bora_ctrl in Icarus under cocotb) |
 | `make flow` | the logic's flow alone: bora_ctrl through the kit's stock OpenROAD flow on asap7, routed, into `build/flow` |
-| `make sdc-check` | the SDC's own test (`flow/sdc_check.py`, about 15 CPU-seconds): the flow's synthesis, then OpenSTA with `flow/bora_ctrl.sdc` before placement, clocks ideal, at the slow and fast Liberty; fails on a negative setup slack, an unconstrained endpoint or a missing clock; the own test that the planted SDC fault fails |
+| `make sdc-check` | the SDC's own test (`flow/sdc_check.py`, about 25 CPU-seconds with the modulator): the flow's synthesis, then OpenSTA with `flow/bora_ctrl.sdc` before placement, clocks ideal, at the slow and fast Liberty; fails on a negative setup slack, an unconstrained endpoint or a missing clock; the own test that the planted SDC fault fails |
 | `make power` | power by block at tt (`benches/power_split.py`): writes `doc/power.md` (generated) |
 | `make bias-check` | the ring bias's design check at tt, ss and ff (`benches/bias_check.py`, DC, a few CPU-seconds): each stage's starving stacks copy a third of the bias's, and the starving current's supply slope lies in the band that holds pushing at every corner; the own test that the two planted circuit faults fail |
 | `make filter-check` | the loop filter's own test (`benches/filter_check.py`, no simulation, a few CPU-seconds): R1, C1 and C2 from `spice/bora_lf.sp` in the model at each corner's committed block measurements (`model/corners`); fails on a bandwidth or phase margin outside its row's limit; the own test that the planted filter fault fails |

@@ -119,23 +119,25 @@ flow --corner tt` (build/flow1 of the control's work, 2026-12-23): setup slack 0
 fast 0.665 ns), hold slack 0.020 ns (fast; slow 0.054 ns), no rule errors, 1990 cells, 233.9
 um^2 of cells, 885.5 um^2 of die, 0.352 mW.
 
-With the modulator (bora_sdm) and FB at 1250 ps (`flow/run_flow.py`, build/flow2 of the modulator's
-work, 2026-12-23, 8.2 minutes, 11.8 CPU-minutes on two threads): setup slack 0.144 ns (slow, the
-modulator's second accumulator; the REF half-cycle path 0.151 ns; fast 0.697 ns), hold slack 0.020
-ns (fast; slow 0.055 ns), no rule errors, 1992 cells, 234.8 um^2 of cells, 885.5 um^2 of die, 0.354
-mW (FB at 250 MHz in the power run, the modulator running). P and EXT settle 295 ps after FB's rise
-at slow, 545 ps inside the window. With the as-built divider's window (settled within 222 ps) the
-same flow missed setup by 113 ps at slow (build/flow1 of the modulator's work; note "Flow: P and
-EXT missed the as-built divider's window by 113 ps at slow").
+With the modulator (bora_sdm), P and EXT selected by run_q, and FB at 1250 ps (`flow/run_flow.py`,
+build/flow3 of the modulator's work, 2026-12-23, 5.4 minutes, 8.4 CPU-minutes on two threads):
+setup slack 0.146 ns (slow, the modulator's second accumulator; the REF half-cycle path 0.152 ns;
+fast 0.696 ns), hold slack 0.020 ns (fast; slow 0.055 ns), no rule errors, 1942 cells, 229.0 um^2
+of cells, 862.8 um^2 of die, 0.343 mW (FB at 250 MHz in the power run, the modulator running). P
+and EXT settle 299 ps after FB's rise at slow, 541 ps inside the window. With FRACEN's select in
+place of run_q's the same flow read 0.144 ns, 1992 cells (build/flow2 of the modulator's work).
+With the as-built divider's window (settled within 222 ps) it missed setup by 113 ps at slow
+(build/flow1 of the modulator's work; note "Flow: P and EXT missed the as-built divider's window by
+113 ps at slow").
 
-The SDC's own test (`flow/sdc_check.py`, about 15 CPU-seconds) synthesises the logic with the
+The SDC's own test (`flow/sdc_check.py`, about 25 CPU-seconds with the modulator) synthesises the logic with the
 flow and times the netlist against the SDC before placement, clocks ideal: it fails on a negative
 setup slack, an unconstrained endpoint or a clock missing. It catches the planted SDC fault
 (clk_fb's period in ns): slack -0.647 ns slow, -0.335 ns fast (build/i14/sdcfault). On the
 product it reads 0.051 ns slow and 0.755 ns fast (build/i14/sdc): the REF domain's half-cycle
 path is tight before the flow's repair, so an RTL change that lengthens it shows here first.
-With the modulator and FB at 1250 ps it reads 0.0005 ns slow and 0.710 ns fast (build/sdc2), and
-the planted fault, now clk_fb's period written 1.25, -1.077 ns slow and -0.539 ns fast (on a
+With the modulator and FB at 1250 ps it reads 0.049 ns slow and 0.710 ns fast (build/sdc4), and
+the planted fault, now clk_fb's period written 1.25, -1.056 ns slow and -0.532 ns fast (on a
 patched copy, build/sdcfault, 2026-12-23).
 
 The worst setup path runs from the Gray count's second sampling flip-flop (REF's falling edge)
