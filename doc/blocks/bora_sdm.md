@@ -36,10 +36,10 @@ off, the running sum of y - FRAC/2^16, the divider's phase in VCO periods, stays
 sequence at FRAC = 0x2000; with the dither on, the mean of y over 2^16 rises is within
 2^-16 + 2^-15 of FRAC/2^16 (the bound from the same sums, d being 0 or 1).
 
-The logic bench runs `tb/test_bora_sdm.py` beside bora_ctrl's cases: the RTL against the twin
-rise by rise over eight seeded random (NDIV, FRAC), the dither off and on, 2000 rises each, and an
-asynchronous reset in the middle of a run. Both pass (build/logic_final, 2026-12-23; the whole bench
-72 cases, 51.2 CPU-seconds, of which the modulator's build and cases about 2). The planted fault
-`tests/faults/sdm_c2_undelayed.patch` (the second stage's carry taken undelayed) fails both, and
-22 of bora_ctrl's fractional cases with them: 24 failures of 72 (the whole bench on a patched
+The logic bench runs `tb/test_bora_sdm.py` beside bora_ctrl's cases: the RTL against the twin rise
+by rise over eight seeded random (NDIV, FRAC), the dither off and on, 2000 rises each, and an
+asynchronous reset in the middle of a run. Both pass (build/logic_merged, 2026-12-23; the whole
+bench 73 cases, 34.2 CPU-seconds, of which the modulator's build and cases about 2). The planted
+fault `tests/faults/sdm_c2_undelayed.patch` (the second stage's carry taken undelayed) fails both,
+and 23 of bora_ctrl's fractional cases with them: 25 failures of 73 (the whole bench on a patched
 copy, build/logicfault/run, 2026-12-23).
