@@ -2,7 +2,7 @@
 
 Turns NDIV + FRAC/2^16 into a count N(k) for every FB period, so that the divider's mean ratio is
 the fractional target. Synthesisable SystemVerilog, `rtl/bora_sdm.sv`, clocked by FB alone;
-bora_ctrl instantiates it and selects its P and EXT in fractional mode.
+bora_ctrl instantiates it and takes its P and EXT while it runs in fractional mode.
 
 ## How it works
 
