@@ -48,7 +48,7 @@ async def read_all(h: Harness) -> None:
 @cocotb.test()
 async def reset_no_x(dut):
     """No output is X or Z from the first REF edge after reset, through a lock and an
-    asynchronous reset in the middle of a cycle."""
+    asynchronous reset in the middle of a cycle, which clears every output (fracen among them)."""
     h = Harness(dut, blocks("tt"))
     await h.start(writes_from_reset(h.seq, 16, K["ICP_RST"]), check_reset=True)
     await h.run(MAX_CYCLES, until=lambda h: h.out["locked"])
@@ -58,7 +58,8 @@ async def reset_no_x(dut):
     await Timer(100_000, unit="fs")
     await ReadOnly()
     o = h.read_outputs()
-    assert (o["en"], o["pre"], o["cp_en"], o["locked"], o["ckoen"], o["lol"]) == (0,) * 6, o
+    assert (o["en"], o["pre"], o["cp_en"], o["locked"], o["ckoen"], o["lol"], o["fracen"]) == \
+        (0,) * 7, o
 
 
 # ---------------------------------------------------------------------- lock from reset

@@ -106,13 +106,12 @@ With the CKOEN change and lol on LKW (`flow/run_flow.py`, build/i14/flow, 2026-1
 slack 0.169 ns (slow; fast 0.910 ns), hold slack 0.020 ns (fast; slow 0.054 ns), no rule errors,
 1251 cells, 138.4 um^2 of cells, 573.6 um^2 of die, 0.149 mW.
 
-With the fractional mode (bora_sdm instantiated, the SDC's exceptions for its crossings: note
-"Flow: the modulator's crossings were timed as paths within one clock"), `signoff sim
-signoff/bora.toml flow --corner tt` (build/flow1, 2026-12-23): setup slack 0.151 ns (slow; fast
-0.665 ns), hold slack 0.020 ns (fast; slow 0.054 ns), no rule errors, 1990 cells, 233.9 um^2 of
-cells, 885.5 um^2 of die, 0.352 mW (FB clocks the modulator at 250 MHz in the power figure).
-clk_fb is still timed at 1600 ps and P and EXT's FB-domain output delay is a stand-in, until the
-divider's update window is measured (the architecture's 1250 ps for clk_fb is not applied here).
+With the fractional mode (bora_sdm instantiated; clk_fb at 1250 ps, P and EXT's output delay
+from the divider's update window and the crossings' exceptions: note "Flow: the modulator's
+crossings were timed as paths within one clock"), `signoff sim signoff/bora.toml flow --corner tt`
+(build/flow3, 2026-12-23): setup slack 0.146 ns (slow; fast 0.696 ns), hold slack 0.020 ns
+(fast; slow 0.055 ns), no rule errors, 1942 cells, 229.0 um^2 of cells, 862.8 um^2 of die,
+0.343 mW (FB clocks the modulator at 250 MHz in the power figure).
 
 The SDC's own test (`flow/sdc_check.py`, about 15 CPU-seconds) synthesises the logic with the
 flow and times the netlist against the SDC before placement, clocks ideal: it fails on a negative
