@@ -78,9 +78,13 @@ from 3 % slow whose windows count W while REF reads high (locked waits for L cle
 railed 0.5 % slow and fast (never locked, lol, the lock error, a search); FB stopped from reset
 and while locked; refused FRAC and N; FRAC writes while locked, into integer mode too; and integer
 mode with FRAC written 0 (fracen low, the modulator held in reset, P and EXT the integer decode at
-every FB rise, the integer lock's cycle). All 72 cases of the bench pass, bora_sdm's two
-among them (build/logic_all, 2026-12-23): 35.5 CPU-seconds in all, about 12 of them the
-fractional cases. FB leads REF by 0.32 to 1.27 ns over the settled windows at every corner.
+every FB rise, the integer lock's cycle). All 73 cases of the bench pass, bora_sdm's two
+among them (build/logic_all3, 2026-12-23): 35.5 to 44.6 CPU-seconds in all over runs on this
+machine (build/logic_all, build/logic_all3), of which the fractional cases are about 11 to 14
+(the rest alone 29.8 to 33.4, build/logic_intonly and build/logic_intonly2; the bench before the
+fractional mode, 47 cases, 22.1, build/mainsrc/build/logic). FB leads REF by 0.32 to 1.27 ns over
+the settled windows at every corner with the 0.8 ns offset; in the model's loop at tt, 0.18 to
+1.12 ns at N = 14 + 0x5555/2^16 with 0.65 ns, the low end of the pump's range.
 
 ## Flow
 
