@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Oscillator bench: BORA's ring (bora_vco: stages, bias and trim).
 
-    osc_bench.py [--corner tt] [--temps -40,40,125] [--workdir DIR]   bands, pushing, temp_hold
+    osc_bench.py [--corner tt] [--temps -40,40,125] [--workdir DIR]   bands, pushing, temp_hold,
+                                                                      frac_temp_hold
     osc_bench.py --mismatch [--corner tt] [--workdir DIR]             the mismatch seeds (osc_mc)
 
 Prints '#' lines and 'name = number' figures; the first mode also writes band_table.csv and
@@ -25,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from bora import mismatch, oscsim, search  # noqa: E402
+from bora import frac_plan, mismatch, oscsim, search  # noqa: E402
 from bora.oscsim import Band, Step  # noqa: E402
 from bora.spice import Setup, SimError, corner_value, corners, emit  # noqa: E402
 from bora.window import measure_window  # noqa: E402
@@ -263,11 +264,23 @@ def expected_at(bands: list, window, other) -> Callable[[int, float], float]:
     return expect
 
 
+def codes_needed(pts: list, w: int) -> tuple[dict, dict]:
+    """The codes that temp_hold (N = 14..18) and frac_temp_hold (the fractional targets) need
+    and the points lack: (temp, vdd) -> codes, for the searches and for the holds."""
+    out = ({}, {})
+    for m in (oscsim.codes_needed(pts, NS, FREF, w), frac_plan.frac_codes_needed(pts, w, FREF)):
+        for o, got in zip(out, m):
+            for k, v in got.items():
+                o.setdefault(k, set()).update(v)
+    return out
+
+
 def hold_points(setup: Setup, vdd: float, results: list, w: int, log, fixed=None,
                 cpu: dict | None = None) -> list:
     """temp_hold's points at every temperature of `results` and either supply end: the corner's
     band table where its supply is an end, elsewhere a window run and stepped runs of the codes
-    the search asks for and keeps, with up to HOLD_ROUNDS more runs for codes still lacking.
+    the search asks for and keeps at N = 14..18, with up to HOLD_ROUNDS more runs for codes
+    still lacking there or at the fractional targets (codes_needed).
     Raises SimError if one is still missing."""
     asked, kept = predicted_codes(results, w)
     lo, hi = supply_ends()
@@ -313,7 +326,7 @@ def hold_points(setup: Setup, vdd: float, results: list, w: int, log, fixed=None
                 m["by_code"].setdefault(x.step.code, []).append(x)
             wv = m["window"]
             pts[key] = oscsim.hold_point_steps(t, v, (wv.a, wv.b), m["by_code"])
-        for_search, for_hold = oscsim.codes_needed(list(pts.values()), NS, FREF, w)
+        for_search, for_hold = codes_needed(list(pts.values()), w)
         if not for_search and not for_hold:
             return list(pts.values())
         for key in set(for_search) | set(for_hold):
@@ -368,6 +381,27 @@ def report_hold(res, pts: list, log) -> None:
     log(f"# temp_hold worst: N {c.n}, searched at {where(c.search)}, code {c.code}, held at "
         f"{where(c.hold)}: {c.margin:+.2f} % ({c.end} end: band {c.f_b / 1e9:.4f} .. "
         f"{c.f_a / 1e9:.4f} GHz, target {c.target / 1e9:.3f} GHz; W = {res.w})")
+
+
+def report_frac_hold(fr, log) -> None:
+    """Prints frac_temp_hold's least case at each search point and the worst."""
+    def where(k):
+        return f"{k[0]:+.0f} C {k[1]:.3f} V"
+
+    log(f"# frac_temp_hold: {fr.targets} (search point, target) pairs, {fr.switches} of them "
+        "switch targets, the rest the 62.5 MHz grid; least margin by search point:")
+    for k in sorted(fr.by_search):
+        c = fr.by_search[k]
+        log(f"#   {where(k)}: target {c.target} ({c.freq / 1e9:.5f} GHz, {c.kind}) -> code "
+            f"{c.code:2d}, {c.margin:+6.2f} % at {where(c.hold)} ({c.end} end, band "
+            f"{c.f_b / 1e9:.4f} .. {c.f_a / 1e9:.4f} GHz)")
+    g = fr.grid_worst
+    log(f"# frac_temp_hold on the grid alone: {g.margin:+.2f} % at target {g.target}, searched "
+        f"at {where(g.search)}, code {g.code}, held at {where(g.hold)}")
+    c = fr.worst
+    log(f"# frac_temp_hold worst: target {c.target}, {c.freq / 1e9:.5f} GHz ({c.kind}), searched "
+        f"at {where(c.search)}, code {c.code}, held at {where(c.hold)}: {c.margin:+.2f} % "
+        f"({c.end} end: band {c.f_b / 1e9:.4f} .. {c.f_a / 1e9:.4f} GHz; W = {fr.w})")
 
 
 def main(argv=None) -> int:
@@ -486,6 +520,8 @@ def main(argv=None) -> int:
                     + [f"{p.window[0]:.4f}", f"{p.window[1]:.4f}"])
     log(f"# temp_hold table written to {path}")
     report_hold(hold, pts, log)
+    frac = frac_plan.frac_temp_hold(pts, w_cycles, FREF)
+    report_frac_hold(frac, log)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     log("# CPU time of the ngspice runs by part: " + ", ".join(
         f"{k} {v:.1f} s" for k, v in cpu.items()))
@@ -493,7 +529,7 @@ def main(argv=None) -> int:
         f"{(ru.ru_utime + ru.ru_stime) / 60:.2f} minutes")
     emit({"cover_lo_ghz": max(los) / 1e9, "cover_hi_ghz": min(his) / 1e9,
           "overlap_pct": min(ovs), "pushing_pct_per_pct": max(pus),
-          "temp_hold_pct": hold.worst.margin})
+          "temp_hold_pct": hold.worst.margin, "frac_temp_hold_pct": frac.worst.margin})
     return 0
 
 

@@ -1,7 +1,8 @@
 """The band search, as the logic runs it.
 
 Binary over the four trim bits with VCTRL at VPRE, then one more count at code c+1; W is
-read from the logic's package.
+read from the logic's package. In fractional mode the modulator runs from SEARCH on, so the
+count compares f / (N + FRAC/2^16) with W (frac, 0 in integer mode).
 """
 
 from __future__ import annotations
@@ -13,6 +14,8 @@ from .pkg import read_pkg
 
 FREF = 250e6
 CODES = 16
+FRAC_BITS = 16            # FRAC's width: the ratio is N + FRAC / 2^16
+FRAC_ONE = 1 << FRAC_BITS
 
 
 class SearchError(ValueError):
@@ -35,9 +38,11 @@ def __getattr__(name: str):
     raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
-def count(f_out: float, n: int, w: int | None = None, fref: float = FREF) -> int:
-    """Divided edges counted in w reference periods (w None: the package's W). Raises
-    SearchError on a frequency that is not finite and positive, or a bad n, w or fref."""
+def count(f_out: float, n: int, w: int | None = None, fref: float = FREF,
+          frac: int = 0) -> int:
+    """Divided edges counted in w reference periods (w None: the package's W), the divider
+    at N + frac / 2^16 on average. Raises SearchError on a frequency that is not finite and
+    positive, or a bad n, w, fref or frac."""
     w = window_cycles() if w is None else w
     if isinstance(n, bool) or int(n) != n or n < 1:
         raise SearchError(f"division ratio {n!r} is not a positive integer")
@@ -47,26 +52,32 @@ def count(f_out: float, n: int, w: int | None = None, fref: float = FREF) -> int
         raise SearchError(f"reference {fref!r} Hz is not finite and positive")
     if not (isinstance(f_out, numbers.Real) and math.isfinite(f_out) and f_out > 0):
         raise SearchError(f"ring frequency {f_out!r} Hz is not finite and positive")
-    return math.floor(w * f_out / (n * fref))
+    if isinstance(frac, bool) or not isinstance(frac, numbers.Integral) or \
+            not 0 <= frac < FRAC_ONE:
+        raise SearchError(f"FRAC {frac!r} is not an integer in 0..{FRAC_ONE - 1}")
+    if frac == 0:
+        return math.floor(w * f_out / (n * fref))
+    return math.floor(w * f_out * FRAC_ONE / ((n * FRAC_ONE + int(frac)) * fref))
 
 
 def search(freq_at_code, n: int, w: int | None = None,
-           fref: float = FREF) -> tuple[int, list[tuple[int, int]]]:
-    """Runs the search on freq_at_code(code) -> Hz at VPRE (w None: the package's W). Returns
-    the code kept and the (code, count) pairs in the order counted. Raises SearchError on bad
-    input (see count); whatever freq_at_code raises passes through."""
+           fref: float = FREF, frac: int = 0) -> tuple[int, list[tuple[int, int]]]:
+    """Runs the search on freq_at_code(code) -> Hz at VPRE (w None: the package's W) for the
+    ratio N + frac / 2^16. Returns the code kept and the (code, count) pairs in the order
+    counted. Raises SearchError on bad input (see count); whatever freq_at_code raises passes
+    through."""
     w = window_cycles() if w is None else w
     steps = []
     code = 0
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        c = count(freq_at_code(trial), n, w, fref)
+        c = count(freq_at_code(trial), n, w, fref, frac)
         steps.append((trial, c))
         if c <= w:  # at or below the target: keep the bit
             code = trial
     if code + 1 < CODES:
-        c0 = count(freq_at_code(code), n, w, fref)
-        c1 = count(freq_at_code(code + 1), n, w, fref)
+        c0 = count(freq_at_code(code), n, w, fref, frac)
+        c1 = count(freq_at_code(code + 1), n, w, fref, frac)
         steps.append((code + 1, c1))
         if abs(c1 - w) < abs(c0 - w):
             code += 1
