@@ -19,7 +19,11 @@ from model.loopsim import BandFit
 
 N_LOCK = 16
 FIGURES = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "dj_pp_ps", "rj_rms_ps", "lock_us",
-           "div_margin_pct")
+           "div_margin_pct", "frac_rj_rms_ps", "frac_lock_us")
+FOLDING_NOTE = ("note: frac_rj_rms_ps holds the modulator's quantisation noise through the "
+                "loop's linear transfer; its folding through the pump's charge curve and the "
+                "fractional spurs (frac_spur) come from the cycle-level loop, not built yet "
+                "(signoff/pending, frac_folding)")
 
 
 def cpu_s() -> float:
@@ -141,23 +145,38 @@ def measure_loop_parts(setup: Setup, log) -> Blocks:
                              bands, [own], pfd, Divider(delay, {}, {}), None, None, runs))
 
 
+def frac_lock(blocks: Blocks, log) -> tuple[float, str]:
+    """(us, where) from model.lock.frac_lock_us: lock from reset in fractional mode, band search
+    included, worst target. Raises ModelError where model.lock has no such run."""
+    from model import lock
+    run = getattr(lock, "frac_lock_us", None)
+    if run is None:
+        raise ModelError("model.lock has no frac_lock_us: the fractional lock run is not built")
+    us, where = run(blocks, log=log)
+    return float(us), str(where)
+
+
 # A figure that the model cannot make is printed past its row's limit, on the side that fails,
 # with a '#' line saying why: a least figure as 0 (the divider's margin as -100 %, a divider
 # that does not divide), a greatest as 1000 (MHz, ps: over a hundred times the 8 MHz, 35 ps and
 # 5 ps limits), the lock time as the lock run's bound (model.lock.MAX_CYCLES)
 NO_FIGURE = {"bw_min_mhz": 0.0, "bw_max_mhz": 1000.0, "pm_min_deg": 0.0, "dj_pp_ps": 1000.0,
-             "rj_rms_ps": 1000.0, "lock_us": MAX_CYCLES / 250e6 * 1e6, "div_margin_pct": -100.0}
-LOCK_POINT_FIGURES = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "dj_pp_ps", "rj_rms_ps")
+             "rj_rms_ps": 1000.0, "lock_us": MAX_CYCLES / 250e6 * 1e6, "div_margin_pct": -100.0,
+             "frac_rj_rms_ps": 1000.0, "frac_lock_us": MAX_CYCLES / 250e6 * 1e6}
+LOCK_POINT_FIGURES = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "dj_pp_ps", "rj_rms_ps",
+                      "frac_rj_rms_ps")
 
 
-def model_figures(blocks: Blocks | None, log, why: str = "") -> dict:
-    """The model bench's seven figures (rj_rms_ps an ESTIMATE) and the model's details. A
-    figure that cannot be made is printed as its NO_FIGURE value, a fail, with a '#' line:
-    all seven where blocks is None (why: the block measurement that gave no band the model can
-    take); those of LOCK_POINT_FIGURES where the model raises ModelError (no lock point among
-    them); dj_pp_ps and rj_rms_ps where the supply and noise runs stood at a stand-in lock
-    point. lock_us is the lock run's bound where the loop does not lock (model.lock.lock_us).
-    Raises BlocksError on garbled blocks."""
+def model_figures(blocks: Blocks | None, log, why: str = "", out=None) -> dict:
+    """The model bench's figures (FIGURES; rj_rms_ps and frac_rj_rms_ps ESTIMATES) and the
+    model's details; bw_min_mhz, bw_max_mhz and pm_min_deg are the worst of N = 14..18 and the
+    fractional targets. A figure that cannot be made is printed as its NO_FIGURE value, a fail,
+    with a '#' line: all where blocks is None (why: the block measurement that gave no band the
+    model can take); those of LOCK_POINT_FIGURES where the model raises ModelError (no lock point
+    among them); dj_pp_ps, rj_rms_ps and frac_rj_rms_ps where the supply and noise runs stood at
+    a stand-in lock point; frac_lock_us where model.lock has no fractional lock run. lock_us and
+    frac_lock_us are the lock run's bound where the loop does not lock. FOLDING_NOTE goes to
+    out. Raises BlocksError on garbled blocks."""
     fails: dict[str, str] = {}
     if blocks is None:
         if not why:
@@ -172,10 +191,16 @@ def model_figures(blocks: Blocks | None, log, why: str = "") -> dict:
             fails = {k: f"the model makes no figure: {exc}" for k in LOCK_POINT_FIGURES}
         _, v, w = own_lock(blocks.searches, blocks.bands, blocks.temp, blocks.vdd, blocks.fref)
         if v is None:
-            for k in ("dj_pp_ps", "rj_rms_ps"):
+            for k in ("dj_pp_ps", "rj_rms_ps", "frac_rj_rms_ps"):
                 fails.setdefault(k, f"the supply and noise runs stood at a stand-in for the "
                                     f"N = {N_LOCK} lock point: {w}")
         res["lock_us"] = lock_us(blocks, log=lambda s: log("# " + s))
+        try:
+            res["frac_lock_us"], where = frac_lock(blocks, lambda s: log("# " + s))
+            log(f"# frac_lock_us = {res['frac_lock_us']:.4g} us, worst target {where}")
+        except ModelError as exc:
+            fails["frac_lock_us"] = str(exc)
+    (out or (lambda m: print(m, flush=True)))(FOLDING_NOTE)
     for k, reason in fails.items():
         res[k] = NO_FIGURE[k]
         log(f"# {k} printed as {NO_FIGURE[k]:g}, a failing value and no measurement: {reason}")

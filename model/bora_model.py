@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from bora import frac_plan
 from bora import search as bora_search
 from bora.pkg import read_pkg
 from model.blocks import NS, Blocks, BlocksError, check, check_loop
@@ -158,6 +159,65 @@ def lock_points(b: Blocks, w: int | None = None) -> list[LockPoint]:
 
 
 @dataclass
+class FracPoint:
+    """A fractional target's lock point: the code that the search keeps there, at the VCTRL where
+    the corner's band runs at the target (n is the ratio N + FRAC/2^16, as a float)."""
+    target: frac_plan.Target
+    code: int
+    vctrl: float | None
+    where: list = field(default_factory=list)   # (temp, vdd, 'grid' or 'switch') of its searches
+    beyond: bool = False
+
+    @property
+    def n(self) -> float:
+        return self.target.ratio
+
+
+def frac_lock_points(b: Blocks, w: int | None = None) -> list[FracPoint]:
+    """The fractional targets' lock points: at each SearchPoint, each target of its band plan
+    (bora.frac_plan.plan: the switch targets and the 62.5 MHz grid), the code kept there, at the
+    VCTRL where its BandFit runs at the target. Raises ModelError as lock_points."""
+    w = _w() if w is None else w
+    fits = {c: BandFit(bc) for c, bc in b.bands.items()}
+    out: dict[tuple[int, int], FracPoint] = {}
+    for sp in b.searches:
+        judged_t, missing = frac_plan.plan(sp.f_vpre, w, b.fref)
+        if missing:
+            raise ModelError(f"search point {sp.temp:g} C {sp.vdd:g} V lacks codes "
+                             f"{sorted(missing)}")
+        for j in judged_t:
+            key = (j.target.units, j.code)
+            if key not in out:
+                fit = fits[j.code]
+                try:
+                    v = fit.vctrl_of(j.target.freq(b.fref), 0.0, b.vdd)
+                except ValueError as exc:
+                    raise ModelError(f"band {j.code}: {exc}") from exc
+                beyond = v is not None and not (fit.lo <= v <= fit.hi)
+                out[key] = FracPoint(j.target, j.code, v, [], beyond)
+            out[key].where.append((sp.temp, sp.vdd, j.kind))
+    return [out[k] for k in sorted(out)]
+
+
+def frac_bias_sy(b: Blocks, code: int, vctrl: float, f_ring: float) -> tuple[np.ndarray, str]:
+    """The bias noise (b.noise.f grid) at a fractional lock point, which no run measured: the
+    point's own if b holds it, else the larger at each frequency of the measured points nearest
+    in ring frequency below and above it (one of them beyond the points' span), and where from."""
+    if b.points is None:
+        return b.noise.bias_sy, "the noise's bias_sy"
+    for p in b.points:
+        if int(p.code) == int(code) and abs(p.vctrl - vctrl) <= 1e-6:
+            return np.asarray(p.bias_sy, float), f"its own, code {p.code} {p.vctrl:.4f} V"
+    lo = [p for p in b.points if p.f <= f_ring]
+    hi = [p for p in b.points if p.f > f_ring]
+    near = ([max(lo, key=lambda p: p.f)] if lo else []) + ([min(hi, key=lambda p: p.f)]
+                                                          if hi else [])
+    sy = np.max([np.asarray(p.bias_sy, float) for p in near], axis=0)
+    return sy, "the larger of " + " and ".join(f"code {p.code} {p.vctrl:.4f} V "
+                                               f"({p.f / 1e9:.4f} GHz)" for p in near)
+
+
+@dataclass
 class OpPoint:
     """A lock point judged at one ICP code."""
     n: int
@@ -262,6 +322,42 @@ def rms_ps(f: np.ndarray, sphi: np.ndarray, f0: float) -> float:
     return math.sqrt(float(np.trapezoid(sphi, f))) / (2 * np.pi * f0) * 1e12
 
 
+# ---------------------------------------------------------------- the modulator's noise
+
+DITHER_VAR = 0.25          # LSB^2: the one-LSB dither, 0 or 1 with equal odds
+
+
+def sdm_noise(f, fref: float) -> np.ndarray:
+    """rad^2/Hz: one-sided PSD of the MASH 1-1-1's quantisation noise at the VCO output, before
+    the loop. FB edge k lands sum_j (y(j) - FRAC/2^16) = (1 - z^-1)^2 e(k) VCO periods off, e the
+    last stage's error (white, variance 1/12): 2 pi times that has the two-sided PSD
+    (2 pi)^2 / (12 fref) (2 sin(pi f / fref))^4 (the architecture's figure), one-sided twice it.
+    At FB the same edge is N times fewer radians (N^2 less PSD) and the loop's N H brings it back,
+    so the output sees this times |H|^2 (FN5)."""
+    x = 2 * np.sin(np.pi * np.asarray(f, float) / fref)
+    return 2 * (2 * np.pi) ** 2 / (12 * fref) * x ** 4
+
+
+def dither_noise(f, fref: float) -> np.ndarray:
+    """rad^2/Hz, one-sided, at the VCO output before the loop: the one-LSB dither into the first
+    accumulator reaches y unshaped (2^-16 of a VCO period a cycle, variance DITHER_VAR), so FB's
+    edge walks by its running sum: 2 (2 pi)^2 DITHER_VAR 2^-32 / fref / (2 sin(pi f / fref))^2."""
+    x = 2 * np.sin(np.pi * np.asarray(f, float) / fref)
+    return 2 * (2 * np.pi) ** 2 * DITHER_VAR / 2.0 ** 32 / fref / x ** 2
+
+
+def frac_spectra(b: Blocks, f: np.ndarray, L: np.ndarray, icp: float, kvco: float,
+                 ratio: float, bias_sy: np.ndarray | None = None) -> dict[str, np.ndarray]:
+    """noise_spectra at the ratio N + FRAC/2^16, with the modulator's terms 'quant' and 'dither'
+    through |H|^2 (ESTIMATES; the folding of the quantisation noise through the pump's curve is
+    not in them)."""
+    out = noise_spectra(b, f, L, icp, kvco, ratio, bias_sy)
+    h2 = np.abs(L / (1 + L)) ** 2
+    out["quant"] = sdm_noise(f, b.fref) * h2
+    out["dither"] = dither_noise(f, b.fref) * h2
+    return out
+
+
 def point_of(b: Blocks, code: int, vctrl: float):
     """The OpSupply that b holds for (code, VCTRL within 1 uV); None where b holds no points
     (a hand-made Blocks). Raises ModelError where b holds points but none there."""
@@ -335,6 +431,63 @@ def _nearest(t_ref: float, fbs: list, tref: float) -> float | None:
 
 
 # ---------------------------------------------------------------- the figures
+
+def _ratio(n) -> float:
+    """A tag's N (int) or fractional target (frac_plan.Target) as a number."""
+    return n.ratio if isinstance(n, frac_plan.Target) else float(n)
+
+
+def _at(n) -> str:
+    return f"target {n}" if isinstance(n, frac_plan.Target) else f"N {n}"
+
+
+def judge_frac(b: Blocks, fits: dict, fps: list[FracPoint], td: float, f: np.ndarray,
+               log=print) -> dict:
+    """Bandwidth (least of the lesser current, greatest of the greater), phase margin and the
+    random jitter ESTIMATE with the modulator's terms, over the fractional lock points and every
+    ICP code, each as (value, tag, ...) with tag (Target, code, ICP code, 'lesser'/'greater').
+    Raises ModelError where a target has no lock point."""
+    missing = [fp for fp in fps if fp.vctrl is None]
+    if missing:
+        raise ModelError("no lock point at fractional targets " + "; ".join(
+            f"{fp.target}, code {fp.code} (searched at " + ", ".join(
+                f"{t:g} C {v:g} V" for t, v, _ in fp.where) + ")" for fp in missing[:4])
+            + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+            + f": the band cannot reach the target in 0..{b.vdd:g} V")
+    fl = b.filt
+    bw_min = bw_max = pm_min = rj = None
+    flags = 0
+    for fp in fps:
+        f0 = fp.target.freq(b.fref)
+        sy_at: dict = {}
+        for k in sorted(b.pump):
+            op = judged(b, fits, fp, k)
+            flags += bool(op.note)
+            key = round(op.vctrl, 9)
+            if key not in sy_at:
+                sy_at[key] = frac_bias_sy(b, fp.code, op.vctrl,
+                                          float(fits[fp.code].f(op.vctrl)))
+            sy, src = sy_at[key]
+            for which, icp in (("lesser", min(op.icp_up, op.icp_dn)),
+                               ("greater", max(op.icp_up, op.icp_dn))):
+                lf = loop_figures(icp, op.kvco, fp.n, fl.r1, fl.c1, fl.c2, td)
+                tag = (fp.target, fp.code, k, which)
+                if which == "lesser" and (bw_min is None or lf["bw"] < bw_min[0]):
+                    bw_min = (lf["bw"], tag, icp, op)
+                if which == "greater" and (bw_max is None or lf["bw"] > bw_max[0]):
+                    bw_max = (lf["bw"], tag, icp, op)
+                if pm_min is None or lf["pm"] < pm_min[0]:
+                    pm_min = (lf["pm"], tag, icp, op)
+                L = open_loop(f, icp, op.kvco, fp.n, fl.r1, fl.c1, fl.c2, td)
+                sp = frac_spectra(b, f, L, icp, op.kvco, fp.n, sy)
+                tot = rms_ps(f, sum(sp.values()), f0)
+                if rj is None or tot > rj[0]:
+                    rj = (tot, tag, sp, f0, icp, op, src, fp)
+    if flags:
+        log(f"  FLAG {flags} fractional (target, ICP) pairs judged at the window's end: their "
+            "lock point lies outside it")
+    return {"bw_min": bw_min, "bw_max": bw_max, "pm_min": pm_min, "rj": rj}
+
 
 def _require(b: Blocks) -> None:
     for t in DIV_TEMPS:
@@ -444,13 +597,43 @@ def figures(blocks: Blocks, log=print) -> dict:
     if not ops:
         raise ModelError("no lock point")
 
-    log(f"bandwidth, least (lesser of UP, DN): {bw_min[0] / 1e6:.3f} MHz at N {bw_min[1][0]}, "
+    # the fractional targets: the same loop at every switch target and grid target
+    fps = frac_lock_points(b, w)
+    sw = sum(any(k != "grid" for _, _, k in fp.where) for fp in fps)
+    log(f"fractional targets: {len(fps)} lock points (target, code) from the band plan at "
+        f"{len(b.searches)} search points ({sw} at switch targets, the rest on the 62.5 MHz "
+        f"grid); VCTRL {min(fp.vctrl for fp in fps if fp.vctrl is not None):.4f} .. "
+        f"{max(fp.vctrl for fp in fps if fp.vctrl is not None):.4f} V"
+        if any(fp.vctrl is not None for fp in fps) else
+        f"fractional targets: {len(fps)} lock points, none reachable")
+    fr = judge_frac(b, fits, fps, td, f, log)
+    for name, got, cmp in (("bandwidth, least", fr["bw_min"], bw_min),
+                           ("bandwidth, greatest", fr["bw_max"], bw_max),
+                           ("phase margin, least", fr["pm_min"], pm_min)):
+        v, tag, icp, op = got[:4]
+        unit = "deg" if "phase" in name else "MHz"
+        x = v if unit == "deg" else v / 1e6
+        y = cmp[0] if unit == "deg" else cmp[0] / 1e6
+        log(f"fractional {name}: {x:.3f} {unit} at target {tag[0]}, code {tag[1]}, ICP "
+            f"{tag[2]} ({tag[3]} current, Icp {icp * 1e6:.2f} uA, Kvco {op.kvco / 1e9:.3f} "
+            f"GHz/V, {op.vctrl:.4f} V); N = 14..18: {y:.3f} {unit}")
+    int_rows = (bw_min, bw_max, pm_min)
+    if fr["bw_min"][0] < bw_min[0]:
+        bw_min = fr["bw_min"]
+    if fr["bw_max"][0] > bw_max[0]:
+        bw_max = fr["bw_max"]
+    if fr["pm_min"][0] < pm_min[0]:
+        pm_min = fr["pm_min"]
+
+    log(f"bandwidth, least (lesser of UP, DN), integer and fractional: {bw_min[0] / 1e6:.3f} "
+        f"MHz at {_at(bw_min[1][0])}, "
         f"code {bw_min[1][1]}, ICP {bw_min[1][2]} (Icp {bw_min[2] * 1e6:.2f} uA, Kvco "
         f"{bw_min[3].kvco / 1e9:.3f} GHz/V, {bw_min[3].vctrl:.4f} V)")
-    log(f"bandwidth, greatest (greater of UP, DN): {bw_max[0] / 1e6:.3f} MHz at N "
-        f"{bw_max[1][0]}, code {bw_max[1][1]}, ICP {bw_max[1][2]} (Icp {bw_max[2] * 1e6:.2f} uA, "
+    log(f"bandwidth, greatest (greater of UP, DN), integer and fractional: "
+        f"{bw_max[0] / 1e6:.3f} MHz at {_at(bw_max[1][0])}, code {bw_max[1][1]}, ICP {bw_max[1][2]} (Icp {bw_max[2] * 1e6:.2f} uA, "
         f"Kvco {bw_max[3].kvco / 1e9:.3f} GHz/V, {bw_max[3].vctrl:.4f} V)")
-    log(f"phase margin, least: {pm_min[0]:.2f} deg at N {pm_min[1][0]}, code {pm_min[1][1]}, "
+    log(f"phase margin, least, integer and fractional: {pm_min[0]:.2f} deg at "
+        f"{_at(pm_min[1][0])}, code {pm_min[1][1]}, "
         f"ICP {pm_min[1][2]} ({pm_min[1][3]} current)")
     s = b.supply
     log(f"supply jitter, 2 mV at 20 MHz on VDD, peak to peak: {dj[0] * 1e12:.3f} ps at N "
@@ -484,6 +667,21 @@ def figures(blocks: Blocks, log=print) -> dict:
         by_point.append({"code": code, "vctrl": wp["vctrl"], "s": wp["s"], "dj_pp_ps": d * 1e12,
                          "rj_rms_ps": r, "bias_ps": rb})
 
+    ftot, ftag, fsp, ff0, ficp, fop, fsrc, ffp = fr["rj"]
+    log(f"fractional random jitter ESTIMATE, {F_LO / 1e3:g} kHz to {F_HI / 1e6:g} MHz, with the "
+        f"modulator's quantisation (MASH 1-1-1, at the VCO output through |H|^2) and its dither, "
+        f"the reference noiseless, the folding left out: {ftot:.3f} ps rms at target {ftag[0]} "
+        f"({ff0 / 1e9:.5f} GHz), code {ftag[1]}, VCTRL {fop.vctrl:.4f} V, ICP {ftag[2]} "
+        f"({ftag[3]} current, Icp {ficp * 1e6:.2f} uA, Kvco {fop.kvco / 1e9:.3f} GHz/V); "
+        f"searched at " + ", ".join(f"{t:g} C {v:g} V ({k})" for t, v, k in ffp.where)
+        + f"; bias noise: {fsrc}")
+    fvar = sum(rms_ps(f, v, ff0) ** 2 for v in fsp.values())
+    frac_shares = {}
+    for name, v in fsp.items():
+        r = rms_ps(f, v, ff0)
+        frac_shares[name] = r
+        log(f"  ESTIMATE {name:8s} {r:.3f} ps rms, {100 * r * r / fvar:5.1f} % of the variance")
+
     # the window's ends: printed, not judged
     ends = []
     log("window ends (printed, not judged): N, code, ICP, VCTRL, Kvco, bw lesser/greater, PM")
@@ -513,11 +711,16 @@ def figures(blocks: Blocks, log=print) -> dict:
     fh = np.logspace(4, 9, 501)
     hplot = {"f": fh}
     for name, (bw, tag, icp, op) in (("narrowest", bw_min), ("widest", bw_max)):
-        Lh = open_loop(fh, icp, op.kvco, tag[0], fl.r1, fl.c1, fl.c2, td)
+        Lh = open_loop(fh, icp, op.kvco, _ratio(tag[0]), fl.r1, fl.c1, fl.c2, td)
         hplot[name] = np.abs(Lh / (1 + Lh))
     return {"bw_min_mhz": bw_min[0] / 1e6, "bw_max_mhz": bw_max[0] / 1e6,
             "pm_min_deg": pm_min[0], "dj_pp_ps": dj[0] * 1e12, "rj_rms_ps": tot,
             "div_margin_pct": dm, "h": hplot,
             "pn": {"f": f, **{k: 10 * np.log10(v / 2) for k, v in sp.items()}},
             "shares": shares,
-            "lock_points": lps, "ops": ops, "window_ends": ends, "by_point": by_point}
+            "lock_points": lps, "ops": ops, "window_ends": ends, "by_point": by_point,
+            "frac_rj_rms_ps": ftot, "frac_lock_points": fps,
+            "frac_pn": {"f": f, **{k: 10 * np.log10(v / 2) for k, v in fsp.items()}},
+            "frac_shares": frac_shares, "frac_worst": ftag,
+            "integer_rows": {"bw_min_mhz": int_rows[0][0] / 1e6,
+                             "bw_max_mhz": int_rows[1][0] / 1e6, "pm_min_deg": int_rows[2][0]}}

@@ -320,8 +320,10 @@ def test_spread_reach_and_the_lesser_current():
              for o in r["ops"])
     hi = max(bm.loop_figures(max(o.icp_up, o.icp_dn), o.kvco, o.n, R1, C1, C2, td)["bw"]
              for o in r["ops"])
-    assert r["bw_min_mhz"] * 1e6 == pytest.approx(lo, rel=1e-9, abs=0)
-    assert r["bw_max_mhz"] * 1e6 == pytest.approx(hi, rel=1e-9, abs=0)
+    # N = 14..18 alone; the rows take the worst of these and the fractional targets
+    assert r["integer_rows"]["bw_min_mhz"] * 1e6 == pytest.approx(lo, rel=1e-9, abs=0)
+    assert r["integer_rows"]["bw_max_mhz"] * 1e6 == pytest.approx(hi, rel=1e-9, abs=0)
+    assert r["bw_min_mhz"] * 1e6 <= lo and r["bw_max_mhz"] * 1e6 >= hi
     o = min(r["ops"], key=lambda o: bm.loop_figures(
         min(o.icp_up, o.icp_dn), o.kvco, o.n, R1, C1, C2, td)["bw"])
     assert o.icp_dn < o.icp_up                     # DN is the lesser here (3 % under)
