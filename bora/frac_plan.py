@@ -8,7 +8,7 @@ min(f_a - f, f - f_b) / f, is least at the run's ends, and so are the loop's fig
 with the lock point's VCTRL along the band: the switch targets, the last and first targets
 either side of a change of code, which no fixed grid hits (the architecture, "Fractional-N
 mode", "Search"). Each search point is judged at its switch targets and at a grid every
-62.5 MHz from 3.5 to 4.5 GHz (N = 14 to 18 among them).
+62.5 MHz from 3.5 to 4.5 GHz, N = 14 to 18 on it taken one FRAC unit inside (frac_grid).
 """
 
 from __future__ import annotations
@@ -69,6 +69,17 @@ def grid(fref: float = FREF, step: float = GRID_STEP) -> list[Target]:
     return [Target(x) for x in range(LO.units, HI.units + 1, int(round(u)))]
 
 
+def frac_grid(fref: float = FREF, step: float = GRID_STEP) -> list[Target]:
+    """The grid as the fractional mode meets it: N = 14 to 18 (FRAC = 0, integer mode, which
+    the integer rows judge) taken one FRAC unit inside, 14 + 1/2^16 up to 17 + 0xFFFF/2^16."""
+    out = []
+    for t in grid(fref, step):
+        if t.frac == 0:
+            t = Target(t.units - 1) if t == HI else Target(t.units + 1)
+        out.append(t)
+    return out
+
+
 class _Missing(Exception):
     pass
 
@@ -109,7 +120,7 @@ def breakpoints(f_vpre: Mapping[int, float], w: int, fref: float = FREF) -> list
 
 def plan(f_vpre: Mapping[int, float], w: int, fref: float = FREF
          ) -> tuple[list[Judged], set[int]]:
-    """The targets at which one search point is judged: the grid, and the switch targets (each
+    """The targets at which one search point is judged: frac_grid, and the switch targets (each
     pair of adjacent targets, one FRAC unit apart, at which the kept code differs). Returns them
     in rising order with their codes, and the codes the search asked for and f_vpre lacks (a
     target whose search stopped on one is left out; measure the codes and plan again)."""
@@ -124,14 +135,15 @@ def plan(f_vpre: Mapping[int, float], w: int, fref: float = FREF
         return memo[u]
 
     out: dict[int, Judged] = {}
-    for t in grid(fref):
+    for t in frac_grid(fref):
         got = at(t.units)
         if got is not None:
             out[t.units] = Judged(t, got[0], got[1], "grid")
     for r in breakpoints(f_vpre, w, fref):
         u0 = math.floor(r * FRAC_ONE)
         # the count's step lies between u0 and u0 + 1; a unit either side takes up rounding
-        us = [u for u in range(u0 - 1, u0 + 3) if LO.units <= u <= HI.units]
+        us = [u for u in range(u0 - 1, u0 + 3)
+              if LO.units < u < HI.units and u & (FRAC_ONE - 1)]
         for a, b in zip(us[:-1], us[1:]):
             ga, gb = at(a), at(b)
             if ga is None or gb is None or ga[0] == gb[0]:

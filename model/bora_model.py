@@ -501,8 +501,11 @@ def _require(b: Blocks) -> None:
 
 
 def figures(blocks: Blocks, log=print) -> dict:
-    """bw_min_mhz, bw_max_mhz, pm_min_deg, dj_pp_ps, rj_rms_ps (ESTIMATE), div_margin_pct, and
-    the details a plot needs ('h', 'pn', 'shares', 'lock_points', 'ops', 'window_ends').
+    """bw_min_mhz, bw_max_mhz, pm_min_deg (the worst of N = 14..18 and the fractional targets;
+    'integer_rows' holds N = 14..18's alone), dj_pp_ps, rj_rms_ps (ESTIMATE), frac_rj_rms_ps
+    (ESTIMATE: the fractional targets with the modulator's terms, 'frac_worst' its tag),
+    div_margin_pct, and the details a plot needs ('h', 'h_frac', 'pn', 'frac_pn', 'shares',
+    'frac_shares', 'lock_points', 'frac_lock_points', 'ops', 'window_ends').
     Raises BlocksError on bad block measurements, ModelError where a figure cannot be made (a
     lock point that a band cannot reach among them)."""
     b = check(blocks)
@@ -709,13 +712,19 @@ def figures(blocks: Blocks, log=print) -> dict:
     log(f"divider margin: {dm:.2f} % (least over {sorted(b.divider.ring_top)} C and N)")
 
     fh = np.logspace(4, 9, 501)
-    hplot = {"f": fh}
-    for name, (bw, tag, icp, op) in (("narrowest", bw_min), ("widest", bw_max)):
-        Lh = open_loop(fh, icp, op.kvco, _ratio(tag[0]), fl.r1, fl.c1, fl.c2, td)
-        hplot[name] = np.abs(Lh / (1 + Lh))
+
+    def hplot_of(lo, hi) -> dict:
+        out = {"f": fh}
+        for name, (bw, tag, icp, op) in (("narrowest", lo), ("widest", hi)):
+            Lh = open_loop(fh, icp, op.kvco, _ratio(tag[0]), fl.r1, fl.c1, fl.c2, td)
+            out[name] = np.abs(Lh / (1 + Lh))
+            out[name + "_at"] = _at(tag[0])
+        return out
+    # 'h': N = 14..18 alone; 'h_frac': the worst of those and the fractional targets
+    hplot = hplot_of(int_rows[0], int_rows[1])
     return {"bw_min_mhz": bw_min[0] / 1e6, "bw_max_mhz": bw_max[0] / 1e6,
             "pm_min_deg": pm_min[0], "dj_pp_ps": dj[0] * 1e12, "rj_rms_ps": tot,
-            "div_margin_pct": dm, "h": hplot,
+            "div_margin_pct": dm, "h": hplot, "h_frac": hplot_of(bw_min, bw_max),
             "pn": {"f": f, **{k: 10 * np.log10(v / 2) for k, v in sp.items()}},
             "shares": shares,
             "lock_points": lps, "ops": ops, "window_ends": ends, "by_point": by_point,

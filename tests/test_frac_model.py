@@ -11,32 +11,12 @@ from scipy.signal import welch
 from bora import frac_plan
 from bora import modelbench
 from model import bora_model as bm
+from model import bora_sdm
 from model.blocks import OpSupply
 from tests.blocks_example import example
 
 FREF = 250e6
 ICP, KVCO, R1, C1 = 47e-6, -3e9, 2.7e3, 68e-12
-
-
-def mash111(frac: int, count: int, dither: bool = True, seed: int = 1) -> np.ndarray:
-    """y(k) of a MASH 1-1-1 with three 16-bit accumulators (a test's own, for the noise's
-    known answer): y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3, a 0/1 dither into the first."""
-    m = 1 << 16
-    rng = np.random.default_rng(seed)
-    d = rng.integers(0, 2, count) if dither else np.zeros(count, int)
-    a1 = a2 = a3 = 0
-    c2p = c3p = c3pp = 0
-    y = np.empty(count, int)
-    for k in range(count):
-        a1 += frac + int(d[k])
-        c1, a1 = a1 >> 16, a1 & (m - 1)
-        a2 += a1
-        c2, a2 = a2 >> 16, a2 & (m - 1)
-        a3 += a2
-        c3, a3 = a3 >> 16, a3 & (m - 1)
-        y[k] = c1 + c2 - c2p + c3 - 2 * c3p + c3pp
-        c2p, c3pp, c3p = c2, c3p, c3
-    return y
 
 
 # ---------------------------------------------------------------- the term's known answers
@@ -58,16 +38,19 @@ def test_integral_is_half_a_vco_period_squared(n):
     assert got == pytest.approx(1e12 / (math.sqrt(2) * n * FREF), rel=1e-6)
 
 
-def test_a_mash_sequence_has_the_term_as_its_one_sided_psd():
-    frac = 0x4E3B
-    y = mash111(frac, 1 << 16)
+@pytest.mark.parametrize("frac", [0x4E3B, 0x0100, 0x8001])
+def test_the_twin_sequence_has_the_term_as_its_one_sided_psd(frac):
+    # the modulator's twin, dither on: FB's edge walks by sum (y - mean) VCO periods
+    n = bora_sdm.sequence(16, frac, (1 << 16) + bora_sdm.FILL)[bora_sdm.FILL:]
+    y = n - 16
     assert y.min() >= -3 and y.max() <= 4
-    x = np.cumsum(y - (frac + 0.5) / 65536)           # FB's edge, in VCO periods
+    assert y.mean() == pytest.approx((frac + 0.5) / 65536, abs=2e-4)
+    x = np.cumsum(y - y.mean())
     x -= x.mean()
-    assert np.var(x) == pytest.approx(0.5, rel=0.05)
+    assert np.var(x) == pytest.approx(0.5, rel=0.05)   # (1 + 4 + 1) / 12 VCO periods^2
     fk, pk = welch(2 * np.pi * x, fs=FREF, nperseg=4096)   # one-sided, rad^2/Hz
     band = (fk > 0.15 * FREF) & (fk < 0.45 * FREF)
-    ratio = pk[band] / bm.sdm_noise(fk[band], FREF)
+    ratio = pk[band] / (bm.sdm_noise(fk[band], FREF) + bm.dither_noise(fk[band], FREF))
     assert float(np.median(ratio)) == pytest.approx(1.0, rel=0.05)
 
 
@@ -111,7 +94,8 @@ def test_fractional_rows_are_the_worst_of_both():
     # targets from the plan of every search point, switch targets among them
     fps = r["frac_lock_points"]
     assert any("switch" in k for fp in fps for _, _, k in fp.where)
-    assert {fp.target for fp in fps} >= set(frac_plan.grid())
+    assert {fp.target for fp in fps} >= set(frac_plan.frac_grid())
+    assert all(fp.target.frac for fp in fps)          # FRAC = 0 is integer mode
 
 
 def test_fractional_quant_share_against_an_independent_sum():

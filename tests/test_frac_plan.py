@@ -61,6 +61,11 @@ def test_targets_and_the_grid():
     assert {fp.target(n) for n in range(14, 19)} <= set(g)
     with pytest.raises(fp.PlanError):
         fp.grid(FREF, step=1.0)
+    # the fractional mode's grid: N = 14..18 one FRAC unit inside (FRAC = 0 is integer mode)
+    fg = fp.frac_grid(FREF)
+    assert len(fg) == 17 and all(t.frac for t in fg)
+    assert fg[0] == fp.target(14, 1) and fg[-1] == fp.target(17, 0xFFFF)
+    assert fg[4] == fp.target(15, 1) and fg[1] == g[1]
 
 
 def test_breakpoints_are_where_a_count_changes():
