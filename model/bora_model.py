@@ -328,12 +328,10 @@ DITHER_VAR = 0.25          # LSB^2: the one-LSB dither, 0 or 1 with equal odds
 
 
 def sdm_noise(f, fref: float) -> np.ndarray:
-    """rad^2/Hz: one-sided PSD of the MASH 1-1-1's quantisation noise at the VCO output, before
-    the loop. FB edge k lands sum_j (y(j) - FRAC/2^16) = (1 - z^-1)^2 e(k) VCO periods off, e the
-    last stage's error (white, variance 1/12): 2 pi times that has the two-sided PSD
-    (2 pi)^2 / (12 fref) (2 sin(pi f / fref))^4 (the architecture's figure), one-sided twice it.
-    At FB the same edge is N times fewer radians (N^2 less PSD) and the loop's N H brings it back,
-    so the output sees this times |H|^2 (FN5)."""
+    """rad^2/Hz, one-sided: the MASH 1-1-1's quantisation noise in VCO radians, before the loop.
+    FB's edge is sum (y - FRAC/2^16) = (1 - z^-1)^2 e VCO periods off (e white, variance 1/12):
+    x 2 pi, two-sided (2 pi)^2/(12 fref) (2 sin(pi f/fref))^4 (the architecture's), one-sided
+    twice it; at FB N^2 less, and the loop's N H brings it back: the output sees it x |H|^2."""
     x = 2 * np.sin(np.pi * np.asarray(f, float) / fref)
     return 2 * (2 * np.pi) ** 2 / (12 * fref) * x ** 4
 
