@@ -163,3 +163,21 @@ def test_model_figures_without_the_lock_run_print_it_failing(monkeypatch):
     res = modelbench.model_figures(example(), lines.append, out=lambda m: None)
     assert res["frac_lock_us"] == modelbench.NO_FIGURE["frac_lock_us"]
     assert any("frac_lock_us printed as" in m and "not built" in m for m in lines)
+
+
+def test_frac_no_figure_values_fail_their_rows():
+    nf = modelbench.NO_FIGURE
+    assert nf["frac_rj_rms_ps"] > 5 and nf["frac_lock_us"] > 5
+
+
+def test_a_fractional_target_out_of_reach_fails_the_loop_rows():
+    # narrow bands centred on N x 250 MHz at VPRE (0.35 GHz/V over 0..0.7 V, 250 MHz apart):
+    # N = 14..18 lock, the targets half-way between two bands do not
+    b = example(kvco=-0.35e9, step=0.25e9)
+    assert all(lp.vctrl is not None for lp in bm.lock_points(b, 64))
+    assert any(fp.vctrl is None for fp in bm.frac_lock_points(b, 64))
+    lines = []
+    r = modelbench.model_figures(b, lines.append, out=lambda m: None)
+    for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "frac_rj_rms_ps"):
+        assert r[k] == modelbench.NO_FIGURE[k]
+    assert any("frac_rj_rms_ps printed as" in m and "fractional targets" in m for m in lines)
