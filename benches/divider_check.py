@@ -32,7 +32,7 @@ def main() -> int:
     a = ap.parse_args()
     setup = Setup.from_env(workdir=a.workdir or ROOT / "build" / "divider_check" / a.corner,
                            corner=a.corner, cells=["bora_vco_stage", "bora_vco_bias", "bora_cp",
-                                                   "bora_div23"])
+                                                   "bora_div23", "bora_div23h", "bora_divlat"])
     vdd = corner_value("vdd")
     fails = 0
     for t in TEMPS:

@@ -519,7 +519,7 @@ def main(argv=None) -> None:
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--what", choices=("fmax", "at4g", "delay", "buf"), default="fmax")
     a = ap.parse_args(argv)
-    setup = Setup.from_env(workdir=a.workdir, corner=a.corner, cells=["bora_div23", "bora_buf"])
+    setup = Setup.from_env(workdir=a.workdir, corner=a.corner, cells=["bora_div23", "bora_div23h", "bora_divlat", "bora_buf"])
     if a.what == "buf":
         b = buffer_at_freq(setup, 4e9, a.temp)
         print(f"# buffer at 4 GHz: rise {b.rise * 1e12:.2f} ps, fall {b.fall * 1e12:.2f} ps "

@@ -23,7 +23,7 @@ LIMITS = ROOT / "signoff" / "bora.limits.toml"
 
 # The leaf blocks: the signoff cells. Levels are included from spice/ by the benches.
 LEAF_CELLS = ["bora_pfd", "bora_cp", "bora_lf", "bora_vco_stage", "bora_vco_bias",
-              "bora_div23", "bora_buf"]
+              "bora_div23", "bora_div23h", "bora_divlat", "bora_buf"]
 # Lines of an ngspice log that void a run; a recovered "singular matrix" is not one
 # (doc/notes/runner-singular.md)
 _FATAL = re.compile(
