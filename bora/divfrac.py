@@ -87,12 +87,25 @@ def coverage(seq: list[int], late: list[bool]) -> Coverage:
     return c
 
 
-def sequence(seed: int, length: int) -> list[int]:
-    """A seeded random sequence of N(k) in 11..22: each step draws whether EXT is high (N < 16)
-    and then N in that mode, so that runs of EXT cycles of every short length come up."""
+# The modes of a checked sequence (E: EXT high, N = 11..15; F: four cells, N = 16..22): EXT runs
+# of one, two and three cycles between four-cell cycles, and every move between the modes at
+# both parities, so that with the changes at the early and the late edge in turn each move comes
+# at both
+MODES = "FEFEEFEEEFFFF"
+
+
+def sequence(seed: int, modes: str = MODES) -> list[int]:
+    """N(k) for the modes: a seeded shuffle of 16..22 over the F places and of 11..15 over the E
+    places (extra places draw again from the mode's range)."""
     rng = random.Random(seed)
-    return [rng.randint(11, 15) if rng.random() < 0.5 else rng.randint(16, 22)
-            for _ in range(length)]
+    pools = {"F": list(range(16, 23)), "E": list(range(11, 16))}
+    for v in pools.values():
+        rng.shuffle(v)
+    out = []
+    for m in modes:
+        pool = pools[m]
+        out.append(pool.pop() if pool else rng.randint(*((16, 22) if m == "F" else (11, 15))))
+    return out
 
 
 def _bits(n: int) -> int:
@@ -142,7 +155,9 @@ def deck(setup: Setup, seq: list[int], f: float, temp: float | None,
         raise SimError(f"clock-to-q {early * 1e12:.4g}, {late * 1e12:.4g} ps: each must exceed "
                        "the source's half edge, the late one not under the early")
     per = 1.0 / f
-    t_stop = (sum(seq) + 2) * per + 2 * per
+    # the first FB rise comes about seq[0] CLK cycles from rest, and the period from rise k
+    # counts seq[k] (latency 1): the last checked period ends about sum(seq) + seq[0] cycles in
+    t_stop = (sum(seq) + seq[0] + 4) * per
     lines = [f"BORA divider under a changing modulus: {len(seq)} FB periods at "
              f"{f / 1e9:.4g} GHz, P and EXT {early * 1e12:.4g} or {late * 1e12:.4g} ps after FB",
              setup.preamble(["bora_div"]).rstrip()]
@@ -180,7 +195,7 @@ def deck(setup: Setup, seq: list[int], f: float, temp: float | None,
                  f"t_fall={SRC_EDGE:g})")
     save = ["v(vdd)"] + [f"v({n})" for n in SAVE_NODES] + [f"v({p})" for p in probes]
     lines += [".control",
-              f"tran {tmax:g} {t_stop:.6g} 0 {tmax:g} uic",
+              f"tran {min(tmax, TMAX):g} {t_stop:.6g} 0 {tmax:g} uic",
               "write divfrac.raw " + " ".join(save),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -198,30 +213,38 @@ class SeqResult:
 
 def check(d: dict, seq: list[int], settle: int, latency: int) -> SeqResult:
     """Counts CLK rises in each FB period. The source steps at each FB rise: after FB rise r it
-    holds seq[r + 1]. The period that starts at FB rise j should be seq[j - latency + 1]'s N...
-    written out: the N registered at rise r sets the period from rise r + latency to the next.
-    Checked: the periods from rise `settle` while that N is in the sequence. A period also fails
-    if its FB pulse peaks under 0.8 VDD or FB stays above 0.2 VDD before the next rise."""
+    holds seq[r + 1], which should set the period from FB rise r + latency to the next. Checked:
+    the periods from FB rise `settle` on whose N is in the sequence. A period also fails if its
+    FB pulse peaks under 0.8 VDD or FB stays above 0.2 VDD before the next rise, and each period
+    that no FB rise ends before the run's end (FB stopped) counts as miscounted."""
     t, fb, ck = d["time"], d["v(fb)"], d["v(clk)"]
     vdd = float(np.mean(d["v(vdd)"]))
     try:
-        rise = crossings(t, fb, vdd / 2, "rise")
-        fall = crossings(t, fb, vdd / 2, "fall")
         crise = crossings(t, ck, vdd / 2, "rise")
     except MeasureError as exc:
-        raise SimError(f"FB or CLK does not switch: {exc}") from exc
+        raise SimError(f"CLK does not switch: {exc}") from exc
+    try:
+        rise = crossings(t, fb, vdd / 2, "rise")
+        fall = crossings(t, fb, vdd / 2, "fall")
+    except MeasureError:
+        rise = fall = np.array([])
     counts, expected, bad, reasons = [], [], [], []
-    for j in range(settle, rise.size - 1):
-        r = j - latency                           # the FB rise that registered this period's N
-        if r + 1 >= len(seq) or r + 1 < 0:
-            break
+    last = len(seq) - 2 + latency              # the last period whose N is in the sequence
+    for j in range(settle, last + 1):
+        n = seq[j - latency + 1]
+        if j + 1 >= rise.size:
+            counts.append(-1)
+            expected.append(n)
+            bad.append(len(counts) - 1)
+            reasons.append(f"period from FB rise {j} (N {n}): no FB rise ends it (FB stopped)")
+            continue
         a, b = rise[j], rise[j + 1]
         c = int(np.count_nonzero((crise > a) & (crise <= b)))
         counts.append(c)
-        expected.append(seq[r + 1])
+        expected.append(n)
         why = []
-        if c != seq[r + 1]:
-            why.append(f"counts {c}, not {seq[r + 1]}")
+        if c != n:
+            why.append(f"counts {c}, not {n}")
         fl = fall[(fall > a) & (fall < b)]
         if fl.size != 1:
             why.append(f"{fl.size} FB falls in the period")
@@ -234,7 +257,7 @@ def check(d: dict, seq: list[int], settle: int, latency: int) -> SeqResult:
                 why.append("FB above 0.2 VDD between pulses")
         if why:
             bad.append(len(counts) - 1)
-            reasons.append(f"period from FB rise {j} (N {seq[r + 1]}): " + ", ".join(why))
+            reasons.append(f"period from FB rise {j} (N {n}): " + ", ".join(why))
     return SeqResult(counts, expected, bad, reasons, rise)
 
 
@@ -262,16 +285,47 @@ def run_seq(setup: Setup, name: str, seq: list[int], f: float, temp: float | Non
         if v not in raw:
             raise SimError(f"{name}: the raw file has no vector {v}")
     res = check(raw, seq, settle, latency)
-    want = len(seq) - 1 - settle - max(latency - 1, 0)
-    if len(res.counts) < want - 1:
-        raise SimError(f"{name}: {len(res.counts)} FB periods checked, {want - 1} expected "
-                       "(FB stopped or the run was short)")
     (d / "checks.txt").write_text(
         f"latency {latency}, clock-to-q {tcq[0] * 1e12:.4g} and {tcq[1] * 1e12:.4g} ps, "
         f"{f / 1e9:.4g} GHz\nlate edges {''.join('L' if x else 'E' for x in late)}\n"
         f"expected {res.expected}\ncounts   {res.counts}\n"
         + "".join(r + "\n" for r in res.reasons))
     return res
+
+
+# The window's late edge is set by the shortest FB period in which a change lands: every change
+# of this sequence after its settling follows an N = 11 period, into each mode
+WINDOW_SEQ = [16, 16, 16, 11, 16, 11, 15, 11, 22, 11, 12, 11, 20, 16]
+EARLIEST = SRC_EDGE / 2 + 1e-12     # the earliest change the source gives after FB's rise
+
+
+def window(setup: Setup, f: float, temp: float, lo: float = 9.0, hi: float = 11.0,
+           steps: int = 5, name: str = "win", tmax: float = TMAX, on_line=print
+           ) -> tuple[float, float, bool, list[tuple[float, int]]]:
+    """The update window's late edge at f and temp, in VCO periods after FB's rise, by bisection
+    of [lo, hi] in `steps` runs of WINDOW_SEQ with every change at the tested delay; first a run
+    with the changes at EARLIEST and lo in turn, which must count right. Returns (last passing,
+    first failing, whether the first run passed, [(delay in periods, miscounted)])."""
+    per = 1.0 / f
+    settle = 2
+    first = run_seq(setup, f"{name}_0", WINDOW_SEQ, f, temp, (EARLIEST, lo * per),
+                    [k % 2 == 1 for k in range(len(WINDOW_SEQ))], 1, settle, tmax=tmax)
+    ok0 = not first.bad
+    on_line(f"# {temp:+.0f} C, {f / 1e9:.3f} GHz: changes at {EARLIEST * 1e12:.0f} ps and "
+            f"{lo:.3f} VCO periods in turn: {len(first.bad)} miscounted")
+    trail = []
+    for k in range(steps):
+        mid = 0.5 * (lo + hi)
+        r = run_seq(setup, f"{name}_{k + 1}", WINDOW_SEQ, f, temp, (mid * per, mid * per),
+                    [False] * len(WINDOW_SEQ), 1, settle, tmax=tmax)
+        trail.append((mid, len(r.bad)))
+        on_line(f"# {temp:+.0f} C: every change at {mid:.3f} VCO periods "
+                f"({mid * per * 1e12:.0f} ps): {len(r.bad)} miscounted")
+        if r.bad:
+            hi = mid
+        else:
+            lo = mid
+    return lo, hi, ok0, trail
 
 
 def main(argv=None) -> None:
@@ -287,20 +341,31 @@ def main(argv=None) -> None:
     ap.add_argument("--latency", type=int, default=1)
     ap.add_argument("--seq", default="16,16,16,16,16,15,16,15,15,16")
     ap.add_argument("--probes", default="")
+    ap.add_argument("--tmax", type=float, default=TMAX)
+    ap.add_argument("--settle", type=int, default=SETTLE)
     ap.add_argument("--level-dir", default=None)
     ap.add_argument("--cells", default=",".join(CELLS))
     ap.add_argument("--workdir", required=True)
     ap.add_argument("--name", default="seq")
+    ap.add_argument("--window", action="store_true", help="bisect the late edge instead")
     a = ap.parse_args(argv)
     setup = Setup.from_env(workdir=a.workdir, corner=a.corner, cells=a.cells.split(","),
                            level_dir=a.level_dir)
+    if a.window:
+        lo, hi, ok0, _ = window(setup, a.f, a.temp, tmax=a.tmax)
+        per = 1.0 / a.f
+        print(f"# window: passes to {lo:.3f} VCO periods ({lo * per * 1e12:.0f} ps), fails at "
+              f"{hi:.3f} ({hi * per * 1e12:.0f} ps) after FB's rise; early run "
+              + ("passed" if ok0 else "FAILED"))
+        return
     seq = [int(x) for x in a.seq.split(",")]
     probes = tuple(p for p in a.probes.split(",") if p)
     if a.late is None:
         tcq, late = (a.tcq, a.tcq), [False] * len(seq)
     else:
         tcq, late = (a.tcq, a.late), [k % 2 == 1 for k in range(len(seq))]
-    r = run_seq(setup, a.name, seq, a.f, a.temp, tcq, late, a.latency, probes=probes)
+    r = run_seq(setup, a.name, seq, a.f, a.temp, tcq, late, a.latency, settle=a.settle,
+                probes=probes, tmax=a.tmax)
     print(f"# expected {r.expected}")
     print(f"# counts   {r.counts}")
     for x in r.reasons:
