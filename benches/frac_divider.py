@@ -37,7 +37,7 @@ RING_TOP = {"tt": (6.89e9, 6.34e9), "ss": (6.15e9, 5.60e9), "ff": (7.63e9, 7.09e
 # EARLY after FB's rise to LATE_PERIODS VCO periods after it, and set the period from FB rise
 # k + 1 to k + 2
 EARLY = 20e-12
-LATE_PERIODS = 9.0
+LATE_PERIODS = 7.5
 LATENCY = 1
 SEED = 7
 TMAX = 5e-12            # largest step: 8 ps and more stopped on "timestep too small" (runs

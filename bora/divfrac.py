@@ -299,7 +299,7 @@ WINDOW_SEQ = [16, 16, 16, 11, 16, 11, 15, 11, 22, 11, 12, 11, 20, 16]
 EARLIEST = SRC_EDGE / 2 + 1e-12     # the earliest change the source gives after FB's rise
 
 
-def window(setup: Setup, f: float, temp: float, lo: float = 9.0, hi: float = 11.0,
+def window(setup: Setup, f: float, temp: float, lo: float = 7.0, hi: float = 9.0,
            steps: int = 5, name: str = "win", tmax: float = TMAX, on_line=print
            ) -> tuple[float, float, bool, list[tuple[float, int]]]:
     """The update window's late edge at f and temp, in VCO periods after FB's rise, by bisection

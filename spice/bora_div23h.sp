@@ -33,14 +33,19 @@ Nnm1  xm  OUT  VSS VSS nmos_rvt l=20n nfin=1
 Npym  ym  CLK  VDD VDD pmos_rvt l=20n nfin=1
 Nnym1 ym  xm   nym VSS nmos_rvt l=20n nfin=2
 Nnym2 nym CLK  VSS VSS nmos_rvt l=20n nfin=2
-Npmb1 mb  ym   VDD VDD pmos_rvt l=20n nfin=1
-Npmb2 mb  MODIN VDD VDD pmos_rvt l=20n nfin=1
+* mb's pull-ups through HOLD's PMOS (2 fins, so that the pair in series still pulls mb up within
+* a phase; a slower MODOUT fall only widens its margin after the previous cell's); HOLD's NMOS
+* holds mb low
+Npmbh pmh  HOLD VDD VDD pmos_rvt l=20n nfin=2
+Npmb1 mb  ym   pmh VDD pmos_rvt l=20n nfin=1
+Npmb2 mb  MODIN pmh VDD pmos_rvt l=20n nfin=1
+Nnmbh mb  HOLD VSS VSS nmos_rvt l=20n nfin=1
 Nnmb1 mb  CLK  nmb1 VSS nmos_rvt l=20n nfin=1
 Nnmb2 nmb1 ym  nmb2 VSS nmos_rvt l=20n nfin=1
 Nnmb3 nmb2 MODIN VSS VSS nmos_rvt l=20n nfin=1
-* inverter to MODOUT: one fin, as it drives one inverter at the level
-Npmo  MODOUT mb VDD VDD pmos_rvt l=20n nfin=1
-Nnmo  MODOUT mb VSS VSS nmos_rvt l=20n nfin=1
+* inverter to MODOUT: 2 fins, as the other cells (it is cell 2's MODIN)
+Npmo  MODOUT mb VDD VDD pmos_rvt l=20n nfin=2
+Nnmo  MODOUT mb VSS VSS nmos_rvt l=20n nfin=2
 * wire load on every local net
 Cw_pfh  pfh  VSS {cwire*cscale}
 Cw_pf1  pf1  VSS {cwire*cscale}
@@ -57,4 +62,5 @@ Cw_nym  nym  VSS {cwire*cscale}
 Cw_mb   mb   VSS {cwire*cscale}
 Cw_nmb1 nmb1 VSS {cwire*cscale}
 Cw_nmb2 nmb2 VSS {cwire*cscale}
+Cw_pmh  pmh  VSS {cwire*cscale}
 .ends bora_div23h

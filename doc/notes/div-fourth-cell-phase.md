@@ -11,9 +11,13 @@ nothing to keep it in step: it toggles once an EXT cycle, so after an odd run it
 cycle away from where a four-cell cycle leaves it at FB's rise, and its MODOUT came one c3 period
 early, ending the first four-cell cycle at 8.
 
-**Fix.** The fourth cell is bora_div23h, a copy of the cell whose F input stage takes a HOLD
-input: xf = NOT(OUT + M P + HOLD). While the retimed EXT is high it rests with OUT low and MODOUT
-low, the state in which a four-cell cycle leaves it at FB's rise once its MODOUT falls; EXT from
-the register releases it one VCO period before FB, before its first edge of the cycle. With the
-register of the note "Divider: P and EXT had to change within one VCO period of FB's rise" the
-same sequence counted right at 15 ps and 2300 ps after FB (build/n1/early, build/n1/late).
+**Fix.** The fourth cell is bora_div23h, a copy of the cell with a HOLD input that keeps its OUT
+low and its MODOUT high: the state in which a four-cell cycle leaves it from its MODOUT's rise to
+its next rising edge, across FB's rise. Held while EXT is high, it asks cell 2 to end every cycle
+(so the OR of EXT into cell 2's MODIN is gone); let go before its next rising edge, it goes on
+exactly as in a four-cell cycle. EXT reaches HOLD through a flip-flop that the rise of cell 2's
+MODOUT clocks, about three VCO periods before FB, which lies after cell 3's last edge of one
+cycle and before its first of the next (note "Divider: P and EXT had to change within one VCO
+period of FB's rise"). The first version held the cell with MODOUT low and kept the OR; it needed
+EXT to cell 2 later than the hold (an extra latch) and was dropped for the device count that the
+loop's runs pay (build/n1). With the hold, the same sequence counted right (build/n2).

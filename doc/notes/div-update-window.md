@@ -15,12 +15,13 @@ period. A change after half a VCO period reached some cells in the period it was
 others one period late, and EXT falling while cell 2's MODOUT was high cut that pulse, cell 1's
 and FB short (build/f1/half, FB rise 5: mi1 and mi0 fell 0.6 VCO periods after FB's rise).
 
-**Fix.** A register inside the divider samples P3..P0 and EXT at the rise of cell 1's MODOUT
-(mi0), which comes once a chain cycle, one VCO period before FB in either mode, after the last
-read of the cycle; its outputs settle before cell 0 reads P0 at the end of FB's pulse. EXT goes
-on to cell 2 through a latch that is open only while cell 2's MODOUT is low, so it moves after
-that pulse ends and about four VCO periods before cell 2's next evaluation. P and EXT that the
-logic registers at FB rise k now set the period from FB rise k + 1 to k + 2, and may change
-anywhere from FB's rise to about one VCO period before the next: at tt, 25 C, 4 GHz the sequence
-counted right with every change at 15 ps and at 2300 ps after FB's rise, 9.2 VCO periods of an
-11-period cycle (build/n1/early, build/n1/late).
+**Fix.** P and EXT are retimed inside the divider at the rise of cell 2's MODOUT (mi1), which
+comes once a chain cycle, about three VCO periods before FB in either mode, and falls only after
+the cells have read the cycle's P. P2..P0 pass latches open while mi1 is low; EXT passes a
+flip-flop that mi1's rise clocks, into the fourth cell's hold (note "Divider: the fourth cell
+re-entered the chain out of phase after an odd run of EXT cycles"). P and EXT that the logic
+registers at FB rise k set the period from FB rise k + 1 to k + 2, and may change anywhere from
+FB's rise to about three VCO periods before the next. A first version sampled at the rise of cell
+1's MODOUT with five static flip-flops (build/n1: right at 15 ps and 2300 ps after FB at tt,
+4 GHz) and was dropped for its 100 devices; the loop's transistor runs pay for every device of
+the divider.
