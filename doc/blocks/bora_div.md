@@ -1,8 +1,10 @@
 # bora_div: the feedback divider
 
-Divides the ring's output by N = 14 to 18 with a chain of four 2/3 cells
-([bora_div23](bora_div23.md)). Netlist: `spice/bora_div.sp`, a level: it includes no cells,
-and the bench includes the leaf cell bora_div23.
+Divides the ring's output by N = 11 to 22: N = 14 to 18 in integer mode, N(k) from the modulator
+in fractional mode, a new N every FB period. A chain of four 2/3 cells ([bora_div23](bora_div23.md)
+three times, then [bora_div23h](bora_div23h.md)), and a register of static latches
+([bora_divlat](bora_divlat.md)) that retimes P and EXT. Netlist: `spice/bora_div.sp`, a level:
+it includes no cells, and the bench includes the leaf cells.
 
 ## Ports
 
@@ -10,29 +12,43 @@ and the bench includes the leaf cell bora_div23.
 |---|---|---|
 | VDD, VSS | supply | 0.7 V ± 5 % |
 | CLK | in | the ring's output (OUT of bora_vco) |
-| P3..P0 | in | the division code P (static) |
-| EXT | in | high: the chain ends at cell 2, for N = 14 and 15 |
-| FB | out | to the PFD: one pulse every N CLK cycles; only its rising edge is used |
+| P3..P0 | in | the division code P, from the logic's FB-domain flip-flops; P3 must be 0 |
+| EXT | in | high: the chain ends at cell 2 (N = 8 + P, 11 to 15); low: four cells (N = 16 + P) |
+| FB | out | to the PFD and the logic: one pulse every N CLK cycles; only its rising edge is used |
+
+P and EXT that the logic registers at FB rise k set the FB period from rise k + 1 to k + 2, and
+may change anywhere from FB's rise to 7.5 VCO periods after it (the page
+[update window and latency](div_window.md)).
 
 ## How it works
 
 ```
- CLK -> [cell 0] -OUT-> [cell 1] -OUT-> [cell 2] -OUT-> [cell 3]
-          P0  ^MODIN      P1  ^          P2  ^            P3  ^ MODIN = VDD
-  FB <- MODOUT+ <--MODOUT-----+ <--MODOUT---OR--- MODOUT -----+
-                                             ^ EXT
+ CLK -> [cell 0] -OUT-> [cell 1] -OUT-> [cell 2] -OUT-> [cell 3, held while EXT]
+          pr0 ^MODIN      pr1 ^ mi0      pr2 ^ mi1        P3  ^ MODIN = VDD
+  FB <- MODOUT+ <--MODOUT-----+ <--MODOUT----+ <--MODOUT------+  (mo3)
+                                        |
+             P2..P0 -> latches open while mi1 is low -> pr2..pr0
+             EXT -> flip-flop on mi1's rise -> HOLD of cell 3
 ```
 
-- N = 2^n + P. With EXT low, n = 4 and N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 (P = 0 to 2 gives 16 to
-  18).
-- With EXT high, cell 2's MODIN is forced high, so cell 2 ends the chain: n = 3 and
-  N = 8 + 4 P2 + 2 P1 + P0 (P = 6 and 7 give 14 and 15; P3 is then ignored). Cell 3 keeps
-  dividing; its output goes nowhere.
-- mi2 = mo3 OR EXT is a NOR and an inverter of one rvt fin each: they switch once in N input
-  cycles, and mi2 only has to settle within one period of c2.
+- N = 2^n + P. With EXT low, n = 4 and N = 16 + 4 P2 + 2 P1 + P0 (P3 = 0). With EXT high, cell 3
+  is held with its OUT low and its MODOUT high, so cell 2's MODIN stays high and cell 2 ends the
+  chain: n = 3 and N = 8 + P.
+- The held state is the one in which a four-cell cycle leaves cell 3 from its MODOUT's rise to
+  its next rising edge, across FB's rise; let go before that edge, cell 3 goes on as if it had
+  never stopped, whatever the length of the EXT run (the design review's FN1).
+- Each cell reads its P at the end of its MODOUT pulse, just after FB's rise, and cell 2 reads
+  its MODIN all through its MODOUT pulse. cell 2's MODOUT (mi1) rises once a chain cycle, about
+  three VCO periods before FB, and falls only after the cycle's reads. So P2..P0 pass latches
+  open while mi1 is low, and EXT a flip-flop that mi1's rise clocks: it moves between cell 3's
+  last edge of one cycle and its first of the next. P and EXT from the logic may then change
+  anywhere in the period before mi1's rise (the review's M2).
 - FB is cell 0's MODOUT. It rises one cell delay after a rising CLK edge, once every N CLK
-  cycles, and stays high for one CLK period, so its duty cycle is 1/N. Cell 0 retimes it, so its
-  edge carries no ripple delay of the slower cells, and CLK to FB is the same for every N.
+  cycles, and stays high for one CLK period. Cell 0 retimes it, so its edge carries no ripple
+  delay of the slower cells, and CLK to FB is the same for every N. Nothing new loads FB or
+  mi0; the register adds one gate on mi1.
+- The behavioural views (`spice/behav/`) have no bora_div23h or bora_divlat: with `--behav` the
+  loop bench takes them as transistors.
 
 ## Measured
 
@@ -43,7 +59,8 @@ Runs of 2026-12-20, at 4 GHz (build/dev/div/final/at4g_*; delay run build/dev/di
 | CLK to FB (ps), every N | 26.3 | 36.0 | 19.5 |
 | FB duty cycle at N = 16 | 6.28 % | | |
 
-Devices: 4 x 26 in the cells and 6 at this level, 110 in all.
+Devices: 3 x 26 in bora_div23, 30 in bora_div23h, 5 x 8 in the latches and 4 at this level, 152
+in all (110 as built for integer mode only; the loop's transistor runs pay for each one).
 
 Simulation cost: a 4 GHz transient of one bora_div alone at a 2 ps step took 0.67 s of wall time
 per ns (build/dev/div/final/delay_tt_40: 48 ns in 32 s); five instances in one deck took 1.03 s
@@ -54,3 +71,5 @@ per ns each (build/dev/div/final/at4g_tt: 54 ns in 279 s).
 - [Divider: charge sharing in the F flip-flop's input stage](../notes/div-charge-sharing.md)
 - [Divider: lvt dynamic nodes leaked at 125 C with a 0.5 GHz input](../notes/div-leakage.md)
 - [Model bench: the divider's edge searches ran every test to its end](../notes/model-divider-search-cost.md)
+- [Divider: the fourth cell re-entered the chain out of phase after an odd run of EXT cycles](../notes/div-fourth-cell-phase.md)
+- [Divider: P and EXT had to change within one VCO period of FB's rise](../notes/div-update-window.md)

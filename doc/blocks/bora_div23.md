@@ -1,7 +1,8 @@
 # bora_div23: the 2/3 divider cell
 
-A true-single-phase (TSPC) 2/3 cell, copied four times in [bora_div](bora_div.md) (after
-Vaucher's chain of 2/3 cells). Netlist: `spice/bora_div23.sp`; behavioural view with the same
+A true-single-phase (TSPC) 2/3 cell, copied three times in [bora_div](bora_div.md) (after
+Vaucher's chain of 2/3 cells); the fourth cell is its copy with a hold,
+[bora_div23h](bora_div23h.md). Netlist: `spice/bora_div23.sp`; behavioural view with the same
 ports: `spice/behav/bora_div23.sp`.
 
 ## Ports
