@@ -93,7 +93,7 @@ def main() -> int:
         tag = f"{int(t):+d}".replace("+", "p").replace("-", "m")
         print(f"# {t:+.0f} C: clock {f / 1e9:.3f} GHz (1.1 x the ring's top, {top / 1e9:.2f} GHz);"
               f" window {EARLY * 1e12:.0f} to {late_t * 1e12:.0f} ps after FB's rise "
-              f"({EARLY * f:.2f} to {LATE_PERIODS:.0f} VCO periods)", flush=True)
+              f"({EARLY * f:.2f} to {LATE_PERIODS:.1f} VCO periods)", flush=True)
         c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         r = divfrac.run_seq(setup, f"seq_{tag}", seq, f, t, (EARLY, late_t), late, LATENCY,
                             settle=SETTLE, tmax=TMAX)

@@ -155,9 +155,10 @@ def deck(setup: Setup, seq: list[int], f: float, temp: float | None,
         raise SimError(f"clock-to-q {early * 1e12:.4g}, {late * 1e12:.4g} ps: each must exceed "
                        "the source's half edge, the late one not under the early")
     per = 1.0 / f
-    # the first FB rise comes about seq[0] CLK cycles from rest, and the period from rise k
-    # counts seq[k] (latency 1): the last checked period ends about sum(seq) + seq[0] cycles in
-    t_stop = (sum(seq) + seq[0] + 4) * per
+    # from rest the first FB rise comes 2 to 23 CLK cycles in (build/win/tt_125/win_0: 22.3 at
+    # N = 16), and the period from rise k counts seq[k] (latency 1): the last checked period
+    # ends by sum(seq) + seq[0] + N_MAX cycles
+    t_stop = (sum(seq) + seq[0] + N_MAX + 4) * per
     lines = [f"BORA divider under a changing modulus: {len(seq)} FB periods at "
              f"{f / 1e9:.4g} GHz, P and EXT {early * 1e12:.4g} or {late * 1e12:.4g} ps after FB",
              setup.preamble(["bora_div"]).rstrip()]

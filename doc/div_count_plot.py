@@ -42,15 +42,17 @@ def main() -> None:
     for ax, (run, label) in zip(axes, runs):
         exp, cnt = read(ROOT / run)
         err = [c - e for c, e in zip(cnt, exp)]
-        ax.bar(range(len(err)), err, color=["tab:red" if x else "tab:green" for x in err])
+        ax.bar(range(len(err)), err, color="tab:red")
+        ax.plot([k for k, x in enumerate(err) if not x], [0] * err.count(0), "o",
+                color="tab:green", ms=3)
         ax.axhline(0, color="k", lw=0.6)
-        ax.set_ylim(-9, 9)
+        ax.set_ylim(-16, 11)
         ax.set_ylabel("count - N")
         ax.set_title(f"{label} ({run})", fontsize=8)
         for k, e in enumerate(exp):
-            ax.text(k, 7.2, str(e), ha="center", fontsize=6,
+            ax.text(k, 7.5, str(e), ha="center", fontsize=6,
                     color="tab:blue" if e < 16 else "k")
-    axes[-1].set_xlabel("FB period (N above it; blue: EXT high)")
+    axes[-1].set_xlabel("FB period (N above it; blue: EXT high; green dot: counted right)")
     fig.suptitle("bora_div at tt, 25 C, 4 GHz: FB periods under a changing N "
                  "(doc/div_count_plot.py)", fontsize=9)
     fig.tight_layout()

@@ -150,6 +150,54 @@ CI run; 16.0 CPU-minutes of ngspice:
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
+### Fractional-N divider (branch frac-div)
+
+The divider now counts a new N(k) from 11 to 22 every FB period, as the fractional-N mode needs
+(the architecture, section "Fractional-N mode"; block page [bora_div](doc/blocks/bora_div.md)).
+As built, the divider alone at tt, 25 C, a 4 GHz clock through a clock driver, with P and EXT
+changed a fixed delay after each FB rise, showed the design review's FN1 and M2: at half a VCO
+period every four-cell period after an odd run of EXT cycles counted 8 (build/f1/half); at one VCO
+period the first EXT cycle counted 12, at two and four periods 8 (build/f1/t250, t500, t1000;
+notes "Divider: the fourth cell re-entered the chain out of phase after an odd run of EXT
+cycles", "Divider: P and EXT had to change within one VCO period of FB's rise"). Retimed, the same
+sequence counts right with every change at 15 ps or at 7.6 VCO periods after FB's rise
+(build/n2/early, late); P and EXT that the logic registers at FB rise k set the period from FB
+rise k + 1 to k + 2 (page [update window and latency](doc/blocks/div_window.md)):
+
+![the divider's count under a changing N, as built and retimed](doc/plots/div_counts.png)
+
+The update window, measured at each corner and temperature with the divider clocked at 1.1 x the
+ring's top there, every change of a sequence landing in an N = 11 period (design runs outside CI,
+build/win/<corner>_<temp>, `python -m bora.divfrac --window`; changes at 11 ps after FB's rise
+counted right in each):
+
+| corner | temperature | clock (GHz) | latest change that counts right, after FB's rise | first that fails |
+|---|---|---|---|---|
+| tt | -40 C | 7.579 | 1080 ps, 8.19 VCO periods | 1089 ps |
+| tt | 125 C | 6.974 | 1183 ps, 8.25 VCO periods | 1192 ps |
+| ss | -40 C | 6.765 | 1220 ps, 8.25 VCO periods | 1229 ps |
+| ss | 125 C | 6.160 | 1339 ps, 8.25 VCO periods | 1349 ps |
+| ff | -40 C | 8.393 | 968 ps, 8.13 VCO periods | 976 ps |
+| ff | 125 C | 7.799 | 1050 ps, 8.19 VCO periods | 1058 ps |
+
+For a period of N the bound is N - 11 periods later. The design window is 20 ps to 7.5 VCO periods
+after FB's rise (894 ps at ff, -40 C).
+
+The row frac_divider (the project's own, max 0 cycles) from the bench `frac_div`
+(`benches/frac_divider.py`): the divider alone at -40 and 125 C, 1.1 x the ring's top, FB into
+the PFD's input and a wire, P and EXT from a source that FB clocks stepping through a seeded
+sequence of 13 N(k) after three settling periods (every N from 11 to 22, each move between the
+modes at both window edges, EXT runs of one, two and three), the changes at 20 ps and at 7.5 VCO
+periods after FB's rise in turn (`signoff sim signoff/bora.toml frac_div --corner <c> -j 1`,
+build/fd_tt, fd_ss, fd_ff): 0 miscounted periods at each corner and temperature, 79, 92 and
+79 CPU-seconds at tt, ss and ff (two ngspice runs each, on a machine that other work loaded).
+The planted fault `tests/faults/div_ext_latch_enable.patch` gave 7 miscounted periods at tt,
+-40 C (build/fault). With P and EXT static the model bench at tt reads the divider as before:
+CLK to FB 26.18 ps and a margin of 240.4 % over the ring's top, against 26.18 ps and 242.0 % in
+the CI run of 9097620 (build/model_tt; every other figure of that bench the same), and
+`benches/divider_check.py` at tt divides N = 14 to 18 at 1.1 x the ring's top at -40, 40 and
+125 C (build/divider_check_tt).
+
 ## Sign-off
 
 The project's sign-off is `signoff` (`signoff help`), a tool that the project needs and does not
@@ -183,6 +231,7 @@ and preset switch settling), `benches/bias_noise.py` (the bias's noise share),
 `benches/loop_gain.py` (loop gain over N and ICP), `benches/divider_check.py` (divider at the
 ring's highest frequency), `benches/cost_bench.py` (CPU cost of a ring run and a loop slice),
 `benches/cko_gate_bench.py --corner tt` (gate bench: CKO from power-up with EN low to CKOEN),
+`python -m bora.divfrac --corner tt --temp -40 --f 7.579e9 --tmax 4e-12 --window --workdir build/win/tt_-40` (the divider's update window),
 `benches/ripple_run.py --corner tt --n 14 --code 5 --icp 3` (the transistor loop with 2 mV at
 20 MHz on VDD beside the model's supply jitter at that point). While
 designing, one bench at one corner: `signoff sim signoff/bora.toml loop --corner tt`. The
@@ -200,17 +249,17 @@ Debian when they are missing.
 
 | path | what |
 |---|---|
-| `spice/` | one block a file: `bora_pfd` (with the lock window LKW), `bora_cp`, `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_buf` (gated by CKOEN, held low by EN), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
+| `spice/` | one block a file: `bora_pfd` (with the lock window LKW), `bora_cp`, `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_div23h` (the divider's last cell, with a hold), `bora_divlat` (the divider register's latch), `bora_buf` (gated by CKOEN, held low by EN), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
 | `spice/behav/` | a behavioural view of each leaf block, with the same ports; the ring stage's and the bias's are written by `gen_ring_views.py` from the transistor bias's I-V tables |
 | `rtl/` | `bora_pkg.sv` (W, B, S0, S, L, the register map) and `bora_ctrl.sv` (sequencer, band search, lock and loss of lock, registers), synthesisable SystemVerilog |
 | `tb/` | the logic's cocotb bench, closed round the model's cycle-level loop |
 | `model/` | the phase-domain model: `blocks.py` (the block measurements it is built from), `loopsim.py` (the cycle-level loop), `bora_model.py` (bandwidth, phase margin, supply and random jitter, step response), `bora_seq.py` (the logic's Python twin), `lock.py` (lock from reset), `plots.py`; `corners/` (generated block measurements) |
-| `benches/` | the oscillator, model, loop, gate and logic benches that signoff runs, the bias and filter checks (own tests that the planted faults fail), the design runs above, and `crossings.toml` (the crossing cases, run outside CI) |
-| `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `mismatch.py` (the oscillator bench's mismatch mode: per-instance threshold offsets on netlist copies), `window.py` (the pump's control window), `divspeed.py`, `search.py` (the band search), `pkg.py` (reads the logic's package), `blocks_loop.py`, `blocks_noise.py`, `pfd.py` and `modelbench.py` (the model bench's block measurements) |
+| `benches/` | the oscillator, model, loop, gate, fractional divider and logic benches that signoff runs, the bias and filter checks (own tests that the planted faults fail), the design runs above, and `crossings.toml` (the crossing cases, run outside CI) |
+| `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `mismatch.py` (the oscillator bench's mismatch mode: per-instance threshold offsets on netlist copies), `window.py` (the pump's control window), `divspeed.py`, `divfrac.py` (the divider under a changing N, and its update window), `search.py` (the band search), `pkg.py` (reads the logic's package), `blocks_loop.py`, `blocks_noise.py`, `pfd.py` and `modelbench.py` (the model bench's block measurements) |
 | `flow/` | the logic's flow: `config.mk`, `bora_ctrl.sdc` (ps and fF), `run_flow.py`, which runs the kit's stock OpenROAD flow and prints the routed slack and rule errors, and `sdc_check.py`, the SDC's pre-route own test |
 | `tests/` | pytest of the measurements, the model, the logic's twin, the area script and the house style; `tests/faults/` holds the planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list; CI runs `signoff run` on each configuration here |
-| `doc/` | `datasheet.md` (the user guide: ports, registers, start-up, results, what changed at 0.7 V, area, power), `measurements.md` (how each bench measures), `area.md` and `power.md` (generated by `area.py` and `benches/power_split.py`), `design_review.rst` (each finding of the design reviews, its severity, fix and covering test or run), `blocks/` (block pages: ports, how it works, measured figures), `wire_load.md` (generated by `wire_load.py` from a sign-off run's `spec/values.csv`: each binding row at one and twice the wire load), `crossings.md` (each block's bench at the crossing cases), `bringup.md`, `notes/` (each design failure, its cause and fix), `plots/` |
+| `doc/` | `datasheet.md` (the user guide: ports, registers, start-up, results, what changed at 0.7 V, area, power), `measurements.md` (how each bench measures), `area.md` and `power.md` (generated by `area.py` and `benches/power_split.py`), `design_review.rst` (each finding of the design reviews, its severity, fix and covering test or run), `blocks/` (block pages: ports, how it works, measured figures), `wire_load.md` (generated by `wire_load.py` from a sign-off run's `spec/values.csv`: each binding row at one and twice the wire load), `crossings.md` (each block's bench at the crossing cases), `bringup.md`, `notes/` (each design failure, its cause and fix), `plots/` (`div_counts.png` generated by `div_count_plot.py`) |
 
 ## CI time
 

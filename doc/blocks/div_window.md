@@ -33,4 +33,26 @@ clocks, 20 ps edges, a sequence of 25 periods with N from 11 to 22 and EXT runs 
 | 15 ps | 0 | build/n2/early |
 | 1900 ps (7.6 VCO periods) | 0 | build/n2/late |
 
-The window at each corner and temperature (bisection runs) follows.
+Measured window at each corner and temperature (`python -m bora.divfrac --window`, design runs
+outside CI, build/win/<corner>_<temp>): the divider alone, clocked at 1.1 x the ring's top at
+that corner and temperature, P and EXT stepping through N = 16, 11, 16, 11, 15, 11, 22, 11, 12,
+11, 20, 16 (every change lands in an N = 11 period, into each mode). First a run with the changes
+at 11 ps (the earliest that the source gives after FB's rise) and 7 VCO periods in turn; then the
+late edge by bisection of 7 to 9 VCO periods in five runs, every change at the tested delay. The
+latest edge for a period of N is N - 11 VCO periods later than the table's.
+
+| corner | temperature | clock (GHz) | 11 ps and 7 periods in turn | latest change that counts right | first that fails |
+|---|---|---|---|---|---|
+| tt | -40 C | 7.579 | 0 miscounted | 8.19 VCO periods, 1080 ps | 8.25, 1089 ps |
+| tt | 125 C | 6.974 | 0 miscounted | 8.25 VCO periods, 1183 ps | 8.31, 1192 ps |
+| ss | -40 C | 6.765 | 0 miscounted | 8.25 VCO periods, 1220 ps | 8.31, 1229 ps |
+| ss | 125 C | 6.160 | 0 miscounted | 8.25 VCO periods, 1339 ps | 8.31, 1349 ps |
+| ff | -40 C | 8.393 | 0 miscounted | 8.13 VCO periods, 968 ps | 8.19, 976 ps |
+| ff | 125 C | 7.799 | 0 miscounted | 8.19 VCO periods, 1050 ps | 8.25, 1058 ps |
+
+So the window is from FB's rise (earlier is out of reach of a register that FB clocks; the
+divider's own bound lies some three VCO periods before FB) to N - 2.9 VCO periods after it, and
+the design value of 7.5 VCO periods leaves at least 0.6 of a period (75 ps at ff, -40 C).
+The window in time grows as the ring slows: at 4.5 GHz, the fastest locked ring, 7.5 VCO periods
+are 1.67 ns; the bound of 7.5 periods at 1.1 x the ring's top (894 ps at ff, -40 C) covers a
+trial band running fast in the search.
