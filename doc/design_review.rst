@@ -357,3 +357,27 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        follow.
      - ``signoff/`` holds ``bora.toml``, ``bora.limits.toml`` and ``pending`` only; CI runs
        ``signoff run signoff/bora.toml``.
+   * - FN1. The fourth divider cell re-enters out of phase
+     - The divider as built, alone at tt, 25 C, 4 GHz, P and EXT changed half a VCO period after
+       each FB rise: every four-cell period after an odd run of EXT cycles counted 8 (N = 16,
+       16, 20, 22; build/f1/half).
+     - high
+     - The fourth cell (``bora_div23h``) is held with OUT low and MODOUT high while the retimed
+       EXT is high, the state in which a four-cell cycle leaves it across FB's rise, and let go
+       before its next edge (note "Divider: the fourth cell re-entered the chain out of phase
+       after an odd run of EXT cycles").
+     - Row ``frac_divider`` (bench ``frac_div``, ``frac_miscounted``): EXT runs of one, two and
+       three at both window edges, -40 and 125 C, 0 at tt, ss and ff (build/fd_tt, fd_ss,
+       fd_ff); planted fault ``div_ext_latch_enable.patch``, 7 miscounted (build/fault).
+   * - M2. The divider's EXT update window is under one VCO period
+     - As built, changes one VCO period after FB's rise: the first EXT cycle counted 12; at two
+       and four periods, 8 (build/f1/t250, t500, t1000).
+     - high
+     - P2..P0 through latches open while cell 2's MODOUT is low, EXT through a flip-flop on its
+       rise: P and EXT registered at FB rise k set the period from rise k + 1 to k + 2 and may
+       change from FB's rise to 7.5 VCO periods after it (note "Divider: P and EXT had to change
+       within one VCO period of FB's rise"; page "bora_div: update window and latency of P and
+       EXT").
+     - Row ``frac_divider`` at the window's edges (20 ps and 7.5 VCO periods); the window's late
+       edge measured at each corner and temperature, 8.13 to 8.25 VCO periods in an N = 11
+       period (build/win, design runs outside CI).
