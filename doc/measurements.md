@@ -146,6 +146,30 @@ left out (trim held at 8), as the gate's state follows EN, CKOEN and IN's edges 
 level above 0.1 VDD counted as one), and fails if CKO gives too few whole pulses after CKOEN (the
 gate did not open) or the run fails.
 
+## Fractional divider bench (`benches/frac_divider.py`, bench frac_div)
+The divider alone (`bora_div`) at -40 and 125 C, one run each, clocked at 1.1 times the ring's top
+at that corner and temperature (the oscillator bench's figures in the CI run of commit 9097620)
+from an ideal 20 ps source through a clock tree's last stages (`bora.pfd.clock_driver`); FB loads
+the PFD's FB input (REF held low) and a wire. P3..P0 and EXT come from two XSPICE state machines
+that FB's 50 % rise clocks, one moving at the window's early edge (20 ps) and one at its late
+edge (7.5 VCO periods), through XOR gates and a bridge with 20 ps edges and 100 ohm: their XOR
+moves once after each FB rise, at the edge that the plan names, early and late in turn. The plan:
+three periods at N = 11 while the divider starts from rest, then a seeded shuffle of 16..22 and
+11..15 over a fixed pattern of modes (EXT runs of one, two and three between four-cell cycles);
+the bench checks that it holds every N of 11..22, each of the four moves between the modes at
+both edges and P changing in each mode, and does not run if not. Each FB period from the third
+FB rise on is counted in CLK rises and set beside the N that the source registered one FB rise
+before the period's start (the divider's latency); a period also fails if its FB pulse does not
+swing above 0.8 VDD and below 0.2 VDD, and each period that no FB rise ends counts as one.
+`frac_miscounted` is the sum over both runs. With `--check` (an own test, the planted divider
+fault's) it exits 1 with "frac divider check failed" when a period is miscounted. 5 ps largest
+step (8 ps and more stopped on "timestep too small").
+
+The update window (`python -m bora.divfrac --window`, design runs outside CI): the same deck with
+a sequence whose every change lands in an N = 11 period; a run with changes at 11 ps and 7 VCO
+periods in turn, then the late edge by bisection of 7 to 9 VCO periods in five runs, 4 ps largest
+step.
+
 ## Logic bench (`benches/logic_bench.py`, bench logic)
 `bora_ctrl` in Icarus under cocotb, closed round the model's cycle-level loop at each corner's
 block measurements (`model/corners/*.json`); it prints each case's verdict and `failures`. A
