@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
 """BORA's divider under a changing modulus: every FB period counts N(k).
 
-    frac_divider.py [--corner tt] [--workdir DIR]
+    frac_divider.py [--corner tt] [--workdir DIR] [--temps -40] [--check]
 
-At -40 and 125 C: bora_div alone on transistors, clocked at 1.1 times the ring's top at the corner
-and temperature through a clock tree's last stages, FB into the PFD's input and a wire, P and EXT
-from a source that FB clocks (20 ps edges). The source steps through a seeded random sequence of
-N(k) in 11..22 (its coverage checked: every N, every move between the modes at both edges, P
-changing in each mode, EXT runs of one, two and three cycles); its changes come in turn at the
-earliest and the latest edge of the update window. Prints '#' lines (the window, the latency,
-each run's miscounted periods) and frac_miscounted: the FB periods, over both runs, whose length
-in CLK cycles is not the N that the source registered one FB rise before the period's start, or
-whose FB pulse does not swing fully.
+At -40 and 125 C: bora_div alone on transistors, clocked at 1.1 times the ring's top through a
+clock tree's last stages, FB into the PFD's input and a wire, P and EXT from a source that FB
+clocks (20 ps edges) stepping through a seeded sequence of N(k) in 11..22 (coverage checked), its
+changes at the update window's earliest and latest edge in turn. Prints '#' lines (the window,
+the latency, each run's periods) and frac_miscounted: the FB periods, over both runs, whose
+length in CLK cycles is not the N that the source registered one FB rise before the period's
+start, or whose FB pulse does not swing fully.
 """
 
 from __future__ import annotations
