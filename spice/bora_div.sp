@@ -12,7 +12,9 @@ X3 VDD VSS c3   VDD P3 ext3 c4  mo3 bora_div23h
 * the cells have read the cycle's P (each at the end of its MODOUT pulse, just after FB's rise).
 * P2..P0 pass latches that are open while mi1 is low and hold while it is high; EXT passes a
 * flip-flop that mi1's rise clocks, so that it holds cell 3 from one cycle's mi1 rise to the
-* next, moving between cell 3's last edge of a cycle and its first of the next. So P and EXT that
+* next, moving between cell 3's last edge of a cycle and its first of the next. Its output is the
+* second latch's storage node, which a start from rest leaves low: the chain starts with four
+* cells, as before the register. So P and EXT that
 * change anywhere in an FB period before its mi1 rise set the count of the next FB period.
 * P3 goes straight to cell 3: it is 0 for every N from 11 to 22.
 * clock: one fin each, as mi1's added load is one gate and each enable carries eight fins
@@ -24,7 +26,7 @@ XL0 VDD VSS P0  m2b m2  pr0 pb0 bora_divlat
 XL1 VDD VSS P1  m2b m2  pr1 pb1 bora_divlat
 XL2 VDD VSS P2  m2b m2  pr2 pb2 bora_divlat
 XLm VDD VSS EXT m2b m2  qm  qmb bora_divlat
-XLs VDD VSS qmb m2  m2b qs  ext3 bora_divlat
+XLs VDD VSS qm  m2  m2b ext3 qsb bora_divlat
 *
 * EXT high holds cell 3 with its MODOUT high (bora_div23h), so that cell 2 ends the chain:
 * N = 8 + P; low, the four cells give N = 16 + P
@@ -46,6 +48,6 @@ Cw_pb1  pb1  VSS {cwire*cscale}
 Cw_pb2  pb2  VSS {cwire*cscale}
 Cw_qm   qm   VSS {cwire*cscale}
 Cw_qmb  qmb  VSS {cwire*cscale}
-Cw_qs   qs   VSS {cwire*cscale}
+Cw_qsb  qsb  VSS {cwire*cscale}
 Cw_ext3 ext3 VSS {cwire*cscale}
 .ends bora_div
