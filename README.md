@@ -192,9 +192,11 @@ periods after FB's rise in turn (`signoff sim signoff/bora.toml frac_div --corne
 build/fd_tt, fd_ss, fd_ff): 0 miscounted periods at each corner and temperature, 79, 92 and
 79 CPU-seconds at tt, ss and ff (two ngspice runs each, on a machine that other work loaded).
 The planted fault `tests/faults/div_ext_latch_enable.patch` gave 7 miscounted periods at tt,
--40 C (build/fault). With P and EXT static the model bench at tt reads the divider as before:
-CLK to FB 26.18 ps and a margin of 240.4 % over the ring's top, against 26.18 ps and 242.0 % in
-the CI run of 9097620 (build/model_tt; every other figure of that bench the same), and
+-40 C (build/fault). With P and EXT static the model bench reads the divider as before: CLK to
+FB 26.18, 35.91 and 19.52 ps and a margin (divider_speed) of 240.4, 191.4 and 288.0 % over the
+ring's top at tt, ss and ff, against 26.18, 35.91 and 19.53 ps and 242.0, 191.4 and 293.0 % in
+the CI run of 9097620 (build/model_tt, model_ss, model_ff; every other figure of that bench the
+same), and
 `benches/divider_check.py` at tt divides N = 14 to 18 at 1.1 x the ring's top at -40, 40 and
 125 C (build/divider_check_tt).
 
