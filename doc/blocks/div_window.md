@@ -22,8 +22,9 @@ FB period in which they change. The shortest period (N = 11) sets the bound.
 Design value, which the divider bench (row frac_divider) drives at its two edges at every corner,
 -40 and 125 C: **from 20 ps to 7.5 VCO periods after FB's rise**, 894 ps at the fastest clock
 that the bench uses (8.39 GHz: 1.1 x the ring's top at ff, -40 C) and 1.22 ns at the slowest
-(6.16 GHz, ss, 125 C). For the logic's output delay: at most 890 ps after FB's rise at the
-logic's fast corner, from 0 ps (its hold) at the fast and slow corners.
+(6.16 GHz, ss, 125 C). For the flow: P and EXT must settle within 890 ps of FB's rise at the
+divider's FB pin (the bound at the fastest clock), and may move as early as FB's rise itself (no
+minimum beyond the logic's own clock-to-q).
 
 First figures (tt, 25 C, 4 GHz clock through a clock driver, changes from a source that FB
 clocks, 20 ps edges, a sequence of 25 periods with N from 11 to 22 and EXT runs of 1, 2 and 3):
