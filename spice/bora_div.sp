@@ -26,7 +26,11 @@ XL0 VDD VSS P0  m2b m2  pr0 pb0 bora_divlat
 XL1 VDD VSS P1  m2b m2  pr1 pb1 bora_divlat
 XL2 VDD VSS P2  m2b m2  pr2 pb2 bora_divlat
 XLm VDD VSS EXT m2b m2  qm  qmb bora_divlat
-XLs VDD VSS qm  m2  m2b ext3 qsb bora_divlat
+* the second latch from an inverter of the first's QB: a latch's storage node cannot drive
+* another latch's node through its gate (note "Divider: the EXT flip-flop's second latch flipped the first")
+Nebp eb  qmb VDD VDD pmos_rvt l=20n nfin=1
+Nebn eb  qmb VSS VSS nmos_rvt l=20n nfin=1
+XLs VDD VSS eb  m2  m2b ext3 qsb bora_divlat
 *
 * EXT high holds cell 3 with its MODOUT high (bora_div23h), so that cell 2 ends the chain:
 * N = 8 + P; low, the four cells give N = 16 + P
@@ -49,5 +53,6 @@ Cw_pb2  pb2  VSS {cwire*cscale}
 Cw_qm   qm   VSS {cwire*cscale}
 Cw_qmb  qmb  VSS {cwire*cscale}
 Cw_qsb  qsb  VSS {cwire*cscale}
+Cw_eb   eb   VSS {cwire*cscale}
 Cw_ext3 ext3 VSS {cwire*cscale}
 .ends bora_div

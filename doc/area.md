@@ -21,7 +21,7 @@ its flow reports its area. Routing between the blocks is not counted.
 | [bora_vco](blocks/bora_vco.md) | 1 | 2 | 20 | 0.1 | 0 | - | 0.0 | 0 | 9 |
 | [bora_vco_bias](blocks/bora_vco_bias.md) | 1 | 93 | 18643 | 108.7 | 2 | 4.1 pF | 410.0 | 10 | 19 |
 | [bora_vco_stage](blocks/bora_vco_stage.md) | 7 | 42 | 14000 | 81.6 | 0 | - | 0.0 | 0 | 28 |
-| [bora_div](blocks/bora_div.md) | 1 | 4 | 4 | 0.0 | 0 | - | 0.0 | 0 | 19 |
+| [bora_div](blocks/bora_div.md) | 1 | 6 | 6 | 0.0 | 0 | - | 0.0 | 0 | 20 |
 | [bora_div23](blocks/bora_div23.md) | 3 | 78 | 117 | 0.7 | 0 | - | 0.0 | 0 | 42 |
 | [bora_div23h](blocks/bora_div23h.md) | 1 | 30 | 45 | 0.3 | 0 | - | 0.0 | 0 | 16 |
 | [bora_divlat](blocks/bora_divlat.md) | 5 | 40 | 40 | 0.2 | 0 | - | 0.0 | 0 | 10 |
@@ -29,7 +29,7 @@ its flow reports its area. Routing between the blocks is not counted.
 | [bora_cp](blocks/bora_cp.md) | 1 | 51 | 581 | 3.4 | 3 | 63 fF | 6.3 | 0 | 28 |
 | [bora_lf](blocks/bora_lf.md) | 1 | 6 | 100 | 0.6 | 2 | 76.3 pF | 7,630.0 | 1 | 2 |
 | [bora_buf](blocks/bora_buf.md) | 1 | 25 | 233 | 1.4 | 0 | - | 0.0 | 0 | 9 |
-| total | | 433 | 33867 | 197.5 | 10 | 80.47 pF | 8,047.4 | 12 | 217 |
+| total | | 435 | 33869 | 197.5 | 10 | 80.47 pF | 8,047.4 | 12 | 218 |
 
 Devices and capacitors together: 8,245.0 um^2 (0.0082 mm^2), resistors and routing not included. As MOM capacitors at 2 fF/um^2 the capacitors would take 40,237.2 um^2 instead.
 
