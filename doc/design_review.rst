@@ -367,8 +367,8 @@ block measurements (``model/corners``), none failed (build/lead/logic).
        before its next edge (note "Divider: the fourth cell re-entered the chain out of phase
        after an odd run of EXT cycles").
      - Row ``frac_divider`` (bench ``frac_div``, ``frac_miscounted``): EXT runs of one, two and
-       three at both window edges, -40 and 125 C, 0 at tt, ss and ff (build/fd_tt, fd_ss,
-       fd_ff); planted fault ``div_ext_latch_enable.patch``, 7 miscounted (build/fault).
+       three at both window edges, -40 and 125 C, 0 at tt, ss and ff (build/fd_tt3, fd_ss3,
+       fd_ff3); planted fault ``div_ext_latch_enable.patch``, 6 miscounted (build/fault3).
    * - M2. The divider's EXT update window is under one VCO period
      - As built, changes one VCO period after FB's rise: the first EXT cycle counted 12; at two
        and four periods, 8 (build/f1/t250, t500, t1000).

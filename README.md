@@ -189,10 +189,14 @@ the PFD's input and a wire, P and EXT from a source that FB clocks stepping thro
 sequence of 13 N(k) after three settling periods (every N from 11 to 22, each move between the
 modes at both window edges, EXT runs of one, two and three), the changes at 20 ps and at 7.5 VCO
 periods after FB's rise in turn (`signoff sim signoff/bora.toml frac_div --corner <c> -j 1`,
-build/fd_tt, fd_ss, fd_ff): 0 miscounted periods at each corner and temperature, 79, 92 and
+build/fd_tt3, fd_ss3, fd_ff3): 0 miscounted periods at each corner and temperature, 81, 92 and
 79 CPU-seconds at tt, ss and ff (two ngspice runs each, on a machine that other work loaded).
-The planted fault `tests/faults/div_ext_latch_enable.patch` gave 7 miscounted periods at tt,
--40 C (build/fault). With P and EXT static the model bench reads the divider as before: CLK to
+The planted fault `tests/faults/div_ext_latch_enable.patch` gave 6 miscounted periods at tt,
+-40 C (build/fault3; `--check` exits 1 with "frac divider check failed"). The window runs and
+the model bench ran on the revision before the last (the EXT flip-flop's second latch then fed
+from the first's QB and driving the hold from its own QB; note "Divider: the EXT flip-flop's
+second latch flipped the first" for the step between), which samples P and EXT in the same
+latches at the same instant. With P and EXT static the model bench reads the divider as before: CLK to
 FB 26.18, 35.91 and 19.52 ps and a margin (divider_speed) of 240.4, 191.4 and 288.0 % over the
 ring's top at tt, ss and ff, against 26.18, 35.91 and 19.53 ps and 242.0, 191.4 and 293.0 % in
 the CI run of 9097620 (build/model_tt, model_ss, model_ff; every other figure of that bench the

@@ -51,6 +51,12 @@ latest edge for a period of N is N - 11 VCO periods later than the table's.
 | ff | -40 C | 8.393 | 0 miscounted | 8.13 VCO periods, 968 ps | 8.19, 976 ps |
 | ff | 125 C | 7.799 | 0 miscounted | 8.19 VCO periods, 1050 ps | 8.25, 1058 ps |
 
+These runs took the revision before the last, whose register samples P and EXT in the same
+latches at the same instant (the last change feeds the EXT flip-flop's second latch from an
+inverter; note "Divider: the EXT flip-flop's second latch flipped the first"); the divider bench
+drives the final revision at 20 ps and 7.5 VCO periods at every corner and temperature, 0
+miscounted (build/fd_tt3, fd_ss3, fd_ff3).
+
 So the window is from FB's rise (earlier is out of reach of a register that FB clocks; the
 divider's own bound lies some three VCO periods before FB) to N - 2.9 VCO periods after it, and
 the design value of 7.5 VCO periods leaves at least 0.6 of a period (75 ps at ff, -40 C).
