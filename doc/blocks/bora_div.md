@@ -75,7 +75,7 @@ Devices: 3 x 26 in bora_div23, 30 in bora_div23h, 5 x 8 in the latches and 6 at 
 in all (110 as built for integer mode only). The loop's transistor runs pay for each one: a
 10 ns slice of the loop deck at tt (`benches/cost_bench.py`) took 18.6 and 16.7 CPU-s with the
 register against 16.3 and 15.2 without, run in turn on a loaded machine (build/costcmp; the same
-2552 time points), about 11 % more, as the deck's 433 devices against 391.
+2552 time points), about 11 % more, as the deck's 433 devices then (435 now) against 391.
 
 Simulation cost: a 4 GHz transient of one bora_div alone at a 2 ps step took 0.67 s of wall time
 per ns (build/dev/div/final/delay_tt_40: 48 ns in 32 s); five instances in one deck took 1.03 s
