@@ -68,6 +68,10 @@ and 293.0 before; the searches step by 2 %). Every other figure of the model ben
 CI run. `benches/divider_check.py` at tt: N = 14 to 18 divide at 1.1 x the ring's top at -40, 40
 and 125 C (build/divider_check_tt).
 
+From rest (every node at 0 V) at N = 16, tt, 4 GHz, FB's first rises come at the same CLK
+cycles as the divider's before the register, 14.15, 30.15, 46.15 and 62.15 periods in
+(build/start/n16 against build/f1/half, the divider alone; the loop decks were not rerun).
+
 Under a changing N: the row frac_divider and the update window (page [update window and
 latency](div_window.md)).
 
