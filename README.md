@@ -192,17 +192,18 @@ periods after FB's rise in turn (`signoff sim signoff/bora.toml frac_div --corne
 build/fd_tt3, fd_ss3, fd_ff3): 0 miscounted periods at each corner and temperature, 81, 92 and
 79 CPU-seconds at tt, ss and ff (two ngspice runs each, on a machine that other work loaded).
 The planted fault `tests/faults/div_ext_latch_enable.patch` gave 6 miscounted periods at tt,
--40 C (build/fault3; `--check` exits 1 with "frac divider check failed"). The window runs and
-the model bench ran on the revision before the last (the EXT flip-flop's second latch then fed
+-40 C (build/fault3; `--check` exits 1 with "frac divider check failed"). The window runs ran
+on the revision before the last (the EXT flip-flop's second latch then fed
 from the first's QB and driving the hold from its own QB; note "Divider: the EXT flip-flop's
 second latch flipped the first" for the step between), which samples P and EXT in the same
 latches at the same instant. With P and EXT static the model bench reads the divider as before: CLK to
 FB 26.18, 35.91 and 19.52 ps and a margin (divider_speed) of 240.4, 191.4 and 288.0 % over the
 ring's top at tt, ss and ff, against 26.18, 35.91 and 19.53 ps and 242.0, 191.4 and 293.0 % in
-the CI run of 9097620 (build/model_tt, model_ss, model_ff; every other figure of that bench the
-same), and
+the CI run of 9097620 (build/model_tt_f, model_ss_f, model_ff_f on the final revision; every
+other figure of that bench the same; at wscale = 2, 241.2, 192.5 and 289.5 % against 243.0,
+192.5 and 294.4), and
 `benches/divider_check.py` at tt divides N = 14 to 18 at 1.1 x the ring's top at -40, 40 and
-125 C (build/divider_check_tt).
+125 C (build/divider_check_tt_f).
 
 ## Sign-off
 

@@ -60,13 +60,13 @@ Runs of 2026-12-20, at 4 GHz (build/dev/div/final/at4g_*; delay run build/dev/di
 | FB duty cycle at N = 16 | 6.28 % | | |
 
 With the register and the held last cell (P and EXT static; the model bench, `signoff sim
-signoff/bora.toml model --corner <c> -j 1`, build/model_tt, model_ss, model_ff, 2026-12-23): CLK
+signoff/bora.toml model --corner <c> -j 1`, build/model_tt_f, model_ss_f, model_ff_f, 2026-12-23): CLK
 to FB at 4 GHz, N = 16, 26.18, 35.91 and 19.52 ps at tt, ss and ff (26.18, 35.91 and 19.53 in
 the CI run of commit 9097620); highest correct input frequency over the ring's top, least of
 -40, 40 and 125 C and N = 14 to 18 (row divider_speed): 240.4, 191.4 and 288.0 % (242.0, 191.4
 and 293.0 before; the searches step by 2 %). Every other figure of the model bench is as in that
 CI run. `benches/divider_check.py` at tt: N = 14 to 18 divide at 1.1 x the ring's top at -40, 40
-and 125 C (build/divider_check_tt).
+and 125 C (build/divider_check_tt_f).
 
 From rest (every node at 0 V) at N = 16, tt, 4 GHz, FB's first rises come at the same CLK
 cycles as the divider's before the register, 14.15, 30.15, 46.15 and 62.15 periods in
