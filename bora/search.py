@@ -2,11 +2,12 @@
 
 Binary over the four trim bits with VCTRL at VPRE, then one more count at code c+1; W is
 read from the logic's package. In fractional mode the modulator runs from SEARCH on, so the
-count compares f / (N + FRAC/2^16) with W (frac, 0 in integer mode), and the last step leans
-toward c+1: it keeps c+1 unless c+1's count lies more than FRAC_LEAN counts further from W than
-c's. A target between two bands' VPRE frequencies then locks in the faster band, on the slow
-side of VPRE, where the band's slope holds when the ring slows with heat and a low supply
-(note "Model: fractional targets at ss narrow the loop under the bandwidth row").
+count compares f / (N + FRAC/2^16) with W (frac, 0 in integer mode), and where c counts at or
+under W and c+1 over it, the last step leans toward c+1: it keeps c+1 unless c+1's count lies
+more than FRAC_LEAN counts further from W than c's. A target between two bands' VPRE
+frequencies then locks in the faster band at a VCTRL over its VPRE, clear of its flat fast end when
+the ring slows with heat and a low supply (note "Model: fractional bandwidth at ss, attempts").
+The logic's search does not lean yet; that note gives the rule it takes.
 """
 
 from __future__ import annotations
@@ -20,7 +21,7 @@ FREF = 250e6
 CODES = 16
 FRAC_BITS = 16            # FRAC's width: the ratio is N + FRAC / 2^16
 FRAC_ONE = 1 << FRAC_BITS
-FRAC_LEAN = 0             # counts: fractional mode keeps c+1 while |c1 - W| <= |c0 - W| + this
+FRAC_LEAN = 1             # counts: fractional mode keeps c+1 while c1 - W <= W - c0 + this
 
 
 class SearchError(ValueError):
@@ -69,9 +70,9 @@ def search(freq_at_code, n: int, w: int | None = None,
            fref: float = FREF, frac: int = 0) -> tuple[int, list[tuple[int, int]]]:
     """Runs the search on freq_at_code(code) -> Hz at VPRE (w None: the package's W) for the
     ratio N + frac / 2^16. Returns the code kept and the (code, count) pairs in the order
-    counted. The last step keeps c+1 if its count is nearer W (integer mode) or at most FRAC_LEAN
-    further from it (fractional mode). Raises SearchError on bad input (see count); whatever
-    freq_at_code raises passes through."""
+    counted. The last step keeps c+1 if its count is nearer W, or in fractional mode, with c at or
+    under W and c+1 over it, at most FRAC_LEAN counts further from it. Raises SearchError on bad
+    input (see count); whatever freq_at_code raises passes through."""
     w = window_cycles() if w is None else w
     steps = []
     code = 0
@@ -85,7 +86,10 @@ def search(freq_at_code, n: int, w: int | None = None,
         c0 = count(freq_at_code(code), n, w, fref, frac)
         c1 = count(freq_at_code(code + 1), n, w, fref, frac)
         steps.append((code + 1, c1))
-        lean = FRAC_LEAN if frac else -1     # integer mode: strictly nearer
-        if abs(c1 - w) <= abs(c0 - w) + lean:
+        if frac and c0 <= w < c1:           # a target between two bands: lean to c+1
+            up = c1 - w <= w - c0 + FRAC_LEAN
+        else:                               # strictly nearer
+            up = abs(c1 - w) < abs(c0 - w)
+        if up:
             code += 1
     return code, steps
