@@ -101,13 +101,14 @@ def _search_at(f_vpre: Mapping[int, float], t: Target, w: int, fref: float, miss
         return f_vpre[c]
 
     try:
-        return band_search.search(f_at, t.n, w, fref, t.frac)
+        return band_search.search(f_at, t.n, band_search.frac_window(w), fref, t.frac)
     except _Missing:
         return None
 
 
 def breakpoints(f_vpre: Mapping[int, float], w: int, fref: float = FREF) -> list[float]:
-    """Ratios in 14..18 at which some code's count at VPRE changes: W f_vpre / (k fref)."""
+    """Ratios in 14..18 at which some code's count over w cycles at VPRE changes:
+    w f_vpre / (k fref)."""
     out = []
     for c, f in f_vpre.items():
         x = w * f / fref                        # ratio x count
@@ -121,7 +122,8 @@ def breakpoints(f_vpre: Mapping[int, float], w: int, fref: float = FREF) -> list
 def plan(f_vpre: Mapping[int, float], w: int, fref: float = FREF
          ) -> tuple[list[Judged], set[int]]:
     """The targets at which one search point is judged: frac_grid, and the switch targets (each
-    pair of adjacent targets, one FRAC unit apart, at which the kept code differs). Returns them
+    pair of adjacent targets, one FRAC unit apart, at which the kept code differs), w the
+    package's W (the search counts over bora.search.frac_window(w)). Returns them
     in rising order with their codes, and the codes the search asked for and f_vpre lacks (a
     target whose search stopped on one is left out; measure the codes and plan again)."""
     if w < 1:
@@ -139,7 +141,7 @@ def plan(f_vpre: Mapping[int, float], w: int, fref: float = FREF
         got = at(t.units)
         if got is not None:
             out[t.units] = Judged(t, got[0], got[1], "grid")
-    for r in breakpoints(f_vpre, w, fref):
+    for r in breakpoints(f_vpre, band_search.frac_window(w), fref):
         u0 = math.floor(r * FRAC_ONE)
         # the count's step lies between u0 and u0 + 1; a unit either side takes up rounding
         us = [u for u in range(u0 - 1, u0 + 3)

@@ -2,12 +2,13 @@
 
 Binary over the four trim bits with VCTRL at VPRE, then one more count at code c+1; W is
 read from the logic's package. In fractional mode the modulator runs from SEARCH on, so the
-count compares f / (N + FRAC/2^16) with W (frac, 0 in integer mode), and where c counts at or
-under W and c+1 over it, the last step leans toward c+1: it keeps c+1 unless c+1's count lies
-more than FRAC_LEAN counts further from W than c's. A target between two bands' VPRE
-frequencies then locks in the faster band at a VCTRL over its VPRE, clear of its flat fast end when
-the ring slows with heat and a low supply (note "Model: fractional bandwidth at ss, attempts").
-The logic's search does not lean yet; that note gives the rule it takes.
+count compares f / (N + FRAC/2^16) with the window (frac, 0 in integer mode); the window is
+FRAC_WINDOW x W there, and where c counts at or under it and c+1 over it, the last step keeps
+c+1 unless c counts the window exactly. A target between two bands' VPRE frequencies then locks
+in the faster band at a VCTRL over its VPRE, clear of its flat fast end when the ring slows with
+heat and a low supply, and the count's phase (a count reads its floor or one over) moves the
+choice by half a count of W, not one (note "Model: fractional bandwidth at ss, attempts").
+The logic's search does not do this yet; that note gives the rule it takes.
 """
 
 from __future__ import annotations
@@ -21,7 +22,7 @@ FREF = 250e6
 CODES = 16
 FRAC_BITS = 16            # FRAC's width: the ratio is N + FRAC / 2^16
 FRAC_ONE = 1 << FRAC_BITS
-FRAC_LEAN = 1             # counts: fractional mode keeps c+1 while c1 - W <= W - c0 + this
+FRAC_WINDOW = 2           # fractional mode counts over FRAC_WINDOW x W reference cycles
 
 
 class SearchError(ValueError):
@@ -42,6 +43,12 @@ def __getattr__(name: str):
     if name == "W":
         return window_cycles()
     raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
+def frac_window(w: int | None = None) -> int:
+    """The count window of fractional mode in reference cycles, FRAC_WINDOW x w (w None: the
+    package's W)."""
+    return FRAC_WINDOW * (window_cycles() if w is None else w)
 
 
 def count(f_out: float, n: int, w: int | None = None, fref: float = FREF,
@@ -68,12 +75,14 @@ def count(f_out: float, n: int, w: int | None = None, fref: float = FREF,
 
 def search(freq_at_code, n: int, w: int | None = None,
            fref: float = FREF, frac: int = 0) -> tuple[int, list[tuple[int, int]]]:
-    """Runs the search on freq_at_code(code) -> Hz at VPRE (w None: the package's W) for the
-    ratio N + frac / 2^16. Returns the code kept and the (code, count) pairs in the order
-    counted. The last step keeps c+1 if its count is nearer W, or in fractional mode, with c at or
-    under W and c+1 over it, at most FRAC_LEAN counts further from it. Raises SearchError on bad
-    input (see count); whatever freq_at_code raises passes through."""
-    w = window_cycles() if w is None else w
+    """Runs the search on freq_at_code(code) -> Hz at VPRE for the ratio N + frac / 2^16,
+    counting over w reference cycles (None: the package's W, frac_window() in fractional mode).
+    Returns the code kept and the (code, count) pairs in the order counted. The last step keeps
+    c+1 if its count is nearer w, or in fractional mode, with c at or under w and c+1 over it,
+    unless c counts w exactly. Raises SearchError on bad input (see count); whatever
+    freq_at_code raises passes through."""
+    if w is None:
+        w = frac_window() if frac else window_cycles()
     steps = []
     code = 0
     for bit in (8, 4, 2, 1):
@@ -86,8 +95,8 @@ def search(freq_at_code, n: int, w: int | None = None,
         c0 = count(freq_at_code(code), n, w, fref, frac)
         c1 = count(freq_at_code(code + 1), n, w, fref, frac)
         steps.append((code + 1, c1))
-        if frac and c0 <= w < c1:           # a target between two bands: lean to c+1
-            up = c1 - w <= w - c0 + FRAC_LEAN
+        if frac and c0 <= w < c1:           # a target between two bands: c only if exact
+            up = c0 != w
         else:                               # strictly nearer
             up = abs(c1 - w) < abs(c0 - w)
         if up:

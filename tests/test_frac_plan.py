@@ -82,7 +82,8 @@ def test_breakpoints_are_where_a_count_changes():
 
 
 def code_at(tab, u):
-    return search.search(tab.__getitem__, u >> 16, W, FREF, u & 0xFFFF)[0]
+    # the plan's search: over the fractional window, 2W
+    return search.search(tab.__getitem__, u >> 16, search.frac_window(W), FREF, u & 0xFFFF)[0]
 
 
 def test_plan_finds_every_change_of_code_in_a_span():

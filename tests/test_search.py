@@ -154,9 +154,12 @@ def test_bad_table_raises():
         search.search({8: 4e9}.__getitem__, 16, W)
 
 
-# ---------------------------------------------------------------- fractional mode's lean to c+1
-# N 16 + FRAC 0x8000 is 16.5 (4.125 GHz); the same counts in integer mode at N 16 (4.0 GHz) come
-# from the table scaled by 4.0 / 4.125. Each table: code c f8 GHz, codes above it 5 or 6 % apart.
+# ---------------------------------------------------------------- fractional mode's last step
+# N 16 + FRAC 0x8000 is 16.5 (4.125 GHz), counted over the fractional window 2W = 128; the same
+# counts in integer mode at N 16 (4.0 GHz) over 128 come from the table scaled by 4.0 / 4.125.
+# Each table: code 8 at f8, codes above it a ratio `step` apart.
+FW = 2 * W
+
 
 def geometric(f8, step):
     return {c: f8 * step ** (c - 8) for c in range(16)}
@@ -166,53 +169,53 @@ def scaled(d, k):
     return {c: f * k for c, f in d.items()}
 
 
-def test_frac_keeps_c_plus_one_one_count_further():
-    # 8 counts 63 (4.0928 GHz, 63.5 of 64), 9 counts 66 (4.2974 GHz): two counts over W against
-    # one under, within FRAC_LEAN = 1 of it: fractional mode keeps 9, integer mode keeps 8
-    assert search.FRAC_LEAN == 1
-    d = geometric(4.125e9 * 63.5 / 64, 1.05)
-    code, trail = search.search(d.__getitem__, 16, W, FREF, 0x8000)
+def test_frac_window_is_twice_w():
+    assert search.FRAC_WINDOW == 2
+    assert search.frac_window(W) == FW
+    assert search.frac_window() == 2 * pkg.read_pkg()["W"]
+    # w None: the package's W in integer mode, the fractional window in fractional mode
+    d = geometric(4.125e9 * 127.5 / 128, 1.05)
+    assert search.search(d.__getitem__, 16, None, FREF, 0x8000) == \
+        search.search(d.__getitem__, 16, FW, FREF, 0x8000)
+    assert search.search(d.__getitem__, 16, None, FREF, 0x8000)[1][0] == (8, 127)
+
+
+def test_frac_keeps_c_plus_one_unless_c_is_exact():
+    # 8 counts 127 (4.1089 GHz, 127.5 of 128), 9 counts 133 (4.3144 GHz): one under against
+    # five over; fractional mode keeps 9, integer mode (nearer) keeps 8
+    d = geometric(4.125e9 * 127.5 / 128, 1.05)
+    code, trail = search.search(d.__getitem__, 16, FW, FREF, 0x8000)
     assert [c for c, _ in trail] == [8, 12, 10, 9, 9]
-    assert trail[0] == (8, 63) and trail[-1] == (9, 66)
+    assert trail[0] == (8, 127) and trail[-1] == (9, 133)
     assert code == 9
-    code, trail = search.search(scaled(d, 4.0 / 4.125).__getitem__, 16, W)
-    assert trail[0] == (8, 63) and trail[-1] == (9, 66)
+    code, trail = search.search(scaled(d, 4.0 / 4.125).__getitem__, 16, FW)
+    assert trail[0] == (8, 127) and trail[-1] == (9, 133)
     assert code == 8
 
 
-def test_frac_keeps_c_on_a_tie_plus_two():
-    # 8 counts 63, 9 counts 67 (4.3384 GHz): three over against one under keeps 8 in both modes
-    d = geometric(4.125e9 * 63.5 / 64, 1.06)
-    code, trail = search.search(d.__getitem__, 16, W, FREF, 0x8000)
-    assert trail[0] == (8, 63) and trail[-1] == (9, 67)
-    assert code == 8
-    assert search.search(scaled(d, 4.0 / 4.125).__getitem__, 16, W)[0] == 8
-
-
-def test_frac_from_exactly_w():
-    # 8 counts exactly 64 (4.125 GHz): 9 at 65 (one over against none under) is kept in
-    # fractional mode; 9 at 66 or 67 is not
-    for step, c1, want in ((1.025, 65, 9), (1.04, 66, 8), (1.06, 67, 8)):
-        code, trail = search.search(geometric(4.125e9, step).__getitem__, 16, W, FREF, 0x8000)
-        assert trail[0] == (8, 64) and trail[-1] == (9, c1)
-        assert code == want
+def test_frac_keeps_c_on_an_exact_count():
+    # 8 counts exactly 128 (4.125 GHz): kept whatever 9 counts (129 to 135)
+    for step, c1 in ((1.01, 129), (1.03, 131), (1.06, 135)):
+        code, trail = search.search(geometric(4.125e9, step).__getitem__, 16, FW, FREF, 0x8000)
+        assert trail[0] == (8, 128) and trail[-1] == (9, c1)
+        assert code == 8
 
 
 def test_frac_does_not_lean_when_every_code_is_too_fast():
-    # every code over W (5.0 GHz and up against 4.5 GHz, 18 + FRAC 1): 0 counts 71, 1 counts 72,
-    # one count further: no band lies under the target to lean from; the nearer, 0, is kept
-    code, trail = search.search(linear(5.0e9, 0.1e9), 18, W, FREF, 1)
-    assert trail[-1] == (1, 72)
+    # every code over the window (5.0 GHz and up against 4.5 GHz, 18 + FRAC 1): 0 counts 142,
+    # 1 counts 145: no band lies under the target; the nearer, 0, is kept
+    code, trail = search.search(linear(5.0e9, 0.1e9), 18, FW, FREF, 1)
+    assert trail[-1] == (1, 145)
     assert code == 0
 
 
-def test_frac_lean_at_the_ss_switch_targets():
+def test_frac_at_the_ss_switch_targets():
     # ss's search point at -40 C, 0.735 V (model/corners/ss.json, codes 8, 9, 10, 12 at VPRE,
-    # GHz 4.0377, 4.2828, 4.5260, 5.0236): at 17 + 0x8E33 (4.3889 GHz) 9 counts 62 and 10 counts
-    # 66, at 17 + 0x6730 (4.3508 GHz) 63 and 66: fractional mode keeps 10 at both (the search
-    # without the lean kept 9, which at 125 C and 0.665 V narrowed the loop under 3 MHz)
+    # GHz 4.0377, 4.2828, 4.5260, 5.0236): at 17 + 0x8E33 (4.3889 GHz) and 17 + 0x6730
+    # (4.3508 GHz) code 9 counts under 128 and 10 over: fractional mode keeps 10 at both (the
+    # search by the nearer count kept 9, which at 125 C and 0.665 V narrowed the loop under 3 MHz)
     d = {8: 4.037742e9, 9: 4.282790e9, 10: 4.526020e9, 12: 5.023559e9}
-    for frac, c0 in ((0x8E33, 62), (0x6730, 63)):
-        code, trail = search.search(d.__getitem__, 17, W, FREF, frac)
-        assert trail[3] == (9, c0) and trail[-1] == (10, 66)
+    for frac, c0, c1 in ((0x8E33, 124, 132), (0x6730, 126, 133)):
+        code, trail = search.search(d.__getitem__, 17, FW, FREF, frac)
+        assert trail[3] == (9, c0) and trail[-1] == (10, c1)
         assert code == 10
