@@ -25,3 +25,7 @@ raised with the lock point's distance below VPRE (the logic knows the band it ke
 VCTRL's side at lock), a search that compares the bands' counts at VCTRL nearer the window's
 middle of the hot end, or bands spaced closer than fref so that a target sits nearer a band's
 VPRE frequency.
+
+Three attempts at a fix are recorded in note "Model: fractional bandwidth at ss, attempts": the
+third (the fractional search counting over 2W and keeping the faster band unless the slower one
+counts the window exactly) meets the row in the model, and waits for the logic to take it.
