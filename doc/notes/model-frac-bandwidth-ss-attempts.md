@@ -7,18 +7,17 @@ ss's 125 C and 0.665 V at VCTRL 0.173 V, where the band flattens. The rows stay 
 judged: every fractional target of the band plan (switch targets and the 62.5 MHz grid), every
 search point, every ICP code.
 
-**Figures and runs.** Each attempt's bandwidth and phase margin come from
-`.venv/bin/python benches/filter_check.py` (the model at each corner's committed block
-measurements, model/corners/*.json, with the netlist's filter) and the model's own log at each
-corner, `build/band/run_model.py CORNER` (both in build/band/ATTEMPT/). temp_hold and
-frac_temp_hold come from `build/band/frac_hold.py HOLD_TABLE`, the search of the worktree run on
-the hold tables of the oscillator bench in the clean-clone CI run of 9097620 (build/ci/9097620 of
-the main tree, spec/osc/CORNER/hold_table.csv; the ring, bias and trim have not changed since),
-where those tables hold every code that the search needs, and from the oscillator bench run anew
-(`signoff sim signoff/bora.toml osc --corner CORNER -j 1 --out build/band/ATTEMPT/osc_CORNER`)
-where they do not or where named. The integer rows do not move in any attempt: the
-integer search is unchanged (FRAC = 0 is integer mode), and the integer figures below are the
-model's own `integer_rows`.
+**Figures and runs.** Each attempt's bandwidth and phase margin come from `.venv/bin/python
+benches/filter_check.py` (the model at each corner's committed block measurements,
+model/corners/*.json, with the netlist's filter) and the model's own log at each corner,
+`build/band/run_model.py CORNER` (both in build/band/ATTEMPT/). temp_hold and frac_temp_hold come
+from `build/band/frac_hold.py HOLD_TABLE`, the search of the worktree run on the hold tables of the
+oscillator bench in the clean-clone CI run of 9097620 (build/ci/9097620 of the main tree,
+spec/osc/CORNER/hold_table.csv; the ring, bias and trim have not changed since), where those tables
+hold every code that the search needs, and from the oscillator bench run anew (`signoff sim
+signoff/bora.toml osc --corner CORNER -j 1 --out build/band/ATTEMPT/osc_CORNER`) where they do not
+or where named. The integer rows do not move in any attempt: the integer search is unchanged (FRAC =
+0 is integer mode), and the integer figures below are the model's own `integer_rows`.
 
 **Before (today's search, build/band/baseline).** The last step keeps c+1 only when its count
 is strictly nearer W, in both modes.
@@ -31,14 +30,14 @@ is strictly nearer W, in both modes.
 
 temp_hold (integer) +9.05, +3.67 and +8.97 % at tt, ss and ff, unchanged by every attempt.
 
-**Ways not taken, by analysis.** The filter: bandwidth scales about with R1 Icp |Kvco| at every
-lock point, and the rows' spread is already 7.014 / 2.525 = 2.78 against 8 / 3 = 2.67, so no
-R1, C1, C2 lifts ss's least to 3 MHz without ff's greatest passing 8 MHz (R1 up 19 % takes ss to
-about 3.0 and ff to about 8.3 MHz). The pump: the model judges every ICP code at every lock
-point, so the logic's choice of code changes no judged figure; ICP 3 at the failing point gives
-2.87 MHz, and a pump 19 % stronger at every code takes ff's greatest past 8 MHz as the filter
-does. What moves the least bandwidth alone is where the lock points sit in their band: the
-search's choice between the two bands either side of a target.
+**Ways not taken, by analysis.** The filter: bandwidth scales about with R1 Icp |Kvco| at every lock
+point, and the rows' spread is already 7.014 / 2.525 = 2.78 against 8 / 3 = 2.67, so no R1, C1, C2
+lifts ss's least to 3 MHz without ff's greatest passing 8 MHz (R1 up 19 % would take ss to about 3.0
+and ff to about 8.3 MHz, by proportion; not run). The pump: the model judges every ICP code at every
+lock point, so the logic's choice of code changes no judged figure; ICP 3 at the failing point gives
+2.87 MHz (the failure note's ss_narrow.log), and a pump 19 % stronger at every code takes ff's
+greatest past 8 MHz as the filter does. What moves the least bandwidth alone is where the lock
+points sit in their band: the search's choice between the two bands either side of a target.
 
 ## Attempt 1: ties to the faster band
 
