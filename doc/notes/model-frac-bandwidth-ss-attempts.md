@@ -155,7 +155,7 @@ are those of a search the logic does not run, and bandwidth_low stays pending.
 
 **The count's phase, today.** The model's judgement (bora.frac_plan and bora.search) takes each
 count as floor(x); the logic reads floor(x) or one over. Judged with both, today's search gives
-1.641 MHz at ss (orig_phase_ss.log). N = 14..18 were not judged with the phase here (the
+1.641 MHz and 53.93 deg at ss (orig_phase_ss.log). N = 14..18 were not judged with the phase here (the
 phase_codes runs judge them as committed); their targets lie within a few MHz of a band's VPRE
 frequency, where a count one over moves the nearer code less, but that was not run.
 
