@@ -127,7 +127,7 @@ def deck(setup: Setup, vdd: float) -> str:
     for nm in ("t3", "t2", "t1", "t0", "i1", "i0", "p3", "p2", "p1", "p0", "ext", "en", "pre",
                "cpen", "ckoen"):
         lines.append(f"R{nm} {nm}_d {nm} 100")
-    lines += ["Xpll vdd 0 refd en t3 t2 t1 t0 pre cpen i1 i0 p3 p2 p1 p0 ext ckoen fb cko lkw "
+    lines += ["Xpll vdd 0 refd en t3 t2 t1 t0 pre cpen i1 i0 0 p3 p2 p1 p0 ext ckoen fb cko lkw "
               "bora_pll",
               "Ccl cko 0 {20f*cscale}",    # the clock tree's input
               "Clkw lkw 0 {0.5f*cscale}",  # the logic's sampling flip-flop

@@ -158,7 +158,7 @@ def ring_steps(setup: Setup, name: str, code: int, vctrl: list[float],
     deck.append(f"Xdiv vdd 0 out {pins} fb bora_div")
     deck.append("Xbuf vdd 0 out vdd en cko bora_buf")
     deck.append("Ccl cko 0 {20f*cscale}")
-    deck.append("Xcp vdd 0 0 0 vdd 0 vdd ibcp vctrl bora_cp")  # ICP = 1, UP = DN = 0
+    deck.append("Xcp vdd 0 0 0 0 vdd 0 vdd ibcp vctrl bora_cp")  # ICP = 1, UP = DN = OFS = 0
     for net in ("out", "ibcp", "vpre", "fb"):
         deck.append(f"Cw_{net} {net} 0 {{cwire*cscale}}")
     deck.append(f".ic v(vdd)={vdd}")  # started from rest (uic): the supply's nodes at VDD
@@ -334,7 +334,7 @@ def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_s
     deck.append(f"Bcki ckoen_d 0 V = v(ckon)*{vdd / 2:.6g}*(1+tanh(max(-20,min(20,"
                 "(time*1e7-v(tck))*4000))))")
     deck.append("Rckoen ckoen_d ckoen 100")
-    deck.append("Xpll vdd 0 refd en t3 t2 t1 t0 pre cpen i1 i0 p3 p2 p1 p0 ext ckoen fb cko lkw "
+    deck.append("Xpll vdd 0 refd en t3 t2 t1 t0 pre cpen i1 i0 0 p3 p2 p1 p0 ext ckoen fb cko lkw "
                 "bora_pll")
     deck.append("Ccl cko 0 {20f*cscale}")   # the clock tree's input
     deck.append("Clkw lkw 0 {0.5f*cscale}")  # the logic's sampling flip-flop

@@ -72,7 +72,7 @@ def deck(setup: Setup, vdd: float, codes: tuple[int, ...], power: float, event: 
     lines += [
         "Xosc VDD 0 EN TRIM3 TRIM2 TRIM1 TRIM0 VCTRL OUT IBCP VPRE bora_vco",
         # the pump enabled, both pulses off, ICP1 ICP0 = 0 1 (the reset code): the real load on IBCP
-        "Xcp VDD 0 0 0 VDD 0 VDD IBCP VCTRL bora_cp",
+        "Xcp VDD 0 0 0 0 VDD 0 VDD IBCP VCTRL bora_cp",
         "Xlf VDD 0 VCTRL PRE VPRE bora_lf",
         "Cout OUT 0 3f",          # the divider's first 2/3 cell and the output buffer
         "Cw_VCTRL VCTRL 0 {cwire*cscale}",

@@ -245,7 +245,7 @@ def ring_deck(setup: Setup, steps: Sequence[RingStep], temp: float | None, *,
                   "Cout OUT 0 3f"]            # the divider's first cell and the buffer
     else:
         lines += ["Vib IBCP ibp 0",
-                  "Xcp VDD 0 0 0 VDD 0 VDD ibp VCTRL bora_cp",
+                  "Xcp VDD 0 0 0 0 VDD 0 VDD ibp VCTRL bora_cp",
                   "Xdiv VDD 0 OUT 0 0 0 0 0 fb bora_div",
                   _buf_line(setup, "OUT", "cko"),
                   "Ccl cko 0 {20f*cscale}",

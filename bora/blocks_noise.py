@@ -41,7 +41,9 @@ NOISE_OP_GMIN_STEPS = 10 # the bias deck's, ngspice's own (gmin stepping, then s
 F_GRID = np.logspace(3, 9, 6 * NOISE_DEC + 1)
 
 # ports beyond VDD VSS IN OUT (bora_buf) and VDD VSS REF FB UP DN (bora_pfd): their nets
-EXTRA_PORTS: dict[str, dict[str, str]] = {"bora_pfd": {"LKW": "lkw"},
+# (FRACEN low: the integer mode)
+EXTRA_PORTS: dict[str, dict[str, str]] = {"bora_pfd": {"LKW": "lkw", "FRACEN": "0",
+                                                       "OFS": "ofs"},
                                           "bora_buf": {"CKOEN": "vdd", "EN": "vdd"}}
 
 
@@ -1023,7 +1025,7 @@ def pump_deck(setup: Setup, name: str, lock: LockPoint, vdd0: float, i_bcp: floa
              _tanh_clock("ref", FREF, P_T0, REF_EDGE, low_before=True),
              _tanh_clock("fbi", FREF, P_T0, REF_EDGE, low_before=True),
              instance(setup, "bora_pfd", "Xpfd", nets),
-             "Xcp vdd 0 up dn vdd 0 vdd ibcp vcp bora_cp",     # EN high, ICP = 01, the reset code
+             "Xcp vdd 0 up dn ofs vdd 0 vdd ibcp vcp bora_cp",  # EN high, ICP = 01, the reset code
              f"Bib ibcp 0 I = {i_bcp:.6g} + {di_bcp:.6g}*(v(vdd)-{vdd0:g})",
              f"Vhold vdd vcp {vdd0 - lock.vctrl:.6f}",             # VCTRL held against VDD
              "Cw_ibcp ibcp 0 {cwire*cscale}",
@@ -1176,7 +1178,7 @@ def noise_deck(setup: Setup, lock: LockPoint, vdd0: float, a: float, b: float,
              "Xb VDD 0 VDD T3 T2 T1 T0 VCTRL VP VN IBCPb VPRE bora_vco_bias",
              "Vib IBCPb IBCP 0",
              "Vup UPn 0 0", "Vdn DNn 0 0",
-             "Xcp VDD 0 UPn DNn VDD 0 VDD IBCP VCP bora_cp",    # EN high, ICP = 01, the reset code
+             "Xcp VDD 0 UPn DNn 0 VDD 0 VDD IBCP VCP bora_cp",  # EN high, ICP = 01, the reset code; OFS low
              f"Vcp VCP 0 {lock.vctrl:.6f}", "Hcp hcp 0 Vcp 1"]
     # the seven stages held (inputs at VSS and VDD in turn): the gates on VN and VP
     for k in range(1, 8):

@@ -1,4 +1,4 @@
-"""PFD block bench: reset overlap and lock window."""
+"""PFD block bench: reset overlap, lock window and the fractional offset's charge curve."""
 
 from __future__ import annotations
 
@@ -7,7 +7,7 @@ from typing import Callable, Sequence
 
 import numpy as np
 
-from model.blocks import Pfd
+from model.blocks import FracPump, Pfd
 
 from .measure import MeasureError, crossings
 from .spice import Setup, SimError, corner_value, read_raw, run
@@ -17,6 +17,7 @@ FB_HIGH = 250e-12    # FB's high time: one ring period (the divider's MODOUT)
 EDGE = 20e-12        # ideal sources' 0-100 % edges, before the drivers
 I_BCP = 47e-6        # the bias's pump reference at the N = 16 lock point, tt
 ICP_CODE = 1
+VC_HELD = 0.34       # V at 0.7 V VDD, scaled with VDD: VCTRL held mid-window
 TMAX = 2e-12
 ZERO = 3             # pairs at zero error: t_reset from the last two
 WARM = 3             # pairs at zero error from rest first
@@ -74,32 +75,32 @@ def schedule(errors: Sequence[float | None], t0: float = 1e-9) -> tuple[list, li
 
 
 def pfd_deck(setup: Setup, errors: Sequence[float | None], title: str = "pfd",
-             lkw: bool = True) -> str:
+             fracen: bool = False, icp: int = ICP_CODE) -> str:
     """The bench: ideal REF and FB through clock drivers into bora_pfd, which drives bora_cp
-    (code 1, I_BCP from an ideal sink, VCTRL held mid-window); LKW loaded like a flip-flop's
-    input. `lkw` False instantiates a PFD without the LKW port (the cell before it)."""
+    (ICP code icp, I_BCP from an ideal sink, VCTRL held mid-window); LKW loaded like a
+    flip-flop's input; FRACEN high (fractional mode) if `fracen`, else low."""
     vdd = corner_value("vdd")
     ref, fb = schedule(errors)
     t_stop = 1e-9 + len(errors) * TREF
-    port = " lkw" if lkw else ""
     lines = [f"BORA PFD bench ({title})", setup.preamble().rstrip(),
              f"Vdd vdd 0 {vdd}",
              f"Brefi refi 0 V = {smooth_wave(ref, vdd)}",
              f"Bfbi fbi 0 V = {smooth_wave(fb, vdd)}" if fb else "Vfbi fbi 0 0",
              clock_driver("dr", "refi", "ref"),
              clock_driver("df", "fbi", "fb"),
-             f"Xpfd vdd 0 ref fb up dn{port} bora_pfd",
-             f"Xcp vdd 0 up dn vdd 0 {'vdd' if ICP_CODE & 1 else '0'} ibcp vctrl bora_cp",
+             f"Xpfd vdd 0 ref fb {'vdd' if fracen else '0'} up dn ofs lkw bora_pfd",
+             f"Xcp vdd 0 up dn ofs vdd {'vdd' if icp & 2 else '0'} {'vdd' if icp & 1 else '0'} "
+             "ibcp vctrl bora_cp",
              f"Ibcp ibcp 0 {I_BCP:g}",
-             f"Vvc vctrl 0 {0.34 * vdd / 0.7:.4f}",
-             "Cw_up up 0 {cwire*cscale}", "Cw_dn dn 0 {cwire*cscale}"]
-    if lkw:
-        lines.append("Clkw lkw 0 {0.5f*cscale}")  # the logic's sampling flip-flop (kit DFF's D)
-    lines += [".option rshunt=1e12 minbreak=1e-14",
-              f".ic v(vdd)={vdd}",
-              ".control",
-              f"tran {TMAX:g} {t_stop:.9g} uic",
-              f"write pfd.raw v(ref) v(fb) v(up) v(dn) i(vvc){' v(lkw)' if lkw else ''}",
+             f"Vvc vctrl 0 {VC_HELD * vdd / 0.7:.4f}",
+             "Cw_up up 0 {cwire*cscale}", "Cw_dn dn 0 {cwire*cscale}",
+             "Cw_ofs ofs 0 {cwire*cscale}",
+             "Clkw lkw 0 {0.5f*cscale}",  # the logic's sampling flip-flop (kit DFF's D)
+             ".option rshunt=1e12 minbreak=1e-14",
+             f".ic v(vdd)={vdd}",
+             ".control",
+             f"tran {TMAX:g} {t_stop:.9g} uic",
+             "write pfd.raw v(ref) v(fb) v(up) v(dn) v(ofs) i(vvc) v(lkw)",
               "echo pfd_done = 1",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -284,11 +285,12 @@ def bisect_deck(setup: Setup, title: str = "pfd bisection") -> tuple[str, int]:
              f"v(fbon)*{vdd / 2:.6g}*(1+tanh({k_fb:.5g}*(cos({th_fb})-{c:.6g})))",
              clock_driver("dr", "refi", "ref"),
              clock_driver("df", "fbi", "fb"),
-             "Xpfd vdd 0 ref fb up dn lkw bora_pfd",
-             f"Xcp vdd 0 up dn vdd 0 {'vdd' if ICP_CODE & 1 else '0'} ibcp vctrl bora_cp",
+             "Xpfd vdd 0 ref fb 0 up dn ofs lkw bora_pfd",    # FRACEN low: the integer mode
+             f"Xcp vdd 0 up dn ofs vdd 0 {'vdd' if ICP_CODE & 1 else '0'} ibcp vctrl bora_cp",
              f"Ibcp ibcp 0 {I_BCP:g}",
-             f"Vvc vctrl 0 {0.34 * vdd / 0.7:.4f}",
+             f"Vvc vctrl 0 {VC_HELD * vdd / 0.7:.4f}",
              "Cw_up up 0 {cwire*cscale}", "Cw_dn dn 0 {cwire*cscale}",
+             "Cw_ofs ofs 0 {cwire*cscale}",
              "Clkw lkw 0 {0.5f*cscale}",  # the logic's sampling flip-flop
              ".option rshunt=1e12 minbreak=1e-14",
              f".ic v(vdd)={vdd}",
@@ -334,9 +336,9 @@ def bisect_deck(setup: Setup, title: str = "pfd bisection") -> tuple[str, int]:
     return "\n".join(lines) + "\n", n
 
 
-def _run(setup: Setup, name: str, errors=None, lkw: bool = True) -> tuple[dict, list[Pair]]:
-    """One run (pfd_deck with `errors`, or bisect_deck if None) and its pairs."""
-    deck = bisect_deck(setup, name)[0] if errors is None else pfd_deck(setup, errors, name, lkw)
+def _run(setup: Setup, name: str, errors=None) -> tuple[dict, list[Pair]]:
+    """One run (pfd_deck with `errors`, FRACEN low, or bisect_deck if None) and its pairs."""
+    deck = bisect_deck(setup, name)[0] if errors is None else pfd_deck(setup, errors, name)
     run(setup, name, deck, expect=["pfd_done"])
     d = read_raw(setup.workdir / name / "pfd.raw")
     d["vdd"] = corner_value("vdd")
@@ -393,15 +395,99 @@ def measure_pfd(setup: Setup, log: Callable[[str], None]) -> Pfd:
     return Pfd(t_reset, min(win.values()))
 
 
+# ---------------------------------------------------------------- fractional offset
+
+FRAC_ERRORS = tuple(k * 0.25e-9 for k in range(-8, 3))   # FB's rise less REF's: FB leads by up to
+# 2 ns (ss's t_off of about 1.3 ns plus the modulator's 0.57 ns), REF by up to 0.5 ns
+FRAC_WARM = (0.0, -1.0e-9)   # from rest: a pair at zero error, then one near the balance
+FRAC_FROM = 2.1e-9   # each cycle's charge: from this before REF's rise, over one period
+
+
+def frac_curve(d: dict, errors: Sequence[float], warm: int) -> tuple[np.ndarray, np.ndarray]:
+    """(err, q) from a pfd_deck run with FRACEN high: err is FB's rise less REF's at the PFD
+    (the FB rise nearest the programmed one), q the charge sunk from VCTRL over one period from
+    FRAC_FROM before REF's rise, for each cycle after `warm`. Raises PfdError if an edge is
+    missing."""
+    t = np.asarray(d["time"], float)
+    lv = d["vdd"] / 2
+    try:
+        rr = crossings(t, d["v(ref)"], lv, "rise")
+        fr = crossings(t, d["v(fb)"], lv, "rise")
+    except MeasureError as exc:
+        raise PfdError(f"REF or FB does not switch: {exc}") from exc
+    if len(rr) < len(errors):
+        raise PfdError(f"{len(rr)} REF edges for {len(errors)} cycles")
+    i = np.asarray(d["i(vvc)"], float)
+    err, q = [], []
+    for k in range(warm, len(errors)):
+        x = rr[k]
+        near = fr[np.abs(fr - (x + errors[k])) < 0.1e-9]
+        if near.size != 1:
+            raise PfdError(f"cycle {k}: no single FB edge near {errors[k] * 1e12:.0f} ps")
+        a = x - FRAC_FROM
+        if a < t[0] or a + TREF > t[-1]:
+            raise PfdError(f"cycle {k}: its period is not inside the run")
+        m = (t >= a) & (t <= a + TREF)
+        err.append(float(near[0] - x))
+        q.append(-float(np.trapezoid(i[m], t[m])))   # i(vvc) < 0 while the pump sinks
+    return np.array(err), np.array(q)
+
+
+def t_off_of(err: np.ndarray, q: np.ndarray) -> float:
+    """The offset: the FB lead at which the charge a cycle crosses zero (the loop's balance), by
+    linear interpolation; raises PfdError unless it crosses once, upwards, inside the sweep."""
+    s = np.sign(q)
+    up = np.flatnonzero((s[:-1] < 0) & (s[1:] > 0))
+    if up.size != 1 or np.any(s == 0) or np.any((s[:-1] > 0) & (s[1:] < 0)):
+        raise PfdError("the charge a cycle does not cross zero once, upwards, over "
+                       f"{err[0] * 1e12:.0f} to {err[-1] * 1e12:.0f} ps: "
+                       + ", ".join(f"{x * 1e15:.2f}" for x in q) + " fC")
+    k = int(up[0])
+    e0 = err[k] - q[k] * (err[k + 1] - err[k]) / (q[k + 1] - q[k])
+    return float(-e0)
+
+
+def measure_frac(setup: Setup, log: Callable[[str], None], icp: int = ICP_CODE
+                 ) -> tuple[float, FracPump]:
+    """(t_off, FracPump) at the setup's corner from one pfd_deck run with FRACEN high: the
+    charge a cycle at each of FRAC_ERRORS after FRAC_WARM; t_off is where it crosses zero.
+    Raises PfdError (a SimError) on a curve that does not cross zero once or a failed run."""
+    errors = list(FRAC_WARM) + list(FRAC_ERRORS)
+    name = "pfd_frac" if icp == ICP_CODE else f"pfd_frac_icp{icp}"
+    run(setup, name, pfd_deck(setup, errors, name, fracen=True, icp=icp), expect=["pfd_done"])
+    d = read_raw(setup.workdir / name / "pfd.raw")
+    d["vdd"] = corner_value("vdd")
+    err, q = frac_curve(d, errors, len(FRAC_WARM))
+    t_off = t_off_of(err, q)
+    # the slope over the FB-leads side: the pump's current as the error moves
+    m = err < 0
+    slope, icpt = np.polyfit(err[m], q[m], 1)
+    dev = np.max(np.abs(q[m] - (slope * err[m] + icpt))) / abs(slope)
+    log(f"PFD and pump with FRACEN high at {setup.corner}, ICP code {icp}: t_off "
+        f"{t_off * 1e12:.1f} ps (FB leads by this at balance); slope {slope * 1e6:.2f} uA over "
+        f"the FB-leads side, within {dev * 1e12:.1f} ps of a line; charge a cycle "
+        + ", ".join(f"{e * 1e12:.0f}: {x * 1e15:.2f}" for e, x in zip(err, q))
+        + f" (ps: fC) (run {setup.workdir / name})")
+    vc = VC_HELD * d["vdd"] / 0.7
+    return t_off, FracPump(icp, I_BCP, round(vc, 4), err, q)
+
+
 def main(argv=None) -> int:
     """Design work: the PFD bench at one corner; '#' lines only."""
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--workdir", default=None)
+    ap.add_argument("--frac", action="store_true", help="the charge curve with FRACEN high")
+    ap.add_argument("--icp", type=int, default=ICP_CODE, help="ICP code of the --frac run")
     a = ap.parse_args(argv)
     setup = Setup.from_env(workdir=a.workdir, corner=a.corner, cells=["bora_pfd", "bora_cp"])
-    p = measure_pfd(setup, lambda s: print("# " + s, flush=True))
+    say = lambda s: print("# " + s, flush=True)
+    if a.frac:
+        t_off, _ = measure_frac(setup, say, a.icp)
+        print(f"# t_off {t_off * 1e12:.2f} ps")
+        return 0
+    p = measure_pfd(setup, say)
     print(f"# t_reset {p.t_reset * 1e12:.2f} ps, t_window {p.t_window * 1e12:.2f} ps")
     return 0
 

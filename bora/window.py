@@ -42,7 +42,9 @@ def _cp_hints(state: str, code: int, level: str = "mid") -> dict[str, float]:
               "gp1": h["IBCP"] if i0 else 1.0, "gp2": h["IBCP"] if i1 else 1.0,
               "ncg": h["nc"] if up else 0.0, "pcg": h["pc"] if dn else 1.0,
               "upb": 0.0 if up else 1.0, "enb": 0.0,
-              "icp0b": 0.0 if i0 else 1.0, "icp1b": 0.0 if i1 else 1.0})
+              "icp0b": 0.0 if i0 else 1.0, "icp1b": 0.0 if i1 else 1.0,
+              # the offset sink, idle (OFS low)
+              "to3": 0.0, "to1": 0.0, "to2": 0.0, "som": 0.0, "ocg": 0.0, "ofsb": 1.0})
     return h
 
 
@@ -115,7 +117,7 @@ def _copies_deck(setup: Setup, ibcp: str, copies: Sequence[tuple[str, int, str]]
                   f"Xw_sup_{s} w_vdd_{s} VSS w_ibcp_{s} w_ibcp_supply",
                   f"Vw_ib_{s} w_ibcp_{s} w_pin_{s} 0",
                   f"Vw_ctl_{s} w_vctrl_{s} w_sweep 0",
-                  f"Xw_cp_{s} w_vdd_{s} VSS {rail(up)} {rail(dn)} {rail(en)} {rail(icp1)} "
+                  f"Xw_cp_{s} w_vdd_{s} VSS {rail(up)} {rail(dn)} VSS {rail(en)} {rail(icp1)} "
                   f"{rail(icp0)} w_pin_{s} w_vctrl_{s} bora_cp"]
         for n, f in _cp_hints(state, code, hints).items():
             nodes.append((f"w_pin_{s}" if n == "IBCP" else f"xw_cp_{s}.{n}", f * vdd))

@@ -63,6 +63,18 @@ class SearchPoint:
 class Pfd:
     t_reset: float            # s, UP and DN both high at zero phase error
     t_window: float           # s, lock-window threshold: a wider pump pulse reads as out of lock
+    t_off: float = 0.0
+
+
+@dataclass
+class FracPump:
+    """PFD and pump with FRACEN high (fractional mode): the net charge a reference cycle
+    against the time error, at one ICP code with i_bcp into IBCP and VCTRL held."""
+    code: int                 # ICP code
+    i_bcp: float              # A
+    vctrl: float              # V
+    err: np.ndarray           # s, FB's rise less REF's at the PFD (positive: REF leads), ascending
+    q: np.ndarray             # C, net charge sunk from VCTRL a cycle (positive: as REF leads)
 
 
 @dataclass
@@ -142,6 +154,7 @@ class Blocks:
     # each operating point's S and bias noise; None: a hand-made Blocks without them, whose
     # figures take Supply.ring and Noise.bias_sy everywhere and say so (never written to JSON)
     points: list[OpSupply] | None = None
+    frac: FracPump | None = None      # None: not measured (integer mode only)
 
 
 # ---------------------------------------------------------------- checks
@@ -293,6 +306,30 @@ def check_loop(b: Blocks) -> Blocks:
     _finite(b.pfd.t_reset, "pfd.t_reset", positive=True)
     _finite(b.pfd.t_window, "pfd.t_window", positive=True)
     _finite(b.divider.delay, "divider.delay", positive=True)
+    check_frac(b)
+    return b
+
+
+def check_frac(b: Blocks) -> Blocks:
+    """Raises BlocksError unless the fractional offset's t_off and charge table (if any) are
+    sane: t_off finite and not negative; the table at an ICP code, three or more points, err
+    strictly ascending, q as long and finite; returns b."""
+    if _finite(b.pfd.t_off, "pfd.t_off") < 0:
+        raise BlocksError(f"pfd.t_off: negative ({b.pfd.t_off})")
+    f = b.frac
+    if f is None:
+        return b
+    if not isinstance(f, FracPump):
+        raise BlocksError("frac: not a FracPump")
+    if isinstance(f.code, bool) or not isinstance(f.code, (int, np.integer)) or \
+            f.code not in ICP_CODES:
+        raise BlocksError(f"frac.code: {f.code!r} is not an ICP code")
+    _finite(f.i_bcp, "frac.i_bcp", positive=True)
+    _finite(f.vctrl, "frac.vctrl", positive=True)
+    e = _arr(f.err, "frac.err", ascending=True)
+    if e.size < 3:
+        raise BlocksError("frac.err: three or more points are needed")
+    _arr(f.q, "frac.q", e.size)
     return b
 
 
@@ -363,9 +400,14 @@ def from_dict(d: dict) -> Blocks:
                       nz["pfd_jitter"], nz["buffer_jitter"])
         points = [OpSupply(int(p["code"]), p["vctrl"], p["f"], p["i_bcp"], p["ring"], p["a"],
                            p["b"], np.asarray(p["bias_sy"], float)) for p in d["points"]]
+        fr = d.get("frac")
+        frac = None if fr is None else FracPump(int(fr["code"]), fr["i_bcp"], fr["vctrl"],
+                                                np.asarray(fr["err"], float),
+                                                np.asarray(fr["q"], float))
         b = Blocks(d["corner"], d["temp"], d["vdd"], d["rscale"], d["cscale"], d["wscale"],
                    d["fref"], Filter(**d["filt"]), pump, bands, searches, Pfd(**d["pfd"]),
-                   divider, Supply(**d["supply"]), noise, dict(d.get("runs", {})), points)
+                   divider, Supply(**d["supply"]), noise, dict(d.get("runs", {})), points,
+                   frac)
     except (KeyError, TypeError, ValueError, AttributeError) as exc:
         raise BlocksError(f"block measurements garbled or incomplete: {exc!r}") from exc
     return check(b)

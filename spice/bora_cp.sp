@@ -1,5 +1,5 @@
 * bora_cp: charge pump
-.subckt bora_cp VDD VSS UP DN EN ICP1 ICP0 IBCP VCTRL
+.subckt bora_cp VDD VSS UP DN OFS EN ICP1 ICP0 IBCP VCTRL
 *
 * ---- input: wide-swing cascoded PMOS diode at IBCP (24 units; a unit is I_BCP/24) ----
 NPina tin   IBCP VDD  VDD pmos_lvt l=20n nfin=48  $ 24 units x 2 fins: 1.04 uA/fin at 50 uA
@@ -56,6 +56,20 @@ NPgn  pcg   DN   PC   VSS nmos_lvt l=20n nfin=4   $ DN high: passes PC onto the 
 NPgp  pcg   DN   VDD  VDD pmos_lvt l=20n nfin=4   $ DN low: lifts the cascode gate to VDD
 Cspm  spm   VDD  {3f*cscale}                       $ evens the sides' turn-on charge from VCTRL
 *
+* ---- offset sink (OFS, fractional mode): the UP sink's copy, 20 + 1*ICP0 + 2*ICP1 units ----
+* its own legs, so that its charge adds to UP's and DN's; OFS low (integer mode): idle
+NO3a  to3   NG   VSS  VSS nmos_lvt l=20n nfin=40  $ as NN3a/NN3b
+NO3b  som   NG   to3  VSS nmos_lvt l=20n nfin=40
+NO1a  to1   NG   VSS  VSS nmos_lvt l=20n nfin=2
+NO1b  som   gn1  to1  VSS nmos_lvt l=20n nfin=2   $ the UP sink's code gates
+NO2a  to2   NG   VSS  VSS nmos_lvt l=20n nfin=4
+NO2b  som   gn2  to2  VSS nmos_lvt l=20n nfin=4
+NNo   VCTRL ocg  som  VSS nmos_rvt l=20n nfin=43  $ cascode and pulse switch, as NNc
+NNop  ocg   OFSb NC   VDD pmos_lvt l=20n nfin=4
+NNon  ocg   OFSb VSS  VSS nmos_lvt l=20n nfin=4
+NPio  OFSb  OFS  VDD  VDD pmos_lvt l=20n nfin=4   $ OFS inverter, as UP's
+NNio  OFSb  OFS  VSS  VSS nmos_lvt l=20n nfin=4
+*
 * ---- static controls ----
 NPi0  ICP0b ICP0 VDD  VDD pmos_lvt l=20n nfin=1   $ code inverters: static, minimum size
 NNi0  ICP0b ICP0 VSS  VSS nmos_lvt l=20n nfin=1
@@ -96,4 +110,10 @@ Cw_pcg   pcg   VSS {cwire*cscale*wscale}
 Cw_ICP0b ICP0b VSS {cwire*cscale*wscale}
 Cw_ICP1b ICP1b VSS {cwire*cscale*wscale}
 Cw_ENb   ENb   VSS {cwire*cscale*wscale}
+Cw_to3   to3   VSS {cwire*cscale*wscale}
+Cw_to1   to1   VSS {cwire*cscale*wscale}
+Cw_to2   to2   VSS {cwire*cscale*wscale}
+Cw_som   som   VSS {cwire*cscale*wscale}
+Cw_ocg   ocg   VSS {cwire*cscale*wscale}
+Cw_OFSb  OFSb  VSS {cwire*cscale*wscale}
 .ends bora_cp

@@ -1,5 +1,5 @@
-* bora_pfd: phase-frequency detector with a lock window
-.subckt bora_pfd VDD VSS REF FB UP DN LKW
+* bora_pfd: phase-frequency detector, lock window, fractional offset
+.subckt bora_pfd VDD VSS REF FB FRACEN UP DN OFS LKW
 *
 * ---- UP flip-flop, clocked by REF; D = 1, reset by RST ----
 NPu1 xu1 RST VDD VDD pmos_lvt l=20n nfin=1   $ precharge of X, off during reset
@@ -78,6 +78,40 @@ NNo  LKW sq  VSS VSS nmos_lvt l=20n nfin=1
 NPk  sq  LKW VDD VDD pmos_rvt l=20n nfin=1   $ keeper: Qb held between samples
 NNk  sq  LKW VSS VSS nmos_rvt l=20n nfin=1
 *
+* ---- fractional offset: OFS high for about 1 ns from each FB rise while FRACEN is high ----
+* a third flip-flop, DN's copy, clocked by FB and reset through an RC by its own output;
+* FRACEN low holds it in reset, so that FB sees only its clocked gates
+NPo1 xo1 RSO VDD VDD pmos_lvt l=20n nfin=1
+NPo2 xo  FB  xo1 VDD pmos_lvt l=20n nfin=1
+NNo1 xo  RSO VSS VSS nmos_lvt l=20n nfin=1
+NPo3 yo  xo  VDD VDD pmos_lvt l=20n nfin=2
+NNo2 yo  FB  yo1 VSS nmos_lvt l=20n nfin=2
+NNo3 yo1 xo  VSS VSS nmos_lvt l=20n nfin=2
+NPo4 OFS yo  VDD VDD pmos_lvt l=20n nfin=2   $ drives the pump's offset inverter (8 fins), as DN
+NNo4 OFS yo  VSS VSS nmos_lvt l=20n nfin=2
+NPo5 yo  OFS VDD VDD pmos_rvt l=20n nfin=1   $ keeper
+NNo5 yo  OFS VSS VSS nmos_rvt l=20n nfin=1
+NPe0 od0 OFS VDD VDD pmos_lvt l=20n nfin=1   $ OFS's inverse drives the RC
+NNe0 od0 OFS VSS VSS nmos_lvt l=20n nfin=1
+Rofs od0 od  {100k*rscale}                   $ with Cofs, most of the pulse: an RC, as the window's
+Cofs od  VSS {12f*cscale}
+NPe1 od  OFS VDD VDD pmos_lvt l=20n nfin=2   $ refills Cofs once OFS falls: released before the next FB
+NPe2 od1 od  VDD VDD pmos_lvt l=20n nfin=1   $ two minimum inverters: a sharp edge for the reset
+NNe2 od1 od  VSS VSS nmos_lvt l=20n nfin=1
+NPe3 od2 od1 VDD VDD pmos_lvt l=20n nfin=1
+NNe3 od2 od1 VSS VSS nmos_lvt l=20n nfin=1
+NPe4 RSO FRACEN VDD VDD pmos_lvt l=20n nfin=1   $ RSO = NOT (FRACEN . od2)
+NPe5 RSO od2 VDD VDD pmos_lvt l=20n nfin=1
+NNe4 RSO od2 e1  VSS nmos_lvt l=20n nfin=1
+NNe5 e1  FRACEN VSS VSS nmos_lvt l=20n nfin=1
+* dummy: REF sees the load that the offset flip-flop, held in reset, puts on FB
+NPq1 xq1 VDD VDD VDD pmos_lvt l=20n nfin=1
+NPq2 xq  REF xq1 VDD pmos_lvt l=20n nfin=1
+NNq1 xq  VDD VSS VSS nmos_lvt l=20n nfin=1
+NPq3 yq  xq  VDD VDD pmos_lvt l=20n nfin=2
+NNq2 yq  REF yq1 VSS nmos_lvt l=20n nfin=2
+NNq3 yq1 xq  VSS VSS nmos_lvt l=20n nfin=2
+*
 * ---- wire load on every local net ----
 Cw_xu  xu  VSS {cwire*cscale}
 Cw_xu1 xu1 VSS {cwire*cscale}
@@ -108,4 +142,18 @@ Cw_sy  sy  VSS {cwire*cscale}
 Cw_s2  s2  VSS {cwire*cscale}
 Cw_sq  sq  VSS {cwire*cscale}
 Cw_s3  s3  VSS {cwire*cscale}
+Cw_xo1 xo1 VSS {cwire*cscale}
+Cw_xo  xo  VSS {cwire*cscale}
+Cw_yo  yo  VSS {cwire*cscale}
+Cw_yo1 yo1 VSS {cwire*cscale}
+Cw_od0 od0 VSS {cwire*cscale}
+Cw_od  od  VSS {cwire*cscale}
+Cw_od1 od1 VSS {cwire*cscale}
+Cw_od2 od2 VSS {cwire*cscale}
+Cw_RSO RSO VSS {cwire*cscale}
+Cw_e1  e1  VSS {cwire*cscale}
+Cw_xq1 xq1 VSS {cwire*cscale}
+Cw_xq  xq  VSS {cwire*cscale}
+Cw_yq  yq  VSS {cwire*cscale}
+Cw_yq1 yq1 VSS {cwire*cscale}
 .ends bora_pfd

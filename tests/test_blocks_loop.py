@@ -414,7 +414,7 @@ def test_ring_deck_refuses_bad_steps(tmp_path, step):
 
 def test_codes_deck_places_a_copy_for_each_code_and_state(tmp_path):
     from bora import window
-    s = _setup(tmp_path, ".subckt bora_cp VDD VSS UP DN EN ICP1 ICP0 IBCP VCTRL")
+    s = _setup(tmp_path, ".subckt bora_cp VDD VSS UP DN OFS EN ICP1 ICP0 IBCP VCTRL")
     deck = window.codes_deck(s, "Ib IBCP VSS 50u", (0, 3))
     for tag, icp in (("up0", "VSS VSS"), ("dn0", "VSS VSS"), ("up3", "w_vdd_up3 w_vdd_up3"),
                      ("dn3", "w_vdd_dn3 w_vdd_dn3")):
@@ -429,7 +429,7 @@ def test_codes_deck_places_a_copy_for_each_code_and_state(tmp_path):
 
 def test_window_sweeps_start_at_mid_supply(tmp_path):
     from bora import window
-    s = _setup(tmp_path, ".subckt bora_cp VDD VSS UP DN EN ICP1 ICP0 IBCP VCTRL")
+    s = _setup(tmp_path, ".subckt bora_cp VDD VSS UP DN OFS EN ICP1 ICP0 IBCP VCTRL")
     deck = window.window_deck(s, "Ib IBCP VSS 50u", 1)
     dcs = [x for x in deck.splitlines() if x.startswith("dc ")]
     assert [x.split()[2] for x in dcs] == ["$&w_mid", "$&w_mid"]

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "spice" / "bora_cp.sp"
 BEHAV = ROOT / "spice" / "behav" / "bora_cp.sp"
-PORTS = ["VDD", "VSS", "UP", "DN", "EN", "ICP1", "ICP0", "IBCP", "VCTRL"]
+PORTS = ["VDD", "VSS", "UP", "DN", "OFS", "EN", "ICP1", "ICP0", "IBCP", "VCTRL"]
 
 
 class NetlistError(ValueError):
@@ -135,8 +135,8 @@ def test_pulse_switches_are_the_cascodes(cell):
     dev = cell[3]
     assert dev["NNc"]["d"] == "VCTRL" and dev["NPc"]["d"] == "VCTRL"
     outputs = [n for n, d in dev.items() if "VCTRL" in (d["d"], d["s"])]
-    assert sorted(outputs) == ["NNc", "NPc"]
-    assert dev["NNc"]["model"].endswith("_rvt") and dev["NPc"]["model"].endswith("_rvt")
+    assert sorted(outputs) == ["NNc", "NNo", "NPc"]   # NNo: the fractional offset's sink
+    assert all(dev[n]["model"].endswith("_rvt") for n in outputs)
 
 
 def test_every_local_net_has_one_wire_load_and_one_spelling(cell):
