@@ -24,11 +24,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import osc_bench  # noqa: E402
 from bora import measure, oscsim, search  # noqa: E402
 from bora.blocks_loop import BandError  # noqa: E402
-from bora.pfd import clock_driver  # noqa: E402
+from bora.pfd import clock_driver, measure_frac  # noqa: E402
 from bora.spice import (FIGURE, LEAF_CELLS, Setup, SimError, corner_value, read_raw,  # noqa: E402
                         run)
 from bora.modelbench import FIGURES, measure_blocks, measure_loop_parts, model_figures  # noqa: E402
-from model.blocks import Blocks, to_json  # noqa: E402
+from model.blocks import Blocks, check, to_json  # noqa: E402
 from model.bora_model import ModelError, step_response  # noqa: E402
 from model.loopsim import BandFit  # noqa: E402
 
@@ -1073,6 +1073,16 @@ def model_step(blocks: Blocks, out: dict) -> np.ndarray:
     return e_m
 
 
+def with_frac_offset(setup: Setup, blocks: Blocks) -> Blocks:
+    """blocks with the fractional offset measured at the corner (bora.pfd.measure_frac, one
+    run of PFD and pump with FRACEN high): Pfd.t_off and the FracPump table."""
+    c0 = cpu_minutes()
+    t_off, frac = measure_frac(setup, note)
+    log(f"fractional offset's charge curve: {(cpu_minutes() - c0) * 60:.0f} CPU-s")
+    return check(dataclasses.replace(blocks, pfd=dataclasses.replace(blocks.pfd, t_off=t_off),
+                                     frac=frac))
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--loop", action="store_true", help="the whole transistor loop")
@@ -1116,6 +1126,8 @@ def main() -> int:
             blocks, why = None, str(exc)
             log(f"FAIL: no band or operating point that the model can take ({why}); every "
                 "figure is printed failing")
+        if blocks is not None:
+            blocks = with_frac_offset(setup, blocks)
         if a.export:
             if blocks is None:
                 raise SimError(f"--export: no block measurements to write ({why})")

@@ -401,6 +401,7 @@ FRAC_ERRORS = tuple(k * 0.25e-9 for k in range(-8, 3))   # FB's rise less REF's:
 # 2 ns (ss's t_off of about 1.3 ns plus the modulator's 0.57 ns), REF by up to 0.5 ns
 FRAC_WARM = (0.0, -1.0e-9)   # from rest: a pair at zero error, then one near the balance
 FRAC_FROM = 2.1e-9   # each cycle's charge: from this before REF's rise, over one period
+T_QUIET = 0.5e-9     # edges before this are the start from rest (the first source edge is at 1 ns)
 
 
 def frac_curve(d: dict, errors: Sequence[float], warm: int) -> tuple[np.ndarray, np.ndarray]:
@@ -415,6 +416,7 @@ def frac_curve(d: dict, errors: Sequence[float], warm: int) -> tuple[np.ndarray,
         fr = crossings(t, d["v(fb)"], lv, "rise")
     except MeasureError as exc:
         raise PfdError(f"REF or FB does not switch: {exc}") from exc
+    rr, fr = rr[rr > T_QUIET], fr[fr > T_QUIET]   # not the drivers' start from rest
     if len(rr) < len(errors):
         raise PfdError(f"{len(rr)} REF edges for {len(errors)} cycles")
     i = np.asarray(d["i(vvc)"], float)

@@ -17,19 +17,19 @@ its flow reports its area. Routing between the blocks is not counted.
 
 | block | instances | transistors | fins | devices (um^2) | capacitors | capacitance | capacitors (um^2) | resistors | wire loads (not counted) |
 |---|---|---|---|---|---|---|---|---|---|
-| [bora_pll](blocks/bora_pll.md) | 1 | 0 | 0 | 0.0 | 0 | - | 0.0 | 0 | 6 |
+| [bora_pll](blocks/bora_pll.md) | 1 | 0 | 0 | 0.0 | 0 | - | 0.0 | 0 | 7 |
 | [bora_vco](blocks/bora_vco.md) | 1 | 2 | 20 | 0.1 | 0 | - | 0.0 | 0 | 9 |
 | [bora_vco_bias](blocks/bora_vco_bias.md) | 1 | 93 | 18643 | 108.7 | 2 | 4.1 pF | 410.0 | 10 | 19 |
 | [bora_vco_stage](blocks/bora_vco_stage.md) | 7 | 42 | 14000 | 81.6 | 0 | - | 0.0 | 0 | 28 |
 | [bora_div](blocks/bora_div.md) | 1 | 6 | 6 | 0.0 | 0 | - | 0.0 | 0 | 10 |
 | [bora_div23](blocks/bora_div23.md) | 4 | 104 | 156 | 0.9 | 0 | - | 0.0 | 0 | 56 |
-| [bora_pfd](blocks/bora_pfd.md) | 1 | 62 | 84 | 0.5 | 3 | 11.5 fF | 1.2 | 1 | 29 |
-| [bora_cp](blocks/bora_cp.md) | 1 | 51 | 581 | 3.4 | 3 | 63 fF | 6.3 | 0 | 28 |
+| [bora_pfd](blocks/bora_pfd.md) | 1 | 89 | 120 | 0.7 | 4 | 23.5 fF | 2.4 | 2 | 43 |
+| [bora_cp](blocks/bora_cp.md) | 1 | 62 | 732 | 4.3 | 3 | 63 fF | 6.3 | 0 | 34 |
 | [bora_lf](blocks/bora_lf.md) | 1 | 6 | 100 | 0.6 | 2 | 76.3 pF | 7,630.0 | 1 | 2 |
 | [bora_buf](blocks/bora_buf.md) | 1 | 25 | 233 | 1.4 | 0 | - | 0.0 | 0 | 9 |
-| total | | 391 | 33823 | 197.3 | 10 | 80.47 pF | 8,047.4 | 12 | 196 |
+| total | | 429 | 34010 | 198.3 | 11 | 80.49 pF | 8,048.6 | 13 | 217 |
 
-Devices and capacitors together: 8,244.7 um^2 (0.0082 mm^2), resistors and routing not included. As MOM capacitors at 2 fF/um^2 the capacitors would take 40,237.2 um^2 instead.
+Devices and capacitors together: 8,247.0 um^2 (0.0082 mm^2), resistors and routing not included. As MOM capacitors at 2 fF/um^2 the capacitors would take 40,243.2 um^2 instead.
 
 ## Capacitors
 
@@ -40,6 +40,7 @@ Devices and capacitors together: 8,244.7 um^2 (0.0082 mm^2), resistors and routi
 | bora_pfd | Cd | 2 fF | 1 |
 | bora_pfd | Ccb | 2 fF | 1 |
 | bora_pfd | Ckd | 7.5 fF | 1 |
+| bora_pfd | Cofs | 12 fF | 1 |
 | bora_cp | Cnc | 30 fF | 1 |
 | bora_cp | Cpc | 30 fF | 1 |
 | bora_cp | Cspm | 3 fF | 1 |
@@ -61,4 +62,5 @@ Devices and capacitors together: 8,244.7 um^2 (0.0082 mm^2), resistors and routi
 | bora_vco_bias | Rdr | 7.5 kohm | 1 |
 | bora_vco_bias | Rrp | 10 kohm | 1 |
 | bora_pfd | Rwin | 20 kohm | 1 |
+| bora_pfd | Rofs | 100 kohm | 1 |
 | bora_lf | R1 | 2.7 kohm | 1 |

@@ -11,6 +11,7 @@ DN sources. Netlist: `spice/bora_cp.sp`; behavioural view with the same ports:
 |---|---|---|
 | VDD, VSS | supply | 0.7 V ± 5 % |
 | UP, DN | in | from the PFD; UP sinks k I_BCP from VCTRL, DN sources it |
+| OFS | in | from the PFD (fractional mode): the offset sink, k I_BCP more, while high |
 | EN | in | high: pump on; low: every mirror and cascode off |
 | ICP1, ICP0 | in | current code (static): 20 + 2 ICP1 + ICP0 units of I_BCP / 24 |
 | IBCP | in | the pump's input diode; the bias sinks I_BCP from it |
@@ -40,6 +41,9 @@ DN sources. Netlist: `spice/bora_cp.sp`; behavioural view with the same ports:
   loads.
 - EN low: IBCP carries I_BCP near VDD through a 16-fin pull-up, NC goes to VSS and PC to VDD, and
   every mirror and cascode is off.
+- OFS drives an offset sink of its own: a copy of the UP sink's legs (the same fins, NG and
+  code gates) and cascode switch (NNo), through an inverter as UP's. Its current adds to UP's
+  and DN's and scales with the ICP code as theirs. OFS low (integer mode) leaves it idle.
 
 ## Measured
 
@@ -52,6 +56,46 @@ DN sources. Netlist: `spice/bora_cp.sp`; behavioural view with the same ports:
 | 90 % of each side's current after its input crosses VDD/2 | 26 to 41 ps (inside the PFD's reset overlap of 60 to 125 ps) | build/f/tfin_* |
 
 The control window is the oscillator bench's (see [bora_vco_bias](bora_vco_bias.md#measured)).
+
+Integer mode: see [bora_pfd](bora_pfd.md#measured) for the offset's effect with FRACEN low.
+
+## Fractional offset
+
+FRACEN high: OFS sinks k I_BCP for a fixed time from each FB rise, so the loop settles with FB
+leading REF by t_off, the PFD's own pulses all on the FB-leads side (DN then sources while the
+offset sinks, within the same cycle). For the model it acts as a REF-leads pump pulse of width
+t_off at the pump's own current, added to the PFD's at every error, timed from FB's rise (not
+REF's). Charge a cycle against FB's rise less REF's (-2 to +0.5 ns in 0.25 ns steps; bora.pfd
+--frac, code 1, I_BCP 47 uA, VCTRL held at 0.34 V x VDD / 0.7 V):
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| t_off (FB lead at zero charge) | 1039.6 ps | 1369.3 ps | 752.2 ps | build/d1/frac_tt, frac_ss, frac_ff |
+| slope over the FB-leads side | 40.89 uA | 40.99 uA | 40.90 uA | same |
+| largest departure from a line (0 to 2 ns FB lead) | 1.8 ps | 9.2 ps | 4.7 ps | same |
+| FB lead over the modulator's ±2 periods at 3.5 GHz | 0.47 to 1.61 ns | 0.80 to 1.94 ns | 0.18 to 1.32 ns | |
+| t_off at ICP codes 0 and 3 | 1037.7, 1043.3 ps | | | build/d1/frac_tt/pfd_frac_icp0, icp3 |
+
+t_off is the RC's (rscale x cscale: 0.72 at ff, 1.32 at ss), sized for 180 ps of margin at ff over
+the modulator's 571 ps at N = 14. The model bench measures it at its corner (one run, about one
+CPU-minute) into Blocks: Pfd.t_off and the FracPump table.
+
+Ripple budget (hand estimate, doc/frac_ripple.py on build/d1/rip, until a transistor loop runs in
+fractional mode): the pump's line at fref through the filter (open loop) and the spur as
+narrow-band FM, at the largest Kvco x Icp of the lock points at N = 14 to 18 and ICP code 3. The
+built offset's line is its transistor runs' cycles weighted by a 16-bit MASH 1-1-1's phase
+(dithered, fraction 0.3, -1.9 to +1.95 VCO periods at N = 14); the DC bleed and a charge from
+REF's edge are the same charge in closed form.
+
+| corner | t_off | worst point: N, Kvco, Icp | Z(fref) | DC bleed | charge from REF's edge | offset from FB's edge (built) | integer mode |
+|---|---|---|---|---|---|---|---|
+| tt | 1040 ps | 18, 3.40 GHz/V, 50.4 uA | 148 ohm | 3.46 mV, -32.6 dBc | 5.35 mV, -28.8 dBc | 0.155 mV, -59.6 dBc | 0.003 mV, -93.2 dBc |
+| ss | 1369 ps | 18, 2.42 GHz/V, 46.5 uA | 134 ohm | 3.50 mV, -35.4 dBc | 6.46 mV, -30.1 dBc | 0.127 mV, -64.2 dBc | 0.007 mV, -89.9 dBc |
+| ff | 752 ps | 18, 4.00 GHz/V, 59.7 uA | 164 ohm | 3.47 mV, -31.1 dBc | 4.13 mV, -29.6 dBc | 0.194 mV, -56.2 dBc | 0.004 mV, -89.1 dBc |
+
+The row is -32 dBc. Budget for the fractional reference spur: the offset's line at most 0.2 mV on
+VCTRL (-56 dBc); what the transistor loop adds (the filter's own ripple, supply) is to be read
+from its run.
 
 ## Failures met
 
@@ -69,3 +113,4 @@ The control window is the oscillator bench's (see [bora_vco_bias](bora_vco_bias.
 - [bora_cp: the stacked cut drew twice the charge per cycle at zero phase error](../notes/cp-turn-on-charge.md)
 - [bora/window.py: the window run's operating point and "singular matrix"](../notes/cp-window-operating-point.md)
 - [Model bench: the noise part's pump run overwrote the pump sweep's folder](../notes/model-pump-folder.md)
+- [bora_cp: a fixed charge from REF's edge through the UP switch gave a larger reference line than a DC bleed](../notes/cp-offset-ref-edge.md)

@@ -1,6 +1,7 @@
 # bora_pfd: the phase-frequency detector
 
-Two flip-flops with a common delayed reset give UP and DN; a sampler gives LKW, the lock window.
+Two flip-flops with a common delayed reset give UP and DN; a sampler gives LKW, the lock window;
+a third flip-flop gives OFS, the pump's fractional offset.
 Netlist: `spice/bora_pfd.sp`; behavioural view with the same ports: `spice/behav/bora_pfd.sp`.
 
 ## Ports
@@ -10,8 +11,10 @@ Netlist: `spice/bora_pfd.sp`; behavioural view with the same ports: `spice/behav
 | VDD, VSS | supply | 0.7 V ± 5 % |
 | REF | in | the reference |
 | FB | in | the divided clock |
+| FRACEN | in | high: fractional mode, OFS runs; low: OFS held low |
 | UP | out | REF led: to the pump's UP inverter (8 fins) |
 | DN | out | FB led: to the pump's DN switch drivers (8 fins) |
+| OFS | out | high for about 1 ns from each FB rise while FRACEN is high: to the pump's offset inverter (8 fins) |
 | LKW | out | high when the last pump pulse outlasted the reset overlap by about 100 ps; to the logic's flip-flop |
 
 ## How it works
@@ -32,6 +35,12 @@ Netlist: `spice/bora_pfd.sp`; behavioural view with the same ports: `spice/behav
 - The RC, not a transistor delay, sets the window: a minimum transistor charging a capacitor is
   1.7 times slower at ss (build/e/pfd/v12_ss), the reset overlap only 1.46 times. The window's
   spread over the corners is the RC's (rscale x cscale: 1.32 at ss, 0.72 at ff).
+- Offset: a copy of DN's flip-flop, clocked by FB, sets OFS; OFS's inverse discharges Cofs
+  (12 fF x cscale) through Rofs (100 kohm x rscale), and two minimum inverters and a NAND with
+  FRACEN reset the flip-flop, so OFS lasts the RC's 0.69 RC and a few gates. A 2-fin PMOS refills
+  Cofs once OFS falls, so the flip-flop is released within tens of ps. FRACEN low holds it in
+  reset. A dummy copy of its clocked devices, held in reset, loads REF as it loads FB, so that
+  the integer loop's inputs stay balanced.
 
 ## Measured
 
@@ -45,9 +54,18 @@ Behavioural view: XSPICE flip-flops with a reset delay tdr = 40 ps and a window 
 beyond the reset overlap; its LKW read low at 98 ps and high at 102 ps (build/e/pfd/behav5_tt).
 The window buffer's fall is 50 ps later than its rise, so no pulse is lost.
 
+Integer mode (FRACEN low), PFD and pump against the cell before the offset (pfd_deck, code 1,
+I_BCP 47 uA): t_reset 85.541 to 85.536 ps at tt, 125.236 to 125.230 ps at ss, 59.832 to 59.838
+ps at ff; the pump's 50 % and 90 % turn-on within 0.26 ps; the net charge a cycle at zero error
+-0.060 to -0.013 fC at tt, -0.025 to -0.028 fC at ss, -0.035 to +0.032 fC at ff (at most 1.6 fs
+of the pump's current), build/base/int_* against build/d1/int_*. The offset itself: see
+[bora_cp](bora_cp.md#fractional-offset).
+
 ## Failures met
 
 - [bora_pfd: the lock window read high at 40 ps, then spread, then drifted](../notes/pfd-lock-window.md)
 - [PFD bench: the transient stopped on "timestep too small" above 2 ps at ff](../notes/pfd-bench-timestep.md)
 - [PFD + pump transient: "timestep too small" with REF and FB edges 5 ps apart](../notes/cp-tran-breakpoint.md)
 - [PFD bench: the bisection run idled through most of each reference period](../notes/pfd-bisection-period.md)
+- [PFD bench: the charge-curve run read the offset as 5 ns](../notes/pfd-frac-start.md)
+- [bora_pfd behavioural view: the offset's end on the PFD's reset stopped the run](../notes/pfd-behav-offset-timestep.md)

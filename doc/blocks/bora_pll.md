@@ -16,6 +16,7 @@ cells.
 | PRE | in | high: the filter held at VPRE (band search, power-up) |
 | CPEN | in | high: pump on |
 | ICP1, ICP0 | in | pump current code: k = (20 + 2 ICP1 + ICP0) / 24 |
+| FRACEN | in | high: fractional mode, the pump's offset on (see [bora_cp](bora_cp.md#fractional-offset)); low: integer mode |
 | P3..P0, EXT | in | division code (see [bora_div](bora_div.md)) |
 | CKOEN | in | high: CKO runs; switched on whole periods |
 | FB | out | the divided clock, to the logic's counter |
