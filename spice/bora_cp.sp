@@ -56,8 +56,20 @@ NPgn  pcg   DN   PC   VSS nmos_lvt l=20n nfin=4   $ DN high: passes PC onto the 
 NPgp  pcg   DN   VDD  VDD pmos_lvt l=20n nfin=4   $ DN low: lifts the cascode gate to VDD
 Cspm  spm   VDD  {3f*cscale}                       $ evens the sides' turn-on charge from VCTRL
 *
+* ---- static controls ----
+NPi0  ICP0b ICP0 VDD  VDD pmos_lvt l=20n nfin=1   $ code inverters: static, minimum size
+NNi0  ICP0b ICP0 VSS  VSS nmos_lvt l=20n nfin=1
+NPi1  ICP1b ICP1 VDD  VDD pmos_lvt l=20n nfin=1
+NNi1  ICP1b ICP1 VSS  VSS nmos_lvt l=20n nfin=1
+NPie  ENb   EN   VDD  VDD pmos_lvt l=20n nfin=1   $ enable inverter: static, minimum size
+NNie  ENb   EN   VSS  VSS nmos_lvt l=20n nfin=1
+NPoff IBCP  EN   VDD  VDD pmos_lvt l=20n nfin=16  $ EN low: carries I_BCP near VDD; PMOS mirrors off
+NNcof NC    ENb  VSS  VSS nmos_lvt l=20n nfin=2   $ EN low: NC to VSS, NMOS cascodes off
+NPcof PC    EN   VDD  VDD pmos_lvt l=20n nfin=2   $ EN low: PC to VDD, PMOS cascodes off
+*
 * ---- offset sink (OFS, fractional mode): the UP sink's copy, 20 + 1*ICP0 + 2*ICP1 units ----
-* its own legs, so that its charge adds to UP's and DN's; OFS low (integer mode): idle
+* its own legs, so that its charge adds to UP's and DN's; OFS low (integer mode): idle;
+* last in the cell: the mismatch draws of the devices above are as before it
 NO3a  to3   NG   VSS  VSS nmos_lvt l=20n nfin=40  $ as NN3a/NN3b
 NO3b  som   NG   to3  VSS nmos_lvt l=20n nfin=40
 NO1a  to1   NG   VSS  VSS nmos_lvt l=20n nfin=2
@@ -69,17 +81,6 @@ NNop  ocg   OFSb NC   VDD pmos_lvt l=20n nfin=4
 NNon  ocg   OFSb VSS  VSS nmos_lvt l=20n nfin=4
 NPio  OFSb  OFS  VDD  VDD pmos_lvt l=20n nfin=4   $ OFS inverter, as UP's
 NNio  OFSb  OFS  VSS  VSS nmos_lvt l=20n nfin=4
-*
-* ---- static controls ----
-NPi0  ICP0b ICP0 VDD  VDD pmos_lvt l=20n nfin=1   $ code inverters: static, minimum size
-NNi0  ICP0b ICP0 VSS  VSS nmos_lvt l=20n nfin=1
-NPi1  ICP1b ICP1 VDD  VDD pmos_lvt l=20n nfin=1
-NNi1  ICP1b ICP1 VSS  VSS nmos_lvt l=20n nfin=1
-NPie  ENb   EN   VDD  VDD pmos_lvt l=20n nfin=1   $ enable inverter: static, minimum size
-NNie  ENb   EN   VSS  VSS nmos_lvt l=20n nfin=1
-NPoff IBCP  EN   VDD  VDD pmos_lvt l=20n nfin=16  $ EN low: carries I_BCP near VDD; PMOS mirrors off
-NNcof NC    ENb  VSS  VSS nmos_lvt l=20n nfin=2   $ EN low: NC to VSS, NMOS cascodes off
-NPcof PC    EN   VDD  VDD pmos_lvt l=20n nfin=2   $ EN low: PC to VDD, PMOS cascodes off
 *
 * ---- wire load on every local net ----
 Cw_tin   tin   VSS {cwire*cscale*wscale}
