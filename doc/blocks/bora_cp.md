@@ -57,7 +57,11 @@ DN sources. Netlist: `spice/bora_cp.sp`; behavioural view with the same ports:
 
 The control window is the oscillator bench's (see [bora_vco_bias](bora_vco_bias.md#measured)).
 
-Integer mode: see [bora_pfd](bora_pfd.md#measured) for the offset's effect with FRACEN low.
+Integer mode (OFS low): the PFD and pump's timing as before within 0.3 ps (see
+[bora_pfd](bora_pfd.md#measured)); the idle offset sink's cascode adds drain leakage on VCTRL,
+so the net leakage with both sides off at 125 C, 0.35 V went from +23.7 to +12.4 nA
+(build/leak/l2_old, l2_ungated) and the loop bench's static phase error at ss from -0.99 to
+-1.89 ps (build/l_ss; the row is 10 ps).
 
 ## Fractional offset
 
@@ -114,3 +118,4 @@ from its run.
 - [bora/window.py: the window run's operating point and "singular matrix"](../notes/cp-window-operating-point.md)
 - [Model bench: the noise part's pump run overwrote the pump sweep's folder](../notes/model-pump-folder.md)
 - [bora_cp: a fixed charge from REF's edge through the UP switch gave a larger reference line than a DC bleed](../notes/cp-offset-ref-edge.md)
+- [bora_cp: the offset sink's idle cascode moved the static phase error at ss by 0.9 ps](../notes/cp-offset-leakage.md)
