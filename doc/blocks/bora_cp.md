@@ -79,9 +79,11 @@ REF's). Charge a cycle against FB's rise less REF's (-2 to +0.5 ns in 0.25 ns st
 | largest departure from a line (0 to 2 ns FB lead) | 1.8 ps | 9.2 ps | 4.7 ps | same |
 | FB lead over the modulator's ±2 periods at 3.5 GHz | 0.47 to 1.61 ns | 0.80 to 1.94 ns | 0.18 to 1.32 ns | |
 | t_off at ICP codes 0 and 3 | 1037.7, 1043.3 ps | | | build/d1/frac_tt/pfd_frac_icp0, icp3 |
+| t_off at the window's ends (VCTRL 0.0925, 0.6275 V) | | | 686.6, 823.5 ps | build/d3/ff_vc0.0925, ff_vc0.6275 |
 
 t_off is the RC's (rscale x cscale: 0.72 at ff, 1.32 at ss), sized for 180 ps of margin at ff over
-the modulator's 571 ps at N = 14. The model bench measures it at its corner (one run, about one
+the modulator's 571 ps at N = 14 (116 ps at the window's low end, where the sinks have the least
+headroom). The model bench measures it at its corner (one run, about one
 CPU-minute) into Blocks: Pfd.t_off and the FracPump table.
 
 Ripple budget (hand estimate, doc/frac_ripple.py on build/d1/rip, until a transistor loop runs in
