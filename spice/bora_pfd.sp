@@ -79,10 +79,9 @@ NPk  sq  LKW VDD VDD pmos_rvt l=20n nfin=1   $ keeper: Qb held between samples
 NNk  sq  LKW VSS VSS nmos_rvt l=20n nfin=1
 *
 * ---- fractional offset: OFS high for about 1 ns from each FB rise while FRACEN is high ----
-* a third flip-flop, DN's copy, clocked by FB and reset through an RC by its own output;
-* FRACEN low holds it in reset, so that FB sees only its clocked gates
-NPo1 xo1 RSO VDD VDD pmos_lvt l=20n nfin=1
-NPo2 xo  FB  xo1 VDD pmos_lvt l=20n nfin=1
+* a third flip-flop, as DN's but with FB on its clocked NMOS alone, reset through an RC by its
+* own output; FRACEN low holds it in reset, with that NMOS off over a floating source
+NPo1 xo  RSO VDD VDD pmos_lvt l=20n nfin=1   $ X = NOT RSO: FB is low again long before the reset ends
 NNo1 xo  RSO VSS VSS nmos_lvt l=20n nfin=1
 NPo3 yo  xo  VDD VDD pmos_lvt l=20n nfin=2
 NNo2 yo  FB  yo1 VSS nmos_lvt l=20n nfin=2
@@ -105,8 +104,6 @@ NPe5 RSO od2 VDD VDD pmos_lvt l=20n nfin=1
 NNe4 RSO od2 e1  VSS nmos_lvt l=20n nfin=1
 NNe5 e1  FRACEN VSS VSS nmos_lvt l=20n nfin=1
 * dummy: REF sees the load that the offset flip-flop, held in reset, puts on FB
-NPq1 xq1 VDD VDD VDD pmos_lvt l=20n nfin=1
-NPq2 xq  REF xq1 VDD pmos_lvt l=20n nfin=1
 NNq1 xq  VDD VSS VSS nmos_lvt l=20n nfin=1
 NPq3 yq  xq  VDD VDD pmos_lvt l=20n nfin=2
 NNq2 yq  REF yq1 VSS nmos_lvt l=20n nfin=2
@@ -142,7 +139,6 @@ Cw_sy  sy  VSS {cwire*cscale}
 Cw_s2  s2  VSS {cwire*cscale}
 Cw_sq  sq  VSS {cwire*cscale}
 Cw_s3  s3  VSS {cwire*cscale}
-Cw_xo1 xo1 VSS {cwire*cscale}
 Cw_xo  xo  VSS {cwire*cscale}
 Cw_yo  yo  VSS {cwire*cscale}
 Cw_yo1 yo1 VSS {cwire*cscale}
@@ -152,7 +148,6 @@ Cw_od1 od1 VSS {cwire*cscale}
 Cw_od2 od2 VSS {cwire*cscale}
 Cw_RSO RSO VSS {cwire*cscale}
 Cw_e1  e1  VSS {cwire*cscale}
-Cw_xq1 xq1 VSS {cwire*cscale}
 Cw_xq  xq  VSS {cwire*cscale}
 Cw_yq  yq  VSS {cwire*cscale}
 Cw_yq1 yq1 VSS {cwire*cscale}

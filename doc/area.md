@@ -23,11 +23,11 @@ its flow reports its area. Routing between the blocks is not counted.
 | [bora_vco_stage](blocks/bora_vco_stage.md) | 7 | 42 | 14000 | 81.6 | 0 | - | 0.0 | 0 | 28 |
 | [bora_div](blocks/bora_div.md) | 1 | 6 | 6 | 0.0 | 0 | - | 0.0 | 0 | 10 |
 | [bora_div23](blocks/bora_div23.md) | 4 | 104 | 156 | 0.9 | 0 | - | 0.0 | 0 | 56 |
-| [bora_pfd](blocks/bora_pfd.md) | 1 | 89 | 120 | 0.7 | 4 | 23.5 fF | 2.4 | 2 | 43 |
+| [bora_pfd](blocks/bora_pfd.md) | 1 | 86 | 117 | 0.7 | 4 | 23.5 fF | 2.4 | 2 | 41 |
 | [bora_cp](blocks/bora_cp.md) | 1 | 62 | 732 | 4.3 | 3 | 63 fF | 6.3 | 0 | 34 |
 | [bora_lf](blocks/bora_lf.md) | 1 | 6 | 100 | 0.6 | 2 | 76.3 pF | 7,630.0 | 1 | 2 |
 | [bora_buf](blocks/bora_buf.md) | 1 | 25 | 233 | 1.4 | 0 | - | 0.0 | 0 | 9 |
-| total | | 429 | 34010 | 198.3 | 11 | 80.49 pF | 8,048.6 | 13 | 217 |
+| total | | 426 | 34007 | 198.3 | 11 | 80.49 pF | 8,048.6 | 13 | 215 |
 
 Devices and capacitors together: 8,247.0 um^2 (0.0082 mm^2), resistors and routing not included. As MOM capacitors at 2 fF/um^2 the capacitors would take 40,243.2 um^2 instead.
 

@@ -57,11 +57,13 @@ DN sources. Netlist: `spice/bora_cp.sp`; behavioural view with the same ports:
 
 The control window is the oscillator bench's (see [bora_vco_bias](bora_vco_bias.md#measured)).
 
-Integer mode (OFS low): the PFD and pump's timing as before within 0.3 ps (see
-[bora_pfd](bora_pfd.md#measured)); the idle offset sink's cascode adds drain leakage on VCTRL,
-so the net leakage with both sides off at 125 C, 0.35 V went from +23.7 to +12.4 nA
-(build/leak/l2_old, l2_ungated) and the loop bench's static phase error at ss from -0.99 to
--1.89 ps (build/l_ss; the row is 10 ps).
+Integer mode (OFS low): the PFD and pump's edges as before within 0.3 ps, but the net charge a
+cycle at zero error moved by up to 0.069 fC, 1.7 ps of the pump's current (see
+[bora_pfd](bora_pfd.md#measured)), and the idle offset sink's cascode adds drain leakage on
+VCTRL: the net leakage with both sides off at 125 C, 0.35 V went from +23.7 to +12.4 nA
+(build/leak/l2_old, l2_ungated). The loop bench's static phase error went from -2.26 to
+-1.39 ps at tt (build/l_tt_base against build/l_tt2) and from -0.99 to -1.89 ps at ss
+(build/l_ss, with the first form of the PFD's offset flip-flop); the row is 10 ps at ss.
 
 ## Fractional offset
 
@@ -74,19 +76,19 @@ REF's). Charge a cycle against FB's rise less REF's (-2 to +0.5 ns in 0.25 ns st
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| t_off (FB lead at zero charge) | 1039.6 ps | 1369.3 ps | 752.2 ps | build/d1/frac_tt, frac_ss, frac_ff |
+| t_off (FB lead at zero charge) | 1037.1 ps | 1365.9 ps | 751.1 ps | build/d4/frac_tt, frac_ss, frac_ff |
 | slope over the FB-leads side | 40.89 uA | 40.99 uA | 40.90 uA | same |
-| largest departure from a line (0 to 2 ns FB lead) | 1.8 ps | 9.2 ps | 4.7 ps | same |
-| FB lead over the modulator's ±2 periods at 3.5 GHz | 0.47 to 1.61 ns | 0.80 to 1.94 ns | 0.18 to 1.32 ns | |
-| t_off at ICP codes 0 and 3 | 1037.7, 1043.3 ps | | | build/d1/frac_tt/pfd_frac_icp0, icp3 |
-| t_off at the window's ends (VCTRL 0.0925, 0.6275 V) | | | 686.6, 823.5 ps | build/d3/ff_vc0.0925, ff_vc0.6275 |
+| largest departure from a line (0 to 2 ns FB lead) | 1.8 ps | 8.5 ps | 4.6 ps | same |
+| FB lead over the modulator's ±2 periods at 3.5 GHz | 0.47 to 1.61 ns | 0.79 to 1.94 ns | 0.18 to 1.32 ns | |
+| t_off at ICP codes 0 and 3 (slopes 39.02, 44.63 uA) | 1035.2, 1040.7 ps | | | build/d4/frac_tt/pfd_frac_icp0, icp3 |
+| t_off at the window's ends (VCTRL 0.0925, 0.6275 V) | | | 685.9, 822.3 ps | build/d4/ff_vc0.0925, ff_vc0.6275 |
 
 t_off is the RC's (rscale x cscale: 0.72 at ff, 1.32 at ss), sized for 180 ps of margin at ff over
-the modulator's 571 ps at N = 14 (116 ps at the window's low end, where the sinks have the least
+the modulator's 571 ps at N = 14 (115 ps at the window's low end, where the sinks have the least
 headroom). The model bench measures it at its corner (one run, about one
 CPU-minute) into Blocks: Pfd.t_off and the FracPump table.
 
-Ripple budget (hand estimate, doc/frac_ripple.py on build/d1/rip, until a transistor loop runs in
+Ripple budget (hand estimate, doc/frac_ripple.py on build/d4/rip, until a transistor loop runs in
 fractional mode): the pump's line at fref through the filter (open loop) and the spur as
 narrow-band FM, at the largest Kvco x Icp of the lock points at N = 14 to 18 and ICP code 3. The
 built offset's line is its transistor runs' cycles weighted by a 16-bit MASH 1-1-1's phase
@@ -95,9 +97,9 @@ REF's edge are the same charge in closed form.
 
 | corner | t_off | worst point: N, Kvco, Icp | Z(fref) | DC bleed | charge from REF's edge | offset from FB's edge (built) | integer mode |
 |---|---|---|---|---|---|---|---|
-| tt | 1040 ps | 18, 3.40 GHz/V, 50.4 uA | 148 ohm | 3.46 mV, -32.6 dBc | 5.35 mV, -28.8 dBc | 0.155 mV, -59.6 dBc | 0.003 mV, -93.2 dBc |
-| ss | 1369 ps | 18, 2.42 GHz/V, 46.5 uA | 134 ohm | 3.50 mV, -35.4 dBc | 6.46 mV, -30.1 dBc | 0.127 mV, -64.2 dBc | 0.007 mV, -89.9 dBc |
-| ff | 752 ps | 18, 4.00 GHz/V, 59.7 uA | 164 ohm | 3.47 mV, -31.1 dBc | 4.13 mV, -29.6 dBc | 0.194 mV, -56.2 dBc | 0.004 mV, -89.1 dBc |
+| tt | 1037 ps | 18, 3.40 GHz/V, 50.4 uA | 148 ohm | 3.45 mV, -32.6 dBc | 5.33 mV, -28.8 dBc | 0.156 mV, -59.5 dBc | 0.003 mV, -93.2 dBc |
+| ss | 1366 ps | 18, 2.42 GHz/V, 46.5 uA | 134 ohm | 3.50 mV, -35.4 dBc | 6.44 mV, -30.1 dBc | 0.129 mV, -64.1 dBc | 0.007 mV, -89.9 dBc |
+| ff | 751 ps | 18, 4.00 GHz/V, 59.7 uA | 164 ohm | 3.46 mV, -31.1 dBc | 4.12 mV, -29.6 dBc | 0.195 mV, -56.1 dBc | 0.005 mV, -88.8 dBc |
 
 The row is -32 dBc. Budget for the fractional reference spur: the offset's line at most 0.2 mV on
 VCTRL (-56 dBc); what the transistor loop adds (the filter's own ripple, supply) is to be read
@@ -120,4 +122,4 @@ from its run.
 - [bora/window.py: the window run's operating point and "singular matrix"](../notes/cp-window-operating-point.md)
 - [Model bench: the noise part's pump run overwrote the pump sweep's folder](../notes/model-pump-folder.md)
 - [bora_cp: a fixed charge from REF's edge through the UP switch gave a larger reference line than a DC bleed](../notes/cp-offset-ref-edge.md)
-- [bora_cp: the offset sink's idle cascode moved the static phase error at ss by 0.9 ps](../notes/cp-offset-leakage.md)
+- [bora_cp: the idle offset sink moved the integer loop's static phase error by about 0.9 ps](../notes/cp-offset-integer-spe.md)

@@ -35,12 +35,13 @@ Netlist: `spice/bora_pfd.sp`; behavioural view with the same ports: `spice/behav
 - The RC, not a transistor delay, sets the window: a minimum transistor charging a capacitor is
   1.7 times slower at ss (build/e/pfd/v12_ss), the reset overlap only 1.46 times. The window's
   spread over the corners is the RC's (rscale x cscale: 1.32 at ss, 0.72 at ff).
-- Offset: a copy of DN's flip-flop, clocked by FB, sets OFS; OFS's inverse discharges Cofs
+- Offset: a flip-flop as DN's, clocked by FB on its evaluating NMOS alone (its X node is the
+  reset's inverse: FB is low again long before the reset ends), sets OFS; OFS's inverse discharges Cofs
   (12 fF x cscale) through Rofs (100 kohm x rscale), and two minimum inverters and a NAND with
   FRACEN reset the flip-flop, so OFS lasts the RC's 0.69 RC and a few gates. A 2-fin PMOS refills
   Cofs once OFS falls, so the flip-flop is released within tens of ps. FRACEN low holds it in
-  reset. A dummy copy of its clocked devices, held in reset, loads REF as it loads FB, so that
-  the integer loop's inputs stay balanced.
+  reset, its clocked NMOS off over a floating source. A dummy copy of that NMOS and its
+  neighbours, held so, loads REF as FB is loaded.
 
 ## Measured
 
@@ -54,11 +55,12 @@ Behavioural view: XSPICE flip-flops with a reset delay tdr = 40 ps and a window 
 beyond the reset overlap; its LKW read low at 98 ps and high at 102 ps (build/e/pfd/behav5_tt).
 The window buffer's fall is 50 ps later than its rise, so no pulse is lost.
 
-Integer mode (FRACEN low), PFD and pump against the cell before the offset (pfd_deck, code 1,
-I_BCP 47 uA): t_reset 85.541 to 85.536 ps at tt, 125.236 to 125.230 ps at ss, 59.832 to 59.838
-ps at ff; the pump's 50 % and 90 % turn-on within 0.26 ps; the net charge a cycle at zero error
--0.060 to -0.013 fC at tt, -0.025 to -0.028 fC at ss, -0.035 to +0.032 fC at ff (at most 1.6 fs
-of the pump's current), build/base/int_* against build/d1/int_*. The offset itself: see
+Integer mode (FRACEN low), PFD and pump against the cells before the offset (pfd_deck, code 1,
+I_BCP 47 uA): t_reset 85.541 to 85.538 ps at tt, 125.236 to 125.232 ps at ss, 59.832 to 59.836
+ps at ff; the pump's 50 % and 90 % turn-on within 0.2 ps; the net charge a cycle at zero error
+-0.060 to -0.013 fC at tt, -0.025 to -0.028 fC at ss, -0.035 to +0.034 fC at ff (up to 1.7 ps
+of the pump's 41 uA), build/base/int_* against build/d4/int_*. The loop bench's static phase
+error: see [bora_cp](bora_cp.md#measured). The offset itself: see
 [bora_cp](bora_cp.md#fractional-offset).
 
 ## Failures met

@@ -4,9 +4,9 @@
 ORed into the pump's UP (REF-leads) switch, leaves the loop balanced by a DN pulse before REF's
 edge and the offset's sink after it: two pulses of the same charge about t_off + t_reset apart.
 Their line at fref is 2 sin(pi fref (t_off + t_reset)) times the single pulse's, 1.2 to 1.5 times
-that of a DC bleed of the same charge: by hand, 4.1 to 6.5 mV on VCTRL and -28.8 to -30.1 dBc at
+that of a DC bleed of the same charge: by hand, 4.1 to 6.4 mV on VCTRL and -28.8 to -30.1 dBc at
 the widest ICP code's worst lock point, against -31.1 to -35.4 dBc for the bleed and the -32 dBc
-row (doc/frac_ripple.py on build/d1/rip: the transistor runs' t_off, the corners' filter and
+row (doc/frac_ripple.py on build/d4/rip: the transistor runs' t_off, the corners' filter and
 Kvco). Timed from FB's edge instead, the ORed sink covers DN's own window and the charge stops
 changing with the error there: a dead zone.
 
@@ -18,5 +18,5 @@ the spur.
 scales with the ICP code), switched by a one-shot of FB's rising edge (OFS, from bora_pfd): it
 runs while DN's pulse runs, so that at the balance the two cancel within the cycle, and its
 charge adds to UP's and DN's at every error (no dead zone). The line left is the modulator's own
-(its phase spread about the balance) and the edges' skew: 0.13 to 0.19 mV and -56.2 to -64.2 dBc
-by the same hand estimate (build/d1/rip).
+(its phase spread about the balance) and the edges' skew: 0.13 to 0.20 mV and -56.1 to -64.1 dBc
+by the same hand estimate (build/d4/rip).
