@@ -24,4 +24,9 @@ switches) took back only 1.6 of the 11.3 nA (build/leak/l2_gated): the rest is N
 leakage, not its channel; it was not kept. The pump's net leakage is about half what it was, so
 the filter drifts less while the pump is off. Evening the zero-error charge again (the 3 fF on
 spm of note "bora_cp: the stacked cut drew twice the charge per cycle at zero phase error") was
-not tried: the three corners moved by -0.003 to +0.069 fC, not by one amount.
+not tried: the three corners moved by -0.003 to +0.069 fC, not by one amount. Feeding the offset
+legs' NG gates through 100 kohm (x rscale), so that NG keeps its own load at UP's edges, took the
+zero-error charge back to -0.042, -0.029 and -0.022 fC at tt, ss and ff (build/d5/int_*), but the
+offset legs' gates then rode their own turn-on kick and t_off went from 1037 to 1333 ps at tt
+(build/d5/frac_tt); it was not kept, and is the lead for a next try (a capacitor on those gates to
+VSS against the kick, then t_off resized).
