@@ -105,9 +105,9 @@ temperature, and the first test of every other N from N = 16's highest pass at t
 so that each search takes two runs. The PFD's reset overlap and lock window come from one
 bisection run of 1 ns reference periods. The fractional offset (FRACEN high) comes from one run
 of PFD and pump, one 4 ns cycle at each of 11 fixed errors from a 2 ns FB lead to a 0.5 ns REF
-lead: the charge a cycle at each (the FracPump table) and where it crosses zero (Pfd.t_off), 40
-to 48 CPU-seconds a corner (43 at tt and 48 with twice the wire load in build/m_tt, 40 at ss and
-44 at ff in build/d2). The `.noise` runs find their operating points by source
+lead: the charge a cycle at each (the FracPump table) and where it crosses zero (Pfd.t_off), 35
+to 48 CPU-seconds a corner (35 at tt at both wire loads in build/m_tt2; 40 at ss and 44 at ff run
+alone, build/d2). The `.noise` runs find their operating points by source
 stepping. At tt the block measurements took 3.3 to 3.4 CPU-minutes a run on a loaded machine
 (build/h_model/final_tt, against 3.7 before: base_tt; the notes "Model bench: the divider's edge
 searches ran every test to its end", "PFD bench: the bisection run idled through most of each
