@@ -24,11 +24,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import osc_bench  # noqa: E402
 from bora import measure, oscsim, search  # noqa: E402
 from bora.blocks_loop import BandError  # noqa: E402
-from bora.pfd import clock_driver  # noqa: E402
+from bora.pfd import clock_driver, measure_frac  # noqa: E402
 from bora.spice import (FIGURE, LEAF_CELLS, Setup, SimError, corner_value, read_raw,  # noqa: E402
                         run)
 from bora.modelbench import FIGURES, measure_blocks, measure_loop_parts, model_figures  # noqa: E402
-from model.blocks import Blocks, to_json  # noqa: E402
+from model.blocks import Blocks, check, to_json  # noqa: E402
 from model.bora_model import ModelError, step_response  # noqa: E402
 from model.loopsim import BandFit  # noqa: E402
 
@@ -158,7 +158,7 @@ def ring_steps(setup: Setup, name: str, code: int, vctrl: list[float],
     deck.append(f"Xdiv vdd 0 out {pins} fb bora_div")
     deck.append("Xbuf vdd 0 out vdd en cko bora_buf")
     deck.append("Ccl cko 0 {20f*cscale}")
-    deck.append("Xcp vdd 0 0 0 vdd 0 vdd ibcp vctrl bora_cp")  # ICP = 1, UP = DN = 0
+    deck.append("Xcp vdd 0 0 0 0 vdd 0 vdd ibcp vctrl bora_cp")  # ICP = 1, UP = DN = OFS = 0
     for net in ("out", "ibcp", "vpre", "fb"):
         deck.append(f"Cw_{net} {net} 0 {{cwire*cscale}}")
     deck.append(f".ic v(vdd)={vdd}")  # started from rest (uic): the supply's nodes at VDD
@@ -334,7 +334,7 @@ def loop_deck(setup: Setup, title: str, code: int, vc0: float, ref_src: str, t_s
     deck.append(f"Bcki ckoen_d 0 V = v(ckon)*{vdd / 2:.6g}*(1+tanh(max(-20,min(20,"
                 "(time*1e7-v(tck))*4000))))")
     deck.append("Rckoen ckoen_d ckoen 100")
-    deck.append("Xpll vdd 0 refd en t3 t2 t1 t0 pre cpen i1 i0 p3 p2 p1 p0 ext ckoen fb cko lkw "
+    deck.append("Xpll vdd 0 refd en t3 t2 t1 t0 pre cpen i1 i0 0 p3 p2 p1 p0 ext ckoen fb cko lkw "
                 "bora_pll")
     deck.append("Ccl cko 0 {20f*cscale}")   # the clock tree's input
     deck.append("Clkw lkw 0 {0.5f*cscale}")  # the logic's sampling flip-flop
@@ -1073,6 +1073,16 @@ def model_step(blocks: Blocks, out: dict) -> np.ndarray:
     return e_m
 
 
+def with_frac_offset(setup: Setup, blocks: Blocks) -> Blocks:
+    """blocks with the fractional offset measured at the corner (bora.pfd.measure_frac, one
+    run of PFD and pump with FRACEN high): Pfd.t_off and the FracPump table."""
+    c0 = cpu_minutes()
+    t_off, frac = measure_frac(setup, note)
+    log(f"fractional offset's charge curve: {(cpu_minutes() - c0) * 60:.0f} CPU-s")
+    return check(dataclasses.replace(blocks, pfd=dataclasses.replace(blocks.pfd, t_off=t_off),
+                                     frac=frac))
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--loop", action="store_true", help="the whole transistor loop")
@@ -1116,6 +1126,8 @@ def main() -> int:
             blocks, why = None, str(exc)
             log(f"FAIL: no band or operating point that the model can take ({why}); every "
                 "figure is printed failing")
+        if blocks is not None:
+            blocks = with_frac_offset(setup, blocks)
         if a.export:
             if blocks is None:
                 raise SimError(f"--export: no block measurements to write ({why})")

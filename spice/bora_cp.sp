@@ -1,5 +1,5 @@
 * bora_cp: charge pump
-.subckt bora_cp VDD VSS UP DN EN ICP1 ICP0 IBCP VCTRL
+.subckt bora_cp VDD VSS UP DN OFS EN ICP1 ICP0 IBCP VCTRL
 *
 * ---- input: wide-swing cascoded PMOS diode at IBCP (24 units; a unit is I_BCP/24) ----
 NPina tin   IBCP VDD  VDD pmos_lvt l=20n nfin=48  $ 24 units x 2 fins: 1.04 uA/fin at 50 uA
@@ -67,6 +67,21 @@ NPoff IBCP  EN   VDD  VDD pmos_lvt l=20n nfin=16  $ EN low: carries I_BCP near V
 NNcof NC    ENb  VSS  VSS nmos_lvt l=20n nfin=2   $ EN low: NC to VSS, NMOS cascodes off
 NPcof PC    EN   VDD  VDD pmos_lvt l=20n nfin=2   $ EN low: PC to VDD, PMOS cascodes off
 *
+* ---- offset sink (OFS, fractional mode): the UP sink's copy, 20 + 1*ICP0 + 2*ICP1 units ----
+* its own legs, so that its charge adds to UP's and DN's; OFS low (integer mode): idle;
+* last in the cell: the mismatch draws of the devices above are as before it
+NO3a  to3   NG   VSS  VSS nmos_lvt l=20n nfin=40  $ as NN3a/NN3b
+NO3b  som   NG   to3  VSS nmos_lvt l=20n nfin=40
+NO1a  to1   NG   VSS  VSS nmos_lvt l=20n nfin=2
+NO1b  som   gn1  to1  VSS nmos_lvt l=20n nfin=2   $ the UP sink's code gates
+NO2a  to2   NG   VSS  VSS nmos_lvt l=20n nfin=4
+NO2b  som   gn2  to2  VSS nmos_lvt l=20n nfin=4
+NNo   VCTRL ocg  som  VSS nmos_rvt l=20n nfin=43  $ cascode and pulse switch, as NNc
+NNop  ocg   OFSb NC   VDD pmos_lvt l=20n nfin=4
+NNon  ocg   OFSb VSS  VSS nmos_lvt l=20n nfin=4
+NPio  OFSb  OFS  VDD  VDD pmos_lvt l=20n nfin=4   $ OFS inverter, as UP's
+NNio  OFSb  OFS  VSS  VSS nmos_lvt l=20n nfin=4
+*
 * ---- wire load on every local net ----
 Cw_tin   tin   VSS {cwire*cscale*wscale}
 Cw_ia    ia    VSS {cwire*cscale*wscale}
@@ -96,4 +111,10 @@ Cw_pcg   pcg   VSS {cwire*cscale*wscale}
 Cw_ICP0b ICP0b VSS {cwire*cscale*wscale}
 Cw_ICP1b ICP1b VSS {cwire*cscale*wscale}
 Cw_ENb   ENb   VSS {cwire*cscale*wscale}
+Cw_to3   to3   VSS {cwire*cscale*wscale}
+Cw_to1   to1   VSS {cwire*cscale*wscale}
+Cw_to2   to2   VSS {cwire*cscale*wscale}
+Cw_som   som   VSS {cwire*cscale*wscale}
+Cw_ocg   ocg   VSS {cwire*cscale*wscale}
+Cw_OFSb  OFSb  VSS {cwire*cscale*wscale}
 .ends bora_cp
