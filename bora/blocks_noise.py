@@ -11,7 +11,7 @@ from scipy.optimize import nnls
 
 from model.blocks import Noise, OpSupply, RingNoise, Supply
 from .measure import MeasureError, crossings
-from .oscsim import RAMP_TRIM, tanh_steps
+from .oscsim import tanh_steps
 from .spice import SPICE, Setup, SimError, corner_value, read_raw, run
 
 CELLS = ["bora_vco_stage", "bora_vco_bias", "bora_cp", "bora_div23", "bora_buf", "bora_pfd"]
@@ -259,24 +259,16 @@ def _bits(code: int) -> str:
 
 
 def ring_deck(setup: Setup, title: str, lock: LockPoint, vdd0: float, vdd_expr: str,
-              vng: str, vpg: str, t_stop: float, tmax: float, save: list[str],
-              ctl_expr: str | None = None, bit_exprs: list[str] | None = None) -> str:
+              vng: str, vpg: str, t_stop: float, tmax: float, save: list[str]) -> str:
     """A transient of the probe ring at the lock code with VCTRL = v(VDD) - (vdd0 - vctrl),
-    IBCP held 0.3 V under VDD (read by Vib), OUT with 3 fF; writes ring.raw. ctl_expr, if
-    given, is VCTRL's offset under VDD instead, and bit_exprs (TRIM3..TRIM0, 0..1) the code's
-    bits as shares of VDD."""
-    ctl = f"{vdd0 - lock.vctrl:.6f}" if ctl_expr is None else f"({ctl_expr})"
+    IBCP held 0.3 V under VDD (read by Vib), OUT with 3 fF; writes ring.raw."""
+    ctl = f"{vdd0 - lock.vctrl:.6f}"
     lines = [f"* {title}", setup.preamble([]).rstrip(), probe_level(setup),
              f"Bvdd VDD 0 V = {vdd_expr}",
              f"Bctl VCTRL 0 V = v(VDD) - {ctl}",
              f"Bvn VNG VN V = {vng}",
              f"Bvp VPG VP V = {vpg}"]
     bits = _bits(lock.code)
-    if bit_exprs is not None:
-        if len(bit_exprs) != 4:
-            raise NoiseError("ring_deck: four trim bits are needed")
-        bits = "TR3 TR2 TR1 TR0"
-        lines += [f"Btr{3 - i} TR{3 - i} 0 V = v(VDD)*({e})" for i, e in enumerate(bit_exprs)]
     lines += [f"Xosc VDD 0 VDD {bits} VCTRL OUT IBCPb VPRE VN VNG VP VPG "
               + " ".join(f"n{k}" for k in range(1, 8)) + " bora_vco_probe",
               # IBCP 0.3 V under VDD, where the pump's input diode holds it (as bora.oscsim)
@@ -320,10 +312,9 @@ def _mean(t, x, a: float, b: float) -> float:
     return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
-# timeline of the ring run (s): the operating points one after another, each with its gate
-# offsets and its tone; and of the pushing run (the VDD steps), at the N = 16 lock point alone
-R_SETTLE = 1.5e-9                        # from the .ic to the first point
-P_SETTLE = 1.0e-9                        # from a step of code and VCTRL to the next point
+# timeline of a point's ring run (s): its gate offsets, then its tone; and of the pushing run
+# (the VDD steps), at the N = 16 lock point alone
+R_SETTLE = 1.5e-9                        # from the .ic to the gate offsets or the steps
 R_GATE_SETTLE, R_GATE_MEAS = 0.3e-9, 1.2e-9   # each gate offset, read over 3.3 cycles or more
 GATE_CYCLES = 3.3
 R_TONE_LEAD = 1.0e-9                     # from the tone's start to its read: 3 ns moved S by 0.2
@@ -336,10 +327,20 @@ R_TONE_TAIL = 0.1e-9
 TONE_GRID = 2                            # harmonics of the step grid's pattern in the edge times
 R_STEP_SETTLE, R_STEP_MEAS = 1.0e-9, 1.5e-9   # each VDD step: within 1e-4 after 1 ns
                                          # (build/c2/dev/tt/step)
-R_TMAX_CYCLE = 50                        # steps a cycle (frequency), of the fastest point, at least
-GRID_SPAN = (float(R_TMAX_CYCLE), 58.0)  # the fastest point's steps a cycle are chosen in this span
-# so that no point's period is near a whole number of steps: at 53.007 the step grid's pattern
+R_TMAX_CYCLE = 50                        # steps a cycle (frequency), of the fastest, at least
+GRID_SPAN = (float(R_TMAX_CYCLE), 58.0)  # the fastest's steps a cycle are chosen in this span
+# so that no period is near a whole number of steps: at 53.007 the step grid's pattern
 # followed the tone and the nodes' readings spread by 290 % (build/h3/dev/ring_tt, code 8)
+STAGES = 7                               # the ring's stages: its edges come every period / 14
+GRID_LOCK = 2.0                          # steps: a period this near a multiple of STAGES steps
+# counts as a whole number of steps. There every stage's edge falls at one place of its step and
+# the ring locks to the grid: at ff, N 18, code 7 (4.5 GHz) S read 0.000 at 56 steps a period,
+# 0.243 at 56.3 and 0.201 to 0.204 at 51.25 to 54.25, 57.25 to 58.75 and 100.5
+# (build/sens/sw_ff_c7)
+GATE_SHIFT = 0.016                       # the gate offsets' frequency steps, about: a D_GATE is
+# 0.9 to 1.7 % at ss to ff (build/sens/r0_ff)
+CURV_MAX = 0.10                          # largest curvature of a point's gate steps, as a share of
+# the step: 0.1 to 2.9 % off the grid's lock, 14 to 28 % on it (build/sens/sw_ff_c7)
 TONE_SPREAD = 0.2                        # largest spread of a point's reading over the nodes, as a
 S_FLOOR = 0.05                           # share of S or of this, the larger: at ss's code 6, S
 # 0.021 with the nodes 13 % apart (build/h3/dev1_ss)
@@ -366,7 +367,7 @@ class RingSupply:
 
 @dataclass
 class PointPlan:
-    start: float           # s: the step of code and VCTRL to this point (0: the .ic)
+    start: float           # s: the run's start (the .ic)
     gates: list            # five instants: +VN, -VN, +VP, -VP offsets, then none
     tone: tuple            # (on, zero, off): the tone's start, its rising zero crossing, its end
     end: float
@@ -391,35 +392,32 @@ def _halves(trains, a: float, b: float, name: str) -> tuple[float, float]:
     return float(np.mean(fa)), float(np.mean(fb))
 
 
-def ring_plan(n_points: int, f_low: float = 3.3e9) -> list[PointPlan]:
-    """The timeline of a ring run over n_points operating points, f_low (Hz) the slowest
-    (pure)."""
-    if n_points < 1 or not f_low > 0:
-        raise NoiseError("ring_plan: no operating point or no frequency")
-    gate = R_GATE_SETTLE + max(R_GATE_MEAS, GATE_CYCLES / f_low)
-    out, s = [], 0.0
-    for p in range(n_points):
-        t1 = s + (R_SETTLE if p == 0 else P_SETTLE)
-        tg = [t1 + k * gate for k in range(5)]
-        on = tg[-1]
-        tz = on + R_TONE_LEAD + R_TONE_HALF
-        off = tz + R_TONE_HALF + R_TONE_TAIL
-        out.append(PointPlan(s, tg, (on, tz, off), off))
-        s = off
-    return out
+def ring_plan(f: float) -> PointPlan:
+    """The timeline of a point's ring run, f (Hz) the point's frequency (pure)."""
+    if not f > 0:
+        raise NoiseError("ring_plan: no frequency")
+    gate = R_GATE_SETTLE + max(R_GATE_MEAS, GATE_CYCLES / f)
+    tg = [R_SETTLE + k * gate for k in range(5)]
+    on = tg[-1]
+    tz = on + R_TONE_LEAD + R_TONE_HALF
+    off = tz + R_TONE_HALF + R_TONE_TAIL
+    return PointPlan(0.0, tg, (on, tz, off), off)
 
 
 def grid_step(freqs, span=GRID_SPAN, n_try: int = 3201) -> float:
     """s: the largest transient step, 1 / (n f_top) with n in span, that keeps each frequency's
-    period furthest from a whole number of steps (pure)."""
+    period furthest from a whole number of steps and from a multiple of STAGES steps, the latter
+    weighed so that GRID_LOCK steps from it count as half a step from a whole number (pure)."""
     f = _vec(freqs, "freqs", 1)
     if np.any(f <= 0):
         raise NoiseError("grid_step: frequencies must be positive")
     per = 1.0 / f
     best = None
     for n in np.linspace(span[0], span[1], n_try):
-        fr = np.mod(per * n / per.min(), 1.0)
-        d = float(np.min(np.minimum(fr, 1 - fr)))
+        x = per * n / per.min()
+        d1 = np.abs(x - np.rint(x))
+        d7 = np.abs(x - STAGES * np.rint(x / STAGES))
+        d = float(np.min(np.minimum(d1, 0.5 * d7 / GRID_LOCK)))
         if best is None or d > best[0] + 1e-12:
             best = (d, n)
     return float(per.min() / best[1])
@@ -474,82 +472,77 @@ def tone_fit(edges, place, f_mod: float, t_zero: float, n_grid: int = TONE_GRID
 
 def ring_points(setup: Setup, points, vdd0: float, name: str = "ring", amp: float = A_VDD,
                 log=None) -> list[RingSupply]:
-    """One transient of the probe ring (ring_deck) over the operating points in turn, 50 to 58
-    steps a cycle of the fastest (grid_step): at each (its code, and VCTRL = v(VDD) - (vdd0 -
-    vctrl)) the point's frequency, the gate offsets +-D_GATE on VN and VP (a, b), and a sine of amp on VDD at
-    F_MOD read over 2 R_TONE_HALF about its rising zero crossing by tone_fit (ring). Returns a
+    """A transient of the probe ring (ring_deck) at each operating point, one run a point (run
+    `name`, or `name`/p<k> for the k-th of several), each with its own step (grid_step over the
+    point's frequency and its gate offsets'): at the point's code, and VCTRL = v(VDD) - (vdd0 -
+    vctrl), the gate offsets +-D_GATE on VN and VP (a, b), then a sine of amp on VDD at F_MOD
+    read over 2 R_TONE_HALF about its rising zero crossing by tone_fit (ring). Returns a
     RingSupply a point (ring_dc and i_bcp_steps None: ring_dc_run's); raises SimError on a
-    failed run or a fit it cannot make."""
+    failed run, a fit it cannot make, nodes that disagree or gate steps that curve."""
     pts = [as_lock(p) for p in points]
     if not pts:
         raise NoiseError("ring_points: no operating point")
-    plan = ring_plan(len(pts), min(p.freq for p in pts))
-    t_stop = plan[-1].end
+    names = [name] if len(pts) == 1 else [f"{name}/p{k}" for k in range(len(pts))]
+    return [ring_point(setup, p, vdd0, n_, amp, log) for p, n_ in zip(pts, names)]
+
+
+def ring_point(setup: Setup, p: LockPoint, vdd0: float, name: str, amp: float = A_VDD,
+               log=None) -> RingSupply:
+    """ring_points at the one point p, in run `name`."""
+    pl = ring_plan(p.freq)
+    on, tz, off = pl.tone
     w = 2 * np.pi * F_MOD
-    vdd_expr = f"{vdd0:.6g}"
-    for pl in plan:
-        on, tz, off = pl.tone
-        vdd_expr += (f" + {amp:.6g}*sin({w:.9g}*(time-{tz:.6g}))*0.5*(tanh((time-{on:.6g})"
-                     f"/5e-11)-tanh((time-{off:.6g})/5e-11))")
-    starts = [pl.start for pl in plan]
-    ctl = tanh_steps([vdd0 - p.vctrl for p in pts], starts)
-    bits = [tanh_steps([float((p.code >> b) & 1) for p in pts], starts, RAMP_TRIM)
-            for b in (3, 2, 1, 0)]
-    gv, gn, gp = [0.0], [0.0], [0.0]
-    for pl in plan:
-        gv += pl.gates
-        gn += [D_GATE, -D_GATE, 0.0, 0.0, 0.0]
-        gp += [0.0, 0.0, D_GATE, -D_GATE, 0.0]
-    vng = tanh_steps(gn, gv)
-    vpg = tanh_steps(gp, gv)
+    vdd_expr = (f"{vdd0:.6g} + {amp:.6g}*sin({w:.9g}*(time-{tz:.6g}))*0.5*(tanh((time-{on:.6g})"
+                f"/5e-11)-tanh((time-{off:.6g})/5e-11))")
+    gv = [0.0] + pl.gates
+    vng = tanh_steps([0.0, D_GATE, -D_GATE, 0.0, 0.0, 0.0], gv)
+    vpg = tanh_steps([0.0, 0.0, 0.0, D_GATE, -D_GATE, 0.0], gv)
     save = ["v(vdd)", "i(vib)", "v(vn)", "v(vp)"] + [f"v(n{k})" for k in range(1, 8)]
-    tmax = grid_step([p.freq for p in pts])
-    deck = ring_deck(setup, f"BORA ring supply run {name}, {len(pts)} operating points",
-                     pts[0], vdd0, vdd_expr, vng, vpg, t_stop, tmax, save, ctl_expr=ctl,
-                     bit_exprs=bits)
+    tmax = grid_step([p.freq * (1 - GATE_SHIFT), p.freq, p.freq * (1 + GATE_SHIFT)])
+    deck = ring_deck(setup, f"BORA ring supply run {name}, code {p.code}, VCTRL "
+                     f"{p.vctrl:.4f} V", p, vdd0, vdd_expr, vng, vpg, pl.end, tmax, save)
     run(setup, name, deck, expect=["ring_done"])
     raw = _read(setup, name, "ring.raw", ["time"] + save)
     t = raw["time"]
     trains = [_edges(t, raw[f"v(n{k})"], 0.5 * raw["v(vdd)"], name) for k in range(1, 8)]
     places = [step_place(t, e) for e in trains]
-    out = []
-    for p, pl in zip(pts, plan):
-        tg = pl.gates
-        tz = pl.tone[1]
-        a0, t1 = tz - R_TONE_HALF, tz + R_TONE_HALF
-        where = f"{name} (code {p.code}, VCTRL {p.vctrl:.4f} V)"
-        fits = []
-        for e, u in zip(trains, places):
-            m = (e >= a0) & (e <= t1)
-            try:
-                fits.append(tone_fit(e[m], u[m], F_MOD, tz))
-            except NoiseError as exc:
-                raise SimError(f"{where}: {exc}") from exc
-        f0 = float(np.mean([x[0] for x in fits]))
-        gs = [x[1] for x in fits]
-        g = complex(np.mean(gs)) * vdd0 / amp
-        spread = float(np.ptp(np.abs(gs)) / abs(np.mean(gs)))
-        if spread * abs(g) > TONE_SPREAD * max(abs(g), S_FLOOR):
-            raise SimError(f"{where}: the nodes' {F_MOD / 1e6:g} MHz readings spread by "
-                           f"{100 * spread:.0f} % of S {abs(g):.4f}")
-        fg = [_node_freq(trains, tg[k] + R_GATE_SETTLE, tg[k + 1], where) for k in range(4)]
-        a = (fg[0] - fg[1]) / (2 * D_GATE * f0)
-        b = (fg[2] - fg[3]) / (2 * D_GATE * f0)
-        # curvature of the gate steps, as a share of the step
-        curv = max(abs(fg[0] + fg[1] - 2 * f0) / abs(fg[0] - fg[1]),
-                   abs(fg[2] + fg[3] - 2 * f0) / abs(fg[2] - fg[3]))
-        rs = RingSupply(f0, -_mean(t, raw["i(vib)"], a0, t1), _mean(t, raw["v(vn)"], a0, t1),
-                        _mean(t, raw["v(vp)"], a0, t1), float(abs(g)),
-                        float(np.degrees(np.angle(g / -1j))), None, float(a), float(b),
-                        float(curv), None, spread, p.code, p.vctrl)
-        if log is not None:
-            log(f"  ring at code {p.code:2d}, VCTRL {p.vctrl:.4f} V: {f0 / 1e9:.4f} GHz, I_BCP "
-                f"{rs.i_bcp * 1e6:.2f} uA, VN {rs.vn:.4f} V, VP {rs.vp:.4f} V; S at "
-                f"{F_MOD / 1e6:g} MHz {rs.ring:.4f} %/% (phase {rs.ring_phase:.0f} deg, nodes "
-                f"within {100 * spread:.1f} %); a {a:.4f} /V, b {b:.4f} /V (curvature "
-                f"{100 * curv:.1f} % of the step)")
-        out.append(rs)
-    return out
+    tg = pl.gates
+    a0, t1 = tz - R_TONE_HALF, tz + R_TONE_HALF
+    where = f"{name} (code {p.code}, VCTRL {p.vctrl:.4f} V)"
+    fits = []
+    for e, u in zip(trains, places):
+        m = (e >= a0) & (e <= t1)
+        try:
+            fits.append(tone_fit(e[m], u[m], F_MOD, tz))
+        except NoiseError as exc:
+            raise SimError(f"{where}: {exc}") from exc
+    f0 = float(np.mean([x[0] for x in fits]))
+    gs = [x[1] for x in fits]
+    g = complex(np.mean(gs)) * vdd0 / amp
+    spread = float(np.ptp(np.abs(gs)) / abs(np.mean(gs)))
+    if spread * abs(g) > TONE_SPREAD * max(abs(g), S_FLOOR):
+        raise SimError(f"{where}: the nodes' {F_MOD / 1e6:g} MHz readings spread by "
+                       f"{100 * spread:.0f} % of S {abs(g):.4f}")
+    fg = [_node_freq(trains, tg[k] + R_GATE_SETTLE, tg[k + 1], where) for k in range(4)]
+    a = (fg[0] - fg[1]) / (2 * D_GATE * f0)
+    b = (fg[2] - fg[3]) / (2 * D_GATE * f0)
+    # curvature of the gate steps, as a share of the step
+    curv = max(abs(fg[0] + fg[1] - 2 * f0) / abs(fg[0] - fg[1]),
+               abs(fg[2] + fg[3] - 2 * f0) / abs(fg[2] - fg[3]))
+    rs = RingSupply(f0, -_mean(t, raw["i(vib)"], a0, t1), _mean(t, raw["v(vn)"], a0, t1),
+                    _mean(t, raw["v(vp)"], a0, t1), float(abs(g)),
+                    float(np.degrees(np.angle(g / -1j))), None, float(a), float(b),
+                    float(curv), None, spread, p.code, p.vctrl)
+    if log is not None:
+        log(f"  ring at code {p.code:2d}, VCTRL {p.vctrl:.4f} V: {f0 / 1e9:.4f} GHz, I_BCP "
+            f"{rs.i_bcp * 1e6:.2f} uA, VN {rs.vn:.4f} V, VP {rs.vp:.4f} V; S at "
+            f"{F_MOD / 1e6:g} MHz {rs.ring:.4f} %/% (phase {rs.ring_phase:.0f} deg, nodes "
+            f"within {100 * spread:.1f} %); a {a:.4f} /V, b {b:.4f} /V (curvature "
+            f"{100 * curv:.1f} % of the step; {1 / (f0 * tmax):.2f} steps a period)")
+    if curv > CURV_MAX:
+        raise SimError(f"{where}: the gate steps curve by {100 * curv:.0f} % of the step, over "
+                       f"{100 * CURV_MAX:.0f} %: the ring is locked to the step grid")
+    return rs
 
 
 def ring_dc_run(setup: Setup, lock: LockPoint, vdd0: float, rs: RingSupply,
@@ -1353,7 +1346,7 @@ def measure_noise_blocks(setup: Setup, lock, t_on: float, log=print,
     cpu = {}
     c = _cpu()
     log(f"ring (probe ring, OUT 3 fF, IBCP held 0.3 V under VDD) at {1 + len(more)} operating "
-        "points, the N = 16 lock point first:")
+        "points, a run each, the N = 16 lock point first:")
     rss = ring_points(setup, [lock] + more, vdd0, log=log)
     rs = rss[0]
     rs.ring_dc, rs.i_bcp_steps = ring_dc_run(setup, lock, vdd0, rs)

@@ -224,47 +224,67 @@ def test_step_place():
 
 def test_grid_step_keeps_every_period_off_whole_steps():
     dt = bn.grid_step([4e9])
-    assert 1 / (4e9 * dt) == pytest.approx(50.5, abs=1e-9)
+    # 50.5 is 1.5 steps from 7 x 7: 51.5, half a step off a whole number, 2.5 from it
+    assert 1 / (4e9 * dt) == pytest.approx(51.5, abs=1e-9)
     fs = np.array([3.5e9, 3.75e9, 4e9, 4.25e9, 4.5e9])
     dt = bn.grid_step(fs)
     n = 1 / (fs.max() * dt)
     assert bn.GRID_SPAN[0] <= n <= bn.GRID_SPAN[1]
     fr = np.mod(1 / (fs * dt), 1)
-    assert np.min(np.minimum(fr, 1 - fr)) > 0.3
+    assert np.min(np.minimum(fr, 1 - fr)) > 0.25
+
+
+def test_grid_step_keeps_every_period_off_multiples_of_the_stages():
+    # ff's ten judged points (model/corners/ff.json): the old rule took 3.941 ps, 56.28 steps a
+    # period at 4.5 GHz, 0.28 off a whole number but 0.28 off 8 x 7, where the ring locked to
+    # the grid and S read 21 % high (build/sens/r0_ff)
+    fs = np.array([4.00683, 3.50415, 3.50179, 3.74759, 3.75453, 4.00871, 4.25480, 4.25355,
+                   4.50881, 4.50889]) * 1e9
+    dt = bn.grid_step(fs)
+    x = 1 / (fs * dt)
+    d7 = np.abs(x - bn.STAGES * np.rint(x / bn.STAGES))
+    assert np.min(d7) > 1.0
+    # a point with its gate offsets: each period off whole numbers and off multiples of 7
+    for f in fs:
+        f3 = f * np.array([1 - bn.GATE_SHIFT, 1, 1 + bn.GATE_SHIFT])
+        x = 1 / (f3 * bn.grid_step(f3))
+        d1 = np.abs(x - np.rint(x))
+        d7 = np.abs(x - bn.STAGES * np.rint(x / bn.STAGES))
+        assert np.min(d1) > 0.3 and np.min(d7) >= 2 * bn.GRID_LOCK * 0.3
+    # 56.28 steps a period scores under the new rule's choice for the same frequency
+    n_old = 1 / (4.50889e9 * 3.941e-12)
+    assert abs(n_old - 56) < 0.5
+    x = 1 / (4.50889e9 * bn.grid_step([4.50889e9]))
+    assert abs(x - bn.STAGES * np.rint(x / bn.STAGES)) > 1.0
 
 
 def test_ring_plan_timeline():
-    plan = bn.ring_plan(3, f_low=3.5e9)
-    assert plan[0].start == 0
-    for p, q in zip(plan, plan[1:]):
-        assert q.start == pytest.approx(p.end, abs=0)
-    for p in plan:
-        on, tz, off = p.tone
-        assert on == p.gates[-1] and tz - bn.R_TONE_HALF == pytest.approx(on + bn.R_TONE_LEAD)
-        assert off > tz + bn.R_TONE_HALF
-        assert np.all(np.diff(p.gates) >= bn.R_GATE_SETTLE + 3.3 / 3.5e9 - 1e-18)
+    p = bn.ring_plan(3.5e9)
+    on, tz, off = p.tone
+    assert p.start == 0 and p.gates[0] == pytest.approx(bn.R_SETTLE)
+    assert on == p.gates[-1] and tz - bn.R_TONE_HALF == pytest.approx(on + bn.R_TONE_LEAD)
+    assert off > tz + bn.R_TONE_HALF and p.end == off
+    assert np.all(np.diff(p.gates) >= bn.R_GATE_SETTLE + 3.3 / 3.5e9 - 1e-18)
     with pytest.raises(bn.NoiseError):
-        bn.ring_plan(0)
+        bn.ring_plan(0.0)
 
 
-def synthetic_ring(plan, pts, vdd0, amp, truth, dt):
-    """A ring run's vectors as ring_points reads them: per point p its frequency
-    f_p (1 + a vng + b vpg + S (vdd - vdd0) / vdd0), with truth[p] = (f_p, S, a, b)."""
-    t = np.arange(0.0, plan[-1].end, dt)
-    f = np.zeros_like(t)
-    vdd = np.full_like(t, vdd0)
-    for pl, (fp, s, a, b) in zip(plan, truth):
-        m = (t >= pl.start) & (t < pl.end)
-        vng = np.zeros_like(t)
-        vpg = np.zeros_like(t)
-        g = pl.gates
-        for k, (x, y) in enumerate(zip(g[:-1], g[1:])):
-            w = (t >= x) & (t < y)
-            (vng if k < 2 else vpg)[w] = bn.D_GATE * (1 if k % 2 == 0 else -1)
-        on, tz, off = pl.tone
-        tone = np.where((t >= on) & (t < off), amp * np.sin(2 * np.pi * 20e6 * (t - tz)), 0.0)
-        vdd[m] = vdd0 + tone[m]
-        f[m] = fp * (1 + a * vng[m] + b * vpg[m] + s * tone[m] / vdd0)
+def synthetic_ring(pl, vdd0, amp, truth, dt, curve=0.0):
+    """A point's ring run's vectors as ring_points reads them: its frequency
+    f_p (1 + a vng + b vpg + S (vdd - vdd0) / vdd0), truth = (f_p, S, a, b); curve adds
+    curve x |a vng| to the frequency (a gate step that curves by that share)."""
+    fp, s, a, b = truth
+    t = np.arange(0.0, pl.end, dt)
+    vng = np.zeros_like(t)
+    vpg = np.zeros_like(t)
+    g = pl.gates
+    for k, (x, y) in enumerate(zip(g[:-1], g[1:])):
+        w = (t >= x) & (t < y)
+        (vng if k < 2 else vpg)[w] = bn.D_GATE * (1 if k % 2 == 0 else -1)
+    on, tz, off = pl.tone
+    tone = np.where((t >= on) & (t < off), amp * np.sin(2 * np.pi * 20e6 * (t - tz)), 0.0)
+    vdd = vdd0 + tone
+    f = fp * (1 + a * vng + b * vpg + s * tone / vdd0 + curve * np.abs(a * vng))
     phi = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * dt)])
     raw = {"time": t, "v(vdd)": vdd, "i(vib)": np.full_like(t, -40e-6),
            "v(vn)": np.full_like(t, 0.35), "v(vp)": np.full_like(t, 0.34)}
@@ -274,23 +294,51 @@ def synthetic_ring(plan, pts, vdd0, amp, truth, dt):
     return raw
 
 
-def test_ring_points_reads_each_point(tmp_path, monkeypatch):
+def point_step(f):
+    return bn.grid_step([f * (1 - bn.GATE_SHIFT), f, f * (1 + bn.GATE_SHIFT)])
+
+
+def test_ring_points_reads_each_point_in_its_own_run(tmp_path, monkeypatch):
     setup = Setup.from_env(workdir=tmp_path, corner="tt")
     pts = [bn.LockPoint(7, 0.35, 4e9), bn.LockPoint(9, 0.30, 4.5e9)]
     truth = [(4.0e9, 0.09, 6.0, -5.6), (4.5e9, 0.25, 5.2, -5.0)]
-    plan = bn.ring_plan(2, 4e9)
-    dt = bn.grid_step([4e9, 4.5e9])
-    raw = synthetic_ring(plan, pts, 0.7, bn.A_VDD, truth, dt)
-    decks = []
-    monkeypatch.setattr(bn, "run", lambda s, name, deck, **k: decks.append(deck) or {})
-    monkeypatch.setattr(bn, "_read", lambda *a, **k: raw)
+    raws = {f"ring/p{k}": synthetic_ring(bn.ring_plan(p.freq), 0.7, bn.A_VDD, tr,
+                                         point_step(p.freq))
+            for k, (p, tr) in enumerate(zip(pts, truth))}
+    decks = {}
+    monkeypatch.setattr(bn, "run", lambda s, name, deck, **k: decks.update({name: deck}) or {})
+    monkeypatch.setattr(bn, "_read", lambda s, name, *a, **k: raws[name])
     out = bn.ring_points(setup, pts, 0.7)
-    assert len(decks) == 1 and "2 operating points" in decks[0]
+    assert sorted(decks) == ["ring/p0", "ring/p1"]
+    for k, p in enumerate(pts):
+        d = decks[f"ring/p{k}"]
+        assert f"code {p.code}, VCTRL {p.vctrl:.4f} V" in d
+        assert f"tran {point_step(p.freq):.4g} " in d
     for r, (fp, s, a, b) in zip(out, truth):
         assert r.f == pytest.approx(fp, rel=1e-4)
         assert r.ring == pytest.approx(s, rel=0.02)
         assert r.a == pytest.approx(a, rel=0.01) and r.b == pytest.approx(b, rel=0.01)
+        assert r.curv < 0.01
         assert r.ring_dc is None and r.i_bcp == pytest.approx(40e-6)
+
+
+def test_ring_points_fails_where_the_gate_steps_curve(tmp_path, monkeypatch):
+    # a ring locked to the step grid reads its gate steps bent (14 to 28 % at ff, build/sens/
+    # sw_ff_c7): a known bend of 15 % of the step fails the point, 5 % passes and reads as such
+    setup = Setup.from_env(workdir=tmp_path, corner="tt")
+    p = bn.LockPoint(7, 0.35, 4e9)
+    for curve, fails in ((0.05, False), (0.15, True)):
+        raw = synthetic_ring(bn.ring_plan(4e9), 0.7, bn.A_VDD, (4.0e9, 0.09, 6.0, -5.6),
+                             point_step(4e9), curve=curve)
+        monkeypatch.setattr(bn, "run", lambda *a, **k: {})
+        monkeypatch.setattr(bn, "_read", lambda *a, raw=raw, **k: raw)
+        if fails:
+            with pytest.raises(bn.SimError, match="curve"):
+                bn.ring_points(setup, [p], 0.7)
+        else:
+            r = bn.ring_points(setup, [p], 0.7)[0]
+            assert r.curv == pytest.approx(curve, abs=0.01)
+            assert r.a == pytest.approx(6.0, rel=0.01)
 
 
 @pytest.mark.parametrize("tail", [0.0, 3e-3])
@@ -325,13 +373,12 @@ def test_ring_dc_run_reads_the_pushing_and_fails_unsettled(tmp_path, monkeypatch
 def test_ring_points_fails_where_the_nodes_disagree(tmp_path, monkeypatch):
     setup = Setup.from_env(workdir=tmp_path, corner="tt")
     pts = [bn.LockPoint(7, 0.35, 4e9)]
-    plan = bn.ring_plan(1, 4e9)
-    dt = bn.grid_step([4e9])
-    raw = synthetic_ring(plan, pts, 0.7, bn.A_VDD, [(4.0e9, 0.09, 6.0, -5.6)], dt)
-    t, tz = raw["time"], plan[0].tone[1]
+    plan = bn.ring_plan(4e9)
+    raw = synthetic_ring(plan, 0.7, bn.A_VDD, (4.0e9, 0.09, 6.0, -5.6), point_step(4e9))
+    t, tz = raw["time"], plan.tone[1]
     # node 3 alone sees twice the tone's phase swing over the read
     extra = 0.09 * bn.A_VDD / 0.7 * 4e9 / (2 * np.pi * 20e6) * np.cos(2 * np.pi * 20e6 * (t - tz))
-    extra *= (t > plan[0].tone[0]) & (t < plan[0].tone[2])
+    extra *= (t > plan.tone[0]) & (t < plan.tone[2])
     raw["v(n3)"] = 0.5 * raw["v(vdd)"] * (1 + np.sin(2 * np.pi * (raw["phi"] - extra - 3 / 7)))
     monkeypatch.setattr(bn, "run", lambda *a, **k: {})
     monkeypatch.setattr(bn, "_read", lambda *a, **k: raw)
