@@ -332,11 +332,12 @@ GRID_SPAN = (float(R_TMAX_CYCLE), 58.0)  # the fastest's steps a cycle are chose
 # so that no period is near a whole number of steps: at 53.007 the step grid's pattern
 # followed the tone and the nodes' readings spread by 290 % (build/h3/dev/ring_tt, code 8)
 STAGES = 7                               # the ring's stages: its edges come every period / 14
-GRID_LOCK = 2.0                          # steps: a period this near a multiple of STAGES steps
-# counts as a whole number of steps. There every stage's edge falls at one place of its step and
-# the ring locks to the grid: at ff, N 18, code 7 (4.5 GHz) S read 0.000 at 56 steps a period,
-# 0.243 at 56.3 and 0.201 to 0.204 at 51.25 to 54.25, 57.25 to 58.75 and 100.5
-# (build/sens/sw_ff_c7)
+GRID_LOCK = 2.0                          # steps: a period nearer than this to a multiple of
+# STAGES steps is shunned. There the stages' edges fall at a few places of their steps and the ring
+# locks to the grid: at ff, N 18, code 7 (4.5 GHz) S read 0.000 at 56 steps a period, 0.243 at
+# 56.3 and 0.201 to 0.204 at 51.25 to 54.25, 57.25 to 58.75 and 100.5 (build/sens/sw_ff_c7); at
+# ff, wscale = 2, N 16, the VDD steps at 50.3 and 50.7 steps a period did not settle, from 51 on
+# they did (build/sens/dc_ff2)
 GATE_SHIFT = 0.016                       # the gate offsets' frequency steps, about: a D_GATE is
 # 0.9 to 1.7 % at ss to ff (build/sens/r0_ff)
 CURV_MAX = 0.10                          # largest curvature of a point's gate steps, as a share of
@@ -406,8 +407,8 @@ def ring_plan(f: float) -> PointPlan:
 
 def grid_step(freqs, span=GRID_SPAN, n_try: int = 3201) -> float:
     """s: the largest transient step, 1 / (n f_top) with n in span, that keeps each frequency's
-    period furthest from a whole number of steps and from a multiple of STAGES steps, the latter
-    weighed so that GRID_LOCK steps from it count as half a step from a whole number (pure)."""
+    period furthest from a whole number of steps and at least GRID_LOCK steps from a multiple
+    of STAGES steps (where none can, nearest that) (pure)."""
     f = _vec(freqs, "freqs", 1)
     if np.any(f <= 0):
         raise NoiseError("grid_step: frequencies must be positive")
@@ -417,7 +418,7 @@ def grid_step(freqs, span=GRID_SPAN, n_try: int = 3201) -> float:
         x = per * n / per.min()
         d1 = np.abs(x - np.rint(x))
         d7 = np.abs(x - STAGES * np.rint(x / STAGES))
-        d = float(np.min(np.minimum(d1, 0.5 * d7 / GRID_LOCK)))
+        d = float(np.min(np.minimum(d1, d7 - GRID_LOCK + 0.5)))
         if best is None or d > best[0] + 1e-12:
             best = (d, n)
     return float(per.min() / best[1])

@@ -230,8 +230,10 @@ def test_grid_step_keeps_every_period_off_whole_steps():
     dt = bn.grid_step(fs)
     n = 1 / (fs.max() * dt)
     assert bn.GRID_SPAN[0] <= n <= bn.GRID_SPAN[1]
-    fr = np.mod(1 / (fs * dt), 1)
-    assert np.min(np.minimum(fr, 1 - fr)) > 0.25
+    # five periods spread over 1.29 to 1: no step keeps all GRID_LOCK from 7 k, the nearest
+    x = 1 / (fs * dt)
+    assert np.min(np.abs(x - np.rint(x))) > 0.15
+    assert np.min(np.abs(x - bn.STAGES * np.rint(x / bn.STAGES))) > bn.GRID_LOCK - 0.5
 
 
 def test_grid_step_keeps_every_period_off_multiples_of_the_stages():
@@ -250,7 +252,7 @@ def test_grid_step_keeps_every_period_off_multiples_of_the_stages():
         x = 1 / (f3 * bn.grid_step(f3))
         d1 = np.abs(x - np.rint(x))
         d7 = np.abs(x - bn.STAGES * np.rint(x / bn.STAGES))
-        assert np.min(d1) > 0.3 and np.min(d7) >= 2 * bn.GRID_LOCK * 0.3
+        assert np.min(d1) > 0.3 and np.min(d7) >= bn.GRID_LOCK - 1e-9
     # 56.28 steps a period scores under the new rule's choice for the same frequency
     n_old = 1 / (4.50889e9 * 3.941e-12)
     assert abs(n_old - 56) < 0.5
