@@ -324,7 +324,10 @@ R_TONE_HALF = 4.0e-9                     # the tone read over 8 ns about its ris
 # 10 ns, nodes within 1.5 % (build/h3/dev/phasefit.py on build/h_model/ab_final_tt's ring run).
 # The point's frequency, I_BCP, VN and VP are read over the same window: VDD's mean is nominal
 R_TONE_TAIL = 0.1e-9
-TONE_GRID = 2                            # harmonics of the step grid's pattern in the edge times
+TONE_GRID = 2                            # harmonics of the step grid's pattern in the edge times:
+# a period of x steps with 2 x near a whole number moves each edge's place by half a step a
+# period and the second harmonic only slowly, like the tone: at ff, code 5, 4.0 GHz, 52.505
+# steps a period read S 0.81 to 0.93 %/% against 0.21 (build/sens/ripple_ff_n16/ring_supply)
 R_STEP_SETTLE, R_STEP_MEAS = 1.0e-9, 1.5e-9   # each VDD step: within 1e-4 after 1 ns
                                          # (build/c2/dev/tt/step)
 R_TMAX_CYCLE = 50                        # steps a cycle (frequency), of the fastest, at least
@@ -407,8 +410,8 @@ def ring_plan(f: float) -> PointPlan:
 
 def grid_step(freqs, span=GRID_SPAN, n_try: int = 3201) -> float:
     """s: the largest transient step, 1 / (n f_top) with n in span, that keeps each frequency's
-    period furthest from a whole number of steps and at least GRID_LOCK steps from a multiple
-    of STAGES steps (where none can, nearest that) (pure)."""
+    period x steps, and m x for m up to TONE_GRID, furthest from a whole number, and x at least
+    GRID_LOCK steps from a multiple of STAGES (where none can, nearest that) (pure)."""
     f = _vec(freqs, "freqs", 1)
     if np.any(f <= 0):
         raise NoiseError("grid_step: frequencies must be positive")
@@ -416,9 +419,9 @@ def grid_step(freqs, span=GRID_SPAN, n_try: int = 3201) -> float:
     best = None
     for n in np.linspace(span[0], span[1], n_try):
         x = per * n / per.min()
-        d1 = np.abs(x - np.rint(x))
+        d1 = np.min([np.abs(m * x - np.rint(m * x)) for m in range(1, TONE_GRID + 1)], axis=0)
         d7 = np.abs(x - STAGES * np.rint(x / STAGES))
-        d = float(np.min(np.minimum(d1, d7 - GRID_LOCK + 0.5)))
+        d = float(np.min(np.where(d7 >= GRID_LOCK, d1, d7 - GRID_LOCK)))
         if best is None or d > best[0] + 1e-12:
             best = (d, n)
     return float(per.min() / best[1])

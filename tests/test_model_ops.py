@@ -224,8 +224,8 @@ def test_step_place():
 
 def test_grid_step_keeps_every_period_off_whole_steps():
     dt = bn.grid_step([4e9])
-    # 50.5 is 1.5 steps from 7 x 7: 51.5, half a step off a whole number, 2.5 from it
-    assert 1 / (4e9 * dt) == pytest.approx(51.5, abs=1e-9)
+    # x and 2 x as far from whole numbers as can be (a third) and over 2 steps from 7 x 7
+    assert 1 / (4e9 * dt) == pytest.approx(51 + 1 / 3, abs=0.005)
     fs = np.array([3.5e9, 3.75e9, 4e9, 4.25e9, 4.5e9])
     dt = bn.grid_step(fs)
     n = 1 / (fs.max() * dt)
@@ -251,13 +251,24 @@ def test_grid_step_keeps_every_period_off_multiples_of_the_stages():
         f3 = f * np.array([1 - bn.GATE_SHIFT, 1, 1 + bn.GATE_SHIFT])
         x = 1 / (f3 * bn.grid_step(f3))
         d1 = np.abs(x - np.rint(x))
+        d2 = np.abs(2 * x - np.rint(2 * x))
         d7 = np.abs(x - bn.STAGES * np.rint(x / bn.STAGES))
-        assert np.min(d1) > 0.3 and np.min(d7) >= bn.GRID_LOCK - 1e-9
+        assert np.min(d1) > 0.25 and np.min(d2) > 0.15 and np.min(d7) >= bn.GRID_LOCK - 1e-9
     # 56.28 steps a period scores under the new rule's choice for the same frequency
     n_old = 1 / (4.50889e9 * 3.941e-12)
     assert abs(n_old - 56) < 0.5
     x = 1 / (4.50889e9 * bn.grid_step([4.50889e9]))
     assert abs(x - bn.STAGES * np.rint(x / bn.STAGES)) > 1.0
+
+
+def test_grid_step_keeps_twice_the_period_off_whole_steps():
+    # 52.505 steps a period (2 x 0.5 off a whole number) read S 0.81 to 0.93 %/% against 0.21
+    # at ff, code 5 (build/sens/ripple_ff_n16/ring_supply): the pattern's second harmonic moved
+    # as slowly as the tone
+    f = 4e9 * np.array([1 - bn.GATE_SHIFT, 1, 1 + bn.GATE_SHIFT])
+    x = 1 / (f * bn.grid_step(f))
+    assert np.all(np.abs(2 * x - np.rint(2 * x)) > 0.15)
+    assert np.all(np.abs(x - 52.5) > 0.05)
 
 
 def test_ring_plan_timeline():

@@ -84,12 +84,15 @@ phase-domain model (`model/`) gives:
   FB periods after settling is N input periods within a quarter period, and each FB pulse swings
   above 0.8 VDD and below 0.2 VDD.
 
-The ring's supply sensitivity at every point comes from one probe-ring transient: the code and
-VCTRL stepped from point to point, each settled, the 20 MHz tone of 2 mV on VDD read over 8 ns
-centred on a zero crossing by a fit with the tone's frequency known, and gate offsets on VN and
-VP for the gate sensitivities; the +-2 % VDD steps (S at DC) in a separate run at N = 16's lock
-point (notes "Model bench: the ring's supply sensitivity and the bias's noise came from one lock
-point", "Noise bench: a point whose period was a whole number of steps read a wrong 20 MHz tone"). Where the model makes no
+The ring's supply sensitivity at every point comes from a probe-ring transient of its own: gate
+offsets on VN and VP for the gate sensitivities, then the 20 MHz tone of 5 mV on VDD read over
+8 ns centred on a zero crossing by a fit with the tone's frequency known; the +-2 % VDD steps (S
+at DC) in a separate run at N = 16's lock point. Each run's step keeps the ring's period, at the
+point and at its gate offsets, off a whole number of steps and at least 2 steps from a multiple
+of 7, where the ring locks to the step grid; a point whose gate steps curve by over 10 % fails
+the bench (notes "Model bench: the ring's supply sensitivity and the bias's noise came from one
+lock point", "Noise bench: a point whose period was a whole number of steps read a wrong 20 MHz
+tone", "Model bench: the ring locked to the step grid at ff's 4.5 GHz points"). Where the model makes no
 figure, the bench prints it failing with a `#` line saying why: the lock time as the lock run's
 bound (20 us) where a pair of N and ICP does not lock, the figures of a missing lock point past
 their limits, a divider that fails at its search's floor (half the ring's top) at that floor, a
