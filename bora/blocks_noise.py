@@ -330,17 +330,22 @@ TONE_GRID = 2                            # harmonics of the step grid's pattern 
 # steps a period read S 0.81 to 0.93 %/% against 0.21 (build/sens/ripple_ff_n16/ring_supply)
 R_STEP_SETTLE, R_STEP_MEAS = 1.0e-9, 1.5e-9   # each VDD step: within 1e-4 after 1 ns
                                          # (build/c2/dev/tt/step)
-R_TMAX_CYCLE = 50                        # steps a cycle (frequency), of the fastest, at least
-GRID_SPAN = (float(R_TMAX_CYCLE), 58.0)  # the fastest's steps a cycle are chosen in this span
+R_TMAX_CYCLE = 80                        # steps a cycle (frequency), of the fastest, at least:
+# at 50 to 58 the ring locked to the step grid at some points where the rule below allowed
+# (tt, wscale = 2, code 7 at 52.47 steps a period: S 0.130 against 0.098, build/sens/after_tt_v1;
+# ss's code 6 at 52.55: nodes 34 % apart, build/sens/after_ss_v1); at 80 to 200 every point of
+# every corner read within 2 % of itself (build/sens/sw_ff_c6, ref_tt, ref_ss, ref_ff)
+GRID_SPAN = (float(R_TMAX_CYCLE), 92.0)  # the fastest's steps a cycle are chosen in this span
 # so that no period is near a whole number of steps: at 53.007 the step grid's pattern
 # followed the tone and the nodes' readings spread by 290 % (build/h3/dev/ring_tt, code 8)
 STAGES = 7                               # the ring's stages: its edges come every period / 14
-GRID_LOCK = 2.0                          # steps: a period nearer than this to a multiple of
+GRID_LOCK = 1.25                         # steps: a period nearer than this to a multiple of
 # STAGES steps is shunned. There the stages' edges fall at a few places of their steps and the ring
 # locks to the grid: at ff, N 18, code 7 (4.5 GHz) S read 0.000 at 56 steps a period, 0.243 at
 # 56.3 and 0.201 to 0.204 at 51.25 to 54.25, 57.25 to 58.75 and 100.5 (build/sens/sw_ff_c7); at
 # ff, wscale = 2, N 16, the VDD steps at 50.3 and 50.7 steps a period did not settle, from 51 on
-# they did (build/sens/dc_ff2)
+# they did (build/sens/dc_ff2). Two steps at 50 steps a period; the error at each edge, and with
+# it the lock's width in steps, falls with the step
 GATE_SHIFT = 0.016                       # the gate offsets' frequency steps, about: a D_GATE is
 # 0.9 to 1.7 % at ss to ff (build/sens/r0_ff)
 CURV_MAX = 0.10                          # largest curvature of a point's gate steps, as a share of

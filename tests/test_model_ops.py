@@ -224,16 +224,16 @@ def test_step_place():
 
 def test_grid_step_keeps_every_period_off_whole_steps():
     dt = bn.grid_step([4e9])
-    # x and 2 x as far from whole numbers as can be (a third) and over 2 steps from 7 x 7
-    assert 1 / (4e9 * dt) == pytest.approx(51 + 1 / 3, abs=0.005)
+    # x and 2 x as far from whole numbers as can be (a third), over GRID_LOCK from 77 and 84
+    assert 1 / (4e9 * dt) == pytest.approx(80 + 1 / 3, abs=0.005)
     fs = np.array([3.5e9, 3.75e9, 4e9, 4.25e9, 4.5e9])
     dt = bn.grid_step(fs)
     n = 1 / (fs.max() * dt)
     assert bn.GRID_SPAN[0] <= n <= bn.GRID_SPAN[1]
-    # five periods spread over 1.29 to 1: no step keeps all GRID_LOCK from 7 k, the nearest
+    # five periods spread over 1.29 to 1
     x = 1 / (fs * dt)
-    assert np.min(np.abs(x - np.rint(x))) > 0.15
-    assert np.min(np.abs(x - bn.STAGES * np.rint(x / bn.STAGES))) > bn.GRID_LOCK - 0.5
+    assert np.min(np.abs(x - np.rint(x))) > 0.1
+    assert np.min(np.abs(x - bn.STAGES * np.rint(x / bn.STAGES))) >= bn.GRID_LOCK - 1e-9
 
 
 def test_grid_step_keeps_every_period_off_multiples_of_the_stages():
@@ -253,7 +253,7 @@ def test_grid_step_keeps_every_period_off_multiples_of_the_stages():
         d1 = np.abs(x - np.rint(x))
         d2 = np.abs(2 * x - np.rint(2 * x))
         d7 = np.abs(x - bn.STAGES * np.rint(x / bn.STAGES))
-        assert np.min(d1) > 0.25 and np.min(d2) > 0.15 and np.min(d7) >= bn.GRID_LOCK - 1e-9
+        assert np.min(d1) > 0.2 and np.min(d2) > 0.2 and np.min(d7) >= bn.GRID_LOCK - 1e-9
     # 56.28 steps a period scores under the new rule's choice for the same frequency
     n_old = 1 / (4.50889e9 * 3.941e-12)
     assert abs(n_old - 56) < 0.5
