@@ -333,8 +333,9 @@ R_STEP_SETTLE, R_STEP_MEAS = 1.0e-9, 1.5e-9   # each VDD step: within 1e-4 after
 R_TMAX_CYCLE = 80                        # steps a cycle (frequency), of the fastest, at least:
 # at 50 to 58 the ring locked to the step grid at some points where the rule below allowed
 # (tt, wscale = 2, code 7 at 52.47 steps a period: S 0.130 against 0.098, build/sens/after_tt_v1;
-# ss's code 6 at 52.55: nodes 34 % apart, build/sens/after_ss_v1); at 80 to 200 every point of
-# every corner read within 2 % of itself (build/sens/sw_ff_c6, ref_tt, ref_ss, ref_ff)
+# ss's code 6 at 52.55: nodes 34 % apart, build/sens/after_ss_v1); at 80 to 200 ff's N 16 point
+# read 0.180 to 0.183 %/% (build/sens/sw_ff_c6), and each judged point at 100 to 116 and at 140
+# to 160 within 4 % of itself but ss's code 6 (build/sens/ref_*, refB_*)
 GRID_SPAN = (float(R_TMAX_CYCLE), 92.0)  # the fastest's steps a cycle are chosen in this span
 # so that no period is near a whole number of steps: at 53.007 the step grid's pattern
 # followed the tone and the nodes' readings spread by 290 % (build/h3/dev/ring_tt, code 8)
