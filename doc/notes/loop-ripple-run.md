@@ -2,20 +2,29 @@
 
 **At ff's worst point after the ring's S was read at each point alone.** The model bench's worst
 supply-jitter point at ff moved from N 18, code 7 (13.07 ps in the CI run, S 0.259 from the shared
-ring run: note "Model bench: the ring locked to the step grid at ff's 4.5 GHz points") to N 16,
-code 5, VCTRL 0.3310 V, ICP 3 (10.408 ps, build/sens/after_ff_v1). `benches/ripple_run.py
---corner ff --n 16 --code 5 --icp 3` on commit d586f9d (build/sens/ripple_ff_n16; log
-build/sens/ripple_ff_n16.log; plot doc/plots/ripple_ff.png), the same deck and reading as below:
-CKO 10.221 ps pp over periods 4 and 5 (10.212, 10.169 ps each; the 20 MHz tone alone 9.891 ps,
-residual 89 fs rms); OUT 10.023 ps. The model at that point with S measured there (0.2093 %/%,
-ring_supply; |1 - H| 1.1512, |H| 0.1740): ring 10.433, divider and PFD/pump 0.034, buffer 0.096,
-in all 10.564 ps: CKO against the model -3.2 %, OUT against the model without the buffer term
-(10.468 ps) -4.2 %. With N 16's S of model/corners/ff.json (0.1973) the model would give 9.966
-ps. The settling checks read the PFD error's spread at 1.28, 2.08, 0.99 and 0.60 ps at REF edges
-5 to 35, so the ripple started at edge 35 unsettled by the loop bench's 0.5 ps, as at tt below;
-the runs' edges agree within 0.27 fs before the onset. The two loop runs cost 14.93 and 15.65
-CPU-minutes of ngspice, the loop's parts 1.07, the ring runs, first FB edge and driver run 1.60,
-ring_supply 0.11.
+ring run: note "Model bench: the ring locked to the step grid at ff's 4.5 GHz points") to N 17,
+code 6, VCTRL 0.3350 V, ICP 3: the supply_jitter row at ff reads 10.365 ps there (S 0.2051 %/%;
+build/sens/after_ff, commit bb88f21). `benches/ripple_run.py --corner ff --n 17 --code 6 --icp 3`
+on commit bb88f21 (build/sens/ripple_ff_n17; log build/sens/ripple_ff_n17.log; plot
+doc/plots/ripple_ff.png), the same deck and reading as below: CKO 10.182 ps pp over periods 4 and
+5 (10.093, 10.152 ps each; the 20 MHz tone alone 9.893 ps, residual 75 fs rms); OUT 10.063 ps.
+The model at that point with S measured there (0.2051 %/%, ring_supply, the same run as the
+bench's; |1 - H| 1.1523, |H| 0.1753): ring 10.234, divider and PFD/pump 0.035, buffer 0.096, in
+all 10.365 ps, the row's figure: CKO against the row -1.8 %; OUT against the model without the
+buffer term (10.269 ps) -2.0 %. With N 16's S of model/corners/ff.json (0.1973) the model would
+give 9.976 ps. The PFD error's spread read 0.68, 2.08, 2.00 and 1.00 ps at REF edges 5 to 35, so
+the ripple started at edge 35 unsettled by the loop bench's 0.5 ps, as at tt below; the runs'
+edges agree to 0.00 fs before the onset. The two loop runs cost 16.57 and 16.45 CPU-minutes of
+ngspice, the loop's parts 1.66, the ring runs, first FB edge and driver run 1.63, ring_supply
+0.19.
+
+Before it, at the worst point of the first fix (N 16, code 5, VCTRL 0.3310 V, ICP 3: 10.408 ps
+with the ring read at 52 steps a period, build/sens/after_ff_v1; 10.314 ps in build/sens/after_ff),
+`--n 16 --code 5 --icp 3` on commit d586f9d (build/sens/ripple_ff_n16, log
+build/sens/ripple_ff_n16.log): CKO 10.221 ps (10.212, 10.169 ps each), OUT 10.023 ps; the model
+there with its ring_supply's S of 0.2093 %/% (52.4 steps a period) 10.564 ps, -3.2 %; against
+the final bench's figure at that point, 10.314 ps, -0.9 %. Loop runs 14.93 and 15.65
+CPU-minutes.
 
 **At the worst point after the model measured S at every operating point.** The model bench's
 worst supply-jitter point at tt moved to N 14, code 5, VCTRL 0.3538 V, ICP 3 (4.884 ps,
