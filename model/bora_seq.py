@@ -7,7 +7,10 @@
 
 Fractional mode (FRAC != 0 at the last restart): the controls carry FRAC, the dither and the
 modulator's reset (out of it from SEARCH on), and the lock window is REF's level at FB's last rise
-before REF's falling edge in place of LKW (low while FB leads REF by under half a period).
+before REF's falling edge in place of LKW (low while FB leads REF by under half a period); every
+search count window is FW x W and is judged against FW x W (TOL and the run check likewise), the
+last step keeps c+1 over c between two bands unless c counted the window exactly, and a relock
+runs the whole search.
 """
 
 from __future__ import annotations
@@ -19,7 +22,7 @@ from model.loopsim import Controls, Cycle
 
 
 # the fractional mode's registers and bits besides SEQ_NAMES
-FRAC_NAMES = ("AW", "A_FRACL", "A_FRACH", "C_DOFF", "S_FRACEN")
+FRAC_NAMES = ("AW", "A_FRACL", "A_FRACH", "C_DOFF", "S_FRACEN", "FW")
 NEED = SEQ_NAMES + FRAC_NAMES
 
 
@@ -52,9 +55,9 @@ class Seq:
             raise PkgError(f"the logic's constants lack {', '.join(missing)}")
         self.k = k
         self.tref = 1.0 / fref
-        self.cw = clog2(4 * k["W"])
+        self.cw = clog2(4 * k["FW"] * k["W"])
         self.cmod = 1 << self.cw
-        self.dtop = (1 << clog2(k["TOL"] + 2)) - 1     # |c - W| held up to this
+        self.dtop = (1 << clog2(k["FW"] * k["TOL"] + 2)) - 1    # |c - w| held up to this
         self.naddr = 1 << k["AW"]
         self._reset()
 
@@ -171,8 +174,8 @@ class Seq:
             self.rhi = False                # REF low from its falling edge on
         self.fb_total += len(cyc.fb)
 
-    def _dist(self, c: int) -> int:
-        return min(abs(c - self.k["W"]), self.dtop)
+    def _dist(self, c: int, w: int) -> int:
+        return min(abs(c - w), self.dtop)
 
     def edge(self, write: tuple[int, int] | None = None) -> None:
         """REF rising edge: every register takes its next value; write is (addr, data) on the
@@ -189,6 +192,8 @@ class Seq:
         cnt = (fbn - o["st"]) % self.cmod
         tdone = o["tmr"] == 0
         lk_a = o["lk"] or o["lk2"]
+        wc = k["FW"] * W if o["fracen"] else W          # the search's window
+        under = cnt <= wc
         go_bias = go_relock = go_close = False
 
         if write is not None:
@@ -215,20 +220,20 @@ class Seq:
             elif not o["cnting"]:
                 nx["cnting"] = True
                 nx["st"] = fbn
-                nx["tmr"] = W - 1
+                nx["tmr"] = wc - 1
             else:
                 nx["cnting"] = False
                 nx["tmr"] = k["S"] - 1
-                if cnt < W // 2:
+                if cnt < wc // 2:
                     nx["err"] |= 1 << k["E_RUN"]
                     go_bias = True
                 else:
                     fin, fchk, fcode, fd = False, True, o["code"], o["kd"]
-                    dc = self._dist(cnt)
+                    dc = self._dist(cnt, wc)
                     sp = o["sp"]
                     if sp == k["K_BIN"]:
                         code_k, kd_k, kv_k = o["code"], o["kd"], o["kv"]
-                        if cnt <= W:
+                        if under:
                             code_k, kd_k, kv_k = o["trim"], dc, True
                         nx["code"], nx["kd"], nx["kv"] = code_k, kd_k, kv_k
                         if o["bitm"] != 1:
@@ -242,13 +247,17 @@ class Seq:
                         else:
                             nx["sp"] = k["K_UP"]
                             nx["trim"] = code_k + 1
-                    elif sp == k["K_ZERO"]:
-                        nx["kd"], nx["kv"] = dc, True
+                    elif sp == k["K_ZERO"]:                 # kv: code 0 at or under
+                        nx["kd"], nx["kv"] = dc, under
                         nx["sp"] = k["K_UP"]
                         nx["trim"] = 1
                     elif sp == k["K_UP"]:
                         fin = True
-                        if dc < o["kd"]:
+                        if o["fracen"] and o["kv"] and not under:   # c + 1 unless c exact
+                            up = o["kd"] != 0
+                        else:                                       # c + 1 if nearer
+                            up = dc < o["kd"]
+                        if up:
                             fcode, fd = o["code"] + 1, dc
                     elif sp == k["K_RL"]:
                         code_k, kd_k, kv_k = o["code"], o["kd"], o["kv"]
@@ -269,7 +278,8 @@ class Seq:
                     else:                                   # K_OVR
                         fin, fchk, fcode = True, False, o["trim"]
                     if fin:
-                        if fchk and fd > k["TOL"]:
+                        tol = k["FW"] * k["TOL"] if o["fracen"] else k["TOL"]
+                        if fchk and fd > tol:
                             nx["err"] |= 1 << k["E_CAL"]
                             go_bias = True
                         else:
@@ -371,10 +381,15 @@ class Seq:
             nx["ckoen"] = False
             nx["done"] = False
             nx["kv"] = False
+            nx["code"] = 0
             nx["bitm"] = o["trim"]
             if o["ovr_r"]:
                 nx["sp"] = k["K_OVR"]
                 nx["trim"] = o["bov"]
+            elif o["fracen"]:                  # the whole search, its choice kept
+                nx["sp"] = k["K_BIN"]
+                nx["bitm"] = 8
+                nx["trim"] = 8
             else:
                 nx["sp"] = k["K_RL"]
                 nx["trim"] = max(o["trim"] - 1, 0)

@@ -3,7 +3,8 @@
 // Registers (8 bits, address AW bits): CTRL 0 (EN, AR, OVR, DOFF), NDIV 1, BAND 2, ICP 3,
 // STATUS 4, ERR 5, STATE 6 ([3] FRACEN), FRACL 7, FRACH 8 (bora_pkg). Fractional mode: FRAC != 0
 // at a restart; the modulator bora_sdm then gives P and EXT from SEARCH on, and locked and lol
-// read REF at FB's rise in place of LKW.
+// read REF at FB's rise in place of LKW. The search counts over FW x W there, and ends on c+1
+// between two bands unless c counted the window exactly; a relock runs the whole search.
 module bora_ctrl
   import bora_pkg::*;
 (
@@ -33,9 +34,9 @@ module bora_ctrl
     return a > b ? a : b;
   endfunction
 
-  localparam int CW  = $clog2(4 * W);                          // count: FB below 4x REF
-  localparam int DW  = $clog2(TOL + 2);                        // |c - W|, held up to TOL + 1 or more
-  localparam int TMW = $clog2(imax(imax(B, W), imax(S0, S)));  // timer, loaded with n - 1
+  localparam int CW  = $clog2(4 * FW * W);                     // count: FB below 4x REF over FW x W
+  localparam int DW  = $clog2(FW * TOL + 2);                   // distance, held up to FW TOL + 1 or more
+  localparam int TMW = $clog2(imax(imax(B, FW * W), imax(S0, S)));  // timer, loaded with n - 1
   localparam int GW  = $clog2(L + 1);
   localparam int NW  = $clog2(TW + 1);
   localparam int UW  = $clog2(P + 1);
@@ -60,10 +61,10 @@ module bora_ctrl
     return b ^ (b >> 1);
   endfunction
 
-  // |c - W|, held at its top
-  function automatic dst_t cdist(input cnt_t c);
+  // |c - w|, held at its top
+  function automatic dst_t cdist(input cnt_t c, input cnt_t w);
     logic [CW:0] d;
-    d = (c >= cnt_t'(W)) ? {1'b0, c} - (CW + 1)'(W) : (CW + 1)'(W) - {1'b0, c};
+    d = (c >= w) ? {1'b0, c} - {1'b0, w} : {1'b0, w} - {1'b0, c};
     return (d > (CW + 1)'({DW{1'b1}})) ? {DW{1'b1}} : dst_t'(d);
   endfunction
 
@@ -152,15 +153,18 @@ module bora_ctrl
   logic [3:0] err_q, err_n;
   logic       en_q, pre_q, cp_q;
 
-  // the window's count and its judgement
-  cnt_t       cnt;
+  // the window's count and its judgement; the search's window wc: FW x W in fractional mode
+  cnt_t       cnt, wc;
   dst_t       dc;
-  logic       lk_a, good;
+  logic       lk_a, good, under, up;
   sum_t       sum_a;
   logic [1:0] sum_a2;
   assign n_max  = !ext_q && p_q == 4'(N_MAX - 16);
   assign cnt    = fbn - st_q;
-  assign dc     = cdist(cnt);
+  assign wc     = fracen_q ? cnt_t'(FW * W) : cnt_t'(W);
+  assign dc     = cdist(cnt, wc);
+  assign under  = cnt <= wc;
+  assign up     = (fracen_q && kv_q && !under) ? kd_q != '0 : dc < kd_q;  // K_UP: c + 1
   assign lk_a   = lk_q | lk2;
   assign good   = (cnt == cnt_t'(W)) && !lk_a;
   assign sum_a  = $signed({{(SW - 2){sum_q[1]}}, sum_q}) + $signed({2'b00, cnt}) - sum_t'(W);
@@ -241,17 +245,17 @@ module bora_ctrl
         else if (!cnting_q) begin
           cnting_n = 1'b1;
           st_n     = fbn;
-          tmr_n    = tmr_t'(W - 1);
+          tmr_n    = fracen_q ? tmr_t'(FW * W - 1) : tmr_t'(W - 1);
         end else begin
           cnting_n = 1'b0;
           tmr_n    = tmr_t'(S - 1);
-          if (cnt < cnt_t'(W / 2)) begin
+          if (cnt < (wc >> 1)) begin
             err_n[E_RUN] = 1'b1;
             go_bias      = 1'b1;
           end else begin
             case (sp_q)
               3'(K_BIN): begin
-                if (cnt <= cnt_t'(W)) begin  // at or below target: keep the bit
+                if (under) begin             // at or below target: keep the bit
                   code_k = trim_q;
                   kd_k   = dc;
                   kv_k   = 1'b1;
@@ -274,15 +278,15 @@ module bora_ctrl
                   trim_n = code_k + 1'b1;
                 end
               end
-              3'(K_ZERO): begin
+              3'(K_ZERO): begin              // kv: code 0 at or below target
                 kd_n   = dc;
-                kv_n   = 1'b1;
+                kv_n   = under;
                 sp_n   = 3'(K_UP);
                 trim_n = 4'd1;
               end
-              3'(K_UP): begin                // c + 1 if nearer W
-                fin = 1'b1;
-                if (dc < kd_q) begin
+              3'(K_UP): begin                // c + 1 if nearer W; fractional mode, c at or
+                fin = 1'b1;                  // below and c + 1 above: c + 1 unless c exact
+                if (up) begin
                   fcode = code_q + 1'b1;
                   fd    = dc;
                 end
@@ -317,7 +321,7 @@ module bora_ctrl
               end
             endcase
             if (fin) begin
-              if (fchk && fd > dst_t'(TOL)) begin
+              if (fchk && fd > (fracen_q ? dst_t'(FW * TOL) : dst_t'(TOL))) begin
                 err_n[E_CAL] = 1'b1;
                 go_bias      = 1'b1;
               end else begin
@@ -434,10 +438,15 @@ module bora_ctrl
       ckoen_n  = 1'b0;
       done_n   = 1'b0;
       kv_n     = 1'b0;
+      code_n   = 4'd0;
       bitm_n   = trim_q;
       if (ovr_r) begin
         sp_n   = 3'(K_OVR);
         trim_n = bov_q;
+      end else if (fracen_q) begin  // fractional mode: the whole search, its choice kept
+        sp_n   = 3'(K_BIN);
+        bitm_n = 4'd8;
+        trim_n = 4'd8;
       end else begin
         sp_n   = 3'(K_RL);
         trim_n = (trim_q == 4'd0) ? 4'd0 : trim_q - 1'b1;

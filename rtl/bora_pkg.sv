@@ -2,13 +2,14 @@
 package bora_pkg;
   // reference cycles
   localparam int W  = 64;  // count window
+  localparam int FW = 2;   // fractional mode: every search count window is FW x W
   localparam int B  = 80;  // bias settle, PRE high; a relock's first wait (settling run, ss)
   localparam int S0 = 16;  // first search step settle (VCTRL and C1 to VPRE)
   localparam int S  = 16;  // later search step settle
   localparam int L  = 2;   // lock windows
 
   // judging counts
-  localparam int TOL = 8;  // search: a kept count further from W fails
+  localparam int TOL = 8;  // search: a kept count further from W fails (FW x TOL from FW x W)
   localparam int P  = 4;   // locked: unsettled windows in a row that restart
   localparam int TW = 12;  // closed, not locked: windows before a restart
 
@@ -44,8 +45,8 @@ package bora_pkg;
   localparam int T_BAND   = 4;
 
   // ERR bits
-  localparam int E_RUN  = 0;  // a search count below W/2: ring not running
-  localparam int E_CAL  = 1;  // search kept a count further than TOL from W
+  localparam int E_RUN  = 0;  // a search count below half its window: ring not running
+  localparam int E_CAL  = 1;  // search kept a count further than TOL from W (both x FW)
   localparam int E_N    = 2;  // N or FRAC refused
   localparam int E_LOCK = 3;  // persistent count error, or no lock within TW windows
 
@@ -64,6 +65,6 @@ package bora_pkg;
   localparam int K_BIN  = 0;  // binary over the trim bits
   localparam int K_UP   = 1;  // code c+1
   localparam int K_ZERO = 2;  // code 0, when no binary count kept one
-  localparam int K_RL   = 3;  // relock: c-1, c, c+1
+  localparam int K_RL   = 3;  // relock: c-1, c, c+1 (integer mode)
   localparam int K_OVR  = 4;  // band override
 endpackage

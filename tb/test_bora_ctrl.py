@@ -13,7 +13,7 @@ from bora.pkg import SEQ_NAMES, read_pkg
 from model.lock import MAX_CYCLES, lock_from_reset, writes_from_reset
 from model.loopsim import F_FLOOR
 
-K = read_pkg(need=SEQ_NAMES)
+K = read_pkg(need=SEQ_NAMES + ("FW",))
 W = K["W"]
 CTRL_ON = (1 << K["C_EN"]) | (1 << K["C_AR"])
 LOCK_CORNERS = ("tt", "ss", "ff")
@@ -959,3 +959,51 @@ async def frac_from_off(dut):
     assert all(not r["en"] and not r["fracen"] for r in off), "left OFF or fracen before EN"
     bias = [r for r in h.hist if r["pre"] and r["state"] == K["Q_BIAS"]]
     assert bias and all((r["p"], r["ext"]) == (0, 0) for r in bias), "P and EXT not N = 16 in BIAS"
+
+
+# the last step between two bands at tt: the plan's switch target at N = 14 (code 5's count
+# over FW x W at VPRE steps to the window there), where code 5 counts the window exactly and is
+# kept, and the grid's 14 + 0x6000/2^16, where code 5 counts one under and code 6 seven over, and
+# code 6 is kept (the nearer rule would keep 5); NDIV, FRAC, the code kept, c's count less FW x W
+FRAC_CHOICE = ((14, 0x4521, 5, 0), (14, 0x6000, 6, -1))
+
+
+@cocotb.test()
+async def frac_last_step_choice(dut):
+    """Fractional mode at tt, closed round the loop: every search count over FW x W reference
+    cycles (the windows' counts read from the loop's FB edges as the logic takes them), and the
+    last step ends on c where c counts FW x W exactly, on c+1 where c counts under it and c+1
+    over, though c is nearer; each target locked from reset, the next written while locked."""
+    w2 = K["FW"] * W
+    starts: list[tuple[int, int]] = []
+
+    def hook(h):
+        s = h.seq
+        if s.state == K["Q_SEARCH"] and s.cnting and s.tmr == w2 - 1:
+            starts.append((h.k, h.out["trim"]))
+
+    h = Harness(dut, frac_blocks("tt"))
+    (n, fr, _, _) = FRAC_CHOICE[0]
+    await h.start(writes_from_reset(h.seq, n, K["ICP_RST"], fr))
+    for i, (n, fr, want, under) in enumerate(FRAC_CHOICE):
+        k0 = h.k
+        starts.clear()
+        if i:
+            h.write_at(k0 + 2, K["A_NDIV"], n)
+            h.write_at(k0 + 3, K["A_FRACH"], fr >> 8)
+            h.write_at(k0 + 4, K["A_FRACL"], fr & 0xFF)
+            h.k_locked = None
+        await h.run(MAX_CYCLES, until=lambda h: h.k > k0 + 4 and h.out["locked"], hook=hook)
+        assert h.out["locked"] and h.out["fracen"], f"no lock at {n} + {fr:#06x}/2^16"
+        closed = [r for r in since(h, k0 + 5) if r["cp_en"]][0]
+        counts = [(t, h.window(k, k + w2)[0]) for k, t in starts]
+        dut._log.info("%d + %#06x/2^16: search windows (code, count over %d) %s, closed on "
+                      "band %d, locked at cycle %d", n, fr, w2, counts, closed["trim"], h.k)
+        assert len(counts) == 5 and all(abs(c - w2) < w2 // 2 for _, c in counts), counts
+        c1, cnt1 = counts[-1]
+        c0 = dict(counts)[c1 - 1]
+        assert cnt1 > w2 and c0 - w2 == under, counts
+        assert closed["trim"] == want == (c1 - 1 if under == 0 else c1), \
+            f"closed on band {closed['trim']}, {want} wanted"
+        if under:
+            assert abs(c0 - w2) < abs(cnt1 - w2), "c not nearer: the choice not shown"

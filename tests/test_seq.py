@@ -15,19 +15,21 @@ from blocks_example import example
 from model.lock import LockError, lock_from_reset
 from model.loopsim import Cycle
 
-K = read_pkg(need=SEQ_NAMES)
+K = read_pkg(need=SEQ_NAMES + ("FW",))
 W = K["W"]
+FW = K["FW"]
 FREF = 250e6
 T = 1 / FREF
 
 
 class Ring:
-    """FB at count[code] edges per W reference cycles while EN is high; phase kept across
-    codes, first edge a fraction `phase` of an FB period in; LKW as `lkw` says; `drop` FB edges
-    left out from the next one on (a slip)."""
+    """FB at count[code] edges per `window` reference cycles (W unless given) while EN is high;
+    phase kept across codes, first edge a fraction `phase` of an FB period in; LKW as `lkw` says;
+    `drop` FB edges left out from the next one on (a slip)."""
 
-    def __init__(self, counts, phase=0.37):
+    def __init__(self, counts, phase=0.37, window=W):
         self.counts = counts
+        self.window = window
         self.ph = -phase
         self.k = 0
         self.stop = False
@@ -39,7 +41,7 @@ class Ring:
         self.k += 1
         if not ctl.en or self.stop:
             return Cycle(t0, [], 0.0, 0.0, False, 0.0, 0.0)
-        rate = self.counts[ctl.trim] / W          # FB edges per reference cycle
+        rate = self.counts[ctl.trim] / self.window   # FB edges per reference cycle
         edges = []
         m = math.floor(self.ph) + 1
         while m < self.ph + rate:
@@ -69,20 +71,31 @@ def run(seq, ring, cycles, writes=None, until=None):
     return out
 
 
-def closed_code(counts, n=16):
-    """The twin's code at its first CLOSE, or None with the error bits if it restarted."""
+def closed_code(counts, n=16, frac=0):
+    """The twin's code at its first CLOSE, or None with the error bits if it restarted; counts
+    per W reference cycles, per FW x W in fractional mode (FRAC written at reset)."""
     seq = Seq()
-    ring = Ring(counts)
-    run(seq, ring, 2000, until=lambda s: s.state == K["Q_CLOSE"] or s.err)
+    ring = Ring(counts, window=FW * W if frac else W)
+    run(seq, ring, 3000, writes=frac_writes(frac),
+        until=lambda s: s.state == K["Q_CLOSE"] or s.err)
     if seq.state == K["Q_CLOSE"]:
         return seq.trim, seq.err
     return None, seq.err
 
 
-def ref_code(counts, n=16):
-    """bora.search on a ring whose frequency gives exactly those counts."""
-    f = {c: (x + 1e-9) * n * FREF / W for c, x in enumerate(counts)}
-    return search(lambda c: f[c], n, W, FREF)[0]
+def ref_code(counts, n=16, frac=0):
+    """bora.search on a ring whose frequency gives exactly those counts (per FW x W in
+    fractional mode, where bora.search counts over frac_window())."""
+    w = FW * W if frac else W
+    f = {c: (x + 1e-9) * (n + frac / 65536) * FREF / w for c, x in enumerate(counts)}
+    return search(lambda c: f[c], n, fref=FREF, frac=frac)[0]
+
+
+def frac_writes(frac):
+    """FRAC written at reset (a restart into fractional mode), none for 0."""
+    if not frac:
+        return {}
+    return {0: (K["A_FRACH"], frac >> 8), 1: (K["A_FRACL"], frac & 0xFF)}
 
 
 def linear(at7, step):
@@ -156,6 +169,134 @@ def test_search_timing():
     first_search = states.index(K["Q_SEARCH"])
     assert first_search == K["B"]
     assert len(states) - 1 == first_search + K["S0"] + W + 4 * (K["S"] + W)
+
+
+# ---------------------------------------------------------------------- fractional search
+
+W2 = FW * W                         # the fractional mode's search window
+FRAC = 0x5555
+
+
+def at(code, count, step):
+    """Counts per W2 rising by step a code, count at code."""
+    return [count + (c - code) * step for c in range(16)]
+
+
+# name: (counts per W2, the code kept)
+FRAC_TABLES = {
+    "middle, exact": (at(7, W2, 6), 7),
+    "c exact keeps c": (at(6, W2, 7), 6),
+    "c one under keeps c+1": (at(6, W2 - 1, 8), 7),         # nearest would keep 6
+    "c nearer keeps c+1": (at(6, W2 - 2, 7), 7),
+    "tie keeps c+1": (at(6, W2 - 3, 6), 7),
+    "c+1 nearer keeps c+1": (at(6, W2 - 5, 7), 7),
+    "c+1 at FW TOL over": (at(6, W2 - 1, FW * K["TOL"] + 1), 7),
+    "top code": (at(15, W2 - 3, 6), 15),
+    "bottom code under": (at(0, W2 - 1, 7), 1),
+    "bottom code exact": (at(0, W2, 7), 0),
+    "bottom code above, nearest": (at(0, W2 + 2, 7), 0),     # c over the window: as integer
+}
+
+
+@pytest.mark.parametrize("name", sorted(FRAC_TABLES))
+def test_frac_search_matches_reference(name):
+    """Fractional mode: counts over W2 against W2, and the last step's choice between two
+    bands, as bora.search; the code kept named by hand."""
+    counts, want = FRAC_TABLES[name]
+    code, err = closed_code(counts, frac=FRAC)
+    assert (code, err) == (want, 0)
+    assert ref_code(counts, frac=FRAC) == want
+
+
+def test_frac_integer_table_keeps_nearest():
+    """The same choice in integer mode keeps the nearer code: c one under W, c+1 seven over."""
+    code, err = closed_code(at(6, W - 1, 8))
+    assert (code, err) == (6, 0)
+
+
+def test_frac_search_matches_reference_random_tables():
+    """Rising tables per W2 with steps of 1 to 24 counts (the first at least 8), as the integer
+    case; the run check at W2 / 2 and the kept count's bound at FW x TOL."""
+    rng = np.random.default_rng(11)
+    seen = {"match": 0, "run": 0, "cal": 0}
+    for _ in range(60):
+        steps = rng.integers(1, 25, size=15)
+        near = int(rng.integers(0, 16))
+        start = max(8, W2 - int(np.sum(steps[:near])) + int(rng.integers(-40, 41)))
+        counts = [start] + [start + int(x) for x in np.cumsum(steps)]
+        want, ref_steps = search(lambda c: (counts[c] + 1e-9) * (16 + FRAC / 65536) * FREF / W2,
+                                 16, fref=FREF, frac=FRAC)
+        code, err = closed_code(counts, frac=FRAC)
+        if any(c < W2 // 2 for _, c in ref_steps):
+            assert code is None and err == 1 << K["E_RUN"]
+            seen["run"] += 1
+        elif abs(counts[want] - W2) > FW * K["TOL"]:
+            assert code is None and err == 1 << K["E_CAL"]
+            seen["cal"] += 1
+        else:
+            assert (code, err) == (want, 0)
+            seen["match"] += 1
+    assert seen["match"] >= 30 and seen["cal"] > 0, seen
+
+
+def test_frac_tol_at_fw():
+    """c+1 kept FW x TOL over W2 closes; one more is the calibration error."""
+    code, err = closed_code(at(6, W2 - 1, FW * K["TOL"] + 1), frac=FRAC)
+    assert (code, err) == (7, 0)
+    code, err = closed_code(at(6, W2 - 1, FW * K["TOL"] + 2), frac=FRAC)
+    assert code is None and err == 1 << K["E_CAL"]
+
+
+def test_frac_run_check_at_half_w2():
+    """Fractional mode: a count under W2 / 2 is the ring not running; W2 / 2 itself is not (a
+    calibration error there, far from W2)."""
+    code, err = closed_code([W2 // 2 - 1] * 16, frac=FRAC)
+    assert code is None and err == 1 << K["E_RUN"]
+    code, err = closed_code([W2 // 2] * 16, frac=FRAC)
+    assert code is None and err == 1 << K["E_CAL"]
+
+
+def test_frac_search_timing():
+    """Fractional mode: BIAS B cycles from the restart, the first step S0 + W2, every later
+    step S + W2."""
+    seq = Seq()
+    trace = run(seq, Ring(FRAC_TABLES["middle, exact"][0], window=W2), 3000,
+                writes=frac_writes(FRAC), until=lambda s: s.state == K["Q_CLOSE"])
+    states = [s for s, _ in trace]
+    first_search = states.index(K["Q_SEARCH"])
+    assert first_search == 1 + K["B"]           # the restart at the FRACL write, edge 1
+    assert len(states) - 1 == first_search + K["S0"] + W2 + 4 * (K["S"] + W2)
+
+
+def search_runs(trace):
+    """The trims of each SEARCH stretch in trace, one list per stretch, repeats dropped."""
+    runs, prev = [], None
+    for s, trim in trace:
+        if s == K["Q_SEARCH"]:
+            if prev != K["Q_SEARCH"]:
+                runs.append([])
+            if not runs[-1] or runs[-1][-1] != trim:
+                runs[-1].append(trim)
+        prev = s
+    return runs
+
+
+def test_frac_relock_runs_whole_search():
+    """Fractional mode, FB read at every rise while REF is high (no lock): after TW windows in
+    WAIT the relock runs the whole search, the same codes in the same order, and closes on the
+    same code; in integer mode, LKW high throughout, the relock scans c-1, c, c+1."""
+    counts, want = FRAC_TABLES["c one under keeps c+1"]
+    seq = Seq()
+    cycles = 2 * (K["B"] + K["S0"] + 5 * (K["S"] + W2) + (K["TW"] + 1) * W)
+    trace = run(seq, Ring(counts, window=W2), cycles, writes=frac_writes(FRAC))
+    runs = search_runs(trace)
+    assert len(runs) >= 2 and runs[0] == runs[1] == [8, 4, 6, 7], runs
+    assert seq.err & (1 << K["E_LOCK"]) and not seq.locked
+    seq, ring = Seq(), Ring(at(6, W - 1, 8))
+    ring.lkw = True
+    trace = run(seq, ring, cycles)
+    runs = search_runs(trace)
+    assert len(runs) >= 2 and runs[0] == [8, 4, 6, 7] and runs[1] == [5, 6, 7], runs
 
 
 def test_lock_after_l_good_windows_and_slip_raises_lol():
