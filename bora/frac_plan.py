@@ -8,7 +8,10 @@ min(f_a - f, f - f_b) / f, is least at the run's ends, and so are the loop's fig
 with the lock point's VCTRL along the band: the switch targets, the last and first targets
 either side of a change of code, which no fixed grid hits (the architecture, "Fractional-N
 mode", "Search"). Each search point is judged at its switch targets and at a grid every
-62.5 MHz from 3.5 to 4.5 GHz, N = 14 to 18 on it taken one FRAC unit inside (frac_grid).
+62.5 MHz from 3.5 to 4.5 GHz, N = 14 to 18 on it taken one FRAC unit inside (frac_grid). The
+logic's count reads floor(x) or one over, by FB's phase at the window's start: each target is
+judged at every code that a search can keep with either reading at each count
+(bora.search.search_all), and a switch target is one where that set of codes changes.
 """
 
 from __future__ import annotations
@@ -86,7 +89,7 @@ class _Missing(Exception):
 
 @dataclass
 class Judged:
-    """A target with the code that the search keeps there and where it was found."""
+    """A target with a code that the search can keep there and where it was found."""
     target: Target
     code: int
     trail: list                  # (code, count) in the order counted
@@ -101,7 +104,7 @@ def _search_at(f_vpre: Mapping[int, float], t: Target, w: int, fref: float, miss
         return f_vpre[c]
 
     try:
-        return band_search.search(f_at, t.n, band_search.frac_window(w), fref, t.frac)
+        return band_search.search_all(f_at, t.n, band_search.frac_window(w), fref, t.frac)
     except _Missing:
         return None
 
@@ -124,8 +127,9 @@ def plan(f_vpre: Mapping[int, float], w: int, fref: float = FREF
     """The targets at which one search point is judged: frac_grid, and the switch targets (each
     pair of adjacent targets, one FRAC unit apart, at which the kept code differs), w the
     package's W (the search counts over bora.search.frac_window(w)). Returns them
-    in rising order with their codes, and the codes the search asked for and f_vpre lacks (a
-    target whose search stopped on one is left out; measure the codes and plan again)."""
+    in rising order, one entry for each code that a search can keep there (either reading at
+    each count), and the codes the search asked for and f_vpre lacks (a target whose search
+    stopped on one is left out; measure the codes and plan again)."""
     if w < 1:
         raise PlanError(f"count window {w!r}")
     missing: set[int] = set()
@@ -136,11 +140,11 @@ def plan(f_vpre: Mapping[int, float], w: int, fref: float = FREF
             memo[u] = _search_at(f_vpre, Target(u), w, fref, missing)
         return memo[u]
 
-    out: dict[int, Judged] = {}
+    out: dict[tuple[int, int], Judged] = {}
     for t in frac_grid(fref):
         got = at(t.units)
-        if got is not None:
-            out[t.units] = Judged(t, got[0], got[1], "grid")
+        for code, trail in (got or {}).items():
+            out[(t.units, code)] = Judged(t, code, trail, "grid")
     for r in breakpoints(f_vpre, band_search.frac_window(w), fref):
         u0 = math.floor(r * FRAC_ONE)
         # the count's step lies between u0 and u0 + 1; a unit either side takes up rounding
@@ -148,14 +152,15 @@ def plan(f_vpre: Mapping[int, float], w: int, fref: float = FREF
               if LO.units < u < HI.units and u & (FRAC_ONE - 1)]
         for a, b in zip(us[:-1], us[1:]):
             ga, gb = at(a), at(b)
-            if ga is None or gb is None or ga[0] == gb[0]:
+            if ga is None or gb is None or set(ga) == set(gb):
                 continue
             for u, g in ((a, ga), (b, gb)):
-                if u not in out:
-                    out[u] = Judged(Target(u), g[0], g[1], "switch")
-                elif out[u].kind == "grid":
-                    out[u].kind = "grid, switch"
-    return [out[u] for u in sorted(out)], missing
+                for code, trail in g.items():
+                    if (u, code) not in out:
+                        out[(u, code)] = Judged(Target(u), code, trail, "switch")
+                    elif out[(u, code)].kind == "grid":
+                        out[(u, code)].kind = "grid, switch"
+    return [out[k] for k in sorted(out)], missing
 
 
 @dataclass

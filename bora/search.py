@@ -8,7 +8,11 @@ c+1 unless c counts the window exactly. A target between two bands' VPRE frequen
 in the faster band at a VCTRL over its VPRE, clear of its flat fast end when the ring slows with
 heat and a low supply, and the count's phase (a count reads its floor or one over) moves the
 choice by half a count of W, not one (note "Model: fractional bandwidth at ss, attempts").
-The logic's search does not do this yet; that note gives the rule it takes.
+The logic's search and its twin run this rule (the logic's package gives FW, this FRAC_WINDOW).
+
+The logic's count over a window that starts at any phase of FB reads floor(x) or one over,
+x = w f / (ratio fref) (readings); search() takes floor(x) at every count, search_all() every
+reading at every count and gives each code that a search can keep.
 """
 
 from __future__ import annotations
@@ -54,8 +58,22 @@ def frac_window(w: int | None = None) -> int:
 def count(f_out: float, n: int, w: int | None = None, fref: float = FREF,
           frac: int = 0) -> int:
     """Divided edges counted in w reference periods (w None: the package's W), the divider
-    at N + frac / 2^16 on average. Raises SearchError on a frequency that is not finite and
-    positive, or a bad n, w, fref or frac."""
+    at N + frac / 2^16 on average: floor(x). Raises SearchError on a frequency that is not
+    finite and positive, or a bad n, w, fref or frac."""
+    return math.floor(_x(f_out, n, w, fref, frac))
+
+
+def readings(f_out: float, n: int, w: int | None = None, fref: float = FREF,
+             frac: int = 0) -> tuple[int, ...]:
+    """The counts that a window of w reference periods starting at any phase of FB can read:
+    floor(x) and floor(x) + 1, or x alone where x is whole. Raises SearchError as count."""
+    x = _x(f_out, n, w, fref, frac)
+    lo, hi = math.floor(x), math.ceil(x)
+    return (lo,) if lo == hi else (lo, hi)
+
+
+def _x(f_out: float, n: int, w: int | None, fref: float, frac: int) -> float:
+    """x = w f / ((N + frac / 2^16) fref), the edges that w reference periods hold on average."""
     w = window_cycles() if w is None else w
     if isinstance(n, bool) or int(n) != n or n < 1:
         raise SearchError(f"division ratio {n!r} is not a positive integer")
@@ -69,8 +87,8 @@ def count(f_out: float, n: int, w: int | None = None, fref: float = FREF,
             not 0 <= frac < FRAC_ONE:
         raise SearchError(f"FRAC {frac!r} is not an integer in 0..{FRAC_ONE - 1}")
     if frac == 0:
-        return math.floor(w * f_out / (n * fref))
-    return math.floor(w * f_out * FRAC_ONE / ((n * FRAC_ONE + int(frac)) * fref))
+        return w * f_out / (n * fref)
+    return w * f_out * FRAC_ONE / ((n * FRAC_ONE + int(frac)) * fref)
 
 
 def search(freq_at_code, n: int, w: int | None = None,
@@ -95,10 +113,53 @@ def search(freq_at_code, n: int, w: int | None = None,
         c0 = count(freq_at_code(code), n, w, fref, frac)
         c1 = count(freq_at_code(code + 1), n, w, fref, frac)
         steps.append((code + 1, c1))
-        if frac and c0 <= w < c1:           # a target between two bands: c only if exact
-            up = c0 != w
-        else:                               # strictly nearer
-            up = abs(c1 - w) < abs(c0 - w)
-        if up:
+        if _last(frac, w, c0, c1):
             code += 1
     return code, steps
+
+
+def _last(frac: int, w: int, c0: int, c1: int) -> bool:
+    """The last step: True to keep c+1 (c counted c0, c+1 counted c1)."""
+    if frac and c0 <= w < c1:               # a target between two bands: c only if exact
+        return c0 != w
+    return abs(c1 - w) < abs(c0 - w)        # strictly nearer
+
+
+def search_all(freq_at_code, n: int, w: int | None = None, fref: float = FREF,
+               frac: int = 0) -> dict[int, list[tuple[int, int]]]:
+    """Every code that the search can keep where each of its counts reads any of its readings
+    (floor(x) or one over), as the logic counts them: the last step compares c+1's count with
+    the count at which c was kept (code 0's own count where no binary step kept one). Returns
+    code -> the (code, count) pairs of one search that keeps it, as search() gives them (the
+    all-floor search's own where it keeps that code). Raises as search()."""
+    if w is None:
+        w = frac_window() if frac else window_cycles()
+    memo: dict[int, tuple[int, ...]] = {}
+
+    def rd(code: int) -> tuple[int, ...]:
+        if code not in memo:
+            memo[code] = readings(freq_at_code(code), n, w, fref, frac)
+        return memo[code]
+
+    floor_code, floor_steps = search(freq_at_code, n, w, fref, frac)
+    out: dict[int, list[tuple[int, int]]] = {floor_code: floor_steps}
+
+    def walk(i: int, code: int, kept: int | None, steps: list) -> None:
+        if i < 4:
+            trial = code | (8 >> i)
+            for c in rd(trial):
+                if c <= w:
+                    walk(i + 1, trial, c, steps + [(trial, c)])
+                else:
+                    walk(i + 1, code, kept, steps + [(trial, c)])
+            return
+        if code + 1 >= CODES:
+            out.setdefault(code, steps)
+            return
+        for c0 in ((kept,) if kept is not None else rd(code)):
+            for c1 in rd(code + 1):
+                got = code + 1 if _last(frac, w, c0, c1) else code
+                out.setdefault(got, steps + [(code + 1, c1)])
+
+    walk(0, 0, None, [])
+    return out

@@ -81,33 +81,38 @@ def test_breakpoints_are_where_a_count_changes():
         assert search.count(3.52e9, u >> 16, W, FREF, u & 0xFFFF) == k - 1
 
 
-def code_at(tab, u):
-    # the plan's search: over the fractional window, 2W
-    return search.search(tab.__getitem__, u >> 16, search.frac_window(W), FREF, u & 0xFFFF)[0]
+def codes_at(tab, u):
+    # the plan's search: over the fractional window, 2W, every code that either reading at
+    # each count can keep
+    return set(search.search_all(tab.__getitem__, u >> 16, search.frac_window(W), FREF,
+                                 u & 0xFFFF))
 
 
 def test_plan_finds_every_change_of_code_in_a_span():
     # a table 3 % a code apart, not lined up with the integers: every pair of adjacent targets
-    # in 15.0..15.5 whose codes differ is in the plan, both sides, with their codes
+    # in 15.0..15.5 whose sets of codes differ is in the plan, both sides, with all their codes
     tab = {c: 2.9e9 * 1.03 ** c for c in range(16)}
     judged, missing = fp.plan(tab, W, FREF)
     assert not missing
-    at = {j.target.units: j for j in judged}
-    lo, hi = fp.target(15).units, fp.target(15, 0x8000).units
-    prev = code_at(tab, lo)
+    at: dict[int, set] = {}
+    for j in judged:
+        at.setdefault(j.target.units, set()).add(j.code)
+    lo, hi = fp.target(15, 1).units, fp.target(15, 0x8000).units    # FRAC = 0: integer mode
+    prev = codes_at(tab, lo)
     changes = 0
     for u in range(lo + 1, hi + 1):
-        c = code_at(tab, u)
+        c = codes_at(tab, u)
         if c != prev:
             changes += 1
-            assert u - 1 in at and u in at
-            assert at[u - 1].code == prev and at[u].code == c
-            assert "switch" in at[u].kind
+            assert at.get(u - 1) == prev and at.get(u) == c
+            assert all("switch" in j.kind for j in judged if j.target.units == u)
         prev = c
     assert changes >= 1
-    # every judged target's code is the search's there
-    for j in judged:
-        assert j.code == code_at(tab, j.target.units)
+    # every judged target carries every code that a search can keep there, and no other
+    for u, codes in at.items():
+        assert codes == codes_at(tab, u)
+    # somewhere in the plan a target keeps two codes by the count's phase
+    assert any(len(c) > 1 for c in at.values())
 
 
 def test_plan_reports_codes_it_lacks():

@@ -173,6 +173,7 @@ def test_frac_window_is_twice_w():
     assert search.FRAC_WINDOW == 2
     assert search.frac_window(W) == FW
     assert search.frac_window() == 2 * pkg.read_pkg()["W"]
+    assert pkg.read_pkg(need=("FW",))["FW"] == search.FRAC_WINDOW     # the logic's window
     # w None: the package's W in integer mode, the fractional window in fractional mode
     d = geometric(4.125e9 * 127.5 / 128, 1.05)
     assert search.search(d.__getitem__, 16, None, FREF, 0x8000) == \
@@ -219,3 +220,29 @@ def test_frac_at_the_ss_switch_targets():
         code, trail = search.search(d.__getitem__, 17, FW, FREF, frac)
         assert trail[3] == (9, c0) and trail[-1] == (10, c1)
         assert code == 10
+
+
+def test_readings_floor_and_one_over():
+    w = 2 * W
+    f = 127.5 * 16 * FREF / w
+    assert search.readings(f, 16, w, FREF) == (127, 128)
+    assert search.count(f, 16, w, FREF) == 127
+    f = (128 + 1e-9) * 16 * FREF / w
+    assert search.readings(f, 16, w, FREF) == (128, 129)
+
+
+def test_search_all_holds_the_floor_search_and_the_phase_choice():
+    """Code 5 at x = 127.5 over 2W and code 6 at 135.2: floor keeps 6 (c one under), one over
+    keeps 5 (c exact); codes 4 and 7 far off. Integer mode's nearer rule keeps 5 either way."""
+    w = 2 * W
+    xs = {c: 127.5 + (c - 5) * 7.7 for c in range(16)}
+    frac = 0x5555
+    ratio = 16 + frac / 65536
+    f = {c: x * ratio * FREF / w for c, x in xs.items()}
+    code, steps = search.search(f.__getitem__, 16, w, FREF, frac)
+    assert code == 6 and steps[-1] == (6, 135)
+    got = search.search_all(f.__getitem__, 16, w, FREF, frac)
+    assert set(got) == {5, 6}
+    assert got[6] == steps
+    fi = {c: x * 16 * FREF / w for c, x in xs.items()}
+    assert set(search.search_all(fi.__getitem__, 16, w, FREF)) == {5}

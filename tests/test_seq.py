@@ -71,11 +71,11 @@ def run(seq, ring, cycles, writes=None, until=None):
     return out
 
 
-def closed_code(counts, n=16, frac=0):
+def closed_code(counts, n=16, frac=0, phase=0.37):
     """The twin's code at its first CLOSE, or None with the error bits if it restarted; counts
     per W reference cycles, per FW x W in fractional mode (FRAC written at reset)."""
     seq = Seq()
-    ring = Ring(counts, window=FW * W if frac else W)
+    ring = Ring(counts, phase=phase, window=FW * W if frac else W)
     run(seq, ring, 3000, writes=frac_writes(frac),
         until=lambda s: s.state == K["Q_CLOSE"] or s.err)
     if seq.state == K["Q_CLOSE"]:
@@ -237,6 +237,23 @@ def test_frac_search_matches_reference_random_tables():
             assert (code, err) == (want, 0)
             seen["match"] += 1
     assert seen["match"] >= 30 and seen["cal"] > 0, seen
+
+
+def test_frac_count_phase_within_search_all():
+    """Counts that are not whole (code 5 at 127.5 per W2, 7.7 a code apart): the twin reads
+    floor or one over by FB's phase at each window's start, and the codes it keeps over eight
+    phases are those bora.search.search_all gives, both of them."""
+    from bora.search import search_all
+    xs = [127.5 + (c - 5) * 7.7 for c in range(16)]
+    ratio = 16 + FRAC / 65536
+    f = {c: x * ratio * FREF / W2 for c, x in enumerate(xs)}
+    want = set(search_all(f.__getitem__, 16, fref=FREF, frac=FRAC))
+    got = set()
+    for ph in np.arange(8) / 8:
+        code, err = closed_code(xs, frac=FRAC, phase=ph)
+        assert err == 0
+        got.add(code)
+    assert got == want == {5, 6}
 
 
 def test_frac_tol_at_fw():

@@ -138,8 +138,8 @@ to clear. Unlisted bits read 0; addresses 9 to 15 read 0.
 | 4 | STATUS | DONE | 2 | 0 | r | the search has kept a band |
 | 4 | STATUS | ERR | 3 | 0 | r | any bit of ERR |
 | 4 | STATUS | BAND | 7:4 | 8 | r | the band in use |
-| 5 | ERR | RUN | 0 | 0 | w1c | a search count was below W/2 = 32: the ring was not running; the sequence restarted |
-| 5 | ERR | CAL | 1 | 0 | w1c | the search kept a count further than 8 from W = 64; the sequence restarted |
+| 5 | ERR | RUN | 0 | 0 | w1c | a search count was below half its window (32 of W = 64; 64 of 2W = 128 in fractional mode): the ring was not running; the sequence restarted |
+| 5 | ERR | CAL | 1 | 0 | w1c | the search kept a count further than 8 from W = 64 (16 from 2W = 128 in fractional mode); the sequence restarted |
 | 5 | ERR | N | 2 | 0 | w1c | a write of N outside 14 to 18, or one that would make N + FRAC/2^16 more than 18.0, was refused |
 | 5 | ERR | LOCK | 3 | 0 | w1c | a persistent count error while locked, or no lock within 12 windows |
 | 6 | STATE | STATE | 2:0 | 0 | r | 0 OFF, 1 BIAS, 2 SEARCH, 3 CLOSE, 4 WAIT_LOCK, 5 LOCKED |
@@ -159,8 +159,19 @@ settled loop; a loop pulling in or railed reads it high at some. Locked needs L 
 exactly W with REF low at every FB edge; while locked, an FB edge that reads REF high raises lol,
 as LKW does in integer mode.
 
+The search in fractional mode counts every window over 2W = 128 reference cycles (FW = 2) and
+judges it against 128: a bit is kept on a count at or below 128, the ring-not-running check is
+a count below 64, the tolerance 16. The last step differs: where the code kept, c, counted at or
+below 128 and c + 1 counts above it, the search ends on c only if c counted exactly 128, and on
+c + 1 otherwise, though c be nearer; in every other case c + 1 is kept only if strictly nearer,
+as in integer mode. A target between two bands' VPRE frequencies then locks in the faster band,
+clear of the slower band's flat fast end when the ring slows with heat and a low supply. A
+relock in fractional mode runs the whole search (B, then five counts) in place of the scan of
+c - 1, c and c + 1, so that it makes the same choice. Each search step takes S + 128 cycles: a
+fractional lock from reset takes about 1.28 us more than with 64 (frac_lock_us below).
+
 The logic's timing parameters, in reference cycles of 4 ns (`rtl/bora_pkg.sv`): count window
-W = 64, bias wait B = 80, first search settle S0 = 16, later settles S = 16, lock windows L = 2,
+W = 64 (the search's windows FW x W = 128 in fractional mode), bias wait B = 80, first search settle S0 = 16, later settles S = 16, lock windows L = 2,
 search tolerance TOL = 8, unsettled windows before a relock P = 4, windows before "no lock"
 TW = 12.
 

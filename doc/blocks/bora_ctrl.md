@@ -13,7 +13,7 @@ registers and sequence are in the [datasheet](../datasheet.md), sections 3 and 4
   flip-flops, so a count is read in the middle of a REF period.
 - The sequencer: OFF, BIAS (wait B with PRE high), SEARCH (binary over the trim bits, then one
   count at c + 1), CLOSE, WAIT_LOCK, LOCKED. A count of a window of W = 64 REF cycles is judged
-  against W.
+  against W (the search's windows FW x W in fractional mode, below).
 - Lock: L = 2 windows in a row that count exactly W with LKW low. While locked, the running sum of
   c - W must stay in -1..1; lol rises on a sum nonzero at two window ends or on a window that saw
   LKW (a slip won back inside one window); a sum of two or more, or P = 4 unsettled windows in a row, is a loss
@@ -50,6 +50,20 @@ registers and sequence are in the [datasheet](../datasheet.md), sections 3 and 4
   its frequency is off by up to about (2 ns - 2 x excursion)/(L W Tref), some 1700 ppm at worst,
   against about 400 ppm for LKW's 100 ps in integer mode; the loop's own settling from the close
   (tens of cycles) is far faster than the two windows.
+- Search. Every search window (the binary steps, code 0's, c + 1's) counts FW x W = 128 REF
+  cycles and is judged against 128 (`wc`): a bit kept at or below 128, the distance |c - 128|,
+  the run check below 64, the tolerance FW x TOL = 16 (c + 1 sits 7 to 8 counts over 128 near
+  4.4 GHz). In K_UP, where the kept code c counted at or below 128 (`kv`, which K_ZERO now sets
+  only for code 0 at or below the window) and c + 1 counts above it, the search ends on c if c's
+  distance is 0 and on c + 1 otherwise; in every other case on c + 1 only if strictly nearer, as
+  in integer mode. A relock runs the whole search from code 8 (after the B wait) in place of the
+  scan of c - 1, c and c + 1: it makes bora.search's choice by construction, where a scan keeps
+  that choice only when both codes either side of 128 fall inside it, and costs two windows more
+  (a relock has no row). The count, its synchronisers and the window start are one bit wider (9,
+  for FB below 4 x REF over 128 cycles), the distance five bits; the timer's 7 bits hold 127.
+  With FRAC = 0 every output is as before, cycle for cycle (the integer cases of the logic bench
+  and of the twin's tests unchanged). The rule and why: note "Model: fractional bandwidth at ss,
+  attempts", attempt 3.
 - Added logic: 81 cells at synthesis besides the modulator's (1043 against 962, the modulator
   replaced by five flip-flops, build/ctrlonly/build/sdc; the modulator brings the whole to 1510,
   build/sdc2).

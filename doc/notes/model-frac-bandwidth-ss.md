@@ -28,4 +28,5 @@ VPRE frequency.
 
 Three attempts at a fix are recorded in note "Model: fractional bandwidth at ss, attempts": the
 third (the fractional search counting over 2W and keeping the faster band unless the slower one
-counts the window exactly) meets the row in the model, and waits for the logic to take it.
+counts the window exactly) meets the row in the model; the logic and its twin run that search
+(the same note, "The logic takes attempt 3").
