@@ -161,7 +161,8 @@ class Seq:
     def sample(self, cyc: Cycle) -> None:
         """REF falling edge of the cycle that cyc describes; then its remaining FB edges. REF is
         high from t_ref to the falling edge; FB edges before t_ref (after a REF delay) read it
-        low."""
+        low. gs2 is the logic's rising-edge flip-flop after gs1: at every rising edge it holds
+        what it takes here."""
         half = cyc.t_ref + 0.5 * self.tref
         early = [t for t in cyc.fb if t < half]
         if early:

@@ -90,21 +90,26 @@ module bora_ctrl
   logic fracen_q;
 
   // count and lock window sampled on REF's falling edge, two flip-flops; the lock window is
-  // LKW in integer mode, REF at FB's last rise in fractional mode
+  // LKW in integer mode, REF at FB's last rise in fractional mode. The count's second flip-flop
+  // takes REF's rising edge: at every rising edge it holds the falling-edge sample it held
+  // there on the falling edge, and the Gray-to-binary chain and the window's judgement get a
+  // whole REF period in place of half
   cnt_t gs1, gs2;
   logic lk1, lk2;
   always_ff @(negedge clk_ref or negedge rst_s)
     if (!rst_s) begin
       gs1 <= '0;
-      gs2 <= '0;
       lk1 <= 1'b0;
       lk2 <= 1'b0;
     end else begin
       gs1 <= gray;
-      gs2 <= gs1;
       lk1 <= fracen_q ? rhi : lkw;
       lk2 <= lk1;
     end
+
+  always_ff @(posedge clk_ref or negedge rst_s)
+    if (!rst_s) gs2 <= '0;
+    else        gs2 <= gs1;
 
   cnt_t fbn;
   assign fbn = g2b(gs2);

@@ -168,7 +168,10 @@ as in integer mode. A target between two bands' VPRE frequencies then locks in t
 clear of the slower band's flat fast end when the ring slows with heat and a low supply. A
 relock in fractional mode runs the whole search (B, then five counts) in place of the scan of
 c - 1, c and c + 1, so that it makes the same choice. Each search step takes S + 128 cycles: a
-fractional lock from reset takes about 1.28 us more than with 64 (frac_lock_us below).
+fractional lock from reset takes about 1.28 us more than with 64: worst over the model's
+fractional targets and ICP codes 4.236 us at tt and ss, 3.980 us at ff, against 2.956 us before
+(model.lock.frac_lock_us on the committed corner files with the pump's offset set to 0.8 ns by
+hand, build/s2w/frac_lock_*.log, 2026-12-23; the row is at most 5 us).
 
 The logic's timing parameters, in reference cycles of 4 ns (`rtl/bora_pkg.sv`): count window
 W = 64 (the search's windows FW x W = 128 in fractional mode), bias wait B = 80, first search settle S0 = 16, later settles S = 16, lock windows L = 2,

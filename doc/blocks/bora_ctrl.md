@@ -9,8 +9,10 @@ registers and sequence are in the [datasheet](../datasheet.md), sections 3 and 4
 ## How it works
 
 - One clock domain, REF's, for every register but the FB counter.
-- The FB counter counts FB's rising edges in Gray code; REF's falling edge samples it through two
-  flip-flops, so a count is read in the middle of a REF period.
+- The FB counter counts FB's rising edges in Gray code; REF's falling edge samples it, so a count
+  is read in the middle of a REF period, and a second flip-flop on REF's rising edge passes it on:
+  the Gray-to-binary chain and the window's judgement get a whole REF period (note "Flow: the
+  count one bit wider missed setup on its half-cycle path at slow").
 - The sequencer: OFF, BIAS (wait B with PRE high), SEARCH (binary over the trim bits, then one
   count at c + 1), CLOSE, WAIT_LOCK, LOCKED. A count of a window of W = 64 REF cycles is judged
   against W (the search's windows FW x W in fractional mode, below).
@@ -165,6 +167,9 @@ in half a REF period (note "Flow: the count's half-cycle path had 86 ps of setup
 ## Notes
 
 - "Flow: the modulator's crossings were timed as paths within one clock"
+- "Flow: the count one bit wider missed setup on its half-cycle path at slow"
+- "Logic bench: a case that built a second harness on the same logic ran two reference clocks"
+- "Model: the band plan judged each count at its floor, the logic reads one over too"
 - "Logic bench: a refused-FRAC case ran its fractional loop with no pump offset"
 - "Logic: P and EXT unknown after EN with FRAC set and the ring stopped"
 

@@ -166,3 +166,38 @@ kept code counted at or under 2W and c+1 counts over it, the search ends on c if
 exactly 2W (kd = 0) and on c+1 otherwise; in every other case as today (c+1 if strictly nearer).
 The relock scan keeps, in fractional mode, the same choice between the two codes either side of
 2W (or runs the whole search). Without FRACEN nothing changes.
+
+## The logic takes attempt 3
+
+**Change.** bora_ctrl and its twin (model/bora_seq.py) run the rule above with FRACEN: FW = 2 in
+the logic's package (bora.search.FRAC_WINDOW equals it, a test says so), the count 9 bits, the
+distance 5, TOL 16 at 2W. K_ZERO sets the kept-code flag only where code 0 counts at or under the
+window, so that K_UP knows c's side. A relock in fractional mode runs the whole search: the same
+choice by construction, where the scan of c - 1, c and c + 1 would keep it only when both codes
+either side of 2W fall inside it; it costs two windows more, and a relock has no row. With
+FRAC = 0 every output is as before, cycle for cycle. The model's band plan now judges every code
+that either count reading can keep (note "Model: the band plan judged each count at its floor,
+the logic reads one over too").
+
+**Figures.** The logic bench, all cases at every corner, pass, among them
+frac_last_step_choice (at tt, closed round the model's loop: 14 + 0x4521/2^16 counts 128 at code 5
+and keeps it; 14 + 0x6000/2^16 counts 127 at code 5 and 135 at code 6 and keeps 6). Fractional
+lock from reset, model.lock.frac_lock_us with the pump's offset set to 0.8 ns by hand on the
+committed corner files: 4.236 us at tt (14 + 0x7F00/2^16, ICP 0), 4.236 us at ss (14 +
+0x0001/2^16, ICP 0), 3.980 us at ff (14 + 0x5555/2^16, ICP 0), against 2.956 us before; 13.4 to
+13.7 CPU-s a corner against 10.2 to 10.9 (build/s2w/frac_lock_*.log, frac_lock.py beside them).
+With both count readings judged (`.venv/bin/python benches/filter_check.py`,
+build/s2w/filter_check_both.log; the model's own logs build/s2w/model_*.log, run_model.py beside
+them):
+
+| corner | bw least | bw greatest | PM least | frac_temp_hold |
+|---|---|---|---|---|
+| tt | 4.406 MHz | 6.197 MHz | 60.38 deg | TT_HOLD |
+| ss | 3.162 MHz | 5.365 MHz | 60.27 deg | +0.904 % |
+| ff | 4.661 MHz | 6.961 MHz | 58.69 deg | FF_HOLD |
+
+frac_temp_hold from the oscillator bench run on this work at each corner
+(`.venv/bin/python benches/osc_bench.py --corner CORNER --workdir build/s2w/osc_CORNER`, whose
+band plan judges both readings; it measured code 5 at 0.735 V at ss, which the earlier tables
+lacked). ss's worst: 17.275909 (N 17, FRAC 0x46A2), code 11 searched at 125 C and 0.665 V, held
+at -40 C and 0.735 V, slow end. temp_hold (integer) at ss +3.67 %, unchanged.
