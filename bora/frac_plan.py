@@ -8,10 +8,8 @@ min(f_a - f, f - f_b) / f, is least at the run's ends, and so are the loop's fig
 with the lock point's VCTRL along the band: the switch targets, the last and first targets
 either side of a change of code, which no fixed grid hits (the architecture, "Fractional-N
 mode", "Search"). Each search point is judged at its switch targets and at a grid every
-62.5 MHz from 3.5 to 4.5 GHz, N = 14 to 18 on it taken one FRAC unit inside (frac_grid). The
-logic's count reads floor(x) or one over, by FB's phase at the window's start: each target is
-judged at every code that a search can keep with either reading at each count
-(bora.search.search_all), and a switch target is one where that set of codes changes.
+62.5 MHz from 3.5 to 4.5 GHz (frac_grid), each target at every code that either count reading
+can keep (bora.search.search_all); a switch target is one where that set of codes changes.
 """
 
 from __future__ import annotations

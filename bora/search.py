@@ -1,18 +1,13 @@
 """The band search, as the logic runs it.
 
-Binary over the four trim bits with VCTRL at VPRE, then one more count at code c+1; W is
-read from the logic's package. In fractional mode the modulator runs from SEARCH on, so the
-count compares f / (N + FRAC/2^16) with the window (frac, 0 in integer mode); the window is
-FRAC_WINDOW x W there, and where c counts at or under it and c+1 over it, the last step keeps
-c+1 unless c counts the window exactly. A target between two bands' VPRE frequencies then locks
-in the faster band at a VCTRL over its VPRE, clear of its flat fast end when the ring slows with
-heat and a low supply, and the count's phase (a count reads its floor or one over) moves the
-choice by half a count of W, not one (note "Model: fractional bandwidth at ss, attempts").
-The logic's search and its twin run this rule (the logic's package gives FW, this FRAC_WINDOW).
-
-The logic's count over a window that starts at any phase of FB reads floor(x) or one over,
-x = w f / (ratio fref) (readings); search() takes floor(x) at every count, search_all() every
-reading at every count and gives each code that a search can keep.
+Binary over the four trim bits with VCTRL at VPRE, then one more count at code c+1; W from the
+logic's package. In fractional mode (frac, 0 in integer mode) the count compares
+f / (N + FRAC/2^16) with a window of FRAC_WINDOW x W (the package's FW), and where c counts at
+or under it and c+1 over it, the last step keeps c+1 unless c counts the window exactly: a
+target between two bands locks in the faster band, clear of its flat fast end when the ring
+slows (note "Model: fractional bandwidth at ss, attempts"). The logic's count reads floor(x) or
+one over (readings); search() takes floor(x) at every count, search_all() every reading and
+gives each code that a search can keep.
 """
 
 from __future__ import annotations

@@ -6,11 +6,9 @@
     seq.sample(cyc)          # REF falling edge k: FB count and lock window sampled
 
 Fractional mode (FRAC != 0 at the last restart): the controls carry FRAC, the dither and the
-modulator's reset (out of it from SEARCH on), and the lock window is REF's level at FB's last rise
-before REF's falling edge in place of LKW (low while FB leads REF by under half a period); every
-search count window is FW x W and is judged against FW x W (TOL and the run check likewise), the
-last step keeps c+1 over c between two bands unless c counted the window exactly, and a relock
-runs the whole search.
+modulator's reset, the lock window is REF's level at FB's last rise (not LKW), the search counts
+over FW x W, keeps c+1 between two bands unless c counted the window exactly, and a relock runs
+the whole search.
 """
 
 from __future__ import annotations

@@ -98,7 +98,14 @@ every FB rise, the integer lock's cycle). All 73 cases of the bench pass, bora_s
 among them (build/logic_all3, 2026-12-23): 35.5 to 44.6 CPU-seconds in all over runs on this
 machine (build/logic_all, build/logic_all3), of which the fractional cases are about 11 to 14
 (the rest alone 29.8 to 33.4, build/logic_intonly and build/logic_intonly2; the bench before the
-fractional mode, 47 cases, 22.1, build/mainsrc/build/logic). FB leads REF by 0.32 to 1.27 ns over
+fractional mode, 47 cases, 22.1, build/mainsrc/build/logic). With the search over 2W in fractional mode and
+frac_last_step_choice (at tt, closed round the model's loop, every search window counted over
+128 from the loop's FB edges: 14 + 0x4521/2^16 counts 128 at code 5 and keeps it, 14 +
+0x6000/2^16 counts 127 at code 5 and 135 at code 6 and keeps 6, where the nearer rule keeps 5),
+all 74 pass (build/logic and build/logic_full2.log of the fractional search's work, 2026-12-23):
+53.8 CPU-seconds (57.0 in a run of the other 73 under a heavier load), against 36.3 for the
+bench of 15a54b9 run the same day on this machine (build/logic_main of that work); the fractional cases' searches take five windows
+of 128 in place of 64. FB leads REF by 0.32 to 1.27 ns over
 the settled windows at every corner with the 0.8 ns offset; in the model's loop at tt, 0.18 to
 1.12 ns at N = 14 + 0x5555/2^16 with 0.65 ns, the low end of the pump's range.
 
@@ -150,6 +157,20 @@ With the as-built divider's window (settled within 222 ps) it missed setup by 11
 (build/flow1 of the modulator's work; note "Flow: P and EXT missed the as-built divider's window by
 113 ps at slow").
 
+With the fractional search over 2W (the count 9 bits, the last step's rule, a relock's whole
+search) and the count's second flip-flop on REF's rising edge (`flow/run_flow.py`, build/flow of
+the fractional search's work, 2026-12-23, 7.7 minutes, 12.0 CPU-minutes on two threads beside
+other runs): setup slack 0.193 ns (slow; fast 0.688 ns), hold slack 0.019 ns (fast; slow 0.054
+ns), no rule errors, 2117 cells, 246.4 um^2 of cells, 945.9 um^2 of die, 0.385 mW. With the
+second flip-flop still on REF's falling edge the same flow read 0.064 ns at slow, 2094 cells
+(build/flow_prev of that work; note "Flow: the count one bit wider missed setup on its
+half-cycle path at slow"). At synthesis (the SDC check's netlist) the logic maps to 1670 cells
+against 1459 for 15a54b9 and 1526 for 15a54b9 with the second flip-flop moved alone
+(build/sdc, build/sdc_main, build/sdc_ms of that work); the count's ninth bit takes about 60 of
+them (1610 with an 8-bit count, build/sdc_cw, which would hold FB up to twice REF over 128
+cycles). Judging the count on one scale in both modes (twice the count in integer mode,
+against 128) mapped to 1683 and was not kept (build/sdc_x).
+
 The SDC's own test (`flow/sdc_check.py`, about 25 CPU-seconds with the modulator) synthesises the logic with the
 flow and times the netlist against the SDC before placement, clocks ideal: it fails on a negative
 setup slack, an unconstrained endpoint or a clock missing. It catches the planted SDC fault
@@ -158,7 +179,10 @@ product it reads 0.051 ns slow and 0.755 ns fast (build/i14/sdc): the REF domain
 path is tight before the flow's repair, so an RTL change that lengthens it shows here first.
 With the modulator and FB at 1250 ps it reads 0.049 ns slow and 0.710 ns fast (build/sdc4), and
 the planted fault, now clk_fb's period written 1.25, -1.056 ns slow and -0.532 ns fast (on a
-patched copy, build/sdcfault, 2026-12-23).
+patched copy, build/sdcfault, 2026-12-23). With the fractional search over 2W it read -0.129 ns at slow, and with
+the count's second flip-flop on REF's rising edge 0.227 ns slow (the modulator's accumulator on
+FB now its worst path) and 0.700 ns fast, 20 CPU-seconds (build/sdc of the fractional search's
+work, 2026-12-23); the planted fault was not run again.
 
 The worst setup path runs from the Gray count's second sampling flip-flop (REF's falling edge)
 through the Gray-to-binary chain and the subtraction into the rising-edge logic, about 45 cells

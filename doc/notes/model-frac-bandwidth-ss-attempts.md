@@ -192,12 +192,21 @@ them):
 
 | corner | bw least | bw greatest | PM least | frac_temp_hold |
 |---|---|---|---|---|
-| tt | 4.406 MHz | 6.197 MHz | 60.38 deg | TT_HOLD |
+| tt | 4.406 MHz | 6.197 MHz | 60.38 deg | +3.80 % |
 | ss | 3.162 MHz | 5.365 MHz | 60.27 deg | +0.904 % |
-| ff | 4.661 MHz | 6.961 MHz | 58.69 deg | FF_HOLD |
+| ff | 4.661 MHz | 6.961 MHz | 58.69 deg | +5.96 % |
 
 frac_temp_hold from the oscillator bench run on this work at each corner
 (`.venv/bin/python benches/osc_bench.py --corner CORNER --workdir build/s2w/osc_CORNER`, whose
 band plan judges both readings; it measured code 5 at 0.735 V at ss, which the earlier tables
 lacked). ss's worst: 17.275909 (N 17, FRAC 0x46A2), code 11 searched at 125 C and 0.665 V, held
-at -40 C and 0.735 V, slow end. temp_hold (integer) at ss +3.67 %, unchanged.
+at -40 C and 0.735 V, slow end; tt's 17.859482 (N 17, FRAC 0xDC07), code 10, searched at 125 C
+and 0.665 V, held at -40 C and 0.735 V; ff's 17.425018 (N 17, FRAC 0x6CCE), code 8, searched and
+held at -40 C and 0.665 V. temp_hold (integer) +9.05, +3.67 and +8.97 % at tt, ss and ff,
+unchanged. The oscillator bench took 5.1 to 6.4 CPU-minutes a corner. The integer lock from
+reset, the twin closed round the model's loop at every N, ICP code and corner, locks at the same
+cycle in the same band as the twin of 15a54b9 (build/s2w/int_cycles_*.log).
+The routed flow on this work (`flow/run_flow.py`, build/flow of the fractional search's work):
+setup slack 0.193 ns slow, 0.688 ns fast, hold 0.019 ns fast, 0.054 ns slow, no rule errors,
+2117 cells against 1942 before; the count's half-cycle path needed its second flip-flop on REF's
+rising edge (note "Flow: the count one bit wider missed setup on its half-cycle path at slow").
