@@ -105,7 +105,9 @@ frac_last_step_choice (at tt, closed round the model's loop, every search window
 all 74 pass (build/logic and build/logic_full2.log of the fractional search's work, 2026-12-23):
 53.8 CPU-seconds (57.0 in a run of the other 73 under a heavier load), against 36.3 for the
 bench of 15a54b9 run the same day on this machine (build/logic_main of that work); the fractional cases' searches take five windows
-of 128 in place of 64. FB leads REF by 0.32 to 1.27 ns over
+of 128 in place of 64. The nearer rule put back in the logic and its twin together fails
+frac_last_step_choice ("closed on band 5, 6 wanted"; a patched copy, build/fault_up_run of that
+work). FB leads REF by 0.32 to 1.27 ns over
 the settled windows at every corner with the 0.8 ns offset; in the model's loop at tt, 0.18 to
 1.12 ns at N = 14 + 0x5555/2^16 with 0.65 ns, the low end of the pump's range.
 
