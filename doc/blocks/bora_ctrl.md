@@ -9,11 +9,13 @@ registers and sequence are in the [datasheet](../datasheet.md), sections 3 and 4
 ## How it works
 
 - One clock domain, REF's, for every register but the FB counter.
-- The FB counter counts FB's rising edges in Gray code; REF's falling edge samples it through two
-  flip-flops, so a count is read in the middle of a REF period.
+- The FB counter counts FB's rising edges in Gray code; REF's falling edge samples it, so a count
+  is read in the middle of a REF period, and a second flip-flop on REF's rising edge passes it on:
+  the Gray-to-binary chain and the window's judgement get a whole REF period (note "Flow: the
+  count one bit wider missed setup on its half-cycle path at slow").
 - The sequencer: OFF, BIAS (wait B with PRE high), SEARCH (binary over the trim bits, then one
   count at c + 1), CLOSE, WAIT_LOCK, LOCKED. A count of a window of W = 64 REF cycles is judged
-  against W.
+  against W (the search's windows FW x W in fractional mode, below).
 - Lock: L = 2 windows in a row that count exactly W with LKW low. While locked, the running sum of
   c - W must stay in -1..1; lol rises on a sum nonzero at two window ends or on a window that saw
   LKW (a slip won back inside one window); a sum of two or more, or P = 4 unsettled windows in a row, is a loss
@@ -50,6 +52,20 @@ registers and sequence are in the [datasheet](../datasheet.md), sections 3 and 4
   its frequency is off by up to about (2 ns - 2 x excursion)/(L W Tref), some 1700 ppm at worst,
   against about 400 ppm for LKW's 100 ps in integer mode; the loop's own settling from the close
   (tens of cycles) is far faster than the two windows.
+- Search. Every search window (the binary steps, code 0's, c + 1's) counts FW x W = 128 REF
+  cycles and is judged against 128 (`wc`): a bit kept at or below 128, the distance |c - 128|,
+  the run check below 64, the tolerance FW x TOL = 16 (c + 1 sits 7 to 8 counts over 128 near
+  4.4 GHz). In K_UP, where the kept code c counted at or below 128 (`kv`, which K_ZERO now sets
+  only for code 0 at or below the window) and c + 1 counts above it, the search ends on c if c's
+  distance is 0 and on c + 1 otherwise; in every other case on c + 1 only if strictly nearer, as
+  in integer mode. A relock runs the whole search from code 8 (after the B wait) in place of the
+  scan of c - 1, c and c + 1: it makes bora.search's choice by construction, where a scan keeps
+  that choice only when both codes either side of 128 fall inside it, and costs two windows more
+  (a relock has no row). The count, its synchronisers and the window start are one bit wider (9,
+  for FB below 4 x REF over 128 cycles), the distance five bits; the timer's 7 bits hold 127.
+  With FRAC = 0 every output is as before, cycle for cycle (the integer cases of the logic bench
+  and of the twin's tests unchanged). The rule and why: note "Model: fractional bandwidth at ss,
+  attempts", attempt 3.
 - Added logic: 81 cells at synthesis besides the modulator's (1043 against 962, the modulator
   replaced by five flip-flops, build/ctrlonly/build/sdc; the modulator brings the whole to 1510,
   build/sdc2).
@@ -82,7 +98,16 @@ every FB rise, the integer lock's cycle). All 73 cases of the bench pass, bora_s
 among them (build/logic_all3, 2026-12-23): 35.5 to 44.6 CPU-seconds in all over runs on this
 machine (build/logic_all, build/logic_all3), of which the fractional cases are about 11 to 14
 (the rest alone 29.8 to 33.4, build/logic_intonly and build/logic_intonly2; the bench before the
-fractional mode, 47 cases, 22.1, build/mainsrc/build/logic). FB leads REF by 0.32 to 1.27 ns over
+fractional mode, 47 cases, 22.1, build/mainsrc/build/logic). With the search over 2W in fractional mode and
+frac_last_step_choice (at tt, closed round the model's loop, every search window counted over
+128 from the loop's FB edges: 14 + 0x4521/2^16 counts 128 at code 5 and keeps it, 14 +
+0x6000/2^16 counts 127 at code 5 and 135 at code 6 and keeps 6, where the nearer rule keeps 5),
+all 74 pass (build/logic and build/logic_full2.log of the fractional search's work, 2026-12-23):
+53.8 CPU-seconds (57.0 in a run of the other 73 under a heavier load), against 36.3 for the
+bench of 15a54b9 run the same day on this machine (build/logic_main of that work); the fractional cases' searches take five windows
+of 128 in place of 64. The nearer rule put back in the logic and its twin together fails
+frac_last_step_choice ("closed on band 5, 6 wanted"; a patched copy, build/fault_up_run of that
+work). FB leads REF by 0.32 to 1.27 ns over
 the settled windows at every corner with the 0.8 ns offset; in the model's loop at tt, 0.18 to
 1.12 ns at N = 14 + 0x5555/2^16 with 0.65 ns, the low end of the pump's range.
 
@@ -134,6 +159,20 @@ With the as-built divider's window (settled within 222 ps) it missed setup by 11
 (build/flow1 of the modulator's work; note "Flow: P and EXT missed the as-built divider's window by
 113 ps at slow").
 
+With the fractional search over 2W (the count 9 bits, the last step's rule, a relock's whole
+search) and the count's second flip-flop on REF's rising edge (`flow/run_flow.py`, build/flow of
+the fractional search's work, 2026-12-23, 7.7 minutes, 12.0 CPU-minutes on two threads beside
+other runs): setup slack 0.193 ns (slow; fast 0.688 ns), hold slack 0.019 ns (fast; slow 0.054
+ns), no rule errors, 2117 cells, 246.4 um^2 of cells, 945.9 um^2 of die, 0.385 mW. With the
+second flip-flop still on REF's falling edge the same flow read 0.064 ns at slow, 2094 cells
+(build/flow_prev of that work; note "Flow: the count one bit wider missed setup on its
+half-cycle path at slow"). At synthesis (the SDC check's netlist) the logic maps to 1670 cells
+against 1459 for 15a54b9 and 1526 for 15a54b9 with the second flip-flop moved alone
+(build/sdc, build/sdc_main, build/sdc_ms of that work); the count's ninth bit takes about 60 of
+them (1610 with an 8-bit count, build/sdc_cw, which would hold FB up to twice REF over 128
+cycles). Judging the count on one scale in both modes (twice the count in integer mode,
+against 128) mapped to 1683 and was not kept (build/sdc_x).
+
 The SDC's own test (`flow/sdc_check.py`, about 25 CPU-seconds with the modulator) synthesises the logic with the
 flow and times the netlist against the SDC before placement, clocks ideal: it fails on a negative
 setup slack, an unconstrained endpoint or a clock missing. It catches the planted SDC fault
@@ -142,7 +181,10 @@ product it reads 0.051 ns slow and 0.755 ns fast (build/i14/sdc): the REF domain
 path is tight before the flow's repair, so an RTL change that lengthens it shows here first.
 With the modulator and FB at 1250 ps it reads 0.049 ns slow and 0.710 ns fast (build/sdc4), and
 the planted fault, now clk_fb's period written 1.25, -1.056 ns slow and -0.532 ns fast (on a
-patched copy, build/sdcfault, 2026-12-23).
+patched copy, build/sdcfault, 2026-12-23). With the fractional search over 2W it read -0.129 ns at slow, and with
+the count's second flip-flop on REF's rising edge 0.227 ns slow (the modulator's accumulator on
+FB now its worst path) and 0.700 ns fast, 20 CPU-seconds (build/sdc of the fractional search's
+work, 2026-12-23); the planted fault was not run again.
 
 The worst setup path runs from the Gray count's second sampling flip-flop (REF's falling edge)
 through the Gray-to-binary chain and the subtraction into the rising-edge logic, about 45 cells
@@ -151,6 +193,9 @@ in half a REF period (note "Flow: the count's half-cycle path had 86 ps of setup
 ## Notes
 
 - "Flow: the modulator's crossings were timed as paths within one clock"
+- "Flow: the count one bit wider missed setup on its half-cycle path at slow"
+- "Logic bench: a case that built a second harness on the same logic ran two reference clocks"
+- "Model: the band plan judged each count at its floor, the logic reads one over too"
 - "Logic bench: a refused-FRAC case ran its fractional loop with no pump offset"
 - "Logic: P and EXT unknown after EN with FRAC set and the ring stopped"
 
