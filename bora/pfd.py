@@ -75,11 +75,12 @@ def schedule(errors: Sequence[float | None], t0: float = 1e-9) -> tuple[list, li
 
 
 def pfd_deck(setup: Setup, errors: Sequence[float | None], title: str = "pfd",
-             fracen: bool = False, icp: int = ICP_CODE) -> str:
+             fracen: bool = False, icp: int = ICP_CODE, vc: float | None = None) -> str:
     """The bench: ideal REF and FB through clock drivers into bora_pfd, which drives bora_cp
-    (ICP code icp, I_BCP from an ideal sink, VCTRL held mid-window); LKW loaded like a
-    flip-flop's input; FRACEN high (fractional mode) if `fracen`, else low."""
+    (ICP code icp, I_BCP from an ideal sink, VCTRL held mid-window, or at `vc` V); LKW loaded
+    like a flip-flop's input; FRACEN high (fractional mode) if `fracen`, else low."""
     vdd = corner_value("vdd")
+    vc = VC_HELD * vdd / 0.7 if vc is None else vc
     ref, fb = schedule(errors)
     t_stop = 1e-9 + len(errors) * TREF
     lines = [f"BORA PFD bench ({title})", setup.preamble().rstrip(),
@@ -92,7 +93,7 @@ def pfd_deck(setup: Setup, errors: Sequence[float | None], title: str = "pfd",
              f"Xcp vdd 0 up dn ofs vdd {'vdd' if icp & 2 else '0'} {'vdd' if icp & 1 else '0'} "
              "ibcp vctrl bora_cp",
              f"Ibcp ibcp 0 {I_BCP:g}",
-             f"Vvc vctrl 0 {VC_HELD * vdd / 0.7:.4f}",
+             f"Vvc vctrl 0 {vc:.4f}",
              "Cw_up up 0 {cwire*cscale}", "Cw_dn dn 0 {cwire*cscale}",
              "Cw_ofs ofs 0 {cwire*cscale}",
              "Clkw lkw 0 {0.5f*cscale}",  # the logic's sampling flip-flop (kit DFF's D)
@@ -288,7 +289,7 @@ def bisect_deck(setup: Setup, title: str = "pfd bisection") -> tuple[str, int]:
              "Xpfd vdd 0 ref fb 0 up dn ofs lkw bora_pfd",    # FRACEN low: the integer mode
              f"Xcp vdd 0 up dn ofs vdd 0 {'vdd' if ICP_CODE & 1 else '0'} ibcp vctrl bora_cp",
              f"Ibcp ibcp 0 {I_BCP:g}",
-             f"Vvc vctrl 0 {VC_HELD * vdd / 0.7:.4f}",
+             f"Vvc vctrl 0 {vc:.4f}",
              "Cw_up up 0 {cwire*cscale}", "Cw_dn dn 0 {cwire*cscale}",
              "Cw_ofs ofs 0 {cwire*cscale}",
              "Clkw lkw 0 {0.5f*cscale}",  # the logic's sampling flip-flop
@@ -449,14 +450,18 @@ def t_off_of(err: np.ndarray, q: np.ndarray) -> float:
     return float(-e0)
 
 
-def measure_frac(setup: Setup, log: Callable[[str], None], icp: int = ICP_CODE
-                 ) -> tuple[float, FracPump]:
+def measure_frac(setup: Setup, log: Callable[[str], None], icp: int = ICP_CODE,
+                 vc: float | None = None) -> tuple[float, FracPump]:
     """(t_off, FracPump) at the setup's corner from one pfd_deck run with FRACEN high: the
     charge a cycle at each of FRAC_ERRORS after FRAC_WARM; t_off is where it crosses zero.
+    VCTRL mid-window, or held at `vc` V (a run of its own, named by it).
     Raises PfdError (a SimError) on a curve that does not cross zero once or a failed run."""
     errors = list(FRAC_WARM) + list(FRAC_ERRORS)
     name = "pfd_frac" if icp == ICP_CODE else f"pfd_frac_icp{icp}"
-    run(setup, name, pfd_deck(setup, errors, name, fracen=True, icp=icp), expect=["pfd_done"])
+    if vc is not None:
+        name += f"_vc{vc:g}"
+    run(setup, name, pfd_deck(setup, errors, name, fracen=True, icp=icp, vc=vc),
+        expect=["pfd_done"])
     d = read_raw(setup.workdir / name / "pfd.raw")
     d["vdd"] = corner_value("vdd")
     err, q = frac_curve(d, errors, len(FRAC_WARM))
@@ -470,7 +475,7 @@ def measure_frac(setup: Setup, log: Callable[[str], None], icp: int = ICP_CODE
         f"the FB-leads side, within {dev * 1e12:.1f} ps of a line; charge a cycle "
         + ", ".join(f"{e * 1e12:.0f}: {x * 1e15:.2f}" for e, x in zip(err, q))
         + f" (ps: fC) (run {setup.workdir / name})")
-    vc = VC_HELD * d["vdd"] / 0.7
+    vc = VC_HELD * d["vdd"] / 0.7 if vc is None else vc
     return t_off, FracPump(icp, I_BCP, round(vc, 4), err, q)
 
 
@@ -482,11 +487,12 @@ def main(argv=None) -> int:
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--frac", action="store_true", help="the charge curve with FRACEN high")
     ap.add_argument("--icp", type=int, default=ICP_CODE, help="ICP code of the --frac run")
+    ap.add_argument("--vc", type=float, default=None, help="VCTRL of the --frac run (V)")
     a = ap.parse_args(argv)
     setup = Setup.from_env(workdir=a.workdir, corner=a.corner, cells=["bora_pfd", "bora_cp"])
     say = lambda s: print("# " + s, flush=True)
     if a.frac:
-        t_off, _ = measure_frac(setup, say, a.icp)
+        t_off, _ = measure_frac(setup, say, a.icp, a.vc)
         print(f"# t_off {t_off * 1e12:.2f} ps")
         return 0
     p = measure_pfd(setup, say)

@@ -92,7 +92,7 @@ NPo5 yo  OFS VDD VDD pmos_rvt l=20n nfin=1   $ keeper
 NNo5 yo  OFS VSS VSS nmos_rvt l=20n nfin=1
 NPe0 od0 OFS VDD VDD pmos_lvt l=20n nfin=1   $ OFS's inverse drives the RC
 NNe0 od0 OFS VSS VSS nmos_lvt l=20n nfin=1
-Rofs od0 od  {100k*rscale}                   $ with Cofs, most of the pulse: an RC, as the window's
+Rofs od0 od  {94k*rscale}                    $ with Cofs, most of the pulse; 94k: ff + ss = 2 ns, the lead +-2 Tvco centred in 0..2 ns
 Cofs od  VSS {12f*cscale}
 NPe1 od  OFS VDD VDD pmos_lvt l=20n nfin=2   $ refills Cofs once OFS falls: released before the next FB
 NPe2 od1 od  VDD VDD pmos_lvt l=20n nfin=1   $ two minimum inverters: a sharp edge for the reset

@@ -76,30 +76,41 @@ REF's). Charge a cycle against FB's rise less REF's (-2 to +0.5 ns in 0.25 ns st
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| t_off (FB lead at zero charge) | 1037.1 ps | 1365.9 ps | 751.1 ps | build/d4/frac_tt, frac_ss, frac_ff |
-| slope over the FB-leads side | 40.89 uA | 40.99 uA | 40.90 uA | same |
-| largest departure from a line (0 to 2 ns FB lead) | 1.8 ps | 8.5 ps | 4.6 ps | same |
-| FB lead over the modulator's ±2 periods at 3.5 GHz | 0.47 to 1.61 ns | 0.79 to 1.94 ns | 0.18 to 1.32 ns | |
-| t_off at ICP codes 0 and 3 (slopes 39.02, 44.63 uA) | 1035.2, 1040.7 ps | | | build/d4/frac_tt/pfd_frac_icp0, icp3 |
-| t_off at the window's ends (VCTRL 0.0925, 0.6275 V) | | | 685.9, 822.3 ps | build/d4/ff_vc0.0925, ff_vc0.6275 |
+| t_off (FB lead at zero charge) | 979.4 ps | 1284.8 ps | 715.7 ps | build/fb/tt, ss, ff (pfd_frac) |
+| slope over the FB-leads side | 40.89 uA | 41.02 uA | 40.94 uA | same |
+| largest departure from a line (0 to 2 ns FB lead) | 2.4 ps | 4.0 ps | 1.7 ps | same |
+| FB lead over the modulator's ±2 periods at 3.5 GHz | 0.41 to 1.55 ns | 0.71 to 1.86 ns | 0.14 to 1.29 ns | |
+| margins to 0 and 2 ns at 3.5 GHz (at 4.5 GHz: ±444 ps) | 408, 449 ps | 713, 144 ps | 144, 713 ps | |
+| t_off at the window's ends (VCTRL low, high) | 867.6, 1089.4 ps | 1119.1, 1472.6 ps | 650.7, 782.5 ps | build/fb/tt, ss, ff (pfd_frac_vc*: 0.1025, 0.57; 0.125, 0.505; 0.0925, 0.6275 V) |
+| margins to 0 and 2 ns there, 3.5 GHz | 296, 339 ps | 548, -44 ps | 79, 646 ps | |
+| t_off at ICP codes 0 and 3 (slopes 39.02, 44.63 uA; Rofs 100 kohm) | 1035.2, 1040.7 ps | | | build/d4/frac_tt/pfd_frac_icp0, icp3 |
 
-t_off is the RC's (rscale x cscale: 0.72 at ff, 1.32 at ss), sized for 180 ps of margin at ff over
-the modulator's 571 ps at N = 14 (115 ps at the window's low end, where the sinks have the least
-headroom). The model bench measures it at its corner (one run, about one
-CPU-minute) into Blocks: Pfd.t_off and the FracPump table.
+t_off is the RC's (rscale x cscale: 0.72 at ff, 1.32 at ss) and a few gates. Rofs is 94 kohm so
+that ff's and ss's t_off add to 2 ns: the lead t_off ± 2 VCO periods (±571 ps at N = 14, 3.5 GHz)
+then sits in the middle of the logic's fractional lock window (FB ahead of REF by 0 to 2 ns,
+REF's low half), 144 ps from each edge at mid-window. At the control window's ends the balance
+moves by the ratio of the offset sink's current to DN's source (the slopes above): the lead at
+ss's high end leaves the window by 44 ps at N = 14, and ff's low end keeps 79 ps. At the corners'
+own lock points (the model's search: VCTRL 0.28 to 0.35 V at ss, 0.34 to 0.40 V at ff) the
+margins are 118 ps or more (interpolated on the runs above). An RC one-shot cannot widen this:
+its spread over the corners (1.8x) fills the window. A one-shot that tracks the ring's period is
+the way to wider margins (see
+[the fractional offset's one-shot: an RC against the ring's period](../notes/cp-offset-rc-spread.md)).
+The model bench measures t_off at its corner (one run, about 35 to 40 CPU-s) into Blocks: Pfd.t_off
+and the FracPump table.
 
-Ripple budget (hand estimate, doc/frac_ripple.py on build/d4/rip, until a transistor loop runs in
-fractional mode): the pump's line at fref through the filter (open loop) and the spur as
-narrow-band FM, at the largest Kvco x Icp of the lock points at N = 14 to 18 and ICP code 3. The
+Ripple budget (hand estimate, doc/frac_ripple.py on build/fb, the integer column from build/d4/rip
+as FRACEN low leaves Rofs idle, until a transistor loop runs in fractional mode): the pump's line
+at fref through the filter (open loop) and the spur as narrow-band FM, at the largest Kvco x Icp of the lock points at N = 14 to 18 and ICP code 3. The
 built offset's line is its transistor runs' cycles weighted by a 16-bit MASH 1-1-1's phase
 (dithered, fraction 0.3, -1.9 to +1.95 VCO periods at N = 14); the DC bleed and a charge from
 REF's edge are the same charge in closed form.
 
 | corner | t_off | worst point: N, Kvco, Icp | Z(fref) | DC bleed | charge from REF's edge | offset from FB's edge (built) | integer mode |
 |---|---|---|---|---|---|---|---|
-| tt | 1037 ps | 18, 3.40 GHz/V, 50.4 uA | 148 ohm | 3.45 mV, -32.6 dBc | 5.33 mV, -28.8 dBc | 0.156 mV, -59.5 dBc | 0.003 mV, -93.2 dBc |
-| ss | 1366 ps | 18, 2.42 GHz/V, 46.5 uA | 134 ohm | 3.50 mV, -35.4 dBc | 6.44 mV, -30.1 dBc | 0.129 mV, -64.1 dBc | 0.007 mV, -89.9 dBc |
-| ff | 751 ps | 18, 4.00 GHz/V, 59.7 uA | 164 ohm | 3.46 mV, -31.1 dBc | 4.12 mV, -29.6 dBc | 0.195 mV, -56.1 dBc | 0.005 mV, -88.8 dBc |
+| tt | 979 ps | 18, 3.40 GHz/V, 50.4 uA | 148 ohm | 3.3 mV, -33.0 dBc | 4.9 mV, -29.6 dBc | 0.157 mV, -59.5 dBc | 0.003 mV, -93.2 dBc |
+| ss | 1285 ps | 18, 2.42 GHz/V, 46.5 uA | 134 ohm | 3.37 mV, -35.8 dBc | 6.02 mV, -30.7 dBc | 0.131 mV, -64.0 dBc | 0.007 mV, -89.9 dBc |
+| ff | 716 ps | 18, 4.00 GHz/V, 59.7 uA | 164 ohm | 3.32 mV, -31.5 dBc | 3.8 mV, -30.3 dBc | 0.194 mV, -56.2 dBc | 0.005 mV, -88.8 dBc |
 
 The row is -32 dBc. Budget for the fractional reference spur: the offset's line at most 0.2 mV on
 VCTRL (-56 dBc); what the transistor loop adds (the filter's own ripple, supply) is to be read
@@ -123,3 +134,4 @@ from its run.
 - [Model bench: the noise part's pump run overwrote the pump sweep's folder](../notes/model-pump-folder.md)
 - [bora_cp: a fixed charge from REF's edge through the UP switch gave a larger reference line than a DC bleed](../notes/cp-offset-ref-edge.md)
 - [bora_cp: the idle offset sink moved the integer loop's static phase error by about 0.9 ps](../notes/cp-offset-integer-spe.md)
+- [the fractional offset's one-shot: an RC against the ring's period](../notes/cp-offset-rc-spread.md)

@@ -37,8 +37,11 @@ Netlist: `spice/bora_pfd.sp`; behavioural view with the same ports: `spice/behav
   spread over the corners is the RC's (rscale x cscale: 1.32 at ss, 0.72 at ff).
 - Offset: a flip-flop as DN's, clocked by FB on its evaluating NMOS alone (its X node is the
   reset's inverse: FB is low again long before the reset ends), sets OFS; OFS's inverse discharges Cofs
-  (12 fF x cscale) through Rofs (100 kohm x rscale), and two minimum inverters and a NAND with
-  FRACEN reset the flip-flop, so OFS lasts the RC's 0.69 RC and a few gates. A 2-fin PMOS refills
+  (12 fF x cscale) through Rofs (94 kohm x rscale), and two minimum inverters and a NAND with
+  FRACEN reset the flip-flop, so OFS lasts the RC's 0.69 RC and a few gates: 0.72 to 1.28 ns
+  over the corners, sized so that the loop's lead of FB on REF, t_off ± 2 VCO periods, sits in
+  the middle of the logic's fractional lock window (0 to 2 ns; see
+  [bora_cp](bora_cp.md#fractional-offset)). A 2-fin PMOS refills
   Cofs once OFS falls, so the flip-flop is released within tens of ps. FRACEN low holds it in
   reset, its clocked NMOS off over a floating source. A dummy copy of that NMOS and its
   neighbours, held so, loads REF as FB is loaded.
@@ -71,3 +74,4 @@ error: see [bora_cp](bora_cp.md#measured). The offset itself: see
 - [PFD bench: the bisection run idled through most of each reference period](../notes/pfd-bisection-period.md)
 - [PFD bench: the charge-curve run read the offset as 5 ns](../notes/pfd-frac-start.md)
 - [bora_pfd behavioural view: the offset's end on the PFD's reset stopped the run](../notes/pfd-behav-offset-timestep.md)
+- [the fractional offset's one-shot: an RC against the ring's period](../notes/cp-offset-rc-spread.md)
