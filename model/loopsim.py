@@ -4,7 +4,7 @@ Fractional mode (Controls.fracen): the modulator's twin (model.bora_sdm) is cloc
 N(k) that it registers at FB rise k sets the divider's count of the FB period DIV_LATENCY periods
 later (DIV_LATENCY = 1: the period from FB rise k + 1 to k + 2). In reset (sdm_run low) and for
 the twin's SYNC_RISES FB rises after its release (its reset synchroniser) it registers NDIV. The pump's offset adds a REF-leads pulse of
-width pfd.t_off from each REF rising edge while the pump runs.
+width pfd.t_off from each FB rising edge while the pump runs, as the PFD's offset flip-flop.
 """
 
 from __future__ import annotations
@@ -289,9 +289,6 @@ class Loop:
         self._since = []
 
     def _ref_edge(self, t: float) -> None:
-        c = self.ctl
-        if c.fracen and c.en and c.cp_en and not c.pre:
-            self.off_end = t + self.t_off     # the pump's offset, REF-leads
         if self.reset_at < math.inf or self.up:
             return                            # held in reset, or already high
         self.up, self.up_t0 = True, t
@@ -306,6 +303,8 @@ class Loop:
             fb.append(t)
             self._since.append(t)
         c = self.ctl
+        if c.fracen and c.en and c.cp_en and not c.pre:
+            self.off_end = t + self.t_off     # the pump's offset from FB's rise, REF-leads
         if c.fracen:                          # the modulator registers N at FB's rise
             if c.sdm_run and self._sync >= self._sync_rises:
                 nk = self.sdm.step()

@@ -21,8 +21,12 @@ from tests.blocks_example import example
 K = read_pkg(need=NEED)
 W = K["W"]
 T = 4e-9
-CORNER = Path(__file__).resolve().parent.parent / "model" / "corners" / "tt.json"
-T_OFF = 0.8e-9
+CORNERS = Path(__file__).resolve().parent.parent / "model" / "corners"
+CORNER = CORNERS / "tt.json"
+# the pump's offset at each corner, from FB's rise (bora.pfd --frac, build/fb/{tt,ss,ff}):
+# the corner files carry none until the model bench runs again
+T_OFFS = {"tt": 979e-12, "ss": 1285e-12, "ff": 716e-12}
+T_OFF = T_OFFS["tt"]
 
 
 def edge(seq, w=None, fb=(), lkw=False):
@@ -166,6 +170,23 @@ def test_integer_mode_ignores_frac_fields():
         assert (x.fb, x.up, x.dn, x.vctrl, y.nk) == (y.fb, y.up, y.dn, y.vctrl, [])
 
 
+def test_offset_runs_from_fb_rise():
+    """In fractional mode the pump's offset ends t_off after each FB rise, as the PFD's offset
+    flip-flop; REF's edge does not start it."""
+    b = copy.deepcopy(example())
+    b.pfd.t_off = T_OFF
+    lp = Loop(b, vctrl0=0.34)
+    ctl = Controls(en=True, trim=7, pre=False, cp_en=True, n=16, frac=0x4CCD, dither=False,
+                   fracen=True, sdm_run=True)
+    seen = 0
+    for _ in range(200):
+        cyc = lp.cycle(ctl)
+        if cyc.fb:
+            assert lp.off_end == pytest.approx(cyc.fb[-1] + T_OFF, rel=0, abs=1e-15)
+            seen += 1
+    assert seen > 150
+
+
 def frac_lock_trace(b, ndiv, frac, cycles=1500):
     seq = Seq(fref=b.fref)
     lp = Loop(b)
@@ -179,11 +200,12 @@ def frac_lock_trace(b, ndiv, frac, cycles=1500):
     return seq, rows
 
 
-def test_offset_keeps_fb_ahead_and_lkw_fires_every_cycle():
-    """Locked at 16 + 0x4CCD/2^16 with a 0.8 ns offset: FB leads REF on every cycle by about the
-    offset (its mean within 20 %), inside 0..2 ns, LKW high on every cycle, no lol."""
-    b = copy.deepcopy(from_json(CORNER))
-    b.pfd.t_off = T_OFF
+@pytest.mark.parametrize("corner", sorted(T_OFFS))
+def test_offset_keeps_fb_ahead_and_lkw_fires_every_cycle(corner):
+    """Locked at 16 + 0x4CCD/2^16 with the corner's offset: FB leads REF on every cycle by about
+    the offset (its mean within 20 %), inside 0..2 ns, LKW high on every cycle, no lol."""
+    b = copy.deepcopy(from_json(CORNERS / f"{corner}.json"))
+    t_off = b.pfd.t_off = T_OFFS[corner]
     seq, rows = frac_lock_trace(b, 16, 0x4CCD)
     kl = next(k for k, r in enumerate(rows) if r[0])
     late = rows[kl + 2 * W:]
@@ -191,7 +213,7 @@ def test_offset_keeps_fb_ahead_and_lkw_fires_every_cycle():
     assert all(r[0] and not r[1] for r in late)
     assert all(r[2] for r in late), "LKW low on a locked cycle: the offset did not act"
     assert 0.0 < lead.min() and lead.max() < T / 2
-    assert abs(lead.mean() - T_OFF) < 0.2 * T_OFF, f"mean lead {lead.mean() * 1e9:.3f} ns"
+    assert abs(lead.mean() - t_off) < 0.2 * t_off, f"mean lead {lead.mean() * 1e9:.3f} ns"
 
 
 def test_no_offset_no_lock():
@@ -206,7 +228,7 @@ def test_no_offset_no_lock():
 # ---------------------------------------------------------------------- lock time
 
 def test_frac_lock_us_on_a_corner():
-    """Every target and ICP code locks at tt with a 0.8 ns offset, within the 5 us row; the
+    """Every target and ICP code locks at tt with its offset, within the 5 us row; the
     worst is named; the lock times agree with lock_from_reset; a few tens of CPU-seconds."""
     b = copy.deepcopy(from_json(CORNER))
     b.pfd.t_off = T_OFF
