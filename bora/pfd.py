@@ -75,9 +75,10 @@ def schedule(errors: Sequence[float | None], t0: float = 1e-9) -> tuple[list, li
 
 
 def pfd_deck(setup: Setup, errors: Sequence[float | None], title: str = "pfd",
-             fracen: bool = False, icp: int = ICP_CODE, vc: float | None = None) -> str:
+             fracen: bool = False, icp: int = ICP_CODE, vc: float | None = None,
+             ibcp: float = I_BCP) -> str:
     """The bench: ideal REF and FB through clock drivers into bora_pfd, which drives bora_cp
-    (ICP code icp, I_BCP from an ideal sink, VCTRL held mid-window, or at `vc` V); LKW loaded
+    (ICP code icp, I_BCP, or `ibcp`, from an ideal sink, VCTRL held mid-window, or at `vc` V); LKW loaded
     like a flip-flop's input; FRACEN high (fractional mode) if `fracen`, else low."""
     vdd = corner_value("vdd")
     vc = VC_HELD * vdd / 0.7 if vc is None else vc
@@ -92,7 +93,7 @@ def pfd_deck(setup: Setup, errors: Sequence[float | None], title: str = "pfd",
              f"Xpfd vdd 0 ref fb {'vdd' if fracen else '0'} up dn ofs lkw bora_pfd",
              f"Xcp vdd 0 up dn ofs vdd {'vdd' if icp & 2 else '0'} {'vdd' if icp & 1 else '0'} "
              "ibcp vctrl bora_cp",
-             f"Ibcp ibcp 0 {I_BCP:g}",
+             f"Ibcp ibcp 0 {ibcp:g}",
              f"Vvc vctrl 0 {vc:.4f}",
              "Cw_up up 0 {cwire*cscale}", "Cw_dn dn 0 {cwire*cscale}",
              "Cw_ofs ofs 0 {cwire*cscale}",
@@ -288,7 +289,7 @@ def bisect_deck(setup: Setup, title: str = "pfd bisection") -> tuple[str, int]:
              clock_driver("df", "fbi", "fb"),
              "Xpfd vdd 0 ref fb 0 up dn ofs lkw bora_pfd",    # FRACEN low: the integer mode
              f"Xcp vdd 0 up dn ofs vdd 0 {'vdd' if ICP_CODE & 1 else '0'} ibcp vctrl bora_cp",
-             f"Ibcp ibcp 0 {I_BCP:g}",
+             f"Ibcp ibcp 0 {ibcp:g}",
              f"Vvc vctrl 0 {vc:.4f}",
              "Cw_up up 0 {cwire*cscale}", "Cw_dn dn 0 {cwire*cscale}",
              "Cw_ofs ofs 0 {cwire*cscale}",
@@ -451,16 +452,19 @@ def t_off_of(err: np.ndarray, q: np.ndarray) -> float:
 
 
 def measure_frac(setup: Setup, log: Callable[[str], None], icp: int = ICP_CODE,
-                 vc: float | None = None) -> tuple[float, FracPump]:
+                 vc: float | None = None, ibcp: float = I_BCP) -> tuple[float, FracPump]:
     """(t_off, FracPump) at the setup's corner from one pfd_deck run with FRACEN high: the
     charge a cycle at each of FRAC_ERRORS after FRAC_WARM; t_off is where it crosses zero.
-    VCTRL mid-window, or held at `vc` V (a run of its own, named by it).
+    VCTRL mid-window, or held at `vc` V; I_BCP 47 uA, or `ibcp` (a run of its own, named by
+    them).
     Raises PfdError (a SimError) on a curve that does not cross zero once or a failed run."""
     errors = list(FRAC_WARM) + list(FRAC_ERRORS)
     name = "pfd_frac" if icp == ICP_CODE else f"pfd_frac_icp{icp}"
     if vc is not None:
         name += f"_vc{vc:g}"
-    run(setup, name, pfd_deck(setup, errors, name, fracen=True, icp=icp, vc=vc),
+    if ibcp != I_BCP:
+        name += f"_ib{ibcp * 1e6:g}u"
+    run(setup, name, pfd_deck(setup, errors, name, fracen=True, icp=icp, vc=vc, ibcp=ibcp),
         expect=["pfd_done"])
     d = read_raw(setup.workdir / name / "pfd.raw")
     d["vdd"] = corner_value("vdd")
@@ -476,7 +480,7 @@ def measure_frac(setup: Setup, log: Callable[[str], None], icp: int = ICP_CODE,
         + ", ".join(f"{e * 1e12:.0f}: {x * 1e15:.2f}" for e, x in zip(err, q))
         + f" (ps: fC) (run {setup.workdir / name})")
     vc = VC_HELD * d["vdd"] / 0.7 if vc is None else vc
-    return t_off, FracPump(icp, I_BCP, round(vc, 4), err, q)
+    return t_off, FracPump(icp, ibcp, round(vc, 4), err, q)
 
 
 def main(argv=None) -> int:
@@ -488,11 +492,12 @@ def main(argv=None) -> int:
     ap.add_argument("--frac", action="store_true", help="the charge curve with FRACEN high")
     ap.add_argument("--icp", type=int, default=ICP_CODE, help="ICP code of the --frac run")
     ap.add_argument("--vc", type=float, default=None, help="VCTRL of the --frac run (V)")
+    ap.add_argument("--ibcp", type=float, default=I_BCP, help="I_BCP of the --frac run (A)")
     a = ap.parse_args(argv)
     setup = Setup.from_env(workdir=a.workdir, corner=a.corner, cells=["bora_pfd", "bora_cp"])
     say = lambda s: print("# " + s, flush=True)
     if a.frac:
-        t_off, _ = measure_frac(setup, say, a.icp, a.vc)
+        t_off, _ = measure_frac(setup, say, a.icp, a.vc, a.ibcp)
         print(f"# t_off {t_off * 1e12:.2f} ps")
         return 0
     p = measure_pfd(setup, say)

@@ -23,9 +23,9 @@ W = K["W"]
 T = 4e-9
 CORNERS = Path(__file__).resolve().parent.parent / "model" / "corners"
 CORNER = CORNERS / "tt.json"
-# the pump's offset at each corner, from FB's rise (bora.pfd --frac, build/fb/{tt,ss,ff}):
-# the corner files carry none until the model bench runs again
-T_OFFS = {"tt": 979e-12, "ss": 1285e-12, "ff": 716e-12}
+# the pump's offset at each corner, from FB's rise, as the model bench measures it (bora.pfd
+# --frac at I_BCP 47 uA, build/tk/d_{tt,ss,ff}): the corner files carry none until it runs again
+T_OFFS = {"tt": 907e-12, "ss": 797e-12, "ff": 1083e-12}
 T_OFF = T_OFFS["tt"]
 
 
