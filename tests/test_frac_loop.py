@@ -187,6 +187,29 @@ def test_offset_runs_from_fb_rise():
     assert seen > 150
 
 
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_offset_width_is_a_charge_of_ibcp(scale):
+    """With the charge table measured at frac.i_bcp, the offset's width is t_off x frac.i_bcp /
+    I_BCP at the FB edge: as the pump's timer, it scales as the ring's period."""
+    from model.blocks import FracPump
+    b = copy.deepcopy(example())
+    b.pfd.t_off = T_OFF
+    lp0 = Loop(copy.deepcopy(b), vctrl0=0.34)
+    i0 = lp0._ibcp[7][min(max(int(0.34 * lp0._inv_dv + 0.5), 0), lp0._n)]
+    b.frac = FracPump(1, scale * i0, 0.34, np.array([-1e-9, 0.0, 1e-9]),
+                      np.array([-4e-14, 0.0, 4e-14]))
+    lp = Loop(b, vctrl0=0.34)
+    ctl = Controls(en=True, trim=7, pre=False, cp_en=True, n=16, frac=0x4CCD, dither=False,
+                   fracen=True, sdm_run=True)
+    widths = []
+    for _ in range(30):
+        cyc = lp.cycle(ctl)
+        if cyc.fb:
+            widths.append(lp.off_end - cyc.fb[-1])
+    assert len(widths) > 20
+    assert np.allclose(widths, scale * T_OFF, rtol=0.1)
+
+
 def frac_lock_trace(b, ndiv, frac, cycles=1500):
     seq = Seq(fref=b.fref)
     lp = Loop(b)

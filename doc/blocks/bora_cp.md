@@ -105,7 +105,8 @@ ps at mid-window and left the window by 44 ps at ss's high end (build/fb; note "
 offset's one-shot: an RC against the ring's period"). What is left is the balance's move over
 the control window, -14 to +17 %: the ratio of the offset sink's current to DN's source. The model
 bench measures t_off at its corner at I_BCP 47 uA (one run) into Blocks: Pfd.t_off and the
-FracPump table; the model's loop holds that width at every target.
+FracPump table; the model's loop scales that width as the timer does, by the table's I_BCP
+over I_BCP at each FB edge's VCTRL.
 
 Behavioural view: the timer is a node charged at I_BCP / 42.6 fC per volt from OFS's rise, the
 sink off past 1 V (tt's charge); on the behavioural PFD and pump it reads t_off 1066.4 and 810.6
