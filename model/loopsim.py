@@ -4,9 +4,7 @@ Fractional mode (Controls.fracen): the modulator's twin (model.bora_sdm) is cloc
 N(k) that it registers at FB rise k sets the divider's count of the FB period DIV_LATENCY periods
 later (DIV_LATENCY = 1: the period from FB rise k + 1 to k + 2). In reset (sdm_run low) and for
 the twin's SYNC_RISES FB rises after its release (its reset synchroniser) it registers NDIV. The pump's offset adds a REF-leads pulse of
-width pfd.t_off from each FB rising edge while the pump runs, as the PFD's offset flip-flop; with
-the charge table measured (Blocks.frac), the width is a charge of I_BCP, as the pump's timer:
-pfd.t_off x frac.i_bcp / I_BCP at the FB edge's VCTRL.
+width pfd.t_off from each FB rising edge while the pump runs, as the PFD's offset flip-flop.
 """
 
 from __future__ import annotations
@@ -189,7 +187,6 @@ class Loop:
         self._wu = self._wd = 0.0
         # fractional mode
         self.t_off = float(b.pfd.t_off)
-        self._off_ib = float(b.frac.i_bcp) if b.frac is not None else 0.0   # t_off's I_BCP
         self.off_end = -math.inf              # the pump's offset pulse ends here
         self.sdm = None                       # the modulator's twin, made at the first fracen
         self._sdm_key = None
@@ -307,11 +304,7 @@ class Loop:
             self._since.append(t)
         c = self.ctl
         if c.fracen and c.en and c.cp_en and not c.pre:
-            w = self.t_off                    # the pump's offset from FB's rise, REF-leads
-            if self._off_ib > 0.0:            # its timer: a charge of I_BCP
-                i = min(max(int(self.v2 * self._inv_dv + 0.5), 0), self._n)
-                w *= self._off_ib / self._ibcp[c.trim][i]
-            self.off_end = t + w
+            self.off_end = t + self.t_off     # the pump's offset from FB's rise, REF-leads
         if c.fracen:                          # the modulator registers N at FB's rise
             if c.sdm_run and self._sync >= self._sync_rises:
                 nk = self.sdm.step()

@@ -79,23 +79,8 @@ NO2b  som   gn2  to2  VSS nmos_lvt l=20n nfin=4
 NNo   VCTRL ocg  som  VSS nmos_rvt l=20n nfin=43  $ cascode and pulse switch, as NNc
 NNop  ocg   OFSb NC   VDD pmos_lvt l=20n nfin=4
 NNon  ocg   OFSb VSS  VSS nmos_lvt l=20n nfin=4
-NPio  OFSb  OFS  VDD  VDD pmos_lvt l=20n nfin=4   $ OFSb = NAND(OFS, ot2): UP's inverter's PMOS
-NPit  OFSb  ot2  VDD  VDD pmos_lvt l=20n nfin=4
-NNio  OFSb  OFS  ti   VSS nmos_lvt l=20n nfin=4
-NNit  ti    ot2  VSS  VSS nmos_lvt l=20n nfin=4
-*
-* ---- offset timer: the sink's pulse ends when a one-unit leg (I_BCP/24) has taken Cot to a
-* gate's threshold; I_BCP tracks the ring's current, so the pulse is a number of ring periods ----
-NTp   ot    OFS  VDD  VDD pmos_lvt l=20n nfin=2   $ OFS low: refills Cot (FRACEN low: held full, no current)
-NTs   ot    OFS  tq   VSS nmos_lvt l=20n nfin=2   $ OFS high: the leg drains Cot
-NTa   tq    NG   tt1  VSS nmos_lvt l=20n nfin=2   $ one unit, stacked as the sink legs
-NTb   tt1   NG   VSS  VSS nmos_lvt l=20n nfin=2
-NCn   VSS   ot   VSS  VSS nmos_lvt l=20n nfin=45  $ Cot: gates, as the ring's nodes (not a wire capacitor)
-NCp   VDD   ot   VDD  VDD pmos_lvt l=20n nfin=60  $ 45 + 60 fins (as the ring's 260:340): about 7 fF, 3.65 ring periods
-NPt1  ot1   ot   VDD  VDD pmos_lvt l=20n nfin=1   $ two minimum inverters: a sharp end for the pulse
-NNt1  ot1   ot   VSS  VSS nmos_lvt l=20n nfin=1
-NPt2  ot2   ot1  VDD  VDD pmos_lvt l=20n nfin=1
-NNt2  ot2   ot1  VSS  VSS nmos_lvt l=20n nfin=1
+NPio  OFSb  OFS  VDD  VDD pmos_lvt l=20n nfin=4   $ OFS inverter, as UP's
+NNio  OFSb  OFS  VSS  VSS nmos_lvt l=20n nfin=4
 *
 * ---- wire load on every local net ----
 Cw_tin   tin   VSS {cwire*cscale*wscale}
@@ -132,10 +117,4 @@ Cw_to2   to2   VSS {cwire*cscale*wscale}
 Cw_som   som   VSS {cwire*cscale*wscale}
 Cw_ocg   ocg   VSS {cwire*cscale*wscale}
 Cw_OFSb  OFSb  VSS {cwire*cscale*wscale}
-Cw_ti    ti    VSS {cwire*cscale*wscale}
-Cw_ot    ot    VSS {cwire*cscale*wscale}
-Cw_tq    tq    VSS {cwire*cscale*wscale}
-Cw_tt1   tt1   VSS {cwire*cscale*wscale}
-Cw_ot1   ot1   VSS {cwire*cscale*wscale}
-Cw_ot2   ot2   VSS {cwire*cscale*wscale}
 .ends bora_cp

@@ -78,7 +78,7 @@ NNo  LKW sq  VSS VSS nmos_lvt l=20n nfin=1
 NPk  sq  LKW VDD VDD pmos_rvt l=20n nfin=1   $ keeper: Qb held between samples
 NNk  sq  LKW VSS VSS nmos_rvt l=20n nfin=1
 *
-* ---- fractional offset: OFS high for 1.3 to 2.3 ns from each FB rise while FRACEN is high ----
+* ---- fractional offset: OFS high for about 1 ns from each FB rise while FRACEN is high ----
 * a third flip-flop, as DN's but with FB on its clocked NMOS alone, reset through an RC by its
 * own output; FRACEN low holds it in reset, with that NMOS off over a floating source
 NPo1 xo  RSO VDD VDD pmos_lvt l=20n nfin=1   $ X = NOT RSO: FB is low again long before the reset ends
@@ -92,7 +92,7 @@ NPo5 yo  OFS VDD VDD pmos_rvt l=20n nfin=1   $ keeper
 NNo5 yo  OFS VSS VSS nmos_rvt l=20n nfin=1
 NPe0 od0 OFS VDD VDD pmos_lvt l=20n nfin=1   $ OFS's inverse drives the RC
 NNe0 od0 OFS VSS VSS nmos_lvt l=20n nfin=1
-Rofs od0 od  {180k*rscale}                   $ with Cofs, most of the pulse: 1.3 ns at ff, past the pump's timer (1.07 ns)
+Rofs od0 od  {94k*rscale}                    $ with Cofs, most of the pulse; 94k: ff + ss = 2 ns, the lead +-2 Tvco centred in 0..2 ns
 Cofs od  VSS {12f*cscale}
 NPe1 od  OFS VDD VDD pmos_lvt l=20n nfin=2   $ refills Cofs once OFS falls: released before the next FB
 NPe2 od1 od  VDD VDD pmos_lvt l=20n nfin=1   $ two minimum inverters: a sharp edge for the reset

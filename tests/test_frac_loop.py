@@ -23,9 +23,9 @@ W = K["W"]
 T = 4e-9
 CORNERS = Path(__file__).resolve().parent.parent / "model" / "corners"
 CORNER = CORNERS / "tt.json"
-# the pump's offset at each corner, from FB's rise, as the model bench measures it (bora.pfd
-# --frac at I_BCP 47 uA, build/tk/d_{tt,ss,ff}): the corner files carry none until it runs again
-T_OFFS = {"tt": 907e-12, "ss": 797e-12, "ff": 1083e-12}
+# the pump's offset at each corner, from FB's rise (bora.pfd --frac, build/fb/{tt,ss,ff}):
+# the corner files carry none until the model bench runs again
+T_OFFS = {"tt": 979e-12, "ss": 1285e-12, "ff": 716e-12}
 T_OFF = T_OFFS["tt"]
 
 
@@ -185,29 +185,6 @@ def test_offset_runs_from_fb_rise():
             assert lp.off_end == pytest.approx(cyc.fb[-1] + T_OFF, rel=0, abs=1e-15)
             seen += 1
     assert seen > 150
-
-
-@pytest.mark.parametrize("scale", [1.0, 2.0])
-def test_offset_width_is_a_charge_of_ibcp(scale):
-    """With the charge table measured at frac.i_bcp, the offset's width is t_off x frac.i_bcp /
-    I_BCP at the FB edge: as the pump's timer, it scales as the ring's period."""
-    from model.blocks import FracPump
-    b = copy.deepcopy(example())
-    b.pfd.t_off = T_OFF
-    lp0 = Loop(copy.deepcopy(b), vctrl0=0.34)
-    i0 = lp0._ibcp[7][min(max(int(0.34 * lp0._inv_dv + 0.5), 0), lp0._n)]
-    b.frac = FracPump(1, scale * i0, 0.34, np.array([-1e-9, 0.0, 1e-9]),
-                      np.array([-4e-14, 0.0, 4e-14]))
-    lp = Loop(b, vctrl0=0.34)
-    ctl = Controls(en=True, trim=7, pre=False, cp_en=True, n=16, frac=0x4CCD, dither=False,
-                   fracen=True, sdm_run=True)
-    widths = []
-    for _ in range(30):
-        cyc = lp.cycle(ctl)
-        if cyc.fb:
-            widths.append(lp.off_end - cyc.fb[-1])
-    assert len(widths) > 20
-    assert np.allclose(widths, scale * T_OFF, rtol=0.1)
 
 
 def frac_lock_trace(b, ndiv, frac, cycles=1500):

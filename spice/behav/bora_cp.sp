@@ -10,11 +10,4 @@ Bdn VDD VCTRL I = v(kk)*i(Vsen) / (1+exp(-(v(DN)-0.5*v(VDD))/0.02))
 + * (1-exp(-max(v(VDD)-v(VCTRL),0)/0.05))          $ DN sources k*I_BCP
 Bof VCTRL VSS I = v(kk)*i(Vsen) / (1+exp(-(v(OFS)-0.5*v(VDD))/0.02))
 + * (1-exp(-max(v(VCTRL)-v(VSS),0)/0.05))          $ OFS sinks k*I_BCP too (the offset's own legs)
-+ / (1+exp((v(ot)-v(VSS)-1)/0.02))                  $ until the timer ends the pulse
-* offset timer: ot rises 1 V in qos/I_BCP from OFS's rise (tt's 42.6 fC: the cell's one-unit leg
-* into Cot), back to 0 within ps while OFS is low
-.param qos=42.6f
-Cot ot VSS 1f
-Bot VSS ot I = 1f*i(Vsen)/qos / (1+exp(-(v(OFS)-0.5*v(VDD))/0.02))
-+ - (v(ot)-v(VSS))/1k / (1+exp((v(OFS)-0.5*v(VDD))/0.02))
 .ends bora_cp

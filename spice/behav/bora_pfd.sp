@@ -1,8 +1,8 @@
 * bora_pfd: phase-frequency detector, behavioural view
 .subckt bora_pfd VDD VSS REF FB FRACEN UP DN OFS LKW
 * tdr: the reset delay; tw: the lock window beyond the reset overlap; tos: the offset pulse
-* (tt's 1.77 ns; the pump's timer ends its sink before it)
-.param tdr=40p tw=100p tos=1.77n
+* (tt's measured 1.04 ns ended on the PFD's reset at a bench point and stopped the run)
+.param tdr=40p tw=100p tos=1.1n
 Aref [REF FB FRACEN] [ref_d fb_d fr_d] adc_pfd
 * two D flip-flops, D = 1, reset together tdr after both are high
 Aup one ref_d nul rst_d up_q up_qb dff_pfd

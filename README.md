@@ -256,7 +256,7 @@ Debian when they are missing.
 
 | path | what |
 |---|---|
-| `spice/` | one block a file: `bora_pfd` (with the lock window LKW and the fractional offset's one-shot OFS, on with FRACEN), `bora_cp` (with the offset's own sink and its timer), `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_div23h` (the divider's last cell, with a hold), `bora_divlat` (the divider register's latch), `bora_buf` (gated by CKOEN, held low by EN), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
+| `spice/` | one block a file: `bora_pfd` (with the lock window LKW and the fractional offset's one-shot OFS, on with FRACEN), `bora_cp` (with the offset's own sink), `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_div23h` (the divider's last cell, with a hold), `bora_divlat` (the divider register's latch), `bora_buf` (gated by CKOEN, held low by EN), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
 | `spice/behav/` | a behavioural view of each leaf block, with the same ports; the ring stage's and the bias's are written by `gen_ring_views.py` from the transistor bias's I-V tables |
 | `rtl/` | `bora_pkg.sv` (W, B, S0, S, L, the register map) and `bora_ctrl.sv` (sequencer, band search, lock and loss of lock, registers), synthesisable SystemVerilog |
 | `tb/` | the logic's cocotb bench, closed round the model's cycle-level loop |

@@ -26,12 +26,12 @@ its flow reports its area. Routing between the blocks is not counted.
 | [bora_div23h](blocks/bora_div23h.md) | 1 | 30 | 45 | 0.3 | 0 | - | 0.0 | 0 | 16 |
 | [bora_divlat](blocks/bora_divlat.md) | 5 | 40 | 40 | 0.2 | 0 | - | 0.0 | 0 | 10 |
 | [bora_pfd](blocks/bora_pfd.md) | 1 | 86 | 117 | 0.7 | 4 | 23.5 fF | 2.4 | 2 | 41 |
-| [bora_cp](blocks/bora_cp.md) | 1 | 74 | 857 | 5.0 | 3 | 63 fF | 6.3 | 0 | 40 |
+| [bora_cp](blocks/bora_cp.md) | 1 | 62 | 732 | 4.3 | 3 | 63 fF | 6.3 | 0 | 34 |
 | [bora_lf](blocks/bora_lf.md) | 1 | 6 | 100 | 0.6 | 2 | 76.3 pF | 7,630.0 | 1 | 2 |
 | [bora_buf](blocks/bora_buf.md) | 1 | 25 | 233 | 1.4 | 0 | - | 0.0 | 0 | 9 |
-| total | | 482 | 34178 | 199.3 | 11 | 80.49 pF | 8,048.6 | 13 | 243 |
+| total | | 470 | 34053 | 198.6 | 11 | 80.49 pF | 8,048.6 | 13 | 237 |
 
-Devices and capacitors together: 8,248.0 um^2 (0.0082 mm^2), resistors and routing not included. As MOM capacitors at 2 fF/um^2 the capacitors would take 40,243.2 um^2 instead.
+Devices and capacitors together: 8,247.2 um^2 (0.0082 mm^2), resistors and routing not included. As MOM capacitors at 2 fF/um^2 the capacitors would take 40,243.2 um^2 instead.
 
 ## Capacitors
 
@@ -64,5 +64,5 @@ Devices and capacitors together: 8,248.0 um^2 (0.0082 mm^2), resistors and routi
 | bora_vco_bias | Rdr | 7.5 kohm | 1 |
 | bora_vco_bias | Rrp | 10 kohm | 1 |
 | bora_pfd | Rwin | 20 kohm | 1 |
-| bora_pfd | Rofs | 180 kohm | 1 |
+| bora_pfd | Rofs | 94 kohm | 1 |
 | bora_lf | R1 | 2.7 kohm | 1 |

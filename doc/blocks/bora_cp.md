@@ -11,7 +11,7 @@ DN sources. Netlist: `spice/bora_cp.sp`; behavioural view with the same ports:
 |---|---|---|
 | VDD, VSS | supply | 0.7 V ± 5 % |
 | UP, DN | in | from the PFD; UP sinks k I_BCP from VCTRL, DN sources it |
-| OFS | in | from the PFD (fractional mode): the offset sink, k I_BCP more, from OFS's rise for the timer's 3.7 ring periods |
+| OFS | in | from the PFD (fractional mode): the offset sink, k I_BCP more, while high |
 | EN | in | high: pump on; low: every mirror and cascode off |
 | ICP1, ICP0 | in | current code (static): 20 + 2 ICP1 + ICP0 units of I_BCP / 24 |
 | IBCP | in | the pump's input diode; the bias sinks I_BCP from it |
@@ -42,17 +42,8 @@ DN sources. Netlist: `spice/bora_cp.sp`; behavioural view with the same ports:
 - EN low: IBCP carries I_BCP near VDD through a 16-fin pull-up, NC goes to VSS and PC to VDD, and
   every mirror and cascode is off.
 - OFS drives an offset sink of its own: a copy of the UP sink's legs (the same fins, NG and
-  code gates) and cascode switch (NNo), through a NAND of OFS and the timer (UP's inverter's
-  devices, the NMOS in series). Its current adds to UP's and DN's and scales with the ICP code
-  as theirs. OFS low (integer mode) leaves it idle.
-- The offset timer ends the sink's pulse, not the PFD's OFS (longer at every corner): from OFS's
-  rise a one-unit leg on NG (I_BCP / 24) drains Cot, the gates of 45 NMOS and 60 PMOS fins (as
-  the ring's nodes, 260:340, about 7 fF), through a switch; two minimum inverters end the pulse
-  when Cot reaches their threshold. I_BCP is I_ring / 20 and the ring's current tracks its
-  frequency (I_BCP x T_vco 10.4 to 13.8 fC over the corners, within ±1.5 % over 3.5 to 4.5 GHz
-  at each: the committed corner files), and Cot is gates as the ring's load is, so the pulse is
-  about 3.7 ring periods at every corner and target. A 2-fin PMOS refills Cot while OFS is low;
-  with FRACEN low OFS stays low, Cot full and the leg's switch off: no current.
+  code gates) and cascode switch (NNo), through an inverter as UP's. Its current adds to UP's
+  and DN's and scales with the ICP code as theirs. OFS low (integer mode) leaves it idle.
 
 ## Measured
 
@@ -76,72 +67,57 @@ VCTRL: the net leakage with both sides off at 125 C, 0.35 V went from +23.7 to +
 
 ## Fractional offset
 
-FRACEN high: OFS sinks k I_BCP for the timer's pulse from each FB rise, so the loop settles with
-FB leading REF by t_off, the PFD's own pulses all on the FB-leads side (DN then sources while the
+FRACEN high: OFS sinks k I_BCP for a fixed time from each FB rise, so the loop settles with FB
+leading REF by t_off, the PFD's own pulses all on the FB-leads side (DN then sources while the
 offset sinks, within the same cycle). For the model it acts as a REF-leads pump pulse of width
 t_off at the pump's own current, added to the PFD's at every error, timed from FB's rise (not
 REF's). Charge a cycle against FB's rise less REF's (-2 to +0.5 ns in 0.25 ns steps; bora.pfd
---frac, code 1, VCTRL held at 0.34 V x VDD / 0.7 V or at the control window's ends with --vc,
-I_BCP of the corner's 3.5 and 4.5 GHz points with --ibcp, from the corner files' bands):
+--frac, code 1, I_BCP 47 uA, VCTRL held at 0.34 V x VDD / 0.7 V):
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| I_BCP at 3.5, 4.5 GHz | 39.9, 52.6 uA | 36.2, 48.6 uA | 47.5, 62.0 uA | model/corners (bands) |
-| t_off at 3.5 GHz: VCTRL low, mid, high | 949.1, 1055.4, 1155.9 ps | 890.3, 998.1, 1123.7 ps | 981.9, 1073.9, 1170.3 ps | build/tk/m_tt, m_ss, m_ff (pfd_frac*_ib39.9u, 36.2u, 47.5u) |
-| t_off at 4.5 GHz: VCTRL low, mid, high | 721.0, 823.2, 927.3 ps | 664.2, 769.6, 897.6 ps | 750.9, 839.8, 941.7 ps | same (_ib52.6u, 48.6u, 62u) |
-| t_off / T_vco, mid-window, 3.5 and 4.5 GHz | 3.69, 3.70 | 3.49, 3.46 | 3.76, 3.78 | |
-| lead's margins to 0 and 2 ns, 3.5 GHz (±571 ps) | 378, 273 ps | 319, 305 ps | 411, 258 ps | window's low and high end |
-| the same, 4.5 GHz (±444 ps) | 277, 628 ps | 220, 658 ps | 307, 614 ps | same |
-| the same at mid-window, 3.5 / 4.5 GHz | 484, 373 / 379, 732 ps | 427, 431 / 325, 786 ps | 502, 355 / 395, 716 ps | |
-| slope over the FB-leads side, mid-window, 3.5 / 4.5 GHz | 34.76 / 45.86 uA | 31.66 / 42.43 uA | 41.39 / 54.00 uA | |
-| largest departure from a line (0 to 2 ns FB lead), any of the six | 2.1 ps | 10.8 ps | 4.1 ps | |
-| t_off at I_BCP 47 uA, mid-window (the model bench's run) | 906.8 ps | 797.4 ps | 1082.7 ps | build/tk/d_tt, d_ss, d_ff |
+| t_off (FB lead at zero charge) | 979.4 ps | 1284.8 ps | 715.7 ps | build/fb/tt, ss, ff (pfd_frac) |
+| slope over the FB-leads side | 40.89 uA | 41.02 uA | 40.94 uA | same |
+| largest departure from a line (0 to 2 ns FB lead) | 2.4 ps | 4.0 ps | 1.7 ps | same |
+| FB lead over the modulator's ±2 periods at 3.5 GHz | 0.41 to 1.55 ns | 0.71 to 1.86 ns | 0.14 to 1.29 ns | |
+| margins to 0 and 2 ns at 3.5 GHz (at 4.5 GHz: ±444 ps) | 408, 449 ps | 713, 144 ps | 144, 713 ps | |
+| t_off at the window's ends (VCTRL low, high) | 867.6, 1089.4 ps | 1119.1, 1472.6 ps | 650.7, 782.5 ps | build/fb/tt, ss, ff (pfd_frac_vc*: 0.1025, 0.57; 0.125, 0.505; 0.0925, 0.6275 V) |
+| margins to 0 and 2 ns there, 3.5 GHz | 296, 339 ps | 548, -44 ps | 79, 646 ps | |
+| t_off at ICP codes 0 and 3 (slopes 39.02, 44.63 uA; Rofs 100 kohm) | 1035.2, 1040.7 ps | | | build/d4/frac_tt/pfd_frac_icp0, icp3 |
 
-The leads keep 220 ps or more from each edge of the logic's fractional lock window (FB ahead of
-REF by 0 to 2 ns) over the corners, the control window's ends and 3.5 to 4.5 GHz, and 258 ps or
-more at 3.5 GHz, where the modulator's ±2 periods are widest; at mid-window, 325 ps or more. The
-RC one-shot that came before it (Rofs 94 kohm in the PFD, the RC's pulse setting t_off) kept 144
-ps at mid-window and left the window by 44 ps at ss's high end (build/fb; note "The fractional
-offset's one-shot: an RC against the ring's period"). What is left is the balance's move over
-the control window, -14 to +17 %: the ratio of the offset sink's current to DN's source. The model
-bench measures t_off at its corner at I_BCP 47 uA (one run) into Blocks: Pfd.t_off and the
-FracPump table; the model's loop scales that width as the timer does, by the table's I_BCP
-over I_BCP at each FB edge's VCTRL.
+t_off is the RC's (rscale x cscale: 0.72 at ff, 1.32 at ss) and a few gates. Rofs is 94 kohm so
+that ff's and ss's t_off add to 2 ns: the lead t_off ± 2 VCO periods (±571 ps at N = 14, 3.5 GHz)
+then sits in the middle of the logic's fractional lock window (FB ahead of REF by 0 to 2 ns,
+REF's low half), 144 ps from each edge at mid-window. At the control window's ends the balance
+moves by the ratio of the offset sink's current to DN's source (the slopes above): the lead at
+ss's high end leaves the window by 44 ps at N = 14, and ff's low end keeps 79 ps. At the corners'
+own lock points (the model's search: VCTRL 0.28 to 0.35 V at ss, 0.34 to 0.40 V at ff) the
+margins are 118 ps or more (interpolated on the runs above). An RC one-shot cannot widen this:
+its spread over the corners (1.8x) fills the window (note "The fractional offset's one-shot: an
+RC against the ring's period"). A timer in the pump that tracked the ring's period (a one-unit leg
+on NG into MOS-gate capacitance) kept 220 ps or more over the corners, the window's ends and 3.5
+to 4.5 GHz, but one instance's 20 mV threshold offset moved its t_off by +25 / -13 % at tt, about
+as much as the margins it gained; it was not kept (note "bora_cp: an offset timer on the pump's
+current tracked the ring's period but not its own mismatch").
+The model bench measures t_off at its corner (one run, about 35 to 40 CPU-s) into Blocks: Pfd.t_off
+and the FracPump table.
 
-Behavioural view: the timer is a node charged at I_BCP / 42.6 fC per volt from OFS's rise, the
-sink off past 1 V (tt's charge); on the behavioural PFD and pump it reads t_off 1066.4 and 810.6
-ps at tt's 3.5 and 4.5 GHz I_BCP (build/tk/behav: pfd_frac_ib39.9u, _ib52.6u), against the
-cell's 1055.4 and 823.2 ps.
-
-Integer mode (FRACEN low), PFD and pump, net charge a cycle at zero error against the cells
-before the timer (same deck and reading): +0.013 to -0.001 fC at tt, +0.007 to +0.005 fC at ss,
--0.034 to -0.022 fC at ff (build/int/main_* against build/int/new_*). The timer adds 4 fins of
-gate on NG (of about 250) and nothing on VCTRL. The model bench's charge-curve run has the same
-timepoints (26512 at tt) and 1.3 % more iterations, and takes about 13 % more CPU for the 14
-devices (72.8 against 64.3 s side by side on a loaded machine; build/tk/ru_d_tt,
-ru_cpu_fb_tt).
-
-Ripple budget (hand estimate, doc/frac_ripple.py, until a transistor loop runs in fractional
-mode): the pump's line at fref through the filter (open loop) and the spur as narrow-band FM, at
-the largest Kvco x Icp of the lock points at N = 14 to 18 and ICP code 3 (N = 18 at every
-corner), on the runs at each corner's 4.5 GHz I_BCP (build/tk/rip45: the m_* runs at mid-window
-and the integer runs build/int/new_*). The built offset's line is its transistor runs' cycles
-weighted by a 16-bit MASH 1-1-1's phase (dithered, fraction 0.3, -1.9 to +1.95 VCO periods, in
-time at N = 14's period); the DC bleed and a charge from REF's edge are the same charge in closed
-form. The integer column is from the runs at I_BCP 47 uA (build/tk/rip47), where the pump's
-current matches the integer run's.
+Ripple budget (hand estimate, doc/frac_ripple.py on build/fb, the integer column from build/d4/rip
+as FRACEN low leaves Rofs idle, until a transistor loop runs in fractional mode): the pump's line
+at fref through the filter (open loop) and the spur as narrow-band FM, at the largest Kvco x Icp of the lock points at N = 14 to 18 and ICP code 3. The
+built offset's line is its transistor runs' cycles weighted by a 16-bit MASH 1-1-1's phase
+(dithered, fraction 0.3, -1.9 to +1.95 VCO periods at N = 14); the DC bleed and a charge from
+REF's edge are the same charge in closed form.
 
 | corner | t_off | worst point: N, Kvco, Icp | Z(fref) | DC bleed | charge from REF's edge | offset from FB's edge (built) | integer mode |
 |---|---|---|---|---|---|---|---|
-| tt | 823 ps | 18, 3.40 GHz/V, 50.4 uA | 148 ohm | 2.86 mV, -34.2 dBc | 3.74 mV, -31.9 dBc | 0.169 mV, -58.8 dBc | 0.003 mV, -93.8 dBc |
-| ss | 770 ps | 18, 2.42 GHz/V, 46.5 uA | 134 ohm | 2.26 mV, -39.2 dBc | 2.92 mV, -37.0 dBc | 0.150 mV, -62.8 dBc | 0.007 mV, -90.0 dBc |
-| ff | 840 ps | 18, 4.00 GHz/V, 59.7 uA | 164 ohm | 3.82 mV, -30.3 dBc | 4.96 mV, -28.0 dBc | 0.208 mV, -55.6 dBc | 0.003 mV, -91.3 dBc |
+| tt | 979 ps | 18, 3.40 GHz/V, 50.4 uA | 148 ohm | 3.3 mV, -33.0 dBc | 4.9 mV, -29.6 dBc | 0.157 mV, -59.5 dBc | 0.003 mV, -93.2 dBc |
+| ss | 1285 ps | 18, 2.42 GHz/V, 46.5 uA | 134 ohm | 3.37 mV, -35.8 dBc | 6.02 mV, -30.7 dBc | 0.131 mV, -64.0 dBc | 0.007 mV, -89.9 dBc |
+| ff | 716 ps | 18, 4.00 GHz/V, 59.7 uA | 164 ohm | 3.32 mV, -31.5 dBc | 3.8 mV, -30.3 dBc | 0.194 mV, -56.2 dBc | 0.005 mV, -88.8 dBc |
 
 The row is -32 dBc. Budget for the fractional reference spur: the offset's line at most 0.2 mV on
 VCTRL (-56 dBc); what the transistor loop adds (the filter's own ripple, supply) is to be read
-from its run. At ff the built offset's line is 0.208 mV, 4 % over that budget (the RC one-shot's
-shorter 716 ps gave 0.194 mV): a longer offset carries more of the line; the spur, -55.6 dBc, is
-far under the row.
+from its run.
 
 ## Failures met
 
@@ -162,3 +138,4 @@ far under the row.
 - [bora_cp: a fixed charge from REF's edge through the UP switch gave a larger reference line than a DC bleed](../notes/cp-offset-ref-edge.md)
 - [bora_cp: the idle offset sink moved the integer loop's static phase error by about 0.9 ps](../notes/cp-offset-integer-spe.md)
 - [the fractional offset's one-shot: an RC against the ring's period](../notes/cp-offset-rc-spread.md)
+- [bora_cp: an offset timer on the pump's current tracked the ring's period but not its own mismatch](../notes/cp-offset-timer-mismatch.md)

@@ -14,7 +14,7 @@ Netlist: `spice/bora_pfd.sp`; behavioural view with the same ports: `spice/behav
 | FRACEN | in | high: fractional mode, OFS runs; low: OFS held low |
 | UP | out | REF led: to the pump's UP inverter (8 fins) |
 | DN | out | FB led: to the pump's DN switch drivers (8 fins) |
-| OFS | out | high for 1.3 to 2.3 ns from each FB rise while FRACEN is high: to the pump's offset NAND (8 fins), whose timer ends the offset first |
+| OFS | out | high for about 1 ns from each FB rise while FRACEN is high: to the pump's offset inverter (8 fins) |
 | LKW | out | high when the last pump pulse outlasted the reset overlap by about 100 ps; to the logic's flip-flop |
 
 ## How it works
@@ -37,12 +37,11 @@ Netlist: `spice/bora_pfd.sp`; behavioural view with the same ports: `spice/behav
   spread over the corners is the RC's (rscale x cscale: 1.32 at ss, 0.72 at ff).
 - Offset: a flip-flop as DN's, clocked by FB on its evaluating NMOS alone (its X node is the
   reset's inverse: FB is low again long before the reset ends), sets OFS; OFS's inverse discharges Cofs
-  (12 fF x cscale) through Rofs (180 kohm x rscale), and two minimum inverters and a NAND with
-  FRACEN reset the flip-flop, so OFS lasts the RC's 0.69 RC and a few gates: 1296 ps at ff,
-  1770 ps at tt, 2301 ps at ss (build/tk/d_*). The pump's timer, about 3.7 ring periods, ends
-  the offset's current before it at every corner and target (about 1.07 ns at ff, 3.5 GHz;
-  see [bora_cp](bora_cp.md#fractional-offset)); OFS falls 0.8 ns or more before the next FB
-  rise (3.14 ns after it at the modulator's shortest period, 11 ring periods at 3.5 GHz). A 2-fin PMOS refills
+  (12 fF x cscale) through Rofs (94 kohm x rscale), and two minimum inverters and a NAND with
+  FRACEN reset the flip-flop, so OFS lasts the RC's 0.69 RC and a few gates: 0.72 to 1.28 ns
+  over the corners, sized so that the loop's lead of FB on REF, t_off ± 2 VCO periods, sits in
+  the middle of the logic's fractional lock window (0 to 2 ns; see
+  [bora_cp](bora_cp.md#fractional-offset)). A 2-fin PMOS refills
   Cofs once OFS falls, so the flip-flop is released within tens of ps. FRACEN low holds it in
   reset, its clocked NMOS off over a floating source. A dummy copy of that NMOS and its
   neighbours, held so, loads REF as FB is loaded.
@@ -76,3 +75,4 @@ error: see [bora_cp](bora_cp.md#measured). The offset itself: see
 - [PFD bench: the charge-curve run read the offset as 5 ns](../notes/pfd-frac-start.md)
 - [bora_pfd behavioural view: the offset's end on the PFD's reset stopped the run](../notes/pfd-behav-offset-timestep.md)
 - [the fractional offset's one-shot: an RC against the ring's period](../notes/cp-offset-rc-spread.md)
+- [bora_cp: an offset timer on the pump's current tracked the ring's period but not its own mismatch](../notes/cp-offset-timer-mismatch.md)

@@ -12,22 +12,16 @@ the pump's balance moves it further with the ratio of the offset sink's current 
 over the control window (-13 to +15 % at ss). That spread and the modulator's excursion together
 fill the 2 ns window: centring is all that sizing can do.
 
-**First fix.** Rofs 94 kohm: ff's and ss's t_off add to 2 ns, so the lead is centred in the
+**Fix.** Rofs 94 kohm: ff's and ss's t_off add to 2 ns, so the lead is centred in the
 window at mid-window, 144 ps from each edge (715.7, 979.4, 1284.8 ps: build/fb/ff, tt, ss). At
-the control window's ends ss's high end still left the window by 44 ps at N = 14 (t_off
-1472.6 ps at VCTRL 0.505 V) and ff's low end kept 79 ps (650.7 ps at 0.0925 V).
+the control window's ends ss's high end still leaves the window by 44 ps at N = 14 (t_off
+1472.6 ps at VCTRL 0.505 V) and ff's low end keeps 79 ps (650.7 ps at 0.0925 V); at the corners'
+own lock points the margins are 118 ps or more.
 
-**Fix.** A timer in the pump whose pulse tracks the ring's period. The ring's current tracks its
-frequency closely: I_BCP x T_vco is 11.40 to 11.70 fC at tt, 10.35 to 10.80 fC at ss and 13.56
-to 13.80 fC at ff over 3.5 to 4.5 GHz and every band (the committed corner files). A one-unit
-leg on the pump's NG (I_BCP / 24) drains Cot from OFS's rise, and the pump's offset sink stops
-at a gate's threshold. Cot is MOS gates (45 NMOS and 60 PMOS fins, as the ring's nodes), not a
-wire capacitor: with a capacitor that scales as cscale the pulse over T_vco would go as cscale x
-VDD / (I_BCP x T_vco), 1.47 times from ff to ss, little better than the RC. The timer sits in
-the pump, which already has I_BCP, so no port changes; the PFD's RC pulse is made longer (Rofs
-180 kohm, 1.3 to 2.3 ns) and only starts the offset. Measured t_off / T_vco 3.46 to 3.78 over
-the corners at 3.5 and 4.5 GHz; the lead keeps 220 ps or more from each edge over the corners,
-the control window's ends and 3.5 to 4.5 GHz, 325 ps or more at mid-window (build/tk/m_*; the
-figures in bora_cp, "Fractional offset"). A replica of the ring's current-starved stage, biased
-from its VP and VN, would track more closely but needs the ring's bias at the PFD (ports on
-bora_vco, bora_pfd and bora_pll, their behavioural views and the benches).
+**Tried.** A one-shot whose delay tracks the ring's period: the ring's current tracks its
+frequency closely (I_BCP x T_vco is 11.40 to 11.70 fC at tt, 10.35 to 10.80 fC at ss and 13.56
+to 13.80 fC at ff over 3.5 to 4.5 GHz and every band: the committed corner files). A timer in
+the pump on a one-unit copy of I_BCP into MOS-gate capacitance kept 220 ps or more from the
+window's edges over the corners, the control window's ends and 3.5 to 4.5 GHz, but a single
+instance's 20 mV threshold offset moved it by -13 to +25 %: note "bora_cp: an offset timer on the
+pump's current tracked the ring's period but not its own mismatch". The RC one-shot stays.
