@@ -64,5 +64,5 @@ Devices and capacitors together: 8,247.2 um^2 (0.0082 mm^2), resistors and routi
 | bora_vco_bias | Rdr | 7.5 kohm | 1 |
 | bora_vco_bias | Rrp | 10 kohm | 1 |
 | bora_pfd | Rwin | 20 kohm | 1 |
-| bora_pfd | Rofs | 100 kohm | 1 |
+| bora_pfd | Rofs | 94 kohm | 1 |
 | bora_lf | R1 | 2.7 kohm | 1 |
