@@ -289,8 +289,8 @@ def bisect_deck(setup: Setup, title: str = "pfd bisection") -> tuple[str, int]:
              clock_driver("df", "fbi", "fb"),
              "Xpfd vdd 0 ref fb 0 up dn ofs lkw bora_pfd",    # FRACEN low: the integer mode
              f"Xcp vdd 0 up dn ofs vdd 0 {'vdd' if ICP_CODE & 1 else '0'} ibcp vctrl bora_cp",
-             f"Ibcp ibcp 0 {ibcp:g}",
-             f"Vvc vctrl 0 {vc:.4f}",
+             f"Ibcp ibcp 0 {I_BCP:g}",
+             f"Vvc vctrl 0 {VC_HELD * vdd / 0.7:.4f}",
              "Cw_up up 0 {cwire*cscale}", "Cw_dn dn 0 {cwire*cscale}",
              "Cw_ofs ofs 0 {cwire*cscale}",
              "Clkw lkw 0 {0.5f*cscale}",  # the logic's sampling flip-flop

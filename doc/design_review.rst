@@ -3,7 +3,8 @@ BORA review table
 
 One row for each finding of the document "Design review of the BORA plan": R1 to R10 (the plan),
 S1 to S3 ("Second review of the plan"), F1 to F8 ("Review of the first loop"), V1 to V5
-("Review of the revised plan"), and T1 to T7 ("Review of the as-built loop"). Severity is what the failing case would cost: high, the product
+("Review of the revised plan"), T1 to T7 ("Review of the as-built loop"), FN1 to FN6 ("Review of the fractional-N plan") and M1
+and M2 ("Review of the CI-budget and repair landings"). Severity is what the failing case would cost: high, the product
 fails a row or its function; medium, a figure is wrong or unshown; low, a document or CI only.
 Each figure names the run folder that printed it. The logic bench's 32 cases ran on the corners'
 block measurements (``model/corners``), none failed (build/lead/logic).
@@ -369,6 +370,73 @@ block measurements (``model/corners``), none failed (build/lead/logic).
      - Row ``frac_divider`` (bench ``frac_div``, ``frac_miscounted``): EXT runs of one, two and
        three at both window edges, -40 and 125 C, 0 at tt, ss and ff (build/fd_tt3, fd_ss3,
        fd_ff3); planted fault ``div_ext_latch_enable.patch``, 6 miscounted (build/fault3).
+   * - FN2. Three fractional transistor loops do not fit CI
+     - Three corners of a fractional transistor loop come to about 30 CPU-minutes before the
+       co-simulation, the divider runs and the model's fractions.
+     - high
+     - The next issue's: frac_lock on transistors at tt in CI from the lock point with the offset
+       preset, ss and ff as recorded design runs (the architecture, "Fractional-N mode").
+     - Not built; ``signoff/pending`` row ``fractional_n``.
+   * - FN3. A DC bleed raises the reference spur to the limit
+     - A hand estimate of the pump's line at fref (N = 18, ICP 3): a DC bleed -33.0, -35.8 and
+       -31.5 dBc at tt, ss and ff; a fixed charge from REF's edge -29.6, -30.7 and -30.3 dBc,
+       worse, as it lands about 1 ns after the FB-leads pulse (note "bora_cp: a fixed charge from
+       REF's edge through the UP switch gave a larger reference line than a DC bleed").
+     - medium
+     - A one-shot in ``bora_pfd`` set by FB's rise with FRACEN high drives an offset sink in
+       ``bora_cp`` (a copy of the REF-leads sink, so it scales with the ICP code) beside the
+       FB-leads pulse: the loop settles with FB ahead of REF by t_off, 716, 979 and 1285 ps at ff,
+       tt and ss, and the line is 0.194 mV, -56.2 dBc at worst (``doc/frac_ripple.py``, hand
+       estimate; block page ``bora_cp``, "Ripple budget"). The lead stays inside REF's low half
+       with 118 ps or more at the lock points; at ss with VCTRL at the window's top it is 44 ps
+       past (pending row ``frac_lead_window``).
+     - The model bench's charge curve with FRACEN high (``bora.pfd --frac``, ``t_off`` and
+       ``FracPump`` in each corner's blocks), ``tests/test_frac_pump.py``; the spur itself,
+       ``frac_reference_spur``, from the next issue's transistor loop.
+   * - FN4. A fixed target grid misses the band plan's worst targets
+     - At ss a switch target of the search at -40 C and 0.735 V (17.555466, code 9), held at
+       125 C and 0.665 V, locks at VCTRL 0.173 V on the band's flat end: bandwidth 2.525 MHz under
+       the 3 MHz row (notes "Model: fractional targets at ss narrow the loop under the bandwidth
+       row", "Model: fractional bandwidth at ss, attempts").
+     - medium
+     - Each band judged at its switch targets at every search temperature and supply end and a
+       62.5 MHz grid (``bora/frac_plan.py``), at every code that either count reading can keep;
+       in fractional mode the search counts over 2W and keeps c only on an exact count (attempt 3,
+       in the RTL and its twin): 3.162 MHz least at ss.
+     - Rows ``frac_temp_hold`` (oscillator bench) and ``bandwidth_low``, ``bandwidth_high``,
+       ``phase_margin`` over the fractional targets (model bench); ``tests/test_frac_plan.py``,
+       ``tests/test_search.py``; the logic bench's ``frac_last_step_choice``.
+   * - FN5. The quantisation term's reference point
+     - The term added at the divider's output reads N times too much.
+     - medium
+     - The MASH 1-1-1 term referred to the VCO output and shaped by the loop's low-pass
+       (``model/bora_model.py``, ``sdm_noise``), with the dither's own term; the budget at the
+       widest corner and ICP code.
+     - Row ``frac_random_jitter`` (model bench); known-answer tests in
+       ``tests/test_frac_model.py`` (a closed-form value at 1 MHz, N and Icp doubled together,
+       the integral at N = 14, 16, 18), which fail with the term multiplied by N squared.
+   * - FN6. clk_fb timed too loosely
+     - N(k) down to 11 with a trial band 35 % fast gives FB periods of 1.6 to 1.8 ns.
+     - low
+     - clk_fb at 1250 ps in ``flow/bora_ctrl.sdc``, P and EXT's output delay from the divider's
+       update window (settled within 890 ps of FB's rise), written exceptions for the modulator's
+       inputs from the REF domain (held in reset while they change).
+     - Rows ``logic_setup`` and ``logic_hold`` at the slow and fast corners (flow bench); the SDC
+       check (``flow/sdc_check.py``) and its planted fault ``flow_fb_period_ns.patch`` at 1250 ps.
+   * - M1. The supply row reads S from the all-points run, 29 % high at ff
+     - The shared ring run read S 0.2435 and 0.2166 at ff's two 4.5 GHz points against 0.2012 and
+       0.1782 from single-point runs (+21 %): with the period near a multiple of seven time steps
+       the ring locked to the step grid (note "Model bench: the ring locked to the step grid at
+       ff's 4.5 GHz points").
+     - medium
+     - One ring run per judged point, its step 80 to 92 a cycle, the period and twice it off whole
+       numbers of steps and at least 1.25 steps from a multiple of 7; a point whose gate steps
+       curve by more than 10 % fails the bench.
+     - Model bench ``dj_pp_ps``: S within 3.0 % of finer single-point runs at every judged point
+       of every corner (build/sens of the supply sensitivity's work); the transistor loop with
+       2 mV at 20 MHz on VDD at ff's worst point (N 17, code 6, ICP 3) gave 10.18 ps at CKO
+       against the row's 10.37 ps, -1.8 % (``benches/ripple_run.py``, build/sens/ripple_ff_n17);
+       ``tests/test_model_ops.py``.
    * - M2. The divider's EXT update window is under one VCO period
      - As built, changes one VCO period after FB's rise: the first EXT cycle counted 12; at two
        and four periods, 8 (build/f1/t250, t500, t1000).

@@ -3,12 +3,13 @@
 from __future__ import annotations
 
 import math
+import os
 
 import cocotb
 import numpy as np
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from bench import NADDR, Harness, blocks, val
+from bench import NADDR, BenchError, Harness, blocks, val
 from bora.pkg import SEQ_NAMES, read_pkg
 from model.lock import MAX_CYCLES, lock_from_reset, writes_from_reset
 from model.loopsim import F_FLOOR
@@ -645,7 +646,7 @@ for _c in LOCK_CORNERS:
 
 # ---------------------------------------------------------------------- fractional mode
 
-FRAC_T_OFF = 0.8e-9          # s, the pump's offset where the corner has none measured yet
+FRAC_T_OFF = 0.8e-9          # s, the pump's offset for the example blocks (development only)
 # the architecture's fractions (section "Fractional-N mode"): NDIV, FRAC
 FRAC_TARGETS = {"middle": (15, 0x5555), "near_integer": (17, 0xFF00), "near_half": (14, 0x7F00),
                 "lsb": (16, 0x0001), "n16_3": (16, 0x4CCD)}
@@ -653,12 +654,16 @@ FRAC_N, FRAC_F = FRAC_TARGETS["n16_3"]
 
 
 def frac_blocks(corner: str):
-    """The corner's Blocks with the pump's offset: its own pfd.t_off, or FRAC_T_OFF where it
-    has none (a copy; the corner's Blocks are not changed)."""
+    """The corner's Blocks with the pump's offset, its own measured pfd.t_off; raises BenchError
+    where a corner file has none. The example blocks (development only) take FRAC_T_OFF (a copy;
+    the corner's Blocks are not changed)."""
     import copy
     b = blocks(corner)
     if b.pfd.t_off > 0.0:
         return b
+    if os.environ.get("BORA_TB_BLOCKS") != "example":
+        raise BenchError(f"the {corner} blocks carry no pump offset (pfd.t_off {b.pfd.t_off:g} s): "
+                         "regenerate model/corners (make corners)")
     c = copy.deepcopy(b)
     c.pfd.t_off = FRAC_T_OFF
     return c

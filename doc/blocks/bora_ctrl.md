@@ -41,12 +41,14 @@ registers and sequence are in the [datasheet](../datasheet.md), sections 3 and 4
   after EN with FRAC set and the ring stopped"); at SEARCH's first edge both sides show it.
 - Lock window. The pump's offset widens every pump pulse past LKW's 100 ps, so in fractional mode
   lk1 samples `rhi` in place of LKW: REF's level at FB's rising edge, one FB flip-flop. The offset
-  keeps FB ahead of REF by about t_off (0.65 to 0.9 ns), and the modulator moves FB by up to ±2
+  keeps FB ahead of REF by about t_off (716, 979 and 1285 ps at ff, tt and ss at mid-window; bora_pfd's page), and the modulator moves FB by up to ±2
   VCO periods (±570 ps at 3.5 GHz) about that, so a settled loop has FB inside REF's low half
   before its rise on every cycle and reads REF low; a loop pulling in or railed lets FB fall behind
   REF on some cycles and reads it high. The window's edge is REF's rise (margin: t_off less the
-  excursion, 0.3 ns in the model at t_off = 0.8 ns) on one side and REF's fall, 2 ns before it,
-  on the other; L windows of exactly W with REF low at every FB edge lock, and while locked an FB
+  excursion) on one side and REF's fall, 2 ns before it, on the other: at N = 14 (±571 ps) 144 ps
+  and 713 ps at ff, 713 and 144 ps at ss at mid-window, and -44 ps at ss with VCTRL at the control
+  window's top (118 ps or more at the corners' lock points; note "The fractional offset's one-shot:
+  an RC against the ring's period"; pending row frac_lead_window); L windows of exactly W with REF low at every FB edge lock, and while locked an FB
   edge that reads REF high raises lol. The rules of counts, sums and windows are the integer
   mode's. A loop in fractional mode whose phase stays inside the 2 ns window reads locked while
   its frequency is off by up to about (2 ns - 2 x excursion)/(L W Tref), some 1700 ppm at worst,
