@@ -32,40 +32,35 @@ tt it moves by 1.3 % over N = 14 to 18, `benches/loop_gain.py`, build/loop_gain/
 ## Results
 
 The table below is signoff's `spec/table.md` from the CI run of this issue's change, `.ci/run`
-(which runs `signoff run signoff/bora.toml`) on a clean clone of commit 9097620 with an empty HOME
-(2026-12-23, eight cores, nothing else of the project's running; logs copied to build/ci/9097620), copied as it was written. Its
-verdict was **SIGNOFF PASS**: every row is met, cover_high_mismatch among them, at 4.977 GHz at
-its worst (ss, seed 4; tt 5.786 and ff 6.463 GHz, also seed 4), against 4.5 GHz. The bias that
-holds it draws the core's copy pair as eight 40 nm unit stacks a side and the VN stack, VP mirror
-and VP diode as six unit stacks, each unit with its own offset in the mismatch mode (note "Bias
-against mismatch: the copy pair as unit stacks costs three quarters more ring CPU"). The six
-planted faults were each caught (check faults, 6 of 6): the two circuit faults of the bias by the
-bias check (`make bias-check`), the filter's C2 written 43p for 4.3p by the filter check (`make
-filter-check`: phase margin 23.4 to 24.5 deg), the two logic faults by the logic bench, and the
-SDC fault by the SDC check (`make sdc-check`). The flow's rows are met (setup slack 0.169 ns, hold
-slack 0.020 ns, no rule errors), and so is the project's own row early_cko (no CKO pulse before
-CKOEN, from power-up with EN low, at every corner). The release run, `signoff run
-signoff/bora.toml --release` on the same clean clone after it (build/ci/9097620_release), gave
-**SIGNOFF PASS**. The open items of `signoff/pending` are the project's own: gaps of what is built
-and the fractional-N mode, none of them a row of the specification. The datasheet
-(`doc/datasheet.md`) is the user guide.
+(which runs `signoff run signoff/bora.toml`) on a clean clone of commit 626eb55 with an empty HOME
+(2026-12-23, eight cores, nothing else of the project's running; logs copied to build/ci/626eb55),
+copied as it was written. Its verdict was **SIGNOFF PASS**. Every row is met: the specification's
+rows, the project's own, and the four rows of the fractional-N mode's first half (frac_temp_hold,
+frac_random_jitter, frac_lock_time, frac_divider; section "Fractional-N mode, first half" below).
+The bandwidth and phase-margin rows now take their worst over the fractional targets too. The
+eight planted faults were each caught (check faults, 8 of 8): the two circuit faults of the bias by
+the bias check (`make bias-check`), the filter's C2 written 43p for 4.3p by the filter check (`make
+filter-check`), the two logic faults and the modulator's by the logic bench, the SDC fault by the
+SDC check (`make sdc-check`) and the divider's by the divider check. The run before it, of commit
+33e080b (build/ci/33e080b), gave the same table line for line; it stopped on two fault patches
+whose deliberate-test-bug header a rebase had lost (its 29 spec rows passed). The open items of
+`signoff/pending` are the project's own: gaps of what is built and the fractional-N mode's second
+half, none of them a row of the specification. The datasheet (`doc/datasheet.md`) is the user
+guide.
 
-Against the CI run of fddc9c5 (the bias before): the least bandwidth at ss 3.162 MHz (3.108), at
-twice the wire load 3.032 (3.004); the greatest 6.961 MHz at ff (7.091), 6.989 at twice the wire
-load (7.154); the least phase margin 59.54 deg at ff (58.76); pushing 0.250 %/% at ff, worst of
-the corners (0.262 at ss); temp_hold +3.67 % at ss (+3.00); random jitter 3.24 ps at ss (3.34).
-Supply jitter rose at ff, 13.07 ps against 12.35, against 35.
+Against the CI run of 9097620 (before the fractional-N mode): the integer loop now carries the
+retimed divider (44 devices more) and the pump's idle offset sink, which moved the static phase
+error at ss from -0.99 to -1.73 ps and the frequency error at tt from -1.88 to -4.29 ppm; the
+loop settles at REF edge 35 at every corner (25 at tt before). The least phase margin is 58.69 deg
+at ff at a fractional target (59.54 over N = 14 to 18). Supply jitter at ff fell from 13.07 to
+10.36 ps with each judged point's S from a ring run of its own (M1). Other rows as before.
 
 Supply and random jitter are the worst over every operating point that the model judges, each
 with the ring's supply sensitivity and the bias's noise measured at that point (same run):
-supply jitter 5.31 ps at tt (N 15, code 6, VCTRL 0.357 V, ICP 3, S 0.102 %/%), 10.46 ps at ss
-(N 18, code 10, 0.223 V, ICP 3, S 0.203 %/%) and 13.07 ps at ff (N 18, code 7, 0.340 V, ICP 3,
-S 0.259 %/%); random jitter 2.78, 3.24 and 2.37 ps, each at N 14, ICP 0 (tt code 5 at 0.359 V,
-ss code 6 at 0.298 V, ff code 4 at 0.394 V). On the bias before, a transistor loop with 2 mV at
-20 MHz on VDD at tt's then worst point, two runs from one start with their output edges
-subtracted, gave 4.79 ps peak to peak at CKO against the model's 4.84 ps with S measured there (a
-design run, `benches/ripple_run.py`, build/i14/ripple_tt_n14; note "Ripple run: ..."); it was not
-run again on this bias.
+supply jitter 5.35 ps at tt, 10.45 ps at ss and 10.36 ps at ff (N 17, code 6, 0.335 V, ICP 3,
+S 0.205 %/%); random jitter 2.78, 3.28 and 2.37 ps. The transistor loop with 2 mV at 20 MHz on VDD
+at ff's worst point gave 10.18 ps at CKO, -1.8 % against the row (section "Fractional-N mode,
+first half", "Supply sensitivity").
 
 "Met on the schematic" means that ASAP7 has no drawn analog layout; twice the wire load stands in
 for it (doc/wire_load.md, generated from the same CI run). Random jitter is the
@@ -77,53 +72,61 @@ model's ESTIMATE, with the reference taken as noiseless.
 | High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5316 | GHz | ss | 5.5316 | 7.0005 | met on the schematic |
 | Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.931 | % | ss | 69.931 | 78.988 | met on the schematic |
 | Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.2503 | %/% | ff | 0.18372 | 0.2503 | met on the schematic |
-| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.6707 | % | ss | 3.6707 | 9.047 | met on the schematic |
+| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.6707 | % | ss | 3.6707 | 8.9653 | met on the schematic |
 | Low end of the covered range, worst of the mismatch seeds | at most 3.5 | 2.5026 | GHz | ff | 2.1904 | 2.5026 | met on the schematic |
 | High end of the covered range, worst of the mismatch seeds | at least 4.5 | 4.9769 | GHz | ss | 4.9769 | 6.4627 | met on the schematic |
 | Least adjacent-band overlap, worst of the mismatch seeds | at least 10 | 62.2 | % | ss | 62.2 | 77.192 | met on the schematic |
-| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1625 | MHz | ss | 3.1625 | 5.3632 | met on the schematic |
-| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 6.9605 | MHz | ff | 5.2054 | 6.9605 | met on the schematic |
-| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 59.543 | deg | ff | 59.543 | 60.467 | met on the schematic |
-| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 13.067 | ps | ff | 5.31 | 13.067 | met on the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.2437 | ps | ss | 2.3711 | 3.2437 | met on the schematic |
-| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.2437 | ps | ss | 2.3711 | 3.2437 | met on the schematic (stretch) |
+| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1634 | MHz | ss | 3.1634 | 4.6613 | met on the schematic |
+| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 6.9605 | MHz | ff | 5.3671 | 6.9605 | met on the schematic |
+| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.686 | deg | ff | 58.686 | 60.384 | met on the schematic |
+| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 10.447 | ps | ss | 5.345 | 10.447 | met on the schematic |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.2796 | ps | ss | 2.3733 | 3.2796 | met on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.2796 | ps | ss | 2.3733 | 3.2796 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
-| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.4 | % | ss | 191.4 | 293.02 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | -1.8843 | ppm | tt | -1.8843 | -1.8843 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 | 0.69279 | ppm | ff | -8.324 | 0.69279 | met on the schematic |
-| Reference spur at the settled end of the loop run | at most -32 | -79.512 | dBc | ss | -84.384 | -79.512 | met on the schematic |
+| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.36 | % | ss | 191.36 | 287.96 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | -4.2921 | ppm | tt | -4.2921 | -4.2921 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | -4.2921 | ppm | tt | -8.4746 | -4.2921 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -80.953 | dBc | ss | -84.352 | -80.953 | met on the schematic |
 | Supply power of the transistor loop, typical | at most 12 | 6.3276 | mW | tt | 6.3276 | 6.3276 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3971 | % | ss | 1.5568 | 2.3971 | met on the schematic |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.99184 | ps | ss | -0.99184 | -0.99184 | met on the schematic (stretch) |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3139 | % | ff | 1.264 | 2.3139 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -1.7343 | ps | ss | -1.7343 | -1.7343 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0202 | ns | tt | 0.0202 | 0.0202 | met |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1927 | ns | tt | 0.1927 | 0.1927 | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0193 | ns | tt | 0.0193 | 0.0193 | met |
 | Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | cover_low_2w | at most 3.5 | 2.2061 | GHz | ff wscale=2 | 1.7735 | 2.2061 | met on the schematic (stretch) |
 | cover_high_2w | at least 4.5 | 5.5153 | GHz | ss wscale=2 | 5.5153 | 6.9847 | met on the schematic (stretch) |
 | band_overlap_2w | at least 10 | 69.346 | % | ss wscale=2 | 69.346 | 78.998 | met on the schematic (stretch) |
 | pushing_2w | at most 0.5 | 0.2531 | %/% | ff wscale=2 | 0.18643 | 0.2531 | met on the schematic (stretch) |
 | temp_hold_2w | at least 0 | 3.339 | % | ss wscale=2 | 3.339 | 9.1133 | met on the schematic (stretch) |
-| phase_margin_2w | at least 50 | 59.565 | deg | ff wscale=2 | 59.565 | 60.484 | met on the schematic (stretch) |
-| supply_jitter_2w | at most 35 | 13.966 | ps | ff wscale=2 | 5.2918 | 13.966 | met on the schematic (stretch) |
-| random_jitter_2w | at most 5 | 3.2375 | ps | ss wscale=2 | 2.3998 | 3.2375 | met on the schematic (stretch) |
+| phase_margin_2w | at least 50 | 58.649 | deg | ff wscale=2 | 58.649 | 60.385 | met on the schematic (stretch) |
+| supply_jitter_2w | at most 35 | 11.116 | ps | ss wscale=2 | 5.3566 | 11.116 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 3.2687 | ps | ss wscale=2 | 2.4003 | 3.2687 | met on the schematic (stretch) |
 | CKO pulses before CKOEN rises, from power-up with EN low | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| Margin left in the band that the search picks in fractional mode, worst of every band's switch targets and the 62.5 MHz grid, searched at any of -40, 40 and 125 C and either supply end, held at the others | at least 0 | 0.90406 | % | ss | 0.90406 | 5.9614 | met on the schematic |
+| Integrated random jitter in fractional mode, 10 kHz to 125 MHz, the modulator's quantisation included, worst fractional target and ICP code (estimate) | at most 5 | 3.6435 | ps | ff | 3.3447 | 3.6435 | met on the schematic |
+| Lock from reset in fractional mode, band search included, worst target | at most 5 | 4.492 | us | ss | 3.98 | 4.492 | met on the schematic |
+| FB periods that are not N(k) VCO periods, over a seeded sequence of N(k) in 11..22 with P and EXT changed at the update window's edges, -40 and 125 C | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 
 Closed-loop response of the model at tt, ss and ff (`make plots`, from `model/corners`, the block
-measurements that `make corners` wrote on 2026-12-22 for the unit-stack bias with every operating
-point's supply sensitivity and bias noise, runs build/corners/tt, ss, ff; their figures equal the
-CI run's at wscale 1): the narrowest and the widest operating point of each corner over N = 14 to
-18, every lock point that the search and a later drift can reach and all four ICP codes; 3 and
-8 MHz dotted.
+measurements that `make corners` wrote on 2026-12-23 for this change, runs build/corners/tt, ss,
+ff; their figures equal the CI run's at wscale 1): the narrowest and the widest operating point of
+each corner over N = 14 to 18, every lock point that the search and a later drift can reach and
+all four ICP codes, and beside it the same over the fractional targets too; 3 and 8 MHz dotted.
 
 ![closed-loop response](doc/plots/closed_loop.png)
 
+![closed-loop response over the fractional targets](doc/plots/closed_loop_frac.png)
+
 Phase noise by source at ss, the corner of the largest random jitter (ESTIMATE; same runs; N 14,
-code 6, VCTRL 0.298 V, ICP 0): 3.24 ps rms, the bias 2.18 ps (45 % of the variance), the ring
-2.22 ps. The bias before gave 3.34 ps there, the bias 2.31 ps; the first bias 7.09 ps, 91 % of it
-the bias's.
+code 6, VCTRL 0.298 V, ICP 0): 3.28 ps rms, the bias 2.22 ps (46 % of the variance), the ring
+2.23 ps. In fractional mode the worst corner is ff (the same plot at ff's fractional worst, the
+modulator's quantisation and dither as their own terms, the folding left out): 3.64 ps at
+14 + 1/2^16, code 4, ICP 3:
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
+
+![phase noise by source at ff in fractional mode](doc/plots/phase_noise_frac_ff.png)
 
 Tuning curves at tt (the oscillator bench's band table, `python bora/oscplot.py` on the
 `band_table.csv` of the osc bench at tt in the CI run of commit 9097620, build/ci/9097620/spec/osc/tt;
@@ -146,64 +149,142 @@ every ten cycles from cycle 5, printing each check as it makes it, and raises CK
 check with LKW low (cycle 5, 26.7 ns); once the error is flat within 0.5 ps over 20 cycles (cycle
 25, spread 0.26 ps), REF is delayed by 25 ps at edge 26 (109.3 ns). Frequency error -1.88 ppm,
 reference spur -84.4 dBc, static phase error -2.26 ps, 6.33 mW, step_err_pct 1.56 %, as in the
-CI run; 16.0 CPU-minutes of ngspice:
+CI run of 9097620, before the fractional mode's divider and offset sink (not run again; in the CI
+run of 626eb55 the loop at tt settles at REF edge 35, -4.29 ppm, -1.40 ps); 16.0 CPU-minutes of ngspice:
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-### Fractional-N divider (branch frac-div)
+## Fractional-N mode, first half
 
-The divider now counts a new N(k) from 11 to 22 every FB period, as the fractional-N mode needs
-(the architecture, section "Fractional-N mode"; block page [bora_div](doc/blocks/bora_div.md)).
-As built, the divider alone at tt, 25 C, a 4 GHz clock through a clock driver, with P and EXT
-changed a fixed delay after each FB rise, showed the design review's FN1 and M2: at half a VCO
-period every four-cell period after an odd run of EXT cycles counted 8 (build/f1/half); at one VCO
-period the first EXT cycle counted 12, at two and four periods 8 (build/f1/t250, t500, t1000;
-notes "Divider: the fourth cell re-entered the chain out of phase after an odd run of EXT
-cycles", "Divider: P and EXT had to change within one VCO period of FB's rise"). Retimed, the same
-sequence counts right with every change at 15 ps or at 7.6 VCO periods after FB's rise
-(build/n2/early, late); P and EXT that the logic registers at FB rise k set the period from FB
-rise k + 1 to k + 2 (page [update window and latency](doc/blocks/div_window.md)):
+The same ring, bias, filter, search and buffer give any frequency from 3.5 to 4.5 GHz in steps of
+fref/2^16 (3.8 kHz): N + FRAC/2^16 from 14.0 to 18.0 (the architecture, section "Fractional-N
+mode"). This first half builds the modulator, the registers, search and lock in fractional mode,
+a divider that counts every modulus, the pump's offset and the model's quantisation noise; the
+transistor loop with the modulator co-simulated, the fractional spurs and folding, and the
+datasheet's fractional page are the second half's (`signoff/pending`, row fractional_n). With
+FRAC = 0 the modulator is held in reset and P and EXT are the integer mode's flip-flops, bit for
+bit; every integer row of the table above is judged as before.
 
-![the divider's count under a changing N, as built and retimed](doc/plots/div_counts.png)
+- **Modulator** (`rtl/bora_sdm.sv`, [page](doc/blocks/bora_sdm.md)): MASH 1-1-1, three 16-bit
+  accumulators clocked by FB, the second and third adding the sum before registered one FB rise
+  earlier (note "Logic: the modulator's chained accumulators missed clk_fb's 1250 ps by 548 ps"), a one-LSB dither from a 16-bit LFSR (on by
+  default, CTRL.DOFF turns it off), a two-flop reset synchroniser on FB; y(k) in -3..+4, N(k) =
+  NDIV + y(k) in 11..22, P and EXT decoded ahead of their flip-flops. Its Python twin
+  `model/bora_sdm.py` is bit-exact: the logic bench runs the RTL against it over eight seeded
+  random (NDIV, FRAC) with the dither on and off and a reset in the middle; `tests/test_sdm.py`
+  holds the known-answer tests (the divider's phase inside +-2 VCO periods over 2^16 FB cycles with
+  the dither off, y in -3..+4, a sequence worked by hand at FRAC = 0x2000, the dithered mean).
+- **Registers, search and lock** (`rtl/bora_ctrl.sv`, [page](doc/blocks/bora_ctrl.md), the
+  datasheet's register table): FRACL and FRACH at addresses 7 and 8 (the address port is four bits);
+  a FRAC write restarts the sequence as an NDIV write does; N + FRAC/2^16 above 18.0 is refused
+  with ERR.N, the old values kept. The mode and the dither are taken at a restart; the modulator
+  runs from SEARCH on, so the band is picked for the fractional target. In fractional mode every
+  search window counts 2W (128) reference cycles and the last step keeps c only on an exact count
+  (note "Model: fractional bandwidth at ss, attempts": with W and the nearer count, a target between
+  two bands, searched cold at 0.735 V and held at 125 C and 0.665 V, locked on a band's flat end and
+  narrowed the loop to 2.525 MHz at ss). Lock: the offset widens every pump pulse past LKW's 100 ps,
+  so in fractional mode the lock window is REF sampled at FB's rise, which must read low (FB ahead
+  of REF inside REF's low half) on every FB edge of L windows of exactly W; a loop pulling in or
+  railed reads it high. The output `fracen` enables the pump's offset.
+- **Divider** ([page](doc/blocks/bora_div.md), [update window](doc/blocks/div_window.md)): The divider now counts a new N(k) from 11 to 22 in every FB period (FN1, M2).
+  As built, alone at tt, 25 C, with P and EXT changed a fixed delay after each FB rise, it showed
+  both faults: at half a VCO period every four-cell period after an odd run of EXT cycles counted 8;
+  at one VCO period the first EXT cycle counted 12, at two and four periods 8 (run folders
+  build/f1/half, t250, t500, t1000 of the divider's work; notes "Divider: the fourth cell re-entered
+  the chain out of phase after an odd run of EXT cycles", "Divider: P and EXT had to change within
+  one VCO period of FB's rise"). Now the fourth cell (`bora_div23h`) is held with OUT low and
+  MODOUT high while EXT is high, and P and EXT are retimed inside the divider at the rise of cell
+  2's MODOUT (latches `bora_divlat`, a flip-flop for EXT): P and EXT that the logic registers at
+  FB rise k set the period from rise k + 1 to k + 2, and may change from FB's rise to 7.5 VCO
+  periods after it. FB's edge did not move (CLK to FB 26.18, 35.91, 19.52 ps at tt, ss, ff).
+  Row frac_divider (bench `frac_div`, the divider alone loaded by the PFD's FB input and a wire,
+  clocked at 1.1 x the ring's top, a seeded sequence covering every N from 11 to 22, each move
+  between the modes and EXT runs of one, two and three, the changes at 20 ps and 7.5 VCO periods
+  after FB's rise in turn, -40 and 125 C): 0 miscounted at tt, ss and ff in the CI run of 33e080b
+  (build/ci/33e080b); its planted fault (`div_ext_latch_enable.patch`, the EXT flip-flop's second
+  latch on the first's enables) miscounts 5 periods at tt, -40 C. The update window, measured at
+  each corner and temperature with every change of a sequence landing in an N = 11 period (design
+  runs outside CI, `python -m bora.divfrac --window`, build/win/<corner>_<temp> of the divider's
+  work; changes at 11 ps after FB's rise counted right in each):
 
-The update window, measured at each corner and temperature with the divider clocked at 1.1 x the
-ring's top there, every change of a sequence landing in an N = 11 period (design runs outside CI,
-build/win/<corner>_<temp>, `python -m bora.divfrac --window`; changes at 11 ps after FB's rise
-counted right in each):
+  | corner | temperature | clock (GHz) | latest change that counts right, after FB's rise | first that fails |
+  |---|---|---|---|---|
+  | tt | -40 C | 7.579 | 1080 ps, 8.19 VCO periods | 1089 ps |
+  | tt | 125 C | 6.974 | 1183 ps, 8.25 VCO periods | 1192 ps |
+  | ss | -40 C | 6.765 | 1220 ps, 8.25 VCO periods | 1229 ps |
+  | ss | 125 C | 6.160 | 1339 ps, 8.25 VCO periods | 1349 ps |
+  | ff | -40 C | 8.393 | 968 ps, 8.13 VCO periods | 976 ps |
+  | ff | 125 C | 7.799 | 1050 ps, 8.19 VCO periods | 1058 ps |
 
-| corner | temperature | clock (GHz) | latest change that counts right, after FB's rise | first that fails |
-|---|---|---|---|---|
-| tt | -40 C | 7.579 | 1080 ps, 8.19 VCO periods | 1089 ps |
-| tt | 125 C | 6.974 | 1183 ps, 8.25 VCO periods | 1192 ps |
-| ss | -40 C | 6.765 | 1220 ps, 8.25 VCO periods | 1229 ps |
-| ss | 125 C | 6.160 | 1339 ps, 8.25 VCO periods | 1349 ps |
-| ff | -40 C | 8.393 | 968 ps, 8.13 VCO periods | 976 ps |
-| ff | 125 C | 7.799 | 1050 ps, 8.19 VCO periods | 1058 ps |
+  For a period of N the bound is N - 11 periods later. The flow takes 890 ps (the design window's
+  late edge at the fastest clock) as P and EXT's output delay on clk_fb.
+- **Pump offset** ([bora_pfd](doc/blocks/bora_pfd.md), [bora_cp](doc/blocks/bora_cp.md)): In fractional mode a one-shot in `bora_pfd`, set by FB's rise and reset
+  through an RC (94 kohm x rscale, 12 fF x cscale), drives an offset sink in `bora_cp`, a copy of
+  the REF-leads sink (so it scales with the ICP code), beside the FB-leads pulse: the loop settles
+  with FB ahead of REF by t_off and the PFD's own pulses stay on the FB-leads side over the
+  modulator's +-2 VCO periods (FN3). Measured by the model bench in the CI run of 33e080b: t_off
+  979.4, 1284.8 and 715.7 ps at tt, ss and ff, the charge a cycle within 2.4, 4.0 and 1.7 ps of a
+  line, 43 to 51 CPU-seconds a run. A fixed charge from REF's edge, as the plan preferred, lands
+  about 1 ns after the FB-leads pulse and leaves a larger line at fref than a DC bleed (note
+  "bora_cp: a fixed charge from REF's edge through the UP switch gave a larger reference line than
+  a DC bleed"). Ripple budget, a hand estimate until the next issue's transistor loop
+  (`doc/frac_ripple.py`, block page bora_cp, "Ripple budget"; N = 18, ICP 3, the pump's line at
+  fref through the filter and the spur as narrow-band FM):
 
-For a period of N the bound is N - 11 periods later. The design window is 20 ps to 7.5 VCO periods
-after FB's rise (894 ps at ff, -40 C).
+  | corner | t_off | DC bleed | fixed charge from REF's edge | offset from FB's edge (built) |
+  |---|---|---|---|---|
+  | tt | 979 ps | 3.3 mV, -33.0 dBc | 4.9 mV, -29.6 dBc | 0.157 mV, -59.5 dBc |
+  | ss | 1285 ps | 3.37 mV, -35.8 dBc | 6.02 mV, -30.7 dBc | 0.131 mV, -64.0 dBc |
+  | ff | 716 ps | 3.32 mV, -31.5 dBc | 3.8 mV, -30.3 dBc | 0.194 mV, -56.2 dBc |
 
-The row frac_divider (the project's own, max 0 cycles) from the bench `frac_div`
-(`benches/frac_divider.py`): the divider alone at -40 and 125 C, 1.1 x the ring's top, FB into
-the PFD's input and a wire, P and EXT from a source that FB clocks stepping through a seeded
-sequence of 13 N(k) after three settling periods (every N from 11 to 22, each move between the
-modes at both window edges, EXT runs of one, two and three), the changes at 20 ps and at 7.5 VCO
-periods after FB's rise in turn (`signoff sim signoff/bora.toml frac_div --corner <c> -j 1`,
-build/fd_tt3, fd_ss3, fd_ff3): 0 miscounted periods at each corner and temperature, 81, 92 and
-79 CPU-seconds at tt, ss and ff (two ngspice runs each, on a machine that other work loaded).
-The planted fault `tests/faults/div_ext_latch_enable.patch` gave 6 miscounted periods at tt,
--40 C (build/fault3; `--check` exits 1 with "frac divider check failed"). The window runs ran
-on the revision before the last (the EXT flip-flop's second latch then fed
-from the first's QB and driving the hold from its own QB; note "Divider: the EXT flip-flop's
-second latch flipped the first" for the step between), which samples P and EXT in the same
-latches at the same instant. With P and EXT static the model bench reads the divider as before: CLK to
-FB 26.18, 35.91 and 19.52 ps and a margin (divider_speed) of 240.4, 191.4 and 288.0 % over the
-ring's top at tt, ss and ff, against 26.18, 35.91 and 19.53 ps and 242.0, 191.4 and 293.0 % in
-the CI run of 9097620 (build/model_tt_f, model_ss_f, model_ff_f on the final revision; every
-other figure of that bench the same; at wscale = 2, 241.2, 192.5 and 289.5 % against 243.0,
-192.5 and 294.4), and
-`benches/divider_check.py` at tt divides N = 14 to 18 at 1.1 x the ring's top at -40, 40 and
-125 C (build/divider_check_tt_f).
+  The budget for the fractional reference spur (row -32 dBc) is 0.2 mV of the offset's line on
+  VCTRL. The lead t_off +- 571 ps stays inside REF's low half with 144 ps at mid-window at ff and
+  ss and 118 ps or more at the lock points, but at ss with VCTRL at the window's top it passes
+  REF's fall by 44 ps (pending row frac_lead_window; an offset timed by the pump's current tracked
+  the ring's period but moved by 25 % with one device's 20 mV offset: note "bora_cp: an offset
+  timer on the pump's current tracked the ring's period but not its own mismatch"). FRACEN low:
+  the idle offset sink moved the integer static phase error by about 0.9 ps (-1.73 ps at ss in the
+  CI run of 33e080b against -0.99; note "bora_cp: the idle offset sink moved the integer loop's
+  static phase error by about 0.9 ps").
+- **Model**: The modulator's quantisation noise is a term referred to the VCO output,
+  2 (2 pi)^2/(12 fref) (2 sin(pi f/fref))^4 rad^2/Hz one-sided, shaped by the loop's low-pass (at the
+  divider's output it would read N times too much: FN5), with the dither's own term
+  (`model/bora_model.py`, `sdm_noise`; known-answer tests `tests/test_frac_model.py`). The targets
+  (FN4, `bora/frac_plan.py`): each band's switch targets at every search temperature and supply end
+  and a 62.5 MHz grid, every code that either count reading (floor or one over) can keep, from the
+  same band table and block measurements. Rows in the CI run of 33e080b, each with its worst:
+  frac_temp_hold +3.82, +0.90 and +5.96 % at tt, ss, ff (ss: target 17.275909, N 17 FRAC 0x46A2, a
+  switch target searched at 125 C and 0.665 V, code 11, held at -40 C and 0.735 V);
+  frac_random_jitter 3.34, 3.50 and 3.64 ps (ESTIMATE, every one at 14 + 1/2^16; ff: code 4, ICP
+  3), folding left out (pending row frac_folding); frac_lock_time 4.236, 4.492 and 3.980 us over 77
+  targets and the four ICP codes (ss: 14 + 1/2^16, ICP 0; tt 14 + 0x7F00/2^16; ff 14 +
+  0x5555/2^16), from the logic's twin closed round the model's fractional loop with the modulator's
+  twin and the measured offset. The bandwidth and phase-margin rows take the fractional targets
+  too: least bandwidth 3.163 MHz at ss (N 18, code 10), greatest 6.960 MHz at ff, least phase
+  margin 58.69 deg at ff (target 14.104919, code 5, ICP 0), against 3.162, 6.961 MHz and 59.54 deg
+  over N = 14 to 18 alone.
+- **Flow with two clocks**: `bora_ctrl` with `bora_sdm` through the kit's stock flow (FN6): clk_fb at
+  1250 ps, P and EXT's output delay from the divider's window, written exceptions for the
+  modulator's inputs from the REF domain (static while it runs: held in reset while they change),
+  for P and EXT's select and for the lock window's REF sample. CI run of 33e080b: setup slack
+  0.193 ns slow and 0.688 ns fast, hold slack 0.019 ns fast and 0.054 ns slow, no rule errors,
+  2117 cells, 246.4 um^2 of cells, 0.385 mW (pending row logic_cells: the architecture allows 500).
+  The SDC check covers clk_fb; its planted fault (clk_fb's period in ns) fails it.
+- **Planted faults of this half**: the modulator's second-stage carry taken undelayed
+  (`sdm_c2_undelayed.patch`, caught by the logic bench) and the divider's EXT latch enables
+  (`div_ext_latch_enable.patch`, caught by the divider check); the logic bench's 74 cases,
+  fractional ones among them, pass at every corner.
+- **Supply sensitivity (M1)**: the model bench measures each judged point's S in a ring run of its
+  own, its time step 80 to 92 a cycle and kept off the grid on which the ring locks (note "Model
+  bench: the ring locked to the step grid at ff's 4.5 GHz points"); S is within 3.0 % of finer
+  single-point runs at every judged point of every corner (build/sens of the supply sensitivity's
+  work). supply_jitter at ff is 10.36 ps in the CI run of 33e080b (N 17, code 6, VCTRL 0.335 V,
+  ICP 3, S 0.205 %/%; 13.07 before), and the transistor loop with 2 mV at 20 MHz on VDD at that
+  point gave 10.18 ps at CKO, -1.8 % (`benches/ripple_run.py`, a design run, build/sens/ripple_ff_n17
+  of the supply sensitivity's work; its ripple started at REF edge 35 with the error's spread 1.0 ps,
+  over the loop bench's 0.5):
+
+  ![the transistor loop with 2 mV at 20 MHz on VDD at ff's worst point](doc/plots/ripple_ff.png)
 
 ## Sign-off
 
@@ -238,6 +319,8 @@ and preset switch settling), `benches/bias_noise.py` (the bias's noise share),
 `benches/loop_gain.py` (loop gain over N and ICP), `benches/divider_check.py` (divider at the
 ring's highest frequency), `benches/cost_bench.py` (CPU cost of a ring run and a loop slice),
 `benches/cko_gate_bench.py --corner tt` (gate bench: CKO from power-up with EN low to CKOEN),
+`benches/frac_divider.py --corner tt` (the divider under a changing N, row frac_divider),
+`python -m bora.pfd --frac --corner tt` (the PFD and pump's charge curve with the fractional offset),
 `python -m bora.divfrac --corner tt --temp -40 --f 7.579e9 --tmax 4e-12 --window --workdir build/win/tt_-40` (the divider's update window),
 `benches/ripple_run.py --corner tt --n 14 --code 5 --icp 3` (the transistor loop with 2 mV at
 20 MHz on VDD beside the model's supply jitter at that point). While
@@ -258,71 +341,54 @@ Debian when they are missing.
 |---|---|
 | `spice/` | one block a file: `bora_pfd` (with the lock window LKW and the fractional offset's one-shot OFS, on with FRACEN), `bora_cp` (with the offset's own sink), `bora_lf`, `bora_vco_stage`, `bora_vco_bias`, `bora_div23`, `bora_div23h` (the divider's last cell, with a hold), `bora_divlat` (the divider register's latch), `bora_buf` (gated by CKOEN, held low by EN), the levels `bora_vco`, `bora_div`, `bora_pll`, and `bora_params.sp` (wscale, the wire load) |
 | `spice/behav/` | a behavioural view of each leaf block, with the same ports; the ring stage's and the bias's are written by `gen_ring_views.py` from the transistor bias's I-V tables |
-| `rtl/` | `bora_pkg.sv` (W, B, S0, S, L, the register map) and `bora_ctrl.sv` (sequencer, band search, lock and loss of lock, registers), synthesisable SystemVerilog |
+| `rtl/` | `bora_pkg.sv` (W, B, S0, S, L, FW, the register map), `bora_ctrl.sv` (sequencer, band search, lock and loss of lock, registers, the fractional mode's select and lock window) and `bora_sdm.sv` (the MASH 1-1-1 modulator, FB domain), synthesisable SystemVerilog |
 | `tb/` | the logic's cocotb bench, closed round the model's cycle-level loop |
-| `model/` | the phase-domain model: `blocks.py` (the block measurements it is built from), `loopsim.py` (the cycle-level loop), `bora_model.py` (bandwidth, phase margin, supply and random jitter, step response), `bora_seq.py` (the logic's Python twin), `lock.py` (lock from reset), `plots.py`; `corners/` (generated block measurements) |
+| `model/` | the phase-domain model: `blocks.py` (the block measurements it is built from), `loopsim.py` (the cycle-level loop), `bora_model.py` (bandwidth, phase margin, supply and random jitter, step response), `bora_seq.py` (the logic's Python twin), `bora_sdm.py` (the modulator's bit-exact twin), `lock.py` (lock from reset, integer and fractional), `plots.py`; `corners/` (generated block measurements) |
 | `benches/` | the oscillator, model, loop, gate, fractional divider and logic benches that signoff runs, the bias and filter checks (own tests that the planted faults fail), the design runs above, and `crossings.toml` (the crossing cases, run outside CI) |
-| `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `mismatch.py` (the oscillator bench's mismatch mode: per-instance threshold offsets on netlist copies), `window.py` (the pump's control window), `divspeed.py`, `divfrac.py` (the divider under a changing N, and its update window), `search.py` (the band search), `pkg.py` (reads the logic's package), `blocks_loop.py`, `blocks_noise.py`, `pfd.py` and `modelbench.py` (the model bench's block measurements) |
+| `bora/` | `spice.py` (running ngspice), `measure.py` (edges, frequency, phase error, spur, jitter), `oscsim.py` (stepped ring runs), `mismatch.py` (the oscillator bench's mismatch mode: per-instance threshold offsets on netlist copies), `window.py` (the pump's control window), `divspeed.py`, `divfrac.py` (the divider under a changing N, and its update window), `search.py` (the band search, integer and fractional), `frac_plan.py` (the fractional targets: each band's switch targets and the 62.5 MHz grid), `pkg.py` (reads the logic's package), `blocks_loop.py`, `blocks_noise.py`, `pfd.py` and `modelbench.py` (the model bench's block measurements) |
 | `flow/` | the logic's flow: `config.mk`, `bora_ctrl.sdc` (ps and fF), `run_flow.py`, which runs the kit's stock OpenROAD flow and prints the routed slack and rule errors, and `sdc_check.py`, the SDC's pre-route own test |
 | `tests/` | pytest of the measurements, the model, the logic's twin, the area script and the house style; `tests/faults/` holds the planted faults, each a patch that signoff applies to a copy |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list; CI runs `signoff run` on each configuration here |
-| `doc/` | `datasheet.md` (the user guide: ports, registers, start-up, results, what changed at 0.7 V, area, power), `measurements.md` (how each bench measures), `area.md` and `power.md` (generated by `area.py` and `benches/power_split.py`), `design_review.rst` (each finding of the design reviews, its severity, fix and covering test or run), `blocks/` (block pages: ports, how it works, measured figures), `wire_load.md` (generated by `wire_load.py` from a sign-off run's `spec/values.csv`: each binding row at one and twice the wire load), `crossings.md` (each block's bench at the crossing cases), `bringup.md`, `notes/` (each design failure, its cause and fix), `plots/` (`div_counts.png` generated by `div_count_plot.py`) |
+| `doc/` | `datasheet.md` (the user guide: ports, registers, start-up, results, what changed at 0.7 V, area, power), `measurements.md` (how each bench measures), `area.md` and `power.md` (generated by `area.py` and `benches/power_split.py`), `design_review.rst` (each finding of the design reviews, its severity, fix and covering test or run), `blocks/` (block pages: ports, how it works, measured figures), `wire_load.md` (generated by `wire_load.py` from a sign-off run's `spec/values.csv`: each binding row at one and twice the wire load), `crossings.md` (each block's bench at the crossing cases), `bringup.md`, `notes/` (each design failure, its cause and fix), `plots/` (`div_counts.png` generated by `div_count_plot.py`), `frac_ripple.py` (the pump offset's ripple budget, a hand estimate from the charge-curve runs) |
 
 ## CI time
 
 CI must end within 120 minutes on a 2-core machine, so it is held to 150 CPU-minutes and 45
-minutes on eight cores, with no single ngspice run over 20 minutes. A clean clone of commit
-9097620 ran `.ci/run` with an empty HOME on an eight-core machine with nothing else of the
-project's running on 2026-12-23 in **21.9 minutes and 136.3 CPU-minutes** (`/usr/bin/time`:
-135.6 user, 0.8 system; 536 pytest cases passed, SIGNOFF PASS, faults 6 of 6; its results table is
-the one above, line for line; logs in build/ci/9097620). The specification's checks took 20.7
-minutes, the planted faults 36 seconds. Each figure below is the CPU time that a bench prints for
-its own tools (ngspice, the flow's, Icarus), read from that run's logs; all of them ran side by
-side, which makes each dearer than alone.
+minutes on eight cores, with no single ngspice run over 20 minutes. **This change is over that
+budget**: a clean clone of commit 626eb55 ran `.ci/run` with an empty HOME on an eight-core
+machine with nothing else of the project's running on 2026-12-23 in **28.6 minutes and 176.5
+CPU-minutes** (`/usr/bin/time`: 175.5 user, 1.0 system; 678 pytest cases passed, SIGNOFF PASS,
+faults 8 of 8; logs in build/ci/626eb55), against 136.3 CPU-minutes for the run of 9097620 before
+the fractional mode. The benches that this change did not touch cost what they cost then (the
+oscillator bench 27.5 CPU-minutes against 26.6, the mismatch bench 29.7 against 30.2), so the
+machine ran at that run's speed. The run before it, of 33e080b (the same benches, two fault
+patches without their header), took 202.7 CPU-minutes and 32.5 minutes on a slower spell of the
+same machine (build/ci/33e080b). The longest ngspice run is the loop from its lock point at ff,
+14.5 CPU-minutes. The row ci_time in `signoff/pending` says so. Each figure below is the CPU time
+that a bench prints for its own tools, from the run of 626eb55; all ran side by side.
 
-| part | CPU-minutes | wall |
-|---|---|---|
-| loop bench, tt / ss / ff (blocks, lock point with the filter held in the loop, ten cycles from VPRE, the loop settled and stepped) | 14.8 / 15.5 / 16.0 = 46.3 | the critical path; its longest ngspice run, the loop from the lock point at ff, under 10.4 |
-| osc bench, tt / ss / ff, and each at wscale = 2 | 5.58, 4.43 / 4.26, 3.99 / 4.42, 3.91 = 26.6 | 4 to 5 minutes a run |
-| model bench, the same six | 3.7, 3.6 / 3.8, 3.8 / 4.5, 3.8 = 23.2 | about 4 minutes a run |
-| osc_mc, tt / ss / ff (the bias's units each an instance) | 9.70 / 10.33 / 10.19 = 30.2 | |
-| flow | 5.8 | |
-| gate bench, tt / ss / ff | 0.29 / 0.25 / 0.22 = 0.8 | |
-| logic (47 cases) | 0.5 | |
-| faults: the logic bench twice, the bias check four times, the filter check once and the SDC check twice (the last three a few CPU-seconds each, not counted by a bench), and Python, pytest, the installs and the checks that print no CPU figure | 3.0 | 36 seconds of faults |
-| **whole `.ci/run`** (user and system) | **136.3** | **21.9 minutes** |
+| part | CPU-minutes, 626eb55 | 9097620 | what moved |
+|---|---|---|---|
+| loop bench, tt / ss / ff | 21.0 / 20.5 / 20.0 = 61.5 | 46.3 | the loop from its lock point 13.2 to 14.5 a corner (8.9 to 10.4): it settles at REF edge 35 at every corner (25 at tt before), and each time point costs about a tenth more with the retimed divider (44 devices more) and the pump's idle offset sink (a lock-point slice of the deck alone: 121 CPU-s against 113 with the old PFD and pump and 117 with the old divider) |
+| osc bench, tt / ss / ff, and each at wscale = 2 | 4.91, 5.75 / 4.08, 4.22 / 4.10, 4.39 = 27.5 | 26.6 | frac_temp_hold reuses the hold tables: no new ring runs |
+| model bench, the same six | 4.8, 5.1 / 5.1, 6.1 / 5.3, 6.1 = 32.5 | 23.2 | each judged point's own ring run for S (M1, about a third more ring time), the pump's charge curve with the offset (35 to 42 CPU-s a run), the divider's larger netlist, frac_lock_us (about 14 CPU-s) |
+| osc_mc, tt / ss / ff | 9.92 / 9.62 / 10.12 = 29.7 | 30.2 | |
+| flow | 9.6 | 5.8 | the modulator and the fractional registers: 2117 cells against 1251 |
+| frac_div, tt / ss / ff (two runs each) | 1.4 / 1.7 / 1.6 = 4.6 | | new: row frac_divider |
+| gate bench, tt / ss / ff | 0.29 / 0.32 / 0.47 = 1.1 | 0.8 | |
+| logic (74 cases) | 1.1 | 0.5 | the fractional cases and the modulator against its twin |
+| faults (eight; the logic bench three times, the divider check once, the bias check four times, the filter and SDC checks), pytest, installs, the checks that print no CPU figure | 9.0 | 3.0 | two faults more |
+| **whole `.ci/run`** (user and system) | **176.5** | **136.3** | **28.6 minutes** (21.9) |
 
-The same machine's speed moved from run to run: the benches that did not change between this
-issue's clean-clone runs cost up to a fifth more in one than in another. Three runs of this
-issue's work, each with nothing else of the project's running: commit fd76a5b 133.0 CPU-minutes
-and 25.1 minutes (build/ci/fd76a5b); commit 1d63878, the same benches but the oscillator bench's
-window hints, 177.7 and 33.9 (build/ci/1d63878, its mismatch bench 12.3 to 12.7 CPU-minutes a
-corner against 9.2 to 9.4); commit df4aa79, with a first cut of the loop's held run, 154.1 and
-25.3 (build/ci/df4aa79). The run of fddc9c5, the bias before, took 133.2 and 31.5. The last
-clean-clone run, of commit 1cdb508 (the loop bench's lock point through oscsim.Band, the same
-figures to under 0.01 uV), gave the same table line for line and SIGNOFF PASS, but took **165.2
-CPU-minutes** and 27.5 minutes (build/ci/1cdb508): every bench cost 1.1 to 1.4 times what it cost
-in the run of 9097620, the longest ngspice run 12.3 CPU-minutes. By that run CI is over its 150
-CPU-minutes; the row ci_time in `signoff/pending` says so.
-
-What this issue's change added and what paid for it:
-- The bias's 93 transistors cost the mismatch mode, which writes every unit as its own instance,
-  30.2 CPU-minutes against 19.0 in the run of fddc9c5; the other benches draw each unit group
-  as one instance with m, at the old cost.
-- The filter fault is caught by the filter check (`make filter-check`, no simulation) instead
-  of three model bench runs: 11.2 CPU-minutes saved.
-- The loop bench reads the lock point in the loop's own context (a run of ten cycles with the
-  filter held, 1.5 CPU-minutes a corner) and drops its +-6 mV ring runs (0.5 a corner saved).
-  With the unit-stack bias the loop at tt had settled only at REF edge 85, and its one run took
-  15.6 to 21.7 CPU-minutes; it settles at edge 25 again (note "Loop bench: at tt the loop from
-  its lock point took 85 cycles to settle").
-- The oscillator bench's window hints name every net of the bias: the window run at ff, -40 C,
-  0.665 V no longer fails once and retries (its failed try took 106 CPU-seconds in the run of
-  fd76a5b).
-
-Before this, a clean clone of commit 19dcb0d on an eight-core machine took 80.5 minutes and 329
-CPU-minutes; the cuts since are in the notes "Loop bench: the loop from its lock point waited 100
-cycles to settle" and those that it names, and in the design review table, finding T6.
+What this change added is about 40 CPU-minutes: the loop bench 15, the model bench 9, the flow
+4, the divider bench 5, the faults and logic 7. No cut paid for it: the cuts weighed and not made
+are a solver (KLU in place of ngspice's default: 3 % on a loop run, 0 to 6 % on ring runs, figures
+within 2 fs; design runs of one lock-point slice, of one ring run and of the mismatch mode's ring run, not kept), a shorter step response (the loop's largest model
+difference sits at edge 37 or 38 of 40, so a shorter one would judge a different figure), the
+model bench's fractional parts left out at twice the wire load (about 3 CPU-minutes; no row reads
+them there, but the pump is one of the blocks whose wire load doubles), and a check every five
+cycles in the loop (the loop might settle at edge 30, not known without runs). Before this, CI was
+at 136.3 to 165.2 CPU-minutes on this machine (README of commit fd9bc34).
 
 The loop bench prints each settling check as ngspice makes it (`# loop: check at REF edge ...`,
 with the PFD error's spread and LKW), so `make run` and the sign-off log show where the loop is.

@@ -19,23 +19,25 @@ locked. BORA runs on the ASAP7 FinFET models (BSIM-CMG) at 0.7 V ± 5 %, -40 to 
 
 ### Figures in brief
 
-"Release run" below is `signoff run signoff/bora.toml --release` on a clean clone of commit 9097620
-(2026-12-23, build/ci/9097620_release; verdict SIGNOFF PASS), and "CI run" the clean-clone `.ci/run`
-of the same commit just before it (build/ci/9097620), whose table is in [Results](#5-results);
-both gave the same figures.
+"CI run" below is the clean-clone `.ci/run` of commit 626eb55 (2026-12-23, build/ci/626eb55),
+whose table is in [Results](#5-results); it carries the fractional-N mode's first half (the
+modulator, the divider that counts every modulus, the pump's offset, the logic's fractional mode).
+The last release run, `signoff run signoff/bora.toml --release` on a clean clone of commit 9097620
+(build/ci/9097620_release; SIGNOFF PASS), came before them and was not run again.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| output | 3.5 to 4.5 GHz in 250 MHz steps; the bands cover at least 2.21 to 5.53 GHz at every corner and temperature, and 2.50 to 4.98 GHz for the worst of 16 mismatch seeds | 3.5 to 4.5 GHz | release run, rows cover_low, cover_high, cover_*_mismatch |
+| output | 3.5 to 4.5 GHz in 250 MHz steps; the bands cover at least 2.21 to 5.53 GHz at every corner and temperature, and 2.50 to 4.98 GHz for the worst of 16 mismatch seeds | 3.5 to 4.5 GHz | CI run, rows cover_low, cover_high, cover_*_mismatch |
+| fractional mode (first half: logic, divider, offset and model; its transistor loop is not built) | N + FRAC/2^16 from 14.0 to 18.0 in steps of fref/2^16 (3.8 kHz) | | the architecture, "Fractional-N mode"; rows frac_* |
 | reference | 250 MHz, taken as noiseless | | the specification |
 | N | 14 to 18 | | `rtl/bora_pkg.sv` (N_MIN, N_MAX) |
 | supply | 0.7 V ± 5 % (0.665 to 0.735 V) | | the specification |
 | temperature | -40 to 125 C | | the specification |
-| lock from reset, band search included | 2.95 us at tt, 3.20 us worst (ss) | at most 5 us | release run, row lock_time (the model) |
-| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.78 ps rms at tt, 3.24 ps worst (ss), the worst over every operating point | at most 5 ps (stretch 4 ps) | release run, row random_jitter (the model) |
-| deterministic jitter, 2 mV 20 MHz on VDD | 5.31 ps p-p at tt, 13.07 ps worst (ff, N 18, code 7), the worst over every operating point | at most 35 ps | release run, row supply_jitter (the model) |
-| closed-loop bandwidth | 3.16 to 6.96 MHz, phase margin at least 59.5 deg | 3 to 8 MHz, 50 deg | release run, rows bandwidth_low, bandwidth_high, phase_margin |
-| power, transistor loop at tt | 6.33 mW | at most 12 mW | release run, row power (the loop bench) |
+| lock from reset, band search included | 2.95 us at tt, 3.20 us worst (ss); fractional mode 4.49 us worst (ss, 14 + 1/2^16) | at most 5 us | CI run, rows lock_time and frac_lock_time (the model) |
+| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.78 ps rms at tt, 3.28 ps worst (ss), the worst over every operating point; fractional mode 3.64 ps worst (ff), the modulator's quantisation included, its folding not | at most 5 ps (stretch 4 ps) | CI run, rows random_jitter and frac_random_jitter (the model) |
+| deterministic jitter, 2 mV 20 MHz on VDD | 5.35 ps p-p at tt, 10.45 ps worst (ss, N 18, code 10), the worst over every operating point | at most 35 ps | CI run, row supply_jitter (the model) |
+| closed-loop bandwidth | 3.16 to 6.96 MHz, phase margin at least 58.7 deg, over the integer and fractional targets | 3 to 8 MHz, 50 deg | CI run, rows bandwidth_low, bandwidth_high, phase_margin |
+| power, transistor loop at tt | 6.33 mW | at most 12 mW | CI run, row power (the loop bench) |
 
 ## 2. Block diagram
 
@@ -169,9 +171,8 @@ clear of the slower band's flat fast end when the ring slows with heat and a low
 relock in fractional mode runs the whole search (B, then five counts) in place of the scan of
 c - 1, c and c + 1, so that it makes the same choice. Each search step takes S + 128 cycles: a
 fractional lock from reset takes about 1.28 us more than with 64: worst over the model's
-fractional targets and ICP codes 4.236 us at tt and ss, 3.980 us at ff, against 2.956 us before
-(model.lock.frac_lock_us on the committed corner files with the pump's offset set to 0.8 ns by
-hand, build/s2w/frac_lock_*.log, 2026-12-23; the row is at most 5 us).
+fractional targets and ICP codes 4.236 us at tt, 4.492 us at ss and 3.980 us at ff (row
+frac_lock_time, the model bench with each corner's measured offset, CI run; at most 5 us).
 
 The logic's timing parameters, in reference cycles of 4 ns (`rtl/bora_pkg.sv`): count window
 W = 64 (the search's windows FW x W = 128 in fractional mode), bias wait B = 80, first search settle S0 = 16, later settles S = 16, lock windows L = 2,
@@ -226,12 +227,11 @@ railed slow and fast, a lone slip, at each corner); a monitor fails any case at 
 
 ## 5. Results
 
-<!-- results: from the CI run of commit 9097620 -->
+<!-- results: from the CI run of commit 626eb55 -->
 
-The table below is signoff's table from the CI run on a clean clone of commit 9097620 (`.ci/run`,
-which runs `signoff run signoff/bora.toml`; 2026-12-23; logs in build/ci/9097620), copied as
-written; the release run on the same clone gave the same figures and SIGNOFF PASS. Every row is
-met. Random jitter is the model's ESTIMATE, with the reference taken as noiseless. How each
+The table below is signoff's table from the CI run on a clean clone of commit 626eb55 (`.ci/run`,
+which runs `signoff run signoff/bora.toml`; 2026-12-23; logs in build/ci/626eb55), copied as
+written. Every row is met, the fractional mode's four rows among them (the last four). Random jitter is the model's ESTIMATE, with the reference taken as noiseless. How each
 binding margin moves at twice the wire load is in the [wire-load report](wire_load.md), from the
 same run.
 
@@ -241,48 +241,54 @@ same run.
 | High end of the continuous range that the bands cover inside the control window, -40 to 125 C | at least 4.5 | 5.5316 | GHz | ss | 5.5316 | 7.0005 | met on the schematic |
 | Least overlap of adjacent bands inside the control window, as a share of a band's range | at least 10 | 69.931 | % | ss | 69.931 | 78.988 | met on the schematic |
 | Frequency pushing at fixed VDD-referred control, worst lock point | at most 0.5 | 0.2503 | %/% | ff | 0.18372 | 0.2503 | met on the schematic |
-| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.6707 | % | ss | 3.6707 | 9.047 | met on the schematic |
+| Margin left in the band that the search picks, searched at any of -40, 40 and 125 C and either supply end, held at the others, worst N | at least 0 | 3.6707 | % | ss | 3.6707 | 8.9653 | met on the schematic |
 | Low end of the covered range, worst of the mismatch seeds | at most 3.5 | 2.5026 | GHz | ff | 2.1904 | 2.5026 | met on the schematic |
 | High end of the covered range, worst of the mismatch seeds | at least 4.5 | 4.9769 | GHz | ss | 4.9769 | 6.4627 | met on the schematic |
 | Least adjacent-band overlap, worst of the mismatch seeds | at least 10 | 62.2 | % | ss | 62.2 | 77.192 | met on the schematic |
-| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1625 | MHz | ss | 3.1625 | 5.3632 | met on the schematic |
-| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 6.9605 | MHz | ff | 5.2054 | 6.9605 | met on the schematic |
-| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 59.543 | deg | ff | 59.543 | 60.467 | met on the schematic |
-| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 13.067 | ps | ff | 5.31 | 13.067 | met on the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.2437 | ps | ss | 2.3711 | 3.2437 | met on the schematic |
-| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.2437 | ps | ss | 2.3711 | 3.2437 | met on the schematic (stretch) |
+| Least closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 3 | 3.1634 | MHz | ss | 3.1634 | 4.6613 | met on the schematic |
+| Greatest closed-loop -3 dB bandwidth over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at most 8 | 6.9605 | MHz | ff | 5.3671 | 6.9605 | met on the schematic |
+| Least phase margin over N = 14 to 18, every ICP code and every lock point that the search and a later drift can reach | at least 50 | 58.686 | deg | ff | 58.686 | 60.384 | met on the schematic |
+| Deterministic jitter, peak to peak, for a 2 mV 20 MHz sine on VDD | at most 35 | 10.447 | ps | ss | 5.345 | 10.447 | met on the schematic |
+| Integrated random jitter, 10 kHz to 125 MHz (estimate) | at most 5 | 3.2796 | ps | ss | 2.3733 | 3.2796 | met on the schematic |
+| Integrated random jitter, stretch goal (estimate) | at most 4 | 3.2796 | ps | ss | 2.3733 | 3.2796 | met on the schematic (stretch) |
 | Lock from reset, band search included, worst N | at most 5 | 3.204 | us | ss | 2.948 | 3.204 | met on the schematic |
-| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.4 | % | ss | 191.4 | 293.02 | met on the schematic |
-| Output frequency error at the settled end, N = 16, typical | at most 100 | -1.8843 | ppm | tt | -1.8843 | -1.8843 | met on the schematic |
-| Output frequency error at the settled end, N = 16 | at most 100 | 0.69279 | ppm | ff | -8.324 | 0.69279 | met on the schematic |
-| Reference spur at the settled end of the loop run | at most -32 | -79.512 | dBc | ss | -84.384 | -79.512 | met on the schematic |
+| Divider's highest correct input frequency at every N over the ring's highest (top code, VCTRL at VSS), least of -40, 40 and 125 C | at least 10 | 191.36 | % | ss | 191.36 | 287.96 | met on the schematic |
+| Output frequency error at the settled end, N = 16, typical | at most 100 | -4.2921 | ppm | tt | -4.2921 | -4.2921 | met on the schematic |
+| Output frequency error at the settled end, N = 16 | at most 100 | -4.2921 | ppm | tt | -8.4746 | -4.2921 | met on the schematic |
+| Reference spur at the settled end of the loop run | at most -32 | -80.953 | dBc | ss | -84.352 | -80.953 | met on the schematic |
 | Supply power of the transistor loop, typical | at most 12 | 6.3276 | mW | tt | 6.3276 | 6.3276 | met on the schematic |
-| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3971 | % | ss | 1.5568 | 2.3971 | met on the schematic |
-| Static phase error at the PFD, slow corner, before any trim | at most 10 | -0.99184 | ps | ss | -0.99184 | -0.99184 | met on the schematic (stretch) |
+| Model against transistors after a 25 ps reference step, largest difference as a share of the step | at most 20 | 2.3139 | % | ff | 1.264 | 2.3139 | met on the schematic |
+| Static phase error at the PFD, slow corner, before any trim | at most 10 | -1.7343 | ps | ss | -1.7343 | -1.7343 | met on the schematic (stretch) |
 | Failing tests of the logic bench | at most 0 | 0 | tests | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0202 | ns | tt | 0.0202 | 0.0202 | met |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.1927 | ns | tt | 0.1927 | 0.1927 | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.0193 | ns | tt | 0.0193 | 0.0193 | met |
 | Design-rule errors left after detailed routing | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | cover_low_2w | at most 3.5 | 2.2061 | GHz | ff wscale=2 | 1.7735 | 2.2061 | met on the schematic (stretch) |
 | cover_high_2w | at least 4.5 | 5.5153 | GHz | ss wscale=2 | 5.5153 | 6.9847 | met on the schematic (stretch) |
 | band_overlap_2w | at least 10 | 69.346 | % | ss wscale=2 | 69.346 | 78.998 | met on the schematic (stretch) |
 | pushing_2w | at most 0.5 | 0.2531 | %/% | ff wscale=2 | 0.18643 | 0.2531 | met on the schematic (stretch) |
 | temp_hold_2w | at least 0 | 3.339 | % | ss wscale=2 | 3.339 | 9.1133 | met on the schematic (stretch) |
-| phase_margin_2w | at least 50 | 59.565 | deg | ff wscale=2 | 59.565 | 60.484 | met on the schematic (stretch) |
-| supply_jitter_2w | at most 35 | 13.966 | ps | ff wscale=2 | 5.2918 | 13.966 | met on the schematic (stretch) |
-| random_jitter_2w | at most 5 | 3.2375 | ps | ss wscale=2 | 2.3998 | 3.2375 | met on the schematic (stretch) |
+| phase_margin_2w | at least 50 | 58.649 | deg | ff wscale=2 | 58.649 | 60.385 | met on the schematic (stretch) |
+| supply_jitter_2w | at most 35 | 11.116 | ps | ss wscale=2 | 5.3566 | 11.116 | met on the schematic (stretch) |
+| random_jitter_2w | at most 5 | 3.2687 | ps | ss wscale=2 | 2.4003 | 3.2687 | met on the schematic (stretch) |
 | CKO pulses before CKOEN rises, from power-up with EN low | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| Margin left in the band that the search picks in fractional mode, worst of every band's switch targets and the 62.5 MHz grid, searched at any of -40, 40 and 125 C and either supply end, held at the others | at least 0 | 0.90406 | % | ss | 0.90406 | 5.9614 | met on the schematic |
+| Integrated random jitter in fractional mode, 10 kHz to 125 MHz, the modulator's quantisation included, worst fractional target and ICP code (estimate) | at most 5 | 3.6435 | ps | ff | 3.3447 | 3.6435 | met on the schematic |
+| Lock from reset in fractional mode, band search included, worst target | at most 5 | 4.492 | us | ss | 3.98 | 4.492 | met on the schematic |
+| FB periods that are not N(k) VCO periods, over a seeded sequence of N(k) in 11..22 with P and EXT changed at the update window's edges, -40 and 125 C | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 
-The loop rows at N = 16 on transistors, by corner (same run): tt -1.88 ppm, -84.4 dBc, static
-phase error -2.26 ps, model against transistors 1.56 %, 6.33 mW; ss -8.32 ppm, -79.5 dBc,
--0.99 ps, 2.40 %, 5.65 mW; ff +0.69 ppm, -83.4 dBc, -3.39 ps, 2.34 %, 7.76 mW.
+The loop rows at N = 16 on transistors, by corner (same run): tt -4.29 ppm, -83.0 dBc, static
+phase error -1.40 ps, model against transistors 1.26 %, 6.33 mW; ss -4.69 ppm, -81.0 dBc,
+-1.73 ps, 1.35 %, 5.65 mW; ff -8.47 ppm, -84.4 dBc, -2.14 ps, 2.31 %, 7.76 mW.
 
 Supply and random jitter are the worst over every operating point that the model judges (each
 N's lock point and the codes a drift can reach, all four ICP codes), each with the ring's supply
-sensitivity S and the bias's noise measured at that point (same run). Supply jitter: 5.31 ps at
-tt (N 15, code 6, VCTRL 0.357 V, ICP 3, S 0.102 %/%), 10.46 ps at ss (N 18, code 10, 0.223 V,
-ICP 3, S 0.203 %/%), 13.07 ps at ff (N 18, code 7, 0.340 V, ICP 3, S 0.259 %/%). Random jitter:
-2.78, 3.24 and 2.37 ps, each at N 14 and ICP 0. On the bias before, a design run, the transistor
+sensitivity S (each point's own ring run) and the bias's noise measured at that point (same run).
+Supply jitter: 5.35 ps at tt (N 15, code 6, VCTRL 0.357 V, ICP 3, S 0.102 %/%), 10.45 ps at ss
+(N 18, code 10, 0.223 V, ICP 3, S 0.203 %/%), 10.36 ps at ff (N 17, code 6, 0.335 V, ICP 3,
+S 0.205 %/%); the transistor loop with 2 mV at 20 MHz on VDD at ff's point gave 10.18 ps at CKO,
+-1.8 % (a design run, `benches/ripple_run.py`). Random jitter: 2.78, 3.28 and 2.37 ps, each at
+N 14 and ICP 0. On the bias before, a design run, the transistor
 loop at tt's then worst point with 2 mV at 20 MHz on VDD, two runs from one start with their
 output edges subtracted, gave 4.79 ps peak to peak at CKO against the model's 4.84 ps there
 (`benches/ripple_run.py`, build/i14/ripple_tt_n14, 2026-12-22); it was not run again on the
@@ -402,15 +408,16 @@ room left. Each choice below is what that left room for.
 
 Area is reported, not binding. The [area report](area.md) (generated by `doc/area.py` from the
 netlists) counts transistors by fin count and capacitors at a stated density; each figure is an
-ESTIMATE, not a layout. The analog blocks: 391 transistors of 33,823 fins, 197.3 um^2, and
-80.5 pF of capacitors, 8,047 um^2 as MOS capacitors at an assumed 10 fF/um^2; in all about
-8,245 um^2 (0.0082 mm^2), without resistors and routing. The filter's 76.3 pF is 93 % of it. As
-MOM capacitors at 2 fF/um^2 the capacitors alone would take about 40,237 um^2. The bias's unit
+ESTIMATE, not a layout. The analog blocks: 470 transistors of 34,053 fins, 198.6 um^2, and
+80.5 pF of capacitors, 8,049 um^2 as MOS capacitors at an assumed 10 fF/um^2; in all about
+8,247 um^2 (0.0082 mm^2), without resistors and routing. The filter's 76.3 pF is 93 % of it. As
+MOM capacitors at 2 fF/um^2 the capacitors alone would take about 40,243 um^2. The bias's unit
 stacks count as 93 transistors (27 before), each unit a device.
 
 The logic, `bora_ctrl`, routed by the kit's stock OpenROAD flow on asap7 (`signoff sim
-signoff/bora.toml`, CI run of commit 9097620, build/ci/9097620, 2026-12-23): 1251 cells of
-138.4 um^2 (tie cells counted; taps and fillers not), on a die of 573.6 um^2 at 30 % utilisation
+signoff/bora.toml`, CI run of commit 626eb55, build/ci/626eb55, 2026-12-23), with the
+fractional mode's modulator: 2117 cells of 246.4 um^2 (tie cells counted; taps and fillers not),
+on a die of 945.9 um^2 at 30 % utilisation
 ([bora_ctrl](blocks/bora_ctrl.md)). These are the flow's figures, not estimates.
 
 ## 8. Power by block
@@ -480,20 +487,25 @@ What is not met or not built, in plain words (the project's open list, `signoff/
 
 - **The loop bench's transistor runs once stopped at reference edges** ("timestep too small"),
   cause not found. With an 80 ps edge from the ideal source into the REF driver and a 3 ps
-  largest step every corner ran through in the release run and the CI run of commit 9097620;
+  largest step every corner ran through in the CI run of commit 626eb55;
   another deck may bring the stop back.
-- **The logic is larger than its budget.** Routed, it has 1251 cells against the 500 of its
-  budget (CI run of commit 9097620; 1294 before the CKOEN and lol repairs, among them 106 tie
-  cells and about 120 hold buffers), on 138 um^2 of cells; its timing
+- **The logic is larger than its budget.** Routed, it has 2117 cells against the 500 of its
+  budget (CI run of commit 626eb55; 1251 before the fractional mode's modulator, registers and
+  search), on 246 um^2 of cells; its timing
   closes at the slow and fast corners with no rule error.
 - **The close from VPRE stands on one transistor run** (tt, settled by cycle 250). At the other
   corners only its first ten cycles are run on transistors.
 - **Ring and bias draw 6.2 mW at tt** ([power by block](#8-power-by-block)), against the 3.5 mW that the architecture's budget gave
   them, to bring the bias's noise under its line. The specification's 12 mW row is met.
 - **The least bandwidth has little margin.** 3.16 MHz at ss, ICP code 0, and 3.03 MHz at twice
-  the wire load, against 3 MHz.
-- **The fractional-N mode is not built.** The specification names it as later work on the same
-  ring.
+  the wire load, against 3 MHz; in fractional mode it holds only with the search over 2W.
+- **The fractional-N mode is half built.** The modulator, the logic's fractional mode, the divider
+  that counts every modulus, the pump's offset and the model's quantisation noise stand with
+  their rows; the transistor loop with the modulator acting in it, the fractional spurs and the
+  folding of the modulator's noise are not built, nor this datasheet's fractional page.
+- **The fractional lock window's margin.** In fractional mode FB must lead REF by 0 to 2 ns on
+  every cycle; at ss with VCTRL at the control window's top the lead passes REF's fall by 44 ps
+  (118 ps or more inside at the lock points); REF's duty cycle is taken as 50 %.
 - **Random jitter is an estimate** from .noise and impulse sensitivity through the model, with
   the reference taken as noiseless.
 - **No layout.** Every figure is on the schematic with twice the wire load standing in for
