@@ -439,6 +439,17 @@ def _at(n) -> str:
     return f"target {n}" if isinstance(n, frac_plan.Target) else f"N {n}"
 
 
+
+def keep_extremes(ext: dict, which: str, lf: dict, tag: tuple, icp: float, op) -> None:
+    """Keeps in ext the least bandwidth of the lesser current ('bw_min'), the greatest of the
+    greater ('bw_max') and the least phase margin ('pm_min'), each as (value, tag, icp, op)."""
+    if which == "lesser" and (ext["bw_min"] is None or lf["bw"] < ext["bw_min"][0]):
+        ext["bw_min"] = (lf["bw"], tag, icp, op)
+    if which == "greater" and (ext["bw_max"] is None or lf["bw"] > ext["bw_max"][0]):
+        ext["bw_max"] = (lf["bw"], tag, icp, op)
+    if ext["pm_min"] is None or lf["pm"] < ext["pm_min"][0]:
+        ext["pm_min"] = (lf["pm"], tag, icp, op)
+
 def judge_frac(b: Blocks, fits: dict, fps: list[FracPoint], td: float, f: np.ndarray,
                log=print) -> dict:
     """Bandwidth (least of the lesser current, greatest of the greater), phase margin and the
@@ -453,7 +464,8 @@ def judge_frac(b: Blocks, fits: dict, fps: list[FracPoint], td: float, f: np.nda
             + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
             + f": the band cannot reach the target in 0..{b.vdd:g} V")
     fl = b.filt
-    bw_min = bw_max = pm_min = rj = None
+    ext = {"bw_min": None, "bw_max": None, "pm_min": None}
+    rj = None
     flags = 0
     for fp in fps:
         f0 = fp.target.freq(b.fref)
@@ -470,12 +482,7 @@ def judge_frac(b: Blocks, fits: dict, fps: list[FracPoint], td: float, f: np.nda
                                ("greater", max(op.icp_up, op.icp_dn))):
                 lf = loop_figures(icp, op.kvco, fp.n, fl.r1, fl.c1, fl.c2, td)
                 tag = (fp.target, fp.code, k, which)
-                if which == "lesser" and (bw_min is None or lf["bw"] < bw_min[0]):
-                    bw_min = (lf["bw"], tag, icp, op)
-                if which == "greater" and (bw_max is None or lf["bw"] > bw_max[0]):
-                    bw_max = (lf["bw"], tag, icp, op)
-                if pm_min is None or lf["pm"] < pm_min[0]:
-                    pm_min = (lf["pm"], tag, icp, op)
+                keep_extremes(ext, which, lf, tag, icp, op)
                 L = open_loop(f, icp, op.kvco, fp.n, fl.r1, fl.c1, fl.c2, td)
                 sp = frac_spectra(b, f, L, icp, op.kvco, fp.n, sy)
                 tot = rms_ps(f, sum(sp.values()), f0)
@@ -484,7 +491,7 @@ def judge_frac(b: Blocks, fits: dict, fps: list[FracPoint], td: float, f: np.nda
     if flags:
         log(f"  FLAG {flags} fractional (target, ICP) pairs judged at the window's end: their "
             "lock point lies outside it")
-    return {"bw_min": bw_min, "bw_max": bw_max, "pm_min": pm_min, "rj": rj}
+    return {**ext, "rj": rj}
 
 
 def _require(b: Blocks) -> None:
@@ -550,7 +557,7 @@ def figures(blocks: Blocks, log=print) -> dict:
 
     f = np.logspace(math.log10(F_LO), math.log10(F_HI), NF_INT)
     ops = []
-    bw_min = bw_max = pm_min = None
+    ext = {"bw_min": None, "bw_max": None, "pm_min": None}
     dj = rj = None
     worst = {}
     if b.points is None:
@@ -571,12 +578,7 @@ def figures(blocks: Blocks, log=print) -> dict:
                                ("greater", max(op.icp_up, op.icp_dn))):
                 lf = loop_figures(icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2, td)
                 tag = (lp.n, lp.code, k, which)
-                if which == "lesser" and (bw_min is None or lf["bw"] < bw_min[0]):
-                    bw_min = (lf["bw"], tag, icp, op)
-                if which == "greater" and (bw_max is None or lf["bw"] > bw_max[0]):
-                    bw_max = (lf["bw"], tag, icp, op)
-                if pm_min is None or lf["pm"] < pm_min[0]:
-                    pm_min = (lf["pm"], tag)
+                keep_extremes(ext, which, lf, tag, icp, op)
                 h20 = complex(open_loop(F_MOD, icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2, td)
                               / (1 + open_loop(F_MOD, icp, op.kvco, lp.n, fl.r1, fl.c1, fl.c2,
                                                td)))
@@ -597,6 +599,7 @@ def figures(blocks: Blocks, log=print) -> dict:
                     w_pt["rj"] = (tot, tag, rms_ps(f, sp["bias"], f0))
     if not ops:
         raise ModelError("no lock point")
+    bw_min, bw_max, pm_min = ext["bw_min"], ext["bw_max"], ext["pm_min"]
 
     # the fractional targets: the same loop at every switch target and grid target
     fps = frac_lock_points(b, w)
