@@ -27,17 +27,21 @@ The last release run, `signoff run signoff/bora.toml --release` on a clean clone
 
 | figure | value | limit | source |
 |---|---|---|---|
-| output | 3.5 to 4.5 GHz in 250 MHz steps; the bands cover at least 2.21 to 5.53 GHz at every corner and temperature, and 2.50 to 4.98 GHz for the worst of 16 mismatch seeds | 3.5 to 4.5 GHz | CI run, rows cover_low, cover_high, cover_*_mismatch |
+| output | 3.5 to 4.5 GHz in 250 MHz steps; the bands cover at least 2.21 to 5.53 GHz at the three corners (tt, ss, ff) and every temperature, and 2.50 to 4.98 GHz for the worst of 16 mismatch seeds | 3.5 to 4.5 GHz | CI run, rows cover_low, cover_high, cover_*_mismatch |
 | fractional mode (first half: logic, divider, offset and model; its transistor loop is not built) | N + FRAC/2^16 from 14.0 to 18.0 in steps of fref/2^16 (3.8 kHz) | | the architecture, "Fractional-N mode"; rows frac_* |
 | reference | 250 MHz, taken as noiseless | | the specification |
 | N | 14 to 18 | | `rtl/bora_pkg.sv` (N_MIN, N_MAX) |
 | supply | 0.7 V ± 5 % (0.665 to 0.735 V) | | the specification |
 | temperature | -40 to 125 C | | the specification |
-| lock from reset, band search included | 2.95 us at tt, 3.20 us worst (ss); fractional mode 4.49 us worst (ss, 14 + 1/2^16) | at most 5 us | CI run, rows lock_time and frac_lock_time (the model) |
-| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.78 ps rms at tt, 3.28 ps worst (ss), the worst over every operating point; fractional mode 3.64 ps worst (ff), the modulator's quantisation included, its folding not | at most 5 ps (stretch 4 ps) | CI run, rows random_jitter and frac_random_jitter (the model) |
-| deterministic jitter, 2 mV 20 MHz on VDD | 5.35 ps p-p at tt, 10.45 ps worst (ss, N 18, code 10), the worst over every operating point | at most 35 ps | CI run, row supply_jitter (the model) |
-| closed-loop bandwidth | 3.16 to 6.96 MHz, phase margin at least 58.7 deg, over the integer and fractional targets | 3 to 8 MHz, 50 deg | CI run, rows bandwidth_low, bandwidth_high, phase_margin |
+| lock from reset, band search included | 2.95 us at tt, 3.20 us worst of the three corners (ss); fractional mode 4.49 us worst (ss, 14 + 1/2^16) | at most 5 us | CI run, rows lock_time and frac_lock_time (the model) |
+| random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.78 ps rms at tt, 3.28 ps worst (ss), the worst over every operating point at the three corners (tt, ss, ff); fractional mode 3.64 ps worst (ff), the modulator's quantisation included, its folding not | at most 5 ps (stretch 4 ps) | CI run, rows random_jitter and frac_random_jitter (the model) |
+| deterministic jitter, 2 mV 20 MHz on VDD | 5.35 ps p-p at tt, 10.45 ps worst (ss, N 18, code 10), the worst over every operating point at the three corners (tt, ss, ff) | at most 35 ps | CI run, row supply_jitter (the model) |
+| closed-loop bandwidth | 3.16 to 6.96 MHz, phase margin at least 58.7 deg, over the integer and fractional targets at the three corners (tt, ss, ff) | 3 to 8 MHz, 50 deg | CI run, rows bandwidth_low, bandwidth_high, phase_margin |
 | power, transistor loop at tt | 6.33 mW | at most 12 mW | CI run, row power (the loop bench) |
+
+Each worst figure above is the worst of the specification's three corners, tt, ss and ff. The
+[crossing cases](crossings.md), where process, supply, temperature and the passives' spread do not
+move together, are a separate record that CI does not run.
 
 ## 2. Block diagram
 
@@ -96,7 +100,8 @@ EXT, CKOEN); FB and LKW come back to it.
 | PRE | in | high: VCTRL and the R1-C1 node held at VPRE (from `pre`) |
 | CPEN | in | high: pump on (from `cp_en`) |
 | ICP1, ICP0 | in | pump current code, k = (20 + 2 ICP1 + ICP0) / 24 (from `icp`) |
-| P3..P0, EXT | in | division code: N = 16 + P with EXT low (P = 0 to 2), N = 8 + P with EXT high (P = 6, 7) (from `p`, `ext`) |
+| FRACEN | in | high: fractional mode, the pump's offset on; low: integer mode (from `fracen`) |
+| P3..P0, EXT | in | division code: N = 16 + P with EXT low (P = 0 to 2), N = 8 + P with EXT high (P = 6, 7); in fractional mode N(k) from 11 to 22 by the same rule ([bora_div](blocks/bora_div.md)) (from `p`, `ext`) |
 | CKOEN | in | high: CKO runs; taken and released on whole periods (from `ckoen`) |
 | FB | out | the divided clock, to the logic's `clk_fb` |
 | CKO | out | the output clock, into the clock tree's 20 fF |
@@ -316,7 +321,8 @@ room left. Each choice below is what that left room for.
   [bora_cp: series pulse switches cost the window its headroom](notes/cp-switch-headroom.md)).
 - **What you get.** The control window, where the pump's UP and DN currents stay within ±10 % of
   mid-window, is 0.105 to 0.565 V at tt, 40 C, 0.107 to 0.533 V at ss and 0.112 to 0.598 V at ff
-  (oscillator bench, CI run). Pushing is at most 0.25 %/% (release run).
+  (oscillator bench, CI run). Pushing is at most 0.25 %/% at the three corners (tt, ss, ff)
+  (release run).
 - **What it costs.** Wide devices make each ring node about 50 fF, so the ring needs about
   0.94 mA near 4 GHz, and each of the bias's two diode stacks, at 3:1, three times that. The
   control PMOS has only 0.3 to 0.4 V for its Vsg and its resistor and works in weak or moderate
@@ -338,8 +344,13 @@ room left. Each choice below is what that left room for.
   0.5 %/% row. A share in proportion to the ring current over-compensated the high codes, so the
   share is about constant in absolute terms.
 - **What you get.** Pushing at the worst lock point is 0.184 %/% at tt, 0.232 at ss and 0.250 at
-  ff; deterministic jitter for 2 mV at 20 MHz on VDD is 5.31, 10.46 and 13.07 ps p-p at the worst
-  operating point of each corner, against 35 ps (release run).
+  ff, the three corners (release run). At the crossing of slow transistors with low R and C,
+  pushing reaches 0.495 %/% (-40 C, N 15), and at fast transistors with high R and C 0.462 %/%
+  (40 C, N 14), both inside the 0.5 %/% row ([crossing cases](crossings.md), oscillator bench on
+  this bias, runs build/w1/cross/osc_ss_rlo and osc_ff_rhi, 2026-12-22): budget supply-induced
+  frequency modulation from these, not from the corners' figures. Deterministic jitter for 2 mV
+  at 20 MHz on VDD is 5.31, 10.46 and 13.07 ps p-p at the worst operating point of each corner,
+  against 35 ps (release run).
 - **What it costs.** The share draws current that the ring does not need for speed. Its balance
   is set once for ss against ff, so pushing still moves with code and corner, and the band plan
   has to hold the whole supply range times the pushing (design review, finding S1).
@@ -394,9 +405,9 @@ room left. Each choice below is what that left room for.
   it only below its bandwidth, so the loop is as wide as the 3 to 8 MHz row allows (design
   review, findings R10 and V4). The spread of corners and ICP codes then fills
   most of the row's 2.67 times (design review, finding V1).
-- **What you get.** 3.16 to 6.96 MHz over N, ICP code, lock point and corner, phase margin at
-  least 59.5 deg; random jitter 3.24 ps at worst (ESTIMATE), 45 % of its variance the bias's
-  (release run; [bora_vco_bias](blocks/bora_vco_bias.md), "Noise").
+- **What you get.** 3.16 to 6.96 MHz over N, ICP code, lock point and the three corners (tt, ss,
+  ff), phase margin at least 59.5 deg; random jitter 3.24 ps at worst (ESTIMATE), 45 % of its
+  variance the bias's (release run; [bora_vco_bias](blocks/bora_vco_bias.md), "Noise").
 - **What it costs.** 76.3 pF of capacitor: 7,630 of the estimated 8,245 um^2 of the analog
   blocks ([area report](area.md), an estimate at an assumed 10 fF/um^2). The least bandwidth,
   at ss and ICP code 0, is 5.4 % inside the row, and 1.1 % at twice the wire load

@@ -38,18 +38,17 @@ The nets this level makes (VCTRL, OUT, IBCP, VPRE, UP, DN) carry one wire load e
 
 ## Measured
 
-Transistor loop at N = 16 (`benches/pll_bench.py --loop`, runs build/j/loop_tt, build/j/loop_ss,
-2026-12-21):
+Transistor loop at N = 16 (`benches/pll_bench.py --loop`, the loop bench of the clean-clone CI run
+of commit 626eb55, build/ci/626eb55, 2026-12-23; REF from an 80 ps ideal edge through the REF
+driver, 3 ps largest step). The loop from its lock point settles at REF edge 35 at every corner:
 
-| figure | tt | ss |
-|---|---|---|
-| frequency error | +0.95 ppm | -0.13 ppm |
-| reference spur | -82.1 dBc | -79.2 dBc |
-| static phase error | -2.38 ps | -0.44 ps |
-| supply power | 6.33 mW | 5.66 mW |
-| model against transistors, 25 ps step | 1.82 % | 3.78 % |
-
-At ff every loop run stopped on "timestep too small" at a REF edge.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| frequency error | -4.29 ppm | -4.69 ppm | -8.47 ppm |
+| reference spur | -83.0 dBc | -81.0 dBc | -84.4 dBc |
+| static phase error | -1.40 ps | -1.73 ps | -2.14 ps |
+| supply power | 6.33 mW | 5.65 mW | 7.76 mW |
+| model against transistors, 25 ps step | 1.26 % | 1.35 % | 2.31 % |
 
 ## Failures met
 
