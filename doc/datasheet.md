@@ -33,7 +33,7 @@ The last release run, `signoff run signoff/bora.toml --release` on a clean clone
 | N | 14 to 18 | | `rtl/bora_pkg.sv` (N_MIN, N_MAX) |
 | supply | 0.7 V ± 5 % (0.665 to 0.735 V) | | the specification |
 | temperature | -40 to 125 C | | the specification |
-| lock from reset, band search included | 2.95 us at tt, 3.20 us worst of the three corners (ss); fractional mode 4.49 us worst (ss, 14 + 1/2^16) | at most 5 us | CI run, rows lock_time and frac_lock_time (the model) |
+| lock from reset, band search included | 2.95 us at tt, 3.20 us worst (ss); fractional mode 4.49 us worst (ss, 14 + 1/2^16) | at most 5 us | CI run, rows lock_time and frac_lock_time (the model) |
 | random jitter, 10 kHz to 125 MHz (ESTIMATE) | 2.78 ps rms at tt, 3.28 ps worst (ss), the worst over every operating point at the three corners (tt, ss, ff); fractional mode 3.64 ps worst (ff), the modulator's quantisation included, its folding not | at most 5 ps (stretch 4 ps) | CI run, rows random_jitter and frac_random_jitter (the model) |
 | deterministic jitter, 2 mV 20 MHz on VDD | 5.35 ps p-p at tt, 10.45 ps worst (ss, N 18, code 10), the worst over every operating point at the three corners (tt, ss, ff) | at most 35 ps | CI run, row supply_jitter (the model) |
 | closed-loop bandwidth | 3.16 to 6.96 MHz, phase margin at least 58.7 deg, over the integer and fractional targets at the three corners (tt, ss, ff) | 3 to 8 MHz, 50 deg | CI run, rows bandwidth_low, bandwidth_high, phase_margin |
